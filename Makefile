@@ -1,0 +1,45 @@
+# FIEL: integer-N bang-bang digital PLL on IHP SG13G2. `make help` lists the targets.
+PYTHON ?= python3
+BENCH  ?= dco
+CORNER ?= tt
+SIGNOFF_CONFIG := signoff/fiel.toml
+
+.PHONY: all deps lock plots test sim spread behav tables help
+
+all: lock plots ## install the Python requirements, lock the loop at typical and write docs/plots
+
+deps: ## install the Python packages that the project imports
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+lock: deps ## lock the transistor loop at tt from a preset (the loop bench at one corner)
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+
+plots: deps ## tuning curves (dco bench at tt) and the lock transient (last loop run) into docs/plots
+	signoff sim $(SIGNOFF_CONFIG) dco --corner tt
+	$(PYTHON) -m fiel.plots
+
+test: deps ## pytest, then `signoff run`, then the pending list
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF_CONFIG)
+	@echo "== signoff/pending: what is not signed off yet =="
+	@cat signoff/pending
+
+sim: ## one bench at one corner: make sim BENCH=dco CORNER=tt
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
+
+spread: ## the dco bench at three corners, then the ring spread S and both sides of R1
+	mkdir -p build/spread
+	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c > build/spread/$$c.log || exit 1; done
+	$(PYTHON) -m fiel.spread build/spread/tt.log build/spread/ss_hot.log build/spread/ff_cold.log
+
+behav: deps ## the loop on the behavioural stand-ins of spice/behav at tt (TRANSISTOR=dco,pfd swaps blocks in)
+	$(PYTHON) -m fiel.bench loop --corner tt --behav $(if $(TRANSISTOR),--transistor $(TRANSISTOR))
+
+tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables
+	$(PYTHON) char/sweep.py
+
+help: ## this list
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 10
+
+# the logic's d_cosim build and its smoke run (bench side)
+include benches/cosim/cosim.mk

@@ -1,0 +1,79 @@
+"""FIEL's plots for docs/plots, from the runs that `make` leaves under build/signoff/.
+
+  tuning_tt.png  the dco bench at tt: each band's fine range (f_hi, f_lo), and the fine curves of bands 0 and 15
+                 (`signoff sim signoff/fiel.toml dco --corner tt`)
+  lock_tt.png    the loop bench at tt: phase error e per reference cycle and the fine units on, against time, for
+                 the static-phase-error deck and the 1 ns step deck (`signoff sim signoff/fiel.toml loop --corner tt`)
+
+`python -m fiel.plots` writes both; a missing run is an error, never an empty plot.
+"""
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from fiel import edges, kit, printed, raw  # noqa: E402
+
+SIM = kit.ROOT / "build/signoff"
+OUT = kit.ROOT / "docs/plots"
+
+
+def tuning(corner="tt"):
+    log = SIM / f"fiel.sim.dco/spec/dco/{corner}/run.log"
+    figures = printed.parse_figures(log.read_text())
+    bands = sorted({int(m[1]) for name in figures if (m := re.fullmatch(r"f_hi_b(\d\d)_mhz", name))})
+    if len(bands) != 16:
+        raise RuntimeError(f"{log}: f_hi of {len(bands)} bands, 16 expected")
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for b in bands:
+        left.plot([b, b], [figures[f"f_lo_b{b:02d}_mhz"], figures[f"f_hi_b{b:02d}_mhz"]], lw=5, color="tab:blue")
+    left.axhspan(416, 468, color="tab:orange", alpha=0.2, label="416-468 MHz")
+    left.set(xlabel="coarse band", ylabel="MHz", title=f"bands: fine 0..32 ({corner})")
+    left.legend(loc="upper right", fontsize=8)
+    for b in (0, 15):
+        points = sorted((int(m[1]), value) for name, value in figures.items()
+                        if (m := re.fullmatch(rf"f_b{b:02d}_n(\d\d)_mhz", name)))
+        if not points:
+            raise RuntimeError(f"{log}: no fine curve of band {b}")
+        n, f = zip(*points)
+        right.plot(n, f, "o-", label=f"band {b}")
+    right.set(xlabel="fine units on", ylabel="MHz", title="fine curves")
+    right.legend(fontsize=8)
+    fig.suptitle("FIEL DCO tuning, transistors: signoff sim signoff/fiel.toml dco --corner " + corner, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / f"tuning_{corner}.png", dpi=90)
+
+
+def lock(corner="tt"):
+    folder = SIM / f"fiel.sim.loop/spec/loop/{corner}"
+    vdd = kit.corners()[corner]["vdd"]
+    fig, axes = plt.subplots(2, 2, figsize=(9, 5), sharex="col")
+    for column, kind in enumerate(("spe", "step")):
+        t, v = raw.read_raw(folder / kind / f"{kind}.raw", ["v(ref)", "v(fb)", "v(code)"])
+        t_ref, e_s = edges.phase_error_series_s(edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising"),
+                                                edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising"))
+        axes[0, column].plot(t_ref * 1e6, e_s * 1e12, lw=0.8)
+        axes[0, column].set(ylabel="e (ps)", title=f"{kind} deck ({corner})")
+        # fine units on, averaged over each reference period
+        cycles = np.searchsorted(t, t_ref)
+        units = [np.mean(v["v(code)"][a:b]) for a, b in zip(cycles[:-1], cycles[1:])]
+        axes[1, column].plot(t_ref[:-1] * 1e6, units, lw=0.8, color="tab:green")
+        axes[1, column].set(xlabel="time (us)", ylabel="fine units on")
+    fig.suptitle("FIEL transistor loop at 468 MHz: signoff sim signoff/fiel.toml loop --corner " + corner, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / f"lock_{corner}.png", dpi=90)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning()
+    lock()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""The logic in rtl/: lint, and the testbenches of tests/rtl/ under Verilator (`verilator --binary`).
+
+Each testbench prints `PASS tb_NAME` and exits 0, or prints FAIL lines and stops with $fatal. A missing tool or a
+compile failure fails the test (never a skip). The cosim case compiles the d_cosim wrapper with Icarus and runs
+benches/cosim/smoke.sp in ngspice.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODULES = ["fiel_sync", "fiel_pi", "fiel_prng", "fiel_acc", "fiel_fine_decode", "fiel_loop"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH: the logic tests need it"
+    return path
+
+
+def run(cmd, cwd, timeout=600):
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+
+
+@pytest.mark.parametrize("top,params", [(m, []) for m in MODULES] + [("fiel_sync", ["-GQUAL=0", "-GW=4"])])
+def test_lint(top, params, tmp_path):
+    """verilator --lint-only -Wall is clean for every module as the top (and the two-flop form of fiel_sync)."""
+    r = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top, *params, *map(str, RTL)], tmp_path)
+    report = r.stdout + r.stderr
+    assert r.returncode == 0 and "%Warning" not in report and "%Error" not in report, report
+
+
+@pytest.mark.parametrize("tb", [
+    "tb_prng",     # balance (63 +1, 63 -1 in every 126-cycle window), period 126, no LFSR tie, disabled = 0
+    "tb_decode",   # thermometer f0..f(n-1), monotonic, registered with dith
+    "tb_pi",       # word steps for sign sequences in both gears, one decision a feedback period, saturation
+    "tb_acc",      # R7: mean units over 126 cycles = word, every fraction 0..63 at five integers, PRNG on and off
+    "tb_r2",       # R2: ramp through every integer code up and down; f and dith change on the same clk_acc edge
+])
+def test_testbench(tb, tmp_path):
+    src = ROOT / "tests/rtl" / f"{tb}.sv"
+    build = run([tool("verilator"), "--binary", "-j", "2", "--Mdir", str(tmp_path / "obj"), "--top-module", tb,
+                 str(src), *map(str, RTL)], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    sim = run([str(tmp_path / "obj" / f"V{tb}")], tmp_path)
+    out = sim.stdout + sim.stderr
+    print(out)
+    assert sim.returncode == 0 and f"PASS {tb}" in out and "FAIL" not in out, out
+
+
+def test_cosim_smoke(tmp_path):
+    """The d_cosim wrapper compiles with Icarus and drives the fine code in ngspice (benches/cosim/smoke.sp)."""
+    (tmp_path / "build/cosim").mkdir(parents=True)
+    src = [ROOT / "benches/cosim/fiel_loop_cosim.sv", *RTL]
+    build = run([tool("iverilog"), "-g2012", "-s", "fiel_loop_cosim", "-o", "build/cosim/fiel_loop.vvp",
+                 *map(str, src)], tmp_path)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    shutil.copy(ROOT / "benches/cosim/smoke.sp", tmp_path / "smoke.sp")
+    sim = run([tool("ngspice"), "-b", "smoke.sp"], tmp_path)
+    out = sim.stdout + sim.stderr
+    assert sim.returncode == 0 and "error" not in out.lower(), out
+    fig = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    assert fig["band_reset"] == pytest.approx(5) and fig["band_end"] == pytest.approx(5), fig
+    assert fig["f15_reset"] == pytest.approx(1.2) and fig["f16_reset"] == pytest.approx(0, abs=1e-6), fig
+    assert fig["code_start"] == pytest.approx(16), fig
+    # acquisition gear, 26 decisions a us of 2/64 each plus beta 32/64: about +1.3 units, then -1.7
+    assert fig["code_rise"] > 1.0 and fig["code_fall"] > 1.0, fig
+
+
+def test_no_latches(tmp_path):
+    """yosys (read_slang) synthesises fiel_loop with no latch: every flop is an always_ff with asynchronous reset."""
+    script = (f"read_slang {' '.join(map(str, RTL))} --top fiel_loop; synth -top fiel_loop; "
+              "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; "
+              "select -assert-none t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_PP_ t:$_DFFE_PN_; stat")
+    r = run([tool("yosys"), "-q", "-p", script], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
