@@ -3,7 +3,7 @@ FIEL dco: tuning table over coarse and fine codes, with BIAS, BUF and DIV as on 
 * Codes from ideal sources at 0 / {vdd}: band = coarse code (c0 LSB), nf = fine units on (f0..f(nf-1)).
 * Each code: alterparam, reset, tran from the same kick (.ic outp low, outn high); the frequency is 20 periods
 * of outp at vdco/2 after 10 periods of start-up, with a maximum step of 1/50 of the shortest period the code
-* can have and a stop time of 32.5 of its longest (bounds taken from the codes measured before it).
+* can have and a stop time of 31.8 of its longest (bounds taken from the codes measured before it).
 .param band=0 nf=0
 Vdco vdco 0 {vdco}
 Vdd vdd 0 {vdd}
@@ -57,33 +57,37 @@ Vdith dith 0 0
 .control
   set num_threads=1
   * fhi/flo: f_hi, f_lo of each band (MHz). Per code: tf, ts = bounds on its period (s); tmax = tf / 50
-  * (50 steps a cycle); stop at 32.5 ts (rise 31 of outp lies inside); tper = 20 periods after 10.
+  * (50 steps a cycle); stop at 31.8 ts (rise 31 of outp lies inside); tper = 20 periods after 10.
+  * every vector that outlives a tran is made here, before the first one (each tran opens a new plot)
   let fhi = vector(16)
   let flo = vector(16)
+  let fc = vector(6)
   let tf = 1 / 800e6
   let ts = 1 / 480e6
   let k = 0
+  let j = 0
+  let power_mw = 0
   while k < 16
     if k > 0
-      * band k starts below f_hi(k-1) and, with overlap, above f_lo(k-1)
+      * band k starts below f_hi(k-1) and, with overlap, above f_lo(k-1) (2 % allowed for a gap)
       let tf = 1e-6 / fhi[k-1]
-      let ts = 1.1e-6 / flo[k-1]
+      let ts = 1.02e-6 / flo[k-1]
     end
     foreach kn 0 32
       alterparam band=$&k
       alterparam nf=$kn
       reset
       let tmax = tf / 50
-      let tstop = 32.5 * ts
+      let tstop = 31.8 * ts
       tran $&tmax $&tstop 0 $&tmax
       let vh = 0.5 * v(vdco)[0]
       meas tran tper trig v(outp) val=$&vh rise=11 targ v(outp) val=$&vh rise=31
       let fmhz = 20 / tper / 1e6
       if $kn = 0
         let fhi[k] = fmhz
-        * fine 32 is at most 15 % slower than fine 0
+        * fine 32: at most 32 x 0.3 % slower than fine 0 (u0 <= 0.3 %), bound 11 %
         let tf = 1e-6 / fmhz
-        let ts = 1.15e-6 / fmhz
+        let ts = 1.11e-6 / fmhz
       else
         let flo[k] = fmhz
       end
@@ -91,7 +95,6 @@ Vdith dith 0 0
     let k = k + 1
   end
   * fine curves of bands 0 and 15 at fine 8, 16, 24 (0 and 32 are f_hi, f_lo); DCO power at band 0, fine 16
-  let fc = vector(6)
   let j = 0
   foreach kb 0 15
     let tf = 1e-6 / fhi[$kb]
@@ -101,7 +104,7 @@ Vdith dith 0 0
       alterparam nf=$kn
       reset
       let tmax = tf / 50
-      let tstop = 32.5 * ts
+      let tstop = 31.8 * ts
       tran $&tmax $&tstop 0 $&tmax
       let vh = 0.5 * v(vdco)[0]
       meas tran tper trig v(outp) val=$&vh rise=11 targ v(outp) val=$&vh rise=31
@@ -153,7 +156,8 @@ Vdith dith 0 0
   * mean gains for the loop: MHz per fine unit at band 0 mid code, MHz per coarse step (band 0 to 15, fine 0)
   let kfine_mhz = (fc[0] - fc[2]) / 16
   let kcoarse_mhz = (fhi[0] - fhi[15]) / 15
-  print u0_pct kfine_mhz kcoarse_mhz power_mw
+  print u0_pct kfine_mhz kcoarse_mhz
+  print power_mw
   let f_b00_n00_mhz = fhi[0]
   let f_b00_n08_mhz = fc[0]
   let f_b00_n16_mhz = fc[1]

@@ -1,7 +1,7 @@
 FIEL div: division ratio for N = 16, 17, 18 at 468 and 600 MHz, fb edges, delay and power
 * ckin from a {vdd} pulse source with 60 ps edges; p0..p3 from {vdd} levels; 10 fF on each output
 * (PFD, the logic's bridges, the counter). Each run measures fb over four periods after two to settle
-* (the divider has no reset: the first periods show that it starts from whatever state the supply gives it).
+* (uic: every node starts at 0 V with the supply on; the divider has no reset and must divide right from there).
 .param fck=468e6 p0v=0 p1v=0 p2v=0 p3v=0
 Vdd vdd 0 {vdd}
 Vck ckin 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fck-60p} {1/fck})
@@ -18,7 +18,7 @@ Ccnt ck_cnt 0 10f
   * Each tran opens a new plot: vh and tck are set again after each; figures are printed as they come,
   * and the 600 MHz ratios are kept in variables for fmax_ok.
   * ---- 468 MHz (period 2.137 ns), 50 steps a cycle; N = 16
-  tran 43p 300n 0 43p
+  tran 43p 300n 0 43p uic
   let tck = 1 / 468e6
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
@@ -28,7 +28,7 @@ Ccnt ck_cnt 0 10f
   * ---- N = 17
   alterparam p0v=1
   reset
-  tran 43p 320n 0 43p
+  tran 43p 320n 0 43p uic
   let tck = 1 / 468e6
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
@@ -39,7 +39,7 @@ Ccnt ck_cnt 0 10f
   alterparam p0v=0
   alterparam p1v=1
   reset
-  tran 43p 340n 0 43p
+  tran 43p 340n 0 43p uic
   let tck = 1 / 468e6
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
@@ -64,7 +64,7 @@ Ccnt ck_cnt 0 10f
   alterparam fck=600e6
   alterparam p1v=0
   reset
-  tran 33p 240n 0 33p
+  tran 33p 240n 0 33p uic
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
   meas tran t2 when v(fb)=$&vh rise=7
@@ -72,7 +72,7 @@ Ccnt ck_cnt 0 10f
   set ok16 = "$&ok"
   alterparam p0v=1
   reset
-  tran 33p 250n 0 33p
+  tran 33p 250n 0 33p uic
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
   meas tran t2 when v(fb)=$&vh rise=7
@@ -81,7 +81,7 @@ Ccnt ck_cnt 0 10f
   alterparam p0v=0
   alterparam p1v=1
   reset
-  tran 33p 265n 0 33p
+  tran 33p 265n 0 33p uic
   let vh = v(vdd)[1] / 2
   meas tran t1 when v(fb)=$&vh rise=3
   meas tran t2 when v(fb)=$&vh rise=7

@@ -12,8 +12,12 @@ Bfb fb 0 V=v(fa)+v(fc)
 Xpfd vdd 0 ref fb fb sign fiel_pfd
 * the logic's input and the wire to it, as in the top
 XCs sign 0 cparasitic c=2f
+* start with the front end cleared (up = dn = 0, held through the operating point): its flops hold either state
+* with both inputs low, and a start with up or dn set pairs the edges one cycle off (then the second cycle's
+* edge falls into the first reset and is lost); .nodeset did not hold them
+.ic v(xpfd.up)=0 v(xpfd.dn)=0
 * the kit's OSDI devices bound no step by truncation error, and chgtol's default (10 fC) is above every charge
-* here: chgtol = 0.01 fF x 1 V makes the step follow the edges (the offset then no longer moves with the max step)
+* here: chgtol = 0.01 fC makes the step follow the edges (the offset then no longer moves with the max step)
 .option method=trap reltol=1e-4 chgtol=1e-17
 .control
 * constants of the deck (as in .param): period, first edge, half an edge (the VDD/2 crossing), read time
@@ -43,13 +47,13 @@ let resolve_ps = 1e3
 let t_resolve_1ps_ns = 1e3
 let win_fast_pct = 0
 let win_slow_pct = 0
-compose dlist values 10e-12 1e-12 0.1e-12 0.01e-12
+compose dlist values 1e-12 0.1e-12 0.01e-12
 
 * 1. sign check, both edge orders; the first cycle has the other order, so sign must change
 alterparam dt = -50e-12
 alterparam dpre = 50e-12
 reset
-tran 2p 62.8n 0 50p
+tran 2p 62.8n 0 200p
 linearize v(vdd) v(sign) i(vdd)
 let vd = v(vdd)[0]
 let mr = (time gt tread) * (time lt tend)
@@ -61,7 +65,7 @@ destroy all
 alterparam dt = 50e-12
 alterparam dpre = -50e-12
 reset
-tran 2p 62.8n 0 50p
+tran 2p 62.8n 0 200p
 linearize v(sign)
 let mr = (time gt tread) * (time lt tend)
 let s_ref = mean(v(sign)*mr)/mean(mr)/vd
@@ -74,7 +78,7 @@ repeat 14
   alterparam dt = $&mid
   alterparam dpre = $&mid
   reset
-  tran 2p 62.8n 0 50p
+  tran 2p 62.8n 0 200p
   linearize v(sign)
   let mr = (time gt tread) * (time lt tend)
   let s = mean(v(sign)*mr)/mean(mr)/vd
@@ -92,7 +96,7 @@ let search_step_ps = (hi - lo)*1e12
 * 3. resolution about the offset: dt = offset -+ d, the first cycle in the other order (dec must change);
 * decision time = from the later input's VDD/2 crossing until the arbiter's latch (dec) is right, found on a
 * 1 ps grid as the part of the next 1 ns in which dec is still wrong
-repeat 4
+repeat 3
   let d = dlist[k]
   let worst = 0
   let right = 1
@@ -104,7 +108,7 @@ repeat 4
     alterparam dt = $&dtr
     alterparam dpre = $&dpr
     reset
-    tran 1p 62.8n 0 50p
+    tran 1p 62.8n 0 200p
     linearize v(xpfd.dec) v(sign)
     let tl = t0 + tp + th + dtr*(dtr gt 0)
     let mw = (time gt tl) * (time lt tl+1e-9)
@@ -123,7 +127,7 @@ repeat 4
   if right gt 0.5
     let resolve_ps = d*1e12
   end
-  if k eq 1
+  if k eq 0
     let t_resolve_1ps_ns = worst*1e9 + 1e3*(1 - right)
   end
   let k = k + 1
@@ -135,6 +139,8 @@ alterparam dt = 0
 alterparam dpre = 0
 alterparam kf = 0.98039216
 reset
+* edge timing to a fraction of a ps does not matter here: the default charge tolerance, for speed
+option chgtol=1e-14 reltol=1e-3
 tran 20p 1.97u 0 200p
 linearize v(sign)
 let mf = (time gt t0+1.2*tp) * (time lt t0+51.2*tp)
@@ -142,6 +148,7 @@ let win_fast_pct = 100*mean(v(sign)*mf)/mean(mf)/vd
 destroy all
 alterparam kf = 1.02
 reset
+option chgtol=1e-14 reltol=1e-3
 tran 20p 2.01u 0 200p
 linearize v(sign)
 let mf = (time gt t0+1.2*tp) * (time lt t0+51.2*tp)

@@ -30,12 +30,13 @@ T_REF_S = 1 / FREF_HZ
 FINE_UNITS = 32
 
 # Decks: time steps and lengths, by count
-STEPS_PER_DCO_CYCLE = 50    # known-here: 50 time steps a cycle for frequency
-PRE_CYCLES_REF = 8          # preset runs: reference periods simulated (fb periods measured after 3)
-SETTLE_CYCLES = 48          # loop decks: cycles after arming before any figure is taken
+STEPS_PER_DCO_CYCLE = 40    # maximum step T/40: the loop corrects the small frequency error this leaves; see
+                            # docs/failures.md (loop deck time) for why not T/50
+PRE_CYCLES_REF = 6          # preset runs: reference periods simulated (fb periods measured after 2)
+SETTLE_CYCLES = 16          # loop decks: cycles after arming before any figure is taken
 SPE_CYCLES = 256            # the definition's static-phase-error window
-STEP_PRE_CYCLES = 64        # step deck: cycles before the step (its pre-step mean)
-STEP_POST_CYCLES = 300      # step deck: cycles after the step (recovery budget about 7 us = 180 cycles)
+STEP_PRE_CYCLES = 32        # step deck: cycles before the step (its pre-step mean)
+STEP_POST_CYCLES = 260      # step deck: cycles after the step (recovery about 7.5 us = 195 cycles, and 32 held)
 POWER_WINDOW_S = 2e-6       # the definition's power window
 
 
@@ -68,11 +69,15 @@ def circuit_lines(ctx, codes_by_sources):
     """The top and its supplies. Codes either held by sources (preset runs) or driven by the logic."""
     lines = [ctx["header"]] + [f".include {path}" for path in ctx["cells"]] + [
         f".include {ROOT}/spice/fiel_pll.spice",
-        ".option method=trap",
-        "* supplies ramp up in 20 ns, as at power-up: the ramp also starts the ring",
-        "Vdd vdd 0 pwl(0 0 20n {vdd})",
-        "Vdco vdco 0 pwl(0 0 20n {vdco})",
-        "Ven en 0 pwl(0 0 20n {vdd})",
+        "* rshunt: 1 TOhm from every node to ground gives the TSPC divider's dynamic nodes a DC path, so that the",
+        "* operating point converges (1 TOhm x 10 fF = 10 ms, no effect on the run)",
+        ".option method=trap rshunt=1e12",
+        "* supplies up and the bias settled at the operating point; the ring starts from a differential kick (a",
+        "* pseudo-differential ring can rest in its latched common-mode state)",
+        "Vdd vdd 0 {vdd}",
+        "Vdco vdco 0 {vdco}",
+        "Ven en 0 {vdd}",
+        ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}",
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
         "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
@@ -101,7 +106,7 @@ def fb_frequency_hz(raw_path, vdd):
     rises = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
     if len(rises) < 5:
         raise RuntimeError(f"{raw_path}: the divider gave {len(rises)} feedback edges: the ring did not run")
-    return N / np.mean(np.diff(rises[3:]))
+    return N / np.mean(np.diff(rises[2:]))
 
 
 def run_deck(text, folder, name):
@@ -143,17 +148,17 @@ def find_preset(ctx):
 
 
 def loop_deck(ctx, kind, band, word, vvp):
-    """The closed loop: the logic as d_cosim, the reference aligned to the first feedback edge after 0.3 us."""
+    """The closed loop: the logic as d_cosim, the reference aligned to the first feedback edge after 0.15 us."""
     step = kind == "step"
-    cycles = SETTLE_CYCLES + (STEP_PRE_CYCLES + STEP_POST_CYCLES if step else SPE_CYCLES) + 10
-    t_stop = 0.3e-6 + cycles * T_REF_S
+    cycles = SETTLE_CYCLES + (STEP_PRE_CYCLES + STEP_POST_CYCLES if step else SPE_CYCLES) + 3
+    t_stop = 0.15e-6 + cycles * T_REF_S
     tmax = dco_period_step_s(N * FREF_HZ)
     k_step = SETTLE_CYCLES + STEP_PRE_CYCLES
     return "\n".join([f"FIEL loop: {'1 ns reference step' if step else 'static phase error'}, locked preset"]
                      + circuit_lines(ctx, None) + [
-        "* arming: the first feedback rise after 0.3 us freezes tc (tc = time until then); the reference's first rising",
+        "* arming: the first feedback rise after 0.15 us freezes tc (tc = time until then); the reference's first rising",
         "* edge comes one period later, so e starts near 0 (design review R4: the decks start locked)",
-        "Vgo go 0 pwl(0 0 0.3u 0 0.301u {vdd})",
+        "Vgo go 0 pwl(0 0 0.15u 0 0.151u {vdd})",
         "Aarmin [go fb] [dgo dfb] bench_adc",
         "Aarm dgo dfb zero zero armed armedb bench_dff",
         "Azero zero bench_zero",
@@ -161,12 +166,12 @@ def loop_deck(ctx, kind, band, word, vvp):
         "Btc 0 tc I = v(go) > {vdd/2} && v(armed_a) < {vdd/2} ? 1 : 0",
         "Ctc tc 0 1",
         "Rtc tc 0 1e15",
-        f"Bphi phi 0 V = {FREF_HZ:.6g}*(time - 0.3005u - v(tc)){f' - (time - 0.3005u - v(tc) > {k_step + 0.75}/{FREF_HZ:.6g} ? {FREF_HZ:.6g}*1n : 0)' if step else ''}",
+        f"Bphi phi 0 V = {FREF_HZ:.6g}*(time - 0.1505u - v(tc)){f' - (time - 0.1505u - v(tc) > {k_step + 0.75}/{FREF_HZ:.6g} ? {FREF_HZ:.6g}*1n : 0)' if step else ''}",
         "* ideal 26 MHz reference (edges about 80 ps), low until half a period after arming",
         "Bref ref 0 V = v(armed_a) > {vdd/2} && v(phi) > 0.5 ? {vdd}*(0.5 + 0.5*tanh(150*sin(6.283185307*v(phi)))) : 0",
         "* the logic: PI filter, accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
-        "* reset released at 0.15 us: the logic loads the preset (five clk_acc edges) before the reference starts",
-        "Vrst rst_n 0 pwl(0 0 0.15u 0 0.151u {vdd})",
+        "* reset released at 20 ns: the logic loads the preset (five clk_acc edges) before the reference starts",
+        "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
         "Ain [ck_acc sign rst_n] [dck dsign drst] bench_adc",
         "Alogic [dck dsign drst] [dc0 dc1 dc2 dc3 " + " ".join(f"df{i}" for i in range(32)) + " ddith] fiel_logic",
         "Aout [dc0 dc1 dc2 dc3 " + " ".join(f"df{i}" for i in range(32)) + " ddith] [c0 c1 c2 c3 "

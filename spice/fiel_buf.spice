@@ -1,5 +1,5 @@
 * fiel_buf: output buffer, the DCO's 0..vdco pseudo-differential swing to 1.2 V rail to rail.
-* inp/inn each see one small vdco inverter (equal loads, about 2.2 fF each: the ring stays balanced). A weak
+* inp/inn each see one small vdco inverter (equal loads, about 3 fF each: the ring stays balanced). A weak
 * cross-coupled pair after each of the two first stages aligns the two phases, so that a trip point away from
 * the input's midpoint moves both edges alike and leaves the duty cycle at 50 %. ck_out (1 pF) and ck_div
 * (the divider's ckin) both rise with inp.
