@@ -128,13 +128,19 @@ def measure_codes(ctx, points):
 
 
 def find_preset(ctx):
-    """Band whose mid-code frequency is nearest N fref (bands fall in frequency with the code), then the fine word."""
+    """Band whose mid-code frequency is nearest N fref (bands fall in frequency with the code), then the fine word.
+
+    The bands are searched two codes a round (two runs side by side): each round keeps the interval between the
+    last band above the target and the first below it.
+    """
     target = N * FREF_HZ
     lo, hi, table = 0, 15, {}
-    while hi - lo > 1:                       # f(b, 16) falls with b: bisect for the two bands around the target
-        mid = (lo + hi) // 2
-        table |= measure_codes(ctx, [(mid, 16)])
-        lo, hi = (mid, hi) if table[(mid, 16)] > target else (lo, mid)
+    while hi - lo > 1:
+        inner = sorted({lo + (hi - lo) * k // 3 for k in (1, 2)} - {lo, hi}) or [(lo + hi) // 2]
+        table |= measure_codes(ctx, [(b, 16) for b in inner])
+        above = [b for b in inner if table[(b, 16)] > target]
+        below = [b for b in inner if table[(b, 16)] <= target]
+        lo, hi = (max(above) if above else lo), (min(below) if below else hi)
     table |= measure_codes(ctx, [(b, 16) for b in (lo, hi) if (b, 16) not in table])
     band = min((lo, hi), key=lambda b: abs(table[(b, 16)] - target))
     table |= measure_codes(ctx, [(band, 8), (band, 24)])

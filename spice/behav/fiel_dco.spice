@@ -17,6 +17,9 @@ Bc c vss V = (v(c0)+2*v(c1)+4*v(c2)+8*v(c3))/{vlogic}
 Bph vss ph I = time > 0 ? {f0_hz}/(1 + {kc}*v(c) + {ku}*v(n)) : 0
 Rph ph vss 1e15
 Cph ph vss 1 ic=0
-Bp outp vss V = v(vdco)*(0.5 + 0.5*tanh(8*sin(6.283185307*v(ph))))
-Bm outn vss V = v(vdco)*(0.5 - 0.5*tanh(8*sin(6.283185307*v(ph))))
+* 100 Ohm outputs: a deck's initial condition on outp/outn (the transistor ring's kick) is then consistent
+Bp op vss V = v(vdco)*(0.5 + 0.5*tanh(8*sin(6.283185307*v(ph))))
+Bm om vss V = v(vdco)*(0.5 - 0.5*tanh(8*sin(6.283185307*v(ph))))
+Rp op outp 100
+Rm om outn 100
 .ends fiel_dco

@@ -33,7 +33,49 @@ divider chain, a constant-gm bias and an inverter output buffer.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the runs named beside them (`signoff sim signoff/fiel.toml BENCH --corner C` unless said); every
+block is a first-cut schematic with estimated wire loads, not yet drawn. The sign-off verdict is that of `make test`.
+
+| row (limit) | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|
+| range_high: f_max >= 468 MHz | 570.2 | 557.3 | 571.1 | dco bench | met |
+| range_low: f_min <= 416 MHz | 355.7 | 356.3 | 364.3 | dco bench | met |
+| band_overlap >= 0.25 fine range | 0.552 | 0.418 | 0.651 | dco bench | met |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps | | | pfd bench, seeds 1-30 (LOOP_NOTE_PFD) | met |
+| static_phase_error -80..80 ps | LOOP_SPE | | | loop bench | LOOP_STATUS |
+| power <= 70 mW (tt; stretch 40) | LOOP_POWER | | | loop bench (spe deck, 2 us locked) | LOOP_STATUS |
+| recovery after a 1 ns step (recovery_agreement waits for the model) | LOOP_REC | | | loop bench (step deck) | pending (issue B) |
+| jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
+| supply_step_shift | | | | LDO not built | pending (issue D) |
+| logic_tests, setup/hold slack, DRC, logic power | | | | logic bench and flow not built | pending (issues B, D) |
+
+Block figures (no row of their own):
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| ring spread S = f(ff_cold)/f(ss_hot), band 0 fine 0 / band 15 fine 32 | 1.025 / 1.022 | | | dco bench at the three corners (`make spread`) |
+| R1: 1 + 32 u0 (1 + 15 s) against 1.15 S = 1.179 | 1.623 | 1.576 | 1.585 | dco bench |
+| fine step u0 in band 0 (%) | 0.235 | 0.177 | 0.269 | dco bench |
+| fine step u in the band of 468 MHz (%) | | 0.159 (band 4), 0.154 (band 5) | | dco bench |
+| DCO power, band 0 fine 16 (mW) | 0.882 | 0.899 | 0.851 | dco bench |
+| ib_dco (uA) | 50.04 | 61.33 | 44.37 | bias bench |
+| ib_dco shift for VDD 1.14 -> 1.20 V (%, R3) | 0.136 | 0.154 | 0.125 | bias bench |
+| bias power (uW, with ib_dco's 50 uA from vdco) | 80.2 | 93.3 | 74.9 | bias bench |
+| bias start-up from a 1 us VDD ramp (us from the ramp's start) | 1.07 | 1.39 | 1.01 | bias bench |
+| PFD: 1 ps decided within (ns) | 0.422 | 0.611 | 0.288 | pfd bench, nominal (`--samples 0`) |
+| PFD power at 26 MHz (uW) | 8.46 | 7.52 | 9.58 | pfd bench, nominal |
+| divider: N = 16, 17, 18 exact, 600 MHz | yes | yes | yes | div bench |
+| divider power at 468 MHz, N = 18 (uW) | 40.0 | 36.2 | 45.1 | div bench |
+| buffer duty at 468 MHz (%) | 49.71 | 49.55 | 49.92 | buf bench |
+| buffer power with 1 pF at 468 MHz (mW) | 0.831 | 0.747 | 0.921 | buf bench |
+
+Tracking gains (design review R8, rtl/fiel_pi.sv): beta = 4/64 fine unit a decision, alpha = 1/256 (beta/16);
+acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.93 MHz a fine unit in band 5 at tt (the loop bench's
+preset runs), beta moves the feedback edge by 4/64 x 0.93 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
+
+Behavioural loop first, then one block at a time (`make behav TRANSISTOR=...`, tt): SWAP_TABLE
+
+Simulation time: LOOP_TIME
 
 ## Set-up and use
 

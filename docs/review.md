@@ -16,3 +16,18 @@ given), **pending** (listed in signoff/pending under the key given, with the iss
 | R8 tracking gains | fiel_pi's tracking beta = 4 fractional LSB, alpha = beta/16 (rtl/fiel_pi.sv); loop bench kfine_mhz and e_rms_ps at tt; model bandwidth and jitter by source pending | built (gains, transistor loop): RESULT_R8; model pending (issue B) |
 | R9 band hop | model and cocotb cases with a temperature ramp | pending `logic/band_hop` (issue B) |
 | R10 dither noise | model jitter by source and the spur sweep over fractional codes | pending `model`, `test/spur_sweep` (issue B) |
+
+## Second review of the plan (cases 1-6)
+
+Six cases found by reading the plan, nothing simulated. Each was checked against the plan and the parts built here;
+every one holds for the plan. The parts they concern are not built yet, so each rule is written into that part's row
+of signoff/pending, and the case waits there for the issue that builds the part.
+
+| case | what holds | rule for the part | status |
+|---|---|---|---|
+| 1 band-search target at N = 17 | the first 2/3 cell divides by 3 once per feedback period when p0 = 1, so it gives floor(N/2) pulses per N DCO cycles (8 at N = 17), not N/2; a target of W x N/2 aims 6 % high (the div bench shows the same chain: fb high 8 and low 10 ckin periods at N = 18) | target count W x floor(N/2); the model's ck_cnt follows the real cell sequence; the search tested at N = 16, 17, 18 | pending `logic/fiel_band_search` (issue B) |
+| 2 "never the same band twice" after warm-up and cool-down | nothing in the plan clears the record of visited bands, and loss of lock only selects acquisition gains | clear the record each time lock is regained; a logic case drifting out of a band and back | pending `logic/band_hop` (issue B) |
+| 3 LDO, bandgap-source and bias noise missing from the jitter budget | the budget and the model bench's measurements have no supply or bias term; the DCO's measured sensitivities (d ln f / d ln vdco = 0.23, d ln f / d ln I = 0.61 at tt, dco exploration runs) are the paths | LDO (with rbg) and BIAS noise in the model through those sensitivities, a line in the jitter budget, a noise limit on the LDO | pending `model/supply_noise` (issues B, D) |
+| 4 start-up time assumed, never measured | no bench starts BIAS, LDO and DCO from 0 V; the bias bench now measures BIAS alone from a 0 V ramp (startup_us 1.0-1.4 us from the start of a 1 us ramp) | a transistor start-up run of BIAS, LDO and DCO from 0 V at each corner with rbg, feeding lock_time and the sequencer's wait | pending `run/startup` (issues B, D) |
+| 5 loss of lock missed under cycle slips | a run of equal signs is broken by slips; the PFD built here loses at most one cycle per slip at 2 % error (pfd bench: win_fast_pct 98-100 %, win_slow_pct 97.9-99.3 %), so a slipping loop still gives mixed signs | also trip on the net sign count over a fixed window; tests at 2-12 % frequency error with a slipping PFD model | pending `logic/fiel_lock` (issue B) |
+| 6 spur judged only at the fractions visited | a locked run settles near one fraction; at 30/64 the dither line is outside 13 MHz | spur_dbc as the worst over all 64 fractions at each corner (small offsets of the DCO table in the model); "PRNG held" run at a small fraction | pending `fiel:spec:spur`, `fault/prng_held` (issue B) |
