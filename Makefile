@@ -11,10 +11,10 @@ all: lock plots ## install the Python requirements, lock the loop at typical and
 deps: ## install the Python packages that the project imports
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-lock: deps ## lock the transistor loop at tt from a preset (the loop bench at one corner)
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+lock: deps ## lock the transistor loop at tt from a preset (the loop bench, outside the sign-off: over an hour)
+	$(PYTHON) -m fiel.bench loop --corner tt
 
-plots: deps ## tuning curves (dco bench at tt) and the lock transient (last loop run) into docs/plots
+plots: deps ## tuning curves (dco bench at tt) and the lock transient (the last `make lock`) into docs/plots
 	signoff sim $(SIGNOFF_CONFIG) dco --corner tt
 	$(PYTHON) -m fiel.plots
 

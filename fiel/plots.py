@@ -3,12 +3,17 @@
   tuning_tt.png  the dco bench at tt: each band's fine range (f_hi, f_lo), and the fine curves of bands 0 and 15
                  (`signoff sim signoff/fiel.toml dco --corner tt`)
   lock_tt.png    the loop bench at tt: phase error e per reference cycle and the fine units on, against time, for
-                 the static-phase-error deck and the 1 ns step deck (`signoff sim signoff/fiel.toml loop --corner tt`)
+                 the static-phase-error deck and the 1 ns step deck (`make lock`: python -m fiel.bench loop --corner tt,
+                 in build/bench/loop-tt)
 
-`python -m fiel.plots` writes both; a missing run is an error, never an empty plot.
+`python -m fiel.plots` writes both from the `signoff sim` runs; `python -m fiel.plots --runs DIR --command TEXT`
+takes them from another signoff output folder (DIR holds dco/tt and loop/tt, as build/signoff/fiel/spec of a
+`signoff run`) and names TEXT as the run in the captions. A missing run is an error, never an empty plot.
 """
+import argparse
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -22,9 +27,11 @@ SIM = kit.ROOT / "build/signoff"
 OUT = kit.ROOT / "docs/plots"
 
 
-def tuning(corner="tt"):
-    log = SIM / f"fiel.sim.dco/spec/dco/{corner}/run.log"
-    figures = printed.parse_figures(log.read_text())
+def tuning(corner="tt", folder=None, command=None):
+    log = (folder or SIM / "fiel.sim.dco/spec") / f"dco/{corner}/run.log"
+    # the log also holds each code's intermediate measures (tper, ...): read the table's figures alone
+    figures = printed.parse_figures("\n".join(line for line in log.read_text().splitlines()
+                                              if re.match(r"\s*f_(hi|lo|b\d\d)_", line)))
     bands = sorted({int(m[1]) for name in figures if (m := re.fullmatch(r"f_hi_b(\d\d)_mhz", name))})
     if len(bands) != 16:
         raise RuntimeError(f"{log}: f_hi of {len(bands)} bands, 16 expected")
@@ -32,7 +39,7 @@ def tuning(corner="tt"):
     for b in bands:
         left.plot([b, b], [figures[f"f_lo_b{b:02d}_mhz"], figures[f"f_hi_b{b:02d}_mhz"]], lw=5, color="tab:blue")
     left.axhspan(416, 468, color="tab:orange", alpha=0.2, label="416-468 MHz")
-    left.set(xlabel="coarse band", ylabel="MHz", title=f"bands: fine 0..32 ({corner})")
+    left.set(xlabel="coarse band", ylabel="MHz", title=f"bands: fine 0..32 ({corner})", xticks=range(0, 16, 3))
     left.legend(loc="upper right", fontsize=8)
     for b in (0, 15):
         points = sorted((int(m[1]), value) for name, value in figures.items()
@@ -43,13 +50,14 @@ def tuning(corner="tt"):
         right.plot(n, f, "o-", label=f"band {b}")
     right.set(xlabel="fine units on", ylabel="MHz", title="fine curves")
     right.legend(fontsize=8)
-    fig.suptitle("FIEL DCO tuning, transistors: signoff sim signoff/fiel.toml dco --corner " + corner, fontsize=9)
+    fig.suptitle("FIEL DCO tuning, transistors: "
+                 + (command or f"signoff sim signoff/fiel.toml dco --corner {corner}"), fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / f"tuning_{corner}.png", dpi=90)
 
 
-def lock(corner="tt"):
-    folder = SIM / f"fiel.sim.loop/spec/loop/{corner}"
+def lock(corner="tt", folder=None, command=None):
+    folder = folder / f"loop/{corner}" if folder else kit.ROOT / f"build/bench/loop-{corner}"
     vdd = kit.corners()[corner]["vdd"]
     fig, axes = plt.subplots(2, 2, figsize=(9, 5), sharex="col")
     for column, kind in enumerate(("spe", "step")):
@@ -63,15 +71,24 @@ def lock(corner="tt"):
         units = [np.mean(v["v(code)"][a:b]) for a, b in zip(cycles[:-1], cycles[1:])]
         axes[1, column].plot(t_ref[:-1] * 1e6, units, lw=0.8, color="tab:green")
         axes[1, column].set(xlabel="time (us)", ylabel="fine units on")
-    fig.suptitle("FIEL transistor loop at 468 MHz: signoff sim signoff/fiel.toml loop --corner " + corner, fontsize=9)
+    fig.suptitle("FIEL transistor loop at 468 MHz: "
+                 + (command or f"python -m fiel.bench loop --corner {corner}"), fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / f"lock_{corner}.png", dpi=90)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fiel.plots", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--runs", type=Path, help="a signoff output folder holding dco/tt and loop/tt")
+    parser.add_argument("--command", help="the command that made those runs, for the captions")
+    parser.add_argument("--only", choices=["tuning", "lock"], help="one plot")
+    args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning()
-    lock()
+    if args.only in (None, "tuning"):
+        tuning(folder=args.runs, command=args.command)
+    if args.only in (None, "lock"):
+        lock(folder=args.runs, command=args.command)
     return 0
 
 

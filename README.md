@@ -41,10 +41,10 @@ block is a first-cut schematic with estimated wire loads, not yet drawn. The sig
 | range_high: f_max >= 468 MHz | 570.2 | 557.3 | 571.1 | dco bench | met |
 | range_low: f_min <= 416 MHz | 355.7 | 356.3 | 364.3 | dco bench | met |
 | band_overlap >= 0.25 fine range | 0.552 | 0.418 | 0.651 | dco bench | met |
-| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps | | | pfd bench, seeds 1-30 (LOOP_NOTE_PFD) | met |
-| static_phase_error -80..80 ps | LOOP_SPE | | | loop bench | LOOP_STATUS |
-| power <= 70 mW (tt; stretch 40) | LOOP_POWER | | | loop bench (spe deck, 2 us locked) | LOOP_STATUS |
-| recovery after a 1 ns step (recovery_agreement waits for the model) | LOOP_REC | | | loop bench (step deck) | pending (issue B) |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps (mean 0.42 ps) | | | pfd bench, seeds 1-30, in `make test` (signoff run signoff/fiel.toml) of commit 212fc14 | met |
+| static_phase_error -80..80 ps | not measured | | | loop bench: its decks ran over 70 min of CPU without finishing (CI run of commit 212fc14) | pending |
+| power <= 70 mW (tt; stretch 40) | not measured (blocks: about 1.8 mW, below) | | | loop bench | pending |
+| recovery after a 1 ns step (recovery_agreement waits for the model) | not measured | | | loop bench (step deck) | pending (issue B) |
 | jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
 | supply_step_shift | | | | LDO not built | pending (issue D) |
 | logic_tests, setup/hold slack, DRC, logic power | | | | logic bench and flow not built | pending (issues B, D) |
@@ -73,9 +73,24 @@ Tracking gains (design review R8, rtl/fiel_pi.sv): beta = 4/64 fine unit a decis
 acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.93 MHz a fine unit in band 5 at tt (the loop bench's
 preset runs), beta moves the feedback edge by 4/64 x 0.93 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
 
-Behavioural loop first, then one block at a time (`make behav TRANSISTOR=...`, tt): SWAP_TABLE
+Behavioural loop first, then one block at a time (`make behav TRANSISTOR=...`, tt):
 
-Simulation time: LOOP_TIME
+| blocks as transistors (the rest behavioural) | locked | spe (ps) | recovery after 1 ns (us) | power (mW) |
+|---|---|---|---|---|
+| none | yes | 9.08 | 8.13 | 0.06 |
+| bias | yes | 9.53 | 7.66 | 0.08 |
+| bias, buf | yes | 9.07 | 7.28 | 0.91 |
+| bias, buf, div | not known: both decks stopped unfinished after 25 min (the run's own time limit), then again after 22 min (to free cores for CI) | | | |
+| bias, buf, div, pfd | not known: both decks stopped unfinished after 47 min, to free cores for CI | | | |
+| all five (the loop bench) | not known: preset found (band 5, fine word 14.16 at tt; 7.95 at ss_hot; 19.56 at ff_cold), decks stopped unfinished by the bench limit (60 min, `signoff sim signoff/fiel.toml loop --corner tt`) and again past 70 min of CPU (CI run of commit 212fc14) | | | |
+
+(Power: the behavioural bias sinks its 60 uA from the supplies, the other stand-ins draw nothing.)
+
+Simulation time, as seen (8 cores, other runs alongside): the dco bench 12.9-16.4 min a corner; the pfd bench about
+3.5 min a sample; the loop bench's preset runs about 8 min a corner; one transistor loop deck more than 70 min of
+CPU, against the 25 minutes the issue allows, so the loop bench is not in `signoff run` yet and the whole run takes
+about 35 minutes without it. The cause and the way out are in docs/failures.md (loop deck time): 352 PSP instances,
+two thirds of them in the divider and the detector.
 
 ## Set-up and use
 

@@ -17,8 +17,12 @@ iterations a time point and about 24,000 time points a microsecond (preset run o
 iterations, 66 s of load time). A larger maximum step does not help: T/20 cut the points to 62 % but raised the
 iterations a point to 6.7 (20143 in all). Fix, first part: the decks start from the operating point with the bias
 settled (rshunt for the divider's dynamic nodes) instead of a supply ramp, arm after 0.15 us instead of 0.3 us, and
-settle 16 cycles instead of 48; the bench's limit is 110 minutes. Not fixed: the deck still takes about an hour; the
-divider and the detector, two thirds of the devices, are the place to cut (listed in signoff/pending).
+settle 16 cycles instead of 48; the bench's limit is 110 minutes. Not fixed: in the CI run of commit 212fc14
+(`bash .ci/run` on a clean clone, eight cores shared with the dco and pfd benches) the six decks of the three corners
+were past 70 minutes of CPU each, still unfinished, 85 minutes into the run; the bench's 110-minute limit and the CI
+run's 120 minutes would not hold. The loop bench is therefore out of `signoff run` for now (its rows pending, `make
+lock` runs it at tt); the divider and the detector, two thirds of the devices, are the place to cut
+(speed/loop_deck in signoff/pending).
 
 **Preset from a supply ramp was wrong.** Symptom: the preset runs' DCO frequency rose from 209 to 542 then fell to
 451 MHz over the first 0.3 us (band 6, fine 16, tt). Cause: with supplies ramped from 0 V, the constant-gm bias takes
