@@ -88,8 +88,9 @@ Behavioural loop first, then one block at a time (`make behav TRANSISTOR=...`, t
 
 Simulation time, as seen (8 cores, other runs alongside): the dco bench 12.9-16.4 min a corner; the pfd bench about
 3.5 min a sample; the loop bench's preset runs about 8 min a corner; one transistor loop deck more than 70 min of
-CPU, against the 25 minutes the issue allows, so the loop bench is not in `signoff run` yet and the whole run takes
-about 35 minutes without it. The cause and the way out are in docs/failures.md (loop deck time): 352 PSP instances,
+CPU, against the 25 minutes the issue allows, so the loop bench is not in `signoff run` yet. Without it, the CI run
+of commit 7ef767c (`bash .ci/run` on a clean clone) took about 20 minutes: pytest 43 s, the spec check 1066 s,
+ending SIGNOFF OPEN with every miss on signoff/pending. The cause and the way out are in docs/failures.md (loop deck time): 352 PSP instances,
 two thirds of them in the divider and the detector.
 
 ## Set-up and use
@@ -97,10 +98,12 @@ two thirds of them in the divider and the detector.
 Two commands do all set-up on a fresh machine of this project's kind (ngspice 45 with the IHP OSDI models and XSPICE
 d_cosim, Icarus Verilog, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
-    make          # installs the Python requirements, locks the transistor loop at tt, writes docs/plots
+    make          # installs the Python requirements, runs the transistor loop at tt from its preset, writes docs/plots
     make test     # pytest, then `signoff run signoff/fiel.toml`, then prints signoff/pending
 
-`make help` lists the rest: `make sim BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the
+`make` takes hours as the loop stands (two decks of more than 70 minutes of CPU each, side by side); no run of it
+has finished yet, so docs/plots holds the tuning curves alone and lock_tt.png is still to come. `make help` lists
+the rest: `make sim BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the
 dco bench at the three corners and prints the ring spread S (design review R1); `make behav` closes the loop on the
 behavioural stand-ins; `make tables` re-sweeps the device tables.
 
