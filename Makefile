@@ -4,14 +4,14 @@ BENCH  ?= dco
 CORNER ?= tt
 SIGNOFF_CONFIG := signoff/fiel.toml
 
-.PHONY: all deps lock plots test sim spread behav tables help
+.PHONY: all deps lock plots test sim spread tables help
 
 all: lock plots ## install the Python requirements, lock the loop at typical and write docs/plots
 
 deps: ## install the Python packages that the project imports
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-lock: deps ## lock the transistor loop at tt from a preset (the loop bench, outside the sign-off: over an hour)
+lock: deps ## the loop bench at tt by hand (settling run, ten transistor cycles) into build/bench/loop-tt
 	$(PYTHON) -m fiel.bench loop --corner tt
 
 plots: deps ## tuning curves (dco bench at tt) and the lock transient (the last `make lock`) into docs/plots
@@ -31,9 +31,6 @@ spread: ## the dco bench at three corners, then the ring spread S and both sides
 	mkdir -p build/spread
 	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c > build/spread/$$c.log || exit 1; done
 	$(PYTHON) -m fiel.spread build/spread/tt.log build/spread/ss_hot.log build/spread/ff_cold.log
-
-behav: deps ## the loop on the behavioural stand-ins of spice/behav at tt (TRANSISTOR=dco,pfd swaps blocks in)
-	$(PYTHON) -m fiel.bench loop --corner tt --behav $(if $(TRANSISTOR),--transistor $(TRANSISTOR))
 
 tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables
 	$(PYTHON) char/sweep.py

@@ -1,17 +1,24 @@
 """FIEL's command benches: `python -m fiel.bench loop`.
 
-loop: at one corner, the whole transistor loop from a locked preset (design review R4), two decks side by side:
-  spe   no step: static phase error (mean of e over 256 reference cycles) and supply power over 2 us, locked;
-  step  a 1 ns step of the reference edges: recovery time (recovery_error_pct waits for the model, issue B).
-  The preset (coarse band and fine word for N fref) comes from short runs of the same circuit with the codes held
-  by sources: a band pick at fine code 16, then two fine codes either side of the target, interpolated.
-  Figures are printed only from runs that locked (the architecture's lock check); otherwise the bench exits 1.
+loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19):
+  0. measurements: the whole transistor circuit with the codes held by sources, at T/50: the band whose fine range
+     holds N fref nearest its centre, and that band's period at fine 0, 16 and 32 (the fit of the phase-domain DCO);
+  1. settling run: that fitted DCO and the divider in the phase domain (spice/behav/fiel_dco_div_phase.spice), the
+     detector on transistors, the logic in d_cosim, from the fitted word with e0 = 300 ps; 64 cycles held, then a
+     1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us (recovery_error_pct waits for the
+     model, issue B);
+  2. ten reference cycles on transistors alone (every block, the logic in d_cosim), started in lock from the
+     settling run's band and word, refined by two runs at the integer codes either side, all three at T/200:
+     every feedback period must count N ck_div periods and every decision with |e| > 5 ps must move the word the
+     way that reduces |e| -> count_errors, sign_errors, power_mw.
+  A run with an error, a settling run that did not lock, or a step that did not recover exits non-zero, so no
+  loop figure is printed from a loop that did not lock. Every run is limited by count (cycles, steps).
 
 Under `signoff` the circuit is $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, and work goes into $SIGNOFF_DIR.
-By hand, `python -m fiel.bench loop --corner tt --behav` closes the same loop on the behavioural stand-ins of
-spice/behav/ (header from fiel.kit), in build/bench/.
+By hand, `python -m fiel.bench loop --corner tt` runs the same in build/bench/loop-tt (header from fiel.kit).
 """
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -28,21 +35,54 @@ N = 18                      # 468 MHz, the corner the rows are judged at
 P_BITS = (0, 1, 0, 0)       # N = 16 + p, p = 2
 T_REF_S = 1 / FREF_HZ
 FINE_UNITS = 32
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Decks: time steps and lengths, by count
-STEPS_PER_DCO_CYCLE = 40    # maximum step T/40: the loop corrects the small frequency error this leaves; see
-                            # docs/failures.md (loop deck time) for why not T/50
-PRE_CYCLES_REF = 6          # preset runs: reference periods simulated (fb periods measured after 2)
-SETTLE_CYCLES = 16          # loop decks: cycles after arming before any figure is taken
-SPE_CYCLES = 256            # the definition's static-phase-error window
-STEP_PRE_CYCLES = 32        # step deck: cycles before the step (its pre-step mean)
-STEP_POST_CYCLES = 260      # step deck: cycles after the step (recovery about 7.5 us = 195 cycles, and 32 held)
-POWER_WINDOW_S = 2e-6       # the definition's power window
+# Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count. The ring settles
+# over about 30 periods after its kick (the off coarse bits' bottom plates charge): 500 ppm fast at period 20, within
+# 40 ppm from period 30 (held runs at tt, band 5, fine 15)
+STEPS_TABLE = 50            # T/50 for the band and the fit (architecture: range and table runs)
+TABLE_PERIODS = (20, 10)    # (periods left out, periods measured) for the fit: 0.05 % is enough there
+STEPS_FINE = 200            # T/200 wherever frequencies are compared at the 100 ppm level (R19)
+FINE_PERIODS = (34, 16)     # the refined word's two runs: within 40 ppm of the settled frequency
+F_TABLE_HZ = (330e6, 620e6) # bounds of any code at any corner (dco bench: 356-571 MHz) for the table runs' step
+F_FINE_HZ = (0.97 * N * FREF_HZ, 1.03 * N * FREF_HZ)   # the refined word's codes lie a unit from N fref
+
+# Settling run (phase domain)
+E0_S = 300e-12              # the definition's starting phase error
+STEP_S = 1e-9               # the definition's reference step
+HOLD_CYCLES = 64            # one PRNG period held before the step
+RECOVERY_HOLD_CYCLES = 32   # e within 100 ps for 32 cycles
+BETA_TRK_UNITS = 4 / 64     # tracking beta (rtl/fiel_pi.sv): fine units a decision
+T_ARM_S = 150e-9            # the logic has loaded its presets (five clk_acc edges after 20 ns) before this
+SETTLE_MAX_STEP_S = 200e-12 # settling run's maximum step; the detector's edges set the step below it. At 1 ns a
+                            # step across the first reference and ck_acc edges stopped the run (timestep too small,
+                            # tt, 153 ns); 200 and 500 ps ran through (2 us, 84 and 77 s)
+SETTLE_CODE_RAMP_S = 1e-9  # the code lines' ramps into the phase-domain DCO: no small steps on them
+TDIV_S = 1e-9               # fb after ck_acc's edge in the phase-domain divider (the TSPC cells' is 40-90 ps). 1 ns
+                            # keeps the logic's clock event off the detector's busy edges: with 60 ps the run stopped
+                            # twice where a rejected step held both (timestep too small, ff_cold 1.461 us; tt 153 ns),
+                            # and ran through at 1 ns. The logic still reads each sign a half period after its
+                            # retiming edge, as with the cells' delay, and a constant delay of fb is the loop's own.
+
+# Ten transistor cycles
+TEN_CYCLES = 10
+TEN_GO_S = 60e-9            # arming: the first fb rise after this sets the reference's phase
+TEN_ALIGN_S = 130e-12       # the reference's two drivers and the arming's own delay: with 0.5 ns in their place e
+                            # started at -632 ps (tt) and -620 ps (ss_hot)
+E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to reduce |e|
+
+# Tolerances. Wherever picoseconds or 100 ppm are read (the settling run, the refined word's runs and the ten
+# transistor cycles, all compared with each other at one setting): reltol 1e-3 with chgtol 1e-15, far below the
+# default 1e-14 C that exceeds every charge in the detector (known-here). Against reltol 1e-4 with chgtol 1e-17,
+# the settling run's e came within 1.2 ps (16 cycles at tt) and a held run's frequency within 30 ppm (band 5,
+# fine 15, tt), at a sixth of the time points. The fit's table runs need 0.05 %: default tolerances.
+TOLERANCES = ".option method=trap reltol=1e-3 chgtol=1e-15"
+TABLE_TOLERANCES = ".option method=trap"
 
 
 def context(args):
     """Where the circuit, the models and the work folder are, under signoff or by hand."""
-    if os.environ.get("SIGNOFF_DIR") and not args.behav:
+    if os.environ.get("SIGNOFF_DIR"):
         return {
             "corner": os.environ["SIGNOFF_CORNER"],
             "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
@@ -50,63 +90,19 @@ def context(args):
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
         }
-    corner, real = args.corner, set(args.transistor.split(",")) if args.transistor else set()
-    blocks = ("bias", "dco", "buf", "div", "pfd")
-    cells = [ROOT / ("spice" if name in real or not args.behav else "spice/behav") / f"fiel_{name}.spice"
-             for name in blocks]
-    tag = "-behav" + "".join(f"-{name}" for name in blocks if name in real) if args.behav else ""
-    folder = ROOT / "build/bench" / f"{args.bench}-{corner}{tag}"
+    corner = args.corner
+    cells = [ROOT / "spice" / f"fiel_{name}.spice" for name in ("bias", "dco", "buf", "div", "pfd")]
+    folder = ROOT / "build/bench" / f"{args.bench}-{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     return {"corner": corner, "header": kit.header(corner), "cells": cells, "dir": folder,
             "vdd": kit.corners()[corner]["vdd"]}
 
 
-def dco_period_step_s(f_hz):
-    return 1 / f_hz / STEPS_PER_DCO_CYCLE
-
-
-def circuit_lines(ctx, codes_by_sources):
-    """The top and its supplies. Codes either held by sources (preset runs) or driven by the logic."""
-    lines = [ctx["header"]] + [f".include {path}" for path in ctx["cells"]] + [
-        f".include {ROOT}/spice/fiel_pll.spice",
-        "* rshunt: 1 TOhm from every node to ground gives the TSPC divider's dynamic nodes a DC path, so that the",
-        "* operating point converges (1 TOhm x 10 fF = 10 ms, no effect on the run)",
-        ".option method=trap rshunt=1e12",
-        "* supplies up and the bias settled at the operating point; the ring starts from a differential kick (a",
-        "* pseudo-differential ring can rest in its latched common-mode state)",
-        "Vdd vdd 0 {vdd}",
-        "Vdco vdco 0 {vdco}",
-        "Ven en 0 {vdd}",
-        ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}",
-        *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
-        "Cload ck_out 0 1p",
-        "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
-        + " dith sign ck_acc ck_cnt fb ck_out fiel_pll",
-        "* fine units on, for the plots: the sum of the code levels over vdd",
-        "Bcode code 0 V = (" + "+".join(f"v(f{i})" for i in range(32)) + "+v(dith))/{vdd}",
-    ]
-    if codes_by_sources:
-        coarse, n = codes_by_sources
-        lines += [f"Vc{i} c{i} 0 {{{'vdd' if coarse >> i & 1 else 0}}}" for i in range(4)]
-        lines += [f"Vf{i} f{i} 0 {{{'vdd' if i < n else 0}}}" for i in range(32)]
-        lines += ["Vdith dith 0 0", "Vref ref 0 0"]
-    return lines
-
-
-def preset_deck(ctx, coarse, n, f_guess_hz):
-    t_stop = PRE_CYCLES_REF * T_REF_S
-    return "\n".join([f"FIEL loop preset run: band {coarse}, fine {n}"] + circuit_lines(ctx, (coarse, n)) + [
-        f".tran {dco_period_step_s(f_guess_hz):.4g} {t_stop:.4g} 0 {dco_period_step_s(f_guess_hz):.4g}",
-        ".control", "save v(fb)", "run", "set filetype=binary", "write pre.raw v(fb)", ".endc", ".end", ""])
-
-
-def fb_frequency_hz(raw_path, vdd):
-    """DCO frequency from the feedback's rising edges (N fb periods), after three settling periods."""
-    t, v = raw.read_raw(raw_path, ["v(fb)"])
-    rises = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
-    if len(rises) < 5:
-        raise RuntimeError(f"{raw_path}: the divider gave {len(rises)} feedback edges: the ring did not run")
-    return N / np.mean(np.diff(rises[2:]))
+def header_param(ctx, name):
+    for line in ctx["header"].splitlines():
+        if line.lower().startswith(f".param {name}="):
+            return float(line.split("=")[1])
+    raise RuntimeError(f"the header gives no {name}")
 
 
 def run_deck(text, folder, name):
@@ -117,54 +113,294 @@ def run_deck(text, folder, name):
     return folder
 
 
-def measure_codes(ctx, points):
-    """f_dco at each (coarse, fine) point, two runs at a time."""
-    def one(point):
-        coarse, n = point
-        folder = run_deck(preset_deck(ctx, coarse, n, N * FREF_HZ), ctx["dir"] / f"pre_b{coarse:02d}_n{n:02d}", "pre")
-        return fb_frequency_hz(folder / "pre.raw", ctx["vdd"])
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip(points, pool.map(one, points)))
+# ngspice's last resort for an operating point is a transient of 10 us at 100 ns steps (optran 1 1 1 100n 10u 0):
+# on the whole transistor circuit that runs for hours. Newton, gmin and source stepping stay; the transient form is
+# cut to 100 ps, so that a failed operating point fails at once and run_kicked can try the other kick.
+OPTRAN = "optran 1 1 1 10p 100p 0"
 
 
-def find_preset(ctx):
-    """Band whose mid-code frequency is nearest N fref (bands fall in frequency with the code), then the fine word.
+def run_kicked(ctx, deck_text, folder, name):
+    """Run a deck of the whole transistor circuit; if its operating point fails, once more with the kick reversed.
 
-    The bands are searched two codes a round (two runs side by side): each round keeps the interval between the
-    last band above the target and the first below it.
+    The ring's kick (outp low, outn high) is held during the operating point. At ff_cold, band 5, fine 19 (T/200)
+    gmin stepping, source stepping and the transient operating point all failed with it; with the kick reversed
+    (outp high, outn low), as valid a start, source stepping converged. deck_text(ctx) makes the deck.
     """
-    target = N * FREF_HZ
-    lo, hi, table = 0, 15, {}
-    while hi - lo > 1:
-        inner = sorted({lo + (hi - lo) * k // 3 for k in (1, 2)} - {lo, hi}) or [(lo + hi) // 2]
-        table |= measure_codes(ctx, [(b, 16) for b in inner])
-        above = [b for b in inner if table[(b, 16)] > target]
-        below = [b for b in inner if table[(b, 16)] <= target]
-        lo, hi = (max(above) if above else lo), (min(below) if below else hi)
-    table |= measure_codes(ctx, [(b, 16) for b in (lo, hi) if (b, 16) not in table])
-    band = min((lo, hi), key=lambda b: abs(table[(b, 16)] - target))
-    table |= measure_codes(ctx, [(band, 8), (band, 24)])
-    f8, f24 = table[(band, 8)], table[(band, 24)]
-    word = 8 + (f8 - target) / (f8 - f24) * 16        # fine units, linear between the two codes
-    for (b, n), f in sorted(table.items()):
-        print(f"preset_f_b{b:02d}_n{n:02d}_mhz = {f / 1e6:.4f}")
-    if not 1.0 <= word <= FINE_UNITS - 1:
-        raise RuntimeError(f"the target {target / 1e6:.1f} MHz needs fine word {word:.2f}, outside band {band}")
-    return band, word, (f8 - f24) / 16
+    try:
+        return run_deck(deck_text(ctx), folder, name)
+    except RuntimeError as error:
+        if "operating point" not in str(error) and "op failed" not in str(error):
+            raise
+        print(f"# {folder.name}: the operating point failed with the kick outp low; run again with it reversed")
+        return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
 
 
-def loop_deck(ctx, kind, band, word, vvp):
-    """The closed loop: the logic as d_cosim, the reference aligned to the first feedback edge after 0.15 us."""
-    step = kind == "step"
-    cycles = SETTLE_CYCLES + (STEP_PRE_CYCLES + STEP_POST_CYCLES if step else SPE_CYCLES) + 3
-    t_stop = 0.15e-6 + cycles * T_REF_S
-    tmax = dco_period_step_s(N * FREF_HZ)
-    k_step = SETTLE_CYCLES + STEP_PRE_CYCLES
-    return "\n".join([f"FIEL loop: {'1 ns reference step' if step else 'static phase error'}, locked preset"]
-                     + circuit_lines(ctx, None) + [
-        "* arming: the first feedback rise after 0.15 us freezes tc (tc = time until then); the reference's first rising",
-        "* edge comes one period later, so e starts near 0 (design review R4: the decks start locked)",
-        "Vgo go 0 pwl(0 0 0.15u 0 0.151u {vdd})",
+def in_parallel(function, items):
+    """Runs side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(len(items)) as pool:
+        return list(pool.map(function, items))
+
+
+# ---- the whole transistor circuit ------------------------------------------------------------------------------
+
+def circuit_lines(ctx, held=None):
+    """The top and its supplies; codes either held by sources (band, units on) or driven by the logic."""
+    lines = [ctx["header"]] + [f".include {path}" for path in ctx["cells"]] + [
+        f".include {kit.pdk_root() / STDCELLS}",
+        f".include {ROOT}/spice/fiel_pll.spice",
+        "* rshunt: 1 TOhm from every node to ground gives the TSPC divider's dynamic nodes a DC path, so that the",
+        "* operating point converges (1 TOhm x 10 fF = 10 ms, no effect on the run)",
+        ctx.get("tolerances", TOLERANCES) + " rshunt=1e12",
+        "* supplies up and the bias settled at the operating point; the ring starts from a differential kick (a",
+        "* pseudo-differential ring can rest in its latched common-mode state)",
+        "Vdd vdd 0 {vdd}",
+        "Vdco vdco 0 {vdco}",
+        "Ven en 0 {vdd}",
+        ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}" if ctx.get("kick", 1) > 0 else ".ic v(xpll.outp)={vdco} v(xpll.outn)=0",
+        *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
+        "Cload ck_out 0 1p",
+        "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
+        + " dith sign ck_acc ck_cnt fb ck_out fiel_pll",
+        "* fine units on: the sum of the code levels over vdd",
+        "Bcode code 0 V = (" + "+".join(f"v(f{i})" for i in range(32)) + "+v(dith))/{vdd}",
+    ]
+    if held:
+        band, units = held
+        lines += [f"Vc{i} c{i} 0 {{{'vdd' if band >> i & 1 else 0}}}" for i in range(4)]
+        lines += [f"Vf{i} f{i} 0 {{{'vdd' if i < units else 0}}}" for i in range(32)]
+        lines += ["Vdith dith 0 0", "Vref ref 0 0"]
+    return lines
+
+
+def held_deck(ctx, band, units, steps, periods, f_bounds_hz):
+    """The DCO's frequency at one code, every block on transistors, at a maximum step of 1/steps of a period.
+
+    f_bounds_hz: the code's frequency lies between these; the step follows the upper, the stop time the lower.
+    """
+    tmax = 1 / max(f_bounds_hz) / steps
+    t_stop = (sum(periods) + 1.5) / min(f_bounds_hz)
+    tolerances = TOLERANCES if steps == STEPS_FINE else TABLE_TOLERANCES
+    return "\n".join([f"FIEL loop bench, held code: band {band}, {units} fine units, T/{steps}"]
+                     + circuit_lines(dict(ctx, tolerances=tolerances), (band, units)) + [
+        f".tran {tmax:.5g} {t_stop:.5g} 0 {tmax:.5g}",
+        ".control", OPTRAN, "save v(xpll.outp)", "run", "set filetype=binary", "write held.raw v(xpll.outp)",
+        ".endc", ".end", ""])
+
+
+def held_frequency_hz(ctx, band, units, steps):
+    folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
+    skip, count = periods = FINE_PERIODS if steps == STEPS_FINE else TABLE_PERIODS
+    bounds = F_FINE_HZ if steps == STEPS_FINE else F_TABLE_HZ
+    run_kicked(ctx, lambda c: held_deck(c, band, units, steps, periods, bounds), folder, "held")
+    t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)"])
+    rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
+    if len(rises) < skip + count + 1:
+        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {skip + count + 1} needed")
+    span = rises[skip:skip + count + 1]
+    return count / (span[-1] - span[0])
+
+
+def fit_band(ctx):
+    """The band whose fine range holds N fref nearest its centre, and its period against units on.
+
+    Bands 0 and 15 at fine 16 give the period's slope against the band (the period grows about linearly with
+    the switched capacitance); the band so predicted is measured at fine 0, 16 and 32 and a quadratic in the
+    units on fitted to its period; a word outside 4..28 moves the band by one (three tries).
+    Returns band, (ta, tb, tc) in seconds, the fitted word, and the measured table.
+    """
+    target_s = 1 / (N * FREF_HZ)
+    f_end = in_parallel(lambda b: held_frequency_hz(ctx, b, 16, STEPS_TABLE), [0, 15])
+    table = {(0, 16): f_end[0], (15, 16): f_end[1]}
+    t0, t15 = 1 / f_end[0], 1 / f_end[1]
+    band = int(np.clip(round((target_s - t0) / (t15 - t0) * 15), 0, 15))
+    for _ in range(3):
+        points = [(band, n) for n in (0, 16, 32) if (band, n) not in table]
+        table |= dict(zip(points, in_parallel(lambda p: held_frequency_hz(ctx, *p, STEPS_TABLE), points)))
+        n = np.array([0, 16, 32], dtype=float)
+        period = np.array([1 / table[(band, k)] for k in (0, 16, 32)])
+        tc, tb, ta = np.polyfit(n, period, 2)
+        word = fitted_word(ta, tb, tc, target_s)
+        if 4 <= word <= 28:
+            return band, (ta, tb, tc), word, table
+        band = band - 1 if word < 4 else band + 1
+        if not 0 <= band <= 15:
+            break
+    raise RuntimeError(f"no band holds {N * FREF_HZ / 1e6:.1f} MHz within fine 4..28 (last band {band}, "
+                       f"word {word:.2f})")
+
+
+def fitted_word(ta, tb, tc, target_s):
+    """Units on n at which ta + tb n + tc n^2 = target_s (the root in the fine range; -1 or 33 beyond it)."""
+    roots = np.roots([tc, tb, ta - target_s]) if abs(tc) > 0 else np.array([(target_s - ta) / tb])
+    real = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 and -8 <= r.real <= 40]
+    if not real:
+        return -1.0 if ta > target_s else 33.0
+    return float(min(real, key=lambda r: abs(r - 16)))
+
+
+# ---- the logic -------------------------------------------------------------------------------------------------
+
+def build_logic(folder):
+    """Compile the logic and its cosim wrapper with Icarus; presets go in as plusargs."""
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cosim/fiel_loop_cosim.sv")]
+    vvp = folder / "fiel_logic.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "fiel_loop_cosim", "-o", str(vvp), *sources], check=True)
+    return "../" + vvp.name      # the decks run in subfolders of the folder that holds it (ngspice lowers a path's case)
+
+
+def logic_lines(ctx, vvp, band, word, ramp_s=40e-12):
+    """The logic as d_cosim on ck_acc and sign, driving c0..c3, f0..f31, dith; its decisions logged to decisions.txt.
+
+    ramp_s: the code lines' edges (40 ps into the transistor DCO's gates; the phase-domain DCO takes any ramp).
+    """
+    word_q = int(round(word * 256))   # fine units in 2^-8 (6 fractional and 2 guard bits)
+    codes = "c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32)) + " dith"
+    return [
+        "* the logic: PI filter (tracking gear), accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
+        "* reset released at 20 ns: the logic loads the preset (five clk_acc edges) before the reference starts",
+        "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
+        "Ain [ck_acc sign rst_n] [dck dsign drst] bench_adc",
+        "Alogic [dck dsign drst] [" + " ".join("d" + c for c in codes.split()) + "] fiel_logic",
+        "Aout [" + " ".join("d" + c for c in codes.split()) + f"] [{codes}] bench_dac",
+        f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+fiel_coarse={band}" '
+        f'"+fiel_word={word_q}" "+fiel_gear=1" "+fiel_dither=1" "+fiel_log=1"]',
+        ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f".model bench_dac dac_bridge (out_low=0 out_high={{vdd}} t_rise={ramp_s:.4g} t_fall={ramp_s:.4g})",
+    ]
+
+
+def read_decisions(folder):
+    """The logic's decision log: times (s), signs (1: fb first), words and integrals before each decision (units)."""
+    path = folder / "decisions.txt"
+    if not path.exists():
+        raise RuntimeError(f"{path}: the logic wrote no decision log")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if any(len(row) != 4 for row in rows):
+        raise RuntimeError(f"{path}: a line that is not 'time sign word integral'")
+    data = np.array(rows, dtype=float).reshape(-1, 4)
+    return data[:, 0] * 1e-12, data[:, 1].astype(int), data[:, 2] / 64, data[:, 3] / 256
+
+
+# ---- 1. settling run -------------------------------------------------------------------------------------------
+
+def settling_cycles(kfine_hz):
+    """Cycles to settle from e0 and to recover from the step: 1.5 times the bang-bang slew's time, plus 32.
+
+    The tracking gear moves the feedback edge by beta u T_ref a reference cycle (u = kfine / f), which bounds the
+    slew; the integral path adds overshoot, which the factor 1.5 covers (R20's rule, with this slew in place of
+    the model's recovery until the model exists).
+    """
+    slew_s = BETA_TRK_UNITS * kfine_hz / (N * FREF_HZ) * T_REF_S
+    settle = math.ceil(1.5 * E0_S / slew_s) + 32
+    recover = math.ceil(1.5 * STEP_S / slew_s) + RECOVERY_HOLD_CYCLES
+    return settle, recover
+
+
+def settling_deck(ctx, vvp, band, fit, word, settle, recover, max_step_s):
+    ta, tb, tc = fit
+    k_step = settle + HOLD_CYCLES            # reference edges before the step
+    t_stop = T_ARM_S + (k_step + recover + 2) * T_REF_S
+    cells = " ".join(str(path) for path in ctx["cells"])
+    return "\n".join([
+        f"FIEL loop bench, settling run: phase-domain DCO and divider (band {band}), detector on transistors",
+        ctx["header"], *(f".include {path}" for path in cells.split()),
+        f".include {kit.pdk_root() / STDCELLS}",
+        f".include {ROOT}/spice/behav/fiel_dco_div_phase.spice",
+        TOLERANCES,
+        "Vdd vdd 0 {vdd}",
+        f".param fref={FREF_HZ:.8g} fn={N * FREF_HZ:.8g} ndiv={N} tdiv={TDIV_S:.4g} e0={E0_S:.4g} tarm={T_ARM_S:.4g}",
+        "* DCO and divider: the period of this band fitted to the held-code runs at T/50 (ta + tb n + tc n^2)",
+        "Xdco_div vdd 0 " + " ".join(f"f{i}" for i in range(32)) + " dith fbi ck_acc dphi fiel_dco_div_phase "
+        f"params: fn={{fn}} ta={ta:.10g} tb={tb:.10g} tc={tc:.10g} ndiv={{ndiv}} tdiv={{tdiv}} vlogic={{vdd}}",
+        "* fb and ref each through two kit inverters (real edges and source impedance, R16), as alike as the",
+        "* detector's two inputs; ck_rt = fb as in the top",
+        "Xfb1 fbb fbi vdd 0 sg13g2_inv_1",
+        "Xfb2 fb fbb vdd 0 sg13g2_inv_1",
+        "Xrf1 refb refi vdd 0 sg13g2_inv_1",
+        "Xrf2 ref refb vdd 0 sg13g2_inv_1",
+        "XCW2 fb 0 cparasitic c=4f",
+        "XCW6 ref 0 cparasitic c=4f",
+        "XCW4 sign 0 cparasitic c=2f",
+        "Xpfd vdd 0 ref fb fb sign fiel_pfd",
+        "* the reference: dphi is sampled at tarm (tracked with 0.1 ns until then, held after); the reference's",
+        "* phase psi = fref (t + e0 - tdiv) + dphi(tarm) / N then leads the feedback by e0 for a DCO at N fref.",
+        "* trk (a source, so that its corners are the simulator's breakpoints) ends the tracking at tarm",
+        "Vtrk trk 0 pwl(0 1 {tarm} 1 {tarm + 0.1n} 0)",
+        "Bsnap 0 snap I = v(trk)*1e-2*(v(dphi) - v(snap))",
+        "Csnap snap 0 1p",
+        "Rsnap snap 0 1e15",
+        "Bpsi psi 0 V = {fref}*(time + {e0} - {tdiv}) + v(snap)/{ndiv}",
+        "Bth th 0 V = {fref}*({tarm} + {e0} - {tdiv}) + v(snap)/{ndiv}",
+        "* on from the half period before the first rising edge after tarm (the wave is low there: no glitch)",
+        "Bon on 0 V = v(trk) < 0.5 && v(psi) > ceil(v(th)) - 0.5 ? 1 : 0",
+        f"* the 1 ns step: a quarter period after reference edge {k_step} (counted from 0), on the wave's plateau",
+        f"Bstep stepped 0 V = v(trk) < 0.5 && v(psi) > ceil(v(th)) + {k_step - 1} + 0.25 ? 1 : 0",
+        "* edges of about 340 ps, as the phase-domain divider's fb (the kit inverters give the real edges)",
+        f"Brefi refi 0 V = v(on) > 0.5 ? {{vdd}}*(0.5 + 0.5*tanh(40*sin(6.283185307*(v(psi) - v(stepped)*{{fref}}*"
+        f"{STEP_S:.4g})))) : 0",
+        *logic_lines(ctx, vvp, band, word, SETTLE_CODE_RAMP_S),
+        f".tran {max_step_s:.4g} {t_stop:.6g} 0 {max_step_s:.4g}",
+        ".control", "save v(ref) v(fb) v(stepped) v(dphi)", "run", "set filetype=binary",
+        "write settle.raw v(ref) v(fb) v(stepped) v(dphi)", ".endc", ".end", ""])
+
+
+def settling_run(ctx, vvp, band, fit, word, kfine_hz):
+    settle, recover = settling_cycles(kfine_hz)
+    print(f"settle_cycles = {settle}")
+    print(f"recover_cycles = {recover}")
+    # a run that ngspice stops ("timestep too small") is run once more at half the maximum step; the step used is
+    # printed, and a second stop fails the bench
+    for max_step_s in (SETTLE_MAX_STEP_S, SETTLE_MAX_STEP_S / 2):
+        try:
+            folder = run_deck(settling_deck(ctx, vvp, band, fit, word, settle, recover, max_step_s),
+                              ctx["dir"] / "settle", "settle")
+            break
+        except RuntimeError as error:
+            if "Timestep too small" not in str(error) or max_step_s < SETTLE_MAX_STEP_S:
+                raise
+            print(f"# settling run stopped at a {max_step_s * 1e12:.0f} ps maximum step: {error}")
+    print(f"settle_max_step_ps = {max_step_s * 1e12:.0f}")
+    vdd = ctx["vdd"]
+    t, v = raw.read_raw(folder / "settle.raw", ["v(ref)", "v(fb)", "v(stepped)"])
+    t_ref_edges = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
+    t_step = edges.crossing_times_s(t, v["v(stepped)"], 0.5, "rising")
+    if len(t_step) != 1:
+        raise RuntimeError(f"the settling run's step came {len(t_step)} times, once expected")
+    t_ref, e_s = edges.phase_error_series_s(t_ref_edges, edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising"))
+    before = np.flatnonzero(t_ref < t_step[0])
+    if before.size < settle + HOLD_CYCLES:
+        raise RuntimeError(f"the settling run paired {before.size} cycles before the step, "
+                           f"{settle + HOLD_CYCLES} needed")
+    held = before[-HOLD_CYCLES:]
+    verdict = edges.lock_check(t_ref[held], e_s[held])
+    spread_s = float(np.max(np.abs(e_s[held] - np.mean(e_s[held]))))
+    print(f"settle_drift_ppm = {abs(verdict['frequency_error_ppm'][0]):.2f}")
+    if not verdict["locked"]:
+        raise RuntimeError(f"the settling run did not lock over its {HOLD_CYCLES} held cycles "
+                           f"(drift {verdict['frequency_error_ppm'][0]:.1f} ppm, spread {spread_s * 1e12:.1f} ps)")
+    recovery_s = edges.recovery_time_s(t_ref, e_s, t_step[0], hold_cycles=RECOVERY_HOLD_CYCLES,
+                                       pre_cycles=HOLD_CYCLES)
+    if recovery_s is None:
+        raise RuntimeError("the settling run never recovered within 100 ps of its pre-step mean")
+    t_dec, _, words, _ = read_decisions(folder)
+    in_hold = (t_dec >= t_ref[held][0]) & (t_dec <= t_ref[held][-1])
+    if not np.any(in_hold):
+        raise RuntimeError("the logic logged no decision over the held cycles")
+    np.savetxt(folder / "e.txt", np.column_stack([t_ref, e_s]), header="t_ref_s e_s")
+    return dict(spe_s=float(np.mean(e_s[held])), spread_s=spread_s, e_rms_s=float(np.std(e_s[held])),
+                recovery_s=recovery_s, word=float(np.mean(words[in_hold])))
+
+
+# ---- 2. ten cycles on transistors ------------------------------------------------------------------------------
+
+def ten_deck(ctx, vvp, band, word):
+    t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
+    tmax = 1 / (N * FREF_HZ) / STEPS_FINE
+    return "\n".join([f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}"]
+                     + circuit_lines(ctx) + [
+        "* arming: the first feedback rise after go freezes tc (tc = time until then); the reference's first",
+        "* rising edge comes one period later, so e starts near 0 (the run starts in lock)",
+        f"Vgo go 0 pwl(0 0 {TEN_GO_S:.6g} 0 {TEN_GO_S + 10e-12:.6g} {{vdd}})",
         "Aarmin [go fb] [dgo dfb] bench_adc",
         "Aarm dgo dfb zero zero armed armedb bench_dff",
         "Azero zero bench_zero",
@@ -172,91 +408,111 @@ def loop_deck(ctx, kind, band, word, vvp):
         "Btc 0 tc I = v(go) > {vdd/2} && v(armed_a) < {vdd/2} ? 1 : 0",
         "Ctc tc 0 1",
         "Rtc tc 0 1e15",
-        f"Bphi phi 0 V = {FREF_HZ:.6g}*(time - 0.1505u - v(tc)){f' - (time - 0.1505u - v(tc) > {k_step + 0.75}/{FREF_HZ:.6g} ? {FREF_HZ:.6g}*1n : 0)' if step else ''}",
-        "* ideal 26 MHz reference (edges about 80 ps), low until half a period after arming",
-        "Bref ref 0 V = v(armed_a) > {vdd/2} && v(phi) > 0.5 ? {vdd}*(0.5 + 0.5*tanh(150*sin(6.283185307*v(phi)))) : 0",
-        "* the logic: PI filter, accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
-        "* reset released at 20 ns: the logic loads the preset (five clk_acc edges) before the reference starts",
-        "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
-        "Ain [ck_acc sign rst_n] [dck dsign drst] bench_adc",
-        "Alogic [dck dsign drst] [dc0 dc1 dc2 dc3 " + " ".join(f"df{i}" for i in range(32)) + " ddith] fiel_logic",
-        "Aout [dc0 dc1 dc2 dc3 " + " ".join(f"df{i}" for i in range(32)) + " ddith] [c0 c1 c2 c3 "
-        + " ".join(f"f{i}" for i in range(32)) + " dith] bench_dac",
-        f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',  # relative: ngspice lowers a path's case
-        ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        ".model bench_dac dac_bridge (out_low=0 out_high={vdd} t_rise=40p t_fall=40p)",
+        f"Bphi phi 0 V = {FREF_HZ:.8g}*(time - {TEN_GO_S:.4g} - v(tc) + {TEN_ALIGN_S:.4g})",
+        "* ideal 26 MHz reference, low until half a period after arming, through two kit inverters (R16)",
+        "Brefi refi 0 V = v(armed_a) > {vdd/2} && v(phi) > 0.5 ? {vdd}*(0.5 + 0.5*tanh(340*sin(6.283185307*v(phi))))"
+        " : 0",
+        "Xrf1 refb refi vdd 0 sg13g2_inv_1",
+        "Xrf2 ref refb vdd 0 sg13g2_inv_1",
+        *logic_lines(ctx, vvp, band, word),
         ".model bench_dff d_dff (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)",
         ".model bench_zero d_pulldown",
-        f".tran {tmax:.4g} {t_stop:.4g} 0 {tmax:.4g}",
-        ".control", "save v(ref) v(fb) v(code) i(vdd) i(vdco) v(tc)", "run", "set filetype=binary",
-        f"write {kind}.raw v(ref) v(fb) v(code) i(vdd) i(vdco) v(tc)", ".endc", ".end", ""])
+        f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
+        ".control", OPTRAN, "save v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco)", "run", "set filetype=binary",
+        "write ten.raw v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco)", ".endc", ".end", ""])
 
 
-def build_logic(folder, band, word):
-    """Compile the logic and its cosim wrapper with Icarus; the preset goes in as defines."""
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cosim/fiel_loop_cosim.sv")]
-    vvp = folder / "fiel_logic.vvp"
-    word_q = int(round(word * 64 * 4))   # fine units in 2^-8 (6 fractional and 2 guard bits)
-    subprocess.run(["iverilog", "-g2012", "-s", "fiel_loop_cosim", f"-DPRESET_COARSE={band}",
-                    f"-DPRESET_WORD={word_q}", "-DPRESET_GEAR=1", "-DPRESET_DITHER=1", "-o", str(vvp), *sources],
-                   check=True)
-    return "../" + vvp.name      # the decks run in subfolders of the folder that holds it
+def decision_edges(t_dec, t_fb):
+    """For each decision, the index of the edge pair whose retimed sign it took.
+
+    The detector's sign is retimed on fb's fall, half a reference period after the fb rise; a decision takes the
+    sign of the latest pair retimed at least 0.1 ns before it (-1: none).
+    """
+    retimed = t_fb + T_REF_S / 2 + 0.1e-9
+    return np.searchsorted(retimed, t_dec, side="right") - 1
 
 
-def phase_error(raw_path, vdd):
-    t, v = raw.read_raw(raw_path, ["v(ref)", "v(fb)"])
-    t_ref = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
+def ten_cycles(ctx, vvp, band, word):
+    folder = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word), ctx["dir"] / "ten", "ten")
+    vdd = ctx["vdd"]
+    t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)"])
+    t_ref_edges = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
     t_fb = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
-    return edges.phase_error_series_s(t_ref, t_fb)
+    if len(t_ref_edges) < TEN_CYCLES + 1:
+        raise RuntimeError(f"the ten-cycle run gave {len(t_ref_edges)} reference edges, {TEN_CYCLES + 1} needed")
+    t_ref, e_s = edges.phase_error_series_s(t_ref_edges, t_fb)
+    # every feedback period from the first reference edge on counts N ck_div periods
+    t_div = edges.crossing_times_s(t, v["v(xpll.ck_div)"], vdd / 2, "rising")
+    fb_in = t_fb[t_fb >= t_ref[0] - T_REF_S / 2]
+    counts = np.diff(np.searchsorted(t_div, fb_in))
+    count_errors = int(np.sum(counts != N))
+    # every decision on an edge pair with |e| > 5 ps moves the word the way that reduces |e|: the detector's sign
+    # is the right one, the integral steps by alpha that way and the word does not step the other way (with equal
+    # signs in a row the word moves by alpha alone, below its 1/64 resolution)
+    t_dec, signs, words, integrals = read_decisions(folder)
+    pairs = decision_edges(t_dec[:-1], t_fb)
+    # the first reference edge is left out: the detector still holds the fb edges that came before any reference
+    # edge (its frequency memory), so its decision says fb came first whatever e is (ss_hot: e = 10.2 ps, sign 1)
+    e_by_fb = {int(np.argmin(np.abs(t_fb - (tr + e)))): e for tr, e in zip(t_ref[1:], e_s[1:])}
+    judged, sign_errors = 0, 0
+    for k, s, dw, di in zip(pairs, signs[:-1], np.diff(words), np.diff(integrals)):
+        e = e_by_fb.get(int(k))
+        if e is None or abs(e) <= E_SIGN_S:
+            continue
+        judged += 1
+        way = -np.sign(e)                    # e < 0: fb early, the DCO fast: the word must rise
+        sign_errors += int((2 * s - 1) != way or np.sign(di) != way or np.sign(dw) == -way)
+    e_list = ", ".join(f"{x * 1e12:.1f}" for x in e_s)
+    print(f"# ten-cycle run: e (ps) = {e_list}")
+    print(f"ten_periods = {len(counts)}")
+    print(f"ten_decisions_judged = {judged}")
+    print(f"count_errors = {count_errors}")
+    print(f"sign_errors = {sign_errors}")
+    if len(counts) < TEN_CYCLES or judged == 0:
+        raise RuntimeError(f"the ten-cycle run gave {len(counts)} feedback periods and {judged} judged decisions")
+    # power over the whole reference cycles from the first reference edge to the last
+    vdco = header_param(ctx, "vdco")
+    power_w = edges.supply_power_w(t, v["i(vdd)"], vdd, t_ref[0], t_ref[-1])
+    power_w += edges.supply_power_w(t, v["i(vdco)"], vdco, t_ref[0], t_ref[-1])
+    np.savetxt(folder / "e.txt", np.column_stack([t_ref, e_s]), header="t_ref_s e_s")
+    return count_errors, sign_errors, power_w, e_s
 
+
+# ---- the bench -------------------------------------------------------------------------------------------------
 
 def loop(ctx):
-    folder = ctx["dir"]
-    band, word, kfine_hz = find_preset(ctx)
-    print(f"preset_band = {band}")
-    print(f"preset_word = {word:.3f}")
+    band, fit, word_fit, table = fit_band(ctx)
+    for (b, n), f in sorted(table.items()):
+        print(f"table_f_b{b:02d}_n{n:02d}_mhz = {f / 1e6:.4f}")
+    ta, tb, tc = fit
+    kfine_hz = (tb + 2 * tc * word_fit) * (N * FREF_HZ) ** 2            # -df/dn at the fitted word
+    print(f"band = {band}")
+    print(f"fit_word = {word_fit:.3f}")
     print(f"kfine_mhz = {kfine_hz / 1e6:.4f}")
-    vvp = build_logic(folder, band, word)
-    decks = {kind: loop_deck(ctx, kind, band, word, vvp) for kind in ("spe", "step")}
-    with ThreadPoolExecutor(2) as pool:
-        list(pool.map(lambda kind: run_deck(decks[kind], folder / kind, kind), decks))
+    vvp = build_logic(ctx["dir"])
 
-    # static phase error deck
-    t_ref, e_s = phase_error(folder / "spe/spe.raw", ctx["vdd"])
-    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + SPE_CYCLES)
-    if len(e_s[window]) < SPE_CYCLES:
-        raise RuntimeError(f"the spe deck gave {len(e_s)} reference cycles, {SETTLE_CYCLES + SPE_CYCLES} needed")
-    verdict = edges.lock_check(t_ref[window], e_s[window])
-    print(f"lock_windows = {len(verdict['mean_e_s'])}")
-    print(f"lock_worst_ppm = {np.max(np.abs(verdict['frequency_error_ppm'])):.2f}")
-    print(f"lock_worst_spread_ps = {np.max(verdict['max_deviation_s']) * 1e12:.2f}")
-    if not verdict["locked"]:
-        raise RuntimeError("the spe deck did not lock (architecture, Definitions: lock check); no figure is given")
-    spe_ps = float(np.mean(e_s[window]) * 1e12)
-    t, v = raw.read_raw(folder / "spe/spe.raw", ["i(vdd)", "i(vdco)"])
-    t_end = t_ref[window][-1]
-    power_w = edges.supply_power_w(t, v["i(vdd)"], ctx["vdd"], t_end - POWER_WINDOW_S, t_end)
-    power_w += edges.supply_power_w(t, v["i(vdco)"], vdco(ctx), t_end - POWER_WINDOW_S, t_end)
-    print(f"spe_ps = {spe_ps:.3f}")
-    print(f"e_rms_ps = {float(np.std(e_s[window]) * 1e12):.3f}")
+    s = settling_run(ctx, vvp, band, fit, word_fit, kfine_hz)
+    print(f"settle_word = {s['word']:.4f}")
+    print(f"e_rms_ps = {s['e_rms_s'] * 1e12:.3f}")
+    print(f"lock_spread_ps = {s['spread_s'] * 1e12:.3f}")
+    print(f"spe_ps = {s['spe_s'] * 1e12:.3f}")
+    print(f"recovery_us = {s['recovery_s'] * 1e6:.4f}")
+
+    # the word refined at T/200 on transistors, between the integer codes either side
+    n_lo = int(np.clip(math.floor(s["word"]), 1, FINE_UNITS - 2))
+    f_lo, f_hi = in_parallel(lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE), [n_lo, n_lo + 1])
+    word = n_lo + (f_lo - N * FREF_HZ) / (f_lo - f_hi)
+    print(f"fine_f_n{n_lo:02d}_mhz = {f_lo / 1e6:.4f}")
+    print(f"fine_f_n{n_lo + 1:02d}_mhz = {f_hi / 1e6:.4f}")
+    print(f"ten_word = {word:.4f}")
+    if not 1 <= word <= FINE_UNITS - 1:
+        raise RuntimeError(f"the refined word {word:.3f} lies outside the fine range")
+
+    count_errors, sign_errors, power_w, _ = ten_cycles(ctx, vvp, band, word)
+    if count_errors or sign_errors:
+        raise RuntimeError(f"the ten transistor cycles gave {count_errors} count errors and {sign_errors} "
+                           f"sign errors: no power figure from a loop that is not locked")
     print(f"power_mw = {power_w * 1e3:.4f}")
-
-    # step deck
-    t_ref, e_s = phase_error(folder / "step/step.raw", ctx["vdd"])
-    k_step = SETTLE_CYCLES + STEP_PRE_CYCLES
-    # the deck moves the edges at phi = k_step + 0.75 reference periods after arming; t_ref[0] is phi = 1
-    t_step_s = t_ref[0] + (k_step - 0.25) * T_REF_S
-    recovery_s = edges.recovery_time_s(t_ref, e_s, t_step_s, pre_cycles=STEP_PRE_CYCLES)
-    if recovery_s is None:
-        raise RuntimeError("the step deck never recovered within 100 ps of its pre-step mean: no recovery time")
-    print(f"recovery_us = {recovery_s * 1e6:.4f}")
-
-
-def vdco(ctx):
-    for line in ctx["header"].splitlines():
-        if line.startswith(".param vdco="):
-            return float(line.split("=")[1])
-    raise RuntimeError("the header gives no vdco")
 
 
 def main(argv=None):
@@ -264,8 +520,6 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is $SIGNOFF_CORNER")
-    parser.add_argument("--behav", action="store_true", help="close the loop on the behavioural stand-ins")
-    parser.add_argument("--transistor", default="", help="with --behav: blocks taken as transistors (dco,pfd,...)")
     args = parser.parse_args(argv)
     ctx = context(args)
     try:

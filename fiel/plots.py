@@ -2,9 +2,9 @@
 
   tuning_tt.png  the dco bench at tt: each band's fine range (f_hi, f_lo), and the fine curves of bands 0 and 15
                  (`signoff sim signoff/fiel.toml dco --corner tt`)
-  lock_tt.png    the loop bench at tt: phase error e per reference cycle and the fine units on, against time, for
-                 the static-phase-error deck and the 1 ns step deck (`make lock`: python -m fiel.bench loop --corner tt,
-                 in build/bench/loop-tt)
+  lock_tt.png    the loop bench at tt: the settling run's phase error e per reference cycle (e0 = 300 ps, 64 held
+                 cycles, the 1 ns step) and its fine word, and e over the ten transistor cycles (`make lock`:
+                 python -m fiel.bench loop --corner tt, in build/bench/loop-tt)
 
 `python -m fiel.plots` writes both from the `signoff sim` runs; `python -m fiel.plots --runs DIR --command TEXT`
 takes them from another signoff output folder (DIR holds dco/tt and loop/tt, as build/signoff/fiel/spec of a
@@ -57,24 +57,25 @@ def tuning(corner="tt", folder=None, command=None):
 
 
 def lock(corner="tt", folder=None, command=None):
+    """The loop bench's two runs: the settling run's e and fine word, and the ten transistor cycles' e."""
     folder = folder / f"loop/{corner}" if folder else kit.ROOT / f"build/bench/loop-{corner}"
-    vdd = kit.corners()[corner]["vdd"]
-    fig, axes = plt.subplots(2, 2, figsize=(9, 5), sharex="col")
-    for column, kind in enumerate(("spe", "step")):
-        t, v = raw.read_raw(folder / kind / f"{kind}.raw", ["v(ref)", "v(fb)", "v(code)"])
-        t_ref, e_s = edges.phase_error_series_s(edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising"),
-                                                edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising"))
-        axes[0, column].plot(t_ref * 1e6, e_s * 1e12, lw=0.8)
-        axes[0, column].set(ylabel="e (ps)", title=f"{kind} deck ({corner})")
-        # fine units on, averaged over each reference period
-        cycles = np.searchsorted(t, t_ref)
-        units = [np.mean(v["v(code)"][a:b]) for a, b in zip(cycles[:-1], cycles[1:])]
-        axes[1, column].plot(t_ref[:-1] * 1e6, units, lw=0.8, color="tab:green")
-        axes[1, column].set(xlabel="time (us)", ylabel="fine units on")
-    fig.suptitle("FIEL transistor loop at 468 MHz: "
-                 + (command or f"python -m fiel.bench loop --corner {corner}"), fontsize=9)
+    settle = np.loadtxt(folder / "settle/e.txt")
+    ten = np.loadtxt(folder / "ten/e.txt")
+    dec = np.loadtxt(folder / "settle/decisions.txt")
+    if settle.ndim != 2 or ten.ndim != 2 or dec.ndim != 2 or len(settle) < 64 or len(ten) < 10:
+        raise RuntimeError(f"{folder}: the loop bench's records are incomplete")
+    fig, axes = plt.subplots(3, 1, figsize=(8, 6.4), gridspec_kw={"height_ratios": [2, 1.4, 1.4]})
+    axes[0].plot(settle[:, 0] * 1e6, settle[:, 1] * 1e12, lw=0.8)
+    axes[0].set(xlabel="time (us)", ylabel="e (ps)",
+                title=f"settling run ({corner}): detector on transistors, DCO and divider in the phase domain")
+    axes[1].plot(dec[:, 0] * 1e-6, dec[:, 2] / 64, lw=0.6, color="tab:green")
+    axes[1].set(xlabel="time (us)", ylabel="fine word (units)")
+    axes[2].plot(np.arange(len(ten)), ten[:, 1] * 1e12, "o-", ms=3)
+    axes[2].axhline(0, color="grey", lw=0.5)
+    axes[2].set(xlabel="reference cycle", ylabel="e (ps)", title="ten reference cycles, every block on transistors")
+    fig.suptitle("FIEL loop at 468 MHz: " + (command or f"python -m fiel.bench loop --corner {corner}"), fontsize=9)
     fig.tight_layout()
-    fig.savefig(OUT / f"lock_{corner}.png", dpi=90)
+    fig.savefig(OUT / f"lock_{corner}.png", dpi=80)
 
 
 def main(argv=None):

@@ -13,6 +13,10 @@
 //   k: coarse band 0..15; w: integral word in 2^-8 fine units (fine word x 256, 256 .. 8191, i.e. 1.0 .. 31.996);
 //   g: 0 acquisition, 1 tracking; e: PRNG enable.
 // The presets enter fiel_loop through its fiel_sync qualified loads (req held at 1: one load after rst_n rises).
+// Decision log (bench side, for the loop bench's checks): with +fiel_log=1 the wrapper writes, to decisions.txt
+// in the run's folder (a number, because ngspice's .model line takes a name after '=' for a parameter), one line a
+// decision of fiel_pi, at the clk_acc edge that takes it: time (ps), the sign sampled, the fine word (2^-6 fine
+// units) and the integral (2^-8) before the decision. The next line's values are this decision's result.
 // Until fiel_loop reports them loaded (its loaded flag, the fifth clk_acc edge after rst_n), the wrapper shows the
 // DCO the preset band and the preset word rounded to a thermometer code, dith 0, so the ring runs near the locked
 // frequency from time 0 and through reset.
@@ -42,7 +46,10 @@ module fiel_loop_cosim (
   logic        dith_loop, loaded;
   int          n_pre;
 
+  int log_on = 0, log_fd = 0;
+
   initial begin
+    if ($value$plusargs("fiel_log=%d", log_on) && log_on != 0) log_fd = $fopen("decisions.txt", "w");
     void'($value$plusargs("fiel_coarse=%d", coarse));
     void'($value$plusargs("fiel_word=%d", word));
     void'($value$plusargs("fiel_gear=%d", gear));
@@ -56,6 +63,11 @@ module fiel_loop_cosim (
     .cfg_req(1'b1), .cfg_coarse(4'(coarse)), .cfg_gear(gear[0]), .cfg_dither(dither[0]),
     .pre_req(1'b1), .pre_word(13'(word)),
     .c(c_loop), .f(f_loop), .dith(dith_loop), .loaded);
+
+  // u_pi takes a decision at the edges where its ph is 1 (fiel_pi); read before the edge updates them
+  always @(posedge clk_acc)
+    if (log_fd != 0 && loaded && u_loop.u_pi.ph && !u_loop.u_pi.load)
+      begin $fdisplay(log_fd, "%0t %0d %0d %0d", $time, sign, u_loop.u_pi.word, u_loop.u_pi.integ); $fflush(log_fd); end
 
   // before the loop has loaded: the preset band, and the preset word rounded to the nearest thermometer code
   assign n_pre = (word + 128) / 256;

@@ -1,0 +1,43 @@
+"""fiel.bench's own arithmetic (no simulator): the fitted word, the settling run's length, decision pairing."""
+import numpy as np
+import pytest
+
+from fiel.bench import FREF_HZ, N, T_REF_S, decision_edges, fitted_word, settling_cycles
+
+
+def test_fitted_word_of_a_linear_and_a_quadratic_period():
+    target_s = 1 / (N * FREF_HZ)
+    # linear: ta + tb n = target at n = 15.25
+    tb = 4.3e-12
+    ta = target_s - 15.25 * tb
+    assert fitted_word(ta, tb, 0.0, target_s) == pytest.approx(15.25, abs=1e-9)
+    # quadratic with a small curvature: the root inside the fine range, not the far one
+    tc = 2e-15
+    ta = target_s - (10.0 * tb + 100.0 * tc)
+    assert fitted_word(ta, tb, tc, target_s) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_fitted_word_outside_the_band_says_which_side():
+    target_s = 1 / (N * FREF_HZ)
+    tb = 4.3e-12
+    # every code of the band is slower (longer period) than the target: a faster band is needed
+    assert fitted_word(target_s + 1e-9, tb, 0.0, target_s) < 4
+    # every code is faster than the target, even with all units on: a slower band is needed
+    assert fitted_word(target_s - 1e-9, tb, 0.0, target_s) > 28
+
+
+def test_settling_length_follows_the_fine_gain():
+    # tt: 0.93 MHz a unit at 468 MHz; beta 4/64: 4.78 ps a cycle; 1.5 x 300 ps / 4.78 + 32, 1.5 x 1 ns / 4.78 + 32, each rounded up
+    settle, recover = settling_cycles(0.93e6)
+    assert settle == 127 and recover == 347
+    # a smaller gain (ss_hot) needs longer
+    assert settling_cycles(0.72e6)[1] > recover
+
+
+def test_decisions_take_the_sign_retimed_before_them():
+    # fb rises at k T; the sign of pair k is retimed at k T + T/2; decisions at fb's rises and falls
+    t_fb = np.arange(6) * T_REF_S
+    t_rise = t_fb[1:] + 1e-12            # a decision at fb's rise k uses pair k - 1 (retimed half a period before)
+    t_fall = t_fb + T_REF_S / 2 + 1e-12  # a decision at fb's fall k is on pair k's retiming edge: it uses k - 1
+    assert list(decision_edges(t_rise, t_fb)) == [0, 1, 2, 3, 4]
+    assert list(decision_edges(t_fall, t_fb)) == [-1, 0, 1, 2, 3, 4]

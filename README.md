@@ -41,13 +41,29 @@ block is a first-cut schematic with estimated wire loads, not yet drawn. The sig
 | range_high: f_max >= 468 MHz | 570.2 | 557.3 | 571.1 | dco bench | met |
 | range_low: f_min <= 416 MHz | 355.7 | 356.3 | 364.3 | dco bench | met |
 | band_overlap >= 0.25 fine range | 0.552 | 0.418 | 0.651 | dco bench | met |
+| range at the crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 421.97 (row 468), f_min 242.85, overlap 0.404 | f_max 740.58, f_min 514.12 (row 416), overlap 0.612 | dco bench (`--at temp=-40`; `--at temp=125 --at vdd=1.14 --at vdco=0.95`) | range_high_slow_cold and range_low_fast_hot unmet (R15, issue B); the four other rows met |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps (mean 0.42 ps) | | | pfd bench, seeds 1-30, in `make test` (signoff run signoff/fiel.toml) of commit 212fc14 | met |
-| static_phase_error -80..80 ps | not measured | | | loop bench: its decks ran over 70 min of CPU without finishing (CI run of commit 212fc14) | pending |
-| power <= 70 mW (tt; stretch 40) | not measured (blocks: about 1.8 mW, below) | | | loop bench | pending |
-| recovery after a 1 ns step (recovery_agreement waits for the model) | not measured | | | loop bench (step deck) | pending (issue B) |
+| lock_tt, lock: lock spread <= 100 ps | 24.0 ps | 23.5 ps | 34.8 ps | loop bench, settling run | met at every corner |
+| static_phase_error -80..80 ps | 1.63 ps | 1.57 ps | 0.24 ps | loop bench, settling run (detector on transistors) | met at every corner |
+| phase_error_total = abs(spe) + 3 sigma <= 80 ps | 7.5 ps (1.63 + 3 x 1.95) | | | goal over the two rows above | met |
+| power <= 70 mW (tt; stretch 40) | 1.785 mW | | | loop bench, ten cycles on transistors (every block, buffer with 1 pF) | met |
+| ten transistor cycles: count and sign errors | 0 / 0 (5 decisions judged; e -28..13 ps) | 0 / 0 (6 judged; e -26..19 ps) | 0 / 0 (8 judged; e -22..40 ps) | loop bench | printed (a run with an error exits 1) |
+| recovery after a 1 ns step (us; recovery_agreement waits for the model) | 8.95 | 10.80 | 7.84 | loop bench, settling run | pending (issue B) |
 | jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
 | supply_step_shift | | | | LDO not built | pending (issue D) |
 | logic_tests, setup/hold slack, DRC, logic power | | | | logic bench and flow not built | pending (issues B, D) |
+
+The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
+corner: held-code runs of the whole transistor circuit pick the band and fit the band's period against the fine code
+(T/50); the settling run takes that fit as a phase-domain DCO and divider (spice/behav/fiel_dco_div_phase.spice),
+the detector on transistors and the logic in d_cosim, from e0 = 300 ps through 64 held cycles and a 1 ns step; then
+two held runs at T/200 refine the settling run's word, and ten reference cycles run with every block on
+transistors from that word (T/200, the same tolerances): every feedback period must count 18 ck_div periods and
+every decision on |e| > 5 ps must move the word the way that reduces |e|. At tt (`signoff sim signoff/fiel.toml loop --corner tt`,
+other runs alongside) the bench took about 41 minutes: five table runs of 40-60 s each, two or three side by side;
+the settling run, 535 reference cycles, about 17 minutes; the refined word's two runs about 2.5 minutes side by side;
+the ten transistor cycles about 14 minutes, within the 25 minutes that one transistor run may take. Its decision log
+and e are plotted in docs/plots/lock_tt.png.
 
 Block figures (no row of their own):
 
@@ -56,8 +72,8 @@ Block figures (no row of their own):
 | ring spread S = f(ff_cold)/f(ss_hot), band 0 fine 0 / band 15 fine 32 | 1.025 / 1.022 | | | dco bench at the three corners (`make spread`) |
 | R1: 1 + 32 u0 (1 + 15 s) against 1.15 S = 1.179 | 1.623 | 1.576 | 1.585 | dco bench |
 | fine step u0 in band 0 (%) | 0.235 | 0.177 | 0.269 | dco bench |
-| fine step u in the band of 468 MHz (%) | | 0.159 (band 4), 0.154 (band 5) | | dco bench |
-| DCO power, band 0 fine 16 (mW) | 0.882 | 0.899 | 0.851 | dco bench |
+| fine step u in the band of 468 MHz (%) | 0.20 (band 5) | 0.159 (band 4), 0.154 (band 5) | 0.23 (band 5) | dco bench of commit 97da8ef (ss_hot); loop bench fit (tt, ff_cold: kfine / f) |
+| DCO power, band 0 fine 16 (mW) | 0.884 | 0.900 | 0.854 | dco bench |
 | ib_dco (uA) | 50.04 | 61.33 | 44.37 | bias bench |
 | ib_dco shift for VDD 1.14 -> 1.20 V (%, R3) | 0.136 | 0.154 | 0.125 | bias bench |
 | bias power (uW, with ib_dco's 50 uA from vdco) | 80.2 | 93.3 | 74.9 | bias bench |
@@ -69,43 +85,32 @@ Block figures (no row of their own):
 | buffer duty at 468 MHz (%) | 49.71 | 49.55 | 49.92 | buf bench |
 | buffer power with 1 pF at 468 MHz (mW) | 0.831 | 0.747 | 0.921 | buf bench |
 
+The dco bench's frequencies are 20 periods after the ring's 10th: they read about 0.15 % above its settled
+frequency (569.61 against 568.76 MHz, band 0 at tt), since the ring settles over about 30 periods after its kick; the
+loop bench's refined word measures from the 34th period.
+
 Tracking gains (design review R8, rtl/fiel_pi.sv): beta = 4/64 fine unit a decision, alpha = 1/256 (beta/16);
-acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.93 MHz a fine unit in band 5 at tt (the loop bench's
-preset runs), beta moves the feedback edge by 4/64 x 0.93 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
+acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.943 MHz a fine unit in band 5 at tt (the loop bench's
+fit), beta moves the feedback edge by 4/64 x 0.943 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
 
-Behavioural loop first, then one block at a time (`make behav TRANSISTOR=...`, tt):
+Before the two-run form, the loop was closed on the behavioural stand-ins of spice/behav/ and the blocks swapped in
+one at a time (`make behav` of commit 97da8ef, tt): it locked with none, bias, and bias + buffer on transistors (spe
+9.1-9.5 ps, recovery 7.3-8.1 us); with the divider and the detector on transistors the decks did not finish (over 70
+minutes of CPU a deck), which led to the two runs (design review R11).
 
-| blocks as transistors (the rest behavioural) | locked | spe (ps) | recovery after 1 ns (us) | power (mW) |
-|---|---|---|---|---|
-| none | yes | 9.08 | 8.13 | 0.06 |
-| bias | yes | 9.53 | 7.66 | 0.08 |
-| bias, buf | yes | 9.07 | 7.28 | 0.91 |
-| bias, buf, div | not known: both decks stopped unfinished after 25 min (the run's own time limit), then again after 22 min (to free cores for CI) | | | |
-| bias, buf, div, pfd | not known: both decks stopped unfinished after 47 min, to free cores for CI | | | |
-| all five (the loop bench) | not known: preset found (band 5, fine word 14.16 at tt; 7.95 at ss_hot; 19.56 at ff_cold), decks stopped unfinished by the bench limit (60 min, `signoff sim signoff/fiel.toml loop --corner tt`) and again past 70 min of CPU (CI run of commit 212fc14) | | | |
-
-(Power: the behavioural bias sinks its 60 uA from the supplies, the other stand-ins draw nothing.)
-
-Simulation time, as seen (8 cores, other runs alongside): the dco bench 12.9-16.4 min a corner; the pfd bench about
-3.5 min a sample; the loop bench's preset runs about 8 min a corner; one transistor loop deck more than 70 min of
-CPU, against the 25 minutes the issue allows, so the loop bench is not in `signoff run` yet. Without it, the CI run
-of commit 7ef767c (`bash .ci/run` on a clean clone) took about 20 minutes: pytest 43 s, the spec check 1066 s,
-ending SIGNOFF OPEN with every miss on signoff/pending. The cause and the way out are in docs/failures.md (loop deck time): 352 PSP instances,
-two thirds of them in the divider and the detector.
+Simulation time, as seen: see the CI run below.
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of this project's kind (ngspice 45 with the IHP OSDI models and XSPICE
 d_cosim, Icarus Verilog, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
-    make          # installs the Python requirements, runs the transistor loop at tt from its preset, writes docs/plots
+    make          # installs the Python requirements, runs the loop bench at tt (build/bench/loop-tt), writes docs/plots
     make test     # pytest, then `signoff run signoff/fiel.toml`, then prints signoff/pending
 
-`make` takes hours as the loop stands (two decks of more than 70 minutes of CPU each, side by side); no run of it
-has finished yet, so docs/plots holds the tuning curves alone and lock_tt.png is still to come. `make help` lists
-the rest: `make sim BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the
-dco bench at the three corners and prints the ring spread S (design review R1); `make behav` closes the loop on the
-behavioural stand-ins; `make tables` re-sweeps the device tables.
+`make` takes about 45 minutes (the loop bench at tt, then the dco bench at tt). `make help` lists the rest: `make sim
+BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the dco bench at the three corners and
+prints the ring spread S (design review R1); `make tables` re-sweeps the device tables.
 
 **`signoff` is a tool the project needs**: it is the project's sign-off, on the PATH of the project's machines. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
@@ -117,11 +122,11 @@ empty.
 | path | what |
 |---|---|
 | spice/fiel_*.spice | the blocks, one a file, sizes with their reasons; spice/fiel_pll.spice wires them (not a sign-off cell) |
-| spice/behav/ | behavioural stand-ins with the same ports, used to close the loop first |
+| spice/behav/ | behavioural stand-ins with the blocks' ports (the loop closed on them first), and the phase-domain DCO and divider of the loop bench's settling run |
 | rtl/ | the loop's logic in the clk_acc domain: fiel_pi, fiel_acc, fiel_prng, fiel_fine_decode, fiel_sync, fiel_loop |
 | benches/ | ngspice decks of the sign-off benches (dco, pfd, bias, div, buf); benches/cosim/ the logic's d_cosim wrapper |
 | fiel/ | Python: raw files, edges and phase error, corners, the loop bench (`python -m fiel.bench loop`), plots |
 | char/ | gm/ID and inverter-delay tables of sg13_lv_nmos/pmos at three corners, with their generator |
 | signoff/ | fiel.toml (cells, benches), the locked fiel.limits.toml, and pending (what is not met or not built) |
 | docs/ | review.md (design-review findings and their tests), failures.md, plots/ |
-| tests/ | pytest: measurement code, RTL cases (R2, R7, PRNG, PI, decode) |
+| tests/ | pytest: measurement code, the loop bench's arithmetic, RTL cases (R2, R7, PRNG, PI, decode) |

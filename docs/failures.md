@@ -24,6 +24,67 @@ run's 120 minutes would not hold. The loop bench is therefore out of `signoff ru
 lock` runs it at tt); the divider and the detector, two thirds of the devices, are the place to cut
 (speed/loop_deck in signoff/pending).
 
+**The transistor loop could not settle within a run (design review R11).** Symptom: from the preset (band 5, word
+14.155, tt) the DCO ran 1400 ppm fast and e fell 50-65 ps a cycle for 82 cycles; at 770-790 s of CPU a simulated
+microsecond a 130-cycle settling run takes over an hour a corner. Cause: the preset was read at a 53 ps maximum step
+and the loop ran at about 24 ps (trap's frequency error, R19), and the tracking integral moves 1/256 unit a decision.
+Fix: the architecture's two runs (fiel/bench.py): a settling run with the DCO and the divider in the phase domain,
+fitted at the corner, and the detector on transistors; then ten reference cycles on transistors alone, started in
+lock from the settling run's word refined at T/200 at the same tolerances as the ten cycles.
+
+**Held runs read the ring 0.17 % fast.** Symptom: 469.06 MHz at band 5, fine 15 (tt) against 468.24 MHz in the
+two-run trial (known-here). Cause: after its kick the ring settles over about 30 periods (543.7 MHz in the first,
+468.29 in the 25th, 468.23 from the 30th: held run at T/200, tt), and the measure began at the 8th. Fix: the
+refined word's runs measure 16 periods from the 34th, the fit's runs 10 from the 20th; the ten transistor cycles
+arm after 60 ns. Run: `python -m fiel.bench loop --corner tt` (held runs, read period by period).
+
+**Settling run at 170 s of CPU a simulated microsecond.** Symptom: 0.615 us in 105 s with reltol 1e-4 and chgtol
+1e-17 (tt). Cause: 1450 time points a reference cycle, 4 Newton iterations each, about 1 ms of device loading an
+iteration (the detector's 98 PSP instances); the maximum step made no difference (50 ps and 1 ns: 30684 and 20661
+points). Fix: reltol 1e-3, chgtol 1e-15: 270 points a cycle, e within 1.2 ps of the tight run over 16 cycles; default
+tolerances (chgtol 1e-14) moved single edges by up to 35 ps and were not taken. Runs: the settling deck at tt,
+16 cycles, six tolerance settings.
+
+**Settling run stopped: "Timestep too small".** Symptom: the phase-domain run aborted where a step met the
+reference's, fb's and ck_acc's edges together: at 153 ns (tt, 1 ns maximum step; also with reltol 1e-3 and chgtol
+1e-16, node fbb, and with default tolerances at 384 ns), at 1.461 us (ff_cold, 200 ps maximum step), and at 0.84 ns
+(tt under `signoff sim signoff/fiel.toml loop --corner tt`, node fbi, fb's first edge at 1 ns). Cause, as far as
+the runs show: sharp behavioural edges (40 and 100 ps, functions of time with no breakpoints) met by a large step,
+with the logic's clock event (the adc bridge on ck_acc) in the same step; the mechanism inside ngspice was not
+traced. Fix, each part tried on the failing deck: a 200 ps maximum step (the tt deck then ran; 77-84 s for 2 us);
+fb 1 ns after ck_acc's edge in the phase-domain divider (the ff_cold deck then ran 3 us), so the logic's clock event
+stays off the detector's busy edges; the phase-domain sources' edges slowed to 340 ps (the 0.84 ns deck then ran;
+two kit inverters still give the detector its real edges); the end of dphi's tracking given by a PWL source, whose
+corners are breakpoints. A run that still stops is run once more at half the maximum step, and the bench prints the
+step it used (settle_max_step_ps).
+
+**Ten transistor cycles at reltol 1e-4 and chgtol 1e-17 too slow.** Symptom: after 7 minutes of CPU the run had not
+reached the logic's first decision (115 ns, tt). Cause: at those tolerances a held run of the whole circuit at T/200
+took 13275 time points for 73 ns (225 s). Fix: the settling run's tolerances (reltol 1e-3, chgtol 1e-15) for the
+refined word's runs and the ten cycles alike, so that the frequencies compared come from one setting (R19): a held
+run at T/200 then read 468.217 MHz against 468.231 at the tight setting (30 ppm).
+
+**Ten transistor cycles started 630 ps off lock.** Symptom: e = -632 ps in the first cycle at tt (-620 ps at
+ss_hot), and 7 of 9 decisions judged wrong. Cause: the arming put the reference 0.5 ns late on purpose, a value that
+fitted ideal edges; the reference's two kit inverters and the arming's own delay add about 130 ps; and the check
+read the word at its 1/64 resolution, where equal signs in a row move it by alpha alone (1/256). Fix: the reference
+aligned with 130 ps; the check reads the integral too (the decision log gives both). Runs: `python -m fiel.bench
+loop --corner tt` and `--corner ss_hot`; then e = -28..13 ps at tt.
+
+**One sign error at ss_hot, on the first reference edge.** Symptom: e = +10.2 ps on the first cycle, sign 1 (fb
+first). Cause: before the reference starts, the detector has seen fb edges with no reference edge and holds dn (its
+frequency memory), so its first decision says fb came first whatever e is. Fix: the check leaves out the first
+reference edge; the run then showed no error over 6 decisions (the same run re-read). Run: `python -m fiel.bench loop
+--corner ss_hot`.
+
+**Held run's operating point failed at ff_cold.** Symptom: band 5, fine 19, T/200: gmin stepping, source stepping
+and the transient operating point all failed ("Transient op failed"), and the bench stopped. Cause: the ring's kick
+(outp low, outn high) held against the latched ring and the TSPC divider's dynamic nodes; holding BIAS's nodes at an
+unkicked operating point did not help (the operating point went on to the slow transient form), nor did a guess of
+the ring's other nodes, and a uic start from an unkicked operating point ran the ring at 1.18 GHz, falling. Fix: the
+same run with the kick reversed (outp high, outn low) converged by source stepping; the bench now retries a failed
+operating point once that way and says so. Run: `python -m fiel.bench loop --corner ff_cold`.
+
 **Preset from a supply ramp was wrong.** Symptom: the preset runs' DCO frequency rose from 209 to 542 then fell to
 451 MHz over the first 0.3 us (band 6, fine 16, tt). Cause: with supplies ramped from 0 V, the constant-gm bias takes
 0.4-0.5 us to settle and the starved ring follows its current. Fix: supplies up at the operating point (the bias
@@ -105,6 +166,59 @@ the first `signoff sim signoff/fiel.toml dco --corner ss_hot`.
 **dco bench over its ten-minute aim (12.9-16.4 min a corner).** Cause: the TSPC divider (the chip's load on ck_div)
 costs about 60 % of the run (25.3 s against 9.3 s for 60 ns, 1.5 times the Newton iterations). Not fixed: the bench
 keeps the divider as the chip has it; recorded here as a miss of the aim.
+
+**dco bench did not start at the slow-cold crossing (R17).** Symptom: at ss, -40 C the operating point of most codes
+failed gmin and source stepping (every bias node nan), ngspice went on to its transient operating point, and the
+bench ran to its 60-minute limit. Cause: each code solved its operating point from nothing with the ring's kick
+held; the bias (a beta multiplier, which also has a zero-current solution) and the TSPC cell's dynamic nodes (ab and
+mb float while ckin is low) left Newton no start near the answer. With the divider cut to its first cell, the kicked
+operating point at ss, -40 C still failed every homotopy (with rshunt 1e12 too), while the plain one (no kick)
+converged by source stepping in 4.8 s. Fix: one plain operating point a run finds the bias; each code's operating
+point holds the bias's nodes at those values, the kick, and the buffer's and the divider cell's nodes at the levels
+the kick gives (the hold is the dynamic nodes' DC path), with a .nodeset guess for the ring's other nodes: plain
+Newton, about 46 iterations a code, at the three corners and both crossings. Runs: exploration decks at ss, -40 C;
+`signoff sim signoff/fiel.toml dco --corner ss_hot --at temp=-40 --out build/dco_slowcold` (38 codes, no stepping
+after the first operating point).
+
+**A uic start knocked the bias off.** Symptom: tran uic from .ic of every bias node at its operating point (tt, band
+0, fine 0): nd1 fell from 0.314 to 0.199 V within 50 ns and outp gave no 31st rise. Cause: uic starts the devices'
+inner nodes (the PSP's inner gate node, the resistors' inner nodes) at 0 V; their charge pulled the set nodes down
+and the beta multiplier fell towards its off state, from which the start-up takes about 1 us. Fix: no uic; the held
+operating point above. Run: exploration deck at tt.
+
+**Holding the ring's inner nodes moved the frequency by 0.16 %.** Symptom: with a1, b2, a4 held at vdco as well,
+band 0, fine 0 at tt read 570.54 MHz over the 20 periods after 10 against 569.61 MHz from the old start (both at a
+35 ps step; 568.76 MHz once settled, after 100 periods). Cause: the kick's high level is vr, not vdco; held there,
+vr started about 50 mV high (0.927 against 0.876 V at ss, -40 C), and its step at release reached ib_dco (the head
+device's gate, about 4 pF), which settles over tens of nanoseconds. Fix: the ring's nodes left free, with the guess
+only; the bench then reads the old start's frequency. The old start itself reads 0.15 % above the settled frequency:
+a bias of this bench's figures, not of the T/200 runs the model compares. Runs: exploration decks at tt (300 ns).
+
+**dco bench voided at the slow-cold crossing by its first stop time.** Symptom: no 31st rise of outp at band 0, fine
+0 (every measure of that run failed). Cause: the first code's stop time assumed f_hi(0) >= 480 MHz; at the crossing
+it is 422 MHz. Fix: a first bound of 300 MHz; each tran now ends at its 31st rise (autostop), so a wide bound costs
+nothing. Run: exploration deck at ss, -40 C (7 codes).
+
+**Both crossings miss a range row (R15).** Symptom: slow-cold (ss, -40 C, 1.14 V, vdco 0.95): f_max 421.97 MHz
+against 468 (f_min 242.85 MHz, overlap 0.404); fast-hot (ff, 125 C, 1.14 V, vdco 0.95): f_min 514.12 MHz against 416
+(f_max 740.58 MHz, overlap 0.612). Cause: the starve current follows the bias's PTAT core (R1's drop 64 mV at ss,
+-40 C, 117 mV at ss_hot, 126 mV fast-hot) and the ring follows it. Not fixed: the temperature-flat starve of R15 is
+the DCO's and the bias's work; the two rows now get their figures instead of a bench that does not start. Runs:
+`signoff sim signoff/fiel.toml dco --corner ss_hot --at temp=-40 --out build/dco_slowcold` and `signoff sim
+signoff/fiel.toml dco --corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95 --out build/dco_fasthot`.
+
+**dco bench time cut (R24), still over 8 minutes at the cold corners under load.** Symptom: the entry above
+(12.9-16.4 min a corner); the old bench, run beside the new one at tt, took 29.5 s a code. Cause: besides the
+divider chain (60 %), each code's operating point went through gmin and source stepping, each code re-read the
+netlist (reset, 0.49 s), and each tran ran on to a stop time up to 23 % past its 31st rise. Fix: ck_div loaded by
+the divider's first cell alone (the second cell's clock and the ck_cnt inverter as capacitors), the held start,
+codes set by alter, autostop at the 31st rise: 11.8 s a code beside the old bench's 29.5 s. Whole decks took 358-522
+s (6.0-8.7 min) with three of them and 3-6 other simulations on the 8 cores: tt 397 s, ss_hot 422 s, fast-hot 426 s,
+slow-cold 475-488 s, ff_cold 522 s. One code alone: 6594 Newton iterations at tt, 6886 at slow-cold, 7006 at
+ff_cold; the rest of the spread is the machine's load (ff_cold ran beside six other simulations). Not fixed: the aim
+of 8 minutes fails at ff_cold and the slow-cold crossing on a loaded machine; what is left is 31 periods at T/50 for
+38 codes through 156 PSP instances, about 4 Newton iterations a step. Runs: `signoff sim signoff/fiel.toml dco
+--corner tt` (and ss_hot, ff_cold, with -j 3) and the two crossing commands above.
 
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 

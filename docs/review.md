@@ -1,21 +1,36 @@
 # FIEL review table
 
-The design review of the plan (FIEL design review, findings R1-R10) asks for a test or a run of each finding in the
-project. This table names it, and what it showed. Status: **built** (the test or run exists and its outcome is
-given), **pending** (listed in signoff/pending under the key given, with the issue that builds it).
+The design review (FIEL design review: findings R1-R10 on the plan, R11-R25 on the first loop) asks for a test or a
+run of each finding in the project. This table names it, and what it showed. Status: **built** (the test or run exists and its outcome is
+given), **in part** (what is built is named), **pending** (listed in signoff/pending under the key given, with the issue that builds it).
 
 | finding | test or run | status |
 |---|---|---|
 | R1 banks vs ring spread | dco bench at tt, ss_hot, ff_cold (`signoff sim signoff/fiel.toml dco --corner C`); `python -m fiel.spread` prints S and both sides of the R1 inequality from those three runs | built: S = 1.025 (band 0 fine 0) and 1.022 (band 15 fine 32); R1 holds at every corner, left side 1.58-1.62 against 1.15 S = 1.18 (dco bench at tt, ss_hot, ff_cold) |
 | R2 one clock domain | tests/rtl/tb_r2.sv (pytest `tests/test_rtl.py::test_r2_boundaries`): the word crosses every integer boundary up and down; f0..f31 and dith change on the same clk_acc edge | built: passes (`python3 -m pytest tests/test_rtl.py`): every integer code visited up and down, f0..f31 and dith change only on clk_acc edges, over 4432 edges |
 | R3 supply step through the bias | bias bench (`signoff sim signoff/fiel.toml bias --corner C`): ib_dco_shift_pct for VDD 1.14 -> 1.20 V | built: 0.136 % (tt), 0.154 % (ss_hot), 0.125 % (ff_cold), limit 0.3 %; the DCO's d ln f / d ln I = 0.61 (dco exploration run at tt) makes the bias path 0.08-0.09 % of f, within its 0.1 % budget |
-| R4 two decks from a locked preset | loop bench (`signoff sim signoff/fiel.toml loop --corner C`): preset from short runs of the same circuit, then the spe deck and the 1 ns step deck side by side, recovery_us printed; the model's step response waits for the model | built (transistor side): the preset runs find band 5 at every corner (fine word 14.16 tt, 7.95 ss_hot, 19.56 ff_cold); the decks did not finish within the CI run (docs/failures.md, loop deck time), so no recovery time yet; model side pending `model` (issue B) |
+| R4 two decks from a locked preset | superseded by R11's two runs: the loop bench's settling run (e0 = 300 ps, 64 held cycles, a 1 ns step) and ten transistor cycles started in lock | built (transistor side): see R11; the model's step response pending `model` (issue B) |
 | R5 lock rule | fiel_lock and the model's lock time | pending `logic/fiel_lock` (issue B); the loop bench applies the architecture's lock check (64-cycle windows) to every run it reports |
 | R6 band search resolution | cocotb sweep of targets across every band edge | pending `logic/fiel_band_search` (issue B) |
 | R7 borrow at fraction 0 and 63 | tests/rtl/tb_acc.sv (pytest `tests/test_rtl.py::test_r7_mean_dither`): every fractional code 0..63 at several integer codes, mean of integer + dither over 126 cycles | built: passes for the RTL, 640 words, worst |mean - word| 62/8064 of a unit against the bound 63/8064 (accumulator start/end difference); the model's side pending `model` (issue B) |
 | R8 tracking gains | fiel_pi's tracking beta = 4 fractional LSB, alpha = beta/16 (rtl/fiel_pi.sv); loop bench kfine_mhz and e_rms_ps at tt; model bandwidth and jitter by source pending | built (gains): beta moves the feedback edge 4.8 ps a cycle with the 0.93 MHz a unit of band 5 at tt (loop bench preset runs); e_rms from the transistor loop not yet measured; model pending (issue B) |
 | R9 band hop | model and cocotb cases with a temperature ramp | pending `logic/band_hop` (issue B) |
 | R10 dither noise | model jitter by source and the spur sweep over fractional codes | pending `model`, `test/spur_sweep` (issue B) |
+| R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: RESULT_R11 |
+| R12 fine gates on VDD | unit drivers on vdco in the DCO; the dco bench's VDD-step shift at words 1, 16, 31 | pending `repair/R12` (issue B) |
+| R13 decision edge not tied to fb | sign and fb sampled on clk_acc's fall; RTL case at both reset phases | pending `repair/R13` (issue B); the loop bench pairs each decision with the edge whose retimed sign it took (fiel.bench.decision_edges, tests/test_bench.py) |
+| R14 reset release and LFSR lock-up | reset synchronisers; all-zero LFSR reloads; RTL cases | pending `repair/R14` (issue B) |
+| R15 PTAT starve, temperature hidden by the corners | temperature-flat starve; rows at the two crossings | pending `repair/R15` (issue B); the crossing rows run in the dco bench: range_high_slow_cold 421.97 MHz (row 468) and range_low_fast_hot 514.12 MHz (row 416) unmet, the four other crossing rows met (dco bench, `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) |
+| R16 ideal sources drive inputs | kit inverter drivers | in part: the loop bench drives ref and (settling run) fb through two sg13g2_inv_1 each; the code lines, the pfd bench and the buffer bench still take ideal sources: pending `repair/R16` (issue B) |
+| R17 dco bench start at cold crossings, failing start values | a start the bench controls (one operating point for BIAS, then each code from BIAS held, the ring's kick and the buffer's and divider cell's levels); every figure from a failing value, every measure checked; the crossing rows in CI | built: all 38 codes start by plain Newton at the three corners and both crossings, 7-9 minutes a deck (`signoff sim signoff/fiel.toml dco --corner C`, with the crossings); the loop bench holds BIAS the same way in its transistor runs |
+| R18 extraction slows the ring | dco bench on the extracted core | pending `layout/fiel_dco` (issue C) |
+| R19 frequencies compared at different steps | the refined word's two runs and the ten transistor cycles at one maximum step (T/200) and one set of tolerances; test: the ten cycles start within 100 ppm | built: RESULT_R19 |
+| R20 step deck sized for tt | the settling run's length from the corner's fine gain: 1.5 times the tracking gear's slew time for e0 and for the 1 ns step, plus 32 cycles (fiel.bench.settling_cycles; the model's recovery replaces the slew when the model exists) | built (slew form); model form pending `model` (issue B) |
+| R21 range rule per corner | R printed by the dco bench at every corner | pending `repair/R21` (issue B) |
+| R22 lock time with the planned gears | boosted gear, fine word preset from the search | pending `logic/fiel_band_search` (issue B) |
+| R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's fall | pending `repair/R13` (issue B) |
+| R24 sign-off time | the CI run's time in the README | RESULT_R24 |
+| R25 PRNG weight | the PRNG's weight a parameter chosen by the spur sweep | pending `test/spur_sweep` (issue B) |
 
 ## Second review of the plan (cases 1-6)
 
