@@ -44,6 +44,9 @@ STEPS_TABLE = 50            # T/50 for the band and the fit (architecture: range
 TABLE_PERIODS = (20, 10)    # (periods left out, periods measured) for the fit: 0.05 % is enough there
 STEPS_FINE = 200            # T/200 wherever frequencies are compared at the 100 ppm level (R19)
 FINE_PERIODS = (34, 16)     # the refined word's two runs: within 40 ppm of the settled frequency
+FIT_AGREEMENT = 0.005       # a T/200 held run against the T/50 fit: they agreed within 0.06 % at the three corners;
+                            # a start from the shortened transient operating point (OPTRAN) read 445.8 MHz against
+                            # 469.1 (ff_cold, band 5, fine 19, in the CI run of commit 40f89ee)
 F_TABLE_HZ = (330e6, 620e6) # bounds of any code at any corner (dco bench: 356-571 MHz) for the table runs' step
 F_FINE_HZ = (0.97 * N * FREF_HZ, 1.03 * N * FREF_HZ)   # the refined word's codes lie a unit from N fref
 
@@ -115,7 +118,8 @@ def run_deck(text, folder, name):
 
 # ngspice's last resort for an operating point is a transient of 10 us at 100 ns steps (optran 1 1 1 100n 10u 0):
 # on the whole transistor circuit that runs for hours. Newton, gmin and source stepping stay; the transient form is
-# cut to 100 ps, so that a failed operating point fails at once and run_kicked can try the other kick.
+# cut to 100 ps. Where it then fails, run_kicked tries the other kick; where it "succeeds" from a state far from the
+# ring's, the held run's reading misses the fit (FIT_AGREEMENT) and the ten cycles' count and sign checks catch it.
 OPTRAN = "optran 1 1 1 10p 100p 0"
 
 
@@ -187,7 +191,23 @@ def held_deck(ctx, band, units, steps, periods, f_bounds_hz):
         ".endc", ".end", ""])
 
 
-def held_frequency_hz(ctx, band, units, steps):
+def held_frequency_hz(ctx, band, units, steps, expect_hz=None):
+    """The ring's frequency at one held code. With expect_hz (the fit's value at this code), a reading more than
+    FIT_AGREEMENT from it is taken as a failed start and run again with the kick reversed; a second miss raises.
+    """
+    f_hz = held_run_hz(ctx, band, units, steps)
+    if expect_hz is None or abs(f_hz / expect_hz - 1) <= FIT_AGREEMENT:
+        return f_hz
+    print(f"# held run band {band}, fine {units}: {f_hz / 1e6:.3f} MHz against the fit's {expect_hz / 1e6:.3f}; "
+          "run again with the kick reversed")
+    f_hz = held_run_hz(dict(ctx, kick=-1), band, units, steps)
+    if abs(f_hz / expect_hz - 1) > FIT_AGREEMENT:
+        raise RuntimeError(f"band {band}, fine {units} read {f_hz / 1e6:.3f} MHz with either kick, against the "
+                           f"fit's {expect_hz / 1e6:.3f} MHz")
+    return f_hz
+
+
+def held_run_hz(ctx, band, units, steps):
     folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
     skip, count = periods = FINE_PERIODS if steps == STEPS_FINE else TABLE_PERIODS
     bounds = F_FINE_HZ if steps == STEPS_FINE else F_TABLE_HZ
@@ -500,7 +520,8 @@ def loop(ctx):
 
     # the word refined at T/200 on transistors, between the integer codes either side
     n_lo = int(np.clip(math.floor(s["word"]), 1, FINE_UNITS - 2))
-    f_lo, f_hi = in_parallel(lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE), [n_lo, n_lo + 1])
+    f_lo, f_hi = in_parallel(lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE, 1 / (ta + tb * n + tc * n * n)),
+                             [n_lo, n_lo + 1])
     word = n_lo + (f_lo - N * FREF_HZ) / (f_lo - f_hi)
     print(f"fine_f_n{n_lo:02d}_mhz = {f_lo / 1e6:.4f}")
     print(f"fine_f_n{n_lo + 1:02d}_mhz = {f_hi / 1e6:.4f}")

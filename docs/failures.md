@@ -85,6 +85,13 @@ the ring's other nodes, and a uic start from an unkicked operating point ran the
 same run with the kick reversed (outp high, outn low) converged by source stepping; the bench now retries a failed
 operating point once that way and says so. Run: `python -m fiel.bench loop --corner ff_cold`.
 
+**A held run read 5 % low at ff_cold in CI.** Symptom: band 5, fine 19 read 445.82 MHz in the CI run of commit
+40f89ee (`bash .ci/run`), against 469.05 MHz by hand; the refined word came out 20.001 instead of 19.985 (the ten
+cycles still held lock from it). Cause: with the transient operating point cut to 100 ps (OPTRAN, so that a failed
+operating point fails at once) the operating point "succeeded" from a state far from the ring's. Fix: each T/200
+held run is checked against the T/50 fit at its code (within 0.5 %; they agreed within 0.06 % at the three corners)
+and a miss is run again with the kick reversed.
+
 **Preset from a supply ramp was wrong.** Symptom: the preset runs' DCO frequency rose from 209 to 542 then fell to
 451 MHz over the first 0.3 us (band 6, fine 16, tt). Cause: with supplies ramped from 0 V, the constant-gm bias takes
 0.4-0.5 us to settle and the starved ring follows its current. Fix: supplies up at the operating point (the bias
