@@ -16,7 +16,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R8 tracking gains | fiel_pi's tracking beta = 4 fractional LSB, alpha = beta/16 (rtl/fiel_pi.sv); loop bench kfine_mhz and e_rms_ps at tt; model bandwidth and jitter by source pending | built (gains): beta moves the feedback edge 4.8 ps a cycle with the 0.93 MHz a unit of band 5 at tt (loop bench preset runs); e_rms from the transistor loop not yet measured; model pending (issue B) |
 | R9 band hop | model and cocotb cases with a temperature ramp | pending `logic/band_hop` (issue B) |
 | R10 dither noise | model jitter by source and the spur sweep over fractional codes | pending `model`, `test/spur_sweep` (issue B) |
-| R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: RESULT_R11 |
+| R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: both runs at every corner in the CI run of commit 40f89ee (`make test`): lock spread 24.0 / 23.5 / 34.8 ps and static phase error 1.63 / 1.57 / 0.24 ps (tt / ss_hot / ff_cold) from the settling run; the ten transistor cycles with no count or sign error at each corner; power 1.785 mW at tt; recovery after 1 ns 8.95 / 10.80 / 7.84 us (the agreement row waits for the model) |
 | R12 fine gates on VDD | unit drivers on vdco in the DCO; the dco bench's VDD-step shift at words 1, 16, 31 | pending `repair/R12` (issue B) |
 | R13 decision edge not tied to fb | sign and fb sampled on clk_acc's fall; RTL case at both reset phases | pending `repair/R13` (issue B); the loop bench pairs each decision with the edge whose retimed sign it took (fiel.bench.decision_edges, tests/test_bench.py) |
 | R14 reset release and LFSR lock-up | reset synchronisers; all-zero LFSR reloads; RTL cases | pending `repair/R14` (issue B) |
@@ -24,12 +24,12 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R16 ideal sources drive inputs | kit inverter drivers | in part: the loop bench drives ref and (settling run) fb through two sg13g2_inv_1 each; the code lines, the pfd bench and the buffer bench still take ideal sources: pending `repair/R16` (issue B) |
 | R17 dco bench start at cold crossings, failing start values | a start the bench controls (one operating point for BIAS, then each code from BIAS held, the ring's kick and the buffer's and divider cell's levels); every figure from a failing value, every measure checked; the crossing rows in CI | built: all 38 codes start by plain Newton at the three corners and both crossings, 7-9 minutes a deck (`signoff sim signoff/fiel.toml dco --corner C`, with the crossings); the loop bench holds BIAS the same way in its transistor runs |
 | R18 extraction slows the ring | dco bench on the extracted core | pending `layout/fiel_dco` (issue C) |
-| R19 frequencies compared at different steps | the refined word's two runs and the ten transistor cycles at one maximum step (T/200) and one set of tolerances; test: the ten cycles start within 100 ppm | built: RESULT_R19 |
+| R19 frequencies compared at different steps | the refined word's two runs and the ten transistor cycles at one maximum step (T/200) and one set of tolerances; test: the ten cycles start within 100 ppm | built: the two held runs and the ten cycles at T/200 and reltol 1e-3, chgtol 1e-15; at tt the refined word 15.230 (468.219 MHz at fine 15, 469.168 at 14) put the ten cycles' e within -28..13 ps, drifting less than 5 ps a cycle; the held runs are also checked against the T/50 fit (within 0.5 %) |
 | R20 step deck sized for tt | the settling run's length from the corner's fine gain: 1.5 times the tracking gear's slew time for e0 and for the 1 ns step, plus 32 cycles (fiel.bench.settling_cycles; the model's recovery replaces the slew when the model exists) | built (slew form); model form pending `model` (issue B) |
 | R21 range rule per corner | R printed by the dco bench at every corner | pending `repair/R21` (issue B) |
 | R22 lock time with the planned gears | boosted gear, fine word preset from the search | pending `logic/fiel_band_search` (issue B) |
 | R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's fall | pending `repair/R13` (issue B) |
-| R24 sign-off time | the CI run's time in the README | RESULT_R24 |
+| R24 sign-off time | the CI run's time in the README | in part: the CI run of commit 40f89ee took 41 minutes (spec check 40 minutes) on 8 cores, within 75; the dco bench 7-9 minutes a deck (divider's first cell as ck_div's load); the pfd bench still about 3.5 minutes a sample, pending `repair/R24`; the model bench is not built |
 | R25 PRNG weight | the PRNG's weight a parameter chosen by the spur sweep | pending `test/spur_sweep` (issue B) |
 
 ## Second review of the plan (cases 1-6)
