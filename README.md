@@ -43,10 +43,10 @@ block is a first-cut schematic with estimated wire loads, not yet drawn. The sig
 | band_overlap >= 0.25 fine range | 0.552 | 0.418 | 0.651 | dco bench | met |
 | range at the crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 421.97 (row 468), f_min 242.85, overlap 0.404 | f_max 740.58, f_min 514.12 (row 416), overlap 0.612 | dco bench (`--at temp=-40`; `--at temp=125 --at vdd=1.14 --at vdco=0.95`) | range_high_slow_cold and range_low_fast_hot unmet (R15, issue B); the four other rows met |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps (mean 0.42 ps) | | | pfd bench, seeds 1-30, in `make test` (signoff run signoff/fiel.toml) of commit 212fc14 | met |
-| lock_tt, lock: lock spread <= 100 ps | 24.0 ps | 23.5 ps | 34.8 ps | loop bench, settling run, in `make test` (CI run of commit 40f89ee) | met at every corner |
+| lock_tt, lock: lock spread <= 100 ps | 24.0 ps | 23.5 ps | 34.8 ps | loop bench, settling run, in `make test` (CI runs of commits 40f89ee and d712143) | met at every corner |
 | static_phase_error -80..80 ps | 1.63 ps | 1.57 ps | 0.24 ps | loop bench, settling run (detector on transistors) | met at every corner |
 | phase_error_total = abs(spe) + 3 sigma <= 80 ps | 7.5 ps (1.63 + 3 x 1.95) | | | goal over the two rows above | met |
-| power <= 70 mW (tt; stretch 40) | 1.785 mW | (1.744) | (1.854) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of commit 40f89ee | met |
+| power <= 70 mW (tt; stretch 40) | 1.785 mW | (1.744) | (1.854) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of commit d712143 | met |
 | ten transistor cycles: count and sign errors | 0 / 0 (6 decisions judged; e -28..13 ps) | 0 / 0 (6 judged; e -26..19 ps) | 0 / 0 (8 judged) | loop bench | printed (a run with an error exits 1) |
 | recovery after a 1 ns step (us; recovery_agreement waits for the model) | 8.95 | 10.80 | 7.84 | loop bench, settling run | pending (issue B) |
 | jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
@@ -98,13 +98,14 @@ one at a time (`make behav` of commit 97da8ef, tt): it locked with none, bias, a
 9.1-9.5 ps, recovery 7.3-8.1 us); with the divider and the detector on transistors the decks did not finish (over 70
 minutes of CPU a deck), which led to the two runs (design review R11).
 
-Simulation time, as seen: the CI run of commit 40f89ee (`bash .ci/run` on a clean clone, HOME
-empty, 8 cores) took 41 minutes: pytest 68 s, the spec check 2379 s (40 minutes), ending SIGNOFF OPEN with every miss
-on signoff/pending. Within it the loop bench ran its three corners side by side with the dco bench (five decks, 7-9
-minutes each) and the pfd bench (30 samples, about 3.5 minutes each, four at a time); the ten transistor cycles took
-14-17 minutes a corner, the settling run 15-20. The loop rows' figures above are those of that run (tt, ss_hot,
-ff_cold); at ff_cold it refined the word from a held run that read 5 % low (docs/failures.md), which the bench now
-checks against its fit.
+Simulation time, as seen: the CI run of commit d712143 (`bash .ci/run` on a clean clone, HOME empty, 8 cores) took
+37 minutes: pytest 56 s, the spec check 2165 s (36 minutes), ending SIGNOFF OPEN with every miss on signoff/pending;
+that of commit 40f89ee took 41 minutes. Within it the loop bench ran its three corners side by side with the dco
+bench (five decks, 7-9 minutes each) and the pfd bench (30 samples, about 3.5 minutes each, several at a time); the
+settling run took 15-20 minutes a corner and the ten transistor cycles 14-17. The loop rows' figures above are those
+of both runs, which agree; at ff_cold the run of 40f89ee refined the word from a held run that read 5 % low
+(docs/failures.md), which d712143 caught against its fit and ran again with the kick reversed (469.05 MHz, word
+19.985).
 
 ## Set-up and use
 

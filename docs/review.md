@@ -29,7 +29,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R21 range rule per corner | R printed by the dco bench at every corner | pending `repair/R21` (issue B) |
 | R22 lock time with the planned gears | boosted gear, fine word preset from the search | pending `logic/fiel_band_search` (issue B) |
 | R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's fall | pending `repair/R13` (issue B) |
-| R24 sign-off time | the CI run's time in the README | in part: the CI run of commit 40f89ee took 41 minutes (spec check 40 minutes) on 8 cores, within 75; the dco bench 7-9 minutes a deck (divider's first cell as ck_div's load); the pfd bench still about 3.5 minutes a sample, pending `repair/R24`; the model bench is not built |
+| R24 sign-off time | the CI run's time in the README | in part: the CI runs of commits 40f89ee and d712143 took 41 and 37 minutes (spec check 40 and 36) on 8 cores, within 75; the dco bench 7-9 minutes a deck (divider's first cell as ck_div's load); the pfd bench still about 3.5 minutes a sample, pending `repair/R24`; the model bench is not built |
 | R25 PRNG weight | the PRNG's weight a parameter chosen by the spur sweep | pending `test/spur_sweep` (issue B) |
 
 ## Second review of the plan (cases 1-6)
