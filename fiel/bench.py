@@ -60,7 +60,8 @@ T_ARM_S = 150e-9            # the logic has loaded its presets (five clk_acc edg
 SETTLE_MAX_STEP_S = 200e-12 # settling run's maximum step; the detector's edges set the step below it. At 1 ns a
                             # step across the first reference and ck_acc edges stopped the run (timestep too small,
                             # tt, 153 ns); 200 and 500 ps ran through (2 us, 84 and 77 s)
-SETTLE_CODE_RAMP_S = 1e-9  # the code lines' ramps into the phase-domain DCO: no small steps on them
+SETTLE_CODE_RAMP_S = 1e-9  # the code lines' ramps into the phase-domain DCO, which reads their mean; 1 ns against
+                            # 40 ps saved no time in a 16-cycle run at tt (it was kept, not proven to help)
 TDIV_S = 1e-9               # fb after ck_acc's edge in the phase-domain divider (the TSPC cells' is 40-90 ps). 1 ns
                             # keeps the logic's clock event off the detector's busy edges: with 60 ps the run stopped
                             # twice where a rejected step held both (timestep too small, ff_cold 1.461 us; tt 153 ns),

@@ -44,11 +44,11 @@ block is a first-cut schematic with estimated wire loads, not yet drawn. The sig
 | range at the crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 421.97 (row 468), f_min 242.85, overlap 0.404 | f_max 740.58, f_min 514.12 (row 416), overlap 0.612 | dco bench (`--at temp=-40`; `--at temp=125 --at vdd=1.14 --at vdco=0.95`) | range_high_slow_cold and range_low_fast_hot unmet (R15, issue B); the four other rows met |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps (mean 0.42 ps) | | | pfd bench, seeds 1-30, in `make test` (signoff run signoff/fiel.toml) of commit 212fc14 | met |
 | lock_tt, lock: lock spread <= 100 ps | 24.0 ps | 23.5 ps | 34.8 ps | loop bench, settling run, in `make test` (CI runs of commits 40f89ee and d712143) | met at every corner |
-| static_phase_error -80..80 ps | 1.63 ps | 1.57 ps | 0.24 ps | loop bench, settling run (detector on transistors) | met at every corner |
+| static_phase_error -80..80 ps | 1.63 ps | 1.57 ps | 0.24 ps | loop bench, settling run (detector on transistors), CI runs of commits 40f89ee and d712143 (`make test`) | met at every corner |
 | phase_error_total = abs(spe) + 3 sigma <= 80 ps | 7.5 ps (1.63 + 3 x 1.95) | | | goal over the two rows above | met |
 | power <= 70 mW (tt; stretch 40) | 1.785 mW | (1.744) | (1.854) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of commit d712143 | met |
-| ten transistor cycles: count and sign errors | 0 / 0 (6 decisions judged; e -28..13 ps) | 0 / 0 (6 judged; e -26..19 ps) | 0 / 0 (8 judged) | loop bench | printed (a run with an error exits 1) |
-| recovery after a 1 ns step (us; recovery_agreement waits for the model) | 8.95 | 10.80 | 7.84 | loop bench, settling run | pending (issue B) |
+| ten transistor cycles: count and sign errors | 0 / 0 (6 decisions judged; e -28..13 ps) | 0 / 0 (6 judged; e -26..19 ps) | 0 / 0 (8 judged) | loop bench, CI runs of commits 40f89ee and d712143 (`make test`) | printed (a run with an error exits 1) |
+| recovery after a 1 ns step (us; recovery_agreement waits for the model) | 8.95 | 10.80 | 7.84 | loop bench, settling run, CI runs of commits 40f89ee and d712143 (`make test`) | pending (issue B) |
 | jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
 | supply_step_shift | | | | LDO not built | pending (issue D) |
 | logic_tests, setup/hold slack, DRC, logic power | | | | logic bench and flow not built | pending (issues B, D) |
@@ -69,10 +69,10 @@ Block figures (no row of their own):
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| ring spread S = f(ff_cold)/f(ss_hot), band 0 fine 0 / band 15 fine 32 | 1.025 / 1.022 | | | dco bench at the three corners (`make spread`) |
-| R1: 1 + 32 u0 (1 + 15 s) against 1.15 S = 1.179 | 1.623 | 1.576 | 1.585 | dco bench |
+| ring spread S = f(ff_cold)/f(ss_hot), band 0 fine 0 / band 15 fine 32 | 1.025 / 1.022 | | | dco bench at the three corners (`make spread`) of commit 97da8ef; not rerun with this bench, whose band 0 moved 13-19 ppm at tt |
+| R1: 1 + 32 u0 (1 + 15 s) against 1.15 S = 1.179 | 1.623 | 1.576 | 1.585 | dco bench of commit 97da8ef |
 | fine step u0 in band 0 (%) | 0.235 | 0.177 | 0.269 | dco bench |
-| fine step u in the band of 468 MHz (%) | 0.20 (band 5) | 0.159 (band 4), 0.154 (band 5) | 0.23 (band 5) | dco bench of commit 97da8ef (ss_hot); loop bench fit (tt, ff_cold: kfine / f) |
+| fine step u in the band of 468 MHz (%) | 0.20 (band 5) | 0.159 (band 4), 0.154 (band 5) | 0.23 (band 5) | dco bench of commit 97da8ef (ss_hot); loop bench fit (tt, ff_cold: kfine / f), CI runs of commits 40f89ee and d712143 (`make test`) |
 | DCO power, band 0 fine 16 (mW) | 0.884 | 0.900 | 0.854 | dco bench |
 | ib_dco (uA) | 50.04 | 61.33 | 44.37 | bias bench |
 | ib_dco shift for VDD 1.14 -> 1.20 V (%, R3) | 0.136 | 0.154 | 0.125 | bias bench |
@@ -85,12 +85,16 @@ Block figures (no row of their own):
 | buffer duty at 468 MHz (%) | 49.71 | 49.55 | 49.92 | buf bench |
 | buffer power with 1 pF at 468 MHz (mW) | 0.831 | 0.747 | 0.921 | buf bench |
 
+The bias, div and buf figures and the pfd bench's nominal figures above come from the runs of commit 97da8ef and
+before; those blocks and benches are unchanged here and were not rerun (the pfd bench's 30 samples ran in both CI
+runs: sigma 1.95 ps).
+
 The dco bench's frequencies are 20 periods after the ring's 10th: they read about 0.15 % above its settled
 frequency (569.61 against 568.76 MHz, band 0 at tt), since the ring settles over about 30 periods after its kick; the
 loop bench's refined word measures from the 34th period.
 
 Tracking gains (design review R8, rtl/fiel_pi.sv): beta = 4/64 fine unit a decision, alpha = 1/256 (beta/16);
-acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.943 MHz a fine unit in band 5 at tt (the loop bench's
+acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.943 MHz a fine unit in band 5 at tt (the CI runs' loop bench
 fit), beta moves the feedback edge by 4/64 x 0.943 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
 
 Before the two-run form, the loop was closed on the behavioural stand-ins of spice/behav/ and the blocks swapped in

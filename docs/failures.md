@@ -40,7 +40,7 @@ arm after 60 ns. Run: `python -m fiel.bench loop --corner tt` (held runs, read p
 
 **Settling run at 170 s of CPU a simulated microsecond.** Symptom: 0.615 us in 105 s with reltol 1e-4 and chgtol
 1e-17 (tt). Cause: 1450 time points a reference cycle, 4 Newton iterations each, about 1 ms of device loading an
-iteration (the detector's 98 PSP instances); the maximum step made no difference (50 ps and 1 ns: 30684 and 20661
+iteration (the detector's 98 PSP instances); the maximum step saved little time (50 ps and 1 ns: 30684 and 20661
 points). Fix: reltol 1e-3, chgtol 1e-15: 270 points a cycle, e within 1.2 ps of the tight run over 16 cycles; default
 tolerances (chgtol 1e-14) moved single edges by up to 35 ps and were not taken. Runs: the settling deck at tt,
 16 cycles, six tolerance settings.
