@@ -540,14 +540,21 @@ def loop(ctx):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fiel.bench", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model", "logic"])
     parser.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is $SIGNOFF_CORNER")
     args = parser.parse_args(argv)
     ctx = context(args)
     try:
-        loop(ctx)
+        if args.bench == "loop":
+            loop(ctx)
+        elif args.bench == "model":
+            from fiel.model import bench as model_bench        # the block measurements, then the model
+            model_bench.main(ctx)
+        else:
+            from fiel import logic_bench                       # cocotb around the model (no corner)
+            logic_bench.main(ctx)
     except (RuntimeError, ValueError, raw.RawFileError, subprocess.CalledProcessError) as error:
-        print(f"loop bench failed at {ctx['corner']}: {error}", file=sys.stderr)
+        print(f"{args.bench} bench failed at {ctx['corner']}: {error}", file=sys.stderr)
         return 1
     return 0
 
