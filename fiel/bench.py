@@ -1,12 +1,17 @@
-"""FIEL's command benches: `python -m fiel.bench loop`.
+"""FIEL's command benches: `python -m fiel.bench loop|model|logic`.
+
+model: the block measurements at the corner and the loop model (fiel/model/bench.py).
+logic: cocotb around the model, no corner (fiel/logic_bench.py).
 
 loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19):
   0. measurements: the whole transistor circuit with the codes held by sources, at T/50: the band whose fine range
      holds N fref nearest its centre, and that band's period at fine 0, 16 and 32 (the fit of the phase-domain DCO);
+     the detector's zero (fiel/model/measure.py); the model's recovery after 1 ns on that fit and zero
+     (fiel/model/loop.py), which sets the settling run's length after the step (R20);
   1. settling run: that fitted DCO and the divider in the phase domain (spice/behav/fiel_dco_div_phase.spice), the
      detector on transistors, the logic in d_cosim, from the fitted word with e0 = 300 ps; 64 cycles held, then a
-     1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us (recovery_error_pct waits for the
-     model, issue B);
+     1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us, and recovery_error_pct against the
+     model's;
   2. ten reference cycles on transistors alone (every block, the logic in d_cosim), started in lock from the
      settling run's band and word, refined by two runs at the integer codes either side, all three at T/200:
      every feedback period must count N ck_div periods and every decision with |e| > 5 ps must move the word the
@@ -28,6 +33,9 @@ from pathlib import Path
 import numpy as np
 
 from fiel import edges, kit, raw
+from fiel.model import params
+
+PKG = params.load()           # the logic's constants (rtl/fiel_pkg.sv)
 
 ROOT = kit.ROOT
 FREF_HZ = 26e6
@@ -55,8 +63,8 @@ E0_S = 300e-12              # the definition's starting phase error
 STEP_S = 1e-9               # the definition's reference step
 HOLD_CYCLES = 64            # one PRNG period held before the step
 RECOVERY_HOLD_CYCLES = 32   # e within 100 ps for 32 cycles
-BETA_TRK_UNITS = 4 / 64     # tracking beta (rtl/fiel_pi.sv): fine units a decision
-T_ARM_S = 150e-9            # the logic has loaded its presets (five clk_acc edges after 20 ns) before this
+BETA_TRK_UNITS = PKG["BETA_TRK"] / 2 ** PKG["FRAC"]   # tracking beta (rtl/fiel_pkg.sv): fine units a decision
+T_ARM_S = 150e-9            # the logic shows its loaded presets (seven clk_acc edges after 5 ns) before this
 SETTLE_MAX_STEP_S = 200e-12 # settling run's maximum step; the detector's edges set the step below it. At 1 ns a
                             # step across the first reference and ck_acc edges stopped the run (timestep too small,
                             # tt, 153 ns); 200 and 500 ps ran through (2 us, 84 and 77 s)
@@ -70,7 +78,8 @@ TDIV_S = 1e-9               # fb after ck_acc's edge in the phase-domain divider
 
 # Ten transistor cycles
 TEN_CYCLES = 10
-TEN_GO_S = 60e-9            # arming: the first fb rise after this sets the reference's phase
+TEN_GO_S = 120e-9           # arming: the first fb rise after this sets the reference's phase; the reference's
+                            # first edge comes a period later, after the logic shows its loaded preset (140 ns)
 TEN_ALIGN_S = 130e-12       # the reference's two drivers and the arming's own delay: with 0.5 ns in their place e
                             # started at -632 ps (tt) and -620 ps (ss_hot)
 E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to reduce |e|
@@ -263,31 +272,47 @@ def fitted_word(ta, tb, tc, target_s):
 
 def build_logic(folder):
     """Compile the logic and its cosim wrapper with Icarus; presets go in as plusargs."""
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cosim/fiel_loop_cosim.sv")]
+    pkg = ROOT / "rtl/fiel_pkg.sv"             # the package first: the modules import it
+    sources = [str(pkg)] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv") if p != pkg) \
+        + [str(ROOT / "benches/cosim/fiel_loop_cosim.sv")]
     vvp = folder / "fiel_logic.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "fiel_loop_cosim", "-o", str(vvp), *sources], check=True)
     return "../" + vvp.name      # the decks run in subfolders of the folder that holds it (ngspice lowers a path's case)
 
 
-def logic_lines(ctx, vvp, band, word, ramp_s=40e-12):
-    """The logic as d_cosim on ck_acc and sign, driving c0..c3, f0..f31, dith; its decisions logged to decisions.txt.
+def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False):
+    """The logic as d_cosim on ck_acc, sign and fb, driving c0..c3, f0..f31, dith; its decisions logged to decisions.txt.
 
-    ramp_s: the code lines' edges (40 ps into the transistor DCO's gates; the phase-domain DCO takes any ramp).
+    ramp_s: the code lines' edges into the phase-domain DCO, which reads their levels.
+    drivers: each code line reaches the transistor DCO through a kit inverter on vdd (sg13g2_inv_1), as from the
+    logic's own output cells (R16): the bridge gives the inverter's input the complement (out_low = vdd,
+    out_high = 0) with 40 ps edges, and the inverter gives the line its real edge and source impedance.
     """
     word_q = int(round(word * 256))   # fine units in 2^-8 (6 fractional and 2 guard bits)
-    codes = "c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32)) + " dith"
-    return [
+    codes = ("c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32)) + " dith").split()
+    lines = [
         "* the logic: PI filter (tracking gear), accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
-        "* reset released at 20 ns: the logic loads the preset (five clk_acc edges) before the reference starts",
-        "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
-        "Ain [ck_acc sign rst_n] [dck dsign drst] bench_adc",
-        "Alogic [dck dsign drst] [" + " ".join("d" + c for c in codes.split()) + "] fiel_logic",
-        "Aout [" + " ".join("d" + c for c in codes.split()) + f"] [{codes}] bench_dac",
+        "* reset released at 5 ns: the logic shows the loaded preset from the seventh clk_acc edge after it (two",
+        "* edges of its reset synchroniser, three of the load, two to the decode), about 140 ns, before the first",
+        "* reference edge of either run; sign and fb are sampled on clk_acc's falling edge (R13, R23)",
+        "Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
+        "Ain [ck_acc sign rst_n fb] [dck dsign drst dfb] bench_adc",
+        "Alogic [dck dsign drst dfb] [" + " ".join("d" + c for c in codes) + "] fiel_logic",
         f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+fiel_coarse={band}" '
         f'"+fiel_word={word_q}" "+fiel_gear=1" "+fiel_dither=1" "+fiel_log=1"]',
         ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        f".model bench_dac dac_bridge (out_low=0 out_high={{vdd}} t_rise={ramp_s:.4g} t_fall={ramp_s:.4g})",
     ]
+    if drivers:
+        lines += ["Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_b" for c in codes)
+                  + "] drive_dac",
+                  ".model drive_dac dac_bridge (out_low={vdd} out_high=0 t_rise=40p t_fall=40p)",
+                  "* the code lines' drivers, as the logic's output cells"]
+        lines += [f"Xdrv_{c} {c} {c}_b vdd 0 sg13g2_inv_1" for c in codes]
+    else:
+        lines += ["Aout [" + " ".join("d" + c for c in codes) + f"] [{' '.join(codes)}] bench_dac",
+                  f".model bench_dac dac_bridge (out_low=0 out_high={{vdd}} t_rise={ramp_s:.4g} "
+                  f"t_fall={ramp_s:.4g})"]
+    return lines
 
 
 def read_decisions(folder):
@@ -308,8 +333,8 @@ def settling_cycles(kfine_hz):
     """Cycles to settle from e0 and to recover from the step: 1.5 times the bang-bang slew's time, plus 32.
 
     The tracking gear moves the feedback edge by beta u T_ref a reference cycle (u = kfine / f), which bounds the
-    slew; the integral path adds overshoot, which the factor 1.5 covers (R20's rule, with this slew in place of
-    the model's recovery until the model exists).
+    slew; the integral path adds overshoot, which the factor 1.5 covers. The bench takes the settling length from
+    here and the length after the step from the model's recovery on the same fit (R20).
     """
     slew_s = BETA_TRK_UNITS * kfine_hz / (N * FREF_HZ) * T_REF_S
     settle = math.ceil(1.5 * E0_S / slew_s) + 32
@@ -365,8 +390,7 @@ def settling_deck(ctx, vvp, band, fit, word, settle, recover, max_step_s):
         "write settle.raw v(ref) v(fb) v(stepped) v(dphi)", ".endc", ".end", ""])
 
 
-def settling_run(ctx, vvp, band, fit, word, kfine_hz):
-    settle, recover = settling_cycles(kfine_hz)
+def settling_run(ctx, vvp, band, fit, word, settle, recover):
     print(f"settle_cycles = {settle}")
     print(f"recover_cycles = {recover}")
     # a run that ngspice stops ("timestep too small") is run once more at half the maximum step; the step used is
@@ -425,7 +449,8 @@ def ten_deck(ctx, vvp, band, word):
         "Aarmin [go fb] [dgo dfb] bench_adc",
         "Aarm dgo dfb zero zero armed armedb bench_dff",
         "Azero zero bench_zero",
-        "Aarmout [armed] [armed_a] bench_dac",
+        "Aarmout [armed] [armed_a] arm_dac",
+        ".model arm_dac dac_bridge (out_low=0 out_high={vdd} t_rise=40p t_fall=40p)",
         "Btc 0 tc I = v(go) > {vdd/2} && v(armed_a) < {vdd/2} ? 1 : 0",
         "Ctc tc 0 1",
         "Rtc tc 0 1e15",
@@ -435,7 +460,7 @@ def ten_deck(ctx, vvp, band, word):
         " : 0",
         "Xrf1 refb refi vdd 0 sg13g2_inv_1",
         "Xrf2 ref refb vdd 0 sg13g2_inv_1",
-        *logic_lines(ctx, vvp, band, word),
+        *logic_lines(ctx, vvp, band, word, drivers=True),
         ".model bench_dff d_dff (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)",
         ".model bench_zero d_pulldown",
         f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
@@ -502,7 +527,12 @@ def ten_cycles(ctx, vvp, band, word):
 # ---- the bench -------------------------------------------------------------------------------------------------
 
 def loop(ctx):
-    band, fit, word_fit, table = fit_band(ctx)
+    from fiel.model import loop as model, measure     # the loop model and its detector measurement
+    with ThreadPoolExecutor(1) as pool:                # the detector's zero, beside the held-code runs
+        pfd_job = pool.submit(measure.measure_pfd, ctx)
+        band, fit, word_fit, table = fit_band(ctx)
+        pfd = pfd_job.result()
+    print(f"pfd_offset_ps = {pfd['pfd_offset_s'] * 1e12:.3f}")
     for (b, n), f in sorted(table.items()):
         print(f"table_f_b{b:02d}_n{n:02d}_mhz = {f / 1e6:.4f}")
     ta, tb, tc = fit
@@ -512,12 +542,20 @@ def loop(ctx):
     print(f"kfine_mhz = {kfine_hz / 1e6:.4f}")
     vvp = build_logic(ctx["dir"])
 
-    s = settling_run(ctx, vvp, band, fit, word_fit, kfine_hz)
+    # the model of this run on the same fit and detector zero (R20): its recovery sets the run's length after the
+    # step (1.5 times, plus 32 cycles), and the two recoveries are compared (recovery_agreement)
+    settle, _ = settling_cycles(kfine_hz)
+    model_recovery_s = model.recovery_s({"fref_hz": FREF_HZ, "band": band, "period_fit_s": fit,
+                                         "pfd_offset_s": pfd["pfd_offset_s"]}, word=word_fit, settle_cycles=settle)
+    print(f"model_recovery_us = {model_recovery_s * 1e6:.4f}")
+    recover = math.ceil(1.5 * model_recovery_s / T_REF_S) + RECOVERY_HOLD_CYCLES
+    s = settling_run(ctx, vvp, band, fit, word_fit, settle, recover)
     print(f"settle_word = {s['word']:.4f}")
     print(f"e_rms_ps = {s['e_rms_s'] * 1e12:.3f}")
     print(f"lock_spread_ps = {s['spread_s'] * 1e12:.3f}")
     print(f"spe_ps = {s['spe_s'] * 1e12:.3f}")
     print(f"recovery_us = {s['recovery_s'] * 1e6:.4f}")
+    print(f"recovery_error_pct = {abs(model_recovery_s / s['recovery_s'] - 1) * 100:.3f}")
 
     # the word refined at T/200 on transistors, between the integer codes either side
     n_lo = int(np.clip(math.floor(s["word"]), 1, FINE_UNITS - 2))

@@ -6,6 +6,11 @@
                  cycles, the 1 ns step) and its fine word, and e over the ten transistor cycles (`make lock`:
                  python -m fiel.bench loop --corner tt, in build/bench/loop-tt)
 
+  phase_noise_ss_hot.png  the loop model at ss_hot: L(f) at 468 MHz of the output, every source together, and each
+                 source's part (the total less the run without it, on the same seeds), with the free-running DCO
+                 (phase_noise; from the model bench's meas.json of `signoff sim signoff/fiel.toml model --corner
+                 ss_hot`: `python -m fiel.model.loop --meas DIR/meas.json --plot`)
+
 `python -m fiel.plots` writes both from the `signoff sim` runs; `python -m fiel.plots --runs DIR --command TEXT`
 takes them from another signoff output folder (DIR holds dco/tt and loop/tt, as build/signoff/fiel/spec of a
 `signoff run`) and names TEXT as the run in the captions. A missing run is an error, never an empty plot.
@@ -76,6 +81,66 @@ def lock(corner="tt", folder=None, command=None):
     fig.suptitle("FIEL loop at 468 MHz: " + (command or f"python -m fiel.bench loop --corner {corner}"), fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / f"lock_{corner}.png", dpi=80)
+
+
+def phase_noise(meas, command=None, out=None):
+    """L(f) of the loop model's output by source (fiel/model/loop.py jitter_figures), into phase_noise_CORNER.png.
+
+    meas: a meas dict, or the path of a model bench's meas.json. At the worst fraction of the fine word (the table
+    shifted, as the model's jitter_ps). Drawn in log-spaced bands: the total; the dither's
+    part as S_total - S_without dither (the run on the same seeds without the accumulator, where positive); the
+    DCO's and the bias's free-running noise through |1 - H|^2 and the reference's and the detector's through |H|^2,
+    H the jitter transfer that the model's tones measured; the noiseless bang-bang loop alone.
+    """
+    from fiel.model import loop, noise  # the model imports scipy: only here
+    if not isinstance(meas, dict):
+        meas = loop.meas_from_json(Path(meas).read_text())
+    corner = meas.get("corner", "model")
+    k = int(np.argmax(loop.jitter_scan(meas)[0]))          # the worst fraction, as the model's jitter_ps
+    figs = loop.jitter_figures(meas, keep_psd=True, fraction=k)
+    psd = figs["psd"]
+    f_hz, s_x, f0 = psd["f_hz"], psd["s_x"], psd["f0_hz"]
+    edges_hz = np.geomspace(5e3, 26e6, 70)
+    centre = np.sqrt(edges_hz[1:] * edges_hz[:-1])
+
+    def banded(s):
+        idx = np.digitize(f_hz, edges_hz) - 1
+        return np.array([np.mean(s[idx == i]) if np.any(idx == i) else np.nan for i in range(centre.size)])
+
+    def l_dbc(s):
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return 10 * np.log10((2 * np.pi * f0) ** 2 * s / 2)
+
+    fig, ax = plt.subplots(figsize=(8, 4.6))
+    ax.semilogx(centre, l_dbc(banded(s_x["total"])), "k", lw=2,
+                label=f"total: {figs['jitter_ps']:.2f} ps rms (10 kHz-13 MHz), word at fraction {k}/64")
+    for name, colour in (("dither", "tab:red"), ("dco", "tab:blue"), ("bias", "tab:green"),
+                         ("reference", "tab:purple"), ("detector", "tab:brown")):
+        part = banded(s_x["total"] - s_x["without_dither"] if name == "dither" else psd["linear"][name])
+        part[part <= 0] = np.nan
+        ax.semilogx(centre, l_dbc(part), color=colour, lw=1,
+                    label=f"{name}: {figs[f'jitter_{name}_ps']:.2f} ps")
+    ax.semilogx(centre, l_dbc(banded(s_x["limit_cycle_alone"])), ":", color="grey", lw=1,
+                label=f"bang-bang loop alone, no noise: {figs['limit_cycle_alone_ps']:.2f} ps "
+                      f"(share with noise {figs['jitter_limit_cycle_ps']:.2f})")
+    h2, h3 = meas["dco_sphi"]
+    ax.semilogx(centre, 10 * np.log10((h2 / centre ** 2 + h3 / centre ** 3) / 2), "--", color="tab:blue", lw=0.8,
+                label="free-running DCO")
+    ax.semilogx(centre, noise.reference_l_dbc(centre) + 20 * np.log10(loop.N), "--", color="tab:purple", lw=0.8,
+                label="reference (assumed XO) x N")
+    ax.axvspan(10e3, 13e6, color="tab:orange", alpha=0.08)
+    ax.set(xlabel="offset from 468 MHz (Hz)", ylabel="L(f) (dBc/Hz)", ylim=(-170, -70),
+           title=f"FIEL output phase noise by source, {corner}; supply term left out (no LDO yet)"
+                 + (" - TEST DATA" if meas.get("test_data") else ""))
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.suptitle("loop model (fiel/model/loop.py): " + (command or f"signoff sim signoff/fiel.toml model --corner "
+                                                        f"{corner}"), fontsize=8)
+    fig.tight_layout()
+    path = out or OUT / f"phase_noise_{corner}.png"
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path
 
 
 def main(argv=None):

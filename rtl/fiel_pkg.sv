@@ -1,19 +1,86 @@
 // fiel_pkg: the logic's constants, in one place. The RTL imports this package; the loop model reads the same lines
 // (fiel/model/params.py parses every `localparam int NAME = VALUE;` below), so RTL and model cannot drift apart.
 // Keep one constant a line, integer values only (decimal, or 'h / 'd sized literals).
+// File order: this file is compiled before every module that imports it (Icarus and Verilator need the package
+// first): tests/test_rtl.py and benches/cosim/cosim.mk list rtl/fiel_pkg.sv first.
+// Every module imports the whole package and uses a few of its constants (hence the lint pragma below).
 package fiel_pkg;
+  /* verilator lint_off UNUSEDPARAM */
   // fine word: 5 integer bits (thermometer), 6 fractional bits (accumulator, dither), 2 guard bits (integral)
   localparam int INT   = 5;
   localparam int FRAC  = 6;
   localparam int GUARD = 2;
-  // PI gains (fiel_pi): beta in 2^-FRAC fine units, alpha in 2^-(FRAC+GUARD) fine units, per decision (R8)
+
+  // gears of fiel_pi (cfg gear field): hold (no decision: band search), boosted, acquisition, tracking
+  localparam int GEAR_HOLD  = 0;
+  localparam int GEAR_BOOST = 1;
+  localparam int GEAR_ACQ   = 2;
+  localparam int GEAR_TRK   = 3;
+  // PI gains (fiel_pi), per decision: beta in 2^-FRAC fine units, alpha in 2^-(FRAC+GUARD) fine units (R8, R22).
+  // Boosted gear (R22): beta 4 units (about 250-310 ps of feedback edge a cycle at u = 0.16-0.2 %), alpha 1/8
+  // unit (alpha/beta = 1/32: the preset's error of a few units is pulled in 20-30 decisions, and the integral's
+  // wander in the limit cycle stays near a unit, which the acquisition gear then removes); it pulls the phase
+  // after the search's preset.
+  localparam int BETA_BOOST  = 256;
+  localparam int ALPHA_BOOST = 32;
+  // acquisition: beta 1/2 unit, alpha 1/32 unit
   localparam int BETA_ACQ  = 32;
   localparam int ALPHA_ACQ = 8;
+  // tracking (reset value of the GAIN register): beta 4/64 unit (about 5 ps a cycle), alpha 1/256 unit (R8)
   localparam int BETA_TRK  = 4;
   localparam int ALPHA_TRK = 1;
-  // PRNG (fiel_prng): two 6-bit Galois LFSRs
+
+  // PRNG (fiel_prng): two 6-bit Galois LFSRs, period 63 each; d = +-1, balanced over 126 cycles
   localparam int POLY_A = 'h30;
   localparam int SEED_A = 'h01;
   localparam int POLY_B = 'h21;
   localparam int SEED_B = 'h32;
+  // weight of the PRNG's +-1 in the accumulator, in 2^-FRAC fine units, 1..8 (R25), chosen by the model's spur
+  // sweep (docs/spur_sweep.md, `make spur-sweep`): in closed loop with every noise source on, weight 1 gives the
+  // lowest worst line of the weights 1..8 (-38.7 dBc over corners and fractions; 4 gives -34.3 at ff_cold)
+  localparam int PRNG_WEIGHT = 1;
+
+  // lock rule (fiel_lock), counted in decisions of the tracking gear (R5, second review case 5)
+  localparam int LOCK_WIN  = 64;    // lock: a window of 64 decisions (2.5 us) ...
+  localparam int LOCK_NET  = 16;    // ... whose net sign count |#1 - #0| is <= 16 ...
+  localparam int LOCK_RUN  = 24;    // ... and whose runs of equal signs are all <= 24
+  // loss of lock: a run of equal signs longer than a 1 ns step gives, or a net count over a fixed window beyond
+  // it. tests/rtl/tb_ctrl.sv (the logic in a behavioural loop, tracking gear, dither on) measured, for +-1 ns steps
+  // of the reference: longest run 100-105 at u = 0.2 %, 128-131 at 0.16 %, 85-88 at 0.27 %; largest |net| over a
+  // 256-decision window 69-87. A loop slipping cycles at 2 % frequency error (the pfd bench: 97.9-100 % of the
+  // decisions one way) gives |net| >= 245 of 256, with runs broken at each slip (case 5).
+  localparam int LOL_RUN   = 160;   // run of equal signs
+  localparam int LOL_WIN   = 256;   // fixed window (decisions) ...
+  localparam int LOL_NET   = 160;   // ... net sign count above this
+  // band hop (R9): the integral pushed against its limit for this many consecutive tracking decisions
+  localparam int HOP_SAT   = 32;
+  // status from clk_acc to clk_ref: one update every STAT_PERIOD clk_acc cycles (held >= 4 clk_ref periods up
+  // to clk_acc = 88 MHz, the fastest band's 750 MHz / 8.5)
+  localparam int STAT_PERIOD = 32;
+
+  // band search (fiel_band_search): counts of ck_cnt (floor(N/2) pulses per N DCO cycles, second review case 1)
+  // gated over SEARCH_W reference cycles; target SEARCH_W x floor(N/2). W = 63: one count is 1/504 = 0.198 % of
+  // f at N = 16, 17 and 1/567 = 0.176 % at N = 18 (W = 56 gives 0.223 % at N = 16, 17).
+  localparam int SEARCH_W      = 63;
+  localparam int SEARCH_SETTLE = 8;   // clk_ref cycles from a trial's request to the gate (cfg crossing, >= 3)
+  // decision bias (R6): a trial band is counted at fine code SEARCH_FINE = 16 - 8, about half a coarse step
+  // (0.35-0.58 of the 32-unit range at the corners) above the band's centre, so the search keeps band b when
+  // f(b, 8) >= target: the target then lies at fine 8 .. 8 + one coarse step (8-27 units), inside the band
+  localparam int SEARCH_FINE   = 8;
+  localparam int SEARCH_FINE2  = 24;  // the chosen band's second count: fine 8 and 24 bracket the landing span
+  localparam int SEARCH_SLOPE_MIN = 4; // counts between fine 8 and 24 below this: the fine bank does not tune
+                                       // (nominal 14-24 counts at u = 0.16-0.27 %), a failure
+  localparam int SEARCH_MID    = 16;  // a band hop's fine preset (the band's centre)
+
+  // sequencer (fiel_seq), in clk_ref cycles (26 MHz)
+  // wait for BIAS and the LDO: the architecture's lock-time budget gives 3 us for both; the bias bench measured
+  // BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us, from the start of a 1 us ramp) at the three
+  // corners; the LDO's part is a budget until issue D measures it (run/startup, second review case 4)
+  localparam int SEQ_WAIT   = 78;   // 3.0 us
+  localparam int SEQ_BOOST  = 182;  // boosted gear 7.0 us: pull-in of up to a period (38 ns) at 250 ps a cycle (154),
+                                    // then about 28 decisions of its integral
+  localparam int SEQ_ACQ    = 78;   // acquisition gear 3.0 us, then tracking
+  // watchdog (fiel_regs): no status update from the clk_acc domain for this many clk_ref cycles -> failure
+  localparam int WDOG_CYCLES = 64;  // 2.5 us; an update comes every 32 clk_acc cycles (<= 0.9 us at 35 MHz)
+  /* verilator lint_on UNUSEDPARAM */
 endpackage

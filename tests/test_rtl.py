@@ -12,8 +12,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
-MODULES = ["fiel_sync", "fiel_pi", "fiel_prng", "fiel_acc", "fiel_fine_decode", "fiel_loop"]
+# the package first: Icarus (and some other tools) need it before the modules that import it
+RTL = [ROOT / "rtl/fiel_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "fiel_pkg.sv")
+MODULES = ["fiel_sync", "fiel_rst_sync", "fiel_pi", "fiel_prng", "fiel_acc", "fiel_fine_decode", "fiel_lock",
+           "fiel_loop", "fiel_count", "fiel_band_search", "fiel_hop", "fiel_seq", "fiel_regs", "fiel_ctrl"]
 
 
 def tool(name):
@@ -34,16 +36,24 @@ def test_lint(top, params, tmp_path):
     assert r.returncode == 0 and "%Warning" not in report and "%Error" not in report, report
 
 
-@pytest.mark.parametrize("tb", [
-    "tb_prng",     # balance (63 +1, 63 -1 in every 126-cycle window), period 126, no LFSR tie, disabled = 0
+@pytest.mark.parametrize("tb,params", [(tb, []) for tb in [
+    "tb_prng",     # balance (63 +1, 63 -1 in every 126-cycle window), period 126, no LFSR tie, disabled = 0;
+                   # R14: a zero LFSR reloads its seed, every mixed state of a racing release recovers in step
     "tb_decode",   # thermometer f0..f(n-1), monotonic, registered with dith
-    "tb_pi",       # word steps for sign sequences in both gears, one decision a feedback period, saturation
-    "tb_acc",      # R7: mean units over 126 cycles = word, every fraction 0..63 at five integers, PRNG on and off
+    "tb_pi",       # word steps in every gear, hold, saturation and sat flags; one decision a feedback period, at
+                   # fb's rise, with the sign retimed at fb's fall (R13, R23)
+    "tb_acc",      # R7, R25: mean units over 126 cycles = word, every fraction 0..63 at five integers, weights 1..8,
+                   # PRNG on and off, dither off; carry in {-1, 0, +1, +2}
     "tb_r2",       # R2: ramp through every integer code up and down; f and dith change on the same clk_acc edge
-])
-def test_testbench(tb, tmp_path):
+    "tb_r13",      # R13, R14: reset released at four phases (before/after a clk_acc edge, fb rising/falling):
+                   # identical decisions
+    "tb_ctrl",     # the whole logic in a behavioural loop: cold start at N = 16, 17, 18 (band, preset, lock
+                   # <= 40 us), 1 ns steps without loss of lock, drift -> band hop -> lock, target outside every
+                   # band -> search_fail, watchdog
+]] + [("tb_ctrl", ["-GU_PPM=1600"]), ("tb_ctrl", ["-GU_PPM=2700"])])   # the corners' fine units
+def test_testbench(tb, params, tmp_path):
     src = ROOT / "tests/rtl" / f"{tb}.sv"
-    build = run([tool("verilator"), "--binary", "-j", "2", "--Mdir", str(tmp_path / "obj"), "--top-module", tb,
+    build = run([tool("verilator"), "--binary", "-j", "1", "--Mdir", str(tmp_path / "obj"), "--top-module", tb, *params,
                  str(src), *map(str, RTL)], tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     sim = run([str(tmp_path / "obj" / f"V{tb}")], tmp_path)
@@ -55,7 +65,7 @@ def test_testbench(tb, tmp_path):
 def test_cosim_smoke(tmp_path):
     """The d_cosim wrapper compiles with Icarus and drives the fine code in ngspice (benches/cosim/smoke.sp)."""
     (tmp_path / "build/cosim").mkdir(parents=True)
-    src = [ROOT / "benches/cosim/fiel_loop_cosim.sv", *RTL]
+    src = [*RTL, ROOT / "benches/cosim/fiel_loop_cosim.sv"]
     build = run([tool("iverilog"), "-g2012", "-s", "fiel_loop_cosim", "-o", "build/cosim/fiel_loop.vvp",
                  *map(str, src)], tmp_path)
     assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
@@ -72,8 +82,8 @@ def test_cosim_smoke(tmp_path):
 
 
 def test_no_latches(tmp_path):
-    """yosys (read_slang) synthesises fiel_loop with no latch: every flop is an always_ff with asynchronous reset."""
-    script = (f"read_slang {' '.join(map(str, RTL))} --top fiel_loop; synth -top fiel_loop; "
+    """yosys (read_slang) synthesises fiel_ctrl with no latch: every flop is an always_ff with asynchronous reset."""
+    script = (f"read_slang {' '.join(map(str, RTL))} --top fiel_ctrl; synth -top fiel_ctrl; "
               "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; "
               "select -assert-none t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_PP_ t:$_DFFE_PN_; stat")
     r = run([tool("yosys"), "-q", "-p", script], tmp_path)

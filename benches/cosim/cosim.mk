@@ -3,7 +3,8 @@
 #   make -f benches/cosim/cosim.mk cosim-smoke   -> ngspice runs benches/cosim/smoke.sp (2 us, prints the codes)
 # or `include benches/cosim/cosim.mk` in the top Makefile.
 COSIM_DIR ?= build/cosim
-COSIM_SRC := benches/cosim/fiel_loop_cosim.sv $(sort $(wildcard rtl/*.sv))
+# rtl/fiel_pkg.sv first: Icarus needs the package before the modules that import it
+COSIM_SRC := rtl/fiel_pkg.sv $(filter-out rtl/fiel_pkg.sv,$(sort $(wildcard rtl/*.sv))) benches/cosim/fiel_loop_cosim.sv
 
 .PHONY: cosim cosim-smoke
 

@@ -3,7 +3,9 @@
 // instance with Icarus Verilog (simulation="ivlng"). ivlng takes the top module's ports in declaration order,
 // inputs then outputs, each vector first index first, each port at most 32 bits; c and f are declared ascending so
 // that a deck lists them in their natural order:
-//   A... [clk_acc sign rst_n] [c0 c1 c2 c3 f0 f1 .. f31 dith] MODEL
+//   A... [clk_acc sign rst_n fb] [c0 c1 c2 c3 f0 f1 .. f31 dith] MODEL
+// fb is the divider's output (fiel_loop samples sign and fb on clk_acc's falling edge and decides at the rising
+// edge after the one that saw fb low: design review R13, R23).
 // The ticks are this file's 1 ps (ivlng advances Icarus in time units of the top).
 //
 // Preset, read at time 0 (design review R4: the transistor decks start locked):
@@ -11,13 +13,15 @@
 //   run-time plusargs      +fiel_coarse=k +fiel_word=w +fiel_gear=g +fiel_dither=e   (in the .model's sim_args,
 //                          after the .vvp file; a plusarg overrides the define)
 //   k: coarse band 0..15; w: integral word in 2^-8 fine units (fine word x 256, 256 .. 8191, i.e. 1.0 .. 31.996);
-//   g: 0 acquisition, 1 tracking; e: PRNG enable.
+//   g: 0 acquisition, 1 tracking, 2 boosted gear; e: dither and PRNG enable (accumulator dither and PRNG).
 // The presets enter fiel_loop through its fiel_sync qualified loads (req held at 1: one load after rst_n rises).
 // Decision log (bench side, for the loop bench's checks): with +fiel_log=1 the wrapper writes, to decisions.txt
 // in the run's folder (a number, because ngspice's .model line takes a name after '=' for a parameter), one line a
-// decision of fiel_pi, at the clk_acc edge that takes it: time (ps), the sign sampled, the fine word (2^-6 fine
-// units) and the integral (2^-8) before the decision. The next line's values are this decision's result.
-// Until fiel_loop reports them loaded (its loaded flag, the fifth clk_acc edge after rst_n), the wrapper shows the
+// decision of fiel_pi, at the clk_acc rising edge that takes it (fb's rise): time (ps), the sign sampled (on the
+// falling edge before, where fb was low), the fine word (2^-6 fine units) and the integral (2^-8) before the
+// decision. The next line's values are this decision's result.
+// Until fiel_loop reports them loaded (its loaded flag, the seventh clk_acc edge after rst_n: two edges of the
+// reset synchroniser, three of fiel_sync, two to the decode), the wrapper shows the
 // DCO the preset band and the preset word rounded to a thermometer code, dith 0, so the ring runs near the locked
 // frequency from time 0 and through reset.
 `ifndef PRESET_COARSE
@@ -36,6 +40,7 @@ module fiel_loop_cosim (
   input  logic        clk_acc,
   input  logic        sign,
   input  logic        rst_n,
+  input  logic        fb,
   output logic [0:3]  c,          // c[0] = c0, the LSB
   output logic [0:31] f,          // f[0] = f0
   output logic        dith
@@ -58,16 +63,22 @@ module fiel_loop_cosim (
              coarse, word, word / 256.0, gear, dither);
   end
 
-  fiel_loop u_loop (
-    .clk_acc, .rst_n, .sign,
-    .cfg_req(1'b1), .cfg_coarse(4'(coarse)), .cfg_gear(gear[0]), .cfg_dither(dither[0]),
-    .pre_req(1'b1), .pre_word(13'(word)),
-    .c(c_loop), .f(f_loop), .dith(dith_loop), .loaded);
+  logic [1:0]  gear_cfg;
+  logic [17:0] stat;
+  logic        stat_req;
+  assign gear_cfg = gear == 0 ? 2'(fiel_pkg::GEAR_ACQ) : (gear == 2 ? 2'(fiel_pkg::GEAR_BOOST) : 2'(fiel_pkg::GEAR_TRK));
 
-  // u_pi takes a decision at the edges where its ph is 1 (fiel_pi); read before the edge updates them
+  fiel_loop u_loop (
+    .clk_acc, .rst_n, .sign, .fb,
+    .cfg_req(1'b1), .cfg_coarse(4'(coarse)), .cfg_pull(1'b0), .cfg_gear(gear_cfg), .cfg_dither(dither[0]), .cfg_prng(dither[0]),
+    .cfg_trk_beta(8'(fiel_pkg::BETA_TRK)), .cfg_trk_alpha(8'(fiel_pkg::ALPHA_TRK)),
+    .pre_req(1'b1), .pre_word(13'(word)),
+    .c(c_loop), .f(f_loop), .dith(dith_loop), .loaded, .stat_req, .stat);
+
+  // u_pi takes a decision at the rising edges where its dec is 1 (fiel_pi); read before the edge updates them
   always @(posedge clk_acc)
-    if (log_fd != 0 && loaded && u_loop.u_pi.ph && !u_loop.u_pi.load)
-      begin $fdisplay(log_fd, "%0t %0d %0d %0d", $time, sign, u_loop.u_pi.word, u_loop.u_pi.integ); $fflush(log_fd); end
+    if (log_fd != 0 && loaded && u_loop.u_pi.dec)
+      begin $fdisplay(log_fd, "%0t %0d %0d %0d", $time, u_loop.u_pi.sgn, u_loop.u_pi.word, u_loop.u_pi.integ); $fflush(log_fd); end
 
   // before the loop has loaded: the preset band, and the preset word rounded to the nearest thermometer code
   assign n_pre = (word + 128) / 256;

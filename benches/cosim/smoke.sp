@@ -7,13 +7,16 @@ FIEL cosim smoke: fiel_loop in d_cosim (Icarus), 52 MHz clk_acc, a sign pattern,
 Vdd vdd 0 {vdd}
 * clk_acc 52 MHz (19.23 ns), 50 ps edges
 Vck ck 0 pulse(0 {vdd} 5n 50p 50p 9.5654n 19.2308n)
+* fb: the divider's output, 26 MHz, rising on the clk_acc rise at 5 ns (one TSPC delay, 50 ps, later) and falling on
+* the next one
+Vfb fb 0 pulse(0 {vdd} 5.05n 50p 50p 19.1808n 38.4616n)
 * rst_n: low for the first 60 ns
 Vrst rst 0 pwl(0 0 60n 0 60.05n {vdd})
-* sign: one value a reference period (38.46 ns), changed 0.5 ns after a clk_acc rise (as the PFD's retimer does):
+* sign: one value a reference period (38.46 ns), changed 0.5 ns after fb's fall (as the PFD's retimer does):
 * 1 (DCO fast: raise the fine word) for 0.1 .. 1.1 us, then 0 (lower it)
 Vsign sign 0 pwl(0 0 101.65n 0 101.7n {vdd} 1101.65n {vdd} 1101.7n 0)
-Ain [ck sign rst] [dck dsign drst] bridge_in
-Alogic [dck dsign drst] [dc0 dc1 dc2 dc3 df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 df16 df17 df18 df19 df20 df21 df22 df23 df24 df25 df26 df27 df28 df29 df30 df31 ddith] fiel_logic
+Ain [ck sign rst fb] [dck dsign drst dfb] bridge_in
+Alogic [dck dsign drst dfb] [dc0 dc1 dc2 dc3 df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 df16 df17 df18 df19 df20 df21 df22 df23 df24 df25 df26 df27 df28 df29 df30 df31 ddith] fiel_logic
 Aout [dc0 dc1 dc2 dc3 df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 df16 df17 df18 df19 df20 df21 df22 df23 df24 df25 df26 df27 df28 df29 df30 df31 ddith] [c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 dith] bridge_out
 .model fiel_logic d_cosim simulation="ivlng"
 + sim_args=["build/cosim/fiel_loop.vvp" "+fiel_coarse=5" "+fiel_word=4096" "+fiel_gear=0" "+fiel_dither=1"]

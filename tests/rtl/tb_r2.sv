@@ -1,14 +1,17 @@
 // tb_r2 (design review R2): the whole clk_acc-domain loop (fiel_loop) with its presets loaded through fiel_sync;
 // sign held at 1 then 0 ramps the fine word through every integer code up (1 -> 31) and down (31 -> 1) with the
-// dither on. Checks:
+// dither on (PRNG weight PRNG_WEIGHT), acquisition gear, fb from a divide-by-two of clk. Checks:
 //   - f0..f31 and dith change only in the time step of a clk_acc rising edge, never apart (an event monitor);
 //   - every cycle, f and dith equal a reference model of the accumulator and decode fed with the same word and d,
 //     one edge later, so an integer boundary and its dither unit reach the DCO on the same edge;
 //   - every integer code 1..31 is visited on the way up and on the way down, and the thermometer is monotonic;
-//   - c is the preset band, and loaded rises on the edge where f and dith first show the preset word.
+//   - c is the preset band, and loaded rises on the edge where f and dith first show the preset word (the 7th
+//     after rst_n: two of the reset synchroniser, three of fiel_sync, one to the integral, one to the decode).
 `timescale 1ns / 1ps
 module tb_r2;
-  logic clk = 1'b0, rst_n = 1'b0, sign = 1'b1;
+  import fiel_pkg::*;
+  logic clk = 1'b0, rst_n = 1'b0, sign = 1'b1, fb = 1'b0, stat_req;
+  logic [17:0] stat;
   logic [3:0] c;
   logic [31:0] f;
   logic dith, loaded;
@@ -18,9 +21,11 @@ module tb_r2;
   realtime t_edge = -1.0;
   bit done = 1'b0;
 
-  fiel_loop dut (.clk_acc(clk), .rst_n, .sign, .cfg_req(1'b1), .cfg_coarse(4'd9), .cfg_gear(1'b0),
-                 .cfg_dither(1'b1), .pre_req(1'b1), .pre_word, .c, .f, .dith, .loaded);
+  fiel_loop dut (.clk_acc(clk), .rst_n, .sign, .fb, .cfg_req(1'b1), .cfg_coarse(4'd9), .cfg_pull(1'b0), .cfg_gear(2'(GEAR_ACQ)),
+                 .cfg_dither(1'b1), .cfg_prng(1'b1), .cfg_trk_beta(8'(BETA_TRK)), .cfg_trk_alpha(8'(ALPHA_TRK)),
+                 .pre_req(1'b1), .pre_word, .c, .f, .dith, .loaded, .stat_req, .stat);
   always #9.6 clk = ~clk;
+  always @(posedge clk) fb <= #0.05 ~fb;
 
   always @(posedge clk) t_edge = $realtime;
   // any change of f or dith outside a clk edge's time step is a failure
@@ -32,11 +37,14 @@ module tb_r2;
   end
 
   // reference: the decode's inputs for the coming edge, from this cycle's word, d and the model's accumulator
+  // s = acc + F + w d; carry = floor(s / 64) in {-1, 0, +1, +2}; units = I + carry = code + dith
   function automatic void model(input int word, input int d);
-    s_m = acc_m + (word % 64) + d;
-    code_m = word / 64 - (s_m < 0 ? 1 : 0);
-    dith_m = s_m >= 64 ? 1 : 0;
-    acc_m = (s_m + 64) % 64;
+    int carry;
+    s_m = acc_m + (word % 64) + PRNG_WEIGHT * d;
+    carry = s_m < 0 ? -1 : s_m / 64;
+    dith_m = carry >= 1 ? 1 : 0;
+    code_m = word / 64 + carry - dith_m;
+    acc_m = s_m - 64 * carry;
   endfunction
 
   task automatic ramp(input bit s, input int target, input bit up);
@@ -55,10 +63,10 @@ module tb_r2;
   initial begin
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    // presets: loaded after four edges, f and dith show the preset word from the fifth
-    for (int k = 1; k <= 5; k++) begin
+    // presets: f and dith show the preset word from the seventh edge
+    for (int k = 1; k <= 7; k++) begin
       @(posedge clk); #1;
-      if (loaded != (k == 5)) begin errors++; $display("FAIL: loaded = %0d after edge %0d", loaded, k); end
+      if (loaded != (k == 7)) begin errors++; $display("FAIL: loaded = %0d after edge %0d", loaded, k); end
     end
     if (c != 4'd9) begin errors++; $display("FAIL: coarse %0d, not the preset 9", c); end
     fork

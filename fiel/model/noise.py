@@ -1,0 +1,88 @@
+"""The loop model's noise sources, as sequences on the model's sample grid (fiel/model/loop.py).
+
+Every PSD here is one-sided. A sequence z[m] sampled every dt with one-sided PSD S(f) is white Gaussian noise shaped
+in frequency (power_law_sequence): each FFT bin scaled by sqrt(S(f_k) / (2 dt)), the DC bin set to zero; a white
+sequence of variance sigma^2 has S = 2 sigma^2 dt. Every sequence comes from its own fixed seed (SEEDS).
+
+Sources (architecture, Definitions: jitter):
+  DCO          free-running phase noise S_phi(f) = h2 / f^2 + h3 / f^3 (meas["dco_sphi"], rad^2/Hz at f0 = N fref)
+               as fractional frequency noise y = df / f0: S_y(f) = f^2 S_phi(f) / f0^2 = h2 / f0^2 + h3 / (f0^2 f)
+  bias         ib_dco's current noise S_I(f) = white + flicker / f (meas["ib_noise"]) through the DCO's measured
+               sensitivity kib = df / dI (meas["kib_hz_per_a"]): S_y = kib^2 S_I / f0^2
+  supply       the LDO's output noise S_V(f) = white + flicker / f (meas["vdco_noise"] = (white_v2_hz, flicker_v2))
+               through the DCO's measured supply sensitivity kvdco = df / dvdco (meas["kvdco_hz_per_v"]):
+               S_y = kvdco^2 S_V / f0^2 (second review case 3); meas["vdco_noise"] is None until the LDO exists
+               (issue D): then no term (the shares say so)
+  reference    the architecture's assumed 26 MHz crystal oscillator: L(f) = -135 dBc/Hz at 1 kHz falling at
+               10 dB a decade (flicker of phase, the larger of the usual slopes between 1 kHz and the floor) to a
+               -155 dBc/Hz floor; S_phi = 2 L; its edges' time error x = phi / (2 pi fref)
+  detector     the decision's input-referred noise: a Gaussian of rms meas["pfd_sigma_s"] on e, per decision
+"""
+import numpy as np
+
+# fixed seeds: one stream a source, the same in every run, so one-source runs and the total share their noise
+SEEDS = {"dco": 11, "bias": 12, "supply": 13, "reference": 14, "detector": 15}
+
+# the assumed crystal oscillator (architecture: -135 dBc/Hz at 1 kHz, -155 dBc/Hz floor)
+XO_L_1KHZ_DBC = -135.0
+XO_L_FLOOR_DBC = -155.0
+
+
+def power_law_sequence(n, dt_s, psd, rng):
+    """n samples, every dt_s, of Gaussian noise with the one-sided PSD psd(f) (a function of f > 0, units^2/Hz)."""
+    w = rng.standard_normal(n)
+    spectrum = np.fft.rfft(w)
+    f_hz = np.fft.rfftfreq(n, d=dt_s)
+    gain = np.zeros_like(f_hz)
+    gain[1:] = np.sqrt(psd(f_hz[1:]) / (2 * dt_s))
+    return np.fft.irfft(spectrum * gain, n=n)
+
+
+def dco_frequency_psd(f_hz, f0_hz, h2, h3):
+    """S_y(f) of the free-running DCO from S_phi(f) = h2 / f^2 + h3 / f^3: white and flicker frequency noise."""
+    return (h2 + h3 / f_hz) / f0_hz ** 2
+
+
+def bias_frequency_psd(f_hz, f0_hz, kib_hz_per_a, white_a2_hz, flicker_a2):
+    """S_y(f) of the bias current's noise through the DCO's current sensitivity: kib^2 (white + flicker / f) / f0^2."""
+    return kib_hz_per_a ** 2 * (white_a2_hz + flicker_a2 / f_hz) / f0_hz ** 2
+
+
+def supply_frequency_psd(f_hz, f0_hz, kvdco_hz_per_v, white_v2_hz, flicker_v2):
+    """S_y(f) of the DCO rail's noise through the DCO's supply sensitivity: kvdco^2 (white + flicker / f) / f0^2."""
+    return kvdco_hz_per_v ** 2 * (white_v2_hz + flicker_v2 / f_hz) / f0_hz ** 2
+
+
+def reference_l_dbc(f_hz):
+    """L(f) of the assumed crystal oscillator at 26 MHz, dBc/Hz."""
+    lin = 10 ** (XO_L_1KHZ_DBC / 10) * (1e3 / f_hz) + 10 ** (XO_L_FLOOR_DBC / 10)
+    return 10 * np.log10(lin)
+
+
+def reference_time_psd(f_hz, fref_hz):
+    """S_x(f) of the reference's edge times, s^2/Hz: 2 L(f) / (2 pi fref)^2."""
+    return 2 * 10 ** (reference_l_dbc(f_hz) / 10) / (2 * np.pi * fref_hz) ** 2
+
+
+def source_sequences(meas, n_half, n_ref, dt_half_s, f0_hz, seed_offset=0):
+    """Every noise source's sequence for one run: y (fractional frequency, a value a clk_acc half period) for the DCO,
+    the bias and the supply, x (s, a value a reference edge) for the reference, and the detector's unit Gaussian a
+    decision. The supply's y is None while meas["vdco_noise"] is None (no LDO yet).
+    """
+    h2, h3 = meas["dco_sphi"]
+    white, flicker = meas["ib_noise"]
+    fref_hz = meas["fref_hz"]
+    seed = {name: value + 100 * seed_offset for name, value in SEEDS.items()}
+    return {
+        "dco": power_law_sequence(n_half, dt_half_s, lambda f: dco_frequency_psd(f, f0_hz, h2, h3),
+                                  np.random.default_rng(seed["dco"])),
+        "bias": power_law_sequence(n_half, dt_half_s,
+                                   lambda f: bias_frequency_psd(f, f0_hz, meas["kib_hz_per_a"], white, flicker),
+                                   np.random.default_rng(seed["bias"])),
+        "reference": power_law_sequence(n_ref, 1 / fref_hz, lambda f: reference_time_psd(f, fref_hz),
+                                        np.random.default_rng(seed["reference"])),
+        "detector": np.random.default_rng(seed["detector"]).standard_normal(n_ref),
+        "supply": None if meas.get("vdco_noise") is None else power_law_sequence(
+            n_half, dt_half_s, lambda f: supply_frequency_psd(f, f0_hz, meas["kvdco_hz_per_v"], *meas["vdco_noise"]),
+            np.random.default_rng(seed["supply"])),
+    }

@@ -1,0 +1,131 @@
+// fiel_seq: start-up sequencer, clk_ref domain (architecture, Logic; design review R4, R9, R22; second review
+// cases 2, 4). From enable:
+//   WAIT    SEQ_WAIT reference cycles (3.0 us) for BIAS and the LDO. The architecture's lock-time budget gives
+//           3 us for both: the bias bench measured BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us) at
+//           the three corners; the LDO's part is a budget until issue D measures the start-up of BIAS, LDO and
+//           DCO from 0 V (run/startup).
+//   SEARCH  fiel_band_search (about 5 counts); its failure (target outside every band) -> FAIL.
+//   BOOST   the search's band and fine preset, boosted gear with pull-in (R22) for SEQ_BOOST cycles: fiel_pi holds
+//           the integral until the phase error first crosses zero (a run of up to ~150 equal signs would wind a
+//           running integral up by many units), then lets it run to remove the preset's error (about a unit).
+//   ACQ     acquisition gear for SEQ_ACQ cycles, then
+//   TRACK   tracking gear. lock = the loop's fiel_lock flag in tracking. Loss of lock -> ACQ (R4); a saturated
+//           fine code (hop_hi / hop_lo) -> the next band of fiel_hop with the fine word at its centre, and the
+//           boosted gear again (BOOST, then ACQ: the target can lie up to half a band from the centre; R9);
+//           no band left -> FAIL. Lock regained clears fiel_hop's record (case 2).
+// Every setting goes to the loop as one cfg load (and a preset load where the word is set); the loop's status
+// (stat, every 32 clk_acc cycles) counts only when its cfg parity equals the last cfg sent, so a status from
+// before the latest cfg is never acted on.
+module fiel_seq
+  import fiel_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,        // synchronised (fiel_rst_sync, clk_ref domain)
+  input  logic        en,
+  input  logic        dither_en,
+  input  logic        prng_en,
+  input  logic [3:0]  half_n,       // floor(N / 2)
+  // the loop's status (clk_ref side of its fiel_sync)
+  input  logic        stat_ld,
+  input  logic [4:0]  stat,         // the status's flags: {cfg_par, lock, lol, hop_hi, hop_lo}
+  // the counter
+  output logic        gate,
+  input  logic        cnt_ld,
+  input  logic [11:0] cnt,
+  // to the loop (qualified loads)
+  output logic        cfg_req,
+  output logic [3:0]  cfg_coarse,
+  output logic [1:0]  cfg_gear,
+  output logic        cfg_pull,
+  output logic        cfg_dither,
+  output logic        cfg_prng,
+  output logic        pre_req,
+  output logic [12:0] pre_word,
+  // status
+  output logic [2:0]  state,
+  output logic        lock,
+  output logic        search_fail,
+  output logic        hop_fail,
+  output logic [12:0] search_preset,
+  output logic [11:0] search_count
+);
+  localparam logic [2:0] S_IDLE = 3'd0, S_WAIT = 3'd1, S_SEARCH = 3'd2, S_BOOST = 3'd3, S_ACQ = 3'd4,
+                         S_TRACK = 3'd5, S_FAIL = 3'd6;
+  logic [7:0]  tcnt;
+  logic        s_start, s_trial, s_done, s_fail, st_valid, st_lock, st_lol, st_hop_hi, st_hop_lo;
+  logic        hop_clr, hop_req, hop_nofit;
+  logic [3:0]  s_band, hop_next;
+  logic [4:0]  s_fine;
+  logic [12:0] s_preset;
+
+  assign st_valid  = stat_ld && stat[4] == cfg_req;
+  assign st_lock   = stat[3];
+  assign st_lol    = stat[2];
+  assign st_hop_hi = stat[1];
+  assign st_hop_lo = stat[0];
+  assign hop_req   = state == S_TRACK && st_valid && (st_hop_hi || st_hop_lo);
+  assign hop_clr   = (state == S_SEARCH && s_done && !s_fail)
+                     || (state == S_TRACK && st_valid && st_lock && !lock && !st_hop_hi && !st_hop_lo);
+
+  fiel_band_search u_search (
+    .clk, .rst_n, .start(s_start), .half_n, .trial(s_trial), .band(s_band), .fine(s_fine), .gate, .cnt_ld, .cnt,
+    .done(s_done), .fail(s_fail), .preset(s_preset), .last_count(search_count));
+
+  fiel_hop u_hop (
+    .clk, .rst_n, .clr(hop_clr), .req(hop_req), .up(st_hop_hi), .cur(s_done ? s_band : cfg_coarse),
+    .next(hop_next), .nofit(hop_nofit), .fail(hop_fail));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= S_IDLE; tcnt <= '0; s_start <= 1'b0; lock <= 1'b0; search_fail <= 1'b0; search_preset <= '0;
+      cfg_req <= 1'b0; cfg_coarse <= '0; cfg_gear <= 2'(GEAR_HOLD); cfg_dither <= 1'b0; cfg_prng <= 1'b0;
+      cfg_pull <= 1'b0;
+      pre_req <= 1'b0; pre_word <= '0;
+    end else begin
+      s_start <= 1'b0;
+      if (!en) begin
+        if (state != S_IDLE) begin                          // disabled: the loop holds its word
+          cfg_gear <= 2'(GEAR_HOLD); cfg_req <= ~cfg_req;
+        end
+        state <= S_IDLE; lock <= 1'b0; search_fail <= 1'b0;
+      end else
+        case (state)
+          S_IDLE: begin state <= S_WAIT; tcnt <= '0; end
+          S_WAIT: if (tcnt == 8'(SEQ_WAIT - 1)) begin state <= S_SEARCH; s_start <= 1'b1; end
+                  else tcnt <= tcnt + 1'b1;
+          S_SEARCH:
+            if (s_trial) begin                              // a trial: band, fine m.0, hold, dither off
+              cfg_coarse <= s_band; cfg_gear <= 2'(GEAR_HOLD); cfg_dither <= 1'b0; cfg_prng <= 1'b0;
+              cfg_req <= ~cfg_req; pre_word <= {s_fine, 8'h00}; pre_req <= ~pre_req;
+            end else if (s_done) begin
+              search_preset <= s_preset;
+              if (s_fail) begin search_fail <= 1'b1; state <= S_FAIL; end
+              else begin
+                cfg_coarse <= s_band; cfg_gear <= 2'(GEAR_BOOST); cfg_dither <= dither_en; cfg_prng <= prng_en;
+                cfg_pull <= 1'b1; cfg_req <= ~cfg_req; pre_word <= s_preset; pre_req <= ~pre_req;
+                state <= S_BOOST; tcnt <= '0;
+              end
+            end
+          S_BOOST: if (tcnt == 8'(SEQ_BOOST - 1)) begin
+                     cfg_gear <= 2'(GEAR_ACQ); cfg_pull <= 1'b0; cfg_req <= ~cfg_req; state <= S_ACQ; tcnt <= '0;
+                   end else tcnt <= tcnt + 1'b1;
+          S_ACQ: if (tcnt == 8'(SEQ_ACQ - 1)) begin
+                   cfg_gear <= 2'(GEAR_TRK); cfg_req <= ~cfg_req; state <= S_TRACK; lock <= 1'b0;
+                 end else tcnt <= tcnt + 1'b1;
+          S_TRACK: if (st_valid) begin
+            if (st_hop_hi || st_hop_lo) begin               // saturated fine code: the next band, or failure
+              lock <= 1'b0;
+              if (hop_nofit) state <= S_FAIL;
+              else begin
+                cfg_coarse <= hop_next; cfg_gear <= 2'(GEAR_BOOST); cfg_pull <= 1'b1; cfg_req <= ~cfg_req;
+                pre_word <= 13'(SEARCH_MID * 256); pre_req <= ~pre_req; state <= S_BOOST; tcnt <= '0;
+              end
+            end else if (st_lol) begin                      // loss of lock: acquisition gains again
+              lock <= 1'b0; cfg_gear <= 2'(GEAR_ACQ); cfg_req <= ~cfg_req; state <= S_ACQ; tcnt <= '0;
+            end else lock <= st_lock;
+          end
+          S_FAIL: ;
+          default: state <= S_IDLE;
+        endcase
+    end
+endmodule

@@ -1,0 +1,270 @@
+"""The Python twin of the logic (fiel/model/logic.py) against the RTL, edge by edge.
+
+tests/rtl/tb_twin.sv (Verilator) reads a seeded stimulus, drives one block and dumps its state at every decision,
+clock edge or count; the twin takes the same stimulus and must give every line exactly. Blocks: fiel_pi in every
+gear (with presets, register gains and saturation), fiel_prng + fiel_acc + fiel_fine_decode (PRNG weight from
+the package, PRNG and dither switched on and off), fiel_lock (lock, both loss-of-lock rules, hop flags),
+fiel_band_search (tables of counts from DCOs with random spans, N = 16, 17, 18, targets outside every band) and
+fiel_hop. Plus the twin's own checks of R7/R25 (mean units = word over the PRNG's period at every weight 1..8)
+and R14 (the PRNG from a zero or mixed state). A missing tool or a failed build fails (never a skip).
+"""
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fiel.model import logic as L
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = [ROOT / "rtl/fiel_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "fiel_pkg.sv")
+P = L.P
+
+
+@pytest.fixture(scope="module")
+def twin(tmp_path_factory):
+    """Build tb_twin once; returns run(mode, stimulus text) -> list of dumped lines (lists of ints)."""
+    verilator = shutil.which("verilator")
+    assert verilator, "verilator is not on PATH: the twin tests need it"
+    work = tmp_path_factory.mktemp("twin")
+    build = subprocess.run([verilator, "--binary", "-j", "1", "--Mdir", str(work / "obj"), "--top-module", "tb_twin",
+                            str(ROOT / "tests/rtl/tb_twin.sv"), *map(str, RTL)],
+                           cwd=work, capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    def run(mode, stim):
+        (work / f"{mode}.stim").write_text(stim)
+        sim = subprocess.run([str(work / "obj/Vtb_twin"), f"+mode={mode}", f"+stim={mode}.stim",
+                              f"+dump={mode}.dump"], cwd=work, capture_output=True, text=True, timeout=600)
+        assert sim.returncode == 0, sim.stdout + sim.stderr
+        return [list(map(int, line.split())) for line in (work / f"{mode}.dump").read_text().splitlines()]
+    return run
+
+
+def runs(rng, n, p_change):
+    """A 0/1 sequence of length n that changes with probability p_change a step (runs of equal values)."""
+    x = np.empty(n, np.int64)
+    v = int(rng.integers(2))
+    for k in range(n):
+        if rng.random() < p_change:
+            v ^= 1
+        x[k] = v
+    return x
+
+
+def test_pi_every_gear(twin):
+    """fiel_pi: 5000 decisions in hold, boosted, acquisition and tracking gears (register gains changing, pull-in
+    on and off), presets
+    and long runs that saturate both ends."""
+    rng = np.random.default_rng(13)
+    n = 5000
+    signs = np.concatenate([runs(rng, n // 2, 0.4), runs(rng, n // 2, 0.01)])
+    gear, beta, alpha, pull, rows = 0, P["BETA_TRK"], P["ALPHA_TRK"], 0, []
+    for k in range(n):
+        if rng.random() < 0.02:
+            gear = int(rng.integers(4))
+        if rng.random() < 0.01:
+            beta, alpha = int(rng.integers(1, 17)), int(rng.integers(1, 9))
+        if rng.random() < 0.02:
+            pull = int(rng.random() < 0.3)
+        load = int(rng.random() < 0.01)
+        preset = int(rng.integers(0, 8192))
+        sign = int(signs[k])
+        if k >= 3000:                           # boosted and acquisition gears, runs of 400: both ends saturate
+            gear, sign, load, pull = (1 if (k // 500) % 2 == 0 else 2), (k // 400) % 2, 0, 0
+        rows.append((gear, sign, load, preset, beta, alpha, pull))
+    dump = twin("pi", "".join(" ".join(map(str, r)) + "\n" for r in rows))
+    assert len(dump) == n
+    st, sat_seen = L.pi_reset(), [0, 0]
+    for k, (gear, sign, load, preset, beta, alpha, pull) in enumerate(rows):
+        if load:                                # a load keeps the pull-in flags; pull 0 clears them
+            st, hi, lo = L.pi_preset(preset, st if pull else None), False, False
+        else:
+            st, hi, lo = L.pi_step(st, sign, gear, beta, alpha, pull)
+        want = [int(st["integ"]), int(st["word"]), int(hi), int(lo)]
+        assert dump[k] == want, f"decision {k} {rows[k]}: RTL {dump[k]}, twin {want}"
+        sat_seen[0] += int(hi)
+        sat_seen[1] += int(lo)
+    assert min(sat_seen) > 0, f"the stimulus never saturated both ends: {sat_seen}"
+
+
+def test_prng_acc_decode(twin):
+    """fiel_prng -> fiel_acc -> fiel_fine_decode: 6000 cycles of words held for random lengths, every integer
+    1..31 and fractions near 0 and 63, the PRNG and the dither switched on and off."""
+    rng = np.random.default_rng(7)
+    rows, word, en, den = [], 64, 1, 1
+    for _ in range(6000):
+        if rng.random() < 0.05:
+            i, fr = int(rng.integers(1, 32)), int(rng.choice([0, 1, 2, 3, 60, 61, 62, 63, int(rng.integers(64))]))
+            word = 64 * i + fr
+        if rng.random() < 0.005:
+            en = 1 - en
+        if rng.random() < 0.003:
+            den = 1 - den
+        rows.append((word, en, den))
+    dump = twin("acc", "".join(" ".join(map(str, r)) + "\n" for r in rows))
+    assert len(dump) == len(rows)
+    st, acc, carries = L.prng_reset(), np.int64(0), set()
+    for k, (word, en, den) in enumerate(rows):
+        d = L.prng_d(st, en)
+        acc, code, dith = L.acc_step(acc, word, d, den)
+        st = L.prng_step(st)
+        want = [int(d), int(code), int(dith), int(acc)]
+        assert dump[k] == want, f"cycle {k} {rows[k]}: RTL {dump[k]}, twin {want}"
+        carries.add(int(code) + int(dith) - word // 64)
+    assert {-1, 0, 1} <= carries and (P["PRNG_WEIGHT"] == 1 or 2 in carries), carries
+
+
+def lock_stimulus(rng, n):
+    """Segments of decisions: alternating signs (lock), long runs (loss of lock by the run), slipping 95/5 signs
+    (loss of lock by the net count, second review case 5), a pushed integral (hop flags); en and clr now and then."""
+    rows = []
+    while len(rows) < n:
+        kind, length = int(rng.integers(5)), int(rng.integers(80, 600))
+        for j in range(length):
+            en = int(rng.random() > 0.002)
+            clr = int(rng.random() < 0.002)
+            dec = int(rng.random() < 0.55)
+            hi = lo = 0
+            if kind == 0:
+                sgn = j % 2 if rng.random() < 0.9 else int(rng.integers(2))
+            elif kind == 1:
+                sgn = 1
+            elif kind == 2:
+                sgn = int(rng.random() < 0.95) if j % 97 else 0
+            elif kind == 3:
+                sgn, hi = 1, int(rng.random() < 0.97)
+            else:
+                sgn, lo = 0, int(rng.random() < 0.97)
+            rows.append((en, clr, dec, sgn, hi, lo))
+    return rows[:n]
+
+
+def test_lock_rule(twin):
+    """fiel_lock: 20000 cycles of mixed, run, slipping and saturated segments; every flag on every cycle."""
+    rng = np.random.default_rng(5)
+    rows = lock_stimulus(rng, 20000)
+    dump = twin("lock", "".join(" ".join(map(str, r)) + "\n" for r in rows))
+    assert len(dump) == len(rows)
+    st, seen = L.lock_reset(), np.zeros(4, int)
+    for k, (en, clr, dec, sgn, hi, lo) in enumerate(rows):
+        if not en or clr:
+            st = L.lock_reset()
+        elif dec:
+            st = L.lock_step(st, sgn, hi, lo)
+        want = [int(st["lock"]), int(st["lol"]), int(st["hop_hi"]), int(st["hop_lo"])]
+        assert dump[k] == want, f"cycle {k} {rows[k]}: RTL {dump[k]}, twin {want}"
+        seen += np.array(want)
+    assert np.all(seen > 0), f"a flag never rose: lock, lol, hop_hi, hop_lo = {seen}"
+
+
+def test_lock_slips(twin):
+    """Second review case 5, on the RTL and the twin: a slipping loop's signs (19 one way, 1 the other, over and
+    over: no run beyond 19) trip loss of lock by the net count at the end of the first LOL_WIN window; a 1 ns
+    step's pattern (a run of 130, then alternating) does not; and lock never rises while slipping."""
+    slip = [(1, 0, 1, 0 if k % 20 == 19 else 1, 0, 0) for k in range(2 * P["LOL_WIN"])]
+    step = [(1, 0, 1, 1 if k < 130 else k % 2, 0, 0) for k in range(2 * P["LOL_WIN"])]
+    dump = twin("lock", "".join(" ".join(map(str, r)) + "\n" for r in slip + [(0, 0, 0, 0, 0, 0)] + step))
+    lol_slip = [row[1] for row in dump[:len(slip)]]
+    assert lol_slip.index(1) == P["LOL_WIN"] - 1 and not any(row[0] for row in dump[:len(slip)])
+    assert not any(row[1] for row in dump[len(slip) + 1:])
+    st = L.lock_reset()
+    for k, r in enumerate(slip):
+        st = L.lock_step(st, r[3])
+        assert int(st["lol"]) == dump[k][1]
+
+
+def count_table(f_top, step, u, n, offset=0.0):
+    """Counts of a DCO f(b, m) = f_top step^b (1 - u m) for bands 0..15 and fine 0..32 at N = n."""
+    f = np.array([[f_top * step ** b * (1 - u * m) for m in range(33)] for b in range(16)])
+    return L.cnt_count(f, n, frac0=offset)
+
+
+def test_band_search(twin):
+    """fiel_band_search on 14 tables: random spans at N = 16, 17, 18, and targets above and below every band."""
+    rng = np.random.default_rng(3)
+    cases = [(float(rng.uniform(0.50e9, 0.62e9)), float(rng.uniform(0.955, 0.975)), float(rng.uniform(0.0016, 0.0027)),
+              int(rng.choice([16, 17, 18])), float(rng.random())) for _ in range(12)]
+    cases += [(0.40e9, 0.965, 0.002, 18, 0.5), (0.9e9, 0.99, 0.002, 16, 0.5)]     # target above / below all bands
+    fails = 0
+    for f_top, step, u, n, off in cases:
+        table = count_table(f_top, step, u, n, off)
+        stim = f"{n // 2}\n" + "\n".join(" ".join(map(str, row)) for row in table) + "\n"
+        dump = twin("search", stim)
+        want = L.search_run(lambda b, m: int(table[b, m]), n)
+        assert [list(t) for t in want["trials"]] == dump[:-1], (f_top, step, u, n, dump, want)
+        assert dump[-1] == [want["band"], want["preset_q8"], int(want["fail"]), want["count"]], (dump[-1], want)
+        fails += int(want["fail"])
+        if not want["fail"]:          # the target inside the chosen band, at least 4 units from either end
+            units = (1 - 26e6 * n / (f_top * step ** want["band"])) / u
+            assert 4 <= units <= 28, (f_top, step, u, n, want["band"], units)
+    assert fails == 2
+
+
+def test_band_hop(twin):
+    """fiel_hop: 3000 cycles of clears and requests in both directions from every band."""
+    rng = np.random.default_rng(11)
+    rows, cur = [], 0
+    for _ in range(3000):
+        clr = int(rng.random() < 0.08)
+        req = int(not clr and rng.random() < 0.3)
+        up = int(rng.integers(2))
+        if clr or rng.random() < 0.3:
+            cur = int(rng.integers(16))
+        rows.append((clr, req, up, cur))
+    dump = twin("hop", "".join(" ".join(map(str, r)) + "\n" for r in rows))
+    assert len(dump) == len(rows)
+    origin, visited, fail, hops, fails = 0, 0, 0, 0, 0
+    for k, (clr, req, up, cur) in enumerate(rows):
+        nxt, vis2 = L.hop_next(cur, origin, visited, up)
+        rtl_next, rtl_nofit, rtl_fail = dump[k]
+        assert rtl_nofit == int(nxt < 0) and (nxt < 0 or rtl_next == nxt), (k, rows[k], dump[k], nxt)
+        if clr:
+            (origin, visited), fail = L.hop_clear(cur), 0
+        elif req:
+            if nxt < 0:
+                fail, fails = 1, fails + 1
+            else:
+                visited, hops = vis2, hops + 1
+        assert rtl_fail == fail, (k, rows[k], dump[k], fail)
+    assert hops > 0 and fails > 0
+
+
+@pytest.mark.parametrize("weight", range(1, 9))
+def test_twin_mean_units(weight):
+    """R7, R25 in the twin: over the PRNG's 126 cycles, 64 x sum(units) = 126 x word - (acc_end - acc_start) for
+    every word of integers 1, 15, 31 and fractions 0..63 at once (a batch of 192 loops)."""
+    word = np.array([64 * i + fr for i in (1, 15, 31) for fr in range(64)])
+    d = L.prng_sequence(126)[:, 0] if L.prng_sequence(1).ndim > 1 else L.prng_sequence(126)
+    acc0 = acc = np.zeros_like(word)
+    total = np.zeros_like(word)
+    for k in range(126):
+        acc, code, dith = L.acc_step(acc, word, d[k], 1, weight)
+        total += code + dith
+        carry = code + dith - word // 64
+        assert np.all((carry >= -1) & (carry <= 2))
+    assert np.array_equal(64 * total - 126 * word, -(acc - acc0))
+    assert np.max(np.abs(64 * total - 126 * word)) <= 63
+
+
+def test_twin_prng_recovers():
+    """R14 in the twin: a zero LFSR reloads its seed; a batch of every mixed release state is back in step with
+    the designed sequence within 64 cycles and balanced after."""
+    sa1 = int(L.lfsr_next(P["SEED_A"], P["POLY_A"]))
+    sb1 = int(L.lfsr_next(P["SEED_B"], P["POLY_B"]))
+    da, db = P["SEED_A"] ^ sa1, P["SEED_B"] ^ sb1
+    ma = [m for m in range(64) if m & ~da == 0]
+    mb = [m for m in range(64) if m & ~db == 0]
+    a = np.array([(P["SEED_A"] & ~x) | (sa1 & x) for x in ma for y in mb for ph in (0, 1)])
+    b = np.array([(P["SEED_B"] & ~y) | (sb1 & y) for x in ma for y in mb for ph in (0, 1)])
+    ph = np.array([ph for x in ma for y in mb for ph in (0, 1)])
+    assert len(a) == 256 and np.any(a == 0)
+    st = {"a": a, "b": b, "ph": ph}
+    for _ in range(64):
+        st = L.prng_step(st)
+    seq = L.prng_sequence(252, st)                     # (252, 256)
+    ref = L.prng_sequence(126)
+    for j in range(seq.shape[1]):
+        assert any(np.array_equal(seq[:126, j], np.roll(ref, -s)) for s in range(126)), j
+        assert all(seq[s:s + 126, j].sum() == 0 for s in range(127))

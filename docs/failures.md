@@ -137,6 +137,54 @@ inside a loop. Fix: declared `automatic`. Run: the first tb_prng and tb_pi build
 **Icarus: "sorry: constant selects in always_* processes".** Cause: part-selects inside always_comb. Fix: continuous
 assignments. Run: the first `iverilog -g2012` compile of rtl/.
 
+### Logic of issue B (band search, lock, hop, sequencer, the repairs R13, R14, R22, R25)
+
+**Icarus stopped at the first `import fiel_pkg::*`.** Symptom: "syntax error" from `iverilog -g2012` on the sorted
+rtl/*.sv, where fiel_acc.sv comes before the package. Fix: rtl/fiel_pkg.sv compiled first (tests/test_rtl.py,
+benches/cosim/cosim.mk, fiel/bench.py build_logic).
+
+**The search took each count one trial late and chose band 3 for band 4.** Cause: fiel_sync's output changes at the
+end of its load cycle; fiel_ctrl read the count in that cycle. Fix: read one cycle later (stat_new, cnt_new in
+rtl/fiel_ctrl.sv). Run: tests/rtl/tb_ctrl.sv.
+
+**A PRNG step of weight w near fraction 63 needs a double carry.** Cause: acc + F + w d reaches 63 + 63 + 8 = 134,
+beyond one carry. Fix: carry in {-1, 0, +1, +2}, the +2 as code I + 1 with dith (rtl/fiel_acc.sv); the mean over 126
+cycles stays exact at every weight (tests/rtl/tb_acc.sv, weights 1-8).
+
+**Some cold starts did not lock within 40 us.** Cause: the integral ran during the boosted gear's phase pull-in and
+wound up 2-8 units. Fix: the boosted gear holds the integral until the first sign reversal (rtl/fiel_pi.sv pull).
+Run: tests/rtl/tb_ctrl.sv.
+
+**The fine-word preset from the nominal fine gain missed by 2-5 units** at fine units of 0.16 % and 0.27 %
+(tests/rtl/tb_ctrl.sv with -GU_PPM=1600 and 2700). Fix: the chosen band is counted at fine 8 and 24, and the preset
+comes from its own gain: within 0.66 unit.
+
+**The net sign count alone declared lock with |e| = 9 ns** (tests/rtl/tb_ctrl.sv, 0.16 % units). Cause: a loop
+pulling in at a steady slew can give a balanced count over a window. Fix: lock also needs no run of equal signs
+longer than LOCK_RUN = 24 in the window.
+
+**After a hop, acquisition at fine 16 lost lock four times over 35 us** (tests/rtl/tb_ctrl.sv). Fix: a hop
+re-enters the boosted gear.
+
+**W = 56 reference cycles gave 0.223 % a count at N = 16 and 17** (floor(N/2) = 8), over the 0.2 % of R6. Fix:
+SEARCH_W = 63 (0.198 %; 0.176 % at N = 18).
+
+### Loop model (fiel/model/)
+
+**PRNG weight 4 raised the closed-loop spur to -34.3 dBc** (ff_cold, fraction 0, 2.06 MHz = 5 x 52 MHz / 126, on the
+model's test noise). Cause: the PRNG's own 126-cycle line, lifted by the loop's peaking; the review's open-loop
+check (R25) had left fraction 0 out, and with it weights 1-4 all give -37.4 dBc open loop. Fix: PRNG_WEIGHT = 1, the
+lowest worst closed-loop line of the weights 1-8 (-38.7 dBc; the -40 dBc design target is not met). Run: `make
+spur-sweep` (docs/spur_sweep.md).
+
+**Jitter at near-integer fractions over the row.** Symptom: with the word held near a whole unit the model gives
+21.5 / 16.9 / 24.4 ps (tt / ss_hot / ff_cold, test noise) against 12-13 ps at mid fractions, the dither's share
+about 20 ps, at every PRNG weight and with the PRNG off. Cause: near the wrap the accumulator's error acc/64 of a
+unit hops between near 0 and near 1 (the bang-bang steps and the PRNG carry it across), a phase disturbance of up to
+u T_acc = 38 ps with a broad spectrum; the dither budget of 9 ps assumed an error spread evenly over the unit.
+Gains do not mend it (beta 2 or 8 worse); the proportional path on its own DCO element gave 18 ps at fraction 0 but
+16.8 at fraction 4. Open: see signoff/pending `fiel:spec:jitter`. Run: `python -m fiel.model.loop --test-corner tt`.
+
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
 **Ring stuck at DC.** Symptom: no oscillation, the period measure out of its interval. Cause: an initial condition on
