@@ -4,7 +4,7 @@ BENCH  ?= dco
 CORNER ?= tt
 SIGNOFF_CONFIG := signoff/fiel.toml
 
-.PHONY: all deps lock plots test sim spread tables help
+.PHONY: all deps lock plots test sim spread tables spur-sweep model-tables help
 
 all: lock plots ## install the Python requirements, lock the loop at typical and write docs/plots
 
@@ -31,6 +31,13 @@ spread: ## the dco bench at three corners, then the ring spread S and both sides
 	mkdir -p build/spread
 	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c > build/spread/$$c.log || exit 1; done
 	$(PYTHON) -m fiel.spread build/spread/tt.log build/spread/ss_hot.log build/spread/ff_cold.log
+
+spur-sweep: deps ## dither-spur sweep: every fraction, PRNG off and weights 1-8, every corner -> docs/spur_sweep.md (long)
+	$(PYTHON) -m fiel.model.spur_sweep $(if $(SPUR_MEAS),--meas $(SPUR_MEAS))
+
+model-tables: deps ## the model's per-corner DCO tables (fiel/model/tables/) from the dco bench at each corner
+	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c --out build/tables/$$c || exit 1; done
+	$(PYTHON) -m fiel.model.tables $(foreach c,tt ss_hot ff_cold,$(c)=build/tables/$(c)/spec/dco/$(c)/run.log)
 
 tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables
 	$(PYTHON) char/sweep.py

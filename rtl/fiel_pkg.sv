@@ -36,9 +36,11 @@ package fiel_pkg;
   localparam int POLY_B = 'h21;
   localparam int SEED_B = 'h32;
   // weight of the PRNG's +-1 in the accumulator, in 2^-FRAC fine units, 1..8 (R25), chosen by the model's spur
-  // sweep (docs/spur_sweep.md, `make spur-sweep`): in closed loop with every noise source on, weight 1 gives the
-  // lowest worst line of the weights 1..8 (-38.7 dBc over corners and fractions; 4 gives -34.3 at ff_cold)
-  localparam int PRNG_WEIGHT = 1;
+  // sweep (docs/spur_sweep.md, `make spur-sweep`): the weight whose worst closed-loop line over the corners and
+  // the 64 fractions meets the -40 dBc design target (1: -40.2, 2: -40.0, 3: -37.1, 4: -34.4 dBc) and whose
+  // open-loop lines at small fractions stay under -35 dBc at the largest dither step (the logic bench's case 6:
+  // -34.2 dBc at weight 1, -35.4 at 2, u = 0.229 %, fractions 2/64 and 8/64)
+  localparam int PRNG_WEIGHT = 2;
 
   // lock rule (fiel_lock), counted in decisions of the tracking gear (R5, second review case 5)
   localparam int LOCK_WIN  = 64;    // lock: a window of 64 decisions (2.5 us) ...
