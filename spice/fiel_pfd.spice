@@ -19,15 +19,19 @@ XMr3 rstb up ra vss sg13_lv_nmos w=0.5u l=0.13u
 XMr4 ra   dn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMr5 rstb dn rb vss sg13_lv_nmos w=0.5u l=0.13u
 XMr6 rb   up vss vss sg13_lv_nmos w=0.5u l=0.13u
-* reset delay, four long-L inverters of 60-90 ps each (inv_delay tt,1.2,0.26,0.5,1,0..5; 85-126 ps at
-* ss_hot,1.14,0.26,0.5,1,0..5): the arbiter stays armed ~0.45 ns after the later edge at tt (1 ps resolves in
-* 0.41 ns, measured), and the reset is still short against the 19 ns half period
-XMd1 r1 rstb vdd vdd sg13_lv_pmos w=1u l=0.26u
-XMd2 r1 rstb vss vss sg13_lv_nmos w=0.5u l=0.26u
-XMd3 r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.26u
-XMd4 r2 r1 vss vss sg13_lv_nmos w=0.5u l=0.26u
-XMd5 r3 r2 vdd vdd sg13_lv_pmos w=1u l=0.26u
-XMd6 r3 r2 vss vss sg13_lv_nmos w=0.5u l=0.26u
+* reset delay: the arbiter stays armed from the later edge until the reset's three long-L inverters and arm's
+* inverter have switched. At l = 0.26u (60-90 ps each, inv_delay tt,1.2,0.26,0.5,1,0..5) the window was about
+* 0.45 ns at tt, where 1 ps resolves in 0.42 ns, and at ss, -40 C, 1.14 V 1 ps did not resolve at all (the latch
+* kept the last decision: pfd bench, nominal, --corner ss_hot --at temp=-40). l = 0.4u (estimated delay about
+* (0.4/0.26)^2 of those, since the gate load and 1/current both grow with L; the window itself not measured) keeps
+* it armed longer: 1 ps resolves in 0.73 ns at ss, -40 C and 0.43 ns at tt (pfd bench, nominal), and the reset is
+* still short against the 19 ns half period; the detector's power at tt went from 8.5 to 9.4 uW
+XMd1 r1 rstb vdd vdd sg13_lv_pmos w=1u l=0.4u
+XMd2 r1 rstb vss vss sg13_lv_nmos w=0.5u l=0.4u
+XMd3 r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.4u
+XMd4 r2 r1 vss vss sg13_lv_nmos w=0.5u l=0.4u
+XMd5 r3 r2 vdd vdd sg13_lv_pmos w=1u l=0.4u
+XMd6 r3 r2 vss vss sg13_lv_nmos w=0.5u l=0.4u
 * arm = NOT rst: drives the arbiter's clock (tail 2u, precharge 1.6u: ~6 fF) and the rst inverter
 XMd7 arm r3 vdd vdd sg13_lv_pmos w=2u l=0.26u
 XMd8 arm r3 vss vss sg13_lv_nmos w=1u l=0.26u
