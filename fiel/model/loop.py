@@ -1005,9 +1005,24 @@ def figures(meas):
     out |= {k: spur[k] for k in ("spur_dbc", "spur_fraction", "spur_offset_mhz", "spur_kind")}
     out |= {"bandwidth_mhz": bw["bandwidth_mhz"], "peaking_db": bw["peaking_db"]}
     out["recovery_us"] = recovery_s(meas) * 1e6
-    lock = lock_time_figures(meas)
-    out |= {k: lock[k] for k in ("lock_time_us", "lock_time_best_us", "lock_band", "lock_preset_units",
-                                 "lock_search_us", "lock_logic", "lock_hops", "lock_check_ppm", "lock_check_spread_ps")}
+    try:
+        lock = lock_time_figures(meas)
+        lock_note = (f"lock: {lock['lock_logic']}; from the CTRL write to the lock output, worst of {LOCK_PHASES} "
+                     f"starting phases ({lock['lock_time_best_us']:.2f}-{lock['lock_time_us']:.2f} us; "
+                     f"{lock['lock_hops']} band hops); band {lock['lock_band']}, preset "
+                     f"{lock['lock_preset_units']:.3f} units; after the flag, the architecture's check (64-cycle "
+                     f"windows): {lock['lock_check_ppm']:.1f} ppm, {lock['lock_check_spread_ps']:.1f} ps (limits "
+                     "100 ppm, 100 ps)")
+        out |= {k: lock[k] for k in ("lock_time_us", "lock_time_best_us", "lock_band", "lock_preset_units",
+                                     "lock_search_us", "lock_logic", "lock_hops", "lock_check_ppm",
+                                     "lock_check_spread_ps")}
+    except ValueError as error:
+        # no lock that stays within the modelled cold start: lock_time_us is that span, a lower bound that fails
+        # the row (never a made-up lock time); the reason is printed
+        span_us = TRACK_MAX_REF / meas["fref_hz"] * 1e6       # the lock output must rise before this
+        out |= {"lock_time_us": span_us, "lock_logic": "fiel/model/logic.py (cold_start: RTL timeline)"}
+        lock_note = (f"lock: NO LOCK within the modelled cold start ({error}); lock_time_us = {span_us:.1f}, the "
+                     "cycles allowed after the boost's start, is a lower bound, not a lock time")
     out["notes"] = [
         f"jitter: worst over the 64 fractions of the word (table shifted; scan of {JITTER_SCAN_REF} cycles a "
         f"fraction: {out['jitter_scan_best_ps']:.2f}-{out['jitter_scan_worst_ps']:.2f} ps), at k = {k_worst}/64, "
@@ -1028,11 +1043,7 @@ def figures(meas):
         f"bandwidth: 24 tones of 1 ps on the reference with every noise source on, {BW_RUNS} seeds; peaking "
         f"{bw['peaking_db']:.2f} dB",
         "recovery: the loop bench's settling run modelled (tracking gear, dither on, no noise, e0 = 300 ps)",
-        f"lock: {lock['lock_logic']}; from the CTRL write to the lock output, worst of {LOCK_PHASES} starting "
-        f"phases ({lock['lock_time_best_us']:.2f}-{lock['lock_time_us']:.2f} us; {lock['lock_hops']} band hops); "
-        f"band {lock['lock_band']}, preset {lock['lock_preset_units']:.3f} units; after the flag, the "
-        f"architecture's check (64-cycle windows): {lock['lock_check_ppm']:.1f} ppm, "
-        f"{lock['lock_check_spread_ps']:.1f} ps (limits 100 ppm, 100 ps)",
+        lock_note,
     ]
     if meas.get("test_data"):
         out["notes"].insert(0, "TEST DATA: the meas dict is not a measurement (fiel/model/tables.py test_meas)")

@@ -194,6 +194,7 @@ REPAIRS = {
     "c_u_0.75": {"u_factor": 0.75},                 # a fine unit 0.75 / 0.5 of the corner's at 468 MHz
     "c_u_0.5": {"u_factor": 0.5},
     "d_prng_off": {"weight": 0},
+    "d_w1": {"weight": 1},
     "d_w2": {"weight": 2},
     "d_w4": {"weight": 4},
     "d_trk_b2": {"trk": (2, 1)},                    # tracking beta 2/64, alpha 1/256

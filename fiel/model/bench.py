@@ -1,0 +1,84 @@
+"""The model bench: `python -m fiel.bench model` (fiel/bench.py calls main(ctx)).
+
+Measures every block at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (fiel.model.measure), prints the
+measurements as `name = value` lines, writes them to meas.json in the work folder, then runs the loop model
+(fiel.model.loop.figures) and prints its figures. Any failed run or measure raises RuntimeError: the bench exits 1
+and prints no figure of the model.
+"""
+import importlib.util
+import math
+import time
+
+from fiel.model import isf, measure
+
+PRINTED = [
+    # name, meas key or function, format
+    ("band", lambda m: m["band"], "{:d}"),
+    ("word_t50", lambda m: m["word_t50"], "{:.3f}"),
+    ("kfine_mhz", lambda m: kfine_hz(m) / 1e6, "{:.4f}"),
+    ("u_pct", lambda m: 100 * kfine_hz(m) / f_locked_hz(m), "{:.4f}"),
+    ("dither_mhz", lambda m: m["dither_hz"] / 1e6, "{:.4f}"),
+    ("dither_pct", lambda m: 100 * m["dither_hz"] / f_locked_hz(m), "{:.4f}"),
+    ("dither_over_unit", lambda m: m["dither_hz"] / kfine_hz(m), "{:.3f}"),
+    ("pfd_offset_ps", lambda m: m["pfd_offset_s"] * 1e12, "{:.3f}"),
+    ("pfd_sigma_ps", lambda m: m["pfd_sigma_s"] * 1e12, "{:.3f}"),
+    ("div_delay_ps", lambda m: m["div_delay_s"] * 1e12, "{:.2f}"),
+    ("dco_h2", lambda m: m["dco_sphi"][0], "{:.4e}"),
+    ("dco_h3", lambda m: m["dco_sphi"][1], "{:.4e}"),
+    ("dco_l1m_dbc", lambda m: m["dco_l1m_dbc"], "{:.2f}"),
+    ("dco_l1m_ring_dbc", lambda m: isf.l_dbc(*m["dco_sphi_ring"], 1e6), "{:.2f}"),
+    ("dco_l1m_bias_path_dbc", lambda m: isf.l_dbc(*m["dco_sphi_bias_path"], 1e6), "{:.2f}"),
+    ("kvdco_mhz_per_v", lambda m: m["kvdco_hz_per_v"] / 1e6, "{:.3f}"),
+    ("kib_mhz_per_ua", lambda m: m["kib_hz_per_a"] / 1e12, "{:.4f}"),
+    ("ib_dco_ua", lambda m: m["ib_dco_a"] * 1e6, "{:.3f}"),
+    ("ib_noise_white_a2hz", lambda m: m["ib_noise"][0], "{:.4e}"),
+    ("ib_noise_flicker_a2", lambda m: m["ib_noise"][1], "{:.4e}"),
+]
+
+
+def f_locked_hz(meas):
+    return measure.F_TARGET_HZ
+
+
+def kfine_hz(meas):
+    """-df/dn at the locked word, from the two T/200 integer codes either side."""
+    (n0, f0), (n1, f1) = sorted(meas["fine_hz"].items())
+    return (f0 - f1) / (n1 - n0)
+
+
+def print_meas(meas):
+    for (band, units), f in sorted(meas["table_hz"].items()):
+        print(f"table_f_b{band:02d}_n{units:02d}_mhz = {f / 1e6:.4f}")
+    for units, f in sorted(meas["fine_hz"].items()):
+        print(f"fine_f_n{units:02d}_mhz = {f / 1e6:.4f}")
+    for name, get, form in PRINTED:
+        print(f"{name} = {form.format(get(meas))}")
+    print(f"# the architecture's DCO budget: L(1 MHz) <= -102 dBc/Hz at 468 MHz at ss_hot; here "
+          f"{meas['dco_l1m_dbc']:.2f} at {meas['corner']} (ring {isf.l_dbc(*meas['dco_sphi_ring'], 1e6):.2f}, "
+          f"the DCO's head and diode {isf.l_dbc(*meas['dco_sphi_bias_path'], 1e6):.2f})")
+    for value, node, device in meas["flicker_top"]:
+        print(f"# flicker through the ISF: {device} into {node}: h3 share {value:.3e}")
+    for part, minutes in sorted(meas["minutes"].items()):
+        print(f"minutes_{part} = {minutes:.2f}")
+
+
+def main(ctx):
+    t0 = time.time()
+    meas = measure.measure(ctx)
+    print_meas(meas)
+    (ctx["dir"] / "meas.json").write_text(measure.to_json(meas))
+    print(f"# measurements written to {ctx['dir'] / 'meas.json'}")
+    print(f"minutes_measure = {(time.time() - t0) / 60:.2f}")
+    if importlib.util.find_spec("fiel.model.loop") is None:
+        raise RuntimeError("the model is not built yet (fiel/model/loop.py): the measurements are printed above, "
+                           "no loop figure")
+    from fiel.model import loop
+    figs = loop.figures(meas)
+    for note in figs.get("notes", []):
+        print(f"# {note}")
+    for key in ["jitter_ps"] + sorted(k for k in figs if k.startswith("jitter_") and k != "jitter_ps") + [
+            "spur_dbc", "spur_fraction", "lock_time_us", "bandwidth_mhz", "recovery_us"]:
+        if key not in figs or figs[key] is None or not math.isfinite(float(figs[key])):
+            raise RuntimeError(f"the model gave no figure {key}")
+        print(f"{key} = {float(figs[key]):.4g}")
+    print(f"minutes_total = {(time.time() - t0) / 60:.2f}")

@@ -1,0 +1,753 @@
+"""The model bench's measurements of every block at one corner: `measure(ctx) -> meas` (the model interface).
+
+Runs (all through the corner's header and the cells the bench is given; at most two ngspice processes at once):
+  table  the DCO held at T/50 (fiel.model.dco_runs): every band at fine 0, 16, 32, one run a band; the band whose
+         fine range holds N fref nearest its centre; that band also at fine 8 and 24. Bands 0 and 15 start from
+         the kick alone; the others, and every later run, from their rail and diode node's settled voltages.
+  fine   T/200 about the locked word, the loop bench's T/200 tolerances: fine n (n = floor of the T/50 word), n with
+         the dither unit on, n + 1 (one run); df/dvdco and df/d(ib_dco) from two more runs at n, one with vdco
+         + 10 mV, one with 1 uA more drawn from ib_dco, each against n's segment of the first (same step, same
+         settle, same count).
+  isf    the open DCO (every internal node a port, fiel.model.ring) at fine n: 32 charge kicks of 2 fC, 8 on one
+         node of each complementary pair of the ring, spread over the cycle in one transient, against the same deck
+         with the kicks at 0 A (same breakpoints, same maximum step T/200, same tolerances).
+  noise  .noise (ngspice's sparse solver: no KLU) with every node of the DCO held at its voltage at 16 phases of
+         the free run's cycle: each ring node's noise current, white and flicker, device by device; the DCO's own
+         bias path (head and diode, referred to a current into ib_dco); BIAS's ib_dco with its node held.
+  pfd    the detector with ref and fb through two kit inverters each, e = t_fb - t_ref swept over a coarse grid
+         and then a fine grid about the flip, each in one transient, at the pfd bench's tolerances.
+  div    the divider clocked at N fref through a kit inverter, fb loaded by the detector: ck_div rise -> fb rise.
+Every DCO run holds BIAS's nodes at BIAS's own operating point through its operating point (.ic, as the dco
+bench does): BIAS as of this bench's runs has two operating points at tt (xbias.n1 0.150 and 0.153 V, the ring
+6 % apart), and two identical decks left free landed one in each.
+pfd_sigma_s is the detector's resolution on a noiseless transient (half the fine grid's step, every decision
+right outside it), not its thermal noise, which is not measured here.
+Every figure starts unset and is checked; any failed run or measure raises RuntimeError.
+"""
+import json
+import math
+import threading
+import time
+from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from fiel import bench as loop_bench
+from fiel import edges, kit, raw
+from fiel.model import dco_runs, isf, ring
+
+N = loop_bench.N
+FREF_HZ = loop_bench.FREF_HZ
+F_TARGET_HZ = N * FREF_HZ
+BANDS = 16
+WORKERS = 2                     # at most two ngspice processes at once (R24)
+
+DVDCO_V = 0.010                 # vdco step for df/dvdco
+DIB_A = 1e-6                    # current drawn from ib_dco beside BIAS's (2 % of 50 uA) for df/d(ib_dco)
+
+ISF_KICKS_PER_NODE = 8
+ISF_SPACING = 2 + 1 / 32        # periods between kicks: 32 kicks walk through 32 phases of the cycle
+ISF_SETTLE_PERIODS = 10         # started from the table's settled rail and diode node (dco_runs)
+ISF_Q_C = 2e-15                 # kick charge: up to about 0.01 rad (3.5 ps) on the lightest ring node (h up to
+                                # 5e12 rad/C at tt), 20 mV on its 0.75 V swing
+ISF_PULSE_S = 10e-12            # triangle 0 -> peak -> 0 over 2 x this
+ISF_READ_AFTER = 1.25           # periods after a kick before its phase is read (the amplitude has settled)
+# Tolerances of the two ISF runs: the loop bench's T/200 ones (reltol 1e-3, chgtol 1e-15). At tt (band 5, fine 15,
+# 48 kicks of 0.5 fC) reltol 1e-4 with chgtol 1e-17 took 545 s a run against 318 s, and the two gave the same ISF
+# within 0.0003-0.0007 rad/fC (10-25 % of its typical 0.002-0.005): numerical noise of some 0.07 ps on the edges.
+# Kicks of 2 fC put that noise at about 5 % of the ISF, within the 10 minutes of the bench.
+ISF_TOLERANCES = loop_bench.TOLERANCES
+PS_TOLERANCES = ".option method=trap reltol=1e-4 chgtol=1e-17"     # the detector's offset: the pfd bench's
+
+NOISE_PHASES = 16
+NOISE_FREQS = "dec 3 1e3 1e9"
+
+PFD_COARSE_PS = np.arange(-40, 41, 8.0)   # the known zero at tt lies between -10.5 and -3 ps (known-here)
+PFD_FINE_STEP_PS = 0.5
+PFD_FINE_HALF_PS = 4.0
+STDCELLS = loop_bench.STDCELLS
+
+
+class Timer:
+    """Wall time of each part from its call to its return (waits for a free slot included)."""
+
+    def __init__(self):
+        self.parts = {}
+
+    def run(self, name, function, *args):
+        t0 = time.time()
+        try:
+            return function(*args)
+        finally:
+            self.parts[name] = self.parts.get(name, 0.0) + time.time() - t0
+
+
+def pool_map(function, items):
+    """Side by side; the ngspice runs inside wait for one of the WORKERS slots (limited_run_ngspice), at the
+    caller's priority."""
+    priority = getattr(_JOB, "priority", 5)
+    with ThreadPoolExecutor(max(1, len(items))) as pool:
+        return list(pool.map(with_priority(priority, function), items))
+
+
+# ---- table (T/50) ----------------------------------------------------------------------------------------------
+
+def period_fit(table, band):
+    n = np.array(sorted(u for b, u in table if b == band), float)
+    t = np.array([1 / table[(band, int(u))] for u in n])
+    return np.polyfit(n, t, 2)[::-1]                       # ta, tb, tc
+
+
+def run_table(ctx, topo, after_ends=None):
+    """Every band at fine 0, 16, 32 (T/50); the two end bands first with broad bounds and the kick's own start,
+    then the others with bounds and start values (the ring's rail and the diode node, .ic) interpolated between
+    the ends. Returns the table and each band's settled node voltages (start values for the later runs)."""
+    table, settled = {}, {}
+    segments = [(0, False), (16, False), (32, False)]
+    lo, hi = loop_bench.F_TABLE_HZ
+    watch = ["ib_dco", f"xdco.{topo['vr']}"]
+
+    def band_run(band, t_fast, t_slow, start):
+        f, means = dco_runs.run_segments(dict(ctx, start_v=start), ctx["dir"] / f"table_b{band:02d}", band,
+                                         segments, loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch)
+        return band, {(band, u): fk for (u, _), fk in zip(segments, f)}, means
+
+    last = BANDS - 1
+    # the end bands' bounds: band 0 within the loop bench's F_TABLE_HZ; band 15 down to 250 MHz (ss_hot with
+    # BIAS held at its own operating point read band 15 below 330 MHz) and up to 480 MHz (only its step follows it)
+    ends = {0: (1 / hi, 1 / lo), last: (1 / 480e6, 1 / 250e6)}
+    for band, part, means in pool_map(lambda b: band_run(b, *ends[b], {}), [0, last]):
+        table |= part
+        settled[band] = means
+    if after_ends:
+        after_ends()            # the detector and divider runs queue behind the bands (a lower priority)
+
+    def bounds(band):
+        # the period grows about linearly with the band's capacitance: interpolate the ends, with 8 % margin
+        w = band / last
+        t_fast = (1 - w) / table[(0, 0)] + w / table[(last, 0)]
+        t_slow = (1 - w) / table[(0, 32)] + w / table[(last, 32)]
+        start = {k: (1 - w) * settled[0][k] + w * settled[last][k] for k in watch}
+        return t_fast / 1.08, t_slow * 1.08, start
+
+    for band, part, means in pool_map(lambda b: band_run(b, *bounds(b)), list(range(1, last))):
+        table |= part
+        settled[band] = means
+    for band in range(BANDS):
+        if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
+            raise RuntimeError(f"band {band}: the frequency does not fall with the fine code: "
+                               f"{[table[(band, u)] / 1e6 for u in (0, 16, 32)]} MHz")
+    return table, settled
+
+
+def choose_band(table):
+    """The band whose fine range holds N fref nearest its centre (fine 16), with its fitted word."""
+    best = None
+    for band in range(BANDS):
+        ta, tb, tc = period_fit(table, band)
+        word = loop_bench.fitted_word(ta, tb, tc, 1 / F_TARGET_HZ)
+        if 0 <= word <= 32 and (best is None or abs(word - 16) < abs(best[1] - 16)):
+            best = (band, word)
+    if best is None:
+        raise RuntimeError(f"no band holds {F_TARGET_HZ / 1e6:.1f} MHz within its fine range (T/50 table)")
+    return best
+
+
+# ---- pfd -------------------------------------------------------------------------------------------------------
+
+def pfd_deck(ctx, e_list_s, name):
+    """Detector with ref and fb through two kit inverters each; cycle k has fb e_k after ref (k = 1..)."""
+    t_ref = 1 / FREF_HZ
+    t0 = 2e-9
+    tr = 80e-12
+    vdd = ctx["vdd"]
+    ref_pts, fb_pts = ["0 0"], ["0 0"]
+    # cycle 0: ref and fb together (the front end's first reset clears whatever state the start left)
+    es = list(e_list_s)
+    for k, e in enumerate([0.0] + es):
+        for pts, t in ((ref_pts, t0 + k * t_ref), (fb_pts, t0 + k * t_ref + e)):
+            pts += [f"{t:.12g} 0", f"{t + tr:.12g} {vdd}", f"{t + t_ref / 2:.12g} {vdd}",
+                    f"{t + t_ref / 2 + tr:.12g} 0"]
+    t_stop = t0 + (len(es) + 1) * t_ref
+    return "\n".join([
+        f"FIEL model bench, detector: e swept over {len(es)} cycles ({name})",
+        ctx["header"], *(f".include {p}" for p in ctx["cells"]), f".include {kit.pdk_root() / STDCELLS}",
+        PS_TOLERANCES,
+        "Vdd vdd 0 {vdd}",
+        f"Vrefi refi 0 PWL({' '.join(ref_pts)})",
+        f"Vfbi fbi 0 PWL({' '.join(fb_pts)})",
+        "* two kit inverters each (real edges and source impedance, R16), as in the loop bench",
+        "Xrf1 refb refi vdd 0 sg13g2_inv_1", "Xrf2 ref refb vdd 0 sg13g2_inv_1",
+        "Xfb1 fbb fbi vdd 0 sg13g2_inv_1", "Xfb2 fb fbb vdd 0 sg13g2_inv_1",
+        "XCW2 fb 0 cparasitic c=4f", "XCW6 ref 0 cparasitic c=4f", "XCW4 sign 0 cparasitic c=2f",
+        "Xpfd vdd 0 ref fb fb sign fiel_pfd",
+        f".tran 2p {t_stop:.6g} 0 200p",
+        ".control", "save v(ref) v(fb) v(sign)", "run", "set filetype=binary",
+        "write pfd.raw v(ref) v(fb) v(sign)", ".endc", ".end", ""])
+
+
+def pfd_signs(ctx, e_list_s, name):
+    """The detector's sign for each e of the list (1: fb first), with the e measured at the inputs."""
+    folder = loop_bench.run_deck(pfd_deck(ctx, e_list_s, name), ctx["dir"] / f"pfd_{name}", "pfd")
+    t, v = raw.read_raw(folder / "pfd.raw", ["v(ref)", "v(fb)", "v(sign)"])
+    vdd = ctx["vdd"]
+    t_ref = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
+    t_fb = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
+    n = len(e_list_s) + 1
+    if len(t_ref) != n or len(t_fb) != n:
+        raise RuntimeError(f"pfd {name}: {len(t_ref)} ref and {len(t_fb)} fb edges, {n} expected")
+    e_in = (t_fb - t_ref)[1:]
+    # sign is retimed on fb's fall (half a reference period after fb's rise): read it 2 ns after that
+    t_read = t_fb[1:] + 0.5 / FREF_HZ + 2e-9
+    s = np.interp(t_read, t, v["v(sign)"]) / vdd
+    if np.any((s > 0.1) & (s < 0.9)):
+        raise RuntimeError(f"pfd {name}: sign between levels at a read: {s}")
+    return e_in, (s > 0.5).astype(int)
+
+
+def flip_point(e_in, signs, what):
+    """The e at which sign goes from 1 (below) to 0 (above): midpoint of the one flip; raises if not one."""
+    order = np.argsort(e_in)
+    e, s = e_in[order], signs[order]
+    changes = np.flatnonzero(np.diff(s) != 0)
+    if len(changes) != 1 or s[0] != 1 or s[-1] != 0:
+        raise RuntimeError(f"pfd {what}: sign vs e is not one step from 1 to 0: "
+                           + ", ".join(f"{x * 1e12:.2f}:{y}" for x, y in zip(e, s)))
+    k = changes[0]
+    return 0.5 * (e[k] + e[k + 1]), e[k + 1] - e[k]
+
+
+def outside_in(values):
+    """The values from both ends towards the middle, alternating sides: consecutive decisions differ, so a
+    detector that remembered its last decision would show it as a second flip."""
+    v = sorted(values)
+    out = []
+    while v:
+        out.append(v.pop(0))
+        if v:
+            out.append(v.pop())
+    return np.array(out)
+
+
+def measure_pfd(ctx):
+    """Offset from a coarse grid (8 ps) and a fine grid (0.5 ps) about its flip, each in one transient with the
+    decisions alternating sides; resolution: the fine grid's half step, where every decision was right."""
+    e_in, s = pfd_signs(ctx, outside_in(PFD_COARSE_PS * 1e-12), "coarse")
+    z_coarse, _ = flip_point(e_in, s, "coarse")
+    centre = round(z_coarse * 1e12 / PFD_FINE_STEP_PS) * PFD_FINE_STEP_PS
+    fine = (centre + np.arange(-PFD_FINE_HALF_PS, PFD_FINE_HALF_PS + 1e-9, PFD_FINE_STEP_PS)) * 1e-12
+    e_f, s_f = pfd_signs(ctx, outside_in(fine), "fine")
+    zero, step = flip_point(e_f, s_f, "fine")
+    return dict(pfd_offset_s=zero, pfd_sigma_s=step / 2)
+
+
+# ---- divider ---------------------------------------------------------------------------------------------------
+
+def measure_div(ctx):
+    f = F_TARGET_HZ
+    periods = 2 * N + 6                 # the chain divides right from its first period: two fb rises after it
+    tmax = 1 / f / 50
+    vdd = ctx["vdd"]
+    deck = "\n".join([
+        "FIEL model bench, divider delay: ck_div at N fref through a kit inverter, fb loaded by the detector",
+        ctx["header"], *(f".include {p}" for p in ctx["cells"]), f".include {kit.pdk_root() / STDCELLS}",
+        loop_bench.TOLERANCES + " rshunt=1e12",
+        "Vdd vdd 0 {vdd}",
+        f"Vcki cki 0 PULSE({vdd} 0 1n 40p 40p {0.5 / f - 40e-12:.6g} {1 / f:.6g})",
+        "Xck ck_div cki vdd 0 sg13g2_inv_2",
+        *(f"Vp{i} p{i} 0 {vdd if b else 0}" for i, b in enumerate(loop_bench.P_BITS)),
+        "Xdiv vdd 0 ck_div p0 p1 p2 p3 fb ck_acc ck_cnt fiel_div",
+        "XCW1 ck_div 0 cparasitic c=3f", "XCW2 fb 0 cparasitic c=4f", "XCW3 ck_acc 0 cparasitic c=3f",
+        "Vref ref 0 0", "Xpfd vdd 0 ref fb fb sign fiel_pfd",
+        f".tran {tmax:.5g} {1e-9 + periods / f:.6g} 0 {tmax:.5g}",
+        ".control", "save v(ck_div) v(fb)", "run", "set filetype=binary", "write div.raw v(ck_div) v(fb)",
+        ".endc", ".end", ""])
+    folder = loop_bench.run_deck(deck, ctx["dir"] / "div", "div")
+    t, v = raw.read_raw(folder / "div.raw", ["v(ck_div)", "v(fb)"])
+    ck = edges.crossing_times_s(t, v["v(ck_div)"], vdd / 2, "rising")
+    fb = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
+    fb = fb[fb > ck[0] + N / f]                     # after the chain has divided once
+    if len(fb) < 2:
+        raise RuntimeError(f"divider: {len(fb)} fb rises after the first feedback period")
+    counts = np.diff(np.searchsorted(ck, fb))
+    if np.any(counts != N):
+        raise RuntimeError(f"divider: feedback periods of {counts} ck_div periods, {N} expected")
+    delays = np.array([tf - ck[np.searchsorted(ck, tf) - 1] for tf in fb])
+    if np.ptp(delays) > 2e-12:
+        raise RuntimeError(f"divider: delays {delays * 1e12} ps differ by more than 2 ps")
+    return dict(div_delay_s=float(np.mean(delays)))
+
+
+# ---- ISF and noise ---------------------------------------------------------------------------------------------
+
+def bias_start(ctx):
+    """BIAS's internal nodes at its operating point, with ib_dco held near the DCO's diode voltage (vdco - 0.45 V):
+    {"xbias.NODE": volts} for the .ic of every DCO run."""
+    nodes = ring.internal_nodes(ctx["cells"], "fiel_bias")
+    lines = ["FIEL model bench, BIAS operating point for the DCO runs' start", ctx["header"],
+             *(f".include {p}" for p in ctx["cells"]),
+             "Vdd vdd 0 {vdd}", "Vdco vdco 0 {vdco}", "Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias",
+             "Vh ib_dco 0 {vdco - 0.45}", ".control", "op",
+             *(f"echo start xbias.{n} = $&v(xbias.{n})" for n in nodes), ".endc", ".end", ""]
+    folder = loop_bench.run_deck("\n".join(lines), ctx["dir"] / "bias_start", "bias_start")
+    values = {}
+    for line in (folder / "bias_start.log").read_text().splitlines():
+        if line.startswith("start xbias."):
+            key, value = line[len("start "):].split(" = ")
+            values[key] = float(value)
+    if len(values) != len(nodes) or not all(np.isfinite(list(values.values()))):
+        raise RuntimeError(f"BIAS's operating point gave {len(values)} of its {len(nodes)} nodes")
+    return values
+
+
+def open_dco(ctx):
+    block = ring.subckt_text(ctx["cells"])
+    return ring.open_subckt(block)
+
+
+def top_name(node, topo):
+    return node if node in ("outp", "outn") else f"d_{node}"
+
+
+def open_instance(topo):
+    port_map = {"vdco": "vdco", "vss": "0", "ibias": "ib_dco", "outp": "outp", "outn": "outn"}
+    ports = [port_map.get(p, p) for p in topo["ports"]]
+    return "Xdco " + " ".join(ports + [f"d_{n}" for n in topo["internal"]]) + " fiel_dco_open"
+
+
+def isf_deck(ctx, band, units, t_fast, t_slow, kicks, scale, save_all, topo, block):
+    tmax = t_fast / loop_bench.STEPS_FINE
+    t_stop = kicks[-1][0] + 3 * t_slow
+    lines = dco_runs.circuit(dict(ctx, tolerances=ISF_TOLERANCES))
+    lines = [l for l in lines if not l.startswith("Xdco ")] + block + [open_instance(topo)]
+    lines += dco_runs.code_lines(ctx["vdd"], band, [(units, False)], [0.0])
+    by_node = {}
+    for t, node in kicks:
+        by_node.setdefault(node, []).append(t)
+    peak = scale * ISF_Q_C / ISF_PULSE_S
+    for node, times in by_node.items():
+        pts = ["0 0"] + [f"{t:.12g} 0 {t + ISF_PULSE_S:.12g} {peak:.6g} {t + 2 * ISF_PULSE_S:.12g} 0" for t in times]
+        lines.append(f"Ik_{node} 0 {top_name(node, topo)} PWL({' '.join(pts)})")
+    saved = ["v(outp)"] + ([f"v({n})" for n in ["ib_dco", "outn"] + [f"d_{m}" for m in topo["internal"]]]
+                           if save_all else [])
+    return "\n".join([f"FIEL model bench, ISF of the ring: band {band}, fine {units}, kicks x {scale}"] + lines + [
+        f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
+        ".control", loop_bench.OPTRAN, "save " + " ".join(saved), "run", "set filetype=binary",
+        "write isf.raw " + " ".join(saved), ".endc", ".end", ""])
+
+
+def pair_nodes(t, waves, period):
+    """Each ring node's complement: the node whose waveform is its own half a period later."""
+    nodes = list(waves)
+    pairs, done = [], set()
+    for a in nodes:
+        if a in done:
+            continue
+        later = np.interp(t + period / 2, t, waves[a])
+        best = min((b for b in nodes if b != a and b not in done),
+                   key=lambda b: float(np.mean(np.abs(waves[b] - later))))
+        pairs.append((a, best))
+        done |= {a, best}
+    return pairs
+
+
+def run_isf(ctx, band, units, f_hz, topo, block, kick_nodes):
+    t_period = 1 / f_hz
+    t_fast, t_slow = t_period / 1.01, t_period * 1.01
+    t_first = ISF_SETTLE_PERIODS * t_slow
+    kicks = [(t_first + j * ISF_SPACING * t_period, kick_nodes[j % len(kick_nodes)])
+             for j in range(ISF_KICKS_PER_NODE * len(kick_nodes))]
+
+    def one(scale):
+        folder = ctx["dir"] / ("isf_kicked" if scale else "isf_free")
+        loop_bench.run_kicked(ctx, lambda c: isf_deck(c, band, units, t_fast, t_slow, kicks, scale, not scale,
+                                                      topo, block), folder, "isf")
+        return folder
+
+    kicked, free = pool_map(one, [1.0, 0.0])
+    return kicks, kicked, free
+
+
+def isf_from_runs(ctx, kicks, kicked, free, f_hz, topo):
+    vh = loop_bench.header_param(ctx, "vdco") / 2
+    tk, vk = raw.read_raw(kicked / "isf.raw", ["v(outp)"])
+    tf, vf = raw.read_raw(free / "isf.raw")
+    period = 1 / f_hz
+
+    def all_edges(t, v):
+        r = edges.crossing_times_s(t, v, vh, "rising")
+        f = edges.crossing_times_s(t, v, vh, "falling")
+        return r, np.sort(np.concatenate([r, f]))
+
+    rises_f, edges_f = all_edges(tf, vf["v(outp)"])
+    _, edges_k = all_edges(tk, vk["v(outp)"])
+    period = float(np.median(np.diff(rises_f[-20:])))
+    t_kick = np.array([t for t, _ in kicks]) + ISF_PULSE_S          # the triangle's centre
+    steps = isf.phase_steps_rad(t_kick, edges_k, edges_f, period, ISF_READ_AFTER * period)
+    phases = isf.kick_phases_rad(t_kick, rises_f)
+    samples = {}
+    for (t, node), x, d in zip(kicks, phases, steps):
+        samples.setdefault(node, ([], []))
+        samples[node][0].append(x)
+        samples[node][1].append(d / ISF_Q_C)
+    return samples, tf, vf, rises_f, period
+
+
+def noise_deck(ctx, topo, block, held_sets, sense_nodes, band, units, extra=()):
+    """One deck, one .noise per (held set, sensed node): every DCO node held by a source at the set's values."""
+    vdd = ctx["vdd"]
+    lines = [f"FIEL model bench, .noise of the DCO held at {len(held_sets)} points of its cycle",
+             ctx["header"], *(f".include {p}" for p in ctx["cells"]), *block,
+             "Vdco vdco 0 {vdco}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
+             open_instance(topo)]
+    lines += [f"Vc{i} c{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)]
+    lines += [f"Vf{i} f{i} 0 {vdd if i < units else 0}" for i in range(dco_runs.UNITS)] + ["Vdith dith 0 0"]
+    held = list(held_sets[0])
+    for node in held:
+        lines.append(f"Vh_{node} {node} 0 {held_sets[0][node]:.6g}")
+    for node in sense_nodes:
+        lines.append(f"Hs_{node} s_{node} 0 Vh_{node} 1")
+    lines += list(extra)
+    control = [".control", "set sqrnoise", "set filetype=binary"]
+    for m, values in enumerate(held_sets):
+        control += [f"alter vh_{node} dc = {values[node]:.6g}" for node in held]
+        for node in sense_nodes:
+            control += [f"noise v(s_{node}) vnin {NOISE_FREQS} 1", "setplot noise1",
+                        f"write noise_{m:02d}_{node}.raw all", "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def read_noise(path):
+    """A noise1 plot written by ngspice (binary, real): frequency and {name: [densities, ...]}; names may repeat
+    (the kit's MOS model lists two flicker sources under one name), so each name maps to a list."""
+    layout = raw.raw_plot_layout(path)[0]
+    data = path.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    n_v, n_p = layout["n_variables"], layout["n_points"]
+    values = np.frombuffer(data[start:start + 8 * n_v * n_p], dtype="<f8").reshape(n_p, n_v)
+    out = {}
+    for k, name in enumerate(layout["variables"][1:], 1):
+        out.setdefault(name.lower(), []).append(values[:, k])
+    if not np.all(np.isfinite(values)):
+        raise RuntimeError(f"{path}: a density is not finite")
+    return values[:, 0], out
+
+
+def device_densities(out):
+    """Each device's total density at the output: the names onoise_<device> with no source suffix."""
+    devs = {}
+    for name, lists in out.items():
+        if name.startswith("onoise_") and name != "onoise_spectrum" and re_device(name):
+            devs[name[len("onoise_"):]] = lists[0]
+    return devs
+
+
+def re_device(name):
+    tail = name.rsplit(".", 1)[-1]
+    return tail in ("nsg13_lv_nmos", "nsg13_lv_pmos")
+
+
+def measure_noise(ctx, topo, block, band, units, tf, vf, rises, period, h_grid):
+    """Frozen-cycle .noise of the ring, the DCO's bias path and BIAS; returns the pieces for Hajimiri's sums."""
+    grid = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    t_base = rises[-3]
+    nodes = ["ib_dco", "outp", "outn"] + [f"d_{n}" for n in topo["internal"]]
+    held_sets = []
+    for x in grid:
+        t = t_base + x / (2 * math.pi) * period
+        held_sets.append({n: float(np.interp(t, tf, vf[f"v({n})"])) for n in nodes})
+    ring_top = [top_name(n, topo) for n in topo["ring"]]
+    folder = ctx["dir"] / "noise"
+    loop_bench.run_deck(noise_deck(ctx, topo, block, held_sets, ring_top, band, units), folder, "noise")
+    white = {n: np.zeros(NOISE_PHASES) for n in ring_top}
+    flick = {}
+    for m in range(NOISE_PHASES):
+        for n in ring_top:
+            f, out = read_noise(folder / f"noise_{m:02d}_{n}.raw")
+            white[n][m] = isf.white_flicker_fit(f, out["onoise_spectrum"][0])[0]
+            for dev, s in device_densities(out).items():
+                if np.max(s) <= 0:
+                    continue
+                w, k = isf.white_flicker_fit(f, np.maximum(s, 1e-40))
+                flick.setdefault((n, dev), np.zeros(NOISE_PHASES))[m] = k
+    flicker = [(n, k) for (n, dev), k in flick.items() if np.any(k > 0)]
+    h2, h3 = isf.hajimiri_h2_h3(h_grid, white, flicker)
+    # dominant contributors, for the record
+    share = sorted(((float(np.mean(h_grid[n] * np.sqrt(k))) ** 2 / (4 * math.pi ** 2), n, dev)
+                    for (n, dev), k in flick.items()), reverse=True)[:4]
+    mean_v = {n: float(np.mean([s[n] for s in held_sets])) for n in nodes}
+    return dict(h2_ring=h2, h3_ring=h3, white=white, top_flicker=share, mean_v=mean_v)
+
+
+def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
+    """BIAS's ib_dco noise with its node held at the DCO's diode voltage (v_ib, the free run's mean); then the
+    DCO's head and diode referred to a current into ib_dco (the noise input: that current, AC 1), every other node
+    of the DCO held at its cycle mean. Returns ((white, flicker) of the head and diode referred to ib_dco,
+    (white, flicker) of BIAS's ib_dco, BIAS's ib_dco in A)."""
+    folder = ctx["dir"] / "noise_biasblock"
+    lines = ["FIEL model bench, .noise of BIAS's ib_dco (node held at the DCO's diode voltage)",
+             ctx["header"], *(f".include {p}" for p in ctx["cells"]),
+             "Vdd vdd 0 {vdd}", "Vdco vdco 0 {vdco}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
+             "Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias",
+             f"Vh ib_dco 0 {v_ib:.6g}", "Hs s 0 Vh 1",
+             *(f".nodeset v({n})={v:.6g}" for n, v in ctx.get("bias_start_v", {}).items()),
+             ".control", "set sqrnoise", "set filetype=binary", "op", "let ib = i(vh)", "echo ib_dco_a = $&ib",
+             f"noise v(s) vnin {NOISE_FREQS} 1", "setplot noise1", "write noise_bias.raw all",
+             ".endc", ".end", ""]
+    loop_bench.run_deck("\n".join(lines), folder, "bias")
+    ib_a = None
+    for line in (folder / "bias.log").read_text().splitlines():
+        if line.startswith("ib_dco_a = "):
+            ib_a = float(line.split("=")[1])
+    ib_a = None if ib_a is None else abs(ib_a)     # i(vh): the current into the source's + node, negative here
+    if ib_a is None or not 1e-6 < ib_a < 1e-3:
+        raise RuntimeError(f"BIAS's ib_dco reads {ib_a} A at the DCO's diode voltage {v_ib:.4f} V")
+    f2, out2 = read_noise(folder / "noise_bias.raw")
+    ib_noise = isf.white_flicker_fit(f2, out2["onoise_spectrum"][0])
+
+    vr = f"d_{topo['vr']}"
+    held = {n: v for n, v in mean_v.items() if n != "ib_dco"}
+    extra = [f"Iin ib_dco 0 dc {ib_a:.6g} ac 1"]
+    deck = noise_deck(ctx, topo, block, [held], [vr], band, units, extra)
+    deck = deck.replace(f"noise v(s_{vr}) vnin", f"noise v(s_{vr}) iin")
+    folder = ctx["dir"] / "noise_bias_path"
+    loop_bench.run_deck(deck, folder, "bias_path")
+    f, out = read_noise(folder / f"noise_00_{vr}.raw")
+    gain2 = out["onoise_spectrum"][0] / out["inoise_spectrum"][0]         # |d i_vr / d i_in|^2
+    own_devices = {h.lower() for h in topo["heads"]}
+    own_devices |= {inst.lower() for inst, (d, g, s, b), model in topo["mos"] if d == g == "ibias"}
+    own = np.zeros_like(f)
+    found = 0
+    for dev, s in device_densities(out).items():
+        parts = dev.split(".")
+        if len(parts) >= 4 and parts[2] in own_devices:
+            own += s
+            found += 1
+    if found != len(own_devices):
+        raise RuntimeError(f"bias path noise: {found} of the devices {sorted(own_devices)} in the noise output")
+    return isf.white_flicker_fit(f, own / gain2), ib_noise, ib_a
+
+
+# ---- the whole measurement -------------------------------------------------------------------------------------
+
+class Slots:
+    """At most WORKERS ngspice runs at once; a free slot goes to the waiting run of lowest priority number (the
+    table first, then the ISF and noise on the critical path, then the rest), first come first served within one."""
+
+    def __init__(self, n):
+        self.free = n
+        self.waiting = []
+        self.cond = threading.Condition()
+        self.count = 0
+
+    def __enter__(self):
+        with self.cond:
+            self.count += 1
+            me = (getattr(_JOB, "priority", 5), self.count)
+            self.waiting.append(me)
+            while not (self.free > 0 and min(self.waiting) == me):
+                self.cond.wait()
+            self.waiting.remove(me)
+            self.free -= 1
+
+    def __exit__(self, *exc):
+        with self.cond:
+            self.free += 1
+            self.cond.notify_all()
+
+
+_JOB = threading.local()
+_RUNS = Slots(WORKERS)
+_run_ngspice = kit.run_ngspice
+
+
+_BUSY = {}
+_BUSY_LOCK = threading.Lock()
+
+
+def part_of(folder):
+    """The measurement a run belongs to, from its folder's name (table_b04 -> table)."""
+    name = Path(folder).name
+    for part in ("table", "fine", "sens", "isf", "noise", "pfd", "div", "bias_start"):
+        if name.startswith(part):
+            return part
+    return "other"
+
+
+def limited_run_ngspice(deck, folder, timeout_steps=None):
+    """kit.run_ngspice, at most WORKERS at once across every thread of the bench; each run's wall time is added
+    to its part's (two runs side by side add twice: the part's ngspice time)."""
+    with _RUNS:
+        t0 = time.time()
+        try:
+            return _run_ngspice(deck, folder, timeout_steps)
+        finally:
+            with _BUSY_LOCK:
+                key = part_of(folder)
+                _BUSY[key] = _BUSY.get(key, 0.0) + time.time() - t0
+
+
+def with_priority(priority, function):
+    """function, its runs (and those of the threads it starts through pool_map) at this priority."""
+    def run(*args):
+        _JOB.priority = priority
+        return function(*args)
+    return run
+
+
+def measure(ctx):
+    """The meas dict of the model interface, every figure from its own runs at this corner."""
+    kit.run_ngspice = limited_run_ngspice        # the loop bench's helpers run ngspice through kit
+    t_start = time.time()
+    _BUSY.clear()
+    timer = Timer()
+    meas = {"corner": ctx["corner"], "fref_hz": FREF_HZ, "n": N}
+    block, topo = open_dco(ctx)
+    kick_nodes = [a for a, _ in pair_nodes_from_guess(topo)]
+    ctx = dict(ctx, bias_start_v=timer.run("bias_start", bias_start, ctx))
+    with ThreadPoolExecutor(8) as pool:
+        side = []
+
+        def queued_after_bands(*args):
+            time.sleep(2)       # the band runs have queued for their slots by then
+            return timer.run(*args)
+
+        def submit_side():
+            side.append(pool.submit(with_priority(3, queued_after_bands), "pfd", measure_pfd, ctx))
+            side.append(pool.submit(with_priority(3, queued_after_bands), "div", measure_div, ctx))
+
+        _JOB.priority = 0
+        table, settled = timer.run("table", run_table, ctx, topo, submit_side)
+        band, word = choose_band(table)
+        start = settled[band]                                   # .ic of the later runs of this band
+        ctx_b = dict(ctx, start_v=start)
+        start_open = {("d_" + k.split(".", 1)[1]) if k.startswith("xdco.") else k: v for k, v in start.items()}
+        ta, tb, tc = period_fit(table, band)
+        # trap reads about (2 pi / 50)^2 / 12 = 0.13 % fast at T/50 (R19): N fref then sits that much further
+        # up the fine code at T/200, some 0.7 unit at tt and ss_hot (tt: T/50 word 8.95, the T/200 codes put it at
+        # 9.6); the T/200 codes n, n + 1 are chosen about the corrected word
+        kfine_fit = (tb + 2 * tc * word) * F_TARGET_HZ ** 2
+        word_t200 = word + (2 * math.pi / loop_bench.STEPS_TABLE) ** 2 / 12 * F_TARGET_HZ / kfine_fit
+        n = int(np.clip(math.floor(word_t200), 1, dco_runs.UNITS - 2))
+        f_n = 1 / (ta + tb * n + tc * n * n)
+        t_fast, t_slow = 1 / (f_n * 1.02), 1 / (f_n * 0.98)
+
+        def fine():
+            return dco_runs.run_segments(ctx_b, ctx["dir"] / "fine", band, [(n, False), (n, True), (n + 1, False)],
+                                         loop_bench.STEPS_FINE, t_fast, t_slow)
+
+        def shifted_run(kind):
+            # the diode node follows vdco (ibias = vdco - vsg): its start moves with the step; with 1 uA more the
+            # start is left as it is (the diode node then settles 1-2 mV over some 2 periods: gone by period 12)
+            kw = {"vdco_shift": DVDCO_V} if kind == "vdco" else {"ib_extra_a": DIB_A}
+            shifted_start = dict(start, ib_dco=start["ib_dco"] + kw.get("vdco_shift", 0.0))
+            return dco_runs.run_segments(dict(ctx, start_v=shifted_start), ctx["dir"] / f"sens_{kind}", band,
+                                         [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow, **kw)[0]
+
+        def t50_more():
+            return dco_runs.run_segments(ctx_b, ctx["dir"] / f"table_b{band:02d}_more", band,
+                                         [(8, False), (24, False)], loop_bench.STEPS_TABLE, t_fast * 0.95,
+                                         t_slow * 1.08)
+
+        isf_future = pool.submit(with_priority(1, timer.run), "isf_runs", run_isf, dict(ctx, start_v=start_open),
+                                 band, n, f_n,
+                                 topo, block, kick_nodes)
+        jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
+                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", shifted_run, "vdco"),
+                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", shifted_run, "ib"),
+                "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more)}
+        _JOB.priority = 1
+        kicks, kicked, free = isf_future.result()
+        samples, tf, vf, rises, period = timer.run("isf_read", isf_from_runs, ctx, kicks, kicked, free, f_n, topo)
+        h_grid = isf_on_grid(samples, tf, vf, period, topo, kick_nodes)
+        ring_noise = timer.run("noise", measure_noise, ctx, topo, block, band, n, tf, vf, rises, period, h_grid)
+        (w_dcob, k_dcob), ib_noise, ib_op = timer.run("noise", bias_path_noise, ctx, topo, block, band, n,
+                                                      ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
+        results = {k: job.result() for k, job in jobs.items()}
+        for job in side:
+            meas |= job.result()
+
+    f_fine = results["fine"]
+    for u, f in zip((8, 24), results["t50"]):
+        table[(band, u)] = f
+    meas["table_hz"] = table
+    meas["band"] = band
+    meas["word_t50"] = word
+    meas["fine_hz"] = {n: f_fine[0], n + 1: f_fine[2]}
+    meas["dither_hz"] = f_fine[0] - f_fine[1]
+    meas["kvdco_hz_per_v"] = (results["vdco"] - f_fine[0]) / DVDCO_V
+    meas["kib_hz_per_a"] = (results["ib"] - f_fine[0]) / DIB_A
+    kib = meas["kib_hz_per_a"]
+    h2 = ring_noise["h2_ring"] + kib ** 2 * w_dcob
+    h3 = ring_noise["h3_ring"] + kib ** 2 * k_dcob
+    meas["dco_sphi"] = (h2, h3)
+    meas["dco_sphi_ring"] = (ring_noise["h2_ring"], ring_noise["h3_ring"])
+    meas["dco_sphi_bias_path"] = (kib ** 2 * w_dcob, kib ** 2 * k_dcob)
+    meas["dco_l1m_dbc"] = isf.l_dbc(h2, h3, 1e6)
+    meas["ib_noise"] = ib_noise
+    meas["ib_dco_a"] = ib_op
+    meas["vdco_noise"] = None
+    meas["isf_samples"] = {k: (list(map(float, v[0])), list(map(float, v[1]))) for k, v in samples.items()}
+    meas["flicker_top"] = [(float(v), nd, d) for v, nd, d in ring_noise["top_flicker"]]
+    meas["minutes"] = {f"ngspice_{k}": v / 60 for k, v in _BUSY.items()}
+    meas["minutes"] |= {f"span_{k}": v / 60 for k, v in timer.parts.items()}     # call to return, waits included
+    meas["minutes"]["measure_wall"] = (time.time() - t_start) / 60
+    check(meas)
+    return meas
+
+
+def isf_on_grid(samples, tf, vf, period, topo, kick_nodes):
+    """h(x) of every ring node on the noise grid: the kicked node's samples, and its complement's shifted by pi.
+    The pairing guessed before the runs is checked against the free run's waveforms."""
+    grid = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    last = tf > tf[-1] - 4 * period
+    waves = {top_name(nd, topo): vf[f"v({top_name(nd, topo)})"][last] for nd in topo["ring"]}
+    kicked = {top_name(k, topo) for k in kick_nodes}
+    h_grid = {}
+    for a, b in pair_nodes(tf[last], waves, period):
+        if (a in kicked) == (b in kicked):
+            raise RuntimeError(f"ISF: the ring pairs {a} with {b}, but one node of each pair was kicked "
+                               f"({sorted(kicked)})")
+        src, other = (a, b) if a in kicked else (b, a)
+        x, y = samples[untop(src)]
+        h_grid[src] = isf.periodic_interp(x, y, grid)
+        xs, ys = isf.shifted(x, y, math.pi)
+        h_grid[other] = isf.periodic_interp(xs, ys, grid)
+    return h_grid
+
+
+def untop(name):
+    return name[2:] if name.startswith("d_") else name
+
+
+def pair_nodes_from_guess(topo):
+    """Kicked nodes before any waveform exists: the ring's nodes in the order found (outp, outn, then each
+    stage's pair as its devices list them) taken two by two; the pairing is checked on the free run later."""
+    r = topo["ring"]
+    return [(r[i], r[i + 1]) for i in range(0, len(r), 2)]
+
+
+def check(meas):
+    """Every figure set and finite; a figure of the wrong sign fails."""
+    for key in ("dither_hz", "kvdco_hz_per_v", "pfd_offset_s", "pfd_sigma_s", "div_delay_s", "dco_l1m_dbc"):
+        if not np.isfinite(meas[key]):
+            raise RuntimeError(f"{key} is not finite")
+    if meas["dither_hz"] <= 0:
+        raise RuntimeError(f"the dither unit's step is {meas['dither_hz']} Hz (the unit slows the ring: > 0)")
+    if meas["kib_hz_per_a"] <= 0:
+        raise RuntimeError(f"df/d(ib_dco) = {meas['kib_hz_per_a']} Hz/A: more current must speed the ring")
+    if not all(v > 0 for v in meas["dco_sphi"]) or not all(v >= 0 for v in meas["ib_noise"]):
+        raise RuntimeError(f"noise: dco_sphi {meas['dco_sphi']}, ib_noise {meas['ib_noise']}")
+
+
+def to_json(meas):
+    def conv(v):
+        if isinstance(v, dict):
+            return {(",".join(map(str, k)) if isinstance(k, tuple) else str(k)): conv(x) for k, x in v.items()}
+        if isinstance(v, (list, tuple)):
+            return [conv(x) for x in v]
+        if isinstance(v, (np.floating, np.integer)):
+            return v.item()
+        return v
+    return json.dumps(conv(meas), indent=1)

@@ -1,0 +1,92 @@
+"""The DCO's netlist read as text: its nodes, its ring, and an open copy with every internal node a port.
+
+The model bench kicks the ring's nodes (ISF) and holds every node of the DCO at a phase of its cycle (.noise),
+so it needs the internal nodes. It reads them from the fiel_dco subcircuit the run is given ($SIGNOFF_NETLIST or
+spice/fiel_dco.spice), never from names written here: the ring is found by its connections.
+- ring nodes: starting from the ports outp and outn, every drain of a MOS device whose gate is a ring node
+  (drain != source: the MOS-gate capacitors of the fine bank are left out);
+- vr: the source (and bulk) of the PMOS devices whose drains are ring nodes; the head: the PMOS whose drain is vr.
+"""
+import re
+from pathlib import Path
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subckt_text(cells, name="fiel_dco"):
+    """The .subckt NAME ... .ends block from the first of the cell files that holds it (continuations joined)."""
+    for path in cells:
+        lines = Path(path).read_text().splitlines()
+        joined = []
+        for line in lines:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:].strip()
+            else:
+                joined.append(line)
+        start = next((i for i, l in enumerate(joined) if re.match(rf"\s*\.subckt\s+{name}\s", l, re.I)), None)
+        if start is None:
+            continue
+        end = next(i for i in range(start, len(joined)) if re.match(r"\s*\.ends", joined[i], re.I))
+        return joined[start:end + 1]
+    raise RuntimeError(f"no subcircuit {name} in {', '.join(str(p) for p in cells)}")
+
+
+def devices(block):
+    """[(instance, [nodes], model), ...] of the X, C, R, M lines of a subcircuit block."""
+    out = []
+    for line in block[1:-1]:
+        code = line.split(";")[0].split("$")[0].strip()
+        if not code or code[0] in "*.":
+            continue
+        words = code.split()
+        plain = [w for w in words[1:] if "=" not in w]
+        if words[0][0].lower() == "x":
+            out.append((words[0], plain[:-1], plain[-1]))
+        elif words[0][0].lower() in "cr":
+            out.append((words[0], plain[:2], None))
+        elif words[0][0].lower() == "m":
+            out.append((words[0], plain[:4], plain[4]))
+    return out
+
+
+def ports(block):
+    return [w for w in block[0].split()[2:] if "=" not in w]
+
+
+def topology(block):
+    """ring nodes (in the order found), vr, the head's instance, every internal node, the MOS devices."""
+    devs = devices(block)
+    mos = [(inst, nodes, model) for inst, nodes, model in devs if model and model.lower() in MOS]
+    ring = ["outp", "outn"]
+    grew = True
+    while grew:
+        grew = False
+        for inst, (d, g, s, b), model in mos:
+            if g in ring and d != s and d not in ring:
+                ring.append(d)
+                grew = True
+    p_sources = {s for inst, (d, g, s, b), model in mos if d in ring and model.lower() == "sg13_lv_pmos"}
+    if len(p_sources) != 1:
+        raise RuntimeError(f"fiel_dco: the ring's PMOS sources are {sorted(p_sources)}, one rail expected")
+    vr = p_sources.pop()
+    heads = [inst for inst, (d, g, s, b), model in mos if d == vr and model.lower() == "sg13_lv_pmos"]
+    port_list = ports(block)
+    internal = sorted({n for _, nodes, _ in devs for n in nodes} - set(port_list) - {"0"})
+    if len(ring) < 6 or len(ring) % 2:
+        raise RuntimeError(f"fiel_dco: ring nodes {ring} (an even number of at least 6 expected)")
+    return dict(ring=ring, vr=vr, heads=heads, internal=internal, ports=port_list, mos=mos)
+
+
+def open_subckt(block, name="fiel_dco_open"):
+    """The block renamed, with every internal node appended to its ports (same devices, same order)."""
+    topo = topology(block)
+    head = block[0].split()
+    params = [w for w in head[2:] if "=" in w]
+    first = " ".join([".subckt", name] + topo["ports"] + topo["internal"] + params)
+    return [first] + block[1:-1] + [f".ends {name}"], topo
+
+
+def internal_nodes(cells, name):
+    """Every node of a subcircuit's devices that is not one of its ports (nor ground)."""
+    block = subckt_text(cells, name)
+    return sorted({n for _, nodes, _ in devices(block) for n in nodes} - set(ports(block)) - {"0"})

@@ -1,0 +1,125 @@
+"""The model bench's pure arithmetic (no simulator): ISF from kicked edges, Hajimiri's sums, the DCO's topology."""
+import math
+
+import numpy as np
+import pytest
+
+from fiel.model import isf, ring
+from fiel.model.measure import flip_point
+
+T = 1 / 468e6
+
+
+def synthetic_runs(gamma, q_over_qmax, kick_phases, spacing=2.02, settle=1.25):
+    """Edges of a free ring (period T, rise and fall) and of the same ring kicked at the given phases: each kick
+    moves every later edge by -Gamma(x) q/q_max T / (2 pi), reached after one period (the amplitude's tail)."""
+    n_edges = 2 * int(10 + spacing * (len(kick_phases) + 2))
+    free = np.arange(n_edges) * T / 2
+    t_kick = np.array([(10 + spacing * j) * T + x / (2 * math.pi) * T for j, x in enumerate(kick_phases)])
+    shift = np.zeros_like(free)
+    for t, x in zip(t_kick, kick_phases):
+        d = -gamma(x) * q_over_qmax * T / (2 * math.pi)
+        # a tail that has died out one period after the kick
+        shift += np.where(free > t, d * (1 - np.exp(-(free - t) / (0.1 * T))), 0.0)
+    return t_kick, free + shift, free
+
+
+def test_isf_from_synthetic_kicks():
+    gamma = lambda x: np.sin(x) + 0.3 * np.cos(2 * x) + 0.1           # noqa: E731
+    phases = np.linspace(0, 2 * math.pi, 24, endpoint=False) + 0.05
+    t_kick, kicked, free = synthetic_runs(gamma, 1e-3, phases)
+    steps = isf.phase_steps_rad(t_kick, kicked, free, T, 1.25 * T)
+    assert steps / 1e-3 == pytest.approx(gamma(phases), abs=1e-4)
+    # the kicks sit at (10 + 2.02 j) periods plus their phase: 0.02 j of a cycle more each
+    x = isf.kick_phases_rad(t_kick, free[::2])
+    expect = np.mod(phases + 2 * math.pi * 0.02 * np.arange(len(phases)), 2 * math.pi)
+    assert x == pytest.approx(expect, abs=1e-9)
+
+
+def test_isf_refuses_kicks_that_are_too_large():
+    t_kick, kicked, free = synthetic_runs(lambda x: 1.0 + 0 * x, 2.0, [0.5, 1.0, 2.0])
+    with pytest.raises(RuntimeError):
+        isf.phase_steps_rad(t_kick, kicked, free, T, 1.25 * T)
+
+
+def test_periodic_interpolation_and_shift():
+    x = np.array([0.1, 2.0, 4.0])
+    y = np.array([1.0, 2.0, 3.0])
+    grid = np.array([0.1, 2.0, 3.0, 6.2])
+    out = isf.periodic_interp(x, y, grid)
+    assert out[:2] == pytest.approx([1.0, 2.0])
+    assert out[2] == pytest.approx(2.5)
+    # between 4.0 and 0.1 + 2 pi: from 3 back to 1
+    assert out[3] == pytest.approx(3.0 + (6.2 - 4.0) / (0.1 + 2 * math.pi - 4.0) * (1.0 - 3.0))
+    xs, ys = isf.shifted(x, y, math.pi)
+    assert isf.periodic_interp(xs, ys, grid + math.pi) == pytest.approx(out)
+
+
+def test_white_flicker_fit():
+    f = np.logspace(3, 9, 19)
+    s = 4e-24 + 2e-17 / f
+    w, k = isf.white_flicker_fit(f, s)
+    assert w == pytest.approx(4e-24, rel=1e-6)
+    assert k == pytest.approx(2e-17, rel=1e-6)
+
+
+def test_hajimiri_white_term_of_a_stationary_source():
+    # Gamma_rms^2 i^2/df / (2 q_max^2 dw^2) (Hajimiri's eq. 21) = L; S_phi = 2 L = h2 / f^2
+    qmax = 100e-15
+    grid = np.linspace(0, 2 * math.pi, 256, endpoint=False)
+    gamma = np.sin(grid) + 0.2
+    s_w = 1e-23
+    h2, h3 = isf.hajimiri_h2_h3({"a": gamma / qmax}, {"a": np.full(256, s_w)}, [])
+    gamma_rms2 = float(np.mean(gamma ** 2))
+    f = 1e6
+    l_hajimiri = gamma_rms2 * s_w / (2 * qmax ** 2 * (2 * math.pi * f) ** 2)
+    assert h3 == 0
+    assert h2 / f ** 2 / 2 == pytest.approx(l_hajimiri, rel=1e-12)
+    assert isf.l_dbc(h2, 0.0, f) == pytest.approx(10 * math.log10(l_hajimiri))
+
+
+def test_hajimiri_flicker_takes_the_cycle_mean():
+    # flicker up-converts through Gamma's mean (c0 / 2): a zero-mean Gamma with a constant source gives none;
+    # with Gamma = c0/2 + sin: L = c0^2 / (8 q^2 dw^2) k / f (Hajimiri's eq. 24)
+    qmax = 100e-15
+    grid = np.linspace(0, 2 * math.pi, 256, endpoint=False)
+    k = np.full(256, 1e-16)
+    _, h3 = isf.hajimiri_h2_h3({"a": np.sin(grid) / qmax}, {"a": np.zeros(256)}, [("a", k)])
+    assert h3 == pytest.approx(0, abs=1e-30)
+    c0 = 0.4
+    _, h3 = isf.hajimiri_h2_h3({"a": (c0 / 2 + np.sin(grid)) / qmax}, {"a": np.zeros(256)}, [("a", k)])
+    f = 1e6
+    l_hajimiri = c0 ** 2 / (8 * qmax ** 2 * (2 * math.pi * f) ** 2) * 1e-16 / f
+    assert h3 / f ** 3 / 2 == pytest.approx(l_hajimiri, rel=1e-9)
+    # a source active only where Gamma > 0 (m(x) = 0 elsewhere) is not cancelled by the negative half
+    m = np.where(np.sin(grid) > 0, 1e-16, 0.0)
+    _, h3_half = isf.hajimiri_h2_h3({"a": np.sin(grid) / qmax}, {"a": np.zeros(256)}, [("a", m)])
+    assert h3_half > 0
+
+
+def test_detector_flip_point():
+    e = np.array([-3, -2, -1, 0, 1, 2]) * 1e-12
+    assert flip_point(e, np.array([1, 1, 1, 0, 0, 0]), "t") == pytest.approx((-0.5e-12, 1e-12))
+    with pytest.raises(RuntimeError):
+        flip_point(e, np.array([1, 0, 1, 0, 0, 0]), "t")
+
+
+def test_ring_topology_of_a_small_ring():
+    block = [".subckt fiel_dco vdco vss ibias c0 f0 dith outp outn",
+             "XMB ibias ibias vdco vdco sg13_lv_pmos w=1u l=1u",
+             "XMH vr ibias vdco vdco sg13_lv_pmos w=1u l=1u m=4",
+             "XP1 a1 outn vr vr sg13_lv_pmos w=1u l=1u", "XN1 a1 outn vss vss sg13_lv_nmos w=1u l=1u",
+             "XP2 b1 outp vr vr sg13_lv_pmos w=1u l=1u", "XN2 b1 outp vss vss sg13_lv_nmos w=1u l=1u",
+             "XP3 a2 a1 vr vr sg13_lv_pmos w=1u l=1u", "XN3 a2 a1 vss vss sg13_lv_nmos w=1u l=1u",
+             "XP4 b2 b1 vr vr sg13_lv_pmos w=1u l=1u", "XN4 b2 b1 vss vss sg13_lv_nmos w=1u l=1u",
+             "XP5 outp a2 vr vr sg13_lv_pmos w=1u l=1u", "XN5 outp a2 vss vss sg13_lv_nmos w=1u l=1u",
+             "XP6 outn b2 vr vr sg13_lv_pmos w=1u l=1u", "XN6 outn b2 vss vss sg13_lv_nmos w=1u l=1u",
+             "XF0 a1 f0 a1 vss sg13_lv_nmos w=1u l=1u", "XC0 a1 bp cap_cmim w=1u l=1u",
+             "XS0 bp c0 vss vss sg13_lv_nmos w=1u l=1u", "XCW1 a1 vss cparasitic c=1f",
+             ".ends fiel_dco"]
+    topo = ring.topology(block)
+    assert sorted(topo["ring"]) == ["a1", "a2", "b1", "b2", "outn", "outp"]
+    assert topo["vr"] == "vr" and topo["heads"] == ["XMH"]
+    opened, _ = ring.open_subckt(block)
+    assert opened[0].split()[1] == "fiel_dco_open"
+    assert opened[0].split()[-len(topo["internal"]):] == topo["internal"]

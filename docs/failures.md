@@ -293,6 +293,25 @@ accuracy, and ngspice's default charge tolerance (1e-14 C) exceeds every charge 
 reltol = 1e-4 and chgtol = 1e-17 (relaxed for its 2 us frequency runs); offsets then agree at 50 ps and 200 ps
 maximum steps. Run: seed 1 at both steps, 1.918 ps.
 
+**The detector did not resolve 1 ps at slow-cold** (ss, -40 C, 1.14 V; found by the crossing runs of issue B).
+Symptom: the arbiter kept its previous decision for the whole 1 ns; 10 ps resolved in 0.50 ns. Cause: the reset
+delay disarmed the arbiter about 0.45 ns after the later edge, while 1 ps needs 0.42 ns even at tt: no margin.
+Fix: the reset delay's three long-L inverters (XMd1-XMd6) at l = 0.4u: 1 ps resolves in 0.73 ns at slow-cold and
+0.43 ns at tt, power 8.5 -> 9.4 uW. Runs: `signoff sim` of the pfd bench at `--corner ss_hot --at temp=-40`, before
+and after.
+
+**pfd bench: alter rounds a time to six digits.** An edge time near 40 ns moved in 0.1 ps steps. Fix: every altered
+time is kept near 2 ns; fb's second edge comes from a periodic source whose first pulse is masked.
+
+**pfd bench voided its runs at ss_hot.** The arbiter's low level averaged -2.7 to -3.5 mV, which the check (< 0)
+read as a failed measure. Fix: the measure is preset to -100 mV and checked below -10 mV.
+
+**pfd bench's frequency check stopped ("timestep too small" at the flop's node a)** with chgtol 1e-14 (tt). Fix:
+chgtol 1e-15 in that run.
+
+**div bench: autostop with uic stopped every run at t = 0**, so every measure failed. Fix: fixed stop times, 20 ns
+past the last edge measured.
+
 ## DIV and BUF (spice/fiel_div.spice, spice/fiel_buf.spice)
 
 **Buffer deck's operating point failed with the divider as its load.** Symptom: "Transient op failed, timestep too
