@@ -20,12 +20,17 @@
 // band 0 with the preset below 1.0 (the fastest setting still slow) or band 15 with it at or above 32.0.
 // Length: 5 counts (band 0: 6) of 1 + SEARCH_SETTLE + SEARCH_W + about 4 cycles of the count's return
 // (fiel_count's close and fiel_sync), the division and 3 more: about 400 reference cycles (15.4 us).
+// Band measure (meas, R9, second review case 2): after a band hop, the same two counts and the same preset in the
+// given band meas_band only (no binary search): 2 counts, about 170 reference cycles (6.5 us). The failure rule is
+// the search's (band 0 or 15 with the target beyond its end: outside every band).
 module fiel_band_search
   import fiel_pkg::*;
 (
   input  logic        clk,
   input  logic        rst_n,       // synchronised (fiel_rst_sync, clk_ref domain)
   input  logic        start,       // one cycle: begin a search
+  input  logic        meas,        // one cycle: measure band meas_band only (after a band hop)
+  input  logic [3:0]  meas_band,
   input  logic [3:0]  half_n,      // floor(N / 2): 8 (N = 16, 17) or 9 (N = 18)
   // trial settings, to the loop through fiel_seq (trial: one cycle, load these)
   output logic        trial,
@@ -45,7 +50,7 @@ module fiel_band_search
   localparam int QB = 14;                                      // quotient bits (q8 units: up to 64 units)
   state_t            st;
   logic [3:0]        code;         // bits decided so far
-  logic [2:0]        step;         // 3..0: the bit being tried; 4: count a (band 0), 5: count b
+  logic [2:0]        step;         // 3..0: the bit being tried; 4: count a (band 0, measure), 5: count b
   logic [6:0]        tcnt;
   logic [10:0]       target;
   logic [11:0]       c_a;
@@ -81,6 +86,8 @@ module fiel_band_search
       case (st)
         S_IDLE: if (start) begin
           code <= '0; step <= 3'd3; fail <= 1'b0; st <= S_TRIAL;
+        end else if (meas) begin                         // counts a and b of meas_band
+          code <= meas_band; step <= 3'd4; fail <= 1'b0; st <= S_TRIAL;
         end
         S_TRIAL: begin                                   // this trial's band and fine word to the loop
           band  <= step[2] ? code : (code | (4'd1 << step[1:0]));
@@ -96,7 +103,7 @@ module fiel_band_search
         S_WAIT: if (cnt_ld) begin
           last_count <= cnt;
           case (step)
-            3'd4: begin                                  // count a (band 0 only): fine 8 of band 0
+            3'd4: begin                                  // count a (band 0, or a measure): fine 8 of the band
               c_a  <= cnt;
               step <= 3'd5; st <= S_TRIAL;
             end

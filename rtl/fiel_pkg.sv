@@ -72,7 +72,8 @@ package fiel_pkg;
   localparam int SEARCH_FINE2  = 24;  // the chosen band's second count: fine 8 and 24 bracket the landing span
   localparam int SEARCH_SLOPE_MIN = 4; // counts between fine 8 and 24 below this: the fine bank does not tune
                                        // (nominal 14-24 counts at u = 0.16-0.27 %), a failure
-  localparam int SEARCH_MID    = 16;  // a band hop's fine preset (the band's centre)
+  localparam int SEARCH_MID    = 16;  // the band's centre: the loop model's (fiel/model/loop.py) band-hop preset;
+                                      // the RTL measures the new band instead (fiel_band_search's meas)
 
   // sequencer (fiel_seq), in clk_ref cycles (26 MHz)
   // wait for BIAS and the LDO: the architecture's lock-time budget gives 3 us for both; the bias bench measured

@@ -10,9 +10,13 @@
 //           running integral up by many units), then lets it run to remove the preset's error (about a unit).
 //   ACQ     acquisition gear for SEQ_ACQ cycles, then
 //   TRACK   tracking gear. lock = the loop's fiel_lock flag in tracking. Loss of lock -> ACQ (R4); a saturated
-//           fine code (hop_hi / hop_lo) -> the next band of fiel_hop with the fine word at its centre, and the
-//           boosted gear again (BOOST, then ACQ: the target can lie up to half a band from the centre; R9);
-//           no band left -> FAIL. Lock regained clears fiel_hop's record (case 2).
+//           fine code (hop_hi / hop_lo) -> the next band of fiel_hop, measured as the search measures its result
+//           (SEARCH with fiel_band_search's meas: counts at fine 8 and 24 of that band, preset from them, about
+//           6.5 us), then BOOST with that preset and ACQ, as at the cold start (R9); no band left -> FAIL.
+//           Lock regained clears fiel_hop's record (case 2); a hop's measure does not.
+//           (A hop to the band's centre, 16.0, left the loop 3-4 units from its word at 0.2 % a unit: the boosted
+//           gear's integral slewed past it and the loop slipped cycles, acquisition -> tracking -> loss of lock
+//           for 60 us and more: the logic bench's band_hop_drift_500ppm_us at PRNG_WEIGHT = 2.)
 // Every setting goes to the loop as one cfg load (and a preset load where the word is set); the loop's status
 // (stat, every 32 clk_acc cycles) counts only when its cfg parity equals the last cfg sent, so a status from
 // before the latest cfg is never acted on.
@@ -53,7 +57,8 @@ module fiel_seq
                          S_TRACK = 3'd5, S_FAIL = 3'd6;
   logic [7:0]  tcnt;
   logic        s_start, s_trial, s_done, s_fail, st_valid, st_lock, st_lol, st_hop_hi, st_hop_lo;
-  logic        hop_clr, hop_req, hop_nofit;
+  logic        hop_clr, hop_req, hop_nofit, s_meas, s_hop;
+  logic [3:0]  m_band;
   logic [3:0]  s_band, hop_next;
   logic [4:0]  s_fine;
   logic [12:0] s_preset;
@@ -64,12 +69,13 @@ module fiel_seq
   assign st_hop_hi = stat[1];
   assign st_hop_lo = stat[0];
   assign hop_req   = state == S_TRACK && st_valid && (st_hop_hi || st_hop_lo);
-  assign hop_clr   = (state == S_SEARCH && s_done && !s_fail)
+  assign hop_clr   = (state == S_SEARCH && s_done && !s_fail && !s_hop)
                      || (state == S_TRACK && st_valid && st_lock && !lock && !st_hop_hi && !st_hop_lo);
+  // (the search's result clears the record; a hop's measure, s_hop, does not)
 
   fiel_band_search u_search (
-    .clk, .rst_n, .start(s_start), .half_n, .trial(s_trial), .band(s_band), .fine(s_fine), .gate, .cnt_ld, .cnt,
-    .done(s_done), .fail(s_fail), .preset(s_preset), .last_count(search_count));
+    .clk, .rst_n, .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial), .band(s_band),
+    .fine(s_fine), .gate, .cnt_ld, .cnt, .done(s_done), .fail(s_fail), .preset(s_preset), .last_count(search_count));
 
   fiel_hop u_hop (
     .clk, .rst_n, .clr(hop_clr), .req(hop_req), .up(st_hop_hi), .cur(s_done ? s_band : cfg_coarse),
@@ -77,12 +83,14 @@ module fiel_seq
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state <= S_IDLE; tcnt <= '0; s_start <= 1'b0; lock <= 1'b0; search_fail <= 1'b0; search_preset <= '0;
+      state <= S_IDLE; tcnt <= '0; s_start <= 1'b0; s_meas <= 1'b0; s_hop <= 1'b0; m_band <= '0; lock <= 1'b0;
+      search_fail <= 1'b0; search_preset <= '0;
       cfg_req <= 1'b0; cfg_coarse <= '0; cfg_gear <= 2'(GEAR_HOLD); cfg_dither <= 1'b0; cfg_prng <= 1'b0;
       cfg_pull <= 1'b0;
       pre_req <= 1'b0; pre_word <= '0;
     end else begin
       s_start <= 1'b0;
+      s_meas  <= 1'b0;
       if (!en) begin
         if (state != S_IDLE) begin                          // disabled: the loop holds its word
           cfg_gear <= 2'(GEAR_HOLD); cfg_req <= ~cfg_req;
@@ -91,7 +99,7 @@ module fiel_seq
       end else
         case (state)
           S_IDLE: begin state <= S_WAIT; tcnt <= '0; end
-          S_WAIT: if (tcnt == 8'(SEQ_WAIT - 1)) begin state <= S_SEARCH; s_start <= 1'b1; end
+          S_WAIT: if (tcnt == 8'(SEQ_WAIT - 1)) begin state <= S_SEARCH; s_start <= 1'b1; s_hop <= 1'b0; end
                   else tcnt <= tcnt + 1'b1;
           S_SEARCH:
             if (s_trial) begin                              // a trial: band, fine m.0, hold, dither off
@@ -116,9 +124,8 @@ module fiel_seq
             if (st_hop_hi || st_hop_lo) begin               // saturated fine code: the next band, or failure
               lock <= 1'b0;
               if (hop_nofit) state <= S_FAIL;
-              else begin
-                cfg_coarse <= hop_next; cfg_gear <= 2'(GEAR_BOOST); cfg_pull <= 1'b1; cfg_req <= ~cfg_req;
-                pre_word <= 13'(SEARCH_MID * 256); pre_req <= ~pre_req; state <= S_BOOST; tcnt <= '0;
+              else begin                                    // measure the next band (its trials set the loop)
+                m_band <= hop_next; s_meas <= 1'b1; s_hop <= 1'b1; state <= S_SEARCH;
               end
             end else if (st_lol) begin                      // loss of lock: acquisition gains again
               lock <= 1'b0; cfg_gear <= 2'(GEAR_ACQ); cfg_req <= ~cfg_req; state <= S_ACQ; tcnt <= '0;

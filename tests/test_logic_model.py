@@ -91,7 +91,8 @@ def test_pi_every_gear(twin):
 
 def test_prng_acc_decode(twin):
     """fiel_prng -> fiel_acc -> fiel_fine_decode: 6000 cycles of words held for random lengths, every integer
-    1..31 and fractions near 0 and 63, the PRNG and the dither switched on and off."""
+    1..31 and fractions near 0 and 63, the PRNG and the dither switched on and off; then 400 cycles at fraction 63
+    (the carry of +2 at PRNG_WEIGHT >= 2, R25: the random part alone did not reach it at weight 2)."""
     rng = np.random.default_rng(7)
     rows, word, en, den = [], 64, 1, 1
     for _ in range(6000):
@@ -103,6 +104,7 @@ def test_prng_acc_decode(twin):
         if rng.random() < 0.003:
             den = 1 - den
         rows.append((word, en, den))
+    rows += [(64 * 10 + 63, 1, 1)] * 400      # fraction 63 held, PRNG and dither on: reaches carry +2 (weight >= 2)
     dump = twin("acc", "".join(" ".join(map(str, r)) + "\n" for r in rows))
     assert len(dump) == len(rows)
     st, acc, carries = L.prng_reset(), np.int64(0), set()
@@ -190,7 +192,7 @@ def test_band_search(twin):
     fails = 0
     for f_top, step, u, n, off in cases:
         table = count_table(f_top, step, u, n, off)
-        stim = f"{n // 2}\n" + "\n".join(" ".join(map(str, row)) for row in table) + "\n"
+        stim = f"{n // 2} -1\n" + "\n".join(" ".join(map(str, row)) for row in table) + "\n"
         dump = twin("search", stim)
         want = L.search_run(lambda b, m: int(table[b, m]), n)
         assert [list(t) for t in want["trials"]] == dump[:-1], (f_top, step, u, n, dump, want)
@@ -200,6 +202,36 @@ def test_band_search(twin):
             units = (1 - 26e6 * n / (f_top * step ** want["band"])) / u
             assert 4 <= units <= 28, (f_top, step, u, n, want["band"], units)
     assert fails == 2
+
+
+def test_band_measure(twin):
+    """fiel_band_search's measure (meas, after a band hop, R9): the counts at fine 8 and 24 of one given band and the
+    preset from them, on the search's band and both neighbours for 10 random tables, and bands 0 and 15 with the
+    target beyond their ends (failure). Where the target lies inside the measured band (1..31 units), the preset
+    is within 1.5 units of it (one count is 0.7-1.2 units at u = 0.16-0.27 %)."""
+    rng = np.random.default_rng(5)
+    cases = []
+    for _ in range(10):
+        f_top, step = float(rng.uniform(0.50e9, 0.62e9)), float(rng.uniform(0.955, 0.975))
+        u = float(rng.uniform(0.0016, 0.0027))
+        n, off = int(rng.choice([16, 17, 18])), float(rng.random())
+        b0 = L.search_run(lambda b, m: int(count_table(f_top, step, u, n, off)[b, m]), n)["band"]
+        cases += [(f_top, step, u, n, off, b) for b in (b0 - 1, b0, b0 + 1) if 0 <= b <= 15]
+    cases += [(0.40e9, 0.965, 0.002, 18, 0.5, 0), (0.9e9, 0.99, 0.002, 16, 0.5, 15)]   # beyond band 0 / band 15
+    fails, near = 0, 0
+    for f_top, step, u, n, off, band in cases:
+        table = count_table(f_top, step, u, n, off)
+        stim = f"{n // 2} {band}\n" + "\n".join(" ".join(map(str, row)) for row in table) + "\n"
+        dump = twin("search", stim)
+        want = L.measure_run(lambda b, m: int(table[b, m]), n, band)
+        assert [list(t) for t in want["trials"]] == dump[:-1], (f_top, step, u, n, band, dump, want)
+        assert dump[-1] == [want["band"], want["preset_q8"], int(want["fail"]), want["count"]], (dump[-1], want)
+        fails += int(want["fail"])
+        units = (1 - 26e6 * n / (f_top * step ** band)) / u
+        if not want["fail"] and 1 <= units <= 31:
+            near += 1
+            assert abs(want["preset_q8"] / 256 - units) <= 1.5, (f_top, step, u, n, band, units, want)
+    assert fails == 2 and near >= 10
 
 
 def test_band_hop(twin):

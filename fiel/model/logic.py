@@ -232,6 +232,19 @@ def search_run(count_fn, n):
     if code == 0:                                  # band 0 had no trial: its own count at fine 8
         c_a = int(count_fn(0, P["SEARCH_FINE"]))
         trials.append((0, P["SEARCH_FINE"], c_a))
+    return _search_end(count_fn, target, code, c_a, trials)
+
+
+def measure_run(count_fn, n, band):
+    """The band measure after a band hop (fiel_band_search's meas, R9): band's counts at SEARCH_FINE and
+    SEARCH_FINE2 and the preset from them, with the search's failure rule; returns search_run's dict (2 trials)."""
+    band = int(band)
+    c_a = int(count_fn(band, P["SEARCH_FINE"]))
+    return _search_end(count_fn, search_target(n), band, c_a, [(band, P["SEARCH_FINE"], c_a)])
+
+
+def _search_end(count_fn, target, code, c_a, trials):
+    """The result band's count at SEARCH_FINE2, the preset and the failure rule (search_run, measure_run)."""
     c_b = int(count_fn(code, P["SEARCH_FINE2"]))
     trials.append((code, P["SEARCH_FINE2"], c_b))
     preset, raw, slope_ok = preset_from_counts(c_a, c_b, target)
@@ -279,7 +292,9 @@ def seq_phases():
     """The start-up order and lengths in clk_ref cycles (None: until an event): wait, search (search_cycles),
     the search's band and preset in the boosted gear with pull-in (pull = 1: the integral held until the first
     sign reversal), acquisition (pull 0), tracking. In tracking: loss of lock -> ("acq", SEQ_ACQ), then
-    tracking; a hop -> the next band at fine 16.0, ("boost", SEQ_BOOST) with pull-in, ("acq", SEQ_ACQ), tracking.
+    tracking; a hop -> the next band measured (("search", search_cycles(2)): measure_run, its preset; a failure ->
+    fail), ("boost", SEQ_BOOST) with pull-in, ("acq", SEQ_ACQ), tracking; the record of visited bands is cleared
+    by the search's result and a regained lock, not by a hop's measure.
     The loop's status reaches the sequencer every STAT_PERIOD clk_acc cycles plus about 4 clk_ref cycles, so the
     lock output and the reactions to lol and hop lag fiel_lock's flags by up to about 20 clk_ref cycles."""
     return [("wait", P["SEQ_WAIT"]), ("search", None), ("boost", P["SEQ_BOOST"]), ("acq", P["SEQ_ACQ"]),

@@ -6,7 +6,8 @@
 //   acc:    fiel_prng -> fiel_acc -> fiel_fine_decode; a line a clk cycle "word prng_en dither_en" set at the
 //           falling edge; dump after the rising edge "d units_f dith acc" (d of the cycle, units of f0..f31).
 //   lock:   fiel_lock; a line a cycle "en clr dec sgn sat_hi sat_lo"; dump after the edge "lock lol hop_hi hop_lo".
-//   search: fiel_band_search on a table of counts: first line "half_n", then 16 x 33 counts (band-major); every
+//   search: fiel_band_search on a table of counts: first line "half_n mband" (mband < 0: the search; 0..15: a
+//           measure of band mband, the meas input), then 16 x 33 counts (band-major); every
 //           trial answered with table[band][fine] after its gate; dump a line a count "band fine count" and a last
 //           line "band preset fail last_count".
 //   hop:    fiel_hop; a line a cycle "clr req up cur"; dump before the edge "next nofit" and after it "fail".
@@ -44,13 +45,14 @@ module tb_twin;
   fiel_lock u_lock (.clk, .rst_n, .en(l_en), .clr(l_clr), .dec(l_dec), .sgn(l_sgn), .sat_hi(l_hi), .sat_lo(l_lo),
                     .lock, .lol, .hop_hi, .hop_lo);
   // search
-  logic s_start = 1'b0, trial, gate, cnt_ld = 1'b0, done, s_fail;
-  logic [3:0] half_n = 4'd9, band;
+  logic s_start = 1'b0, s_meas = 1'b0, trial, gate, cnt_ld = 1'b0, done, s_fail;
+  logic [3:0] half_n = 4'd9, band, m_band = '0;
   logic [4:0] fine;
   logic [11:0] cnt = '0, last_count;
   logic [12:0] s_preset;
   int table_c [16][33];
-  fiel_band_search u_search (.clk, .rst_n, .start(s_start), .half_n, .trial, .band, .fine, .gate, .cnt_ld, .cnt,
+  fiel_band_search u_search (.clk, .rst_n, .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial,
+                             .band, .fine, .gate, .cnt_ld, .cnt,
                              .done, .fail(s_fail), .preset(s_preset), .last_count);
   // hop
   logic h_clr = 1'b0, h_req = 1'b0, h_up = 1'b0, h_nofit, h_fail;
@@ -100,9 +102,11 @@ module tb_twin;
         end
       end
       "search": begin
-        r = $fscanf(fi, "%d", a0); half_n = 4'(a0);
+        r = $fscanf(fi, "%d %d", a0, a1); half_n = 4'(a0);
         for (int b = 0; b < 16; b++) for (int m = 0; m < 33; m++) r = $fscanf(fi, "%d", table_c[b][m]);
-        s_start = 1'b1; @(negedge clk); s_start = 1'b0;
+        if (a1 < 0) s_start = 1'b1;
+        else begin s_meas = 1'b1; m_band = 4'(a1); end
+        @(negedge clk); s_start = 1'b0; s_meas = 1'b0;
         while (1) begin
           @(negedge clk);
           if (done) break;
