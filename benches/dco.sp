@@ -1,18 +1,21 @@
 FIEL dco: tuning table over coarse and fine codes, with BIAS, BUF and the divider's first cell as on the chip
 * The DCO on {vdco}; BIAS (en = vdd, ib_ldo and ib_buf to vdd), BUF (1 pF on ck_out) and the divider's first 2/3
 * cell (ck_div's real next stage) on {vdd}.
-* Codes from ideal sources at 0 / {vdd}: band = coarse code (c0 LSB), fine code n = units f0..f(n-1) on.
+* Codes (R16): every code input (c0..c3, f0..f31, dith) through a kit inverter on {vdd} (sg13g2_inv_1), as from
+* the logic's output cells; its input is the complement from a source at 0 / {vdd}. Band = coarse code (c0 LSB),
+* fine code n = units f0..f(n-1) on.
 * Start (R17): one operating point of the whole deck (no .ic: the ring sits at its metastable point) finds the
 * bias. Each code's tran then starts from an operating point that holds the bias's nodes at those values, the
 * ring's kick (outp low, outn high), and the buffer and the divider cell at the levels the kick gives them; the
 * simulator solves the rest (the ring's other nodes from a guess, the devices' inner nodes) by plain Newton, with
 * no gmin or source stepping, at every corner and crossing.
-* Each code: its sources set by alter, tran from that start; the frequency is 20 periods of outp at vdco/2 after 10
+* Each code: its sources set by alter, tran from that start; the frequency is 8 periods of outp at vdco/2 after 4
 * periods of start-up, with a maximum step of 1/50 of the shortest period the code can have (bounds taken from
-* the codes measured before it). The run stops at the 31st rise (autostop); the stop time is only a bound.
-* bias node voltages for the start, in uV, set from the first operating point by the control section
+* the codes measured before it). The run stops at the 13th rise (autostop); the stop time is only a bound.
+* The VDD step (R12) and the drift with temperature (R15) are benches/dco_supply.sp, on the same circuit and start.
+* bias node voltages for the start, in uV, set from each operating point by the control section
 .param s_n1=0 s_n2=0 s_n3=0 s_n4=0 s_nb1=0 s_nb2=0 s_nd1=0 s_no1=0 s_no2=0 s_no3=0 s_ns=0 s_rnb=0 s_rpb=0
-+ s_vnc=0 s_vp=0 s_vpc=0 s_x=0 s_ibd=0
++ s_vnc=0 s_vp=0 s_vpc=0 s_x=0 s_ibd=0 s_vr=0 s_nv1=0 s_pv=0 s_bv=0 s_cv=0 s_nv3=0 s_d6=0 s_n6=0 s_no4=0 s_y=0
 Vdco vdco 0 {vdco}
 Vdd vdd 0 {vdd}
 * the DCO's own supply current, for power_mw
@@ -33,46 +36,87 @@ Xdiv1 vdd 0 ck_div 0 0 o1 m1 o1b fiel_div23
 Cck ck_div 0 2f
 Co1 o1 0 12f
 Co1b o1b 0 4.5f
-* the code's sources, set for each code by alter in the control section: c0..c3 at 0 / {vdd} (c0 LSB of the
-* band), f0..f31 thermometer, dither unit off
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vf0 f0 0 0
-Vf1 f1 0 0
-Vf2 f2 0 0
-Vf3 f3 0 0
-Vf4 f4 0 0
-Vf5 f5 0 0
-Vf6 f6 0 0
-Vf7 f7 0 0
-Vf8 f8 0 0
-Vf9 f9 0 0
-Vf10 f10 0 0
-Vf11 f11 0 0
-Vf12 f12 0 0
-Vf13 f13 0 0
-Vf14 f14 0 0
-Vf15 f15 0 0
-Vf16 f16 0 0
-Vf17 f17 0 0
-Vf18 f18 0 0
-Vf19 f19 0 0
-Vf20 f20 0 0
-Vf21 f21 0 0
-Vf22 f22 0 0
-Vf23 f23 0 0
-Vf24 f24 0 0
-Vf25 f25 0 0
-Vf26 f26 0 0
-Vf27 f27 0 0
-Vf28 f28 0 0
-Vf29 f29 0 0
-Vf30 f30 0 0
-Vf31 f31 0 0
-Vdith dith 0 0
-* ---- start of each code's tran (held during its operating point, released at t = 0; `op` ignores them)
+* the code lines' drivers (R16): kit inverters on {vdd}, as the logic's output cells
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Xdrv_c0 c0 c0_b vdd 0 sg13g2_inv_1
+Xdrv_c1 c1 c1_b vdd 0 sg13g2_inv_1
+Xdrv_c2 c2 c2_b vdd 0 sg13g2_inv_1
+Xdrv_c3 c3 c3_b vdd 0 sg13g2_inv_1
+Xdrv_f0 f0 f0_b vdd 0 sg13g2_inv_1
+Xdrv_f1 f1 f1_b vdd 0 sg13g2_inv_1
+Xdrv_f2 f2 f2_b vdd 0 sg13g2_inv_1
+Xdrv_f3 f3 f3_b vdd 0 sg13g2_inv_1
+Xdrv_f4 f4 f4_b vdd 0 sg13g2_inv_1
+Xdrv_f5 f5 f5_b vdd 0 sg13g2_inv_1
+Xdrv_f6 f6 f6_b vdd 0 sg13g2_inv_1
+Xdrv_f7 f7 f7_b vdd 0 sg13g2_inv_1
+Xdrv_f8 f8 f8_b vdd 0 sg13g2_inv_1
+Xdrv_f9 f9 f9_b vdd 0 sg13g2_inv_1
+Xdrv_f10 f10 f10_b vdd 0 sg13g2_inv_1
+Xdrv_f11 f11 f11_b vdd 0 sg13g2_inv_1
+Xdrv_f12 f12 f12_b vdd 0 sg13g2_inv_1
+Xdrv_f13 f13 f13_b vdd 0 sg13g2_inv_1
+Xdrv_f14 f14 f14_b vdd 0 sg13g2_inv_1
+Xdrv_f15 f15 f15_b vdd 0 sg13g2_inv_1
+Xdrv_f16 f16 f16_b vdd 0 sg13g2_inv_1
+Xdrv_f17 f17 f17_b vdd 0 sg13g2_inv_1
+Xdrv_f18 f18 f18_b vdd 0 sg13g2_inv_1
+Xdrv_f19 f19 f19_b vdd 0 sg13g2_inv_1
+Xdrv_f20 f20 f20_b vdd 0 sg13g2_inv_1
+Xdrv_f21 f21 f21_b vdd 0 sg13g2_inv_1
+Xdrv_f22 f22 f22_b vdd 0 sg13g2_inv_1
+Xdrv_f23 f23 f23_b vdd 0 sg13g2_inv_1
+Xdrv_f24 f24 f24_b vdd 0 sg13g2_inv_1
+Xdrv_f25 f25 f25_b vdd 0 sg13g2_inv_1
+Xdrv_f26 f26 f26_b vdd 0 sg13g2_inv_1
+Xdrv_f27 f27 f27_b vdd 0 sg13g2_inv_1
+Xdrv_f28 f28 f28_b vdd 0 sg13g2_inv_1
+Xdrv_f29 f29 f29_b vdd 0 sg13g2_inv_1
+Xdrv_f30 f30 f30_b vdd 0 sg13g2_inv_1
+Xdrv_f31 f31 f31_b vdd 0 sg13g2_inv_1
+Xdrv_dith dith dith_b vdd 0 sg13g2_inv_1
+* the drivers' inputs, set for each code by alter in the control section: the complement of the code at
+* {vdd} / 0 (c0 LSB of the band, f0..f31 thermometer); the dither unit stays off (dith_b at {vdd})
+Vc0 c0_b 0 {vdd}
+Vc1 c1_b 0 {vdd}
+Vc2 c2_b 0 {vdd}
+Vc3 c3_b 0 {vdd}
+Vf0 f0_b 0 {vdd}
+Vf1 f1_b 0 {vdd}
+Vf2 f2_b 0 {vdd}
+Vf3 f3_b 0 {vdd}
+Vf4 f4_b 0 {vdd}
+Vf5 f5_b 0 {vdd}
+Vf6 f6_b 0 {vdd}
+Vf7 f7_b 0 {vdd}
+Vf8 f8_b 0 {vdd}
+Vf9 f9_b 0 {vdd}
+Vf10 f10_b 0 {vdd}
+Vf11 f11_b 0 {vdd}
+Vf12 f12_b 0 {vdd}
+Vf13 f13_b 0 {vdd}
+Vf14 f14_b 0 {vdd}
+Vf15 f15_b 0 {vdd}
+Vf16 f16_b 0 {vdd}
+Vf17 f17_b 0 {vdd}
+Vf18 f18_b 0 {vdd}
+Vf19 f19_b 0 {vdd}
+Vf20 f20_b 0 {vdd}
+Vf21 f21_b 0 {vdd}
+Vf22 f22_b 0 {vdd}
+Vf23 f23_b 0 {vdd}
+Vf24 f24_b 0 {vdd}
+Vf25 f25_b 0 {vdd}
+Vf26 f26_b 0 {vdd}
+Vf27 f27_b 0 {vdd}
+Vf28 f28_b 0 {vdd}
+Vf29 f29_b 0 {vdd}
+Vf30 f30_b 0 {vdd}
+Vf31 f31_b 0 {vdd}
+Vdith dith_b 0 {vdd}
+* ---- start of each code's tran (held during its operating point, released at t = 0). A plain `op` starts from
+* them (as from .nodeset): the bias's later operating points start from its last values, with vr's at 0 (see the
+* control section)
 * the ring's differential kick (a kick on outp alone latches the ring in its common mode)
 .ic v(outp)=0 v(outn)={vdco}
 * the bias at the first operating point's values. Left free with the kick held, the operating point needed gmin
@@ -83,10 +127,18 @@ Vdith dith 0 0
 .ic v(xbias.no2)={1e-6*s_no2} v(xbias.no3)={1e-6*s_no3} v(xbias.ns)={1e-6*s_ns} v(xbias.rnb)={1e-6*s_rnb}
 .ic v(xbias.rpb)={1e-6*s_rpb} v(xbias.vnc)={1e-6*s_vnc} v(xbias.vp)={1e-6*s_vp} v(xbias.vpc)={1e-6*s_vpc}
 .ic v(xbias.x)={1e-6*s_x} v(ib_dco)={1e-6*s_ibd}
+.ic v(xbias.nv1)={1e-6*s_nv1} v(xbias.pv)={1e-6*s_pv} v(xbias.bv)={1e-6*s_bv} v(xbias.cv)={1e-6*s_cv}
+.ic v(xbias.nv3)={1e-6*s_nv3} v(xbias.d6)={1e-6*s_d6} v(xbias.n6)={1e-6*s_n6} v(xbias.no4)={1e-6*s_no4}
+.ic v(xbias.y)={1e-6*s_y}
+* the ring's rail vr at its mean while the ring runs (s_vr, measured by a first run of band 0, fine 0). Left free,
+* vr starts at vdco (the kicked ring draws no current) and its fall to about 0.77 vdco kicks the diode's gate
+* through the head's gate-drain capacitance; the gate (about 4 pF on 1.3 kOhm) then settles in about 7 ns, and the
+* frequency read over rises 7-17 came out 1 % high (tt: 586.9 MHz at rises 7-12, 577.0 from rise 27 on)
+.ic v(xdco.vr)={1e-6*s_vr}
 * the ring's other nodes are left free (the kick sets them), with a guess of the levels it gives them: without it
 * the codes with every fine unit off needed gmin stepping at tt, -40 C (195 iterations against 46)
 .nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
-.nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0 v(xdco.vr)={0.92*vdco}
+.nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
 * the buffer with outp low: ck_out and ck_div low
 .ic v(xbuf.xn)={vdco} v(xbuf.xp)=0 v(xbuf.yp)=0 v(xbuf.yn)={vdd} v(xbuf.a)={vdd} v(ck_out)=0 v(ck_div)=0
 * the divider cell with ckin low: both masters precharged, A high (ab low), M low (mb low). ab and mb have no DC
@@ -94,22 +146,33 @@ Vdith dith 0 0
 .ic v(o1b)=0 v(o1)={vdd} v(xdiv1.mb)=0 v(m1)={vdd} v(xdiv1.pb)={vdd} v(xdiv1.na)={vdd} v(xdiv1.nm)={vdd}
 .ic v(xdiv1.sa)={vdd} v(xdiv1.sb)={vdd} v(xdiv1.wa)=0 v(xdiv1.wb)=0 v(xdiv1.xa1)={vdd} v(xdiv1.xa2)={vdd}
 .ic v(xdiv1.xb)={vdd} v(xdiv1.ya)=0
-* each tran stops at rise 31 of outp, the end of the measure (autostop): the stop time below is only a bound
-.meas tran t_end when v(outp)={vdco/2} rise=31
+* each tran stops at rise 13 of outp, the end of the measure (autostop): the stop time below is only a bound
+.meas tran t_end when v(outp)={vdco/2} rise=13
 .option method=trap autostop
 .control
   set num_threads=1
   * fhi/flo: f_hi, f_lo of each band (MHz). Per code: tf, ts = bounds on its period (s); tmax = tf / 50
-  * (50 steps a cycle); stop by rise 31 of outp (autostop), at 31.8 ts at the latest; tper = 20 periods after 10.
+  * (50 steps a cycle); stop by rise 13 of outp (autostop), at 13.8 ts at the latest; tper = 8 periods after 4.
+  * With vr started at its running mean the frequency is within 0.1 % of its settled value from rise 5 on, and
+  * within 0.05 % from rise 7 (tt, band 0: 577.50 MHz over rises 5-7, 577.03 from rise 23 on; 2-period windows
+  * scatter +-0.1 % with the step, which the 8-period window averages).
+  * The code lines: the drivers invert, so a code bit b puts vddv * (1 - b) on the driver's input.
   * every vector that outlives an analysis is made here, before the first one (each op or tran opens a new plot)
-  * Every figure starts at a value that fails its row (f_hi 0 MHz, f_lo 10 GHz, overlap -1); nbad counts the
-  * measures that failed (a failed meas keeps its old value: each is preset to 0 and checked), and any failure
-  * leaves the row figures at their failing values.
+  * Every figure starts at a value that fails its row (f_hi 0 MHz, f_lo 10 GHz, overlap -1, R 0) or, with no
+  * row, at an impossible value (VDD-step shift 100 %, drift 1e6 ppm/K); nbad counts the table's measures that
+  * failed, nbx those of the VDD step and the drift (a failed meas keeps its old value: each is preset to 0 and
+  * checked), and any failure leaves the figures it feeds at their failing values.
   let fhi = vector(16) * 0
   let flo = vector(16) * 0 + 1e4
   let fc = vector(6) * 0
+  let fv = vector(6) * 0
+  let ft = vector(3) * 0
+  let ibt = vector(3) * 0
+  let cvt = vector(3) * 0
+  let nbv = 0
   let fmhz = 0
   let nbad = 0
+  let nbx = 0
   let bias_ok = 0
   let tf = 1 / 800e6
   let ts = 1 / 300e6
@@ -125,21 +188,69 @@ Vdith dith 0 0
   let u0_pct = 0
   let kfine_mhz = 0
   let kcoarse_mhz = 0
+  let r_range = 0
   let vddv = 0
-  * ---- the first operating point: the bias (R1's drop, ns, is 64-126 mV at the corners and crossings)
+  let vdd0 = 0
+  let ibop = 0
+  let cvop = 0
+  let vrcal = 0
+  let k468 = -1
+  let vdd_shift_w01_pct = 100
+  let vdd_shift_w16_pct = 100
+  let vdd_shift_w31_pct = 100
+  let drift_ppm_per_k = 1e6
+  * ---- the first operating point: the bias (R1's drop, ns, 60-130 mV; the Vgs loop's cv, 0.13-0.36 V: bias bench runs)
   op
-  if v(xbias.ns) > 0.02
+  if v(xbias.ns) > 0.02 & v(xbias.cv) > 0.05
     let bias_ok = 1
-    foreach nd n1 n2 n3 n4 nb1 nb2 nd1 no1 no2 no3 ns rnb rpb vnc vp vpc x
+    foreach nd n1 n2 n3 n4 nb1 nb2 nd1 no1 no2 no3 ns rnb rpb vnc vp vpc x nv1 pv bv cv nv3 d6 n6 no4 y
       let sv = 1e6 * v(xbias.$nd)
       alterparam s_{$nd}=$&sv
     end
     let sv = 1e6 * v(ib_dco)
     alterparam s_ibd=$&sv
     let vddv = v(vdd)
+    let vdd0 = v(vdd)
+    * vr's first guess: 0.78 vdco (0.77 at tt, 0.80 at ff, 125 C, 0.95 V: runs)
+    let sv = 0.78e6 * v(vdco)
+    alterparam s_vr=$&sv
     * one reset takes in the start values; from here the codes are set by alter (no netlist re-read per code)
     reset
-    save outp vdco vmdco#branch
+    save outp vdco vmdco#branch xdco.vr
+    * vr's mean with the ring running: band 0, fine 0, over rises 5-13; a second reset takes it in
+    let cb = 0
+    let m = 0
+    while m < 4
+      alter vc$&m dc = $&vddv
+      let m = m + 1
+    end
+    let m = 0
+    while m < 32
+      alter vf$&m dc = $&vddv
+      let m = m + 1
+    end
+    let tmax = tf / 50
+    let tstop = 13.8 * ts
+    tran $&tmax $&tstop 0 $&tmax
+    let vh = 0.5 * v(vdco)[0]
+    let t1 = 0
+    let t2 = 0
+    meas tran t1 when v(outp)=$&vh rise=5
+    meas tran t2 when v(outp)=$&vh rise=13
+    let vra = 0
+    if t2 > t1 & t1 > 0
+      meas tran vra avg v(xdco.vr) from=$&t1 to=$&t2
+    end
+    if vra > 0.3
+      let sv = 1e6 * vra
+      let vrcal = 1e6 * vra
+      alterparam s_vr=$&sv
+      reset
+      save outp vdco vmdco#branch xdco.vr
+    else
+      let bias_ok = 0
+      echo "dco bench: no mean of vr from the first run; no code is run"
+    end
   else
     echo "dco bench: the bias did not start at the first operating point; no code is run"
   end
@@ -157,28 +268,28 @@ Vdith dith 0 0
         let cb = k
         let m = 0
         while m < 4
-          let vv = vddv * (cb - 2 * floor(cb / 2))
+          let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
           alter vc$&m dc = $&vv
           let cb = floor(cb / 2)
           let m = m + 1
         end
         let m = 0
         while m < 32
-          let vv = 0
+          let vv = vddv
           if m < $kn
-            let vv = vddv
+            let vv = 0
           end
           alter vf$&m dc = $&vv
           let m = m + 1
         end
         let tmax = tf / 50
-        let tstop = 31.8 * ts
+        let tstop = 13.8 * ts
         tran $&tmax $&tstop 0 $&tmax
         let vh = 0.5 * v(vdco)[0]
         let tper = 0
-        meas tran tper trig v(outp) val=$&vh rise=11 targ v(outp) val=$&vh rise=31
+        meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
         if tper > 0
-          let fmhz = 20 / tper / 1e6
+          let fmhz = 8 / tper / 1e6
           if $kn = 0
             let fhi[k] = fmhz
             * fine 32: about 32 x 0.3 % slower than fine 0 (u0 <= 0.3 %); the bound allows 25 %
@@ -205,32 +316,32 @@ Vdith dith 0 0
         let cb = $kb
         let m = 0
         while m < 4
-          let vv = vddv * (cb - 2 * floor(cb / 2))
+          let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
           alter vc$&m dc = $&vv
           let cb = floor(cb / 2)
           let m = m + 1
         end
         let m = 0
         while m < 32
-          let vv = 0
+          let vv = vddv
           if m < $kn
-            let vv = vddv
+            let vv = 0
           end
           alter vf$&m dc = $&vv
           let m = m + 1
         end
         let tmax = tf / 50
-        let tstop = 31.8 * ts
+        let tstop = 13.8 * ts
         tran $&tmax $&tstop 0 $&tmax
         let vh = 0.5 * v(vdco)[0]
         let tper = 0
-        meas tran tper trig v(outp) val=$&vh rise=11 targ v(outp) val=$&vh rise=31
+        meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
         if tper > 0
-          let fc[j] = 20 / tper / 1e6
+          let fc[j] = 8 / tper / 1e6
           if j = 1
-            * the last 20 periods of the run, which ends at rise 31
+            * the last 8 periods of the run, which ends at rise 13
             let t2 = time[length(time) - 1]
-            let t1 = t2 - 20 * tper
+            let t1 = t2 - 8 * tper
             let idco = 0
             meas tran idco avg i(Vmdco) from=$&t1 to=$&t2
             if abs(idco) > 0
@@ -286,6 +397,8 @@ Vdith dith 0 0
     * mean gains for the loop: MHz per fine unit at band 0 mid code, MHz per coarse step (band 0 to 15, fine 0)
     let kfine_mhz = (fc[0] - fc[2]) / 16
     let kcoarse_mhz = (fhi[0] - fhi[15]) / 15
+    * R21: the range ratio R = f_hi(0) / f_lo(15), against 1.15 S' (fiel/spread.py, over the corners' runs)
+    let r_range = fhi[0] / flo[15]
   else
     echo "dco bench: $&nbad measures failed or the bias did not start: the figures keep their failing values"
   end
@@ -301,6 +414,7 @@ Vdith dith 0 0
   end
   print u0_pct kfine_mhz kcoarse_mhz
   print power_mw
+  print r_range
   let f_b00_n00_mhz = fhi[0]
   let f_b00_n08_mhz = fc[0]
   let f_b00_n16_mhz = fc[1]

@@ -55,7 +55,8 @@ FINE_PERIODS = (34, 16)     # the refined word's two runs: within 40 ppm of the 
 FIT_AGREEMENT = 0.005       # a T/200 held run against the T/50 fit: they agreed within 0.06 % at the three corners;
                             # a start from the shortened transient operating point (OPTRAN) read 445.8 MHz against
                             # 469.1 (ff_cold, band 5, fine 19, in the CI run of commit 40f89ee)
-F_TABLE_HZ = (330e6, 620e6) # bounds of any code at any corner (dco bench: 356-571 MHz) for the table runs' step
+F_TABLE_HZ = (280e6, 620e6) # bounds of any code at any corner for the table runs' step (dco bench: 298-592 MHz
+                            # over the corners and crossings; with 330 MHz band 15 at ss_hot gave 30 periods of 31)
 F_FINE_HZ = (0.97 * N * FREF_HZ, 1.03 * N * FREF_HZ)   # the refined word's codes lie a unit from N fref
 
 # Settling run (phase domain)
