@@ -27,10 +27,14 @@ test: deps ## pytest, then `signoff run`, then the pending list
 sim: ## one bench at one corner: make sim BENCH=dco CORNER=tt
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
-spread: ## the dco bench at three corners, then the ring spread S and both sides of R1
+spread: ## the dco bench at the three corners and both crossings, then S' and both sides of R >= 1.15 S' (R1, R21)
 	mkdir -p build/spread
-	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c > build/spread/$$c.log || exit 1; done
-	$(PYTHON) -m fiel.spread build/spread/tt.log build/spread/ss_hot.log build/spread/ff_cold.log
+	signoff sim $(SIGNOFF_CONFIG) dco --corner tt --at temp=27 --at vdd=1.2 --at vdco=1.0 --out build/spread/tt
+	signoff sim $(SIGNOFF_CONFIG) dco --corner ss_hot --at temp=125 --at vdd=1.14 --at vdco=0.95 --out build/spread/ss_hot
+	signoff sim $(SIGNOFF_CONFIG) dco --corner ff_cold --at temp=-40 --at vdd=1.26 --at vdco=1.05 --out build/spread/ff_cold
+	signoff sim $(SIGNOFF_CONFIG) dco --corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95 --out build/spread/fast_hot
+	signoff sim $(SIGNOFF_CONFIG) dco --corner ss_hot --at temp=-40 --at vdd=1.14 --at vdco=0.95 --out build/spread/slow_cold
+	$(PYTHON) -m fiel.spread build/spread/*/spec/dco/*/run.log
 
 spur-sweep: deps ## dither-spur sweep: every fraction, PRNG off and weights 1-8, every corner -> docs/spur_sweep.md (long)
 	$(PYTHON) -m fiel.model.spur_sweep $(if $(SPUR_MEAS),--meas $(SPUR_MEAS))

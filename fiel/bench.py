@@ -172,6 +172,10 @@ def circuit_lines(ctx, held=None):
         "Vdco vdco 0 {vdco}",
         "Ven en 0 {vdd}",
         ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}" if ctx.get("kick", 1) > 0 else ".ic v(xpll.outp)={vdco} v(xpll.outn)=0",
+        "* BIAS's nodes at its own operating point (fiel/model/measure.py bias_start), held through the operating",
+        "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and BIAS",
+        "* started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
+        *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items()),
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
         "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
@@ -527,8 +531,15 @@ def ten_cycles(ctx, vvp, band, word):
 
 # ---- the bench -------------------------------------------------------------------------------------------------
 
+def with_bias_start(ctx):
+    """ctx with BIAS's operating point (its internal nodes, volts) for the start of every transistor run."""
+    from fiel.model import measure
+    return dict(ctx, bias_start_v=measure.bias_start(ctx))
+
+
 def loop(ctx):
     from fiel.model import loop as model, measure     # the loop model and its detector measurement
+    ctx = with_bias_start(ctx)
     with ThreadPoolExecutor(1) as pool:                # the detector's zero, beside the held-code runs
         pfd_job = pool.submit(measure.measure_pfd, ctx)
         band, fit, word_fit, table = fit_band(ctx)

@@ -33,83 +33,87 @@ divider chain, a constant-gm bias and an inverter output buffer.
 
 ## Results
 
-Figures from the runs named beside them (`signoff sim signoff/fiel.toml BENCH --corner C` unless said); every
-block is a first-cut schematic with estimated wire loads, not yet drawn. The sign-off verdict is that of `make test`.
+Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
+8 cores) of the commit named in "Simulation time" below; "bench" means `signoff sim signoff/fiel.toml BENCH --corner
+C` (with the crossing's `--at`) at this issue's circuit. Every block is a first-cut schematic with estimated wire
+loads, not yet drawn. The verdict is that of `make test`: SIGNOFF OPEN, every miss on signoff/pending.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
-| range_high: f_max >= 468 MHz | 570.2 | 557.3 | 571.1 | dco bench | met |
-| range_low: f_min <= 416 MHz | 355.7 | 356.3 | 364.3 | dco bench | met |
-| band_overlap >= 0.25 fine range | 0.552 | 0.418 | 0.651 | dco bench | met |
-| range at the crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 421.97 (row 468), f_min 242.85, overlap 0.404 | f_max 740.58, f_min 514.12 (row 416), overlap 0.612 | dco bench (`--at temp=-40`; `--at temp=125 --at vdd=1.14 --at vdco=0.95`) | range_high_slow_cold and range_low_fast_hot unmet (R15, issue B); the four other rows met |
-| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 1.95 ps (mean 0.42 ps) | | | pfd bench, seeds 1-30, in `make test` (signoff run signoff/fiel.toml) of commit 212fc14 | met |
-| lock_tt, lock: lock spread <= 100 ps | 24.0 ps | 23.5 ps | 34.8 ps | loop bench, settling run, in `make test` (CI runs of commits 40f89ee and d712143) | met at every corner |
-| static_phase_error -80..80 ps | 1.63 ps | 1.57 ps | 0.24 ps | loop bench, settling run (detector on transistors), CI runs of commits 40f89ee and d712143 (`make test`) | met at every corner |
-| phase_error_total = abs(spe) + 3 sigma <= 80 ps | 7.5 ps (1.63 + 3 x 1.95) | | | goal over the two rows above | met |
-| power <= 70 mW (tt; stretch 40) | 1.785 mW | (1.744) | (1.854) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of commit d712143 | met |
-| ten transistor cycles: count and sign errors | 0 / 0 (6 decisions judged; e -28..13 ps) | 0 / 0 (6 judged; e -26..19 ps) | 0 / 0 (8 judged) | loop bench, CI runs of commits 40f89ee and d712143 (`make test`) | printed (a run with an error exits 1) |
-| recovery after a 1 ns step (us; recovery_agreement waits for the model) | 8.95 | 10.80 | 7.84 | loop bench, settling run, CI runs of commits 40f89ee and d712143 (`make test`) | pending (issue B) |
-| jitter, spur, lock_time, bandwidth | | | | model bench, not built | pending (issue B) |
-| supply_step_shift | | | | LDO not built | pending (issue D) |
-| logic_tests, setup/hold slack, DRC, logic power | | | | logic bench and flow not built | pending (issues B, D) |
+| range_high: f_max >= 468 MHz | 537.08 | 486.24 | 592.09 | dco bench | met |
+| range_low: f_min <= 416 MHz | 336.05 | 302.10 | 379.95 | dco bench | met |
+| band_overlap >= 0.25 fine range | 0.528 | 0.385 | 0.659 | dco bench | met |
+| crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 502.25, f_min 298.20, overlap 0.310 | f_max 578.09, f_min 388.08, overlap 0.641 | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | see CI | | | pfd bench, seeds 1-30 | CI |
+| lock_tt, lock: lock spread <= 100 ps | see CI | | | loop bench, settling run | CI |
+| static_phase_error -80..80 ps | see CI | | | loop bench, settling run (detector on transistors) | CI |
+| recovery_agreement <= 20 % | see CI | | | loop bench: the settling run's recovery against the model's on the same fit | CI |
+| power <= 70 mW (tt; stretch 40) | see CI | | | loop bench, ten cycles on transistors (every block, buffer with 1 pF) | CI |
+| jitter <= 15 ps rms (stretch 12) | 1491 | (1240) | (1078) | model bench (tt, this circuit; ss_hot and ff_cold by hand on the DCO before its last edits) | unmet: bias flicker (signoff/pending) |
+| spur <= -35 dBc | -2.4 | (-3.2) | (-4.4) | model bench, as above | unmet, same cause |
+| lock_time <= 40 us | no lock (> 76.9) | (no lock) | (no lock) | model bench, as above; without noise 31.0-33.8 us | unmet, same cause |
+| bandwidth <= 2.6 MHz | 0.91 (peaking 47 dB) | (0.83, 42 dB) | (0.98, 36 dB) | model bench, as above | met in figure; a loop swamped by noise |
+| logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
+| supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
-The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
-corner: held-code runs of the whole transistor circuit pick the band and fit the band's period against the fine code
-(T/50); the settling run takes that fit as a phase-domain DCO and divider (spice/behav/fiel_dco_div_phase.spice),
-the detector on transistors and the logic in d_cosim, from e0 = 300 ps through 64 held cycles and a 1 ns step; then
-two held runs at T/200 refine the settling run's word, and ten reference cycles run with every block on
-transistors from that word (T/200, the same tolerances): every feedback period must count 18 ck_div periods and
-every decision on |e| > 5 ps must move the word the way that reduces |e|. At tt (`signoff sim signoff/fiel.toml loop --corner tt`,
-other runs alongside) the bench took about 41 minutes: five table runs of 40-60 s each, two or three side by side;
-the settling run, 535 reference cycles, about 17 minutes; the refined word's two runs about 2.5 minutes side by side;
-the ten transistor cycles about 14 minutes, within the 25 minutes that one transistor run may take. Its decision log
-and e are plotted in docs/plots/lock_tt.png.
-
-Block figures (no row of their own):
+Block figures (no row of their own), from this issue's runs:
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| ring spread S = f(ff_cold)/f(ss_hot), band 0 fine 0 / band 15 fine 32 | 1.025 / 1.022 | | | dco bench at the three corners (`make spread`) of commit 97da8ef; not rerun with this bench, whose band 0 moved 13-19 ppm at tt |
-| R1: 1 + 32 u0 (1 + 15 s) against 1.15 S = 1.179 | 1.623 | 1.576 | 1.585 | dco bench of commit 97da8ef |
-| fine step u0 in band 0 (%) | 0.235 | 0.177 | 0.269 | dco bench |
-| fine step u in the band of 468 MHz (%) | 0.20 (band 5) | 0.159 (band 4), 0.154 (band 5) | 0.23 (band 5) | dco bench of commit 97da8ef (ss_hot); loop bench fit (tt, ff_cold: kfine / f), CI runs of commits 40f89ee and d712143 (`make test`) |
-| DCO power, band 0 fine 16 (mW) | 0.884 | 0.900 | 0.854 | dco bench |
-| ib_dco (uA) | 50.04 | 61.33 | 44.37 | bias bench |
-| ib_dco shift for VDD 1.14 -> 1.20 V (%, R3) | 0.136 | 0.154 | 0.125 | bias bench |
-| bias power (uW, with ib_dco's 50 uA from vdco) | 80.2 | 93.3 | 74.9 | bias bench |
-| bias start-up from a 1 us VDD ramp (us from the ramp's start) | 1.07 | 1.39 | 1.01 | bias bench |
-| PFD: 1 ps decided within (ns) | 0.422 | 0.611 | 0.288 | pfd bench, nominal (`--samples 0`) |
-| PFD power at 26 MHz (uW) | 8.46 | 7.52 | 9.58 | pfd bench, nominal |
-| divider: N = 16, 17, 18 exact, 600 MHz | yes | yes | yes | div bench |
-| divider power at 468 MHz, N = 18 (uW) | 40.0 | 36.2 | 45.1 | div bench |
-| buffer duty at 468 MHz (%) | 49.71 | 49.55 | 49.92 | buf bench |
-| buffer power with 1 pF at 468 MHz (mW) | 0.831 | 0.747 | 0.921 | buf bench |
+| R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.598 | 1.610 | 1.558 | dco bench; fast-hot 1.490 (unmet, R21), slow-cold 1.684 |
+| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.222 / 1.148 | 0.182 / 0.859 | 0.266 / 1.508 | dco bench |
+| DCO power, band 0 fine 16 (mW) | 0.805 | 0.727 | 0.894 | dco bench |
+| VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.069 / +0.069 / +0.068 (band 8) | +0.083 / +0.090 / +0.086 | +0.060 / +0.068 / +0.074 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split (band of 468 MHz) |
+| drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 | 98 | 235 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split |
+| ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench |
+| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot) / the ring alone | -91.7 / -101.1 | -93.0 / -101.0 | -91.7 / -101.7 | model bench (tt this circuit; ss_hot, ff_cold the DCO before its last edits) |
+| kib (MHz/uA) / kvdco (MHz/V) at the locked code | 6.34 / 75.7 | 5.16 / 191.5 | 6.46 / 69.5 | model bench, as above |
+| PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` |
+| divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench |
+| buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO) |
 
-The bias, div and buf figures and the pfd bench's nominal figures above come from the runs of commit 97da8ef and
-before; those blocks and benches are unchanged here and were not rerun (the pfd bench's 30 samples ran in both CI
-runs: sigma 1.95 ps).
+The crossings of the block benches (issue B, part 8) are in docs/review.md.
 
-The dco bench's frequencies are 20 periods after the ring's 10th: they read about 0.15 % above its settled
-frequency (569.61 against 568.76 MHz, band 0 at tt), since the ring settles over about 30 periods after its kick; the
-loop bench's refined word measures from the 34th period.
+The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
+corner: held-code runs of the whole transistor circuit pick the band and fit the band's period against the fine code
+(T/50); the detector's zero is measured and the model's recovery after 1 ns on that fit sets the settling run's
+length after the step (R20); the settling run takes the fit as a phase-domain DCO and divider
+(spice/behav/fiel_dco_div_phase.spice), the detector on transistors and the logic in d_cosim (sign and fb sampled
+on clk_acc's falling edge, R13), from e0 = 300 ps through 64 held cycles and a 1 ns step; two held runs at T/200
+refine its word, and ten reference cycles run with every block on transistors from that word, the code lines
+through kit inverters (R16): every feedback period must count 18 ck_div periods and every decision on |e| > 5 ps
+must move the word the way that reduces |e|. At tt with this issue's logic (a copy of the project with the
+circuit before the DCO and BIAS repairs, `python -m fiel.bench loop --corner tt`): lock spread 42.4 ps, spe 3.2 ps,
+recovery 8.65 us against the model's 8.38 us on the same fit; the ten transistor cycles with no count or sign error
+(7 decisions judged, e from -10 to -68 ps), power 1.7845 mW, 23.5 minutes for the ten cycles on a machine at load 9.
 
-Tracking gains (design review R8, rtl/fiel_pi.sv): beta = 4/64 fine unit a decision, alpha = 1/256 (beta/16);
-acquisition beta = 32/64, alpha = 2/64. With the DCO's 0.943 MHz a fine unit in band 5 at tt (the CI runs' loop bench
-fit), beta moves the feedback edge by 4/64 x 0.943 MHz / 468 MHz x 38.5 ns = 4.8 ps a reference cycle.
+The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
+the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
+charge kicks, .noise at 16 phases of the cycle (Hajimiri's relations), the detector's zero and resolution, the
+divider's delay, the sensitivities to vdco and ib_dco and BIAS's noise; then the loop model (fiel/model/loop.py,
+bit-true with the RTL through fiel/model/logic.py) gives jitter (each source's share, worst of the 64 fractions),
+spur, lock time from cold start, bandwidth and recovery. `make spur-sweep` writes docs/spur_sweep.md (PRNG weight
+chosen there: 2), and `python -m fiel.model.spur_sweep --jitter-repairs` prints the candidate repairs of the
+near-integer jitter. The logic bench (`python -m fiel.bench logic`) runs cocotb 2 on Icarus around the model: 29
+cases (cold starts at N = 16-18 on each corner's table, targets outside every band and on every band edge, a drift
+out of a band and back, 2-12 % frequency errors with a slipping detector, the RTL's and the model's lock flags,
+the PRNG's spectrum at small fractions, R2, reset with no unknown output), about 6 minutes, `failures = N`.
 
-Before the two-run form, the loop was closed on the behavioural stand-ins of spice/behav/ and the blocks swapped in
-one at a time (`make behav` of commit 97da8ef, tt): it locked with none, bias, and bias + buffer on transistors (spe
-9.1-9.5 ps, recovery 7.3-8.1 us); with the divider and the detector on transistors the decks did not finish (over 70
-minutes of CPU a deck), which led to the two runs (design review R11).
+Tracking gains (design review R8, rtl/fiel_pkg.sv): beta = 4/64 fine unit a decision, alpha = 1/256; acquisition
+beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pulls the phase in (R22).
 
-Simulation time, as seen: the CI run of commit d712143 (`bash .ci/run` on a clean clone, HOME empty, 8 cores) took
-37 minutes: pytest 56 s, the spec check 2165 s (36 minutes), ending SIGNOFF OPEN with every miss on signoff/pending;
-that of commit 40f89ee took 41 minutes. Within it the loop bench ran its three corners side by side with the dco
-bench (five decks, 7-9 minutes each) and the pfd bench (30 samples, about 3.5 minutes each, several at a time); the
-settling run took 15-20 minutes a corner and the ten transistor cycles 14-17. The loop rows' figures above are those
-of both runs, which agree; at ff_cold the run of 40f89ee refined the word from a held run that read 5 % low
-(docs/failures.md), which d712143 caught against its fit and ran again with the kick reversed (469.05 MHz, word
-19.985).
+### Registers (rtl/fiel_regs.sv; bus on clk_ref: a write at the edge with reg_wr high, read data one cycle after reg_addr)
+
+| addr | register | fields (reset) |
+|---|---|---|
+| 0 | CTRL rw | [0] en (0); [1] dither_en (1); [2] prng_en (1); [7:4] p (2), N = 16 + p |
+| 1 | GAIN rw | [7:0] tracking beta in 2^-6 units (4); [15:8] tracking alpha in 2^-8 units (1); applied at the next gear change |
+| 2 | STATUS ro | [0] lock; [1] fail; [2] search_fail; [3] hop_fail; [4] wdog_fail; [7:5] state (0 idle ... 5 tracking, 6 fail); [11:8] band |
+| 3 | INTEG ro | [12:0] loop integral, 2^-8 units |
+| 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
+| 5 | COUNT ro | [11:0] the last count |
+
+Simulation time: see below, from the CI run.
 
 ## Set-up and use
 
@@ -120,8 +124,8 @@ d_cosim, Icarus Verilog, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and `s
     make test     # pytest, then `signoff run signoff/fiel.toml`, then prints signoff/pending
 
 `make` takes about 45 minutes (the loop bench at tt, then the dco bench at tt). `make help` lists the rest: `make sim
-BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the dco bench at the three corners and
-prints the ring spread S (design review R1); `make tables` re-sweeps the device tables.
+BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the dco bench at the three corners and both crossings and
+prints S' and both sides of R >= 1.15 S' (design review R1, R21); `make spur-sweep` writes docs/spur_sweep.md; `make tables` re-sweeps the device tables.
 
 **`signoff` is a tool the project needs**: it is the project's sign-off, on the PATH of the project's machines. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
@@ -134,10 +138,10 @@ empty.
 |---|---|
 | spice/fiel_*.spice | the blocks, one a file, sizes with their reasons; spice/fiel_pll.spice wires them (not a sign-off cell) |
 | spice/behav/ | behavioural stand-ins with the blocks' ports (the loop closed on them first), and the phase-domain DCO and divider of the loop bench's settling run |
-| rtl/ | the loop's logic in the clk_acc domain: fiel_pi, fiel_acc, fiel_prng, fiel_fine_decode, fiel_sync, fiel_loop |
-| benches/ | ngspice decks of the sign-off benches (dco, pfd, bias, div, buf); benches/cosim/ the logic's d_cosim wrapper |
-| fiel/ | Python: raw files, edges and phase error, corners, the loop bench (`python -m fiel.bench loop`), plots |
+| rtl/ | the logic: fiel_ctrl (top, two clock domains), fiel_seq, fiel_band_search, fiel_count, fiel_hop, fiel_lock, fiel_regs, fiel_loop (PI, accumulator, PRNG, decode), fiel_sync, fiel_rst_sync; the constants in fiel_pkg.sv, read by the model too |
+| benches/ | ngspice decks of the sign-off benches (dco, dco_supply, pfd, bias, div, buf); benches/cosim/ the logic's d_cosim wrapper; benches/logic/ the cocotb cases |
+| fiel/ | Python: raw files, edges and phase error, corners, the command benches (`python -m fiel.bench loop|model|logic`), plots; fiel/model/ the loop model, its bit-true logic and its block measurements |
 | char/ | gm/ID and inverter-delay tables of sg13_lv_nmos/pmos at three corners, with their generator |
 | signoff/ | fiel.toml (cells, benches), the locked fiel.limits.toml, and pending (what is not met or not built) |
 | docs/ | review.md (design-review findings and their tests), failures.md, plots/ |
-| tests/ | pytest: measurement code, the loop bench's arithmetic, RTL cases (R2, R7, PRNG, PI, decode) |
+| tests/ | pytest: measurement code, the loop bench's arithmetic, the model, RTL cases under Verilator (R2, R7, R13, R14, PRNG, PI, decode, the whole logic in a behavioural loop) and the RTL against its Python twin; tests/faults/ the planned faults' patches |

@@ -98,6 +98,15 @@ and a miss is run again with the kick reversed.
 settled there) and a differential kick on the ring; the run then reads 453.6 MHz from its second period, as the dco
 bench's table has it.
 
+**With the temperature-flat BIAS the loop bench's held runs at ff_cold read the ring before it settled.** Symptom:
+band 6 at fine 16 read 458 MHz and at fine 32 462 MHz (the table not monotonic); over the run fine 16 went from 832 MHz
+at period 2 to 449 MHz from period 25 (`python -m fiel.bench` held runs at ff_cold, by hand). Cause: the whole
+circuit's operating point failed (gmin and source stepping) and its transient form started BIAS far from its state;
+the new Vgs loop (1 pF dominant pole) then settled over tens of periods. Fix, first part: BIAS's nodes held at its
+own operating point through the run's operating point (fiel/model/measure.py bias_start), as in the dco and model
+benches; the operating point still falls to its transient form there, and the ring then reads within about 0.3 %
+from period 20 (band 0 and 15 at fine 16, ff_cold). Open: bench/held_start in signoff/pending.
+
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
 **Start-up stuck, core at 1.2 uA (tt).** Cause: a cascode-bias device's drain went to a dead node, so the PMOS
@@ -169,6 +178,17 @@ re-enters the boosted gear.
 **W = 56 reference cycles gave 0.223 % a count at N = 16 and 17** (floor(N/2) = 8), over the 0.2 % of R6. Fix:
 SEARCH_W = 63 (0.198 %; 0.176 % at N = 18).
 
+**After a band hop, the loop did not relock within 60 us** (logic bench case band_hop_drift_500ppm_us, PRNG_WEIGHT
+= 2, `signoff sim signoff/fiel.toml logic --corner tt`; marginal at earlier RTL too). Cause: the hop preset the new
+band's fine word at its centre (16.0), 3-4 units from the word; the boosted gear's integral slewed past it, the phase
+error swept +-15..19 ns (cycle slips) and the loop went acquisition -> tracking -> loss of lock for 60 us and more.
+Fix: a hop measures the new band as the search measures its result (counts at fine 8 and 24, the preset from
+them; 169 reference cycles, 6.5 us), then the boosted gear with pull-in, acquisition, tracking: relock 19.8 / 15.7 us
+after a 500 ppm/us drift out and back, 6.6 / 7.1 us at 200 ppm/us.
+
+**The logic bench's own bug: a case that failed part-way left its DCO driver running into the next case**, which
+gave false R2 failures. Fix: each case stops every driver, clock and monitor it started.
+
 ### Loop model (fiel/model/)
 
 **PRNG weight 4 raised the closed-loop spur to -34.3 dBc** (ff_cold, fraction 0, 2.06 MHz = 5 x 52 MHz / 126, on the
@@ -184,6 +204,15 @@ unit hops between near 0 and near 1 (the bang-bang steps and the PRNG carry it a
 u T_acc = 38 ps with a broad spectrum; the dither budget of 9 ps assumed an error spread evenly over the unit.
 Gains do not mend it (beta 2 or 8 worse); the proportional path on its own DCO element gave 18 ps at fraction 0 but
 16.8 at fraction 4. Open: see signoff/pending `fiel:spec:jitter`. Run: `python -m fiel.model.loop --test-corner tt`.
+
+**The model's starting phase was offset by the divider delay** (recovery_s "did not recover within 4000 cycles" on
+the tt measurements). Cause: the model started the DCO edge at e0, so e[0] = e0 + t_div = 1.1 ns. Fix: x0 = e0 - t_div
+(9.68 us at tt).
+
+**The model's clk_acc halves were 9/9 DCO cycles against the divider's 8/10.** Fix: 8 and N - 8 in the model's
+cold start and jitter (the loop bench's own phase-domain divider keeps 9/9, and so does the model of its settling
+run). Effect at tt: the jitter at fraction 32/64 15.3 -> 16.4 ps, the bandwidth at the locked word 4.28 -> 2.12 MHz
+(test noise, weight 1).
 
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
@@ -274,6 +303,54 @@ ff_cold; the rest of the spread is the machine's load (ff_cold ran beside six ot
 of 8 minutes fails at ff_cold and the slow-cold crossing on a loaded machine; what is left is 31 periods at T/50 for
 38 codes through 156 PSP instances, about 4 Newton iterations a step. Runs: `signoff sim signoff/fiel.toml dco
 --corner tt` (and ss_hot, ff_cold, with -j 3) and the two crossing commands above.
+
+### DCO and BIAS repairs of issue B (R12, R15, R16, R21)
+
+**A starve from rsil spread the ring over the corners.** BIAS's R1 in rsil gave a current flat in temperature, but
+43.9 uA at ss_hot against 64.1 at ff_cold: S' about 1.47 and f_lo(15) at ff_cold about 460 MHz, against 416. Cause:
+rsil's +-14 % corners on top of the transistors. Fix: ib_dco = 4 copies of the PTAT core plus 10 copies of a new
+Vgs loop, both over rppd: flat in temperature (46.9 / 46.5 / 47.8 uA at -40 / 27 / 125 C, tt) and 45.7-48.0 uA over
+the corners (bias bench runs at tt, ss_hot, ff_cold).
+
+**The Vgs loop oscillated** (cv swinging 0.02-0.46 V, start-up 4 us, shift 4.5 %, bias bench at tt). Cause: no
+dominant pole. Fix: a 1 pF PMOS gate capacitor on bv.
+
+**The Vgs loop's copy with a cascoded MV2 held 0.10 V at ss, -40 C** and the VDD-step shift was 0.47 %. Fix: the
+copy taken from the resistor's current (MV3 = MV1), MV2 without a cascode.
+
+**The Vgs loop's start-up stuck at ss, -40 C** (cv 0.065 V, ib_dco 72 uA, shift 2.8 %) with MS7 0.5 x 1 um. Fix:
+MS7 0.15 x 2 um.
+
+**band_overlap 0.238 at ss_hot with the gates on vdco** (the 1.97 um unit; `signoff sim signoff/fiel.toml dco
+--corner ss_hot`). Cause: a gate at vdco inverts the unit over less of the ring's swing than at VDD. Fix: a 2.4 um
+fine unit: overlap 0.385 at ss_hot.
+
+**The dco bench read 1 % fast** (586.9 MHz over rises 7-12 against 577.0 settled, tt). Cause: vr falling from vdco
+at the start kicked the head's 4 pF gate. Fix: vr starts at its running mean (measured once at band 0, fine 0).
+
+**The range rows' run at the slow-cold crossing was void.** Symptom: the deck ran the whole table (f_max 502.25 MHz)
+but its later operating point for the VDD step at 1.20 V fell into the bias's zero-current state and a failed
+transient operating point; any ngspice error voids the run. Fix: the VDD step and the drift moved to their own
+deck, benches/dco_supply.sp (no row, the three corners), so the range deck runs the table alone at every corner and
+crossing. Runs: `signoff sim signoff/fiel.toml dco --corner ss_hot --at temp=-40`, before and after.
+
+**R21 missed at fast-hot:** R = 1.490 against 1.15 S' = 1.514 (S' = 1.316, band 15 fine 0, fast-hot over slow-cold;
+`make spread` over the five runs). Open (attempt 1): a 2.7 um fine unit would raise u0 at the fast corners (about
+0.29 % at ff_cold) and bring the slow-cold coarse step back under 0.65; not run.
+
+**BIAS has two operating points at tt** (xbias.n1 0.150 V or 0.153 V; the ring at band 6 fine 9 ran 440.8 or
+469.0 MHz; two identical ISF decks landed one in each). Fix: every DCO run of the model bench holds BIAS at its own
+operating point, as the dco bench does.
+
+**Bias flicker breaks the loop.** Symptom: the model bench at tt (`python -m fiel.bench model --corner tt`,
+build/bench/model-final-tt) gives jitter 1491 ps and no lock; by hand at ss_hot and ff_cold the model does not lock
+either. Cause: BIAS's ib_dco flicker (1.43e-16 A^2 at tt, S_I = K/f) and the DCO's own diode (XMB, 25 um^2 into a 17:1
+mirror; 1.09e-17 A^2 referred to ib_dco) reach f through kib = 6.3 MHz/uA (d ln f / d ln I about 0.6): the DCO's
+L(1 MHz) is -91.7 dBc/Hz at tt and -93.0 at ss_hot against the architecture's -102 (the ring alone -101), and the
+frequency wander moves the phase about 24 ps rms a reference cycle against the tracking gear's 4 ps. Higher gains
+do not mend it (bias alone 1948 ps at beta/alpha 4/1, 70 ps at 16/2; the DCO alone 57 and 28 ps). Open: the starve
+path's noise must fall by about 20 dB (larger-area devices in BIAS and the DCO's mirror, a filter on the head's
+gate with a fast start, or a ring less sensitive to its current); see signoff/pending `model/bias_noise`.
 
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 
