@@ -129,8 +129,9 @@ def run_deck(text, folder, name):
 
 # ngspice's last resort for an operating point is a transient of 10 us at 100 ns steps (optran 1 1 1 100n 10u 0):
 # on the whole transistor circuit that runs for hours. Newton, gmin and source stepping stay; the transient form is
-# cut to 100 ps. Where it then fails, run_kicked tries the other kick; where it "succeeds" from a state far from the
-# ring's, the held run's reading misses the fit (FIT_AGREEMENT) and the ten cycles' count and sign checks catch it.
+# cut to 100 ps. Where it then fails, or succeeds only in that transient form (a state far from the ring's and
+# BIAS's), run_kicked runs the deck again with the other kick; a held run whose reading still misses the fit
+# (FIT_AGREEMENT) runs again the same way, and the ten cycles' count and sign checks catch the rest.
 OPTRAN = "optran 1 1 1 10p 100p 0"
 
 
@@ -139,15 +140,23 @@ def run_kicked(ctx, deck_text, folder, name):
 
     The ring's kick (outp low, outn high) is held during the operating point. At ff_cold, band 5, fine 19 (T/200)
     gmin stepping, source stepping and the transient operating point all failed with it; with the kick reversed
-    (outp high, outn low), as valid a start, source stepping converged. deck_text(ctx) makes the deck.
+    (outp high, outn low), as valid a start, source stepping converged. A run whose operating point reached only
+    its transient form is run again with the kick reversed too. deck_text(ctx) makes the deck.
     """
     try:
-        return run_deck(deck_text(ctx), folder, name)
+        run_deck(deck_text(ctx), folder, name)
     except RuntimeError as error:
         if "operating point" not in str(error) and "op failed" not in str(error):
             raise
         print(f"# {folder.name}: the operating point failed with the kick outp low; run again with it reversed")
         return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
+    if ctx.get("kick", 1) > 0 and "Transient op started" in (folder / f"{name}.log").read_text():
+        # the operating point reached only its transient form (OPTRAN), which starts BIAS and the ring far from
+        # their state: at ff_cold band 7 read 594.9 MHz at fine 32 (swinging 271-665 MHz over its periods), while
+        # with the kick reversed source stepping converged (484.4, 466.9, 450.5 MHz at fine 0, 16, 32)
+        print(f"# {folder.name}: the operating point needed its transient form; run again with the kick reversed")
+        return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
+    return folder
 
 
 def in_parallel(function, items):
@@ -251,6 +260,19 @@ def fit_band(ctx):
     for _ in range(3):
         points = [(band, n) for n in (0, 16, 32) if (band, n) not in table]
         table |= dict(zip(points, in_parallel(lambda p: held_frequency_hz(ctx, *p, STEPS_TABLE), points)))
+        if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
+            # a start that went wrong (the operating point's transient form left BIAS and the ring far from their
+            # state: ff_cold, band 7 read 488.6, 470.6 and 594.9 MHz at fine 0, 16, 32, the last swinging
+            # 271-665 MHz over its periods): the band once more with the kick reversed
+            print(f"# band {band}: the frequency does not fall with the fine code "
+                  f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz); "
+                  "run again with the kick reversed")
+            points = [(band, n) for n in (0, 16, 32)]
+            table |= dict(zip(points, in_parallel(lambda p: held_run_hz(dict(ctx, kick=-1), *p, STEPS_TABLE),
+                                                  points)))
+            if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
+                raise RuntimeError(f"band {band}: the frequency does not fall with the fine code with either kick "
+                                   f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz)")
         n = np.array([0, 16, 32], dtype=float)
         period = np.array([1 / table[(band, k)] for k in (0, 16, 32)])
         tc, tb, ta = np.polyfit(n, period, 2)

@@ -105,7 +105,12 @@ circuit's operating point failed (gmin and source stepping) and its transient fo
 the new Vgs loop (1 pF dominant pole) then settled over tens of periods. Fix, first part: BIAS's nodes held at its
 own operating point through the run's operating point (fiel/model/measure.py bias_start), as in the dco and model
 benches; the operating point still falls to its transient form there, and the ring then reads within about 0.3 %
-from period 20 (band 0 and 15 at fine 16, ff_cold). Open: bench/held_start in signoff/pending.
+from period 20 (band 0 and 15 at fine 16, ff_cold). The CI run of commit 8ab7709 then read band 7 at ff_cold as
+488.6, 470.6 and 594.9 MHz at fine 0, 16 and 32 (the last swinging 271-665 MHz over its periods: its operating point
+had again needed the transient form) and the bench stopped on the fit's negative gain. Fix, second part: a run
+whose operating point needs the transient form runs again with the kick reversed, with which source stepping
+converges there (484.4, 466.9, 450.5 MHz), and a band whose frequency does not fall with the fine code runs again
+the same way. Open: bench/held_start in signoff/pending.
 
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
