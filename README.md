@@ -49,10 +49,10 @@ loads, not yet drawn. The verdict is that of `make test`: SIGNOFF OPEN, every mi
 | static_phase_error -80..80 ps | see CI | | | loop bench, settling run (detector on transistors) | CI |
 | recovery_agreement <= 20 % | see CI | | | loop bench: the settling run's recovery against the model's on the same fit | CI |
 | power <= 70 mW (tt; stretch 40) | see CI | | | loop bench, ten cycles on transistors (every block, buffer with 1 pF) | CI |
-| jitter <= 15 ps rms (stretch 12) | 1491 | (1240) | (1078) | model bench (tt, this circuit; ss_hot and ff_cold by hand on the DCO before its last edits) | unmet: bias flicker (signoff/pending) |
-| spur <= -35 dBc | -2.4 | (-3.2) | (-4.4) | model bench, as above | unmet, same cause |
-| lock_time <= 40 us | no lock (> 76.9) | (no lock) | (no lock) | model bench, as above; without noise 31.0-33.8 us | unmet, same cause |
-| bandwidth <= 2.6 MHz | 0.91 (peaking 47 dB) | (0.83, 42 dB) | (0.98, 36 dB) | model bench, as above | met in figure; a loop swamped by noise |
+| jitter <= 15 ps rms (stretch 12) | 1308 | 1328 | 1058 | model bench, CI run of commit 8ab7709 (stopped before its end, the model's figures complete) | unmet: bias flicker (signoff/pending) |
+| spur <= -35 dBc | -3.5 | -4.1 | -4.5 | model bench, as above | unmet, same cause |
+| lock_time <= 40 us | no lock (> 76.9) | no lock | no lock | model bench, as above; without noise 31.0-33.8 us | unmet, same cause |
+| bandwidth <= 2.6 MHz | 0.495 | 0.909 | 0.465 | model bench, as above | met in figure, but from a loop swamped by noise (peaking 36-47 dB in the runs by hand) |
 | logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
