@@ -146,9 +146,12 @@ def run_kicked(ctx, deck_text, folder, name):
     try:
         run_deck(deck_text(ctx), folder, name)
     except RuntimeError as error:
-        if "operating point" not in str(error) and "op failed" not in str(error):
+        # an operating point that failed, or a transient aborted after the operating point's transient form
+        # (ff_cold, the ten cycles: "Too many iterations without convergence", run aborted)
+        if not any(key in str(error) for key in ("operating point", "op failed", "aborted")):
             raise
-        print(f"# {folder.name}: the operating point failed with the kick outp low; run again with it reversed")
+        print(f"# {folder.name}: the run failed with the kick outp low ({str(error)[-80:]}); run again with it "
+              "reversed")
         return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
     if ctx.get("kick", 1) > 0 and "Transient op started" in (folder / f"{name}.log").read_text():
         # the operating point reached only its transient form (OPTRAN), which starts BIAS and the ring far from
