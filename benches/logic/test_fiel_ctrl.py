@@ -45,8 +45,9 @@ def ctrl_word(n, en=1, dither=1, prng=1):
     return en | dither << 1 | prng << 2 | (n - 16) << 4
 
 
-async def start_top(dut, h):
-    """Reset with the clocks running: clk_ref from a multiple of T_REF_FS, the DCO from the top's codes."""
+async def clocks_in_reset(dut, h):
+    """Reset held, the bus idle, and the clocks started: clk_ref from a multiple of T_REF_FS, the DCO from the
+    top's codes."""
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wr.value = 0
@@ -57,6 +58,11 @@ async def start_top(dut, h):
     h.clock.start(start_high=True)
     h.k_ref = get_sim_time("fs") // T_REF_FS
     h.task = cocotb.start_soon(dco_driver(h, get_sim_time("fs") + T_REF_FS // 3))
+
+
+async def start_top(dut, h):
+    """Reset with the clocks running, the monitor on, then reset released."""
+    await clocks_in_reset(dut, h)
     h.monitor = cocotb.start_soon(monitor(dut, h))
     await h.wait_fs(4 * T_REF_FS)
     dut.rst_n.value = 1
@@ -151,16 +157,7 @@ async def reset_no_unknown(dut):
                 if not v.is_resolvable:
                     bad.append(f"{name} {v} at {get_sim_time('ns'):.1f} ns")
 
-    dut.rst_n.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wr.value = 0
-    dut.reg_wdata.value = 0
-    now = get_sim_time("fs")
-    await Timer((now // T_REF_FS + 1) * T_REF_FS - now, "fs")
-    h.clock = Clock(dut.clk_ref, T_REF_FS, unit="fs")
-    h.clock.start(start_high=True)
-    h.k_ref = get_sim_time("fs") // T_REF_FS
-    h.task = cocotb.start_soon(dco_driver(h, get_sim_time("fs") + T_REF_FS // 3))
+    await clocks_in_reset(dut, h)
     await watch(12)                                       # in reset, clocks running
     dut.rst_n.value = 1
     await watch(150)                                      # released, idle
