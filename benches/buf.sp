@@ -126,6 +126,17 @@ Vdith dith_b 0 {vdd}
 .ic v(xbias.x)={1e-6*s_x} v(ib_dco)={1e-6*s_ibd}
 .nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
 .nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0 v(xdco.vr)={0.92*vdco}
+* the DCO's head-gate filter (fiel_dco: RF, CF): its node hg has RF as its only DC path. Guessed at the diode's
+* voltage, with ib_dco, for the first operating point (left to Newton from 0 V it failed at the slow-cold crossing,
+* gmin and source stepping both); the one-shot's node t held at 0 as at power-up, so the bypass joins hg to the
+* diode through each run (with it off, vr's fall at the ring's start kicks hg through the head's gate-drain
+* capacitance and CF holds the kick for 30 us: 4 % fast at tt, band 8, fine 16). No DC current flows in the filter.
+.nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
+* rshunt: 1 TOhm from every node to ground gives the filter's node, the one-shot's and the divider's dynamic nodes
+* a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
+* slow-cold crossing with the guesses above as well
+.options rshunt=1e12
+.ic v(xdco.t)=0
 * the buffer with outp low: ck_out and ck_div low
 .ic v(xbuf.xn)={vdco} v(xbuf.xp)=0 v(xbuf.yp)=0 v(xbuf.yn)={vdd} v(xbuf.a)={vdd} v(ck_out)=0 v(ck_div)=0
 * the divider cell with ckin low (its dynamic nodes get their DC path from the hold)

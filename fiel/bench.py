@@ -135,31 +135,44 @@ def run_deck(text, folder, name):
 OPTRAN = "optran 1 1 1 10p 100p 0"
 
 
-def run_kicked(ctx, deck_text, folder, name):
-    """Run a deck of the whole transistor circuit; if its operating point fails, once more with the kick reversed.
+def run_kicked(ctx, deck_text, folder, name, transient_op_ok=False):
+    """Run a deck of the whole transistor circuit from the corner's kick; on a failed start, once more reversed.
 
-    The ring's kick (outp low, outn high) is held during the operating point. At ff_cold, band 5, fine 19 (T/200)
-    gmin stepping, source stepping and the transient operating point all failed with it; with the kick reversed
-    (outp high, outn low), as valid a start, source stepping converged. A run whose operating point reached only
-    its transient form is run again with the kick reversed too. deck_text(ctx) makes the deck.
+    The ring's kick (outp low, outn high, or reversed) is held during the operating point. At ff_cold, band 5,
+    fine 19 (T/200) gmin stepping, source stepping and the transient operating point all failed with outp low;
+    with the kick reversed, as valid a start, source stepping converged. A run whose operating point failed, whose
+    transient aborted, or whose operating point reached only its transient form is run again with the other kick,
+    and the corner keeps that kick for its later runs (ctx["start"]), so that the ten transistor cycles at ff_cold
+    start from the kick that converged in the held runs before them. deck_text(ctx) makes the deck.
+    transient_op_ok: a run whose operating point reached only its transient form is kept (the ten cycles, whose
+    count and sign checks judge the run: at ff_cold their operating point took its transient form with either
+    kick, and the run with the kick reversed doubled the bench's longest run for nothing).
     """
+    start = ctx.get("start", {"kick": 1})      # the model bench's runs keep no kick between runs
+    kick = start["kick"]
     try:
-        run_deck(deck_text(ctx), folder, name)
+        run_deck(deck_text(dict(ctx, kick=kick)), folder, name)
+        if transient_op_ok or "Transient op started" not in (folder / f"{name}.log").read_text():
+            return folder, kick
+        # the operating point reached only its transient form (OPTRAN), which starts BIAS and the ring far from
+        # their state: at ff_cold band 7 read 594.9 MHz at fine 32 (swinging 271-665 MHz over its periods), while
+        # with the kick reversed source stepping converged (484.4, 466.9, 450.5 MHz at fine 0, 16, 32)
+        reason = "the operating point needed its transient form"
     except RuntimeError as error:
         # an operating point that failed, or a transient aborted after the operating point's transient form
         # (ff_cold, the ten cycles: "Too many iterations without convergence", run aborted)
         if not any(key in str(error) for key in ("operating point", "op failed", "aborted")):
             raise
-        print(f"# {folder.name}: the run failed with the kick outp low ({str(error)[-80:]}); run again with it "
-              "reversed")
-        return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
-    if ctx.get("kick", 1) > 0 and "Transient op started" in (folder / f"{name}.log").read_text():
-        # the operating point reached only its transient form (OPTRAN), which starts BIAS and the ring far from
-        # their state: at ff_cold band 7 read 594.9 MHz at fine 32 (swinging 271-665 MHz over its periods), while
-        # with the kick reversed source stepping converged (484.4, 466.9, 450.5 MHz at fine 0, 16, 32)
-        print(f"# {folder.name}: the operating point needed its transient form; run again with the kick reversed")
-        return run_deck(deck_text(dict(ctx, kick=-1)), folder, name)
-    return folder
+        reason = f"the run failed ({str(error)[-80:]})"
+    print(f"# {folder.name}: {reason} with the kick outp {'low' if kick > 0 else 'high'}; run again with it "
+          "reversed, and keep that kick at this corner")
+    start["kick"] = -kick
+    return run_deck(deck_text(dict(ctx, kick=-kick)), folder, name), -kick
+
+
+def reverse_kick(ctx, kick):
+    """A run from this kick started wrong: the corner's later runs start from the other one."""
+    ctx["start"]["kick"] = -kick
 
 
 def in_parallel(function, items):
@@ -169,6 +182,11 @@ def in_parallel(function, items):
 
 
 # ---- the whole transistor circuit ------------------------------------------------------------------------------
+
+def head_gate_nodesets(ctx, path, ibias_net):
+    from fiel.model import dco_runs      # imports this module: imported here
+    return dco_runs.head_gate_nodesets(ctx, path, ibias_net)
+
 
 def circuit_lines(ctx, held=None):
     """The top and its supplies; codes either held by sources (band, units on) or driven by the logic."""
@@ -188,6 +206,7 @@ def circuit_lines(ctx, held=None):
         "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and BIAS",
         "* started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
         *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items()),
+        *head_gate_nodesets(ctx, "xpll.xdco.", "xpll.ib_dco"),
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
         "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
@@ -222,12 +241,13 @@ def held_frequency_hz(ctx, band, units, steps, expect_hz=None):
     """The ring's frequency at one held code. With expect_hz (the fit's value at this code), a reading more than
     FIT_AGREEMENT from it is taken as a failed start and run again with the kick reversed; a second miss raises.
     """
-    f_hz = held_run_hz(ctx, band, units, steps)
+    f_hz, kick = held_run_hz(ctx, band, units, steps)
     if expect_hz is None or abs(f_hz / expect_hz - 1) <= FIT_AGREEMENT:
         return f_hz
     print(f"# held run band {band}, fine {units}: {f_hz / 1e6:.3f} MHz against the fit's {expect_hz / 1e6:.3f}; "
           "run again with the kick reversed")
-    f_hz = held_run_hz(dict(ctx, kick=-1), band, units, steps)
+    reverse_kick(ctx, kick)
+    f_hz, _ = held_run_hz(ctx, band, units, steps)
     if abs(f_hz / expect_hz - 1) > FIT_AGREEMENT:
         raise RuntimeError(f"band {band}, fine {units} read {f_hz / 1e6:.3f} MHz with either kick, against the "
                            f"fit's {expect_hz / 1e6:.3f} MHz")
@@ -238,13 +258,13 @@ def held_run_hz(ctx, band, units, steps):
     folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
     skip, count = periods = FINE_PERIODS if steps == STEPS_FINE else TABLE_PERIODS
     bounds = F_FINE_HZ if steps == STEPS_FINE else F_TABLE_HZ
-    run_kicked(ctx, lambda c: held_deck(c, band, units, steps, periods, bounds), folder, "held")
+    _, kick = run_kicked(ctx, lambda c: held_deck(c, band, units, steps, periods, bounds), folder, "held")
     t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
     if len(rises) < skip + count + 1:
         raise RuntimeError(f"{folder}: {len(rises)} ring periods, {skip + count + 1} needed")
     span = rises[skip:skip + count + 1]
-    return count / (span[-1] - span[0])
+    return count / (span[-1] - span[0]), kick
 
 
 def fit_band(ctx):
@@ -271,8 +291,8 @@ def fit_band(ctx):
                   f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz); "
                   "run again with the kick reversed")
             points = [(band, n) for n in (0, 16, 32)]
-            table |= dict(zip(points, in_parallel(lambda p: held_run_hz(dict(ctx, kick=-1), *p, STEPS_TABLE),
-                                                  points)))
+            reverse_kick(ctx, ctx["start"]["kick"])
+            table |= dict(zip(points, in_parallel(lambda p: held_run_hz(ctx, *p, STEPS_TABLE)[0], points)))
             if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
                 raise RuntimeError(f"band {band}: the frequency does not fall with the fine code with either kick "
                                    f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz)")
@@ -509,7 +529,10 @@ def decision_edges(t_dec, t_fb):
 
 
 def ten_cycles(ctx, vvp, band, word):
-    folder = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word), ctx["dir"] / "ten", "ten")
+    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word), ctx["dir"] / "ten", "ten",
+                           transient_op_ok=True)
+    if "Transient op started" in (folder / "ten.log").read_text():
+        print("# ten: the operating point took its transient form (kept: the count and sign checks judge the run)")
     vdd = ctx["vdd"]
     t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)"])
     t_ref_edges = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
@@ -564,7 +587,7 @@ def with_bias_start(ctx):
 
 def loop(ctx):
     from fiel.model import loop as model, measure     # the loop model and its detector measurement
-    ctx = with_bias_start(ctx)
+    ctx = dict(with_bias_start(ctx), start={"kick": 1})   # the ring's kick, kept per corner (run_kicked)
     with ThreadPoolExecutor(1) as pool:                # the detector's zero, beside the held-code runs
         pfd_job = pool.submit(measure.measure_pfd, ctx)
         band, fit, word_fit, table = fit_band(ctx)

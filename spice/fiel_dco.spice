@@ -8,7 +8,8 @@
 * gates directly (VDD levels): a switch's on-resistance is all that VDD moves there.
 * outp/outn = a3/b3, two stages after the tuned pair, so the buffer sees steep edges.
 * The ring runs on vr, the drain of a PMOS head mirrored 17:1 from the diode XMB (vdco -> ibias; BIAS sinks
-* about 47 uA from ibias, flat in temperature to +-2 %: see fiel_bias). Starve level and temperature (R15), from
+* about 47 uA from ibias, flat in temperature to +-2 %: see fiel_bias), through a low-pass of about 5 kHz on the
+* head's gate (RF, CF) that keeps the starve path's flicker out of f; a one-shot bypasses it at start-up. Starve level and temperature (R15), from
 * exploration runs of this ring alone on an ideal current, gates at vdco: d ln f / d ln I = 0.63 (tt, band 8,
 * code 16, 50 -> 60 uA); at a fixed current the ring moves by -186 / -67 / +31 ppm/K at band 0 code 0 / band 8
 * code 16 / band 15 code 32 (tt, -40 .. 125 C), and by 1.12 from ss to ff (27 C, band 0). With BIAS's first
@@ -25,7 +26,42 @@
 XMB ibias ibias vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10
 * XMH: 17 x XMB, about 0.79 mA at tt (BIAS's 46.5 uA); DCO 0.80 mW at tt, 0.71-0.89 mW over the corners and
 * crossings (band 0 fine 16, dco bench runs)
-XMH vr ibias vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10 m=17
+XMH vr hg vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10 m=17
+* --- the head's gate filter: BIAS's ib_dco and the diode carry flicker into f through d ln f / d ln I = 0.6: about
+* -81 dBc/Hz at 1 MHz unfiltered, a frequency wander the bang-bang loop could not track (the model's jitter 1.3 ns,
+* no lock: model bench at tt). RF and CF low-pass the head's gate at 5.3 / 5.5 / 5.6 kHz (tt / ss_hot / ff_cold, measured by the model bench); what passes is the head's own
+* flicker (17 x the diode's area) and RF's thermal noise, filtered to the same corner. No DC current flows in RF
+* but CF's gate leakage: the head's gate sits within a few mV of the diode's voltage. Sized in the model on the
+* tt measurements (attempt 3 of the jitter row, docs/failures.md): CF of 1280 um^2 (corner 12.4 kHz, measured)
+* left the starve path 9.2 ps of the jitter, three times that 2.8 ps against the budget's 4 for bias and supply;
+* the model bench on this circuit gives 3.7 / 2.3 / 3.8 ps (tt / ss_hot / ff_cold). ---
+* RF: 800 kOhm of rhigh (1360 Ohm/sq, -2300 ppm/K; it carries no current, so no flicker), 0.5 x 270 um
+XRF ibias hg vss rhigh w=0.5u l=270u
+* CF: PMOS gate to vdco (the head's gate is referred to vdco, so the rail's noise stays common to both): 12 x 40 x
+* 8 um, about 33 pF at vsg 0.45 V (8.5 fF/um^2, an .ac run at tt), gate leakage about 3 nA there (some 2.4 mV
+* across RF: the head's current about 3 % under the mirror's ratio at tt)
+XCF vdco hg vdco vdco sg13_lv_pmos w=40u l=8u m=12
+* --- fast start: a one-shot bypasses RF from power-up until the bias current has flowed for several us (through
+* the vdco ramp, BIAS's settling and into the band search, where the bypass does no harm; it must end before the
+* tracking gear, some 20 us in), so that the head's gate follows the diode instead of RF CF's time constant (some
+* 30 us). XMT1 copies the diode's current at 1/1000 (W/L 0.1 against XMB's 100) into CT, so t stays low until
+* BIAS conducts and then rises to the inverter's threshold (about 0.4 V). XMT2, gated by the diode's node, leaks
+* some 10-30 nA: when BIAS is disabled the diode's node rises, XMT2 conducts more and t falls again, so the
+* one-shot re-arms. While t is under the threshold, s is high and the transmission gate XSWN/XSWP joins ibias to
+* hg: 10 um each, about 1 kOhm together at the diode's 0.55 V, 40 ns with CF. Earlier cuts (start-up runs at tt,
+* docs/failures.md) ended the bypass before vdco was up, or left hg 11 mV over the diode through 2 um switches. ---
+XMT1 t ibias vdco vdco sg13_lv_pmos w=0.2u l=2u
+XMT2 t ibias vss vss sg13_lv_nmos w=0.15u l=80u
+* CT: PMOS in accumulation (gate t, n-well at vss), 19 x 19 um: a capacitance from 0 V up, where an NMOS gate would
+* be depleted
+XCT vss t vss vss sg13_lv_pmos w=19u l=19u
+* XMI1/XMI2: long inverter (L = 1 um) so that the slow ramp on t draws little shoot-through current
+XMI1 s t vdco vdco sg13_lv_pmos w=0.3u l=1u
+XMI2 s t vss vss sg13_lv_nmos w=0.3u l=1u
+XMI3 sb s vdco vdco sg13_lv_pmos w=0.3u l=0.13u
+XMI4 sb s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XSWN ibias s hg vss sg13_lv_nmos w=10u l=0.13u
+XSWP ibias sb hg vdco sg13_lv_pmos w=10u l=0.13u
 * --- ring: L = 0.26 um throughout, twice minimum for flicker: speed allows it (inv_delay.csv
 * ss_hot,0.95,0.26,2,4,10: 146 ps a stage unstarved; f_hi(0) = 486 MHz at ss_hot with the banks and the flat
 * starve, the slowest of the corners and crossings (dco bench runs); no headroom for extraction is kept on the

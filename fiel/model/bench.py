@@ -33,6 +33,8 @@ PRINTED = [
     ("ib_dco_ua", lambda m: m["ib_dco_a"] * 1e6, "{:.3f}"),
     ("ib_noise_white_a2hz", lambda m: m["ib_noise"][0], "{:.4e}"),
     ("ib_noise_flicker_a2", lambda m: m["ib_noise"][1], "{:.4e}"),
+    ("ib_noise_bias_flicker_a2", lambda m: m["ib_noise_bias"][1], "{:.4e}"),
+    ("bias_filter_khz", lambda m: m["bias_filter_hz"] / 1e3, "{:.3f}"),
 ]
 
 
@@ -46,6 +48,13 @@ def kfine_hz(meas):
     return (f0 - f1) / (n1 - n0)
 
 
+def starve_l_dbc(meas, f_hz):
+    """L(f) of the starve path's noise before the head, through the filter: kib^2 S_I |H|^2 / (2 f^2)."""
+    w, k = meas["ib_noise"]
+    s_f = meas["kib_hz_per_a"] ** 2 * (w + k / f_hz) / (1 + (f_hz / meas["bias_filter_hz"]) ** 2)
+    return 10 * math.log10(s_f / (2 * f_hz ** 2))
+
+
 def print_meas(meas):
     for (band, units), f in sorted(meas["table_hz"].items()):
         print(f"table_f_b{band:02d}_n{units:02d}_mhz = {f / 1e6:.4f}")
@@ -55,7 +64,8 @@ def print_meas(meas):
         print(f"{name} = {form.format(get(meas))}")
     print(f"# the architecture's DCO budget: L(1 MHz) <= -102 dBc/Hz at 468 MHz at ss_hot; here "
           f"{meas['dco_l1m_dbc']:.2f} at {meas['corner']} (ring {isf.l_dbc(*meas['dco_sphi_ring'], 1e6):.2f}, "
-          f"the DCO's head and diode {isf.l_dbc(*meas['dco_sphi_bias_path'], 1e6):.2f})")
+          f"the DCO's head {isf.l_dbc(*meas['dco_sphi_bias_path'], 1e6):.2f}); the starve path before the head "
+          f"(BIAS, the diode, the filter) through the filter: {starve_l_dbc(meas, 1e6):.2f}")
     for value, node, device in meas["flicker_top"]:
         print(f"# flicker through the ISF: {device} into {node}: h3 share {value:.3e}")
     for part, minutes in sorted(meas["minutes"].items()):

@@ -381,7 +381,8 @@ def linear_psds(meas, f_hz, bw):
         "reference": noise.reference_time_psd(f, meas["fref_hz"]) * h2,
         "detector": 2 * meas["pfd_sigma_s"] ** 2 / meas["fref_hz"] * h2 * (f_hz <= meas["fref_hz"] / 2),
         "dco": noise.dco_frequency_psd(f, f0, h2dco, h3dco) / (2 * np.pi * f) ** 2 * hp2,
-        "bias": noise.bias_frequency_psd(f, f0, meas["kib_hz_per_a"], white, flicker) / (2 * np.pi * f) ** 2 * hp2,
+        "bias": noise.bias_frequency_psd(f, f0, meas["kib_hz_per_a"], white, flicker,
+                                         meas.get("bias_filter_hz", math.inf)) / (2 * np.pi * f) ** 2 * hp2,
     } | ({} if meas.get("vdco_noise") is None else {
         "supply": noise.supply_frequency_psd(f, f0, meas["kvdco_hz_per_v"], *meas["vdco_noise"]) / (2 * np.pi * f) ** 2
         * hp2})

@@ -320,7 +320,9 @@ def isf_deck(ctx, band, units, t_fast, t_slow, kicks, scale, save_all, topo, blo
     tmax = t_fast / loop_bench.STEPS_FINE
     t_stop = kicks[-1][0] + 3 * t_slow
     lines = dco_runs.circuit(dict(ctx, tolerances=ISF_TOLERANCES))
-    lines = [l for l in lines if not l.startswith("Xdco ")] + block + [open_instance(topo)]
+    # the open copy's internal nodes are top-level ports d_NODE
+    lines = [l.replace("v(xdco.", "v(d_") if l.startswith((".nodeset", ".ic")) else l
+             for l in lines if not l.startswith("Xdco ")] + block + [open_instance(topo)]
     lines += dco_runs.code_lines(ctx["vdd"], band, [(units, False)], [0.0])
     by_node = {}
     for t, node in kicks:
@@ -481,10 +483,16 @@ def measure_noise(ctx, topo, block, band, units, tf, vf, rises, period, h_grid):
 
 
 def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
-    """BIAS's ib_dco noise with its node held at the DCO's diode voltage (v_ib, the free run's mean); then the
-    DCO's head and diode referred to a current into ib_dco (the noise input: that current, AC 1), every other node
-    of the DCO held at its cycle mean. Returns ((white, flicker) of the head and diode referred to ib_dco,
-    (white, flicker) of BIAS's ib_dco, BIAS's ib_dco in A)."""
+    """The starve path's noise: BIAS's ib_dco with its node held at the DCO's diode voltage (v_ib, the free run's
+    mean); then the DCO's own part, with a current into ib_dco as the noise input (AC 1) and every other node of the
+    DCO held at its cycle mean, except the head's gate (a filter's node between the diode and the head).
+
+    The path from ib_dco to the head's current, gain2(f) = |d i_vr / d i_in|^2, gives the filter's corner (where
+    gain2 falls to half its 1 kHz value). The devices on the path before the head (the diode, the filter's resistor,
+    capacitor and switch) are referred to ib_dco through gain2 and added to BIAS's noise: that sum passes the filter.
+    The heads' own noise is referred to ib_dco through gain2 at 1 kHz: it does not pass the filter.
+    Returns ((white, flicker) of the heads referred to ib_dco, (white, flicker) of BIAS's ib_dco and the path before
+    the head, BIAS's ib_dco in A, the filter's corner in Hz, (white, flicker) of BIAS's ib_dco alone)."""
     folder = ctx["dir"] / "noise_biasblock"
     lines = ["FIEL model bench, .noise of BIAS's ib_dco (node held at the DCO's diode voltage)",
              ctx["header"], *(f".include {p}" for p in ctx["cells"]),
@@ -504,29 +512,63 @@ def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
     if ib_a is None or not 1e-6 < ib_a < 1e-3:
         raise RuntimeError(f"BIAS's ib_dco reads {ib_a} A at the DCO's diode voltage {v_ib:.4f} V")
     f2, out2 = read_noise(folder / "noise_bias.raw")
-    ib_noise = isf.white_flicker_fit(f2, out2["onoise_spectrum"][0])
+    bias_alone = isf.white_flicker_fit(f2, out2["onoise_spectrum"][0])
 
     vr = f"d_{topo['vr']}"
-    held = {n: v for n, v in mean_v.items() if n != "ib_dco"}
+    # the ring's nodes and its rail held at their cycle means; every other node (the head's gate, the one-shot, the
+    # unit drivers) from the operating point: the one-shot then sits in its settled state, bypass off (its run
+    # started with the one-shot armed, fiel/model/dco_runs.py head_gate_nodesets)
+    ring_nodes = {top_name(n, topo) for n in topo["ring"]} | {f"d_{topo['vr']}"}
+    free = {f"d_{g}" for g in topo["head_gates"] if g != "ibias"}
+    held = {n: v for n, v in mean_v.items() if n in ring_nodes}
     extra = [f"Iin ib_dco 0 dc {ib_a:.6g} ac 1"]
+    # the filter's node starts from the diode's voltage (no DC current flows in the filter)
+    extra += [f".nodeset v({n})={v_ib:.6g}" for n in sorted(free)]
     deck = noise_deck(ctx, topo, block, [held], [vr], band, units, extra)
     deck = deck.replace(f"noise v(s_{vr}) vnin", f"noise v(s_{vr}) iin")
     folder = ctx["dir"] / "noise_bias_path"
     loop_bench.run_deck(deck, folder, "bias_path")
     f, out = read_noise(folder / f"noise_00_{vr}.raw")
     gain2 = out["onoise_spectrum"][0] / out["inoise_spectrum"][0]         # |d i_vr / d i_in|^2
-    own_devices = {h.lower() for h in topo["heads"]}
-    own_devices |= {inst.lower() for inst, (d, g, s, b), model in topo["mos"] if d == g == "ibias"}
-    own = np.zeros_like(f)
-    found = 0
-    for dev, s in device_densities(out).items():
+    heads = {h.lower() for h in topo["heads"]}
+    path_nodes = {"ibias"} | set(topo["head_gates"])
+    path = {inst.lower() for inst, nodes, model in topo["devices"]
+            if set(nodes) & path_nodes and inst.lower() not in heads and model is not None
+            and not model.lower().startswith("cparasitic")}
+    head_s, path_s = np.zeros_like(f), np.zeros_like(f)
+    found = set()
+    for dev, s in path_densities(out).items():
         parts = dev.split(".")
-        if len(parts) >= 4 and parts[2] in own_devices:
-            own += s
-            found += 1
-    if found != len(own_devices):
-        raise RuntimeError(f"bias path noise: {found} of the devices {sorted(own_devices)} in the noise output")
-    return isf.white_flicker_fit(f, own / gain2), ib_noise, ib_a
+        if len(parts) >= 4 and parts[2] in heads | path:
+            found.add(parts[2])
+            if parts[2] in heads:
+                head_s += s
+            else:
+                path_s += s
+    if found != heads | path:
+        raise RuntimeError(f"bias path noise: {sorted(found)} of the devices {sorted(heads | path)} in the noise "
+                           "output")
+    g_low = gain2[0]
+    half = np.flatnonzero(gain2 < g_low / 2)
+    if half.size == 0 or half[0] == 0:
+        raise RuntimeError(f"bias path: its gain does not fall to half within {f[-1]:.3g} Hz")
+    k = half[0]
+    corner_hz = float(np.exp(np.interp(np.log(g_low / 2), np.log(gain2[[k, k - 1]]), np.log(f[[k, k - 1]]))))
+    # the path's devices referred to ib_dco: fitted below the filter's corner x 30 (above, the held ring's nodes
+    # and the diode's own pole bend the referred density)
+    below = f <= 30 * corner_hz
+    path_w, path_k = isf.white_flicker_fit(f[below], path_s[below] / gain2[below])
+    ib_noise = (bias_alone[0] + path_w, bias_alone[1] + path_k)
+    return isf.white_flicker_fit(f, head_s / g_low), ib_noise, ib_a, corner_hz, bias_alone
+
+
+def path_densities(out):
+    """Each device's total density at the output, MOS devices and the kit's resistors (r3_cmc: names ending .nr1)."""
+    devs = device_densities(out)
+    for name, lists in out.items():
+        if name.startswith("onoise_") and name.rsplit(".", 1)[-1] == "nr1":
+            devs[name[len("onoise_"):]] = lists[0]
+    return devs
 
 
 # ---- the whole measurement -------------------------------------------------------------------------------------
@@ -638,12 +680,20 @@ def measure(ctx):
                                          loop_bench.STEPS_FINE, t_fast, t_slow)
 
         def shifted_run(kind):
-            # the diode node follows vdco (ibias = vdco - vsg): its start moves with the step; with 1 uA more the
-            # start is left as it is (the diode node then settles 1-2 mV over some 2 periods: gone by period 12)
-            kw = {"vdco_shift": DVDCO_V} if kind == "vdco" else {"ib_extra_a": DIB_A}
-            shifted_start = dict(start, ib_dco=start["ib_dco"] + kw.get("vdco_shift", 0.0))
-            return dco_runs.run_segments(dict(ctx, start_v=shifted_start), ctx["dir"] / f"sens_{kind}", band,
-                                         [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow, **kw)[0]
+            # the diode node follows vdco (ibias = vdco - vsg): its start, and the head-gate filter's with it, moves
+            # with the step
+            shifted_start = dict(start, ib_dco=start["ib_dco"] + DVDCO_V)
+            return dco_runs.run_segments(dict(ctx, start_v=shifted_start), ctx["dir"] / "sens_vdco", band,
+                                         [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow, vdco_shift=DVDCO_V)[0]
+
+        def ib_run(extra_a):
+            # df/d(ib_dco): with and without 1 uA drawn beside BIAS, the diode node left to the operating point in
+            # both. The head's gate sits behind a filter of some 10 kHz (fiel_dco): started from the unshifted
+            # diode voltage it kept that voltage through the run and the ring read 0.019 MHz/uA against 6.3 (tt)
+            free_start = {k: v for k, v in start.items() if k != "ib_dco"}
+            return dco_runs.run_segments(dict(ctx, start_v=free_start), ctx["dir"] / f"sens_ib{int(extra_a > 0)}",
+                                         band, [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow,
+                                         ib_extra_a=extra_a)[0]
 
         def t50_more():
             return dco_runs.run_segments(ctx_b, ctx["dir"] / f"table_b{band:02d}_more", band,
@@ -655,15 +705,16 @@ def measure(ctx):
                                  topo, block, kick_nodes)
         jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
                 "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", shifted_run, "vdco"),
-                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", shifted_run, "ib"),
+                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, DIB_A),
+                "ib0": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, 0.0),
                 "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more)}
         _JOB.priority = 1
         kicks, kicked, free = isf_future.result()
         samples, tf, vf, rises, period = timer.run("isf_read", isf_from_runs, ctx, kicks, kicked, free, f_n, topo)
         h_grid = isf_on_grid(samples, tf, vf, period, topo, kick_nodes)
         ring_noise = timer.run("noise", measure_noise, ctx, topo, block, band, n, tf, vf, rises, period, h_grid)
-        (w_dcob, k_dcob), ib_noise, ib_op = timer.run("noise", bias_path_noise, ctx, topo, block, band, n,
-                                                      ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
+        (w_dcob, k_dcob), ib_noise, ib_op, filter_hz, bias_alone = timer.run(
+            "noise", bias_path_noise, ctx, topo, block, band, n, ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
         results = {k: job.result() for k, job in jobs.items()}
         for job in side:
             meas |= job.result()
@@ -677,7 +728,7 @@ def measure(ctx):
     meas["fine_hz"] = {n: f_fine[0], n + 1: f_fine[2]}
     meas["dither_hz"] = f_fine[0] - f_fine[1]
     meas["kvdco_hz_per_v"] = (results["vdco"] - f_fine[0]) / DVDCO_V
-    meas["kib_hz_per_a"] = (results["ib"] - f_fine[0]) / DIB_A
+    meas["kib_hz_per_a"] = (results["ib"] - results["ib0"]) / DIB_A
     kib = meas["kib_hz_per_a"]
     h2 = ring_noise["h2_ring"] + kib ** 2 * w_dcob
     h3 = ring_noise["h3_ring"] + kib ** 2 * k_dcob
@@ -686,6 +737,8 @@ def measure(ctx):
     meas["dco_sphi_bias_path"] = (kib ** 2 * w_dcob, kib ** 2 * k_dcob)
     meas["dco_l1m_dbc"] = isf.l_dbc(h2, h3, 1e6)
     meas["ib_noise"] = ib_noise
+    meas["ib_noise_bias"] = bias_alone
+    meas["bias_filter_hz"] = filter_hz
     meas["ib_dco_a"] = ib_op
     meas["vdco_noise"] = None
     meas["isf_samples"] = {k: (list(map(float, v[0])), list(map(float, v[1]))) for k, v in samples.items()}

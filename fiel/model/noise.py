@@ -7,8 +7,11 @@ sequence of variance sigma^2 has S = 2 sigma^2 dt. Every sequence comes from its
 Sources (architecture, Definitions: jitter):
   DCO          free-running phase noise S_phi(f) = h2 / f^2 + h3 / f^3 (meas["dco_sphi"], rad^2/Hz at f0 = N fref)
                as fractional frequency noise y = df / f0: S_y(f) = f^2 S_phi(f) / f0^2 = h2 / f0^2 + h3 / (f0^2 f)
-  bias         ib_dco's current noise S_I(f) = white + flicker / f (meas["ib_noise"]) through the DCO's measured
-               sensitivity kib = df / dI (meas["kib_hz_per_a"]): S_y = kib^2 S_I / f0^2
+  bias         the starve path's noise referred to ib_dco, S_I(f) = white + flicker / f (meas["ib_noise"]: BIAS's
+               ib_dco and the DCO's diode and head-gate filter), through the filter's first-order low-pass of
+               corner f_c (meas["bias_filter_hz"]) and the DCO's measured sensitivity kib = df / dI
+               (meas["kib_hz_per_a"]): S_y = kib^2 S_I / (1 + (f / f_c)^2) / f0^2; the head's own noise, which
+               the filter does not reach, is in the DCO's S_phi
   supply       the LDO's output noise S_V(f) = white + flicker / f (meas["vdco_noise"] = (white_v2_hz, flicker_v2))
                through the DCO's measured supply sensitivity kvdco = df / dvdco (meas["kvdco_hz_per_v"]):
                S_y = kvdco^2 S_V / f0^2 (second review case 3); meas["vdco_noise"] is None until the LDO exists
@@ -18,6 +21,8 @@ Sources (architecture, Definitions: jitter):
                -155 dBc/Hz floor; S_phi = 2 L; its edges' time error x = phi / (2 pi fref)
   detector     the decision's input-referred noise: a Gaussian of rms meas["pfd_sigma_s"] on e, per decision
 """
+import math
+
 import numpy as np
 
 # fixed seeds: one stream a source, the same in every run, so one-source runs and the total share their noise
@@ -43,9 +48,10 @@ def dco_frequency_psd(f_hz, f0_hz, h2, h3):
     return (h2 + h3 / f_hz) / f0_hz ** 2
 
 
-def bias_frequency_psd(f_hz, f0_hz, kib_hz_per_a, white_a2_hz, flicker_a2):
-    """S_y(f) of the bias current's noise through the DCO's current sensitivity: kib^2 (white + flicker / f) / f0^2."""
-    return kib_hz_per_a ** 2 * (white_a2_hz + flicker_a2 / f_hz) / f0_hz ** 2
+def bias_frequency_psd(f_hz, f0_hz, kib_hz_per_a, white_a2_hz, flicker_a2, filter_hz=math.inf):
+    """S_y(f) of the bias current's noise through the head-gate filter and the DCO's current sensitivity:
+    kib^2 (white + flicker / f) / (1 + (f / f_c)^2) / f0^2."""
+    return kib_hz_per_a ** 2 * (white_a2_hz + flicker_a2 / f_hz) / (1 + (f_hz / filter_hz) ** 2) / f0_hz ** 2
 
 
 def supply_frequency_psd(f_hz, f0_hz, kvdco_hz_per_v, white_v2_hz, flicker_v2):
@@ -77,7 +83,8 @@ def source_sequences(meas, n_half, n_ref, dt_half_s, f0_hz, seed_offset=0):
         "dco": power_law_sequence(n_half, dt_half_s, lambda f: dco_frequency_psd(f, f0_hz, h2, h3),
                                   np.random.default_rng(seed["dco"])),
         "bias": power_law_sequence(n_half, dt_half_s,
-                                   lambda f: bias_frequency_psd(f, f0_hz, meas["kib_hz_per_a"], white, flicker),
+                                   lambda f: bias_frequency_psd(f, f0_hz, meas["kib_hz_per_a"], white, flicker,
+                                                                      meas.get("bias_filter_hz", math.inf)),
                                    np.random.default_rng(seed["bias"])),
         "reference": power_law_sequence(n_ref, 1 / fref_hz, lambda f: reference_time_psd(f, fref_hz),
                                         np.random.default_rng(seed["reference"])),

@@ -5,7 +5,8 @@ so it needs the internal nodes. It reads them from the fiel_dco subcircuit the r
 spice/fiel_dco.spice), never from names written here: the ring is found by its connections.
 - ring nodes: starting from the ports outp and outn, every drain of a MOS device whose gate is a ring node
   (drain != source: the MOS-gate capacitors of the fine bank are left out);
-- vr: the source (and bulk) of the PMOS devices whose drains are ring nodes; the head: the PMOS whose drain is vr.
+- vr: the source (and bulk) of the PMOS devices whose drains are ring nodes; the head: the PMOS whose drain is vr;
+  the head's gate: ibias itself, or the node of a filter between the diode and the head.
 """
 import re
 from pathlib import Path
@@ -70,11 +71,13 @@ def topology(block):
         raise RuntimeError(f"fiel_dco: the ring's PMOS sources are {sorted(p_sources)}, one rail expected")
     vr = p_sources.pop()
     heads = [inst for inst, (d, g, s, b), model in mos if d == vr and model.lower() == "sg13_lv_pmos"]
+    head_gates = sorted({g for inst, (d, g, s, b), model in mos if inst in heads})
     port_list = ports(block)
     internal = sorted({n for _, nodes, _ in devs for n in nodes} - set(port_list) - {"0"})
     if len(ring) < 6 or len(ring) % 2:
         raise RuntimeError(f"fiel_dco: ring nodes {ring} (an even number of at least 6 expected)")
-    return dict(ring=ring, vr=vr, heads=heads, internal=internal, ports=port_list, mos=mos)
+    return dict(ring=ring, vr=vr, heads=heads, head_gates=head_gates, internal=internal, ports=port_list, mos=mos,
+                devices=devs)
 
 
 def open_subckt(block, name="fiel_dco_open"):

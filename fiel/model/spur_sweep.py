@@ -53,11 +53,12 @@ def meas_from_log(text):
     fine = {int(k[7:9]): v * 1e6 for k, v in f.items() if k.startswith("fine_f_n")}
     if not table or len(fine) < 2:
         raise ValueError("the model bench log has no table_f_bXX_nYY_mhz or fewer than two fine_f_nXX_mhz")
-    return {"fref_hz": tables.FREF_HZ, "n": tables.N, "table_hz": table, "band": int(f["band"]), "fine_hz": fine,
+    return ({"fref_hz": tables.FREF_HZ, "n": tables.N, "table_hz": table, "band": int(f["band"]), "fine_hz": fine,
             "dither_hz": f["dither_mhz"] * 1e6, "dco_sphi": (f["dco_h2"], f["dco_h3"]),
             "kib_hz_per_a": f["kib_mhz_per_ua"] * 1e12, "ib_noise": (f["ib_noise_white_a2hz"], f["ib_noise_flicker_a2"]),
             "vdco_noise": None, "pfd_offset_s": f["pfd_offset_ps"] * 1e-12, "pfd_sigma_s": f["pfd_sigma_ps"] * 1e-12,
             "div_delay_s": f["div_delay_ps"] * 1e-12}
+            | ({"bias_filter_hz": f["bias_filter_khz"] * 1e3} if "bias_filter_khz" in f else {}))
 
 
 def corner_meas(corner, meas_log=None):
@@ -118,7 +119,13 @@ def fmt(v):
 def report(results, command, seconds):
     worst = {w: max(np.nanmax(np.where(np.isnan(r["line"][i]), -np.inf, r["line"][i])) for r in results.values())
              for i, w in enumerate(WEIGHTS)}
-    chosen = min((w for w in WEIGHTS if w > 0), key=lambda w: worst[w])
+    # open loop, the review's check (R25: 1.3-13 MHz), worst over corners and fractions
+    open_worst = {w: max(float(np.max(r["open_r25"][i])) for r in results.values()) for i, w in enumerate(WEIGHTS)}
+    # the choice: of the weights (PRNG on) whose worst closed-loop line meets the -40 dBc design target, the one
+    # whose open-loop line (R25's check) is lowest; if none meets the target, the lowest closed-loop line
+    meeting = [w for w in WEIGHTS if w > 0 and worst[w] <= TARGET_DBC]
+    chosen = (min(meeting, key=lambda w: open_worst[w]) if meeting
+              else min((w for w in WEIGHTS if w > 0), key=lambda w: worst[w]))
     lines = [
         "# Dither-spur sweep (generated)",
         "",
@@ -136,19 +143,24 @@ def report(results, command, seconds):
         "",
         "## Choice",
         "",
-        "| weight | worst closed-loop line over corners and fractions (dBc) | verdict | worst jitter over corners (ps) |",
-        "|---|---|---|---|",
+        "| weight | worst closed-loop line over corners and fractions (dBc) | verdict | worst open-loop line, 1.3-13 MHz "
+        "(dBc) | worst jitter over corners (ps) |",
+        "|---|---|---|---|---|",
     ]
     for i, w in enumerate(WEIGHTS):
         if not np.isfinite(worst[w]):
-            lines.append(f"| {w} | none (no line at any fraction or corner) | meets | - |")
+            lines.append(f"| {w} | none (no line at any fraction or corner) | meets | {open_worst[w]:.1f} | - |")
             continue
         verdict = "meets -35" if worst[w] <= LIMIT_DBC else "FAILS -35"
         if worst[w] <= TARGET_DBC:
             verdict += ", meets the -40 target"
         jit = max(r["jitter_ps"][i] for r in results.values())
-        lines.append(f"| {w}{' (PRNG off)' if w == 0 else ''} | {worst[w]:.1f} | {verdict} | {jit:.2f} |")
-    lines += ["", f"PRNG_WEIGHT = {chosen}: the weight (PRNG on) whose worst closed-loop line is lowest.", ""]
+        lines.append(f"| {w}{' (PRNG off)' if w == 0 else ''} | {worst[w]:.1f} | {verdict} | {open_worst[w]:.1f} | "
+                     f"{jit:.2f} |")
+    rule = ("of the weights (PRNG on) whose worst closed-loop line meets the -40 dBc target, the one whose open-loop "
+            "line over 1.3-13 MHz (the review's check, R25) is lowest" if meeting else
+            "no weight meets the -40 dBc target: the weight (PRNG on) whose worst closed-loop line is lowest")
+    lines += ["", f"PRNG_WEIGHT = {chosen}: {rule}.", ""]
     for corner, r in results.items():
         lines += [f"## {corner}", "",
                   f"DCO: {r['source']}; noise: {r['noise']}. u = {r['u'] * 100:.3f} % (dither step over 468 MHz), "

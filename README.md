@@ -3,7 +3,8 @@
 FIEL is clocking IP for the digital core of a system on chip: an integer-N bang-bang digital PLL that multiplies a
 26 MHz crystal reference to 416-468 MHz (N = 16, 17, 18) on IHP SG13G2 1.2 V CMOS. Its oscillator is a four-stage
 pseudo-differential ring DCO on a 1.0 V rail, tuned by a 4-bit coarse bank of MIM capacitors and a 32-unit fine bank
-of MOS-gate capacitors; the fine code's six fractional bits are dithered onto one more unit by a first-order
+of MOS-gate capacitors, starved through a head whose gate is low-passed at about 5 kHz (a one-shot bypasses the
+filter at start-up); the fine code's six fractional bits are dithered onto one more unit by a first-order
 accumulator randomised by a PRNG (two Galois LFSRs, a balanced +1/-1 sequence of length 126), clocked at 52 MHz
 from the divider's third cell. Every other block is plain: a sense-amplifier bang-bang detector, a TSPC 2/3
 divider chain, a constant-gm bias and an inverter output buffer.
@@ -40,19 +41,19 @@ loads, not yet drawn. The verdict is that of `make test`: SIGNOFF OPEN, every mi
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
-| range_high: f_max >= 468 MHz | 537.08 | 486.24 | 592.09 | dco bench | met |
-| range_low: f_min <= 416 MHz | 336.05 | 302.10 | 379.95 | dco bench | met |
-| band_overlap >= 0.25 fine range | 0.528 | 0.385 | 0.659 | dco bench | met |
-| crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 502.25, f_min 298.20, overlap 0.310 | f_max 578.09, f_min 388.08, overlap 0.641 | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
-| detector_offset_sigma <= 26.6 ps (30 samples, tt) | see CI | | | pfd bench, seeds 1-30 | CI |
-| lock_tt, lock: lock spread <= 100 ps | see CI | | | loop bench, settling run | CI |
-| static_phase_error -80..80 ps | see CI | | | loop bench, settling run (detector on transistors) | CI |
-| recovery_agreement <= 20 % | see CI | | | loop bench: the settling run's recovery against the model's on the same fit | CI |
-| power <= 70 mW (tt; stretch 40) | see CI | | | loop bench, ten cycles on transistors (every block, buffer with 1 pF) | CI |
-| jitter <= 15 ps rms (stretch 12) | 1308 | 1328 | 1058 | model bench, CI run of commit 8ab7709 (stopped before its end, the model's figures complete) | unmet: bias flicker (signoff/pending) |
-| spur <= -35 dBc | -3.5 | -4.1 | -4.5 | model bench, as above | unmet, same cause |
-| lock_time <= 40 us | no lock (> 76.9) | no lock | no lock | model bench, as above; without noise 31.0-33.8 us | unmet, same cause |
-| bandwidth <= 2.6 MHz | 0.495 | 0.909 | 0.465 | model bench, as above | met in figure, but from a loop swamped by noise (peaking 36-47 dB in the runs by hand) |
+| range_high: f_max >= 468 MHz | 537.06 | 481.65 | 592.03 | dco bench on this circuit (by hand) | met |
+| range_low: f_min <= 416 MHz | 336.89 | 299.62 | 380.89 | dco bench, as above | met |
+| band_overlap >= 0.25 fine range | 0.528 | 0.388 | 0.658 | dco bench, as above | met |
+| crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 501.42, f_min 298.84, overlap 0.313 (this circuit) | f_max 577.88, f_min 388.50, overlap 0.641 (this circuit) | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 (mean 2.20) | | | pfd bench, seeds 1-30, in the CI run of 50a0249 (stopped before its end; the pfd bench complete) | met |
+| lock_tt, lock: lock spread <= 100 ps | 23.69 | 30.15 | 24.42 | loop bench, settling run: tt, ss_hot in the CI run of 50a0249, ff_cold by hand (both with the DCO before its head-gate filter) | met |
+| static_phase_error -80..80 ps | 0.91 | 1.75 | 1.53 | loop bench, settling run (detector on transistors), as above | met |
+| recovery_agreement <= 20 % | 13.0 | 5.7 | 0.55 | loop bench: the settling run's recovery against the model's on the same fit, as above | met |
+| power <= 70 mW (tt; stretch 40) | 1.737 | (1.565) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 50a0249; the ten cycles at ff_cold did not finish within the bench's 75 minutes by hand (their operating point took its transient form with both kicks, run twice): the bench now keeps the first | met at tt |
+| jitter <= 15 ps rms (stretch 12) | 16.94 | 34.75 | 17.86 | model bench by hand on this circuit (`signoff sim signoff/fiel.toml model --corner C`); 1308 / 1328 / 1058 before the head-gate filter (CI run of 8ab7709) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
+| spur <= -35 dBc | -40.84 | -34.44 | -40.93 | model bench, as above | unmet at ss_hot (a near-integer line) |
+| lock_time <= 40 us | no lock (> 76.9) | no lock | no lock | model bench, as above: the flag rises (31-36 us at tt) but the check after it reads 106.4 / 106.9 / 101.9 ps against 100; without noise 31.0-33.8 us | unmet |
+| bandwidth <= 2.6 MHz | 1.739 | 1.706 | 1.662 | model bench, as above | met |
 | logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
@@ -66,8 +67,8 @@ Block figures (no row of their own), from this issue's runs:
 | VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.069 / +0.069 / +0.068 (band 8) | +0.083 / +0.090 / +0.086 | +0.060 / +0.068 / +0.074 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split (band of 468 MHz) |
 | drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 | 98 | 235 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split |
 | ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench |
-| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot) / the ring alone | -91.7 / -101.1 | -93.0 / -101.0 | -91.7 / -101.7 | model bench (tt this circuit; ss_hot, ff_cold the DCO before its last edits) |
-| kib (MHz/uA) / kvdco (MHz/V) at the locked code | 6.34 / 75.7 | 5.16 / 191.5 | 6.46 / 69.5 | model bench, as above |
+| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the head-gate filter (corner, kHz) | -99.25 / -100.71 / -114.1 (5.28) | -99.37 / -100.36 / -116.3 (5.47) | -99.95 / -101.93 / -113.2 (5.61) | model bench by hand on this circuit; before the filter -91.7 / -93.0 / -91.7 with BIAS's flicker another 11 dB over it |
+| kib (MHz/uA) at the locked code | 5.93 | 4.82 | 6.19 | model bench by hand on this circuit |
 | PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` |
 | divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench |
 | buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO) |
@@ -113,7 +114,9 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time: see below, from the CI run.
+Simulation time: the CI run of commit a113315 (the issue's last submission) took 97 minutes (5800 s) and failed at
+ff_cold's loop bench, against the 75 minutes the design review allows `signoff run` (pending `repair/R24`); the
+model bench takes 13-19 minutes a corner by hand, the dco bench about 8 minutes a corner with its crossings.
 
 ## Set-up and use
 

@@ -198,9 +198,11 @@ gave false R2 failures. Fix: each case stops every driver, clock and monitor it 
 
 **PRNG weight 4 raised the closed-loop spur to -34.3 dBc** (ff_cold, fraction 0, 2.06 MHz = 5 x 52 MHz / 126, on the
 model's test noise). Cause: the PRNG's own 126-cycle line, lifted by the loop's peaking; the review's open-loop
-check (R25) had left fraction 0 out, and with it weights 1-4 all give -37.4 dBc open loop. Fix: PRNG_WEIGHT = 1, the
-lowest worst closed-loop line of the weights 1-8 (-38.7 dBc; the -40 dBc design target is not met). Run: `make
-spur-sweep` (docs/spur_sweep.md).
+check (R25) had left fraction 0 out, and with it weights 1-4 all give -37.4 dBc open loop. Fix: PRNG_WEIGHT = 2:
+of the weights whose worst closed-loop line meets the -40 dBc design target (1: -40.2, 2: -40.0 dBc over the corners
+and fractions), the one whose open-loop line over 1.3-13 MHz (the review's check) is lowest (-35.4 against -34.2 dBc).
+Run: `make spur-sweep` (docs/spur_sweep.md, on the model's test noise). The sweep's first cut chose by the
+closed-loop line alone (weight 1).
 
 **Jitter at near-integer fractions over the row.** Symptom: with the word held near a whole unit the model gives
 21.5 / 16.9 / 24.4 ps (tt / ss_hot / ff_cold, test noise) against 12-13 ps at mid fractions, the dither's share
@@ -356,6 +358,37 @@ frequency wander moves the phase about 24 ps rms a reference cycle against the t
 do not mend it (bias alone 1948 ps at beta/alpha 4/1, 70 ps at 16/2; the DCO alone 57 and 28 ps). Open: the starve
 path's noise must fall by about 20 dB (larger-area devices in BIAS and the DCO's mirror, a filter on the head's
 gate with a fast start, or a ring less sensitive to its current); see signoff/pending `model/bias_noise`.
+Fix (attempt 3 of the jitter row): a low-pass on the head's gate in fiel_dco (RF 800 kOhm rhigh, CF a PMOS gate to
+vdco), with a one-shot that bypasses RF at start-up. In the model on the tt measurements (kib as before, the
+filter's corner and RF's noise as measured by the bench's .noise) CF of 1280 um^2 (corner 12.4 kHz) left the starve
+path 9.2 ps of the jitter and three times that 2.8 ps; CF is 3840 um^2. The model then locks: see the README's table
+for the model bench's figures with the filter.
+
+**The model bench read the current sensitivity through the filter as 0.019 MHz/uA** (against 6.3 without it; model
+bench at tt). Cause: the sensitivity run started its diode node from the unshifted voltage (.ic), and the head's gate,
+behind a 10 kHz filter, kept that voltage through the run. Fix: df/d(ib_dco) from two runs, with and without the
+extra 1 uA, both with the diode node left to the operating point.
+
+**The whole circuit's operating point with the head-gate filter failed** (the dco deck's first operating point at the
+slow-cold crossing; held runs of the loop bench at tt, T/50 and T/200, with the kick either way; gmin and source
+stepping both, then a transient form that left the head's gate 0.3 V over the diode and the ring still). Cause: the
+filter's node has RF (800 kOhm) as its only DC path, and the one-shot's nodes hang on sub-microampere devices.
+Fix: the range decks get `.options rshunt=1e12` (the loop and model benches had it) with guesses of the gate and the
+diode at vdco - 0.45 V; every transistor run holds the one-shot's t at 0 (its power-up state) through the operating
+point. In the whole circuit's held runs the same guesses (.nodeset of the gate, the diode, the one-shot's inverters)
+made it fail where t's hold alone converged (the held run at tt, band 0, fine 16, T/50, one op each way): they are
+left out there.
+
+**The start-up one-shot ended too early, three times** (start-up runs at tt: BIAS and the DCO from 0 V, en at 0.1 us,
+vdco ramped 0 -> 1.0 V over 0.2-1.2 us, `ngspice` on a deck of the two blocks). First cut: XMT1 from vdco with its gate at
+vss charged t as soon as vdco rose (helped by its drain junction's coupling to the ramp, into an NMOS gate capacitor
+depleted near 0 V): t crossed the threshold at 1.0 us with vdco at 0.8 V, and the head's gate then sat 178 mV over
+the diode's voltage, decaying with RF CF's time constant. Second: XMT1 mirroring the diode at 1/50 into 1.8 pF ended
+the bypass 0.3 us after BIAS began to conduct (during BIAS's start the diode's node is pulled far down, and XMT1 with
+it), with vdco still rising. Third: 1/200 into 4.5 pF ended it at 1.9 us, and 2 um switches (tens of kOhm at the
+diode's 0.55 V) had left hg 11 mV over the diode, a 9 % slow ring decaying over some 40 us. Fix: XMT1 at 1/1000, and
+10 um switches (about 1 kOhm together); its own start-up run at tt had not finished when this was committed (open in
+signoff/pending `run/startup`).
 
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 

@@ -13,7 +13,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R5 lock rule | fiel_lock (rtl/fiel_lock.sv) and its twin fiel/model/logic.py lock_step, equal edge by edge (tests/test_logic_model.py); the model's lock_time through that rule, checked by the 64-cycle lock check after the flag; the logic bench's case comparing the RTL's and the model's flags | built (RTL and twin): twin = RTL over 20000 cycles and a slip case (`python3 -m pytest tests/test_logic_model.py`); a lock needs the net count within LOCK_NET and no run over LOCK_RUN in a 64-decision window (the net count alone declared lock at \|e\| = 9 ns in tests/rtl/tb_ctrl.sv); the logic bench's lock_flags_agree: the RTL's and the model's flags differ on 0 of 982 tracking decisions |
 | R6 band search resolution | fiel_band_search (W = 63: one count 0.198 % at N = 16, 17, 0.176 % at 18); tests/test_logic_model.py::test_band_search (14 tables); tests/rtl/tb_ctrl.sv cold starts at N = 16-18; the logic bench's band-edge cases | built (RTL and twin); the logic bench's band_edges cases: 32 of 32 targets at each corner's table, target_above/below_bands raise the failure flag |
 | R7 borrow at fraction 0 and 63 | tests/rtl/tb_acc.sv (pytest `tests/test_rtl.py::test_r7_mean_dither`): every fractional code 0..63 at several integer codes, mean of integer + dither over 126 cycles | built: passes for the RTL, 640 words, worst |mean - word| 62/8064 of a unit against the bound 63/8064 (accumulator start/end difference); the model's side pending `model` (issue B) |
-| R8 tracking gains | fiel_pi's tracking beta = 4/64 unit, alpha = 1/256 (rtl/fiel_pkg.sv); the model's bandwidth and jitter by source at every corner (model bench) | gains built; the loop does not hold lock in the model with the measured noise: the tracking gear slews 4 ps a reference cycle against about 24 ps rms a cycle of phase wander from the bias's flicker through the DCO's current sensitivity (model bench at tt, build/bench/model-final-tt: jitter 1491 ps; higher gains do not mend it): pending `model/bias_noise` |
+| R8 tracking gains | fiel_pi's tracking beta = 4/64 unit, alpha = 1/256 (rtl/fiel_pkg.sv); the model's bandwidth and jitter by source at every corner (model bench) | gains built. The loop did not hold lock in the model with the measured noise (jitter 1308 / 1328 / 1058 ps, CI run of 8ab7709): BIAS's flicker through the DCO's current sensitivity. With the head-gate filter in fiel_dco the model locks and tracks: bandwidth 1.74 / 1.71 / 1.66 MHz, jitter 16.9 / 34.8 / 17.9 ps (tt / ss_hot / ff_cold, model bench by hand on that circuit); the jitter row stays pending (the dither at near-integer fractions and the ring's own flicker) |
 | R9 band hop | fiel_hop, fiel_seq (a hop measures the new band with fiel_band_search's two counts); tests/rtl/tb_ctrl.sv drifts the DCO out of its band and back; logic bench cases band_hop_drift_500ppm_us and _200ppm_us; tests/test_logic_model.py::test_band_measure | built: one hop out and one back with relock at fine units of 0.16, 0.20 and 0.27 % (`python3 -m pytest tests/test_rtl.py`); logic bench at tt: band 5 -> 4 -> 5, relock 19.8 / 15.7 us at 500 ppm/us and 6.6 / 7.1 us at 200 ppm/us, failures = 0 (`signoff sim signoff/fiel.toml logic --corner tt`); the same case fails with the visited record never cleared (tb_ctrl) |
 | R10 dither noise | the model's jitter by source at the worst of the 64 fractions; `make spur-sweep` (docs/spur_sweep.md); `python -m fiel.model.spur_sweep --jitter-repairs` | built: near-integer fractions give 21.0 / 16.5 / 24.0 ps on the model's test noise (the accumulator's error hops across its wrap: a disturbance of up to u T_acc = 38.9 ps at tt); candidate repairs in the model: accumulator on the divider's second cell 13.7 / 11.5 / 14.9 ps, a half-unit dither element 11.6 / 9.5 / 12.9, both 9.2 / 8.0 / 9.9 (docs/failures.md); open, pending `fiel:spec:jitter` |
 | R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: both runs at every corner in the CI run of commit 40f89ee (`make test`): lock spread 24.0 / 23.5 / 34.8 ps and static phase error 1.63 / 1.57 / 0.24 ps (tt / ss_hot / ff_cold) from the settling run; the ten transistor cycles with no count or sign error at each corner; power 1.785 mW at tt; recovery after 1 ns 8.95 / 10.80 / 7.84 us (the agreement row waits for the model) |
@@ -30,7 +30,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R22 lock time with the planned gears | the search's fine-word preset from two counts of the chosen band (fine 8 and 24), a boosted gear of 4 units a decision with its integral held until the first sign reversal (rtl/fiel_band_search.sv, fiel_pi.sv, fiel_seq.sv); cold starts in tests/rtl/tb_ctrl.sv; the model's lock_time at every corner | built (logic): preset within 0.66 unit, cold lock in 31.0-34.0 us at fine units of 0.16, 0.20 and 0.27 % (tb_ctrl, a behavioural DCO, divider and detector in SystemVerilog); the model's lock_time: see `fiel:spec:lock_time` |
 | R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's falling edge (R13's repair); the flow's SDC times them against that edge | built (RTL, tested with R13); the loop bench's logic takes fb from the divider (settling run: the phase-domain fb; ten cycles: the transistor divider); the flow's slack pending `bench/flow` (issue D) |
 | R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 13-14 minutes of measurement a corner on a loaded machine and the dco bench 11-14 minutes a deck (before its split): pending `repair/R24` |
-| R25 PRNG weight | PRNG_WEIGHT in rtl/fiel_pkg.sv (fiel_acc carries -1..+2 for weights >= 2, tests/rtl/tb_acc.sv at weights 1-8); `make spur-sweep` (fiel/model/spur_sweep.py -> docs/spur_sweep.md) over every fraction, PRNG off and weights 1-8, closed and open loop, at each corner | built: the mean of units on over 126 cycles equals the word at every weight (worst 62/8064 of a unit); the sweep (on the model's test noise, see docs/spur_sweep.md) gives the worst closed-loop line -38.7 dBc at weight 1 and -34.3 dBc at weight 4 (ff_cold, fraction 0, 2.06 MHz: the PRNG's own line lifted by the loop's peaking; the review's open-loop check had left fraction 0 out): PRNG_WEIGHT = 1 |
+| R25 PRNG weight | PRNG_WEIGHT in rtl/fiel_pkg.sv (fiel_acc carries -1..+2 for weights >= 2, tests/rtl/tb_acc.sv at weights 1-8); `make spur-sweep` (fiel/model/spur_sweep.py -> docs/spur_sweep.md) over every fraction, PRNG off and weights 1-8, closed and open loop, at each corner | built: the mean of units on over 126 cycles equals the word at every weight (worst 62/8064 of a unit); the sweep (on the model's test noise, see docs/spur_sweep.md) gives the worst closed-loop line -40.2 / -40.0 / -37.1 / -34.4 dBc at weights 1-4 (the PRNG's own line lifted by the loop's peaking; the review's open-loop check had left fraction 0 out) and the open-loop line over 1.3-13 MHz -34.2 / -35.4 / -37.4 / -37.4 dBc: PRNG_WEIGHT = 2, the weight meeting the -40 dBc target closed-loop with the lower open-loop line |
 
 ## Second review of the plan (cases 1-6)
 
