@@ -48,8 +48,9 @@ XCF vdco hg vdco vdco sg13_lv_pmos w=40u l=8u m=12
 * BIAS conducts and then rises to the inverter's threshold (about 0.4 V). XMT2, gated by the diode's node, leaks
 * some 10-30 nA: when BIAS is disabled the diode's node rises, XMT2 conducts more and t falls again, so the
 * one-shot re-arms. While t is under the threshold, s is high and the transmission gate XSWN/XSWP joins ibias to
-* hg: 10 um each, about 1 kOhm together at the diode's 0.55 V, 40 ns with CF. Earlier cuts (start-up runs at tt,
-* docs/failures.md) ended the bypass before vdco was up, or left hg 11 mV over the diode through 2 um switches. ---
+* hg: 10 um each, about 1 kOhm together at the diode's 0.55 V, 40 ns with CF. Start-up run at tt (docs/failures.md):
+* hg within 1 mV of the diode from 1.5 us, the bypass ending at about 10 us. Earlier cuts ended the bypass before
+* vdco was up, or left hg 11 mV over the diode through 2 um switches. ---
 XMT1 t ibias vdco vdco sg13_lv_pmos w=0.2u l=2u
 XMT2 t ibias vss vss sg13_lv_nmos w=0.15u l=80u
 * CT: PMOS in accumulation (gate t, n-well at vss), 19 x 19 um: a capacitance from 0 V up, where an NMOS gate would

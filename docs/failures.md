@@ -387,8 +387,11 @@ the diode's voltage, decaying with RF CF's time constant. Second: XMT1 mirroring
 the bypass 0.3 us after BIAS began to conduct (during BIAS's start the diode's node is pulled far down, and XMT1 with
 it), with vdco still rising. Third: 1/200 into 4.5 pF ended it at 1.9 us, and 2 um switches (tens of kOhm at the
 diode's 0.55 V) had left hg 11 mV over the diode, a 9 % slow ring decaying over some 40 us. Fix: XMT1 at 1/1000, and
-10 um switches (about 1 kOhm together); its own start-up run at tt had not finished when this was committed (open in
-signoff/pending `run/startup`).
+10 um switches (about 1 kOhm together). Its start-up run at tt (the same deck, 16 us at a 250 ps step): the head's
+gate within 1 mV of the diode from 1.5 us, the bypass ending at about 10 us (s falls at t = 0.39 V), the gate within
+0.2-0.4 mV of the diode after it, the ring at 396-398 MHz throughout (band 8, fine 16). The other corners are not run
+(signoff/pending `run/startup`); the bypass ends inside the band search, where a step of 0.4 mV would move f by about
+0.3 %.
 
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 
