@@ -46,14 +46,14 @@ loads, not yet drawn. The verdict is that of `make test`: SIGNOFF OPEN, every mi
 | band_overlap >= 0.25 fine range | 0.528 | 0.388 | 0.658 | dco bench, as above | met |
 | crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 501.42, f_min 298.84, overlap 0.313 (this circuit) | f_max 577.88, f_min 388.50, overlap 0.641 (this circuit) | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 (mean 2.20) | | | pfd bench, seeds 1-30, in the CI run of 50a0249 (stopped before its end; the pfd bench complete) | met |
-| lock_tt, lock: lock spread <= 100 ps | 23.69 | 30.15 | 24.42 | loop bench, settling run: tt, ss_hot in the CI run of 50a0249, ff_cold by hand (both with the DCO before its head-gate filter) | met |
-| static_phase_error -80..80 ps | 0.91 | 1.75 | 1.53 | loop bench, settling run (detector on transistors), as above | met |
-| recovery_agreement <= 20 % | 13.0 | 5.7 | 0.55 | loop bench: the settling run's recovery against the model's on the same fit, as above | met |
-| power <= 70 mW (tt; stretch 40) | 1.737 | (1.565) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 50a0249; the ten cycles at ff_cold did not finish within the bench's 75 minutes by hand (their operating point took its transient form with both kicks, run twice): the bench now keeps the first | met at tt |
-| jitter <= 15 ps rms (stretch 12) | 16.94 | 34.75 | 17.86 | model bench by hand on this circuit (`signoff sim signoff/fiel.toml model --corner C`); 1308 / 1328 / 1058 before the head-gate filter (CI run of 8ab7709) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
-| spur <= -35 dBc | -40.84 | -34.44 | -40.93 | model bench, as above | unmet at ss_hot (a near-integer line) |
-| lock_time <= 40 us | no lock (> 76.9) | no lock | no lock | model bench, as above: the flag rises (31-36 us at tt) but the check after it reads 106.4 / 106.9 / 101.9 ps against 100; without noise 31.0-33.8 us | unmet |
-| bandwidth <= 2.6 MHz | 1.739 | 1.706 | 1.662 | model bench, as above | met |
+| lock_tt, lock: lock spread <= 100 ps | 23.69 | 30.15 | 24.42 | loop bench, settling run: tt, ss_hot in the CI run of 50a0249, ff_cold by hand (both with the DCO before its head-gate filter). This circuit: 35.41 at tt by hand; in the CI run of 197ea47 the bench timed out at tt and ss_hot (75 minutes under the run's load) and stopped at ff_cold after its settling run (34.71) | not measured on this circuit in CI (signoff/pending) |
+| static_phase_error -80..80 ps | 0.91 | 1.75 | 1.53 | loop bench, settling run (detector on transistors), as above | met before the filter; not measured on this circuit in CI |
+| recovery_agreement <= 20 % | 13.0 | 5.7 | 0.55 | loop bench: the settling run's recovery against the model's on the same fit, as above | met before the filter; not measured on this circuit in CI |
+| power <= 70 mW (tt; stretch 40) | 1.737 | (1.565) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 50a0249; the ten cycles at ff_cold did not finish within the bench's 75 minutes by hand (their operating point took its transient form with both kicks, run twice): the bench now keeps the first | met at tt before the filter; not measured on this circuit in CI (the ten cycles timed out) |
+| jitter <= 15 ps rms (stretch 12) | 17.24 | 34.13 | 17.84 | model bench, CI run of 197ea47 (by hand on the same circuit 16.94 / 34.75 / 17.86); 1308 / 1328 / 1058 before the head-gate filter (CI run of 8ab7709) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
+| spur <= -35 dBc | -42.47 | -34.44 | -40.59 | model bench, CI run of 197ea47 | unmet at ss_hot (a near-integer line) |
+| lock_time <= 40 us | 33.87 | 39.25 | 34.02 | model bench, CI run of 197ea47; by hand on the same circuit the check after the flag read 106.4 / 106.9 / 101.9 ps against 100 at the worst starting phase (no lock): a margin of a few ps | met in CI, marginal |
+| bandwidth <= 2.6 MHz | 1.756 | 0.954 | 1.839 | model bench, CI run of 197ea47 (by hand 1.739 / 1.706 / 1.662) | met |
 | logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
@@ -114,9 +114,10 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time: the CI run of commit a113315 (the issue's last submission) took 97 minutes (5800 s) and failed at
-ff_cold's loop bench, against the 75 minutes the design review allows `signoff run` (pending `repair/R24`); the
-model bench takes 13-19 minutes a corner by hand, the dco bench about 8 minutes a corner with its crossings.
+Simulation time: the CI run of commit a113315 took 97 minutes (5800 s) and failed at ff_cold's loop bench; that of
+197ea47 spent 75 minutes (4500 s) in the spec check alone, where the loop bench timed out at tt and ss_hot, against
+the 75 minutes the design review allows the whole `signoff run` (pending `repair/R24`); the model bench took 23.5-24.4
+minutes a corner there (13-19 by hand), the dco bench about 8-12 minutes a corner with its crossings by hand.
 
 ## Set-up and use
 

@@ -369,6 +369,20 @@ bench at tt). Cause: the sensitivity run started its diode node from the unshift
 behind a 10 kHz filter, kept that voltage through the run. Fix: df/d(ib_dco) from two runs, with and without the
 extra 1 uA, both with the diode node left to the operating point.
 
+**With the head-gate filter the loop bench's T/200 runs disagreed with its T/50 fit at ff_cold** (CI run of 197ea47:
+band 8, fine 12 read 465.51 MHz against the fit's 468.14, -0.56 %, with either kick; the bench stopped). Cause: a held
+run starts with vr at vdco (the kicked ring draws no current); its fall to the running mean kicks the head's gate
+through the head's gate-drain capacitance, and with the one-shot's bypass on the gate (CF, about 37 pF) settles
+through the diode's 1.4 kOhm over some 50-90 ns, the length of a run: the T/50 runs count periods 20-30, the T/200
+runs 34-50, so they read different points of the same settling. Tried: every held run after the first two, and the
+ten cycles, starting vr at the running mean the earlier runs measured (.ic, as the dco and model benches do): the
+operating point of the band's runs at ff_cold then fell to its transient form with the kick outp low, and with it
+reversed the ring ran 17 periods where 31 were needed (by hand, `signoff sim signoff/fiel.toml loop --corner ff_cold
+--out build/signoff/loopff`); not kept. Open (signoff/pending `bench/held_start`): the runs must count their periods
+after the gate has settled (some 300 ns for 0.05 %), or all compared runs count the same window, or the bypass must
+join the gate to the diode without CF (about 6 ns, as before the filter). The same CI run's settling run at ff_cold
+gave recovery_error_pct 20.85 (the model's 5.99 us against 7.57) on that fit.
+
 **The whole circuit's operating point with the head-gate filter failed** (the dco deck's first operating point at the
 slow-cold crossing; held runs of the loop bench at tt, T/50 and T/200, with the kick either way; gmin and source
 stepping both, then a transient form that left the head's gate 0.3 V over the diode and the ring still). Cause: the
