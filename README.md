@@ -37,7 +37,9 @@ divider chain, a constant-gm bias and an inverter output buffer.
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
 8 cores) of the commit named in "Simulation time" below; "bench" means `signoff sim signoff/fiel.toml BENCH --corner
 C` (with the crossing's `--at`) at this issue's circuit. Every block is a first-cut schematic with estimated wire
-loads, not yet drawn. The verdict is that of `make test`: SIGNOFF OPEN, every miss on signoff/pending.
+loads, not yet drawn. The verdict of the last CI run (commit 197ea47, 99 minutes) was SIGNOFF FAIL: the loop bench's rows were not
+measured (time-out at tt and ss_hot, a settling head gate at ff_cold); they, and every other miss, stand in
+signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
