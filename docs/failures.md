@@ -380,8 +380,12 @@ operating point of the band's runs at ff_cold then fell to its transient form wi
 reversed the ring ran 17 periods where 31 were needed (by hand, `signoff sim signoff/fiel.toml loop --corner ff_cold
 --out build/signoff/loopff`); not kept. Open (signoff/pending `bench/held_start`): the runs must count their periods
 after the gate has settled (some 300 ns for 0.05 %), or all compared runs count the same window, or the bypass must
-join the gate to the diode without CF (about 6 ns, as before the filter). The same CI run's settling run at ff_cold
-gave recovery_error_pct 20.85 (the model's 5.99 us against 7.57) on that fit.
+join the gate to the diode without CF (about 6 ns, as before the filter). Tried by hand on a scratch copy (not
+committed): the T/50 runs counting the T/200 runs' window (periods 34-50) gave band 8 at ff_cold 478.14 / 461.13 /
+445.22 MHz at fine 0 / 16 / 32 (0.6 % under the CI run's window 20-30) and a T/200 run at fine 9 then read +0.048 %
+and one at fine 10 +0.049 % against that fit: the two agree when they count one window, while the ring is still
+slowing. The same CI run's
+settling run at ff_cold gave recovery_error_pct 20.85 (the model's 5.99 us against 7.57) on that fit.
 
 **The whole circuit's operating point with the head-gate filter failed** (the dco deck's first operating point at the
 slow-cold crossing; held runs of the loop bench at tt, T/50 and T/200, with the kick either way; gmin and source
