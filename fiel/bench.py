@@ -183,9 +183,9 @@ def in_parallel(function, items):
 
 # ---- the whole transistor circuit ------------------------------------------------------------------------------
 
-def head_gate_nodesets(ctx, path, ibias_net):
+def one_shot_armed(ctx, path):
     from fiel.model import dco_runs      # imports this module: imported here
-    return dco_runs.head_gate_nodesets(ctx, path, ibias_net)
+    return dco_runs.one_shot_armed(ctx, path)
 
 
 def circuit_lines(ctx, held=None):
@@ -206,7 +206,7 @@ def circuit_lines(ctx, held=None):
         "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and BIAS",
         "* started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
         *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items()),
-        *head_gate_nodesets(ctx, "xpll.xdco.", "xpll.ib_dco"),
+        *one_shot_armed(ctx, "xpll.xdco."),
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
         "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))

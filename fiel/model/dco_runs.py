@@ -36,8 +36,8 @@ TABLE_SETTLE, TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT = 20, 6, 6, 6
 FINE_SETTLE, FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT = 30, 12, 5, 10
 
 
-def head_gate_nodesets(ctx, path, ibias_net, vdco_shift=0.0):
-    """Start lines for the DCO's head-gate filter (a node between the diode and the head, found from the netlist:
+def one_shot_armed(ctx, path):
+    """The start line for the DCO's head-gate filter (a node between the diode and the head, found from the netlist:
     ring.topology's head_gates other than ibias). path: the DCO instance's path, e.g. xdco.
 
     The one-shot's node t is held at 0 through the operating point (.ic), as at power-up: the bypass is on for the
@@ -47,7 +47,7 @@ def head_gate_nodesets(ctx, path, ibias_net, vdco_shift=0.0):
     changes no DC figure: no DC current flows in the filter. No other guess is given: .nodeset of the gate, the
     diode's node and the one-shot's inverters at their levels made the whole circuit's operating point fail at tt
     (held runs of the loop bench at T/50 and T/200, gmin and source stepping both), where with t held alone source
-    stepping converged. ibias_net and vdco_shift are kept for the callers' sake."""
+    stepping converged."""
     topo = ring.topology(ring.subckt_text(ctx["cells"]))
     gates = [g for g in topo["head_gates"] if g != "ibias"]
     return [f".ic v({path}t)=0"] if gates and "t" in topo["internal"] else []
@@ -73,7 +73,7 @@ def circuit(ctx, vdco_shift=0.0, ib_extra_a=0.0):
              "Cck ck_div 0 2f", "Co1 o1 0 12f", "Co1b o1b 0 4.5f",
              "XCW1 ck_div 0 cparasitic c=3f", "XCW5 ib_dco 0 cparasitic c=5f",
              ".ic v(outp)=0 v(outn)={vdco}" if ctx.get("kick", 1) > 0 else ".ic v(outp)={vdco} v(outn)=0",
-             *head_gate_nodesets(ctx, "xdco.", "ib_dco", vdco_shift)]
+             *one_shot_armed(ctx, "xdco.")]
     for node, value in ctx.get("bias_start_v", {}).items():
         # BIAS's nodes at its own operating point (measure.bias_start): held through the operating point, so that
         # every run starts by plain Newton from one answer (as the dco bench does, R17). Left free, the operating

@@ -517,7 +517,7 @@ def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
     vr = f"d_{topo['vr']}"
     # the ring's nodes and its rail held at their cycle means; every other node (the head's gate, the one-shot, the
     # unit drivers) from the operating point: the one-shot then sits in its settled state, bypass off (its run
-    # started with the one-shot armed, fiel/model/dco_runs.py head_gate_nodesets)
+    # started with the one-shot armed, fiel/model/dco_runs.py one_shot_armed)
     ring_nodes = {top_name(n, topo) for n in topo["ring"]} | {f"d_{topo['vr']}"}
     free = {f"d_{g}" for g in topo["head_gates"] if g != "ibias"}
     held = {n: v for n, v in mean_v.items() if n in ring_nodes}
@@ -679,7 +679,7 @@ def measure(ctx):
             return dco_runs.run_segments(ctx_b, ctx["dir"] / "fine", band, [(n, False), (n, True), (n + 1, False)],
                                          loop_bench.STEPS_FINE, t_fast, t_slow)
 
-        def shifted_run(kind):
+        def vdco_run():
             # the diode node follows vdco (ibias = vdco - vsg): its start, and the head-gate filter's with it, moves
             # with the step
             shifted_start = dict(start, ib_dco=start["ib_dco"] + DVDCO_V)
@@ -688,7 +688,7 @@ def measure(ctx):
 
         def ib_run(extra_a):
             # df/d(ib_dco): with and without 1 uA drawn beside BIAS, the diode node left to the operating point in
-            # both. The head's gate sits behind a filter of some 10 kHz (fiel_dco): started from the unshifted
+            # both. The head's gate sits behind a filter of some 5 kHz (fiel_dco): started from the unshifted
             # diode voltage it kept that voltage through the run and the ring read 0.019 MHz/uA against 6.3 (tt)
             free_start = {k: v for k, v in start.items() if k != "ib_dco"}
             return dco_runs.run_segments(dict(ctx, start_v=free_start), ctx["dir"] / f"sens_ib{int(extra_a > 0)}",
@@ -704,7 +704,7 @@ def measure(ctx):
                                  band, n, f_n,
                                  topo, block, kick_nodes)
         jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
-                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", shifted_run, "vdco"),
+                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", vdco_run),
                 "ib": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, DIB_A),
                 "ib0": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, 0.0),
                 "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more)}
