@@ -13,9 +13,11 @@ loop: at one corner, the architecture's two runs (architecture, Benches: loop; d
      1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us, and recovery_error_pct against the
      model's;
   2. ten reference cycles on transistors alone (every block, the logic in d_cosim), started in lock from the
-     settling run's band and word, refined by two runs at the integer codes either side, all three at T/200:
-     every feedback period must count N ck_div periods and every decision with |e| > 5 ps must move the word the
-     way that reduces |e| -> count_errors, sign_errors, power_mw.
+     word refined by two runs at the integer codes either side of the fitted word, all three at T/200: every
+     feedback period must count N ck_div periods and every decision with |e| > 5 ps must move the word the way
+     that reduces |e| -> count_errors, sign_errors, power_mw. The settling run's held word must lie between the
+     refined pair's codes, so that the ten cycles start from its word, refined: the two runs go side by side
+     (R24), and the loop's figures are printed once both hold.
   A run with an error, a settling run that did not lock, or a step that did not recover exits non-zero, so no
   loop figure is printed from a loop that did not lock. Every run is limited by count (cycles, steps).
 
@@ -45,13 +47,17 @@ T_REF_S = 1 / FREF_HZ
 FINE_UNITS = 32
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count. The ring settles
-# over about 30 periods after its kick (the off coarse bits' bottom plates charge): 500 ppm fast at period 20, within
-# 40 ppm from period 30 (held runs at tt, band 5, fine 15)
+# Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count. The ring's start
+# kicks the head's gate and the diode's node (the ring's rail vr falls from its operating point, 0.91 V, to its
+# running mean, 0.74 V, through the head's gate-drain capacitance: -2 and -1 mV at the first period), and they
+# recover through the start-up bypass and CF with about 90 ns: T/200 at tt, band 4, fine 8, by hand: 472.1 MHz at
+# period 1, 469.3 over periods 20-30, 467.2 over 34-50, 464.5 at period 90. Every held run therefore counts the
+# same window, so that the T/50 fit and the T/200 runs compare like with like (ff_cold, CI run of commit 197ea47:
+# a T/200 run over periods 34-50 read 0.56 % under a fit over 20-30; over one window the two agreed within 0.05 %,
+# by hand); the ten cycles start from the same operating point and kick.
 STEPS_TABLE = 50            # T/50 for the band and the fit (architecture: range and table runs)
-TABLE_PERIODS = (20, 10)    # (periods left out, periods measured) for the fit: 0.05 % is enough there
+HELD_PERIODS = (34, 16)     # (periods left out, periods measured) in every held run
 STEPS_FINE = 200            # T/200 wherever frequencies are compared at the 100 ppm level (R19)
-FINE_PERIODS = (34, 16)     # the refined word's two runs: within 40 ppm of the settled frequency
 FIT_AGREEMENT = 0.005       # a T/200 held run against the T/50 fit: they agreed within 0.06 % at the three corners;
                             # a start from the shortened transient operating point (OPTRAN) read 445.8 MHz against
                             # 469.1 (ff_cold, band 5, fine 19, in the CI run of commit 40f89ee)
@@ -175,6 +181,46 @@ def reverse_kick(ctx, kick):
     ctx["start"]["kick"] = -kick
 
 
+CODE_NODES = {f"c{i}" for i in range(4)} | {f"f{i}" for i in range(32)} | {"dith", "code"}
+
+
+def op_nodesets(log_path, held_nodes):
+    """.nodeset lines from the operating point a held run printed ("Initial Transient Solution"), leaving out the
+    code lines and the nodes that the deck holds by .ic (held_nodes).
+
+    The ten cycles' deck is the held deck with the logic's drivers on the code lines: at ff_cold its operating
+    point failed Newton, gmin and source stepping with the drivers in (by hand, band 7, fine 15: the held deck
+    with kit inverters on its code sources alone failed the same way; more source or gmin steps did not help),
+    and the transient form that followed was taken up to 45 times, once a pass of the logic's event loop. From
+    the held run's operating point Newton converged at once (the same deck, 4 s).
+    """
+    lines = Path(log_path).read_text().splitlines()
+    if "Initial Transient Solution" not in lines:
+        raise RuntimeError(f"{log_path}: no operating point printed")
+    out = []
+    for line in lines[lines.index("Initial Transient Solution") + 1:]:
+        fields = line.split()
+        if len(fields) != 2 or fields[0] in ("Node", "----"):
+            continue
+        if "#branch" in fields[0]:
+            break
+        name, value = fields[0], float(fields[1])
+        if name not in CODE_NODES and name not in held_nodes:
+            out.append(f".nodeset v({name})={value:.6g}")
+    if len(out) < 100:
+        raise RuntimeError(f"{log_path}: {len(out)} node voltages read from its operating point")
+    return out
+
+
+def op_voltage(log_path, node):
+    """One node's voltage from the operating point a run printed."""
+    for line in Path(log_path).read_text().split("Initial Transient Solution", 1)[-1].splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == node:
+            return float(fields[1])
+    raise RuntimeError(f"{log_path}: no operating-point voltage of {node}")
+
+
 def in_parallel(function, items):
     """Runs side by side, one ngspice thread each."""
     with ThreadPoolExecutor(len(items)) as pool:
@@ -256,9 +302,10 @@ def held_frequency_hz(ctx, band, units, steps, expect_hz=None):
 
 def held_run_hz(ctx, band, units, steps):
     folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
-    skip, count = periods = FINE_PERIODS if steps == STEPS_FINE else TABLE_PERIODS
+    skip, count = periods = HELD_PERIODS
     bounds = F_FINE_HZ if steps == STEPS_FINE else F_TABLE_HZ
     _, kick = run_kicked(ctx, lambda c: held_deck(c, band, units, steps, periods, bounds), folder, "held")
+    ctx.setdefault("held_ops", {})[(band, units, steps)] = (folder / "held.log", kick)
     t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
     if len(rises) < skip + count + 1:
@@ -278,6 +325,11 @@ def fit_band(ctx):
     target_s = 1 / (N * FREF_HZ)
     f_end = in_parallel(lambda b: held_frequency_hz(ctx, b, 16, STEPS_TABLE), [0, 15])
     table = {(0, 16): f_end[0], (15, 16): f_end[1]}
+    # BIAS's held nodes for the later runs, at the diode voltage the whole circuit's operating point gave (held
+    # at vdco - 0.45 V they relax once released: ib_dco 0.6188 V at ff_cold, 0.5495 at tt, loop bench by hand)
+    v_ib = op_voltage(ctx["held_ops"][(0, 16, STEPS_TABLE)][0], "xpll.ib_dco")
+    print(f"ib_dco_op_v = {v_ib:.5f}")
+    ctx["bias_start_v"] = bias_start_at(ctx, v_ib)
     t0, t15 = 1 / f_end[0], 1 / f_end[1]
     band = int(np.clip(round((target_s - t0) / (t15 - t0) * 15), 0, 15))
     for _ in range(3):
@@ -336,26 +388,42 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False):
     ramp_s: the code lines' edges into the phase-domain DCO, which reads their levels.
     drivers: each code line reaches the transistor DCO through a kit inverter on vdd (sg13g2_inv_1), as from the
     logic's own output cells (R16): the bridge gives the inverter's input the complement (out_low = vdd,
-    out_high = 0) with 40 ps edges, and the inverter gives the line its real edge and source impedance.
+    out_high = 0) with 40 ps edges, and the inverter gives the line its real edge and source impedance. The
+    operating point then sees the codes the logic shows from time 0 (the preset band and the preset word rounded,
+    benches/cosim/fiel_loop_cosim.sv), from a source in series with each bridge (zero from the first time step
+    on), and the logic's inputs at 0: the logic is first evaluated after the operating point, which is then found
+    once, on the circuit of the held run it starts from (op_nodesets).
     """
     word_q = int(round(word * 256))   # fine units in 2^-8 (6 fractional and 2 guard bits)
     codes = ("c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32)) + " dith").split()
+    inputs = "ck_acc sign rst_n fb"
+    if drivers:
+        inputs = "ck_acc_ev sign_ev rst_n fb_ev"
     lines = [
         "* the logic: PI filter (tracking gear), accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
         "* reset released at 5 ns: the logic shows the loaded preset from the seventh clk_acc edge after it (two",
         "* edges of its reset synchroniser, three of the load, two to the decode), about 140 ns, before the first",
         "* reference edge of either run; sign and fb are sampled on clk_acc's falling edge (R13, R23)",
         "Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
-        "Ain [ck_acc sign rst_n fb] [dck dsign drst dfb] bench_adc",
+        f"Ain [{inputs}] [dck dsign drst dfb] bench_adc",
         "Alogic [dck dsign drst dfb] [" + " ".join("d" + c for c in codes) + "] fiel_logic",
         f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+fiel_coarse={band}" '
         f'"+fiel_word={word_q}" "+fiel_gear=1" "+fiel_dither=1" "+fiel_log=1"]',
         ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
     ]
     if drivers:
-        lines += ["Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_b" for c in codes)
+        n_pre = (word_q + 128) // 256          # the preset word rounded, as the wrapper shows it until loaded
+        on = {f"c{i}": bool(band >> i & 1) for i in range(4)} | {f"f{i}": i < n_pre for i in range(32)} \
+            | {"dith": False}
+        lines += ["* the logic's inputs, 0 at the operating point (time 0) and the nodes themselves after it",
+                  *(f"Bop_{n} {n}_ev 0 V = time > 0 ? v({n}) : 0" for n in ("ck_acc", "sign", "fb")),
+                  "Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_bd" for c in codes)
                   + "] drive_dac",
                   ".model drive_dac dac_bridge (out_low={vdd} out_high=0 t_rise=40p t_fall=40p)",
+                  "* each driver's input: the preset's level at the operating point (a source, so that source",
+                  "* stepping scales it), the bridge's output from the first time step on",
+                  *(f"Vop_{c} {c}_b {c}_bm {0 if on[c] else '{vdd}'}" for c in codes),
+                  *(f"Bop_{c} {c}_bm 0 V = time > 0 ? v({c}_bd) - {0 if on[c] else '{vdd}'} : 0" for c in codes),
                   "* the code lines' drivers, as the logic's output cells"]
         lines += [f"Xdrv_{c} {c} {c}_b vdd 0 sg13g2_inv_1" for c in codes]
     else:
@@ -488,15 +556,16 @@ def settling_run(ctx, vvp, band, fit, word, settle, recover):
 
 # ---- 2. ten cycles on transistors ------------------------------------------------------------------------------
 
-def ten_deck(ctx, vvp, band, word):
+def ten_deck(ctx, vvp, band, word, nodesets):
     t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
     tmax = 1 / (N * FREF_HZ) / STEPS_FINE
     return "\n".join([f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}"]
                      + circuit_lines(ctx) + [
+        "* the operating point of the refined pair's held run at the lower code (op_nodesets)", *nodesets,
         "* arming: the first feedback rise after go freezes tc (tc = time until then); the reference's first",
         "* rising edge comes one period later, so e starts near 0 (the run starts in lock)",
         f"Vgo go 0 pwl(0 0 {TEN_GO_S:.6g} 0 {TEN_GO_S + 10e-12:.6g} {{vdd}})",
-        "Aarmin [go fb] [dgo dfb] bench_adc",
+        "Aarmin [go fb_ev] [dgo dfb] bench_adc",
         "Aarm dgo dfb zero zero armed armedb bench_dff",
         "Azero zero bench_zero",
         "Aarmout [armed] [armed_a] arm_dac",
@@ -528,8 +597,13 @@ def decision_edges(t_dec, t_fb):
     return np.searchsorted(retimed, t_dec, side="right") - 1
 
 
-def ten_cycles(ctx, vvp, band, word):
-    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word), ctx["dir"] / "ten", "ten",
+def ten_cycles(ctx, vvp, band, word, n_lo):
+    """The ten cycles from the operating point of the held run at band, n_lo (T/200), with that run's kick."""
+    log_path, kick = ctx["held_ops"][(band, n_lo, STEPS_FINE)]
+    held_nodes = {"xpll.outp", "xpll.outn", "xpll.xdco.t"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
+    nodesets = op_nodesets(log_path, held_nodes)
+    ctx = dict(ctx, start={"kick": kick})
+    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word, nodesets), ctx["dir"] / "ten", "ten",
                            transient_op_ok=True)
     if "Transient op started" in (folder / "ten.log").read_text():
         print("# ten: the operating point took its transient form (kept: the count and sign checks judge the run)")
@@ -585,6 +659,12 @@ def with_bias_start(ctx):
     return dict(ctx, bias_start_v=measure.bias_start(ctx))
 
 
+def bias_start_at(ctx, v_ib):
+    """BIAS's operating point with ib_dco held at v_ib (the diode's voltage in the whole circuit)."""
+    from fiel.model import measure
+    return measure.bias_start(ctx, v_ib=v_ib, name="bias_start_diode")
+
+
 def loop(ctx):
     from fiel.model import loop as model, measure     # the loop model and its detector measurement
     ctx = dict(with_bias_start(ctx), start={"kick": 1})   # the ring's kick, kept per corner (run_kicked)
@@ -609,29 +689,39 @@ def loop(ctx):
                                          "pfd_offset_s": pfd["pfd_offset_s"]}, word=word_fit, settle_cycles=settle)
     print(f"model_recovery_us = {model_recovery_s * 1e6:.4f}")
     recover = math.ceil(1.5 * model_recovery_s / T_REF_S) + RECOVERY_HOLD_CYCLES
-    s = settling_run(ctx, vvp, band, fit, word_fit, settle, recover)
+
+    # the two runs side by side (R24): the settling run on the fit, and on transistors the word refined at T/200
+    # between the integer codes either side of the fitted word, then the ten cycles from it. The settling run
+    # locks about the fitted word (ff_cold: 12.133 fitted, 12.136 held in lock, CI run of commit 197ea47); its
+    # held word must lie between the refined pair's codes (checked below), so the ten cycles start from the
+    # settling run's word, refined.
+    n_lo = int(np.clip(math.floor(word_fit), 1, FINE_UNITS - 2))
+    with ThreadPoolExecutor(1) as pool:
+        settle_job = pool.submit(settling_run, ctx, vvp, band, fit, word_fit, settle, recover)
+        f_lo, f_hi = in_parallel(
+            lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE, 1 / (ta + tb * n + tc * n * n)), [n_lo, n_lo + 1])
+        word = n_lo + (f_lo - N * FREF_HZ) / (f_lo - f_hi)
+        print(f"fine_f_n{n_lo:02d}_mhz = {f_lo / 1e6:.4f}")
+        print(f"fine_f_n{n_lo + 1:02d}_mhz = {f_hi / 1e6:.4f}")
+        print(f"ten_word = {word:.4f}")
+        if not 1 <= word <= FINE_UNITS - 1:
+            settle_job.cancel()
+            raise RuntimeError(f"the refined word {word:.3f} lies outside the fine range")
+        count_errors, sign_errors, power_w, _ = ten_cycles(ctx, vvp, band, word, n_lo)
+        s = settle_job.result()
     print(f"settle_word = {s['word']:.4f}")
+    if not n_lo - 0.5 <= s["word"] <= n_lo + 1.5:
+        raise RuntimeError(f"the settling run held word {s['word']:.3f}, away from the refined pair's codes "
+                           f"{n_lo} and {n_lo + 1}: the ten cycles did not start from its word")
+    if count_errors or sign_errors:
+        raise RuntimeError(f"the ten transistor cycles gave {count_errors} count errors and {sign_errors} "
+                           f"sign errors: no loop figure from a loop that is not locked")
+    # the loop's figures, printed only now that both runs hold (signoff/fiel.limits.toml, Closed loop)
     print(f"e_rms_ps = {s['e_rms_s'] * 1e12:.3f}")
     print(f"lock_spread_ps = {s['spread_s'] * 1e12:.3f}")
     print(f"spe_ps = {s['spe_s'] * 1e12:.3f}")
     print(f"recovery_us = {s['recovery_s'] * 1e6:.4f}")
     print(f"recovery_error_pct = {abs(model_recovery_s / s['recovery_s'] - 1) * 100:.3f}")
-
-    # the word refined at T/200 on transistors, between the integer codes either side
-    n_lo = int(np.clip(math.floor(s["word"]), 1, FINE_UNITS - 2))
-    f_lo, f_hi = in_parallel(lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE, 1 / (ta + tb * n + tc * n * n)),
-                             [n_lo, n_lo + 1])
-    word = n_lo + (f_lo - N * FREF_HZ) / (f_lo - f_hi)
-    print(f"fine_f_n{n_lo:02d}_mhz = {f_lo / 1e6:.4f}")
-    print(f"fine_f_n{n_lo + 1:02d}_mhz = {f_hi / 1e6:.4f}")
-    print(f"ten_word = {word:.4f}")
-    if not 1 <= word <= FINE_UNITS - 1:
-        raise RuntimeError(f"the refined word {word:.3f} lies outside the fine range")
-
-    count_errors, sign_errors, power_w, _ = ten_cycles(ctx, vvp, band, word)
-    if count_errors or sign_errors:
-        raise RuntimeError(f"the ten transistor cycles gave {count_errors} count errors and {sign_errors} "
-                           f"sign errors: no power figure from a loop that is not locked")
     print(f"power_mw = {power_w * 1e3:.4f}")
 
 

@@ -123,3 +123,25 @@ def test_ring_topology_of_a_small_ring():
     opened, _ = ring.open_subckt(block)
     assert opened[0].split()[1] == "fiel_dco_open"
     assert opened[0].split()[-len(topo["internal"]):] == topo["internal"]
+
+
+def test_segments_follow_each_code_period():
+    """Each held segment lasts its periods at its own code's slowest period; a segment's frequency comes from the
+    last count + 1 rises before its end, none within skip periods of its start."""
+    from fiel.model import dco_runs
+    starts, stop = dco_runs.segment_times([10, 8, 8], [2e-9, 2.1e-9, 2.2e-9])
+    assert starts == pytest.approx([0.0, 20e-9, 36.8e-9])
+    assert stop == pytest.approx(54.4e-9)
+    starts1, stop1 = dco_runs.segment_times([10, 8], 2e-9)          # one value: every segment alike
+    assert starts1 == pytest.approx([0.0, 20e-9]) and stop1 == pytest.approx(36e-9)
+    rises = np.arange(1, 40) * 1.9e-9
+    assert dco_runs.segment_frequency_hz(rises, 0.0, 20e-9, 3, 4, "t") == pytest.approx(1 / 1.9e-9)
+    with pytest.raises(RuntimeError):
+        dco_runs.segment_frequency_hz(rises, 0.0, 12e-9, 3, 4, "t")   # 6 rises, 8 needed
+
+
+def test_start_between_the_table_codes():
+    from fiel.model.measure import start_at
+    settled = {0: {"xdco.vr": 0.75}, 16: {"xdco.vr": 0.74}, 32: {"xdco.vr": 0.738}}
+    assert start_at(settled, 8)["xdco.vr"] == pytest.approx(0.745)
+    assert start_at(settled, 24)["xdco.vr"] == pytest.approx(0.739)

@@ -8,13 +8,14 @@ first cell, so the frequency is the chip's while each run costs about half of th
 
 The start is the loop bench's: the ring kicked (outp low, outn high) and held through the operating point, the
 operating point's transient form cut (fiel.bench.OPTRAN); a failed operating point is run again with the kick
-reversed (fiel.bench.run_kicked). Internal nodes of the blocks are not used: the DCO and BIAS change under
-other work.
+reversed (fiel.bench.run_kicked). Internal nodes are named only as found in the netlist: BIAS's (measure.bias_start),
+the ring's rail (ring.topology) and the one-shot's node (one_shot_armed).
 
 A run holds one band and changes its codes in segments (piecewise-linear sources, 20 ps edges): the ring settles
-once from its kick (SETTLE periods), then each later segment settles for SKIP periods after its change (one fine
+once from its start (SETTLE periods), then each later segment settles for SKIP periods after its change (one fine
 unit, the dither unit, or the 16 units of the table). The frequency of a segment is COUNT periods of outp at
-vdco/2 just before the segment ends.
+vdco/2 just before the segment ends; each segment lasts SETTLE or SKIP + COUNT + SPARE periods of the slowest
+period expected of its code.
 """
 import numpy as np
 
@@ -25,15 +26,21 @@ from fiel.model import ring
 UNITS = 32
 RAMP_S = 20e-12
 
-# Settling (tt, band 5, held runs of this bench): from the kick alone the ring's rail and the diode node settle over
-# some 30 periods (fine 0 read 558 MHz at period 1, 0.05 % fast at period 20, 35 ppm at 30); started with those two
-# nodes at their settled means (start_v, .ic) the first period is within 0.05 % and stays there. A step of 16
-# units moves the rail again: 0.09 % fast in the first period after it, within 0.01 % after 8; one fine unit or
-# the dither unit: within 0.02 % after 2.
-# T/50 table: per band, fine 0, then 16 and 32 units
-TABLE_SETTLE, TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT = 20, 6, 6, 6
-# T/200 runs about the locked word (always started from the table's settled values)
-FINE_SETTLE, FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT = 30, 12, 5, 10
+# Settling. Every run after the table's pilot starts with the ring's rail held at its running mean through the
+# operating point (start_v, .ic): from the kick the rail falls from vdco to that level and kicks the head's gate
+# (fiel/model/measure.py, run_table). The diode node is left to the operating point: held (.ic) at its mean in the
+# table's run, 0.549484 V against its own operating point's 0.549547 V, it set the head's gate there, and the gate
+# kept it through the run (the one-shot's bypass is slow to pull it back): the ring read 200 ppm fast, 467.84
+# against 467.64 MHz, and still fell 380 ppm from period 2 to period 24 (T/200 at tt, band 3, fine 18); left free
+# it was within 10 ppm from period 8 on. One fine unit or the dither unit: within 0.01 % from the first whole
+# period after it; 16 units: within 0.03 % from the second (T/50 at tt and ss_hot). From the start (T/50) the
+# second whole period read up to 500 ppm off, the third within 50 (ss_hot, bands 0 and 7).
+# SETTLE: from the kick alone (no run of the model bench starts so now); SETTLE_STARTED: from start_v.
+# T/50 table: per band, fine 0, 16 and 32; T/50 reads each period within some 300 ppm (700 at ff_cold), 4 periods
+# within about 100 (200)
+TABLE_SETTLE, TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT, TABLE_SPARE = 20, 2, 2, 4, 1
+# T/200 runs about the locked word (always started from the table's rail); each period within some 20 ppm
+FINE_SETTLE, FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT, FINE_SPARE = 30, 8, 4, 8, 1
 
 
 def one_shot_armed(ctx, path):
@@ -81,9 +88,8 @@ def circuit(ctx, vdco_shift=0.0, ib_extra_a=0.0):
         # run's ring fell from 465 to 441 MHz over 40 periods while the other ran at 469 (tt, band 6, fine 9)
         lines.append(f".ic v({node})={value:.6g}")
     for node, value in ctx.get("start_v", {}).items():
-        # the ring's rail and the DCO's diode node at their means over a settled oscillation (an earlier run of
-        # this bench): the ring then starts near its settled current. From the kick alone they settle over some
-        # 30 periods (vr 0.81 -> 0.758 V, ib_dco 0.528 -> 0.5435 V at tt, band 5), the frequency with them.
+        # the ring's rail at its mean over a settled oscillation (an earlier run of this bench, see Settling
+        # below): the head's gate is then not kicked as the ring starts
         lines.append(f".ic v({node})={value:.6g}")
     if ib_extra_a:
         lines.append(f"Iextra ib_dco 0 {ib_extra_a:.6g}")
@@ -109,25 +115,31 @@ def code_lines(vdd, band, segments, t_starts):
 
 
 def segment_times(periods, t_slow_s):
-    """Segment start times and the stop time; each segment lasts its periods at the slowest period expected."""
-    starts = np.concatenate([[0.0], np.cumsum([p * t_slow_s for p in periods])])
+    """Segment start times and the stop time; segment k lasts periods[k] of t_slow_s[k], the slowest period expected
+    of its code (one value: every segment alike)."""
+    slow = np.broadcast_to(np.asarray(t_slow_s, float), (len(periods),))
+    starts = np.concatenate([[0.0], np.cumsum([p * t for p, t in zip(periods, slow)])])
     return list(starts[:-1]), float(starts[-1])
 
 
 def run_segments(ctx, folder, band, segments, steps, t_fast_s, t_slow_s, vdco_shift=0.0, ib_extra_a=0.0,
-                 watch=(), settle=None):
+                 watch=(), settle=None, count=None):
     """One held run of a band through its segments; returns the frequency of each segment (Hz), and with watch
-    (node names as saved, e.g. xdco.vr) (frequencies, {node: mean over the last segment's counted periods}).
+    (node names as saved, e.g. xdco.vr) (frequencies, [{node: mean over the segment's counted periods}, ...]).
 
-    t_fast_s, t_slow_s: bounds of the period of every code in the run: the maximum step is t_fast / steps, the
-    segments' lengths follow t_slow.
+    t_fast_s: the fastest period of any code in the run (the maximum step is t_fast / steps); t_slow_s: the slowest
+    period expected, one value for every segment or one a segment (each segment's length follows its own).
+    settle, count: the first segment's settling periods and every segment's counted periods (default: the
+    constants above for the run's step).
     """
     started = bool(ctx.get("start_v"))
-    settle_default, skip, count = (TABLE_SETTLE_STARTED if started else TABLE_SETTLE, TABLE_SKIP, TABLE_COUNT) \
-        if steps == loop_bench.STEPS_TABLE else (FINE_SETTLE_STARTED if started else FINE_SETTLE, FINE_SKIP,
-                                                 FINE_COUNT)
+    settle_default, skip, count_default, spare = (
+        (TABLE_SETTLE_STARTED if started else TABLE_SETTLE, TABLE_SKIP, TABLE_COUNT, TABLE_SPARE)
+        if steps == loop_bench.STEPS_TABLE else
+        (FINE_SETTLE_STARTED if started else FINE_SETTLE, FINE_SKIP, FINE_COUNT, FINE_SPARE))
     settle = settle or settle_default
-    periods = [settle + count + 2] + [skip + count + 2] * (len(segments) - 1)     # a period to spare each
+    count = count or count_default
+    periods = [settle + count + spare] + [skip + count + spare] * (len(segments) - 1)     # periods to spare each
     starts, t_stop = segment_times(periods, t_slow_s)
     tmax = t_fast_s / steps
     tolerances = loop_bench.TOLERANCES if steps == loop_bench.STEPS_FINE else loop_bench.TABLE_TOLERANCES
@@ -147,20 +159,30 @@ def run_segments(ctx, folder, band, segments, steps, t_fast_s, t_slow_s, vdco_sh
     rises = edges.crossing_times_s(t, v["v(outp)"], (loop_bench.header_param(ctx, "vdco") + vdco_shift) / 2,
                                    "rising")
     ends = starts[1:] + [t_stop]
-    freqs = [segment_frequency_hz(rises, t0, t1, skip if k else settle, count, f"{folder.name} segment {k}")
+    spans = [segment_span(rises, t0, t1, skip if k else settle, count, f"{folder.name} segment {k}")
              for k, (t0, t1) in enumerate(zip(starts, ends))]
+    freqs = [count / (b - a) for a, b in spans]
     if not watch:
         return freqs
-    last = rises[rises < t_stop][-(count + 1):]
-    inside = (t >= last[0]) & (t <= last[-1])
-    span = t[inside][-1] - t[inside][0]
-    return freqs, {w: float(np.trapezoid(v[f"v({w})"][inside], t[inside]) / span) for w in watch}
+    means = []
+    for a, b in spans:
+        inside = (t >= a) & (t <= b)
+        span = t[inside][-1] - t[inside][0]
+        means.append({w: float(np.trapezoid(v[f"v({w})"][inside], t[inside]) / span) for w in watch})
+    return freqs, means
 
 
-def segment_frequency_hz(rises, t0, t1, skip, count, what):
-    """count periods ending at the last rise before t1, none of them within skip periods of t0."""
+def segment_span(rises, t0, t1, skip, count, what):
+    """The first and last of count + 1 rises ending at the last rise before t1, none of them within skip periods
+    of t0."""
     inside = rises[(rises > t0) & (rises < t1)]
     if len(inside) < skip + count + 1:
         raise RuntimeError(f"{what}: {len(inside)} ring periods in the segment, {skip + count + 1} needed")
     span = inside[-(count + 1):]
-    return count / (span[-1] - span[0])
+    return span[0], span[-1]
+
+
+def segment_frequency_hz(rises, t0, t1, skip, count, what):
+    """count periods ending at the last rise before t1, none of them within skip periods of t0."""
+    a, b = segment_span(rises, t0, t1, skip, count, what)
+    return count / (b - a)

@@ -2,15 +2,20 @@
 
 Runs (all through the corner's header and the cells the bench is given; at most two ngspice processes at once):
   table  the DCO held at T/50 (fiel.model.dco_runs): every band at fine 0, 16, 32, one run a band; the band whose
-         fine range holds N fref nearest its centre; that band also at fine 8 and 24. Bands 0 and 15 start from
-         the kick alone; the others, and every later run, from their rail and diode node's settled voltages.
+         fine range holds N fref nearest its centre; that band also at fine 8 and 24. A short pilot run of bands
+         0 and 15 gives their rail's running level; every later run starts with the rail there (.ic: the ends'
+         from the pilot, the other bands' interpolated between the ends, the runs about the locked word from the
+         table's rail at their code), the diode node from its operating point (run_table).
   fine   T/200 about the locked word, the loop bench's T/200 tolerances: fine n (n = floor of the T/50 word), n with
          the dither unit on, n + 1 (one run); df/dvdco and df/d(ib_dco) from two more runs at n, one with vdco
-         + 10 mV, one with 1 uA more drawn from ib_dco, each against n's segment of the first (same step, same
-         settle, same count).
+         + 10 mV (BIAS started from its own operating point there), one with 1 uA more drawn from ib_dco, each
+         against n's segment of the first (same start, same step, same settle, same count).
   isf    the open DCO (every internal node a port, fiel.model.ring) at fine n: 32 charge kicks of 2 fC, 8 on one
          node of each complementary pair of the ring, spread over the cycle in one transient, against the same deck
-         with the kicks at 0 A (same breakpoints, same maximum step T/200, same tolerances).
+         with the kicks at 0 A (same breakpoints, same maximum step T/200, same tolerances). With 4 kicks a node
+         (every other of the 8) h2 and h3 of the ring moved by 8 to 33 % (tt), so 8 stay; with 8, where the kicks
+         fall in the cycle still moves them by about 10 % (tt: ring h2 69 and 76, h3 8.3e7 and 9.2e7, the same
+         circuit at fine 18 and 17 with the kicks at other phases).
   noise  .noise (ngspice's sparse solver: no KLU) with every node of the DCO held at its voltage at 16 phases of
          the free run's cycle: each ring node's noise current, white and flicker, device by device; the DCO's own
          bias path (head and diode, referred to a current into ib_dco); BIAS's ib_dco with its node held.
@@ -19,7 +24,8 @@ Runs (all through the corner's header and the cells the bench is given; at most 
   div    the divider clocked at N fref through a kit inverter, fb loaded by the detector: ck_div rise -> fb rise.
 Every DCO run holds BIAS's nodes at BIAS's own operating point through its operating point (.ic, as the dco
 bench does): BIAS as of this bench's runs has two operating points at tt (xbias.n1 0.150 and 0.153 V, the ring
-6 % apart), and two identical decks left free landed one in each.
+6 % apart), and two identical decks left free landed one in each. From the end bands' runs on, that operating
+point has BIAS's output at the diode voltage the pilot runs read (bias_start, run_table).
 pfd_sigma_s is the detector's resolution on a noiseless transient (half the fine grid's step, every decision
 right outside it), not its thermal noise, which is not measured here.
 Every figure starts unset and is checked; any failed run or measure raises RuntimeError.
@@ -43,16 +49,35 @@ F_TARGET_HZ = N * FREF_HZ
 BANDS = 16
 WORKERS = 2                     # at most two ngspice processes at once (R24)
 
+# T/50 table (run_table). Started from the kick, the end bands' runs had not settled: the head's gate, kicked
+# through the head's gate-drain capacitance as the rail fell from vdco to its running level, came back through the
+# one-shot's bypass and CF over some 100 ns (50 periods): band 0 fine 0 read 546.4 MHz at period 4 and 541.4 at
+# period 52, still falling, and both ends read about 1 % fast (tt). With the rail started within 4 mV of its running
+# mean the ring is within 200 ppm from its first period (45 ppm a mV: band 0 at tt, the rail started at 0.734 and
+# 0.745 V against 0.749). Hence the pilot: a short run from a rough rail (PILOT_RAIL x vdco, the rail's running
+# fraction at tt) whose rail mean starts each end band's run.
+TABLE_CODES = (0, 16, 32)
+MORE_CODES = (8, 24)            # the locked band's further codes
+PILOT_RAIL = 0.75
+PILOT_SETTLE, PILOT_COUNT = 2, 2      # the rail's mean and the period over two periods
+END_FINE_RANGE = 0.10           # an end band's period over its fine range, at most (tt: 7.8 %; u0 up to 0.27 %)
+TABLE_MARGIN = 1.03             # on every bound: the middle bands lay within 0.51 % of the ends' interpolation (tt)
+
 DVDCO_V = 0.010                 # vdco step for df/dvdco
 DIB_A = 1e-6                    # current drawn from ib_dco beside BIAS's (2 % of 50 uA) for df/d(ib_dco)
 
 ISF_KICKS_PER_NODE = 8
-ISF_SPACING = 2 + 1 / 32        # periods between kicks: 32 kicks walk through 32 phases of the cycle
-ISF_SETTLE_PERIODS = 10         # started from the table's settled rail and diode node (dco_runs)
+ISF_SPACING = 1 + 1 / 32        # periods between kicks: kick j sits at j / 32 of the cycle, so the 32 kicks take
+                                # 32 phases, 8 a node at eighths of the cycle
+ISF_SETTLE_PERIODS = 3          # started from the table's rail (dco_runs); the two runs start alike; six edges
+                                # before the first kick give the runs' own difference
+ISF_TAIL_PERIODS = 2            # after the last kick: its window holds three edges
 ISF_Q_C = 2e-15                 # kick charge: up to about 0.01 rad (3.5 ps) on the lightest ring node (h up to
                                 # 5e12 rad/C at tt), 20 mV on its 0.75 V swing
 ISF_PULSE_S = 10e-12            # triangle 0 -> peak -> 0 over 2 x this
-ISF_READ_AFTER = 1.25           # periods after a kick before its phase is read (the amplitude has settled)
+ISF_READ_AFTER = 0.4            # periods after a kick before its phase is read (the amplitude has settled): at
+                                # tt, with kicks 1.5 + 1/32 periods apart, the ring's h2 and h3 read from 0.3, 0.4,
+                                # 0.5, 0.6 and 0.75 periods after the kicks agreed within 0.5 %
 # Tolerances of the two ISF runs: the loop bench's T/200 ones (reltol 1e-3, chgtol 1e-15). At tt (band 5, fine 15,
 # 48 kicks of 0.5 fC) reltol 1e-4 with chgtol 1e-17 took 545 s a run against 318 s, and the two gave the same ISF
 # within 0.0003-0.0007 rad/fC (10-25 % of its typical 0.002-0.005): numerical noise of some 0.07 ps on the edges.
@@ -63,7 +88,8 @@ PS_TOLERANCES = ".option method=trap reltol=1e-4 chgtol=1e-17"     # the detecto
 NOISE_PHASES = 16
 NOISE_FREQS = "dec 3 1e3 1e9"
 
-PFD_COARSE_PS = np.arange(-40, 41, 8.0)   # the known zero at tt lies between -10.5 and -3 ps (known-here)
+PFD_COARSE_PS = np.arange(-24, 25, 8.0)   # the zero read 1.8 ps at tt and 2.3 at ss_hot (this bench); a zero
+                                          # outside the grid gives no flip, and the bench fails
 PFD_FINE_STEP_PS = 0.5
 PFD_FINE_HALF_PS = 4.0
 STDCELLS = loop_bench.STDCELLS
@@ -99,37 +125,65 @@ def period_fit(table, band):
     return np.polyfit(n, t, 2)[::-1]                       # ta, tb, tc
 
 
-def run_table(ctx, topo, after_ends=None):
-    """Every band at fine 0, 16, 32 (T/50); the two end bands first with broad bounds and the kick's own start,
-    then the others with bounds and start values (the ring's rail and the diode node, .ic) interpolated between
-    the ends. Returns the table and each band's settled node voltages (start values for the later runs)."""
+def run_table(ctx, topo):
+    """Every band at fine 0, 16, 32 (T/50), one run a band, each started near its settled state (dco_runs).
+
+    1. pilot: bands 0 and 15 at fine 0, broad bounds, the rail started at PILOT_RAIL x vdco: the rail's mean and
+       the band's fastest period;
+    2. the end bands from the pilot's rail (the diode node from the operating point), their bounds from the
+       pilot's period (END_FINE_RANGE, TABLE_MARGIN);
+    3. the other bands, their bounds interpolated between the ends code by code (TABLE_MARGIN), the rail started
+       at the ends' fine-0 means interpolated.
+    The diode node is left to the operating point in every run (dco_runs, Settling); from the ends on, BIAS's
+    nodes start at BIAS's operating point with its output at the pilots' mean diode voltage (bias_start):
+    ctx["bias_start_v"] and ctx["v_ib"] are set here for every later run. Returns the table and each band's rail
+    mean at each code ({band: {units: {node: V}}}, start values for the later runs)."""
     table, settled = {}, {}
-    segments = [(0, False), (16, False), (32, False)]
+    codes = TABLE_CODES
+    segments = [(u, False) for u in codes]
     lo, hi = loop_bench.F_TABLE_HZ
-    watch = ["ib_dco", f"xdco.{topo['vr']}"]
+    vr = f"xdco.{topo['vr']}"
+    watch = [vr]
+    last = BANDS - 1
+    vdco = loop_bench.header_param(ctx, "vdco")
+
+    def pilot(band):
+        # band 0 within the loop bench's F_TABLE_HZ; band 15 down to 250 MHz (ss_hot with BIAS held at its own
+        # operating point read band 15 below 330 MHz) and up to 480 MHz (only its step follows it)
+        t_fast, t_slow = {0: (1 / hi, 1 / lo), last: (1 / 480e6, 1 / 250e6)}[band]
+        f, means = dco_runs.run_segments(dict(ctx, start_v={vr: PILOT_RAIL * vdco}),
+                                         ctx["dir"] / f"table_b{band:02d}_pilot", band, [(codes[0], False)],
+                                         loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch + ["ib_dco"],
+                                         settle=PILOT_SETTLE,
+                                         count=PILOT_COUNT)
+        return f[0], means[0]
 
     def band_run(band, t_fast, t_slow, start):
         f, means = dco_runs.run_segments(dict(ctx, start_v=start), ctx["dir"] / f"table_b{band:02d}", band,
                                          segments, loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch)
-        return band, {(band, u): fk for (u, _), fk in zip(segments, f)}, means
+        return band, {(band, u): fk for u, fk in zip(codes, f)}, dict(zip(codes, means))
 
-    last = BANDS - 1
-    # the end bands' bounds: band 0 within the loop bench's F_TABLE_HZ; band 15 down to 250 MHz (ss_hot with
-    # BIAS held at its own operating point read band 15 below 330 MHz) and up to 480 MHz (only its step follows it)
-    ends = {0: (1 / hi, 1 / lo), last: (1 / 480e6, 1 / 250e6)}
-    for band, part, means in pool_map(lambda b: band_run(b, *ends[b], {}), [0, last]):
+    def end_run(band, f_p, means):
+        t_p = 1 / f_p
+        return band_run(band, t_p / TABLE_MARGIN,
+                        [t_p * (1 + END_FINE_RANGE * u / codes[-1]) * TABLE_MARGIN for u in codes], {vr: means[vr]})
+
+    pilots = dict(zip([0, last], pool_map(pilot, [0, last])))
+    # BIAS's nodes at its operating point with its output at the diode's voltage (bias_start): every later run
+    v_ib = float(np.mean([means["ib_dco"] for _, means in pilots.values()]))
+    ctx["bias_start_v"] = bias_start(ctx, v_ib=v_ib, name="bias_start_diode")
+    ctx["v_ib"] = v_ib
+    for band, part, means in pool_map(lambda b: end_run(b, *pilots[b]), [0, last]):
         table |= part
         settled[band] = means
-    if after_ends:
-        after_ends()            # the detector and divider runs queue behind the bands (a lower priority)
 
     def bounds(band):
-        # the period grows about linearly with the band's capacitance: interpolate the ends, with 8 % margin
+        # the period grows about linearly with the band's capacitance: interpolate the ends code by code (the middle
+        # bands lay up to 0.51 % above that line at tt)
         w = band / last
-        t_fast = (1 - w) / table[(0, 0)] + w / table[(last, 0)]
-        t_slow = (1 - w) / table[(0, 32)] + w / table[(last, 32)]
-        start = {k: (1 - w) * settled[0][k] + w * settled[last][k] for k in watch}
-        return t_fast / 1.08, t_slow * 1.08, start
+        t = [(1 - w) / table[(0, u)] + w / table[(last, u)] for u in codes]
+        start = {k: (1 - w) * settled[0][codes[0]][k] + w * settled[last][codes[0]][k] for k in watch}
+        return min(t) / TABLE_MARGIN, [x * TABLE_MARGIN for x in t], start
 
     for band, part, means in pool_map(lambda b: band_run(b, *bounds(b)), list(range(1, last))):
         table |= part
@@ -139,6 +193,12 @@ def run_table(ctx, topo, after_ends=None):
             raise RuntimeError(f"band {band}: the frequency does not fall with the fine code: "
                                f"{[table[(band, u)] / 1e6 for u in (0, 16, 32)]} MHz")
     return table, settled
+
+
+def start_at(settled_band, units):
+    """The rail's mean at a code of a band, interpolated between the table's codes."""
+    codes = sorted(settled_band)
+    return {k: float(np.interp(units, codes, [settled_band[u][k] for u in codes])) for k in settled_band[codes[0]]}
 
 
 def choose_band(table):
@@ -281,16 +341,22 @@ def measure_div(ctx):
 
 # ---- ISF and noise ---------------------------------------------------------------------------------------------
 
-def bias_start(ctx):
-    """BIAS's internal nodes at its operating point, with ib_dco held near the DCO's diode voltage (vdco - 0.45 V):
-    {"xbias.NODE": volts} for the .ic of every DCO run."""
+def bias_start(ctx, vdco_shift=0.0, v_ib=None, name="bias_start"):
+    """BIAS's internal nodes at its operating point, with ib_dco held near the DCO's diode voltage (vdco - 0.45 V,
+    or v_ib): {"xbias.NODE": volts} for the .ic of every DCO run. vdco_shift (V): the rail moved.
+    BIAS's nodes held at an operating point of another output voltage relax through the run once released: at tt,
+    vdco + 10 mV with the nodes of vdco, the ring fell 0.2 % over 50 ns as BIAS's output mirror settled; at ss_hot,
+    the diode at 0.5095 V against the 0.50 V held here, every T/200 run fell about 35 ppm a period from start to
+    end. The model bench holds ib_dco at the diode voltage its pilot runs read (run_table)."""
+    held = f"{{vdco + {vdco_shift:.6g} - 0.45}}" if v_ib is None else f"{v_ib + vdco_shift:.6g}"
     nodes = ring.internal_nodes(ctx["cells"], "fiel_bias")
     lines = ["FIEL model bench, BIAS operating point for the DCO runs' start", ctx["header"],
              *(f".include {p}" for p in ctx["cells"]),
-             "Vdd vdd 0 {vdd}", "Vdco vdco 0 {vdco}", "Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias",
-             "Vh ib_dco 0 {vdco - 0.45}", ".control", "op",
+             "Vdd vdd 0 {vdd}", f"Vdco vdco 0 {{vdco + {vdco_shift:.6g}}}",
+             "Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias",
+             f"Vh ib_dco 0 {held}", ".control", "op",
              *(f"echo start xbias.{n} = $&v(xbias.{n})" for n in nodes), ".endc", ".end", ""]
-    folder = loop_bench.run_deck("\n".join(lines), ctx["dir"] / "bias_start", "bias_start")
+    folder = loop_bench.run_deck("\n".join(lines), ctx["dir"] / name, "bias_start")
     values = {}
     for line in (folder / "bias_start.log").read_text().splitlines():
         if line.startswith("start xbias."):
@@ -318,7 +384,7 @@ def open_instance(topo):
 
 def isf_deck(ctx, band, units, t_fast, t_slow, kicks, scale, save_all, topo, block):
     tmax = t_fast / loop_bench.STEPS_FINE
-    t_stop = kicks[-1][0] + 3 * t_slow
+    t_stop = kicks[-1][0] + ISF_TAIL_PERIODS * t_slow
     lines = dco_runs.circuit(dict(ctx, tolerances=ISF_TOLERANCES))
     # the open copy's internal nodes are top-level ports d_NODE
     lines = [l.replace("v(xdco.", "v(d_") if l.startswith((".nodeset", ".ic")) else l
@@ -582,12 +648,15 @@ class Slots:
         self.waiting = []
         self.cond = threading.Condition()
         self.count = 0
+        self.entered = {}           # runs that have asked for a slot, by priority
 
     def __enter__(self):
         with self.cond:
             self.count += 1
             me = (getattr(_JOB, "priority", 5), self.count)
+            self.entered[me[0]] = self.entered.get(me[0], 0) + 1
             self.waiting.append(me)
+            self.cond.notify_all()
             while not (self.free > 0 and min(self.waiting) == me):
                 self.cond.wait()
             self.waiting.remove(me)
@@ -597,6 +666,13 @@ class Slots:
         with self.cond:
             self.free += 1
             self.cond.notify_all()
+
+    def wait_entered(self, priority, n, job):
+        """Until n runs of this priority have asked for a slot (their decks written), or their job has ended (an
+        error): the runs queued after them cannot take a slot first while those decks are still being written."""
+        with self.cond:
+            while self.entered.get(priority, 0) < n and not job.done():
+                self.cond.wait(1.0)
 
 
 _JOB = threading.local()
@@ -643,28 +719,16 @@ def measure(ctx):
     kit.run_ngspice = limited_run_ngspice        # the loop bench's helpers run ngspice through kit
     t_start = time.time()
     _BUSY.clear()
+    _RUNS.entered.clear()
     timer = Timer()
     meas = {"corner": ctx["corner"], "fref_hz": FREF_HZ, "n": N}
     block, topo = open_dco(ctx)
     kick_nodes = [a for a, _ in pair_nodes_from_guess(topo)]
     ctx = dict(ctx, bias_start_v=timer.run("bias_start", bias_start, ctx))
     with ThreadPoolExecutor(8) as pool:
-        side = []
-
-        def queued_after_bands(*args):
-            time.sleep(2)       # the band runs have queued for their slots by then
-            return timer.run(*args)
-
-        def submit_side():
-            side.append(pool.submit(with_priority(3, queued_after_bands), "pfd", measure_pfd, ctx))
-            side.append(pool.submit(with_priority(3, queued_after_bands), "div", measure_div, ctx))
-
         _JOB.priority = 0
-        table, settled = timer.run("table", run_table, ctx, topo, submit_side)
+        table, settled = timer.run("table", run_table, ctx, topo)     # sets ctx's bias_start_v and v_ib
         band, word = choose_band(table)
-        start = settled[band]                                   # .ic of the later runs of this band
-        ctx_b = dict(ctx, start_v=start)
-        start_open = {("d_" + k.split(".", 1)[1]) if k.startswith("xdco.") else k: v for k, v in start.items()}
         ta, tb, tc = period_fit(table, band)
         # trap reads about (2 pi / 50)^2 / 12 = 0.13 % fast at T/50 (R19): N fref then sits that much further
         # up the fine code at T/200, some 0.7 unit at tt and ss_hot (tt: T/50 word 8.95, the T/200 codes put it at
@@ -674,39 +738,52 @@ def measure(ctx):
         n = int(np.clip(math.floor(word_t200), 1, dco_runs.UNITS - 2))
         f_n = 1 / (ta + tb * n + tc * n * n)
         t_fast, t_slow = 1 / (f_n * 1.02), 1 / (f_n * 0.98)
+        # .ic of the later runs of this band: the rail at code n, between the table's codes; the diode node (and
+        # the head's gate with it) from each run's own operating point, with its vdco or its current drawn
+        start = start_at(settled[band], n)
+        ctx_b = dict(ctx, start_v=start)
+        start_open = {("d_" + k.split(".", 1)[1]) if k.startswith("xdco.") else k: v for k, v in start.items()}
 
         def fine():
             return dco_runs.run_segments(ctx_b, ctx["dir"] / "fine", band, [(n, False), (n, True), (n + 1, False)],
                                          loop_bench.STEPS_FINE, t_fast, t_slow)
 
         def vdco_run():
-            # the diode node follows vdco (ibias = vdco - vsg): its start, and the head-gate filter's with it, moves
-            # with the step
-            shifted_start = dict(start, ib_dco=start["ib_dco"] + DVDCO_V)
-            return dco_runs.run_segments(dict(ctx, start_v=shifted_start), ctx["dir"] / "sens_vdco", band,
+            # every block at its own operating point at vdco + 10 mV: BIAS's nodes (bias_start), the diode node and
+            # the head's gate (the run's operating point); the rail from the table, as in the fine run
+            ctx_v = dict(ctx_b, bias_start_v=bias_start(ctx, DVDCO_V, ctx["v_ib"], "bias_start_vdco"))
+            return dco_runs.run_segments(ctx_v, ctx["dir"] / "sens_vdco", band,
                                          [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow, vdco_shift=DVDCO_V)[0]
 
-        def ib_run(extra_a):
-            # df/d(ib_dco): with and without 1 uA drawn beside BIAS, the diode node left to the operating point in
-            # both. The head's gate sits behind a filter of some 5 kHz (fiel_dco): started from the unshifted
-            # diode voltage it kept that voltage through the run and the ring read 0.019 MHz/uA against 6.3 (tt)
-            free_start = {k: v for k, v in start.items() if k != "ib_dco"}
-            return dco_runs.run_segments(dict(ctx, start_v=free_start), ctx["dir"] / f"sens_ib{int(extra_a > 0)}",
-                                         band, [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow,
-                                         ib_extra_a=extra_a)[0]
+        def ib_run():
+            # df/d(ib_dco): 1 uA drawn beside BIAS. The head's gate sits behind a filter of some 5 kHz (fiel_dco):
+            # started from the unshifted diode voltage (.ic) it kept that voltage through the run and the ring read
+            # 0.019 MHz/uA against 6.3 (tt); every run leaves the diode node to its operating point. The run
+            # without the current is the fine run's first segment: a run of that deck alone, to its end, gave the
+            # same edges (tt, band 3, fine 17)
+            return dco_runs.run_segments(ctx_b, ctx["dir"] / "sens_ib", band, [(n, False)], loop_bench.STEPS_FINE,
+                                         t_fast, t_slow, ib_extra_a=DIB_A)[0]
 
         def t50_more():
-            return dco_runs.run_segments(ctx_b, ctx["dir"] / f"table_b{band:02d}_more", band,
-                                         [(8, False), (24, False)], loop_bench.STEPS_TABLE, t_fast * 0.95,
-                                         t_slow * 1.08)
+            # the locked band also at fine 8 and 24 (T/50), for its fit through five codes
+            t_more = [ta + tb * u + tc * u * u for u in MORE_CODES]
+            return dco_runs.run_segments(dict(ctx, start_v=start_at(settled[band], MORE_CODES[0])),
+                                         ctx["dir"] / f"table_b{band:02d}_more", band,
+                                         [(u, False) for u in MORE_CODES], loop_bench.STEPS_TABLE,
+                                         min(t_more) / TABLE_MARGIN, [t * TABLE_MARGIN for t in t_more])
 
         isf_future = pool.submit(with_priority(1, timer.run), "isf_runs", run_isf, dict(ctx, start_v=start_open),
                                  band, n, f_n,
                                  topo, block, kick_nodes)
+        _RUNS.wait_entered(1, 2, isf_future)     # both ISF runs queued before the rest (at tt the fine run took a
+                                                  # slot first)
+        # the longest runs first (the ISF's two, whose noise runs follow, then the fine run and the detector's two,
+        # one after the other), so that the pool's tail is short
         jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
-                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", vdco_run),
-                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, DIB_A),
-                "ib0": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run, 0.0),
+                "pfd": pool.submit(with_priority(2, timer.run), "pfd", measure_pfd, ctx),
+                "div": pool.submit(with_priority(3, timer.run), "div", measure_div, ctx),
+                "vdco": pool.submit(with_priority(3, timer.run), "sensitivities", vdco_run),
+                "ib": pool.submit(with_priority(3, timer.run), "sensitivities", ib_run),
                 "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more)}
         _JOB.priority = 1
         kicks, kicked, free = isf_future.result()
@@ -716,11 +793,10 @@ def measure(ctx):
         (w_dcob, k_dcob), ib_noise, ib_op, filter_hz, bias_alone = timer.run(
             "noise", bias_path_noise, ctx, topo, block, band, n, ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
         results = {k: job.result() for k, job in jobs.items()}
-        for job in side:
-            meas |= job.result()
+        meas |= results.pop("pfd") | results.pop("div")
 
     f_fine = results["fine"]
-    for u, f in zip((8, 24), results["t50"]):
+    for u, f in zip(MORE_CODES, results["t50"]):
         table[(band, u)] = f
     meas["table_hz"] = table
     meas["band"] = band
@@ -728,7 +804,7 @@ def measure(ctx):
     meas["fine_hz"] = {n: f_fine[0], n + 1: f_fine[2]}
     meas["dither_hz"] = f_fine[0] - f_fine[1]
     meas["kvdco_hz_per_v"] = (results["vdco"] - f_fine[0]) / DVDCO_V
-    meas["kib_hz_per_a"] = (results["ib"] - results["ib0"]) / DIB_A
+    meas["kib_hz_per_a"] = (results["ib"] - f_fine[0]) / DIB_A
     kib = meas["kib_hz_per_a"]
     h2 = ring_noise["h2_ring"] + kib ** 2 * w_dcob
     h3 = ring_noise["h3_ring"] + kib ** 2 * k_dcob

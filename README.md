@@ -48,14 +48,14 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 | band_overlap >= 0.25 fine range | 0.528 | 0.388 | 0.658 | dco bench, as above | met |
 | crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 501.42, f_min 298.84, overlap 0.313 (this circuit) | f_max 577.88, f_min 388.50, overlap 0.641 (this circuit) | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 (mean 2.20) | | | pfd bench, seeds 1-30, in the CI run of 50a0249 (stopped before its end; the pfd bench complete) | met |
-| lock_tt, lock: lock spread <= 100 ps | 23.69 | 30.15 | 24.42 | loop bench, settling run: tt, ss_hot in the CI run of 50a0249, ff_cold by hand (both with the DCO before its head-gate filter). This circuit: 35.41 at tt by hand; in the CI run of 197ea47 the bench timed out at tt and ss_hot (75 minutes under the run's load) and stopped at ff_cold after its settling run (34.71) | not measured on this circuit in CI (signoff/pending) |
-| static_phase_error -80..80 ps | 0.91 | 1.75 | 1.53 | loop bench, settling run (detector on transistors), as above | met before the filter; not measured on this circuit in CI |
-| recovery_agreement <= 20 % | 13.0 | 5.7 | 0.55 | loop bench: the settling run's recovery against the model's on the same fit, as above | met before the filter; not measured on this circuit in CI |
-| power <= 70 mW (tt; stretch 40) | 1.737 | (1.565) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 50a0249; the ten cycles at ff_cold did not finish within the bench's 75 minutes by hand (their operating point took its transient form with both kicks, run twice): the bench now keeps the first | met at tt before the filter; not measured on this circuit in CI (the ten cycles timed out) |
-| jitter <= 15 ps rms (stretch 12) | 17.24 | 34.13 | 17.84 | model bench, CI run of 197ea47 (by hand on the same circuit 16.94 / 34.75 / 17.86); 1308 / 1328 / 1058 before the head-gate filter (CI run of 8ab7709) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
-| spur <= -35 dBc | -42.47 | -34.44 | -40.59 | model bench, CI run of 197ea47 | unmet at ss_hot (a near-integer line) |
-| lock_time <= 40 us | 33.87 | 39.25 | 34.02 | model bench, CI run of 197ea47; by hand on the same circuit the check after the flag read 106.4 / 106.9 / 101.9 ps against 100 at the worst starting phase (no lock): a margin of a few ps | met in CI, marginal |
-| bandwidth <= 2.6 MHz | 1.756 | 0.954 | 1.839 | model bench, CI run of 197ea47 (by hand 1.739 / 1.706 / 1.662) | met |
+| lock_tt, lock: lock spread <= 100 ps | 27.21 | | 27.28 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run); the CI run of 197ea47 timed out at tt and ss_hot (75 minutes, the two runs one after the other) and stopped at ff_cold | met by hand at tt and ff_cold; not yet measured on this circuit in CI (signoff/pending) |
+| static_phase_error -80..80 ps | 2.69 | | 1.14 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run), settling run (detector on transistors) | met by hand at tt and ff_cold; not yet in CI |
+| recovery_agreement <= 20 % | 8.95 | | 1.06 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run): the settling run's recovery (8.61 / 7.15 us) against the model's on the same fit (7.84 / 7.22 us) | met by hand at tt and ff_cold; not yet in CI |
+| power <= 70 mW (tt; stretch 40) | 1.729 | | (1.924) | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run), ten cycles on transistors (every block, buffer with 1 pF) | met by hand at tt; not yet in CI |
+| jitter <= 15 ps rms (stretch 12) | 17.38 | 16.10 | 18.40 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); shares dither 13.8 / 12.8 / 15.1, DCO 10.4 / 10.4 / 10.2, bias 3.4 / 3.0 / 4.0 ps; the CI run of 197ea47 read 17.24 / 34.13 / 17.84, its ss_hot an artefact of BIAS held at the wrong diode voltage (docs/failures.md); 1308 / 1328 / 1058 before the head-gate filter | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
+| spur <= -35 dBc | -42.19 | -40.63 | -41.06 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); -34.44 at ss_hot in the CI run of 197ea47 (the same artefact) | met by hand; waits for a CI run |
+| lock_time <= 40 us | 33.90 | 36.83 | 34.06 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); the check after the flag 71.7 / 65.6 / 92.5 ps and 33 / 41 / 54 ppm (limits 100 ps, 100 ppm), worst of 16 starting phases; 33.87 / 39.25 / 34.02 us in the CI run of 197ea47 | met |
+| bandwidth <= 2.6 MHz | 1.928 | 1.802 | 1.704 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); 1.756 / 0.954 / 1.839 in the CI run of 197ea47 | met |
 | logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
@@ -79,16 +79,21 @@ The crossings of the block benches (issue B, part 8) are in docs/review.md.
 
 The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
 corner: held-code runs of the whole transistor circuit pick the band and fit the band's period against the fine code
-(T/50); the detector's zero is measured and the model's recovery after 1 ns on that fit sets the settling run's
-length after the step (R20); the settling run takes the fit as a phase-domain DCO and divider
-(spice/behav/fiel_dco_div_phase.spice), the detector on transistors and the logic in d_cosim (sign and fb sampled
-on clk_acc's falling edge, R13), from e0 = 300 ps through 64 held cycles and a 1 ns step; two held runs at T/200
-refine its word, and ten reference cycles run with every block on transistors from that word, the code lines
-through kit inverters (R16): every feedback period must count 18 ck_div periods and every decision on |e| > 5 ps
-must move the word the way that reduces |e|. At tt with this issue's logic (a copy of the project with the
-circuit before the DCO and BIAS repairs, `python -m fiel.bench loop --corner tt`): lock spread 42.4 ps, spe 3.2 ps,
-recovery 8.65 us against the model's 8.38 us on the same fit; the ten transistor cycles with no count or sign error
-(7 decisions judged, e from -10 to -68 ps), power 1.7845 mW, 23.5 minutes for the ten cycles on a machine at load 9.
+(T/50, every held run counting ring periods 34-50); the detector's zero is measured and the model's recovery after
+1 ns on that fit sets the settling run's length after the step (R20). Then, side by side: the settling run takes the
+fit as a phase-domain DCO and divider (spice/behav/fiel_dco_div_phase.spice), the detector on transistors and the
+logic in d_cosim (sign and fb sampled on clk_acc's falling edge, R13), from e0 = 300 ps through 64 held cycles and a
+1 ns step; and on transistors two held runs at T/200 refine the word between the integer codes either side of the
+fitted word, and ten reference cycles run with every block on transistors from that word and from the lower held
+run's operating point, the code lines through kit inverters (R16): every feedback period must count 18 ck_div
+periods and every decision on |e| > 5 ps must move the word the way that reduces |e|; the settling run's held word
+must lie between the refined pair's codes. The loop's figures are printed only when both runs hold. By hand on this
+circuit (tt and ff_cold at once, 45 minutes each): lock spread 27.21 / 27.28 ps, spe 2.69 / 1.14 ps, recovery 8.61 /
+7.15 us against the model's 7.84 / 7.22 us; the ten cycles with no count or sign error (8 decisions judged each),
+power 1.729 mW at tt. The ten cycles do not start in lock: the ring's start-up slows the DCO by some 1.7 % over 300
+ns (the head's gate and the diode, kicked as the ring's rail falls, settle through the start-up bypass and the
+gate's filter capacitor), after the refined pair has read it, and e grows 330-420 ps a cycle over the ten cycles,
+every decision of the right sign (signoff/pending `bench/held_start`).
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32

@@ -221,6 +221,29 @@ cold start and jitter (the loop bench's own phase-domain divider keeps 9/9, and 
 run). Effect at tt: the jitter at fraction 32/64 15.3 -> 16.4 ps, the bandwidth at the locked word 4.28 -> 2.12 MHz
 (test noise, weight 1).
 
+**The model bench's end bands' table runs, started from the kick, had not settled** (R24 work). The rail fell from
+vdco and kicked the head's gate, which came back over more than 100 ns: bands 0 and 15 read about 1 % fast (tt, band
+0, fine 0: 541.5 against 536.6 MHz), and at ss_hot the locked band 0 mixed that run with a settled one, so the T/200
+pair (fine 24, 25) missed the T/200 word (about 22.4). Fix: a short pilot run gives the rail, and every table run
+starts with the rail there (.ic). Runs: `signoff sim signoff/fiel.toml model --corner C --out build/h/r24-before`
+(tt) and `r24-before-ss` (ss_hot), single decks in build/h/r24-exp.
+
+**The model bench's diode node held (.ic) at an earlier run's mean** kept the head's gate at that value through the
+run: +200 ppm at T/200 (467.84 against 467.64 MHz, tt), still drifting. Fix: the diode node is left to the operating
+point.
+
+**BIAS's nodes held at an operating point with ib_dco at vdco - 0.45 V** (the model bench at ss_hot): the diode sat at
+0.5095 V, every T/200 run fell about 35 ppm a period, kfine read 1.125 MHz and the dither unit 0.893 fine units, and
+the model gave jitter 34.1 ps and spur -34.4 dBc there (the CI run of 197ea47's ss_hot figures). At vdco + 10 mV with
+the nominal nodes the ring fell 0.2 % in 50 ns. Fix: `bias_start` at the pilot runs' diode voltage (and at the shifted
+vdco for the vdco-sensitivity run): kfine 0.836 MHz, u 0.179 % (the dco bench's 0.182 %), the dither unit 1.013 fine
+units, jitter 16.10 ps, spur -40.63 dBc at ss_hot (`--out build/h/r24-f-ss_hot`). The loop bench takes the same
+repair: its later held runs hold BIAS at the diode voltage of its first held run's operating point (0.6188 V at
+ff_cold, 0.5495 at tt, against 0.60 and 0.55 held before).
+
+**The model bench's detector and divider runs took both slots at the table's end,** 45 s ahead of the ISF runs, the
+longest ones. Fix: they are queued after the ISF runs.
+
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
 **Ring stuck at DC.** Symptom: no oscillation, the period measure out of its interval. Cause: an initial condition on
@@ -386,6 +409,39 @@ committed): the T/50 runs counting the T/200 runs' window (periods 34-50) gave b
 and one at fine 10 +0.049 % against that fit: the two agree when they count one window, while the ring is still
 slowing. The same CI run's
 settling run at ff_cold gave recovery_error_pct 20.85 (the model's 5.99 us against 7.57) on that fit.
+
+**The held runs' windows, mended by counting one window** (bench/held_start). A held T/200 run at tt, band 4,
+fine 8, read period by period over 200 ns (by hand, the CI run's deck with the gate, the diode and vr saved): 472.1
+MHz at period 1, 469.3 over periods 20-30, 467.2 over 34-50, 464.5 at period 90; the head's gate fell 2 mV and the
+diode's node 1 mV at the ring's start (vr from 0.91 V at the operating point to its running mean, 0.74 V) and both
+recovered with about 90 ns. Tried: a current of 10 mS x (vr - 0.744 V) from vr at the operating point only (zero
+from the first time step): vr started at 0.80 V, the kick fell to a fifth (465.2 MHz at period 1, 464.2 over 20-30,
+463.8 over 34-50), but with a target of 0.70 V the operating point needed its transient form, and the target
+differs by corner and code: not kept. Kicks of the ring about mid-rail (outp 0.45 / outn 0.35 V, and 0.6 / 0.2 V)
+sent the operating point to its transient form and the ring to 190 MHz: not kept. Fix: every held run, T/50 and
+T/200, counts periods 34-50 (fiel/bench.py HELD_PERIODS), so that the fit and the refined pair read the same point
+of the same settling (+0.05 % at ff_cold by hand on a scratch copy, the previous session); the ten cycles start
+from the refined pair's own operating point and kick, and still see the ring slow by some 0.5 % over their first
+200 ns, which their count and sign checks judge.
+
+**The ten transistor cycles' operating point at ff_cold ran its transient form 45 times** (by hand, the previous
+session: 42 minutes and no result). Cause: the kit inverters that drive the 37 code lines (R16) make the whole
+circuit's operating point fail Newton, gmin and source stepping there: the held deck at band 7, fine 14 converged by
+source stepping, and the same deck with inverters on its code sources failed (more source or gmin steps did not
+help); with the logic in d_cosim, each pass of its event loop at time 0 ran the transient form again. Fix (runs of
+the operating point alone, by hand, ff_cold): the deck takes the refined pair's held run's operating point as
+.nodeset (its printed solution, code lines left out), the code drivers' inputs sit at the preset's levels through
+the operating point (a source in series with each bridge, zero from the first time step), and the logic's inputs
+at 0 there: Newton converged at once (4 s), where the transient form had taken a minute a pass.
+
+**The ten transistor cycles cost about 30 minutes at tt.** Symptom: 150 ns of the ten-cycle deck in 480 s at tt (by
+hand, with the head-gate filter and without it alike): 17,052 time points at T/200, 3.2 Newton iterations each, 7.9
+ms of device loading an iteration (perf: three quarters of the time in PSP's evaluation; 590 PSP instances with the
+unit drivers (R12) and the code drivers (R16), against 352 in the first loop). The whole run (605 ns) takes some 32
+minutes by hand and did not finish within the loop bench's 75 minutes in the CI run of commit 197ea47, after the
+held runs and the settling run (28 minutes there). Fix: the settling run and the ten cycles' chain (the refined
+pair, then the ten cycles) run side by side; the ten cycles start from the word refined between the integer codes
+either side of the fitted word, and the settling run's held word must lie between those codes.
 
 **The whole circuit's operating point with the head-gate filter failed** (the dco deck's first operating point at the
 slow-cold crossing; held runs of the loop bench at tt, T/50 and T/200, with the kick either way; gmin and source

@@ -29,7 +29,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R21 range rule per corner | the dco bench prints r_range = f_hi(0) / f_lo(15); `make spread` prints S' over the corners and crossings and both sides of R >= 1.15 S' | built, not met: S' = 1.316, R = 1.598 / 1.610 / 1.558 at tt / ss_hot / ff_cold and 1.684 at slow-cold, but 1.490 at fast-hot against 1.514 (dco bench runs of this issue): pending `repair/R21` |
 | R22 lock time with the planned gears | the search's fine-word preset from two counts of the chosen band (fine 8 and 24), a boosted gear of 4 units a decision with its integral held until the first sign reversal (rtl/fiel_band_search.sv, fiel_pi.sv, fiel_seq.sv); cold starts in tests/rtl/tb_ctrl.sv; the model's lock_time at every corner | built (logic): preset within 0.66 unit, cold lock in 31.0-34.0 us at fine units of 0.16, 0.20 and 0.27 % (tb_ctrl, a behavioural DCO, divider and detector in SystemVerilog); the model's lock_time: see `fiel:spec:lock_time` |
 | R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's falling edge (R13's repair); the flow's SDC times them against that edge | built (RTL, tested with R13); the loop bench's logic takes fb from the divider (settling run: the phase-domain fb; ten cycles: the transistor divider); the flow's slack pending `bench/flow` (issue D) |
-| R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 13-14 minutes of measurement a corner on a loaded machine and the dco bench 11-14 minutes a deck (before its split): pending `repair/R24` |
+| R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 7.4 / 8.2 / 7.4 minutes of measurement at tt / ss_hot / ff_cold (14.1 / 15.8 / 14.3 ngspice-minutes; 16.7 minutes at tt before: `signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`, two at once), its time in the whole sign-off as the README's Simulation time gives it; the loop bench about 45 minutes a corner by hand (its two runs now side by side), 110 minutes allowed in signoff/fiel.toml: the whole run is over 75 minutes, pending `repair/R24` |
 | R25 PRNG weight | PRNG_WEIGHT in rtl/fiel_pkg.sv (fiel_acc carries -1..+2 for weights >= 2, tests/rtl/tb_acc.sv at weights 1-8); `make spur-sweep` (fiel/model/spur_sweep.py -> docs/spur_sweep.md) over every fraction, PRNG off and weights 1-8, closed and open loop, at each corner | built: the mean of units on over 126 cycles equals the word at every weight (worst 62/8064 of a unit); the sweep (on the model's test noise, see docs/spur_sweep.md) gives the worst closed-loop line -40.2 / -40.0 / -37.1 / -34.4 dBc at weights 1-4 (the PRNG's own line lifted by the loop's peaking; the review's open-loop check had left fraction 0 out) and the open-loop line over 1.3-13 MHz -34.2 / -35.4 / -37.4 / -37.4 dBc: PRNG_WEIGHT = 2, the weight meeting the -40 dBc target closed-loop with the lower open-loop line |
 
 ## Second review of the plan (cases 1-6)
