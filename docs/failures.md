@@ -443,6 +443,16 @@ held runs and the settling run (28 minutes there). Fix: the settling run and the
 pair, then the ten cycles) run side by side; the ten cycles start from the word refined between the integer codes
 either side of the fitted word, and the settling run's held word must lie between those codes.
 
+**recovery_agreement at ff_cold: 23.6 % against 20** (loop bench by hand, `signoff sim signoff/fiel.toml loop --corner
+ff_cold --out build/h/loop2-ff_cold`, with BIAS held at the whole circuit's diode voltage: the settling run
+recovered in 7.99 us, the model on the same fit and detector zero in 6.11 us; the run before that repair read 7.15
+against 7.22 us, 1.1 %, and the CI run of 197ea47 20.85 %). Cause: the two trajectories after the 1 ns step agree
+within about 50 ps at every cycle (transistor run / model: e -969 / -965 ps after the step, an overshoot of +459 /
++436 ps), but the definition's band is a threshold: the model's undershoot reaches -94 ps, inside the 100 ps
+band, and the transistor run's -141 ps, outside it, so its recovery waits for the next swing, 1.9 us later. The
+model's fb delay does not move it (0 or 1 ns: 6.106 us both). Open (signoff/pending): the 50 ps more swing of the
+transistor run (the detector on transistors against the model's offset and resolution) is not found yet.
+
 **The whole circuit's operating point with the head-gate filter failed** (the dco deck's first operating point at the
 slow-cold crossing; held runs of the loop bench at tt, T/50 and T/200, with the kick either way; gmin and source
 stepping both, then a transient form that left the head's gate 0.3 V over the diode and the ring still). Cause: the
