@@ -37,9 +37,11 @@ divider chain, a constant-gm bias and an inverter output buffer.
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
 8 cores) of the commit named in "Simulation time" below; "bench" means `signoff sim signoff/fiel.toml BENCH --corner
 C` (with the crossing's `--at`) at this issue's circuit. Every block is a first-cut schematic with estimated wire
-loads, not yet drawn. The verdict of the last CI run (commit 197ea47, 99 minutes) was SIGNOFF FAIL: the loop bench's rows were not
-measured (time-out at tt and ss_hot, a settling head gate at ff_cold); they, and every other miss, stand in
-signoff/pending. Only SIGNOFF PASS is signed off.
+loads, not yet drawn. The CI run of commit 6f5641f (`make test` in `bash .ci/run` on a clean clone, its spec
+check 68 minutes) measured every row at every corner; its verdict was SIGNOFF FAIL because six rows of
+signoff/pending had nothing failing under them (spur and the loop's rows, met there), and the run was stopped in its
+faults check to run again: commit e0c95ac removes those rows (its CI run: "Simulation time" below). What is not met
+stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
@@ -48,14 +50,14 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 | band_overlap >= 0.25 fine range | 0.528 | 0.388 | 0.658 | dco bench, as above | met |
 | crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 501.42, f_min 298.84, overlap 0.313 (this circuit) | f_max 577.88, f_min 388.50, overlap 0.641 (this circuit) | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 (mean 2.20) | | | pfd bench, seeds 1-30, in the CI run of 50a0249 (stopped before its end; the pfd bench complete) | met |
-| lock_tt, lock: lock spread <= 100 ps | 27.21 | | 27.28 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run); the CI run of 197ea47 timed out at tt and ss_hot (75 minutes, the two runs one after the other) and stopped at ff_cold | met by hand at tt and ff_cold; not yet measured on this circuit in CI (signoff/pending) |
-| static_phase_error -80..80 ps | 2.69 | | 1.14 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run), settling run (detector on transistors) | met by hand at tt and ff_cold; not yet in CI |
-| recovery_agreement <= 20 % | 8.95 | | 1.06 | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run): the settling run's recovery (8.61 / 7.15 us) against the model's on the same fit (7.84 / 7.22 us) | met by hand at tt and ff_cold; not yet in CI |
-| power <= 70 mW (tt; stretch 40) | 1.729 | | (1.924) | loop bench by hand on this circuit (`signoff sim signoff/fiel.toml loop --corner C --out build/h/loop-C`, tt and ff_cold at once; ss_hot not run), ten cycles on transistors (every block, buffer with 1 pF) | met by hand at tt; not yet in CI |
-| jitter <= 15 ps rms (stretch 12) | 17.38 | 16.10 | 18.40 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); shares dither 13.8 / 12.8 / 15.1, DCO 10.4 / 10.4 / 10.2, bias 3.4 / 3.0 / 4.0 ps; the CI run of 197ea47 read 17.24 / 34.13 / 17.84, its ss_hot an artefact of BIAS held at the wrong diode voltage (docs/failures.md); 1308 / 1328 / 1058 before the head-gate filter | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
-| spur <= -35 dBc | -42.19 | -40.63 | -41.06 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); -34.44 at ss_hot in the CI run of 197ea47 (the same artefact) | met by hand; waits for a CI run |
-| lock_time <= 40 us | 33.90 | 36.83 | 34.06 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); the check after the flag 71.7 / 65.6 / 92.5 ps and 33 / 41 / 54 ppm (limits 100 ps, 100 ppm), worst of 16 starting phases; 33.87 / 39.25 / 34.02 us in the CI run of 197ea47 | met |
-| bandwidth <= 2.6 MHz | 1.928 | 1.802 | 1.704 | model bench by hand with its R24 cuts (`signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`); 1.756 / 0.954 / 1.839 in the CI run of 197ea47 | met |
+| lock_tt, lock: lock spread <= 100 ps | 29.16 | 35.84 | 25.53 | loop bench, settling run, CI run of 6f5641f; its ten transistor cycles with 0 count and 0 sign errors at each corner (8 decisions judged each), but not started in lock (e grows 250-330 ps a cycle: signoff/pending `bench/held_start`) | met |
+| static_phase_error -80..80 ps | 2.12 | 1.17 | 1.17 | loop bench, settling run (detector on transistors), CI run of 6f5641f | met |
+| recovery_agreement <= 20 % | 6.43 | 0.014 | 23.60 | loop bench: the settling run's recovery (7.76 / 8.99 / 7.99 us) against the model's on the same fit (8.26 / 8.99 / 6.11 us), CI run of 6f5641f; at ff_cold the two trajectories agree within about 50 ps a cycle, but one undershoot leaves the 100 ps band and the other does not (docs/failures.md) | unmet at ff_cold (signoff/pending) |
+| power <= 70 mW (tt; stretch 40) | 1.729 | (1.563) | (1.923) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 6f5641f | met |
+| jitter <= 15 ps rms (stretch 12) | 17.38 | 16.10 | 18.40 | model bench, CI run of 6f5641f (the same by hand); shares dither 13.8 / 12.8 / 15.1, DCO 10.4 / 10.4 / 10.2, bias 3.4 / 3.0 / 4.0 ps; the CI run of 197ea47 read 17.24 / 34.13 / 17.84, its ss_hot an artefact of BIAS held at the wrong diode voltage (docs/failures.md); 1308 / 1328 / 1058 before the head-gate filter | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
+| spur <= -35 dBc | -42.19 | -40.63 | -41.06 | model bench, CI run of 6f5641f; -34.44 at ss_hot in the CI run of 197ea47 (the same artefact) | met |
+| lock_time <= 40 us | 33.90 | 36.83 | 34.06 | model bench, CI run of 6f5641f; the check after the flag 71.7 / 65.6 / 92.5 ps and 33 / 41 / 54 ppm (limits 100 ps, 100 ppm), worst of 16 starting phases | met |
+| bandwidth <= 2.6 MHz | 1.928 | 1.802 | 1.704 | model bench, CI run of 6f5641f | met |
 | logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
@@ -87,13 +89,13 @@ logic in d_cosim (sign and fb sampled on clk_acc's falling edge, R13), from e0 =
 fitted word, and ten reference cycles run with every block on transistors from that word and from the lower held
 run's operating point, the code lines through kit inverters (R16): every feedback period must count 18 ck_div
 periods and every decision on |e| > 5 ps must move the word the way that reduces |e|; the settling run's held word
-must lie between the refined pair's codes. The loop's figures are printed only when both runs hold. By hand on this
-circuit (tt and ff_cold at once, 45 minutes each): lock spread 27.21 / 27.28 ps, spe 2.69 / 1.14 ps, recovery 8.61 /
-7.15 us against the model's 7.84 / 7.22 us; the ten cycles with no count or sign error (8 decisions judged each),
-power 1.729 mW at tt. The ten cycles do not start in lock: the ring's start-up slows the DCO by some 1.7 % over 300
-ns (the head's gate and the diode, kicked as the ring's rail falls, settle through the start-up bypass and the
-gate's filter capacitor), after the refined pair has read it, and e grows 330-420 ps a cycle over the ten cycles,
-every decision of the right sign (signoff/pending `bench/held_start`).
+must lie between the refined pair's codes. The loop's figures are printed only when both runs hold. In the CI run
+of commit 6f5641f (tt / ss_hot / ff_cold): lock spread 29.16 / 35.84 / 25.53 ps, spe 2.12 / 1.17 / 1.17 ps,
+recovery 7.76 / 8.99 / 7.99 us against the model's 8.26 / 8.99 / 6.11 us; the ten cycles with no count or sign error
+(8 decisions judged each), power 1.729 mW at tt. The ten cycles do not start in lock: the ring's start-up slows the
+DCO by some 1.7 % over 300 ns (the head's gate and the diode, kicked as the ring's rail falls, settle through the
+start-up bypass and the gate's filter capacitor), after the refined pair has read it, and e grows 250-330 ps a cycle
+over the ten cycles, every decision of the right sign (signoff/pending `bench/held_start`).
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
@@ -121,10 +123,12 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time: the CI run of commit a113315 took 97 minutes (5800 s) and failed at ff_cold's loop bench; that of
-197ea47 spent 75 minutes (4500 s) in the spec check alone, where the loop bench timed out at tt and ss_hot, against
-the 75 minutes the design review allows the whole `signoff run` (pending `repair/R24`); the model bench took 23.5-24.4
-minutes a corner there (13-19 by hand), the dco bench about 8-12 minutes a corner with its crossings by hand.
+Simulation time: in the CI run of commit 6f5641f the spec check took 68 minutes (4079 s): the loop bench 62-68
+minutes a corner (its held runs at T/50 some 20 minutes under the run's load, the ten transistor cycles about 35),
+the model bench 15 minutes a corner (7.4-8.2 by hand), against the 75 minutes the design review allows the whole
+`signoff run` with its faults (pending `repair/R24`); the CI run of 197ea47 had timed out in the loop bench at 75
+minutes, its two runs one after the other. The dco bench takes about 8-12 minutes a corner with its crossings by
+hand.
 
 ## Set-up and use
 

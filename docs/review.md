@@ -13,10 +13,10 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R5 lock rule | fiel_lock (rtl/fiel_lock.sv) and its twin fiel/model/logic.py lock_step, equal edge by edge (tests/test_logic_model.py); the model's lock_time through that rule, checked by the 64-cycle lock check after the flag; the logic bench's case comparing the RTL's and the model's flags | built (RTL and twin): twin = RTL over 20000 cycles and a slip case (`python3 -m pytest tests/test_logic_model.py`); a lock needs the net count within LOCK_NET and no run over LOCK_RUN in a 64-decision window (the net count alone declared lock at \|e\| = 9 ns in tests/rtl/tb_ctrl.sv); the logic bench's lock_flags_agree: the RTL's and the model's flags differ on 0 of 982 tracking decisions |
 | R6 band search resolution | fiel_band_search (W = 63: one count 0.198 % at N = 16, 17, 0.176 % at 18); tests/test_logic_model.py::test_band_search (14 tables); tests/rtl/tb_ctrl.sv cold starts at N = 16-18; the logic bench's band-edge cases | built (RTL and twin); the logic bench's band_edges cases: 32 of 32 targets at each corner's table, target_above/below_bands raise the failure flag |
 | R7 borrow at fraction 0 and 63 | tests/rtl/tb_acc.sv (pytest `tests/test_rtl.py::test_r7_mean_dither`): every fractional code 0..63 at several integer codes, mean of integer + dither over 126 cycles | built: passes for the RTL, 640 words, worst |mean - word| 62/8064 of a unit against the bound 63/8064 (accumulator start/end difference); the model's side pending `model` (issue B) |
-| R8 tracking gains | fiel_pi's tracking beta = 4/64 unit, alpha = 1/256 (rtl/fiel_pkg.sv); the model's bandwidth and jitter by source at every corner (model bench) | gains built. The loop did not hold lock in the model with the measured noise (jitter 1308 / 1328 / 1058 ps, CI run of 8ab7709): BIAS's flicker through the DCO's current sensitivity. With the head-gate filter in fiel_dco the model locks and tracks: bandwidth 1.76 / 0.95 / 1.84 MHz, lock time 33.9 / 39.3 / 34.0 us, jitter 17.2 / 34.1 / 17.8 ps (tt / ss_hot / ff_cold, model bench in the CI run of 197ea47); the jitter row stays pending (the dither at near-integer fractions and the ring's own flicker). The loop bench on that circuit did not finish in CI (pending `bench/held_start`, `repair/R24`) |
+| R8 tracking gains | fiel_pi's tracking beta = 4/64 unit, alpha = 1/256 (rtl/fiel_pkg.sv); the model's bandwidth and jitter by source at every corner (model bench) | gains built. The loop did not hold lock in the model with the measured noise (jitter 1308 / 1328 / 1058 ps, CI run of 8ab7709): BIAS's flicker through the DCO's current sensitivity. With the head-gate filter in fiel_dco the model locks and tracks: bandwidth 1.93 / 1.80 / 1.70 MHz, lock time 33.9 / 36.8 / 34.1 us, jitter 17.4 / 16.1 / 18.4 ps (tt / ss_hot / ff_cold, model bench in the CI run of 6f5641f); the jitter row stays pending (the dither at near-integer fractions and the ring's own flicker). The loop bench on that circuit locks at every corner (CI run of 6f5641f) |
 | R9 band hop | fiel_hop, fiel_seq (a hop measures the new band with fiel_band_search's two counts); tests/rtl/tb_ctrl.sv drifts the DCO out of its band and back; logic bench cases band_hop_drift_500ppm_us and _200ppm_us; tests/test_logic_model.py::test_band_measure | built: one hop out and one back with relock at fine units of 0.16, 0.20 and 0.27 % (`python3 -m pytest tests/test_rtl.py`); logic bench at tt: band 5 -> 4 -> 5, relock 19.8 / 15.7 us at 500 ppm/us and 6.6 / 7.1 us at 200 ppm/us, failures = 0 (`signoff sim signoff/fiel.toml logic --corner tt`); the same case fails with the visited record never cleared (tb_ctrl) |
 | R10 dither noise | the model's jitter by source at the worst of the 64 fractions; `make spur-sweep` (docs/spur_sweep.md); `python -m fiel.model.spur_sweep --jitter-repairs` | built: near-integer fractions give 21.0 / 16.5 / 24.0 ps on the model's test noise (the accumulator's error hops across its wrap: a disturbance of up to u T_acc = 38.9 ps at tt); candidate repairs in the model: accumulator on the divider's second cell 13.7 / 11.5 / 14.9 ps, a half-unit dither element 11.6 / 9.5 / 12.9, both 9.2 / 8.0 / 9.9 (docs/failures.md); open, pending `fiel:spec:jitter` |
-| R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: both runs at every corner in the CI run of commit 40f89ee (`make test`): lock spread 24.0 / 23.5 / 34.8 ps and static phase error 1.63 / 1.57 / 0.24 ps (tt / ss_hot / ff_cold) from the settling run; the ten transistor cycles with no count or sign error at each corner; power 1.785 mW at tt; recovery after 1 ns 8.95 / 10.80 / 7.84 us (the agreement row waits for the model) |
+| R11 loop cannot settle on transistors | loop bench, two runs (`signoff sim signoff/fiel.toml loop --corner C`, `python -m fiel.bench loop --corner C`): rows lock_tt, lock, static_phase_error, power; recovery_agreement waits for the model | built: both runs at every corner, side by side (R24), in the CI run of commit 6f5641f (`make test` in `.ci/run`): lock spread 29.16 / 35.84 / 25.53 ps and static phase error 2.12 / 1.17 / 1.17 ps (tt / ss_hot / ff_cold) from the settling run; the ten transistor cycles with no count or sign error at each corner, but not started in lock (e grows 250-330 ps a cycle: the ring's start-up, pending `bench/held_start`); power 1.729 mW at tt; recovery_agreement 6.43 / 0.014 / 23.60 %, unmet at ff_cold (pending) |
 | R12 fine gates on VDD | unit drivers on vdco for the 32 fine gates and the dither gate (spice/fiel_dco.spice); the dco_supply bench's VDD step 1.14 -> 1.20 V with vdco held at words 1, 16, 31 | built: +0.06 to +0.13 % at tt, ss_hot, ff_cold and fast-hot (was +0.154 % at word 14 and +0.320 % at word 31 with the gates on VDD), what is left being BIAS's own ib_dco shift (dco bench runs of this issue, before its VDD step moved to benches/dco_supply.sp); the ldo bench (issue D) |
 | R13 decision edge not tied to fb | sign and fb sampled on clk_acc's falling edge, the decision at the rising edge after the fall that saw fb low (rtl/fiel_pi.sv); tests/rtl/tb_r13.sv starts the logic at four reset phases | built: the four phases give the same 300 decisions, each at an fb rise with the sign retimed at the fb fall; the old reset-phase rule fails that case (602 FAIL lines) (`python3 -m pytest tests/test_rtl.py`) |
 | R14 reset release and LFSR lock-up | rtl/fiel_rst_sync.sv in each clock domain (clk_ref, clk_acc, ck_cnt); an all-zero LFSR reloads its seed (rtl/fiel_prng.sv); tests/rtl/tb_prng.sv starts each LFSR at zero and at the 256 mixed states of a racing release | built: every state recovers within 64 cycles and stays balanced in every 126-cycle window; the old PRNG fails the case (1334 FAIL lines) |
