@@ -40,8 +40,9 @@ C` (with the crossing's `--at`) at this issue's circuit. Every block is a first-
 loads, not yet drawn. The CI run of commit 6f5641f (`make test` in `bash .ci/run` on a clean clone, its spec
 check 68 minutes) measured every row at every corner; its verdict was SIGNOFF FAIL because six rows of
 signoff/pending had nothing failing under them (spur and the loop's rows, met there), and the run was stopped in its
-faults check to run again: commit e0c95ac removes those rows (its CI run: "Simulation time" below). What is not met
-stands in signoff/pending. Only SIGNOFF PASS is signed off.
+faults check to run again. The CI run of commit e0c95ac, which removes those rows, gave spec OPEN (18 of 24 items,
+61 minutes) and goals OPEN, every miss on signoff/pending; its faults check had not ended when this was written, so
+its verdict line is not given here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
