@@ -24,7 +24,7 @@ Vdd vdd 0 {vdd}
 * the DCO's own supply current, for power_mw
 Vmdco vdco vdco_dco 0
 Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias
-Xdco vdco_dco 0 ib_dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
+Xdco vdco_dco 0 ib_dco byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + dith outp outn fiel_dco
 Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf
 Cout ck_out 0 1p
@@ -144,15 +144,16 @@ Vdith dith_b 0 {vdd}
 .nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
 * the DCO's head-gate filter (fiel_dco: RF, CF): its node hg has RF as its only DC path. Guessed at the diode's
 * voltage, with ib_dco, for the first operating point (left to Newton from 0 V it failed at the slow-cold crossing,
-* gmin and source stepping both); the one-shot's node t held at 0 as at power-up, so the bypass joins hg to the
-* diode through each run (with it off, vr's fall at the ring's start kicks hg through the head's gate-drain
-* capacitance and CF holds the kick for 30 us: 4 % fast at tt, band 8, fine 16). No DC current flows in the filter.
+* gmin and source stepping both); byp high, so the bypass joins hg to the diode through each run (with it off,
+* vr's fall at the ring's start kicks hg through the head's gate-drain capacitance and CF holds the kick for 30 us:
+* 4 % fast at tt, band 8, fine 16).
 .nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
-* rshunt: 1 TOhm from every node to ground gives the filter's node, the one-shot's and the divider's dynamic nodes
+* rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well
 .options rshunt=1e12
-.ic v(xdco.t)=0
+* the DCO's bypass (byp, VDD levels from the sequencer): held on through each run
+Vbyp byp 0 {vdd}
 * the buffer with outp low: ck_out and ck_div low
 .ic v(xbuf.xn)={vdco} v(xbuf.xp)=0 v(xbuf.yp)=0 v(xbuf.yn)={vdd} v(xbuf.a)={vdd} v(ck_out)=0 v(ck_div)=0
 * the divider cell with ckin low: both masters precharged, A high (ab low), M low (mb low). ab and mb have no DC

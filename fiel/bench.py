@@ -229,9 +229,9 @@ def in_parallel(function, items):
 
 # ---- the whole transistor circuit ------------------------------------------------------------------------------
 
-def one_shot_armed(ctx, path):
+def bypass_lines(ctx):
     from fiel.model import dco_runs      # imports this module: imported here
-    return dco_runs.one_shot_armed(ctx, path)
+    return dco_runs.bypass_lines(ctx)
 
 
 def circuit_lines(ctx, held=None):
@@ -252,10 +252,10 @@ def circuit_lines(ctx, held=None):
         "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and BIAS",
         "* started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
         *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items()),
-        *one_shot_armed(ctx, "xpll.xdco."),
+        *bypass_lines(ctx),
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
-        "Xpll vdd 0 vdco 0 ref en p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
+        "Xpll vdd 0 vdco 0 ref en byp p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
         + " dith sign ck_acc ck_cnt fb ck_out fiel_pll",
         "* fine units on: the sum of the code levels over vdd",
         "Bcode code 0 V = (" + "+".join(f"v(f{i})" for i in range(32)) + "+v(dith))/{vdd}",
@@ -600,7 +600,7 @@ def decision_edges(t_dec, t_fb):
 def ten_cycles(ctx, vvp, band, word, n_lo):
     """The ten cycles from the operating point of the held run at band, n_lo (T/200), with that run's kick."""
     log_path, kick = ctx["held_ops"][(band, n_lo, STEPS_FINE)]
-    held_nodes = {"xpll.outp", "xpll.outn", "xpll.xdco.t"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
+    held_nodes = {"xpll.outp", "xpll.outn"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
     nodesets = op_nodesets(log_path, held_nodes)
     ctx = dict(ctx, start={"kick": kick})
     folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word, nodesets), ctx["dir"] / "ten", "ten",

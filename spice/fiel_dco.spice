@@ -9,7 +9,7 @@
 * outp/outn = a3/b3, two stages after the tuned pair, so the buffer sees steep edges.
 * The ring runs on vr, the drain of a PMOS head mirrored 17:1 from the diode XMB (vdco -> ibias; BIAS sinks
 * about 47 uA from ibias, flat in temperature to +-2 %: see fiel_bias), through a low-pass of about 5 kHz on the
-* head's gate (RF, CF) that keeps the starve path's flicker out of f; a one-shot bypasses it at start-up. Starve level and temperature (R15), from
+* head's gate (RF, CF) that keeps the starve path's flicker out of f; byp bypasses it at start-up. Starve level and temperature (R15), from
 * exploration runs of this ring alone on an ideal current, gates at vdco: d ln f / d ln I = 0.63 (tt, band 8,
 * code 16, 50 -> 60 uA); at a fixed current the ring moves by -186 / -67 / +31 ppm/K at band 0 code 0 / band 8
 * code 16 / band 15 code 32 (tt, -40 .. 125 C), and by 1.12 from ss to ff (27 C, band 0). With BIAS's first
@@ -17,7 +17,7 @@
 * what the dco bench prints (drift_ppm_per_k).
 * Sizes from char/tables (rows cited as corner,vsup,l_um,wn_um,wp_um,cload_ff of inv_delay.csv and
 * corner,l_um,vgs,vds of gmid_*.csv) and from the exploration runs of the DCO itself.
-.subckt fiel_dco vdco vss ibias c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
+.subckt fiel_dco vdco vss ibias byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + dith outp outn
 * --- bias: diode and head ---
 * XMB: gm/ID 14.8 at |vgs| 0.45 V, 1.04 uA/um (gmid_pmos.csv tt,0.5,0.45,0.5): 50 uA in 50 um; ibias then sits
@@ -41,28 +41,18 @@ XRF ibias hg vss rhigh w=0.5u l=270u
 * 8 um, about 33 pF at vsg 0.45 V (8.5 fF/um^2, an .ac run at tt), gate leakage about 3 nA there (some 2.4 mV
 * across RF: the head's current about 3 % under the mirror's ratio at tt)
 XCF vdco hg vdco vdco sg13_lv_pmos w=40u l=8u m=12
-* --- fast start: a one-shot bypasses RF from power-up until the bias current has flowed for several us (through
-* the vdco ramp, BIAS's settling and into the band search, where the bypass does no harm; it must end before the
-* tracking gear, some 20 us in), so that the head's gate follows the diode instead of RF CF's time constant (some
-* 30 us). XMT1 copies the diode's current at 1/1000 (W/L 0.1 against XMB's 100) into CT, so t stays low until
-* BIAS conducts and then rises to the inverter's threshold (about 0.4 V). XMT2, gated by the diode's node, leaks
-* some 10-30 nA: when BIAS is disabled the diode's node rises, XMT2 conducts more and t falls again, so the
-* one-shot re-arms. While t is under the threshold, s is high and the transmission gate XSWN/XSWP joins ibias to
-* hg: 10 um each, about 1 kOhm together at the diode's 0.55 V, 40 ns with CF. Start-up run at tt (docs/failures.md):
-* hg within 1 mV of the diode from 1.5 us, the bypass ending at about 10 us. Earlier cuts ended the bypass before
-* vdco was up, or left hg 11 mV over the diode through 2 um switches. ---
-XMT1 t ibias vdco vdco sg13_lv_pmos w=0.2u l=2u
-XMT2 t ibias vss vss sg13_lv_nmos w=0.15u l=80u
-* CT: PMOS in accumulation (gate t, n-well at vss), 19 x 19 um: a capacitance from 0 V up, where an NMOS gate would
-* be depleted
-XCT vss t vss vss sg13_lv_pmos w=19u l=19u
-* XMI1/XMI2: long inverter (L = 1 um) so that the slow ramp on t draws little shoot-through current
-XMI1 s t vdco vdco sg13_lv_pmos w=0.3u l=1u
-XMI2 s t vss vss sg13_lv_nmos w=0.3u l=1u
-XMI3 sb s vdco vdco sg13_lv_pmos w=0.3u l=0.13u
-XMI4 sb s vss vss sg13_lv_nmos w=0.15u l=0.13u
+* --- bypass (R26, R27, P4): byp (VDD levels, from the sequencer fiel_seq) joins ibias to hg through a transmission
+* gate while it is high: from enable through the ring's start and the start-up wait, and again as soon as en falls,
+* so that the head's gate follows the diode (some 40 ns with CF) instead of RF CF's time constant; it is low from
+* before the band search's first count on. byp reaches the switches through two inverters on vdco (as the unit
+* drivers below), so the switches' gates swing 0..vdco. XSWN/XSWP: 10 um each, about 1 kOhm together at the
+* diode's 0.55 V. ---
+XBI1 bb byp vdco vdco sg13_lv_pmos w=0.3u l=0.13u
+XBI2 bb byp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XBI3 s bb vdco vdco sg13_lv_pmos w=0.3u l=0.13u
+XBI4 s bb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XSWN ibias s hg vss sg13_lv_nmos w=10u l=0.13u
-XSWP ibias sb hg vdco sg13_lv_pmos w=10u l=0.13u
+XSWP ibias bb hg vdco sg13_lv_pmos w=10u l=0.13u
 * --- ring: L = 0.26 um throughout, twice minimum for flicker: speed allows it (inv_delay.csv
 * ss_hot,0.95,0.26,2,4,10: 146 ps a stage unstarved; f_hi(0) = 486 MHz at ss_hot with the banks and the flat
 * starve, the slowest of the corners and crossings (dco bench runs); no headroom for extraction is kept on the

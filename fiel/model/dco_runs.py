@@ -9,7 +9,7 @@ first cell, so the frequency is the chip's while each run costs about half of th
 The start is the loop bench's: the ring kicked (outp low, outn high) and held through the operating point, the
 operating point's transient form cut (fiel.bench.OPTRAN); a failed operating point is run again with the kick
 reversed (fiel.bench.run_kicked). Internal nodes are named only as found in the netlist: BIAS's (measure.bias_start),
-the ring's rail (ring.topology) and the one-shot's node (one_shot_armed).
+and the ring's rail (ring.topology).
 
 A run holds one band and changes its codes in segments (piecewise-linear sources, 20 ps edges): the ring settles
 once from its start (SETTLE periods), then each later segment settles for SKIP periods after its change (one fine
@@ -43,21 +43,12 @@ TABLE_SETTLE, TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT, TABLE_SPARE = 20, 2
 FINE_SETTLE, FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT, FINE_SPARE = 30, 8, 4, 8, 1
 
 
-def one_shot_armed(ctx, path):
-    """The start line for the DCO's head-gate filter (a node between the diode and the head, found from the netlist:
-    ring.topology's head_gates other than ibias). path: the DCO instance's path, e.g. xdco.
-
-    The one-shot's node t is held at 0 through the operating point (.ic), as at power-up: the bypass is on for the
-    whole run, so the head's gate follows the diode through the ring's start. With the bypass off, the ring's rail
-    falling from vdco to its running mean (about 0.77 vdco) kicks the gate through the head's gate-drain
-    capacitance, and CF holds that kick for RF CF's 30 us: the ring ran 4 % fast (tt, band 8, fine 16). The bypass
-    changes no DC figure: no DC current flows in the filter. No other guess is given: .nodeset of the gate, the
-    diode's node and the one-shot's inverters at their levels made the whole circuit's operating point fail at tt
-    (held runs of the loop bench at T/50 and T/200, gmin and source stepping both), where with t held alone source
-    stepping converged."""
-    topo = ring.topology(ring.subckt_text(ctx["cells"]))
-    gates = [g for g in topo["head_gates"] if g != "ibias"]
-    return [f".ic v({path}t)=0"] if gates and "t" in topo["internal"] else []
+def bypass_lines(ctx, node="byp"):
+    """The DCO's head-gate bypass (fiel_dco's byp port, VDD levels from the sequencer on the chip): held high
+    through the whole run, so that the head's gate follows the diode through the ring's start. With the bypass off,
+    the ring's rail falling from vdco to its running mean (about 0.77 vdco) kicks the gate through the head's
+    gate-drain capacitance, and CF holds that kick for RF CF's 30 us: the ring ran 4 % fast (tt, band 8, fine 16)."""
+    return [f"Vbyp {node} 0 {{vdd}}"]
 
 
 def circuit(ctx, vdco_shift=0.0, ib_extra_a=0.0):
@@ -71,7 +62,7 @@ def circuit(ctx, vdco_shift=0.0, ib_extra_a=0.0):
              "Vdd vdd 0 {vdd}",
              f"Vdco vdco 0 {{vdco + {vdco_shift:.6g}}}",
              "Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias",
-             "Xdco vdco 0 ib_dco c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(UNITS)) + " dith outp outn fiel_dco",
+             "Xdco vdco 0 ib_dco byp c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(UNITS)) + " dith outp outn fiel_dco",
              "Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf",
              "Cout ck_out 0 1p",
              "* ck_div's load: the divider's first 2/3 cell (p0 = 0 at N = 18, modin low for 16 of 18 periods), the",
@@ -80,7 +71,7 @@ def circuit(ctx, vdco_shift=0.0, ib_extra_a=0.0):
              "Cck ck_div 0 2f", "Co1 o1 0 12f", "Co1b o1b 0 4.5f",
              "XCW1 ck_div 0 cparasitic c=3f", "XCW5 ib_dco 0 cparasitic c=5f",
              ".ic v(outp)=0 v(outn)={vdco}" if ctx.get("kick", 1) > 0 else ".ic v(outp)={vdco} v(outn)=0",
-             *one_shot_armed(ctx, "xdco.")]
+             *bypass_lines(ctx)]
     for node, value in ctx.get("bias_start_v", {}).items():
         # BIAS's nodes at its own operating point (measure.bias_start): held through the operating point, so that
         # every run starts by plain Newton from one answer (as the dco bench does, R17). Left free, the operating

@@ -468,6 +468,8 @@ def noise_deck(ctx, topo, block, held_sets, sense_nodes, band, units, extra=()):
     lines = [f"FIEL model bench, .noise of the DCO held at {len(held_sets)} points of its cycle",
              ctx["header"], *(f".include {p}" for p in ctx["cells"]), *block,
              "Vdco vdco 0 {vdco}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
+             "* the head-gate bypass off (byp low), as the chip runs after its start: the filter in place",
+             "Vbyp byp 0 0",
              open_instance(topo)]
     lines += [f"Vc{i} c{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)]
     lines += [f"Vf{i} f{i} 0 {vdd if i < units else 0}" for i in range(dco_runs.UNITS)] + ["Vdith dith 0 0"]
@@ -581,9 +583,8 @@ def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
     bias_alone = isf.white_flicker_fit(f2, out2["onoise_spectrum"][0])
 
     vr = f"d_{topo['vr']}"
-    # the ring's nodes and its rail held at their cycle means; every other node (the head's gate, the one-shot, the
-    # unit drivers) from the operating point: the one-shot then sits in its settled state, bypass off (its run
-    # started with the one-shot armed, fiel/model/dco_runs.py one_shot_armed)
+    # the ring's nodes and its rail held at their cycle means; every other node (the head's gate, the bypass, the
+    # unit drivers) from the operating point
     ring_nodes = {top_name(n, topo) for n in topo["ring"]} | {f"d_{topo['vr']}"}
     free = {f"d_{g}" for g in topo["head_gates"] if g != "ibias"}
     held = {n: v for n, v in mean_v.items() if n in ring_nodes}

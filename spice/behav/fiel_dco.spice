@@ -3,7 +3,7 @@
 *   T = T0 * (1 + kc * c + ku * n),  n = fine units on (f0..f31 + dith), c = coarse code (c0 LSB)
 * Defaults: f_hi(0) = 520 MHz, fine step 0.25 %, coarse step 0.6 fine range (the DCO's first-cut targets).
 * ibias: a 10 kOhm load to vdco stands for the diode PMOS; the frequency ignores it.
-.subckt fiel_dco vdco vss ibias c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
+.subckt fiel_dco vdco vss ibias byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 dith outp outn
 + params: f0_hz=520e6 ku=0.0025 kc=0.048 vlogic=1.2
 Rib vdco ibias 10k
