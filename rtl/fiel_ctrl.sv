@@ -8,8 +8,10 @@
 // the status (clk_acc -> clk_ref, qualified), loaded (clk_acc -> clk_ref, two flops), the gate (clk_ref -> ck_cnt,
 // two flops, inside fiel_count), the count (ck_cnt -> clk_ref, qualified). Each domain takes rst_n through its own
 // fiel_rst_sync (asynchronous assert, synchronous release, R14).
-// Outputs to the analog blocks: c, f, dith (DCO, clk_acc domain flops), p (divider modulus N = 16 + p, static
-// register), bias_en (BIAS and LDO enable = the CTRL register's en); lock and fail for the chip (clk_ref domain).
+// Outputs to the analog blocks: c, f, dith (DCO, clk_acc domain flops), byp (the DCO's head-gate bypass, from
+// fiel_seq: high in reset, from en through the start-up wait, low before the band search's first count, high at
+// once when en falls; R27, P4), p (divider modulus N = 16 + p, static register), bias_en (BIAS and LDO enable =
+// the CTRL register's en); lock and fail for the chip (clk_ref domain).
 module fiel_ctrl
   import fiel_pkg::*;
 (
@@ -28,6 +30,7 @@ module fiel_ctrl
   output logic [3:0]  c,
   output logic [31:0] f,
   output logic        dith,
+  output logic        byp,          // the DCO's head-gate bypass (clk_ref domain, glitch-free: see fiel_seq)
   // to the divider and the bias (clk_ref domain, static)
   output logic [3:0]  p,
   output logic        bias_en,
@@ -59,7 +62,7 @@ module fiel_ctrl
   fiel_seq u_seq (
     .clk(clk_ref), .rst_n(rst_r), .en, .dither_en, .prng_en, .half_n(4'd8 + {1'b0, p[3:1]}),
     .stat_ld(stat_new), .stat(stat_r[17:13]), .gate, .cnt_ld(cnt_new), .cnt(cnt_r),
-    .cfg_req, .cfg_coarse, .cfg_gear, .cfg_pull, .cfg_dither, .cfg_prng, .pre_req, .pre_word,
+    .cfg_req, .cfg_coarse, .cfg_gear, .cfg_pull, .cfg_dither, .cfg_prng, .pre_req, .pre_word, .byp,
     .state, .lock, .search_fail, .hop_fail, .search_preset, .search_count);
 
   fiel_loop u_loop (

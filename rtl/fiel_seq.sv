@@ -20,6 +20,20 @@
 // Every setting goes to the loop as one cfg load (and a preset load where the word is set); the loop's status
 // (stat, every 32 clk_acc cycles) counts only when its cfg parity equals the last cfg sent, so a status from
 // before the latest cfg is never acted on.
+// byp, the DCO's head-gate bypass (architecture, DCO and fiel_seq; design review R26, R27, P4): high in reset, in
+// IDLE and through WAIT; low half a clk_ref cycle after WAIT ends, 79.5 cycles (3.06 us) after en's rise and 9.5
+// cycles (365 ns) before the search's first gate opens; high again on the very clk_ref edge at which en falls. The
+// bypass outlasts the ring's start by 300 ns or more if the ring starts within 2.76 us of en (bias_en = en; BIAS
+// measured 1.0-1.4 us, the LDO's start is a budget until the start-up run measures it). It stays low through SEARCH, BOOST, ACQ, TRACK, a band
+// hop's measure (TRACK -> SEARCH: the filter stays in place, a hop is not a start), a loss of lock, and FAIL (the
+// chip's running state: the ring runs; an en off-on retry raises byp again and restarts from WAIT).
+// Form: byp = !en | byp_hold, byp_hold a flop on clk_ref's FALL (set in reset): byp_hold <= !en | IDLE | WAIT.
+// en is a flop of fiel_regs on clk_ref's rise, so the OR's two inputs never change on the same edge and each is a
+// flop's output: byp makes one clean transition for each change, no hazard (it drives an analog switch). In reset
+// both inputs go high together (en cleared, byp_hold set, asynchronously): byp rises before any clock. The !en term
+// of byp_hold keeps byp high when en is low for a single cycle (byp_hold is set at the fall inside it, before the
+// state machine reaches IDLE). A registered byp (a rise flop) would rise one clk_ref cycle after en's fall;
+// an OR with a rise flop could glitch low when en falls on the edge that ends WAIT.
 module fiel_seq
   import fiel_pkg::*;
 (
@@ -45,6 +59,8 @@ module fiel_seq
   output logic        cfg_prng,
   output logic        pre_req,
   output logic [12:0] pre_word,
+  // the DCO's head-gate bypass (VDD levels; see above)
+  output logic        byp,
   // status
   output logic [2:0]  state,
   output logic        lock,
@@ -72,6 +88,13 @@ module fiel_seq
   assign hop_clr   = (state == S_SEARCH && s_done && !s_fail && !s_hop)
                      || (state == S_TRACK && st_valid && st_lock && !lock && !st_hop_hi && !st_hop_lo);
   // (the search's result clears the record; a hop's measure, s_hop, does not)
+
+  // byp: byp_hold on clk_ref's fall, en on its rise (fiel_regs); byp = !en | byp_hold cannot glitch
+  logic byp_hold;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) byp_hold <= 1'b1;
+    else        byp_hold <= !en || state == S_IDLE || state == S_WAIT;
+  assign byp = !en || byp_hold;
 
   fiel_band_search u_search (
     .clk, .rst_n, .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial), .band(s_band),

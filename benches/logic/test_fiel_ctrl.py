@@ -144,30 +144,34 @@ def target_word(corner, band, n, scale):
 # ---- cases ---------------------------------------------------------------------------------------------------
 
 async def reset_no_unknown(dut):
-    """Every output known during reset, after its release, and with the loop running after enable (R14)."""
+    """Every output known during reset, after its release, and with the loop running after enable (R14); the
+    DCO's bypass byp high in reset and while en is low (R27, P4: four-state here, where tests/rtl/tb_ctrl.sv is
+    two-state)."""
     h = Harness(dut, corner_table("tt"), None)
-    outputs = ["reg_rdata", "c", "f", "dith", "p", "bias_en", "lock", "fail"]
+    outputs = ["reg_rdata", "c", "f", "dith", "byp", "p", "bias_en", "lock", "fail"]
     bad = []
 
-    async def watch(cycles):
+    async def watch(cycles, byp_high=False):
         for _ in range(cycles):
             await h.wait_fs(T_REF_FS // 3)
             for name in outputs:
                 v = getattr(dut, name).value
                 if not v.is_resolvable:
                     bad.append(f"{name} {v} at {get_sim_time('ns'):.1f} ns")
+            if byp_high and str(dut.byp.value) != "1":
+                bad.append(f"byp {dut.byp.value} (not 1) at {get_sim_time('ns'):.1f} ns")
 
     await clocks_in_reset(dut, h)
-    await watch(12)                                       # in reset, clocks running
+    await watch(12, byp_high=True)                        # in reset, clocks running
     dut.rst_n.value = 1
-    await watch(150)                                      # released, idle
+    await watch(150, byp_high=True)                       # released, idle
     for addr in range(8):                                 # every register read back
         dut.reg_addr.value = addr
-        await watch(3)
+        await watch(3, byp_high=True)
     await reg_write(dut, h, 0, ctrl_word(18))
     await watch(800)                                      # the sequencer and the loop running (about 10 us)
     end(h)
-    assert not bad, f"{len(bad)} unknown outputs (X/Z) after reset: " + "; ".join(bad[:4])
+    assert not bad, f"{len(bad)} unknown outputs (X/Z) or byp not high: " + "; ".join(bad[:4])
 
 
 async def cold_start(dut, corner, n):

@@ -15,6 +15,14 @@
 //      (the record of visited bands cleared at the relock, second review case 2) and locks.
 //   3. a target outside every band (N = 31 -> 806 MHz): search_fail and fail rise, lock stays low.
 //   4. the DCO stopped in tracking: the watchdog raises fail.
+//   5. byp, the DCO's head-gate bypass (R27, P4), in every case above by a monitor: high in reset (checked before the
+//      first clock), while en is low, in IDLE and WAIT, at least SEQ_WAIT cycles (3 us) from en's rise; low at
+//      every gate's opening and over the whole window of every count the search takes (fiel_ctrl's gate and the
+//      counter's synchronised gate), through a band hop and in FAIL; high on the edge at which en falls (within
+//      1 ps here: combinational from en, see fiel_seq); never rising while en is high; no two edges within a
+//      clk_ref cycle. Each edge is printed ("byp:", time, state). Then a chip reset mid-run (byp high at once, no
+//      clock edge between), a cold start at N = 17 and an en off-on retry with en low for a single clk_ref cycle:
+//      byp high throughout, again through the wait, low before the retry's first count, and lock again.
 `timescale 1ns / 1fs
 /* verilator lint_off ZERODLY */
 module tb_ctrl #(
@@ -31,14 +39,86 @@ module tb_ctrl #(
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic [3:0] c, p;
   logic [31:0] f;
-  logic dith, bias_en, lock, fail;
+  logic dith, byp, bias_en, lock, fail;
   real drift = 1.0, t_ref_last = 0.0, e_ps = 0.0;
   bit dco_on = 1'b1, up_p = 1'b0, dn_p = 1'b0, dec = 1'b0;
   int errors = 0, n_frame, k = 0;
   realtime t_lock;
 
   fiel_ctrl dut (.clk_ref, .rst_n, .clk_acc, .ck_cnt, .sign, .fb, .reg_addr, .reg_wr, .reg_wdata, .reg_rdata, .c,
-                 .f, .dith, .p, .bias_en, .lock, .fail);
+                 .f, .dith, .byp, .p, .bias_en, .lock, .fail);
+
+  // byp monitor (case 5): every check at each edge of clk_ref and of en, byp and the gate
+  int byp_err = 0, n_en_rise = 0, n_en_fall = 0, n_byp_fall = 0, n_byp_rise_en = 0, n_cnt = 0, n_cnt_byp = 0;
+  realtime t_en_rise = 0.0, t_en_fall = 0.0, t_byp_edge = -1.0e9, t_byp_fall = 0.0, hold_min = 1.0e9;
+  realtime lead_min = 1.0e9, en_lag_max = 0.0;
+  bit gate_pending = 1'b0, win_byp = 1'b0;          // win_byp: byp seen high in the current count's window
+  always @(posedge dut.en) begin t_en_rise = $realtime; n_en_rise++; end
+  always @(negedge dut.en) begin
+    t_en_fall = $realtime; n_en_fall++;
+    #0.001;
+    if (!byp) begin byp_err++; $display("FAIL: byp low 1 ps after en fell at %0.4f us", t_en_fall / 1000.0); end
+    else begin
+      if (t_byp_edge >= t_en_fall && t_byp_edge - t_en_fall > en_lag_max) en_lag_max = t_byp_edge - t_en_fall;
+      $display("byp: %9.4f us  en falls (state %0d): byp high %0s", t_en_fall / 1000.0, dut.u_seq.state,
+               t_byp_edge >= t_en_fall ? $sformatf("%0.0f ps after", 1000.0 * (t_byp_edge - t_en_fall))
+                                        : "already");
+    end
+  end
+  always @(byp) begin
+    if ($realtime - t_byp_edge < TREF) begin
+      byp_err++; $display("FAIL: byp edges %0.3f ns apart at %0.4f us", $realtime - t_byp_edge, $realtime / 1000.0);
+    end
+    t_byp_edge = $realtime;
+    if (byp && dut.en && rst_n) begin
+      n_byp_rise_en++; byp_err++;
+      $display("FAIL: byp rose with en high at %0.4f us (state %0d)", $realtime / 1000.0, dut.u_seq.state);
+    end
+    if (!byp) begin
+      n_byp_fall++; t_byp_fall = $realtime; gate_pending = 1'b1;
+      if ($realtime - t_en_rise < hold_min) hold_min = $realtime - t_en_rise;
+      $display("byp: %9.4f us  byp falls (state %0d), %0.4f us after en rose", $realtime / 1000.0,
+               dut.u_seq.state, ($realtime - t_en_rise) / 1000.0);
+      if ($realtime - t_en_rise < SEQ_WAIT * TREF) begin
+        byp_err++; $display("FAIL: byp fell %0.1f ns after en rose, inside the wait", $realtime - t_en_rise);
+      end
+    end else
+      $display("byp: %9.4f us  byp rises (state %0d, en %0d, rst_n %0d)", $realtime / 1000.0, dut.u_seq.state,
+               dut.en, rst_n);
+  end
+  always @(posedge dut.gate) begin
+    win_byp = byp;
+    if (byp) begin byp_err++; $display("FAIL: a count's gate opened with byp high at %0.4f us", $realtime / 1000.0); end
+    else if (gate_pending) begin
+      gate_pending = 1'b0;
+      if ($realtime - t_byp_fall < lead_min) lead_min = $realtime - t_byp_fall;
+      $display("byp: %9.4f us  first count gate opens, %0.1f ns after byp fell", $realtime / 1000.0,
+               $realtime - t_byp_fall);
+    end
+  end
+  always @(clk_ref) begin
+    #0.5;
+    if (byp && (dut.gate || dut.u_count.gate_s)) win_byp = 1'b1;
+    if (!byp && (!dut.en || !rst_n || dut.u_seq.state == 3'd0 || dut.u_seq.state == 3'd1)) begin
+      byp_err++;
+      $display("FAIL: byp low at %0.4f us with en %0d, rst_n %0d, state %0d", $realtime / 1000.0, dut.en, rst_n,
+               dut.u_seq.state);
+    end
+  end
+  // a count the search takes (its S_WAIT, cnt_ld): byp low over the whole window (gate and the counter's own gate);
+  // a window cut short by en's fall and never taken is not a count
+  always @(posedge clk_ref)
+    if (rst_n && dut.u_seq.u_search.st == 3'd4 && dut.u_seq.u_search.cnt_ld) begin
+      n_cnt++;
+      if (win_byp) begin
+        n_cnt_byp++; byp_err++; $display("FAIL: a count taken at %0.4f us had byp high in its window", $realtime / 1000.0);
+      end
+    end
+  initial begin
+    #1;                                               // rst_n low, before clk_ref's first edge (19.2 ns)
+    if (byp !== 1'b1) begin byp_err++; $display("FAIL: byp %b in reset before the first clock", byp); end
+    else $display("byp: %9.4f us  byp high in reset, before the first clock", $realtime / 1000.0);
+  end
 
   real ref_extra = 0.0, half;                       // a step of the reference's edges (ns), taken once
   always begin half = TREF / 2 + ref_extra; ref_extra = 0.0; #(half) clk_ref = ~clk_ref; end
@@ -228,6 +308,34 @@ module tb_ctrl #(
     rd(2, status);
     $display("ctrl: DCO stopped: status %h, fail %0d", status, fail);
     if (!fail || ((status >> 4) & 1) != 1) begin errors++; $display("FAIL: the watchdog did not flag the stopped DCO"); end
+    // 5. byp: a chip reset mid-run, a cold start at N = 17 and an en off-on retry with en low for one cycle
+    dco_on = 1'b1;
+    @(posedge clk_ref); #7;
+    rst_n = 1'b0;                                     // between clock edges: byp must rise without a clock
+    #0.01;
+    $display("byp: %9.4f us  chip reset asserted: byp %0d (7 ns after a clk_ref edge)", $realtime / 1000.0, byp);
+    if (!byp) begin errors++; $display("FAIL: byp low in the chip's reset"); end
+    repeat (3) @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk_ref);
+    wr(0, 'h17);
+    wait_lock(40.0, ok);
+    $display("ctrl: byp case, N = 17 after a chip reset: lock %0d, byp %0d", ok, byp);
+    if (!ok || byp) begin errors++; $display("FAIL: no lock with byp low after the chip reset"); end
+    repeat (100) @(posedge clk_ref);
+    @(negedge clk_ref); reg_addr = 3'd0; reg_wdata = 16'h16; reg_wr = 1'b1;     // en low for one cycle ...
+    @(negedge clk_ref); reg_wdata = 16'h17;                                       // ... then high again
+    @(negedge clk_ref); reg_wr = 1'b0;
+    t_lock = $realtime;
+    wait_lock(40.0, ok);
+    $display("ctrl: byp case, en off-on retry (en low one cycle): lock %0d after %0.2f us, byp %0d", ok,
+             ($realtime - t_lock) / 1000.0, byp);
+    if (!ok || byp) begin errors++; $display("FAIL: no lock with byp low after the retry"); end
+    $display("ctrl: byp: %0d en rises, %0d en falls, %0d byp falls; byp high >= %0.4f us after en rose (SEQ_WAIT %0.4f us); first gate >= %0.1f ns after byp fell; byp high <= %0.0f ps after en fell; byp rises with en high %0d; counts taken with byp high in their window %0d of %0d",
+             n_en_rise, n_en_fall, n_byp_fall, hold_min / 1000.0, SEQ_WAIT * TREF / 1000.0, lead_min,
+             1000.0 * en_lag_max, n_byp_rise_en, n_cnt_byp, n_cnt);
+    if (n_byp_fall != n_en_rise) begin errors++; $display("FAIL: %0d byp falls for %0d en rises", n_byp_fall, n_en_rise); end
+    errors += byp_err;
     if (errors == 0) $display("PASS tb_ctrl");
     else $fatal(1, "tb_ctrl: %0d failures", errors);
     $finish;
