@@ -9,8 +9,9 @@
 * outp/outn = a3/b3, two stages after the tuned pair, so the buffer sees steep edges.
 * The ring runs on vr, the drain of a PMOS head mirrored 17:1 from the diode XMB (vdco -> ibias; BIAS sinks
 * about 47 uA from ibias, flat in temperature to +-2 %: see fiel_bias), through a low-pass of about 5 kHz on the
-* head's gate (RF, CF) that keeps the starve path's flicker out of f; byp bypasses it at start-up. Starve level and temperature (R15), from
-* exploration runs of this ring alone on an ideal current, gates at vdco: d ln f / d ln I = 0.63 (tt, band 8,
+* head's gate (RF, CF) that keeps the starve path's flicker out of f; the diode's gate (dg) carries the same offset
+* from the gate currents as the head's (RD, XMR, CB), so the ratio holds; byp bypasses both at start-up.
+* Starve level and temperature (R15), from exploration runs of this ring alone on an ideal current, gates at vdco: d ln f / d ln I = 0.63 (tt, band 8,
 * code 16, 50 -> 60 uA); at a fixed current the ring moves by -186 / -67 / +31 ppm/K at band 0 code 0 / band 8
 * code 16 / band 15 code 32 (tt, -40 .. 125 C), and by 1.12 from ss to ff (27 C, band 0). With BIAS's first
 * current (PTAT over rppd, x 1.66 over -40 .. 125 C) the ring followed it (R15); with the flat one the drift is
@@ -23,36 +24,88 @@
 * XMB: gm/ID 14.8 at |vgs| 0.45 V, 1.04 uA/um (gmid_pmos.csv tt,0.5,0.45,0.5): 50 uA in 50 um; ibias then sits
 * near vdco - 0.45 V, inside BIAS's compliance (0.3 V .. vdco - 0.2 V); a low Vov (about 0.1 V) keeps the head's
 * saturation voltage, and so its drop at ss_hot, small. L = 0.5 um: the head's flicker current moves f directly.
-XMB ibias ibias vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10
+* Its gate is dg, joined to its drain ibias through RD and CB (see the filter below).
+XMB ibias dg vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10
 * XMH: 17 x XMB, about 0.79 mA at tt (BIAS's 46.5 uA); DCO 0.80 mW at tt, 0.71-0.89 mW over the corners and
 * crossings (band 0 fine 16, dco bench runs)
 XMH vr hg vdco vdco sg13_lv_pmos w=50u l=0.5u ng=10 m=17
 * --- the head's gate filter: BIAS's ib_dco and the diode carry flicker into f through d ln f / d ln I = 0.6: about
 * -81 dBc/Hz at 1 MHz unfiltered, a frequency wander the bang-bang loop could not track (the model's jitter 1.3 ns,
-* no lock: model bench at tt). RF and CF low-pass the head's gate at 5.3 / 5.5 / 5.6 kHz (tt / ss_hot / ff_cold, measured by the model bench); what passes is the head's own
-* flicker (17 x the diode's area) and RF's thermal noise, filtered to the same corner. No DC current flows in RF
-* but CF's gate leakage: the head's gate sits within a few mV of the diode's voltage. Sized in the model on the
-* tt measurements (attempt 3 of the jitter row, docs/failures.md): CF of 1280 um^2 (corner 12.4 kHz, measured)
-* left the starve path 9.2 ps of the jitter, three times that 2.8 ps against the budget's 4 for bias and supply;
-* the model bench on this circuit gives 3.7 / 2.3 / 3.8 ps (tt / ss_hot / ff_cold). ---
-* RF: 800 kOhm of rhigh (1360 Ohm/sq, -2300 ppm/K; it carries no current, so no flicker), 0.5 x 270 um
+* no lock: model bench at tt). RF and CF low-pass the head's gate; what passes is the head's own flicker (17 x the
+* diode's area) and RF's thermal noise, filtered to the same corner: 4.4 / 4.0 / 5.4 kHz at tt / ss_hot / ff_cold,
+* 3.0 kHz at ss, -40 C and 7.1 kHz at ff, 125 C (vdd 1.14, vdco 0.95), against 5.1 / 5.4 / 5.6 / 3.5 / 8.9 kHz
+* for the thin-oxide CF before it (.ac runs, BIAS + DCO, byp = 0, a current into ib_dco, v(hg) at half power; the
+* model bench read 5.3 / 5.5 / 5.6 kHz and a bias share of 3.7 / 2.3 / 3.8 ps on that circuit). Model bench at tt on
+* this circuit (its bias path reading the capacitors, cap_cmim and the thick-oxide gates, as noiseless): corner
+* 4.75 kHz, bias share 2.37 ps of 16.25 ps (the thin-oxide circuit in the same setup: 5.28 kHz, 3.70 of 17.23 ps).
+* Gate currents (R26): no DC current flows in RF but the gate currents on hg, so hg sits I x RF above ibias. The
+* thin-oxide CF (3840 um^2 of lv PMOS gate) leaked some 3 nA at tt and put hg 1.8-5.4 mV above ibias (the head's
+* current 1.1-4.1 % under the mirror's ratio); this CF has no gate current. The head's own gate still leaks into
+* hg (0.5 nA at tt, 1.9 nA at ff, 125 C): 0.2-1.0 mV across RF over the corners, and 0.2 mV across RF would need RF
+* under about 100 kOhm at ff, 125 C (170 kOhm at tt) and some 180 pF for the corner. So the diode's gate (dg) is
+* given the same offset instead: it sits behind RD, four RF segments in parallel (RF / 4, the same rhigh, matched in
+* process, temperature and layout), with a replica of four times the head's gate current on dg (XMR, and XMB's own
+* gate): dg - ibias = (4 I_h) x RF / 4 = hg - ibias, so the head and the diode see one vsg and the ratio holds.
+* CB holds dg to ibias above some 35-70 kHz (RD's pole and zero), so the diode's own loop has a doublet there and no
+* slow pole: ibias's impedance (.ac at tt) is 1432 Ohm at 1 kHz, rises to 2389 at 100 kHz and 2708 at 1 MHz, 2006
+* at 10 MHz, with no peak (the thin-oxide design's: 1426, flat to 10 MHz). RD (CB + XMR + XMB) is short (about
+* 4.5 us at tt) against RF CF (36 us), so when the bypass ends the diode's offset is set first and hg, lagging
+* ibias as it falls, stays with dg: hg - dg peaks at 0.013 / 0.039 / 0.034 mV after byp falls (transients, tt /
+* ss, -40 C / ff, 125 C, the ring's rail held at vdco - 0.25 V); a first cut with RD = 2 RF and RD's time
+* constant equal to RF CF's (CB of 21 pF) peaked at 0.35 mV (ff, 125 C): ibias then falls with RF CF's time
+* constant and hg lags it.
+* hg - dg (DC operating points, BIAS + DCO, byp = 0; tt / ss_hot / ff_cold / ss, -40 C, vdd 1.14, vdco 0.95 / ff,
+* 125 C, vdd 1.14, vdco 0.95): 0.093 / -0.010 / 0.074 / 0.118 / 0.040 mV with the ring's rail at its operating-point
+* value (0.67-0.93 V), 0.000 / -0.005 / 0.013 / -0.005 / -0.004 mV with it held at vdco - 0.25 V, near its
+* running mean (0.74-0.77 V at tt, model bench): the head's gate current falls as its vsd grows, and the replica is
+* sized for the running ring. hg - ibias itself stays 0.53 / 0.18 / 0.76 / 0.32 / 1.01 mV: matched, not removed. ---
+* RF: 800 kOhm of rhigh (1360 Ohm/sq, -2300 ppm/K; it carries no current but the head's gate current, so no
+* flicker), 0.5 x 270 um
 XRF ibias hg vss rhigh w=0.5u l=270u
-* CF: PMOS gate to vdco (the head's gate is referred to vdco, so the rail's noise stays common to both): 12 x 40 x
-* 8 um, about 33 pF at vsg 0.45 V (8.5 fF/um^2, an .ac run at tt), gate leakage about 3 nA there (some 2.4 mV
-* across RF: the head's current about 3 % under the mirror's ratio at tt)
-XCF vdco hg vdco vdco sg13_lv_pmos w=40u l=8u m=12
-* --- bypass (R26, R27, P4): byp (VDD levels, from the sequencer fiel_seq) joins ibias to hg through a transmission
-* gate while it is high: from enable through the ring's start and the start-up wait, and again as soon as en falls,
-* so that the head's gate follows the diode (some 40 ns with CF) instead of RF CF's time constant; it is low from
-* before the band search's first count on. byp reaches the switches through two inverters on vdco (as the unit
-* drivers below), so the switches' gates swing 0..vdco. XSWN/XSWP: 10 um each, about 1 kOhm together at the
-* diode's 0.55 V. ---
+* CF: two capacitors on one footprint, both between hg and vdco (the head's gate is referred to vdco, so the rail's
+* noise stays common to both), neither with a gate current (none in the kit's models): thick-oxide PMOS gate (gate
+* on hg, source, drain and well on vdco; depleted at vsg 0.35-0.57 V: 1.5-2.1 fF/um^2, 1.6 at tt, .ac runs at 1 MHz
+* at each corner's hg) under cap_cmim (1.37-1.67 fF/um^2 over the cap corners, 1.52 at tt), 15 units of 40 x 20 um:
+* 12,000 um^2 of footprint, about 37 pF at tt. cmim's bottom plate (MINUS) on vdco, its top plate on hg.
+XCFH vdco hg vdco vdco sg13_hv_pmos w=40u l=20u m=15
+XCFM hg vdco cap_cmim w=40u l=20u m=15
+* RD: RF / 4, four 0.5 x 270 um rhigh segments in parallel (drawn beside RF, one orientation): 218 kOhm at tt. Its
+* thermal noise is a quarter of RF's and reaches the head through RF CF as RF's does (ibias follows dg - ibias).
+XRD1 ibias dg vss rhigh w=0.5u l=270u
+XRD2 ibias dg vss rhigh w=0.5u l=270u
+XRD3 ibias dg vss rhigh w=0.5u l=270u
+XRD4 ibias dg vss rhigh w=0.5u l=270u
+* XMR: the replica, thin-oxide PMOS gate on dg with source, drain and well on vdco (no channel current), the head's
+* finger (5 x 0.5 um) and L. A head finger wired as the head (drain at the ring's rail) leaks 0.55-0.59 of an XMR
+* finger at vsd 0.26 V (0.57 / 0.56 / 0.59 / 0.56 / 0.56 over the five corners and crossings; DC runs at each one's
+* hg), so 4 x 170 head fingers need about 388 XMR fingers' worth, of which XMB's 10 (diode-wired) give 3-4: 384
+* fingers, 960 um^2 (tuned on DC operating points at the held rail, above)
+XMR vdco dg vdco vdco sg13_lv_pmos w=1920u l=0.5u ng=384
+* CB: dg to ibias (no bias across it, so no gate current in any oxide; thick-oxide PMOS gate, well on ibias, 1.8
+* fF/um^2 at 0 V, under cap_cmim), 4 units of 40 x 20 um: 3,200 um^2, about 11 pF at tt, about XMR's gate
+* capacitance (the doublet's ratio is 2); 8 units halve the impedance's rise and double the time constant
+XCBH ibias dg ibias ibias sg13_hv_pmos w=40u l=20u m=4
+XCBM dg ibias cap_cmim w=40u l=20u m=4
+* Area of the filter: CF 12,000 um^2, CB 3,200 um^2 (each MOS gate under its cmim), XMR 960 um^2 of gate, RF and
+* RD 675 um^2 of rhigh body: about 17,000 um^2 (the thin-oxide design: 3840 um^2 of CF and 135 um^2 of RF).
+* --- bypass (R26, R27, P4): byp (VDD levels, from the sequencer fiel_seq) joins ibias to hg and to dg through
+* transmission gates while it is high: from enable through the ring's start and the start-up wait, and again as
+* soon as en falls, so that the head's gate follows the diode (some 40 ns with CF) instead of RF CF's time
+* constant; it is low from before the band search's first count on. Both offsets start from zero when byp falls
+* (above). byp reaches the switches through two inverters on vdco (as the unit drivers below), so the switches'
+* gates swing 0..vdco. XSWN/XSWP: 10 um each, about 1 kOhm together at the diode's 0.55 V; XSGN/XSGP 5 um each
+* (dg's 21 pF). The PMOS switches' wells are on ibias, not vdco: with the well on vdco XSWP's drain junction on hg
+* (reverse biased by vsg) leaked 0.42-0.44 nA into hg at 125 C (DC operating points at ss_hot and ff, 125 C), some
+* 0.3 mV across RF; on ibias their junctions sit within the offsets of zero bias, and the well's own junction loads
+* ibias only. ---
 XBI1 bb byp vdco vdco sg13_lv_pmos w=0.3u l=0.13u
 XBI2 bb byp vss vss sg13_lv_nmos w=0.15u l=0.13u
 XBI3 s bb vdco vdco sg13_lv_pmos w=0.3u l=0.13u
 XBI4 s bb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XSWN ibias s hg vss sg13_lv_nmos w=10u l=0.13u
-XSWP ibias bb hg vdco sg13_lv_pmos w=10u l=0.13u
+XSWP ibias bb hg ibias sg13_lv_pmos w=10u l=0.13u
+XSGN ibias s dg vss sg13_lv_nmos w=5u l=0.13u
+XSGP ibias bb dg ibias sg13_lv_pmos w=5u l=0.13u
 * --- ring: L = 0.26 um throughout, twice minimum for flicker: speed allows it (inv_delay.csv
 * ss_hot,0.95,0.26,2,4,10: 146 ps a stage unstarved; f_hi(0) = 486 MHz at ss_hot with the banks and the flat
 * starve, the slowest of the corners and crossings (dco bench runs); no headroom for extraction is kept on the
