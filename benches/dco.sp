@@ -1,21 +1,32 @@
 FIEL dco: tuning table over coarse and fine codes, with BIAS, BUF and the divider's first cell as on the chip
 * The DCO on {vdco}; BIAS (en = vdd, ib_ldo and ib_buf to vdd), BUF (1 pF on ck_out) and the divider's first 2/3
 * cell (ck_div's real next stage) on {vdd}.
-* Codes (R16): every code input (c0..c3, f0..f31, dith) through a kit inverter on {vdd} (sg13g2_inv_1), as from
-* the logic's output cells; its input is the complement from a source at 0 / {vdd}. Band = coarse code (c0 LSB),
-* fine code n = units f0..f(n-1) on.
-* Start (R17): one operating point of the whole deck (no .ic: the ring sits at its metastable point) finds the
-* bias. Each code's tran then starts from an operating point that holds the bias's nodes at those values, the
-* ring's kick (outp low, outn high), and the buffer and the divider cell at the levels the kick gives them; the
-* simulator solves the rest (the ring's other nodes from a guess, the devices' inner nodes) by plain Newton, with
-* no gmin or source stepping, at every corner and crossing.
-* Each code: its sources set by alter, tran from that start; the frequency is 8 periods of outp at vdco/2 after 4
-* periods of start-up, with a maximum step of 1/50 of the shortest period the code can have (bounds taken from
-* the codes measured before it). The run stops at the 13th rise (autostop); the stop time is only a bound.
+* Codes and bypass (R16): every code input (c0..c3, f0..f31, dith) and byp through a kit inverter on {vdd}
+* (sg13g2_inv_1), as from the logic's and the sequencer's output cells; its input is the complement from a source
+* at 0 / {vdd}. Band = coarse code (c0 LSB), fine code n = units f0..f(n-1) on.
+* The DCO as the chip runs it (R26, P5): byp high through the ring's start, low before any counted window. One
+* transient reads the whole table: the ring starts with the bypass on, byp falls at 300 ns, and the codes follow in
+* segments, each set by alter at a stop of the run and read over 8 periods after 2; the filter's node hg is never
+* rejoined to the diode, as on the chip through the band search. The filter's settled state (byp low for much longer
+* than RF CF's 26-31 us, out of any transient's reach) is the operating point with byp low: nothing but leakage
+* flows in the filter; short transients start from it (band 0, fine 0, byp low throughout) with vr and the diode's
+* node ib_dco held at their running means through that operating point, so the ring's start barely moves hg or
+* ib_dco (both moves are printed).
+* Start (R17): one operating point of the whole deck (no .ic: the ring sits at its metastable point; it needs
+* source stepping at every corner, as before this deck) finds the bias. Each tran then starts from an operating
+* point that holds the bias's nodes at those values, the ring's kick (outp low, outn high), vr at its running mean,
+* and the buffer and the divider cell at the levels the kick gives them; the simulator solves the rest (the ring's
+* other nodes from a guess, the devices' inner nodes) by plain Newton, with no gmin or source stepping, at every
+* corner and crossing.
 * The VDD step (R12) and the drift with temperature (R15) are benches/dco_supply.sp, on the same circuit and start.
-* bias node voltages for the start, in uV, set from each operating point by the control section
-.param s_n1=0 s_n2=0 s_n3=0 s_n4=0 s_nb1=0 s_nb2=0 s_nd1=0 s_no1=0 s_no2=0 s_no3=0 s_ns=0 s_rnb=0 s_rpb=0
-+ s_vnc=0 s_vp=0 s_vpc=0 s_x=0 s_ibd=0 s_vr=0 s_nv1=0 s_pv=0 s_bv=0 s_cv=0 s_nv3=0 s_d6=0 s_n6=0 s_no4=0 s_y=0
+* bias node voltages for the start, in uV, set from each operating point by the control section. The first
+* operating point starts from them as from .nodeset: tt's values here (left at 0, the beta multiplier's
+* zero-current state, that operating point failed at the slow-cold crossing, gmin and source stepping both, on
+* the circuit with the filter of cmim and thick-oxide gate; with these it converges by source stepping)
+.param s_n1=150146 s_n2=240096 s_n3=1006540 s_n4=1010220 s_nb1=1007950 s_nb2=156836 s_nd1=314100 s_no1=158861
++ s_no2=174934 s_no3=174934 s_ns=85237 s_rnb=145715 s_rpb=1038290 s_vnc=482587 s_vp=686277 s_vpc=504271 s_x=3054
++ s_ibd=549524 s_vr=0 s_nv1=974626 s_pv=741659 s_bv=522413 s_cv=266996 s_nv3=970288 s_d6=277859 s_n6=177214
++ s_no4=188635 s_y=6278
 Vdco vdco 0 {vdco}
 Vdd vdd 0 {vdd}
 * the DCO's own supply current, for power_mw
@@ -75,6 +86,8 @@ Xdrv_f29 f29 f29_b vdd 0 sg13g2_inv_1
 Xdrv_f30 f30 f30_b vdd 0 sg13g2_inv_1
 Xdrv_f31 f31 f31_b vdd 0 sg13g2_inv_1
 Xdrv_dith dith dith_b vdd 0 sg13g2_inv_1
+* byp, as from the sequencer's output cell
+Xdrv_byp byp byp_b vdd 0 sg13g2_inv_1
 * the drivers' inputs, set for each code by alter in the control section: the complement of the code at
 * {vdd} / 0 (c0 LSB of the band, f0..f31 thermometer); the dither unit stays off (dith_b at {vdd})
 Vc0 c0_b 0 {vdd}
@@ -114,7 +127,9 @@ Vf29 f29_b 0 {vdd}
 Vf30 f30_b 0 {vdd}
 Vf31 f31_b 0 {vdd}
 Vdith dith_b 0 {vdd}
-* ---- start of each code's tran (held during its operating point, released at t = 0). A plain `op` starts from
+* byp's driver input: 0 (byp high, bypass on) or {vdd} (byp low), set by alter in the control section
+Vbyp byp_b 0 0
+* ---- start of each tran (held during its operating point, released at t = 0). A plain `op` starts from
 * them (as from .nodeset): the bias's later operating points start from its last values, with vr's at 0 (see the
 * control section)
 * the ring's differential kick (a kick on outp alone latches the ring in its common mode)
@@ -139,18 +154,15 @@ Vdith dith_b 0 {vdd}
 * the codes with every fine unit off needed gmin stepping at tt, -40 C (195 iterations against 46)
 .nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
 .nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
-* the DCO's head-gate filter (fiel_dco: RF, CF): its node hg has RF as its only DC path. Guessed at the diode's
-* voltage, with ib_dco, for the first operating point (left to Newton from 0 V it failed at the slow-cold crossing,
-* gmin and source stepping both); byp high, so the bypass joins hg to the diode through each run (with it off,
-* vr's fall at the ring's start kicks hg through the head's gate-drain capacitance and CF holds the kick for 30 us:
-* 4 % fast at tt, band 8, fine 16).
+* the DCO's head-gate filter (fiel_dco): its node hg has the filter's resistor as its only DC path with the
+* bypass off. Guessed at the diode's voltage, with ib_dco, for the first operating point (left to Newton from
+* 0 V it failed at the slow-cold crossing, gmin and source stepping both). With byp low the operating point
+* puts hg at the filter's settled offset (its leakage through the resistor); with byp high, at the diode.
 .nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
 * rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well
 .options rshunt=1e12
-* the DCO's bypass (byp, VDD levels from the sequencer): held on through each run
-Vbyp byp 0 {vdd}
 * the buffer with outp low: ck_out and ck_div low
 .ic v(xbuf.xn)={vdco} v(xbuf.xp)=0 v(xbuf.yp)=0 v(xbuf.yn)={vdd} v(xbuf.a)={vdd} v(ck_out)=0 v(ck_div)=0
 * the divider cell with ckin low: both masters precharged, A high (ab low), M low (mb low). ab and mb have no DC
@@ -158,40 +170,88 @@ Vbyp byp 0 {vdd}
 .ic v(o1b)=0 v(o1)={vdd} v(xdiv1.mb)=0 v(m1)={vdd} v(xdiv1.pb)={vdd} v(xdiv1.na)={vdd} v(xdiv1.nm)={vdd}
 .ic v(xdiv1.sa)={vdd} v(xdiv1.sb)={vdd} v(xdiv1.wa)=0 v(xdiv1.wb)=0 v(xdiv1.xa1)={vdd} v(xdiv1.xa2)={vdd}
 .ic v(xdiv1.xb)={vdd} v(xdiv1.ya)=0
-* each tran stops at rise 13 of outp, the end of the measure (autostop): the stop time below is only a bound
-.meas tran t_end when v(outp)={vdco/2} rise=13
-.option method=trap autostop
+* each run ends where the control section stops reading it (stop, resume): the stop times are only bounds
+.option method=trap
 .control
   set num_threads=1
-  * fhi/flo: f_hi, f_lo of each band (MHz). Per code: tf, ts = bounds on its period (s); tmax = tf / 50
-  * (50 steps a cycle); stop by rise 13 of outp (autostop), at 13.8 ts at the latest; tper = 8 periods after 4.
-  * With vr started at its running mean the frequency is within 0.1 % of its settled value from rise 5 on, and
-  * within 0.05 % from rise 7 (tt, band 0: 577.50 MHz over rises 5-7, 577.03 from rise 23 on; 2-period windows
-  * scatter +-0.1 % with the step, which the 8-period window averages).
-  * The code lines: the drivers invert, so a code bit b puts vddv * (1 - b) on the driver's input.
+  * ---- plan. Four transients, each read by the same steps (below: "read"):
+  *   step 0, calibration: byp high, band 0, fine 0, vr started at a guess (0.78 vdco): vr's and ib_dco's means
+  *     over the read window become the start values s_vr, s_ibd of the next runs, and the read's period t0 sets
+  *     their step;
+  *   steps 1 and 2, the settled bypass-off state: the operating point with byp low (hg at the filter's settled
+  *     offset, filter_offset_mv = hg - dg there: the head's gate against the diode's), then band 0, fine 0 with byp low throughout; hg stays where
+  *     the operating point put it (the held ib_dco plus the offset), but ib_dco, held at its byp-high running mean,
+  *     fell by 0.28 mV once released with byp low (tt), so step 1's mean of ib_dco becomes step 2's hold, and step
+  *     2 gives f_b00_n00_byp_off_mhz and what its start moved hg and ib_dco (read window's mean against the
+  *     operating point: hg_kick_off_mv, ib_shift_off_mv);
+  *   steps 3..41, the table: byp high from the operating point through the ring's start, byp low at tbyp = 300 ns
+  *     (the last 10.5 periods before it read with the bypass held on -> f_b00_n00_byp_on_mhz); then the 39
+  *     segments of the table (sb: band, sn: fine code), each code set by alter at a stop and read from there; the
+  *     last segment re-reads the first (band 0, fine 0) after the whole table: f_b00_n00_reread_mhz.
+  * Read (a segment from time tseg): the run goes on by stop / resume until outp has risen 3 times after tseg
+  * (a first stop at 3.3 guessed periods, then one period at a time), then to 8.3 periods past rise 3 (half a
+  * period at a time after that) until rise 11; f = 8 periods from rise 3 to rise 11 at vdco/2. Rises are counted
+  * on the vectors before any meas is asked for one (a failed meas keeps its old value), and every meas is checked.
+  * Two periods settle a code change: the ring runs on, and vr (set by the head's current) moves by a few mV only;
+  * at tt the 8-period windows from rise 3 and from rise 5 agreed within 51 ppm over the first ten segments, within
+  * 47 ppm just after byp fell and within 75 ppm at the calibration's cold start (the window of 4 + 8 periods cost a
+  * fifth more time).
+  * Step: steps 1 and 2 and the table at one fixed maximum step, 1/50 of t0 (band 0, fine 0, the table's fastest
+  * code): every code of the table at T/50 or finer, and the bypass-on, -off and re-read frequencies at one step.
+  * A code change with the bypass off moves hg only through the head's gate-drain capacitance against the filter's
+  * capacitor, as vr's mean moves between codes (the head sets the ring's current, so vr moves little: at tt, 750 to
+  * 741 mV over bands 0-2 moved hg by -0.07 mV, about 0.07 % of f). Each segment's means of hg and ib_dco over its
+  * read window are kept (hgseg, ibseg, mV): hg - ib_dco just after byp fell, hg's span over the table and its move
+  * from the first read to the re-read (the head's current follows vdco - hg alone), and ib_dco's span are
+  * printed, with the filter's creep since tbyp in them. At tt on the thin-oxide CF of commit 6c96c06 (settled offset
+  * 2.9 mV): hg - ib_dco -0.005 mV just after byp fell, and the re-read 1.03 us after byp fell 0.12 % under the
+  * first read with hg - ib_dco 0.09 mV higher, about the creep 2.9 mV x 1.03 us / 28 us. On the cmim and
+  * thick-oxide CF (ff, 125 C, 1.14 V, vdco 0.95), hg - ib_dco rose 0.55 mV from the first read to the re-read
+  * while the frequency re-read within 0.03 %: that is ib_dco's move, not the head's.
+  * The code lines: the drivers invert, so a code bit b puts vddv * (1 - b) on the driver's input; byp likewise.
   * every vector that outlives an analysis is made here, before the first one (each op or tran opens a new plot)
   * Every figure starts at a value that fails its row (f_hi 0 MHz, f_lo 10 GHz, overlap -1, R 0) or, with no
-  * row, at an impossible value (VDD-step shift 100 %, drift 1e6 ppm/K); nbad counts the table's measures that
-  * failed, nbx those of the VDD step and the drift (a failed meas keeps its old value: each is preset to 0 and
-  * checked), and any failure leaves the figures it feeds at their failing values.
+  * row, at an impossible value (frequencies 0, offsets 1e3 mV, shifts 100 %); nbad counts the measures that
+  * failed (a failed meas keeps its old value: each is preset to 0 and checked), and any failure leaves the figures
+  * it feeds at their failing values.
   let fhi = vector(16) * 0
   let flo = vector(16) * 0 + 1e4
   let fc = vector(6) * 0
-  let fv = vector(6) * 0
-  let ft = vector(3) * 0
-  let ibt = vector(3) * 0
-  let cvt = vector(3) * 0
-  let nbv = 0
+  let nseg = 39
+  let sb = vector(39) * 0
+  let sn = vector(39) * 0
+  let fseg = vector(39) * 0
+  let hgseg = vector(39) * 0
+  let ibseg = vector(39) * 0
   let fmhz = 0
   let nbad = 0
-  let nbx = 0
   let bias_ok = 0
+  let okrun = 1
   let tf = 1 / 800e6
-  let ts = 1 / 300e6
+  let t0 = 0
   let tmax = 0
-  let tstop = 0
-  let k = 0
+  let tbound = 0
+  let tbyp = 300e-9
+  let tseg = 0
+  let tg = 0
+  let tq = 0
+  let tprev = 0
+  let tnext = 0
+  let tdon = 0
+  let tpa = 0
+  let tpb = 0
+  let nr = 0
+  let nadv = 0
+  let fresh = 0
+  let vh = 0
+  let i = 0
   let j = 0
+  let k = 0
+  let m = 0
+  let cb = 0
+  let nf = 0
+  let vv = 0
+  let sv = 0
   let power_mw = 0
   let f_max_mhz = 0
   let f_min_mhz = 1e4
@@ -202,15 +262,46 @@ Vbyp byp 0 {vdd}
   let kcoarse_mhz = 0
   let r_range = 0
   let vddv = 0
-  let vdd0 = 0
-  let ibop = 0
-  let cvop = 0
   let vrcal = 0
-  let k468 = -1
-  let vdd_shift_w01_pct = 100
-  let vdd_shift_w16_pct = 100
-  let vdd_shift_w31_pct = 100
-  let drift_ppm_per_k = 1e6
+  let filter_offset_mv = 1e3
+  let rf_offset_mv = 1e3
+  let hg_kick_off_mv = 1e3
+  let ib_shift_off_mv = 1e3
+  let mhgv = 0
+  let mibv = 0
+  let f_b00_n00_byp_on_mhz = 0
+  let f_b00_n00_byp_off_mhz = 0
+  let byp_off_shift_pct = 100
+  let f_b00_n00_reread_mhz = 0
+  let reread_shift_pct = 100
+  let hg_seg_first_mv = 1e3
+  let hg_table_span_mv = 1e3
+  let hg_reread_move_mv = 1e3
+  let ib_table_span_mv = 1e3
+  let byp_fall_ns = 0
+  let table_end_ns = 0
+  * the table's segments: band 0 at fine 0, 8, 16, 24, 32; bands 1-14 at fine 0 and 32; band 15 at fine 0, 8,
+  * 16, 24, 32; band 0, fine 0 again (each band's fine 32 next to the next band's fine 0, where the two overlap)
+  let i = 0
+  foreach kn 0 8 16 24 32
+    let sn[i] = $kn
+    let i = i + 1
+  end
+  let k = 1
+  while k < 15
+    let sb[i] = k
+    let sn[i] = 0
+    let i = i + 1
+    let sb[i] = k
+    let sn[i] = 32
+    let i = i + 1
+    let k = k + 1
+  end
+  foreach kn 0 8 16 24 32
+    let sb[i] = 15
+    let sn[i] = $kn
+    let i = i + 1
+  end
   * ---- the first operating point: the bias (R1's drop, ns, 60-130 mV; the Vgs loop's cv, 0.13-0.36 V: bias bench runs)
   op
   if v(xbias.ns) > 0.02 & v(xbias.cv) > 0.05
@@ -222,157 +313,267 @@ Vbyp byp 0 {vdd}
     let sv = 1e6 * v(ib_dco)
     alterparam s_ibd=$&sv
     let vddv = v(vdd)
-    let vdd0 = v(vdd)
+    let vh = 0.5 * v(vdco)
     * vr's first guess: 0.78 vdco (0.77 at tt, 0.80 at ff, 125 C, 0.95 V: runs)
     let sv = 0.78e6 * v(vdco)
     alterparam s_vr=$&sv
-    * one reset takes in the start values; from here the codes are set by alter (no netlist re-read per code)
+    * one reset takes in the start values; from here the codes and byp are set by alter (no netlist re-read)
     reset
-    save outp vdco vmdco#branch xdco.vr
-    * vr's mean with the ring running: band 0, fine 0, over rises 5-13; a second reset takes it in
+  else
+    let okrun = 0
+    echo "dco bench: the bias did not start at the first operating point; no code is run"
+  end
+  let j = 0
+  while j < nseg + 3 & okrun = 1
+    let i = j - 3
     let cb = 0
+    let nf = 0
+    if j > 2
+      let cb = sb[i]
+      let nf = sn[i]
+    end
+    * the code: c0..c3 = band cb (c0 LSB), f0..f(nf-1) on
     let m = 0
     while m < 4
-      alter vc$&m dc = $&vddv
+      let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
+      alter vc$&m dc = $&vv
+      let cb = floor(cb / 2)
       let m = m + 1
     end
     let m = 0
     while m < 32
-      alter vf$&m dc = $&vddv
+      let vv = vddv
+      if m < nf
+        let vv = 0
+      end
+      alter vf$&m dc = $&vv
       let m = m + 1
     end
-    let tmax = tf / 50
-    let tstop = 13.8 * ts
-    tran $&tmax $&tstop 0 $&tmax
-    let vh = 0.5 * v(vdco)[0]
-    let t1 = 0
-    let t2 = 0
-    meas tran t1 when v(outp)=$&vh rise=5
-    meas tran t2 when v(outp)=$&vh rise=13
-    let vra = 0
-    if t2 > t1 & t1 > 0
-      meas tran vra avg v(xdco.vr) from=$&t1 to=$&t2
+    let fresh = 0
+    if j = 0
+      * calibration: byp high, the step 1/50 of the fastest period the table can have (800 MHz)
+      alter vbyp dc = 0
+      let tmax = tf / 50
+      let tbound = 400 * tf
+      let tseg = 0
+      let tg = tf
+      let fresh = 1
     end
-    if vra > 0.3
-      let sv = 1e6 * vra
-      let vrcal = 1e6 * vra
-      alterparam s_vr=$&sv
-      reset
-      save outp vdco vmdco#branch xdco.vr
+    if j > 0 & j < 3
+      * the settled bypass-off state: byp low from the operating point on
+      alter vbyp dc = $&vddv
+      let tmax = t0 / 50
+      let tbound = 400 * t0
+      let tseg = 0
+      let tg = 1.02 * t0
+      let fresh = 1
+    end
+    if j = 3
+      * the table: byp high through the ring's start, to tbyp
+      alter vbyp dc = 0
+      let tbound = tbyp + 2e-6 + 2000 * t0
+      delete all
+      save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+      stop when time > $&tbyp
+      tran $&tmax $&tbound 0 $&tmax
+      * bypass held on: the last 10.5 periods before tbyp, 8 periods from the first rise in them
+      let tdon = tbyp - 10.5 * t0
+      let nt = length(time)
+      let up = v(outp) gt vh
+      let dup = up[1,nt-1] - up[0,nt-2]
+      let tt0 = time[0,nt-2]
+      let nr = floor(mean((dup gt 0.5) * (tt0 gt tdon)) * (nt - 1) + 0.5)
+      if nr > 8
+        let mon = 0
+        meas tran mon trig v(outp) val=$&vh rise=1 td=$&tdon targ v(outp) val=$&vh rise=9 td=$&tdon
+        if mon > 0
+          let f_b00_n00_byp_on_mhz = 8 / mon / 1e6
+        else
+          let nbad = nbad + 1
+          echo "dco bench: no frequency with the bypass held on"
+        end
+      else
+        let nbad = nbad + 1
+        echo "dco bench: fewer than 10 rises in the bypass-on window"
+      end
+      * byp low: the bypass ends, before the first counted window
+      alter vbyp dc = $&vddv
+      let tseg = time[length(time) - 1]
+      let byp_fall_ns = 1e9 * tseg
+      let tg = t0
+    end
+    if j > 3
+      let tseg = time[length(time) - 1]
+      * the guess: the last period, about 0.3 % longer a fine unit in one band; band 0 again at t0
+      let tg = tprev * (1 + 0.003 * (sn[i] - sn[i-1]))
+      if sb[i] = 0 & sn[i] = 0
+        let tg = t0
+      end
+      if sb[i] > sb[i-1]
+        let tg = tprev
+      end
+    end
+    * ---- read: rise 3 after tseg
+    let tpa = 0
+    let tpb = 0
+    let tnext = tseg + 3.3 * tg
+    let nadv = 0
+    while tpa = 0 & nadv < 40
+      delete all
+      save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+      stop when time > $&tnext
+      if fresh = 1
+        tran $&tmax $&tbound 0 $&tmax
+        let fresh = 0
+      else
+        resume
+      end
+      let nt = length(time)
+      let up = v(outp) gt vh
+      let dup = up[1,nt-1] - up[0,nt-2]
+      let tt0 = time[0,nt-2]
+      let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
+      if nr > 2
+        let mra = 0
+        let mrp = 0
+        meas tran mra when v(outp)=$&vh rise=3 td=$&tseg
+        meas tran mrp when v(outp)=$&vh rise=2 td=$&tseg
+        if mra > mrp & mrp > tseg
+          let tpa = mra
+          let tq = mra - mrp
+        end
+      end
+      let tnext = tnext + tg
+      let nadv = nadv + 1
+    end
+    * ---- read: rise 11
+    if tpa > 0
+      let tnext = tpa + 8.3 * tq
+      let nadv = 0
+      while tpb = 0 & nadv < 40
+        let nt = length(time)
+        let up = v(outp) gt vh
+        let dup = up[1,nt-1] - up[0,nt-2]
+        let tt0 = time[0,nt-2]
+        let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
+        if nr > 10
+          let mrb = 0
+          meas tran mrb when v(outp)=$&vh rise=11 td=$&tseg
+          if mrb > tpa
+            let tpb = mrb
+          end
+        end
+        if tpb = 0
+          delete all
+          save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+          stop when time > $&tnext
+          resume
+          let tnext = tnext + 0.5 * tq
+        end
+        let nadv = nadv + 1
+      end
+    end
+    if tpb > 0
+      let fmhz = 8 / (tpb - tpa) / 1e6
+      let tprev = (tpb - tpa) / 8
+      let mhg = 0
+      let mib = 0
+      meas tran mhg avg v(xdco.hg) from=$&tpa to=$&tpb
+      meas tran mib avg v(ib_dco) from=$&tpa to=$&tpb
+      if mhg > 0.1 & mib > 0.1
+        let sv = 1e3 * (mhg - mib)
+        let mhgv = mhg
+        let mibv = mib
+      else
+        let okrun = 0
+        echo "dco bench: no mean of hg or ib_dco in step $&j"
+      end
     else
-      let bias_ok = 0
-      echo "dco bench: no mean of vr from the first run; no code is run"
+      let okrun = 0
+      echo "dco bench: no frequency in step $&j"
     end
-  else
-    echo "dco bench: the bias did not start at the first operating point; no code is run"
+    if okrun = 1 & j = 0
+      * vr's mean with the ring running (band 0, fine 0); a reset takes it in
+      let mvr = 0
+      meas tran mvr avg v(xdco.vr) from=$&tpa to=$&tpb
+      if mvr > 0.3
+        let sv = 1e6 * mvr
+        let vrcal = 1e6 * mvr
+        let t0 = tprev
+        alterparam s_vr=$&sv
+        * the diode's node ib_dco held at its running mean too (this read's window): held at the first operating
+        * point's value (the ring at its metastable point), it fell by 0.84 mV once released with the ring running
+        * and byp low (ff, 125 C, 1.14 V, vdco 0.95), while hg, held by the filter, stayed: the head's gate 0.84 mV
+        * off the chip's settled state, about as much as the filter's offset there
+        let sv = 1e6 * mibv
+        alterparam s_ibd=$&sv
+        reset
+      else
+        let okrun = 0
+        echo "dco bench: no mean of vr from the first run; no code is run"
+      end
+    end
+    if okrun = 1 & j = 1
+      * the first settled run's ib_dco: its mean with the ring running and byp low becomes the hold of the second
+      * (held at its byp-high running mean, ib_dco fell by 0.28 mV once released with byp low, tt; hg stays
+      * where the operating point put it, at the held ib_dco plus the offset, so the hold sets the head's gate)
+      let sv = 1e6 * mibv
+      alterparam s_ibd=$&sv
+      reset
+    end
+    if okrun = 1 & j = 2
+      let f_b00_n00_byp_off_mhz = fmhz
+      * the filter's settled offset as the mirror sees it: the head's gate against the diode's own gate dg, which
+      * fiel_dco gives the same gate-current offset on purpose (RD, XMR); rf_offset_mv: across RF itself
+      let filter_offset_mv = 1e3 * (v(xdco.hg)[0] - v(xdco.dg)[0])
+      let rf_offset_mv = 1e3 * (v(xdco.hg)[0] - v(ib_dco)[0])
+      * the ring's start with byp low: what it moved hg (the head's gate) and ib_dco (the diode), read window mean
+      * against the operating point
+      let hg_kick_off_mv = 1e3 * (mhgv - v(xdco.hg)[0])
+      let ib_shift_off_mv = 1e3 * (mibv - v(ib_dco)[0])
+    end
+    if okrun = 1 & j > 2
+      let fseg[i] = fmhz
+      let hgseg[i] = 1e3 * mhgv
+      let ibseg[i] = 1e3 * mibv
+      if sb[i] = 0 & sn[i] = 16
+        * DCO power at band 0, fine 16, over the read window
+        let midc = 0
+        meas tran midc avg i(Vmdco) from=$&tpa to=$&tpb
+        if abs(midc) > 0
+          let power_mw = abs(midc) * v(vdco)[0] * 1e3
+        else
+          let okrun = 0
+          echo "dco bench: no DCO current at band 0 fine 16"
+        end
+      end
+      let table_end_ns = 1e9 * tpb
+    end
+    let j = j + 1
   end
-  if bias_ok = 1
-    while k < 16
-      if k > 0
-        * band k starts below f_hi(k-1) and, with overlap, above f_lo(k-1) (the bound allows a gap of 25 %)
-        if fhi[k-1] > 0 & flo[k-1] < 1e4
-          let tf = 1e-6 / fhi[k-1]
-          let ts = 1.25e-6 / flo[k-1]
-        end
-      end
-      foreach kn 0 32
-        * the code: c0..c3 = band k (c0 LSB), f0..f(kn-1) on
-        let cb = k
-        let m = 0
-        while m < 4
-          let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
-          alter vc$&m dc = $&vv
-          let cb = floor(cb / 2)
-          let m = m + 1
-        end
-        let m = 0
-        while m < 32
-          let vv = vddv
-          if m < $kn
-            let vv = 0
-          end
-          alter vf$&m dc = $&vv
-          let m = m + 1
-        end
-        let tmax = tf / 50
-        let tstop = 13.8 * ts
-        tran $&tmax $&tstop 0 $&tmax
-        let vh = 0.5 * v(vdco)[0]
-        let tper = 0
-        meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
-        if tper > 0
-          let fmhz = 8 / tper / 1e6
-          if $kn = 0
-            let fhi[k] = fmhz
-            * fine 32: about 32 x 0.3 % slower than fine 0 (u0 <= 0.3 %); the bound allows 25 %
-            let tf = 1e-6 / fmhz
-            let ts = 1.25e-6 / fmhz
-          else
-            let flo[k] = fmhz
-          end
-        else
-          let nbad = nbad + 1
-          echo "dco bench: no frequency at band $&k fine $kn"
-        end
-      end
-      let k = k + 1
-    end
-    * fine curves of bands 0 and 15 at fine 8, 16, 24 (0 and 32 are f_hi, f_lo); DCO power at band 0, fine 16
-    let j = 0
-    foreach kb 0 15
-      if fhi[$kb] > 0 & flo[$kb] < 1e4
-        let tf = 1e-6 / fhi[$kb]
-        let ts = 1e-6 / flo[$kb]
-      end
-      foreach kn 8 16 24
-        let cb = $kb
-        let m = 0
-        while m < 4
-          let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
-          alter vc$&m dc = $&vv
-          let cb = floor(cb / 2)
-          let m = m + 1
-        end
-        let m = 0
-        while m < 32
-          let vv = vddv
-          if m < $kn
-            let vv = 0
-          end
-          alter vf$&m dc = $&vv
-          let m = m + 1
-        end
-        let tmax = tf / 50
-        let tstop = 13.8 * ts
-        tran $&tmax $&tstop 0 $&tmax
-        let vh = 0.5 * v(vdco)[0]
-        let tper = 0
-        meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
-        if tper > 0
-          let fc[j] = 8 / tper / 1e6
-          if j = 1
-            * the last 8 periods of the run, which ends at rise 13
-            let t2 = time[length(time) - 1]
-            let t1 = t2 - 8 * tper
-            let idco = 0
-            meas tran idco avg i(Vmdco) from=$&t1 to=$&t2
-            if abs(idco) > 0
-              let power_mw = abs(idco) * v(vdco)[0] * 1e3
-            else
-              let nbad = nbad + 1
-              echo "dco bench: no DCO current at band $kb fine $kn"
-            end
-          end
-        else
-          let nbad = nbad + 1
-          echo "dco bench: no frequency at band $kb fine $kn"
-        end
-        let j = j + 1
-      end
-    end
+  if okrun = 0
+    let nbad = nbad + 1
   end
   * ---- figures: from a whole table only; otherwise the failing start values stand
   if bias_ok = 1 & nbad = 0
+    let i = 0
+    while i < nseg - 1
+      let k = sb[i]
+      if sn[i] = 0
+        let fhi[k] = fseg[i]
+      end
+      if sn[i] = 32
+        let flo[k] = fseg[i]
+      end
+      if sn[i] > 0 & sn[i] < 32
+        let m = sn[i] / 8 - 1
+        if k = 15
+          let m = m + 3
+        end
+        let fc[m] = fseg[i]
+      end
+      let i = i + 1
+    end
     let f_max_mhz = fhi[0]
     let f_min_mhz = flo[15]
     * overlap of bands k, k+1 in the smaller fine range; coarse step f_hi(k) - f_hi(k+1) in band k's fine range;
@@ -411,6 +612,15 @@ Vbyp byp 0 {vdd}
     let kcoarse_mhz = (fhi[0] - fhi[15]) / 15
     * R21: the range ratio R = f_hi(0) / f_lo(15), against 1.15 S' (fiel/spread.py, over the corners' runs)
     let r_range = fhi[0] / flo[15]
+    * the bypass (R26): band 0, fine 0 settled with byp low against held on, in %, signed (negative: slower)
+    let byp_off_shift_pct = 100 * (f_b00_n00_byp_off_mhz / f_b00_n00_byp_on_mhz - 1)
+    * the re-read after the whole table (code changes with the bypass off, and the filter's creep since tbyp)
+    let f_b00_n00_reread_mhz = fseg[38]
+    let reread_shift_pct = 100 * (fseg[38] / fseg[0] - 1)
+    let hg_seg_first_mv = hgseg[0] - ibseg[0]
+    let hg_reread_move_mv = hgseg[38] - hgseg[0]
+    let hg_table_span_mv = vecmax(hgseg) - vecmin(hgseg)
+    let ib_table_span_mv = vecmax(ibseg) - vecmin(ibseg)
   else
     echo "dco bench: $&nbad measures failed or the bias did not start: the figures keep their failing values"
   end
@@ -439,5 +649,12 @@ Vbyp byp 0 {vdd}
   let f_b15_n32_mhz = flo[15]
   print f_b00_n00_mhz f_b00_n08_mhz f_b00_n16_mhz f_b00_n24_mhz f_b00_n32_mhz
   print f_b15_n00_mhz f_b15_n08_mhz f_b15_n16_mhz f_b15_n24_mhz f_b15_n32_mhz
+  * the bypass and the filter (R26, P5): the settled offset, band 0 fine 0 with the bypass ended and settled
+  * against held on; the re-read after the table; hg - ib_dco over the table's read windows
+  print filter_offset_mv rf_offset_mv hg_kick_off_mv ib_shift_off_mv
+  print f_b00_n00_byp_on_mhz f_b00_n00_byp_off_mhz byp_off_shift_pct
+  print f_b00_n00_reread_mhz reread_shift_pct
+  print hg_seg_first_mv hg_reread_move_mv hg_table_span_mv ib_table_span_mv
+  print byp_fall_ns table_end_ns
 .endc
 .end

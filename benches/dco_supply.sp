@@ -1,24 +1,31 @@
 FIEL dco_supply: the DCO's frequency shift for a VDD step (R12) and its drift with temperature (R15)
 * The DCO on {vdco}; BIAS (en = vdd, ib_ldo and ib_buf to vdd), BUF (1 pF on ck_out) and the divider's first 2/3
 * cell (ck_div's real next stage) on {vdd}.
-* Codes (R16): every code input (c0..c3, f0..f31, dith) through a kit inverter on {vdd} (sg13g2_inv_1), as from
-* the logic's output cells; its input is the complement from a source at 0 / {vdd}. Band = coarse code (c0 LSB),
-* fine code n = units f0..f(n-1) on.
+* Codes and bypass (R16): every code input (c0..c3, f0..f31, dith) and byp through a kit inverter on {vdd}
+* (sg13g2_inv_1), as from the logic's and the sequencer's output cells; its input is the complement from a source
+* at 0 / {vdd}. Band = coarse code (c0 LSB), fine code n = units f0..f(n-1) on.
+* The DCO as the chip runs it (R26, P5): each supply and each temperature gets its own operating point of the bias
+* and one transient from it, with byp high through the ring's start and low at 300 ns, before the first counted
+* window; the codes of that run follow in segments, each set by alter at a stop of the run and read over 8
+* periods after 4. Every run compared with another is run alike: same start, same bypass time, same segments in
+* the same order, one fixed maximum step.
 * Start (R17): one operating point of the whole deck (no .ic: the ring sits at its metastable point) finds the
-* bias. Each code's tran then starts from an operating point that holds the bias's nodes at those values, the
-* ring's kick (outp low, outn high), and the buffer and the divider cell at the levels the kick gives them; the
-* simulator solves the rest (the ring's other nodes from a guess, the devices' inner nodes) by plain Newton, with
-* no gmin or source stepping, at every corner and crossing.
-* Each code: its sources set by alter, tran from that start; the frequency is 8 periods of outp at vdco/2 after 4
-* periods of start-up, with a maximum step of 1/50 (1/55 for the drift) of the shortest period any code can have.
-* The run stops at the 13th rise (autostop); the stop time is only a bound.
+* bias. Each tran then starts from an operating point that holds the bias's nodes at those values, the ring's kick
+* (outp low, outn high), vr at its running mean, and the buffer and the divider cell at the levels the kick gives
+* them; the simulator solves the rest (the ring's other nodes from a guess, the devices' inner nodes) by plain
+* Newton, with no gmin or source stepping, at every corner and crossing.
 * The same circuit and start as the range deck (benches/dco.sp), split from it so that its extra operating points
 * (another supply, other temperatures) run at the three corners only: at the slow-cold crossing the operating point
 * at 1.20 V fell into the bias's zero-current state and its error voided the range rows' run. Its figures have no
 * row: R12's shift (the ldo bench's supply_step_shift is issue D) and R15's drift, for the review.
-* bias node voltages for the start, in uV, set from each operating point by the control section
-.param s_n1=0 s_n2=0 s_n3=0 s_n4=0 s_nb1=0 s_nb2=0 s_nd1=0 s_no1=0 s_no2=0 s_no3=0 s_ns=0 s_rnb=0 s_rpb=0
-+ s_vnc=0 s_vp=0 s_vpc=0 s_x=0 s_ibd=0 s_vr=0 s_nv1=0 s_pv=0 s_bv=0 s_cv=0 s_nv3=0 s_d6=0 s_n6=0 s_no4=0 s_y=0
+* bias node voltages for the start, in uV, set from each operating point by the control section. The first
+* operating point starts from them as from .nodeset: tt's values here (left at 0, the beta multiplier's
+* zero-current state, that operating point failed at the slow-cold crossing, gmin and source stepping both, on
+* the circuit with the filter of cmim and thick-oxide gate; with these it converges by source stepping)
+.param s_n1=150146 s_n2=240096 s_n3=1006540 s_n4=1010220 s_nb1=1007950 s_nb2=156836 s_nd1=314100 s_no1=158861
++ s_no2=174934 s_no3=174934 s_ns=85237 s_rnb=145715 s_rpb=1038290 s_vnc=482587 s_vp=686277 s_vpc=504271 s_x=3054
++ s_ibd=549524 s_vr=0 s_nv1=974626 s_pv=741659 s_bv=522413 s_cv=266996 s_nv3=970288 s_d6=277859 s_n6=177214
++ s_no4=188635 s_y=6278
 Vdco vdco 0 {vdco}
 Vdd vdd 0 {vdd}
 * the DCO's own supply current, for power_mw
@@ -78,6 +85,8 @@ Xdrv_f29 f29 f29_b vdd 0 sg13g2_inv_1
 Xdrv_f30 f30 f30_b vdd 0 sg13g2_inv_1
 Xdrv_f31 f31 f31_b vdd 0 sg13g2_inv_1
 Xdrv_dith dith dith_b vdd 0 sg13g2_inv_1
+* byp, as from the sequencer's output cell
+Xdrv_byp byp byp_b vdd 0 sg13g2_inv_1
 * the drivers' inputs, set for each code by alter in the control section: the complement of the code at
 * {vdd} / 0 (c0 LSB of the band, f0..f31 thermometer); the dither unit stays off (dith_b at {vdd})
 Vc0 c0_b 0 {vdd}
@@ -117,7 +126,9 @@ Vf29 f29_b 0 {vdd}
 Vf30 f30_b 0 {vdd}
 Vf31 f31_b 0 {vdd}
 Vdith dith_b 0 {vdd}
-* ---- start of each code's tran (held during its operating point, released at t = 0). A plain `op` starts from
+* byp's driver input: 0 (byp high, bypass on) or {vdd} (byp low), set by alter in the control section
+Vbyp byp_b 0 0
+* ---- start of each tran (held during its operating point, released at t = 0). A plain `op` starts from
 * them (as from .nodeset): the bias's later operating points start from its last values, with vr's at 0 (see the
 * control section)
 * the ring's differential kick (a kick on outp alone latches the ring in its common mode)
@@ -142,18 +153,15 @@ Vdith dith_b 0 {vdd}
 * the codes with every fine unit off needed gmin stepping at tt, -40 C (195 iterations against 46)
 .nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
 .nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
-* the DCO's head-gate filter (fiel_dco: RF, CF): its node hg has RF as its only DC path. Guessed at the diode's
-* voltage, with ib_dco, for the first operating point (left to Newton from 0 V it failed at the slow-cold crossing,
-* gmin and source stepping both); byp high, so the bypass joins hg to the diode through each run (with it off,
-* vr's fall at the ring's start kicks hg through the head's gate-drain capacitance and CF holds the kick for 30 us:
-* 4 % fast at tt, band 8, fine 16).
+* the DCO's head-gate filter (fiel_dco): its node hg has the filter's resistor as its only DC path with the
+* bypass off. Guessed at the diode's voltage, with ib_dco, for the first operating point (left to Newton from
+* 0 V it failed at the slow-cold crossing, gmin and source stepping both). With byp low the operating point
+* puts hg at the filter's settled offset (its leakage through the resistor); with byp high, at the diode.
 .nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
 * rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well
 .options rshunt=1e12
-* the DCO's bypass (byp, VDD levels from the sequencer): held on through each run
-Vbyp byp 0 {vdd}
 * the buffer with outp low: ck_out and ck_div low
 .ic v(xbuf.xn)={vdco} v(xbuf.xp)=0 v(xbuf.yp)=0 v(xbuf.yn)={vdd} v(xbuf.a)={vdd} v(ck_out)=0 v(ck_div)=0
 * the divider cell with ckin low: both masters precharged, A high (ab low), M low (mb low). ab and mb have no DC
@@ -161,59 +169,121 @@ Vbyp byp 0 {vdd}
 .ic v(o1b)=0 v(o1)={vdd} v(xdiv1.mb)=0 v(m1)={vdd} v(xdiv1.pb)={vdd} v(xdiv1.na)={vdd} v(xdiv1.nm)={vdd}
 .ic v(xdiv1.sa)={vdd} v(xdiv1.sb)={vdd} v(xdiv1.wa)=0 v(xdiv1.wb)=0 v(xdiv1.xa1)={vdd} v(xdiv1.xa2)={vdd}
 .ic v(xdiv1.xb)={vdd} v(xdiv1.ya)=0
-* each tran stops at rise 13 of outp, the end of the measure (autostop): the stop time below is only a bound
-.meas tran t_end when v(outp)={vdco/2} rise=13
-.option method=trap autostop
+* each run ends where the control section stops reading it (stop, resume): the stop times are only bounds
+.option method=trap
 .control
   set num_threads=1
-  * fhi/flo: f_hi, f_lo of each band (MHz). Per code: tf, ts = bounds on its period (s); tmax = tf / 50
-  * (50 steps a cycle); stop by rise 13 of outp (autostop), at 13.8 ts at the latest; tper = 8 periods after 4.
-  * With vr started at its running mean the frequency is within 0.1 % of its settled value from rise 5 on, and
-  * within 0.05 % from rise 7 (tt, band 0: 577.50 MHz over rises 5-7, 577.03 from rise 23 on; 2-period windows
-  * scatter +-0.1 % with the step, which the 8-period window averages).
-  * The code lines: the drivers invert, so a code bit b puts vddv * (1 - b) on the driver's input.
+  * ---- plan: fifteen steps, each a read of one code (below: "read"):
+  *   step 0, calibration at the corner's supply and temperature: byp high, band 0, fine 0, vr started at a guess
+  *     (0.78 vdco): vr's mean over the read window becomes the start value s_vr of the later runs, and the read's
+  *     period t0 (band 0, fine 0: faster than any code read here) sets their fixed maximum step, t0 / 50;
+  *   steps 1-3 and 5-7, the VDD step (R12): vdd 1.14 V, then 1.20 V with vdco held, one run each: its own
+  *     operating point, byp high to tbyp = 300 ns, then words 1, 16 and 31 of band 8 (the middle of the bank);
+  *   steps 9, 11, 13, the drift (R15): band 8, code 16 at -40, 27 and 125 C, one run each, started alike;
+  *   steps 4, 8, 10, 12, 14, the same condition with the filter settled (byp low long after the start, as the chip
+  *     runs at a supply or a temperature: RF CF's 26-31 us are out of any transient's reach): the operating point
+  *     with byp low (hg at the filter's settled offset there, printed), vr and ib_dco held at the condition's
+  *     running means through it (the last read's), then band 8, code 16 with byp low throughout. The filter's
+  *     offset moves with the temperature (its leakage) and the supply; these show what that adds to the shift and
+  *     the drift.
+  * Read (a code from time tseg): the run goes on by stop / resume until outp has risen 3 times after tseg (a first
+  * stop at 3.3 guessed periods, then one period at a time), then to 8.3 periods past rise 3 (half a period at a
+  * time after that) until rise 11; f = 8 periods from rise 3 to rise 11 at vdco/2 (two periods settle a code
+  * change: benches/dco.sp). Rises are counted on the vectors before any meas is asked for one (a failed meas keeps
+  * its old value), and every meas is checked.
+  * The code lines: the drivers invert, so a code bit b puts vddv * (1 - b) on the driver's input; byp likewise.
   * every vector that outlives an analysis is made here, before the first one (each op or tran opens a new plot)
-  * Every figure starts at a value that fails its row (f_hi 0 MHz, f_lo 10 GHz, overlap -1, R 0) or, with no
-  * row, at an impossible value (VDD-step shift 100 %, drift 1e6 ppm/K); nbad counts the table's measures that
-  * failed, nbx those of the VDD step and the drift (a failed meas keeps its old value: each is preset to 0 and
-  * checked), and any failure leaves the figures it feeds at their failing values.
-  let fhi = vector(16) * 0
-  let flo = vector(16) * 0 + 1e4
-  let fc = vector(6) * 0
-  let fv = vector(6) * 0
-  let ft = vector(3) * 0
+  * With no row, every figure starts at an impossible value (frequencies 0, shifts 100 %, drift 1e6 ppm/K, offsets
+  * 1e3 mV); nbv counts the VDD step's failures, nbx the drift's, nbs the settled runs', and any failure leaves the
+  * figures it feeds at their failing values.
+  let nst = 15
+  * per step: kind (0 calibration, 1 a new run at another supply, 2 a new run at another temperature, 3 the next
+  * code of the same run, 4 the settled run of the condition before), band, fine code, supply, temperature
+  let sk = vector(15) * 0
+  let sb = vector(15) * 0 + 8
+  let sn = vector(15) * 0 + 16
+  let sv_vdd = vector(15) * 0
+  let sv_t = vector(15) * 0
+  let fs = vector(15) * 0
+  let offs = vector(15) * 0 + 1e3
+  let nbs = 0
+  let vr16 = 0
+  let ib16 = 0
   let ibt = vector(3) * 0
   let cvt = vector(3) * 0
   let nbv = 0
-  let fmhz = 0
-  let nbad = 0
   let nbx = 0
   let bias_ok = 0
+  let okst = 0
+  let okrun = 0
   let tf = 1 / 800e6
-  let ts = 1 / 300e6
+  let t0 = 0
   let tmax = 0
-  let tstop = 0
-  let k = 0
+  let tbound = 0
+  let tbyp = 300e-9
+  let tseg = 0
+  let tg = 0
+  let tq = 0
+  let tprev = 0
+  let tnext = 0
+  let tpa = 0
+  let tpb = 0
+  let nr = 0
+  let nadv = 0
+  let fresh = 0
+  let vh = 0
   let j = 0
-  let power_mw = 0
-  let f_max_mhz = 0
-  let f_min_mhz = 1e4
-  let overlap_min = -1
-  let coarse_step_max = 1e3
-  let u0_pct = 0
-  let kfine_mhz = 0
-  let kcoarse_mhz = 0
-  let r_range = 0
+  let m = 0
+  let cb = 0
+  let nf = 0
+  let vv = 0
+  let sv = 0
+  let vs = 0
+  let tc = 0
   let vddv = 0
   let vdd0 = 0
+  let t_corner = 0
   let ibop = 0
   let cvop = 0
   let vrcal = 0
-  let k468 = -1
   let vdd_shift_w01_pct = 100
   let vdd_shift_w16_pct = 100
   let vdd_shift_w31_pct = 100
   let drift_ppm_per_k = 1e6
+  let vdd_settled_shift_w16_pct = 100
+  let drift_settled_ppm_per_k = 1e6
+  let d1 = 0
+  let d2 = 0
+  let tset = 0
+  let byp_fall_ns = 0
+  let sb[0] = 0
+  let sn[0] = 0
+  foreach jj 1 5
+    let sn[$jj] = 1
+    let sk[$jj] = 1
+  end
+  foreach jj 3 7
+    let sn[$jj] = 31
+  end
+  foreach jj 2 3 6 7
+    let sk[$jj] = 3
+  end
+  foreach jj 9 11 13
+    let sk[$jj] = 2
+  end
+  foreach jj 4 8 10 12 14
+    let sk[$jj] = 4
+  end
+  let sv_vdd[1] = 1.14
+  let sv_vdd[4] = 1.14
+  let sv_vdd[5] = 1.20
+  let sv_vdd[8] = 1.20
+  let sv_t[9] = -40
+  let sv_t[10] = -40
+  let sv_t[11] = 27
+  let sv_t[12] = 27
+  let sv_t[13] = 125
+  let sv_t[14] = 125
   * ---- the first operating point: the bias (R1's drop, ns, 60-130 mV; the Vgs loop's cv, 0.13-0.36 V: bias bench runs)
   op
   if v(xbias.ns) > 0.02 & v(xbias.cv) > 0.05
@@ -226,64 +296,45 @@ Vbyp byp 0 {vdd}
     alterparam s_ibd=$&sv
     let vddv = v(vdd)
     let vdd0 = v(vdd)
+    let vh = 0.5 * v(vdco)
     * vr's first guess: 0.78 vdco (0.77 at tt, 0.80 at ff, 125 C, 0.95 V: runs)
     let sv = 0.78e6 * v(vdco)
     alterparam s_vr=$&sv
-    * one reset takes in the start values; from here the codes are set by alter (no netlist re-read per code)
     reset
-    save outp vdco vmdco#branch xdco.vr
-    * vr's mean with the ring running: band 0, fine 0, over rises 5-13; a second reset takes it in
-    let cb = 0
-    let m = 0
-    while m < 4
-      alter vc$&m dc = $&vddv
-      let m = m + 1
-    end
-    let m = 0
-    while m < 32
-      alter vf$&m dc = $&vddv
-      let m = m + 1
-    end
-    let tmax = tf / 50
-    let tstop = 13.8 * ts
-    tran $&tmax $&tstop 0 $&tmax
-    let vh = 0.5 * v(vdco)[0]
-    let t1 = 0
-    let t2 = 0
-    meas tran t1 when v(outp)=$&vh rise=5
-    meas tran t2 when v(outp)=$&vh rise=13
-    let vra = 0
-    if t2 > t1 & t1 > 0
-      meas tran vra avg v(xdco.vr) from=$&t1 to=$&t2
-    end
-    if vra > 0.3
-      let sv = 1e6 * vra
-      let vrcal = 1e6 * vra
-      alterparam s_vr=$&sv
-      reset
-      save outp vdco vmdco#branch xdco.vr
-    else
-      let bias_ok = 0
-      echo "dco bench: no mean of vr from the first run; no code is run"
-    end
   else
     echo "dco bench: the bias did not start at the first operating point; no code is run"
   end
-  * ---- the VDD step (R12): vdd 1.14 then 1.20 V with vdco held, at words 1, 16 and 31 of band 8 (the middle of
-  * the bank; the range deck, benches/dco.sp, holds the table). Each supply gets its own operating point of the
-  * bias; every run at one fixed step, 1/50 of the shortest period any code can have, so that the two supplies are
-  * compared at the same step (architecture, Simulation accuracy and cost).
-  if bias_ok = 1
-    let k468 = 8
-    let tmax = tf / 50
-    let tstop = 13.8 * ts
-    let j = 0
-    foreach vs 1.14 1.20
-      * the operating point with vr's start at 0, as the first one: op starts from the .ic values, and vr at its
-      * running mean with the ring stopped sent the operating point of ss, -40 C into a failed transient op
-      alterparam vdd=$vs
+  let j = 0
+  while j < nst & bias_ok = 1
+    let okst = 1
+    if j > 0 & t0 = 0
+      * no calibration: nothing is run
+      let okst = 0
+    end
+    if j > 0 & sk[j] < 3 & okst = 1
+      * a new run: the bias's operating point at this supply or temperature, with vr's start at 0 as in the first
+      * one (op starts from the .ic values, and vr at its running mean with the ring stopped sent the operating
+      * point of ss, -40 C into a failed transient op); option temp sets the devices' temperature for the next
+      * analyses and a reset returns it to the corner's, so a temperature is set before its operating point and
+      * again after each reset
+      let tc = sv_t[j]
+      let tset = 0
+      if sk[j] = 2
+        let tset = 1
+      end
+      if sk[j] = 1
+        let vs = sv_vdd[j]
+        alterparam vdd=$&vs
+        let vddv = vs
+      else
+        alterparam vdd=$&vdd0
+        let vddv = vdd0
+      end
       alterparam s_vr=0
       reset
+      if sk[j] = 2
+        option temp=$&tc
+      end
       op
       if v(xbias.ns) > 0.02 & v(xbias.cv) > 0.05
         foreach nd n1 n2 n3 n4 nb1 nb2 nd1 no1 no2 no3 ns rnb rpb vnc vp vpc x nv1 pv bv cv nv3 d6 n6 no4 y
@@ -292,96 +343,46 @@ Vbyp byp 0 {vdd}
         end
         let sv = 1e6 * v(ib_dco)
         alterparam s_ibd=$&sv
-        alterparam s_vr=$&vrcal
         let ibop = 1e3 * v(xbias.ns)
         let cvop = 1e3 * v(xbias.cv)
-        reset
-        save outp vdco vmdco#branch xdco.vr
       else
-        alterparam s_vr=$&vrcal
-        reset
-        save outp vdco vmdco#branch xdco.vr
+        let okst = 0
         let ibop = 0
         let cvop = 0
-        let nbv = nbv + 1
-        echo "dco bench: the bias did not start at the operating point (VDD step)"
+        echo "dco bench: the bias did not start at the operating point of step $&j"
       end
-      let vddv = $vs
-      foreach kn 1 16 31
-        let cb = k468
-        let m = 0
-        while m < 4
-          let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
-          alter vc$&m dc = $&vv
-          let cb = floor(cb / 2)
-          let m = m + 1
-        end
-        let m = 0
-        while m < 32
-          let vv = vddv
-          if m < $kn
-            let vv = 0
-          end
-          alter vf$&m dc = $&vv
-          let m = m + 1
-        end
-        tran $&tmax $&tstop 0 $&tmax
-        let vh = 0.5 * v(vdco)[0]
-        let tper = 0
-        meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
-        if tper > 0
-          let fv[j] = 8 / tper / 1e6
-        else
-          let nbv = nbv + 1
-          echo "dco bench: no frequency at vdd $vs word $kn"
-        end
-        let j = j + 1
+      alterparam s_vr=$&vrcal
+      reset
+      if sk[j] = 2
+        option temp=$&tc
+        let m = (j - 9) / 2
+        let ibt[m] = ibop
+        let cvt[m] = cvop
+      end
+      let okrun = okst
+    end
+    if j > 0 & sk[j] > 2 & okrun = 0
+      * the run (or the condition) this step belongs to has failed
+      let okst = 0
+    end
+    if sk[j] = 4 & okst = 1
+      * the settled run: vr and ib_dco held at the condition's running means (its last read at code 16) through
+      * the operating point, which a reset takes in (ib_dco held at the condition's operating point, with the ring
+      * at its metastable point, lies up to 0.84 mV off its running mean: benches/dco.sp); the condition's supply
+      * and the bias's other start values stay
+      let sv = 1e6 * vr16
+      alterparam s_vr=$&sv
+      let sv = 1e6 * ib16
+      alterparam s_ibd=$&sv
+      reset
+      if tset = 1
+        option temp=$&tc
       end
     end
-    * back to the corner's supply for the drift
-    let vddv = vdd0
-    alterparam vdd=$&vdd0
-    reset
-    * ---- the drift (R15): band 8, code 16 at -40, 27 and 125 C at this corner's process, supplies and passives;
-    * option temp sets the devices' temperature for the next analyses and a reset returns it to the corner's, so
-    * each temperature sets it before its operating point and again after the reset that takes in the bias's
-    * start values. The bias's R1 drop (ns, PTAT) and the Vgs loop's cv at each operating point are printed: they
-    * show that the temperature reached the devices.
-    let tmax = tf / 55
-    let tstop = 13.8 * ts
-    let j = 0
-    foreach tc -40 27 125
-      * a reset first: it clears the save list, which would hide the bias's nodes from the operating point; vr's
-      * start at 0 for the operating point, as in the VDD step
-      alterparam s_vr=0
-      reset
-      option temp=$tc
-      op
-      if v(xbias.ns) > 0.02 & v(xbias.cv) > 0.05
-        foreach nd n1 n2 n3 n4 nb1 nb2 nd1 no1 no2 no3 ns rnb rpb vnc vp vpc x nv1 pv bv cv nv3 d6 n6 no4 y
-          let sv = 1e6 * v(xbias.$nd)
-          alterparam s_{$nd}=$&sv
-        end
-        let sv = 1e6 * v(ib_dco)
-        alterparam s_ibd=$&sv
-        alterparam s_vr=$&vrcal
-        let ibop = 1e3 * v(xbias.ns)
-        let cvop = 1e3 * v(xbias.cv)
-        reset
-        save outp vdco vmdco#branch xdco.vr
-      else
-        alterparam s_vr=$&vrcal
-        reset
-        save outp vdco vmdco#branch xdco.vr
-        let ibop = 0
-        let cvop = 0
-        let nbx = nbx + 1
-        echo "dco bench: the bias did not start at the operating point (drift)"
-      end
-      option temp=$tc
-      let ibt[j] = ibop
-      let cvt[j] = cvop
-      let cb = 8
+    if okst = 1
+      * the code: c0..c3 = band sb (c0 LSB), f0..f(sn-1) on
+      let cb = sb[j]
+      let nf = sn[j]
       let m = 0
       while m < 4
         let vv = vddv * (1 - (cb - 2 * floor(cb / 2)))
@@ -392,37 +393,174 @@ Vbyp byp 0 {vdd}
       let m = 0
       while m < 32
         let vv = vddv
-        if m < 16
+        if m < nf
           let vv = 0
         end
         alter vf$&m dc = $&vv
         let m = m + 1
       end
-      tran $&tmax $&tstop 0 $&tmax
-      let vh = 0.5 * v(vdco)[0]
-      let tper = 0
-      meas tran tper trig v(outp) val=$&vh rise=5 targ v(outp) val=$&vh rise=13
-      if tper > 0
-        let ft[j] = 8 / tper / 1e6
-      else
-        let nbx = nbx + 1
-        echo "dco bench: no frequency at $tc C"
+      let fresh = 0
+      if j = 0
+        * calibration: byp high, the step 1/50 of the fastest period the DCO can have (800 MHz)
+        alter vbyp dc = 0
+        let tmax = tf / 50
+        let tbound = 400 * tf
+        let tseg = 0
+        let tg = tf
+        let fresh = 1
       end
-      let j = j + 1
+      if j > 0 & sk[j] < 3
+        * a new run: byp high through the ring's start, to tbyp, then low before the first counted window
+        alter vbyp dc = 0
+        let tmax = t0 / 50
+        let tbound = tbyp + 400 * t0
+        delete all
+        save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+        stop when time > $&tbyp
+        tran $&tmax $&tbound 0 $&tmax
+        alter vbyp dc = $&vddv
+        let tseg = time[length(time) - 1]
+        let byp_fall_ns = 1e9 * tseg
+        let tg = 1.2 * t0
+      end
+      if sk[j] = 3
+        let tseg = time[length(time) - 1]
+        let tg = tprev * (1 + 0.003 * (sn[j] - sn[j-1]))
+      end
+      if sk[j] = 4
+        * the settled run: byp low from its operating point on
+        alter vbyp dc = $&vddv
+        let tmax = t0 / 50
+        let tbound = 400 * t0
+        let tseg = 0
+        let tg = 1.2 * t0
+        let fresh = 1
+      end
+      * ---- read: rise 3 after tseg
+      let tpa = 0
+      let tpb = 0
+      let tnext = tseg + 3.3 * tg
+      let nadv = 0
+      while tpa = 0 & nadv < 40
+        delete all
+        save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+        stop when time > $&tnext
+        if fresh = 1
+          tran $&tmax $&tbound 0 $&tmax
+          let fresh = 0
+        else
+          resume
+        end
+        let nt = length(time)
+        let up = v(outp) gt vh
+        let dup = up[1,nt-1] - up[0,nt-2]
+        let tt0 = time[0,nt-2]
+        let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
+        if nr > 2
+          let mra = 0
+          let mrp = 0
+          meas tran mra when v(outp)=$&vh rise=3 td=$&tseg
+          meas tran mrp when v(outp)=$&vh rise=2 td=$&tseg
+          if mra > mrp & mrp > tseg
+            let tpa = mra
+            let tq = mra - mrp
+          end
+        end
+        let tnext = tnext + tg
+        let nadv = nadv + 1
+      end
+      * ---- read: rise 11
+      if tpa > 0
+        let tnext = tpa + 8.3 * tq
+        let nadv = 0
+        while tpb = 0 & nadv < 40
+          let nt = length(time)
+          let up = v(outp) gt vh
+          let dup = up[1,nt-1] - up[0,nt-2]
+          let tt0 = time[0,nt-2]
+          let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
+          if nr > 10
+            let mrb = 0
+            meas tran mrb when v(outp)=$&vh rise=11 td=$&tseg
+            if mrb > tpa
+              let tpb = mrb
+            end
+          end
+          if tpb = 0
+            delete all
+            save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+            stop when time > $&tnext
+            resume
+            let tnext = tnext + 0.5 * tq
+          end
+          let nadv = nadv + 1
+        end
+      end
+      if tpb > 0
+        let fs[j] = 8 / (tpb - tpa) / 1e6
+        let tprev = (tpb - tpa) / 8
+        let mvr = 0
+        let mib = 0
+        meas tran mvr avg v(xdco.vr) from=$&tpa to=$&tpb
+        meas tran mib avg v(ib_dco) from=$&tpa to=$&tpb
+        if mvr > 0.3 & mib > 0.1
+          if sn[j] = 16
+            let vr16 = mvr
+            let ib16 = mib
+          end
+        else
+          let okst = 0
+          echo "dco bench: no mean of vr or ib_dco in step $&j"
+        end
+      else
+        let okst = 0
+        echo "dco bench: no frequency in step $&j"
+      end
+      if okst = 1 & j = 0
+        * vr's mean with the ring running (band 0, fine 0); a reset takes it in
+        let sv = 1e6 * mvr
+        let vrcal = 1e6 * mvr
+        let t0 = tprev
+        alterparam s_vr=$&sv
+        reset
+      end
+      if okst = 1 & sk[j] = 4
+        * the filter's settled offset at this condition: hg - dg at the operating point (the head's gate against the diode's)
+        * the head's gate against the diode's own gate dg (fiel_dco gives dg the same gate-current offset)
+        let offs[j] = 1e3 * (v(xdco.hg)[0] - v(xdco.dg)[0])
+      end
     end
+    if okst = 0
+      let okrun = 0
+      if j = 0
+        let nbv = nbv + 1
+        let nbx = nbx + 1
+        let nbs = nbs + 1
+      end
+      if sk[j] = 4
+        let nbs = nbs + 1
+      end
+      if j > 0 & j < 8 & sk[j] < 4
+        let nbv = nbv + 1
+      end
+      if j > 8 & sk[j] < 4
+        let nbx = nbx + 1
+      end
+    end
+    let j = j + 1
   end
   if bias_ok = 1 & nbv = 0
     * VDD step: f(1.20 V) / f(1.14 V) - 1 in %, signed (positive: faster at the higher VDD)
-    let vdd_shift_w01_pct = 100 * (fv[3] - fv[0]) / fv[0]
-    let vdd_shift_w16_pct = 100 * (fv[4] - fv[1]) / fv[1]
-    let vdd_shift_w31_pct = 100 * (fv[5] - fv[2]) / fv[2]
+    let vdd_shift_w01_pct = 100 * (fs[5] - fs[1]) / fs[1]
+    let vdd_shift_w16_pct = 100 * (fs[6] - fs[2]) / fs[2]
+    let vdd_shift_w31_pct = 100 * (fs[7] - fs[3]) / fs[3]
   else
     echo "dco bench: $&nbv measures of the VDD step failed, or its bias did not start: its figures keep their failing values"
   end
   if bias_ok = 1 & nbx = 0
     * drift: |d ln f / dT| over -40..27 C and 27..125 C, the worse of the two, in ppm/K
-    let d1 = abs(ln(ft[1] / ft[0])) / 67 * 1e6
-    let d2 = abs(ln(ft[2] / ft[1])) / 98 * 1e6
+    let d1 = abs(ln(fs[11] / fs[9])) / 67 * 1e6
+    let d2 = abs(ln(fs[13] / fs[11])) / 98 * 1e6
     let drift_ppm_per_k = d1
     if d2 > d1
       let drift_ppm_per_k = d2
@@ -430,19 +568,31 @@ Vbyp byp 0 {vdd}
   else
     echo "dco bench: $&nbx measures of the drift failed, or its bias did not start: its figures keep their failing values"
   end
-  let vdd_step_band = k468
-  let vdd_f114_w01_mhz = fv[0]
-  let vdd_f114_w16_mhz = fv[1]
-  let vdd_f114_w31_mhz = fv[2]
-  let vdd_f120_w01_mhz = fv[3]
-  let vdd_f120_w16_mhz = fv[4]
-  let vdd_f120_w31_mhz = fv[5]
+  if bias_ok = 1 & nbs = 0 & nbv = 0 & nbx = 0
+    * the same with the filter settled at each condition
+    let vdd_settled_shift_w16_pct = 100 * (fs[8] - fs[4]) / fs[4]
+    let d1 = abs(ln(fs[12] / fs[10])) / 67 * 1e6
+    let d2 = abs(ln(fs[14] / fs[12])) / 98 * 1e6
+    let drift_settled_ppm_per_k = d1
+    if d2 > d1
+      let drift_settled_ppm_per_k = d2
+    end
+  else
+    echo "dco bench: $&nbs settled runs failed: their figures keep their failing values"
+  end
+  let vdd_step_band = 8
+  let vdd_f114_w01_mhz = fs[1]
+  let vdd_f114_w16_mhz = fs[2]
+  let vdd_f114_w31_mhz = fs[3]
+  let vdd_f120_w01_mhz = fs[5]
+  let vdd_f120_w16_mhz = fs[6]
+  let vdd_f120_w31_mhz = fs[7]
   print vdd_step_band vdd_f114_w01_mhz vdd_f114_w16_mhz vdd_f114_w31_mhz
   print vdd_f120_w01_mhz vdd_f120_w16_mhz vdd_f120_w31_mhz
   print vdd_shift_w01_pct vdd_shift_w16_pct vdd_shift_w31_pct
-  let drift_f_b08_n16_tm40_mhz = ft[0]
-  let drift_f_b08_n16_t27_mhz = ft[1]
-  let drift_f_b08_n16_t125_mhz = ft[2]
+  let drift_f_b08_n16_tm40_mhz = fs[9]
+  let drift_f_b08_n16_t27_mhz = fs[11]
+  let drift_f_b08_n16_t125_mhz = fs[13]
   let drift_vns_tm40_mv = ibt[0]
   let drift_vns_t27_mv = ibt[1]
   let drift_vns_t125_mv = ibt[2]
@@ -453,5 +603,22 @@ Vbyp byp 0 {vdd}
   print drift_vns_tm40_mv drift_vns_t27_mv drift_vns_t125_mv
   print drift_vcv_tm40_mv drift_vcv_t27_mv drift_vcv_t125_mv
   print drift_ppm_per_k
+  * the filter settled at each condition (byp low long after the start): its offset hg - dg, the frequency at
+  * band 8, code 16, the VDD step's shift and the drift
+  let settled_offset_v114_mv = offs[4]
+  let settled_offset_v120_mv = offs[8]
+  let settled_offset_tm40_mv = offs[10]
+  let settled_offset_t27_mv = offs[12]
+  let settled_offset_t125_mv = offs[14]
+  let settled_f_v114_w16_mhz = fs[4]
+  let settled_f_v120_w16_mhz = fs[8]
+  let settled_f_tm40_mhz = fs[10]
+  let settled_f_t27_mhz = fs[12]
+  let settled_f_t125_mhz = fs[14]
+  print settled_offset_v114_mv settled_offset_v120_mv
+  print settled_offset_tm40_mv settled_offset_t27_mv settled_offset_t125_mv
+  print settled_f_v114_w16_mhz settled_f_v120_w16_mhz settled_f_tm40_mhz settled_f_t27_mhz settled_f_t125_mhz
+  print vdd_settled_shift_w16_pct drift_settled_ppm_per_k
+  print byp_fall_ns
 .endc
 .end
