@@ -145,3 +145,80 @@ def test_start_between_the_table_codes():
     settled = {0: {"xdco.vr": 0.75}, 16: {"xdco.vr": 0.74}, 32: {"xdco.vr": 0.738}}
     assert start_at(settled, 8)["xdco.vr"] == pytest.approx(0.745)
     assert start_at(settled, 24)["xdco.vr"] == pytest.approx(0.739)
+
+
+def test_frequency_referred_to_the_gate_at_the_diode():
+    """A run read with its head's gate 0.1 mV above the diode (a kick the chip's RF leaks away) is referred back to
+    the gate at the diode: f / (1 + per_v dV), and the model's static offset then moves it (fiel.model.loop)."""
+    from fiel.model.measure import referred_to_gate
+    per_v = -9.5                   # -0.95 % a mV: 6 MHz/uA over 1.35 mV/uA at 468 MHz
+    f0 = 468e6
+    read = f0 * (1 + per_v * 1e-4)
+    assert referred_to_gate(read, 1e-4, per_v) == pytest.approx(f0, rel=1e-12)
+    assert referred_to_gate(f0, 0.0, per_v) == f0
+
+
+def test_bypass_source_of_each_start():
+    """byp: held high (no time given: the old one-shot's armed state), low from the first step (a settled start),
+    or high through the ring's start and falling after it (a start-up run)."""
+    from fiel.model import dco_runs
+    ctx = {"vdd": 1.2}
+    assert dco_runs.bypass_lines(ctx) == ["Vbyp byp 0 {vdd}"]
+    assert dco_runs.bypass_lines(ctx, t_off_s=0.0) == ["Vbyp byp 0 0"]
+    assert dco_runs.bypass_lines(dict(ctx, byp_off_s=0.0)) == ["Vbyp byp 0 0"]
+    line = dco_runs.bypass_lines(ctx, t_off_s=dco_runs.BYPASS_S)[0]
+    assert line == "Vbyp byp 0 PWL(0 1.2 3e-07 1.2 3.001e-07 0)"
+    assert dco_runs.BYPASS_S >= 300e-9
+
+
+def test_settled_start_holds_every_node_and_the_rail_of_its_run():
+    """A settled start: every node of the start-up's last point held (.ic), the rail at the new run's own level,
+    no kick and no BIAS start of its own; the sources' nodes are not in a state."""
+    from fiel.model import dco_runs
+    ctx = {"vdd": 1.2, "header": "* h", "cells": [], "state_v": {"outp": 0.1, "xdco.vr": 0.74, "ib_dco": 0.55},
+           "start_v": {"xdco.vr": 0.75}, "bias_start_v": {"xbias.n1": 0.15}, "byp_off_s": 0.0}
+    lines = dco_runs.circuit(ctx)
+    ics = [line for line in lines if line.startswith(".ic")]
+    assert ics == [".ic v(ib_dco)=0.55", ".ic v(outp)=0.1", ".ic v(xdco.vr)=0.75"]
+    assert "Vbyp byp 0 0" in lines
+
+
+def test_state_at_end_reads_the_last_point(tmp_path):
+    """The last point of a binary raw file: node voltages only, without the sources' nodes, branch currents and the
+    devices' internal nodes."""
+    from fiel.model import dco_runs
+    names = ["time", "v(outp)", "v(ib_dco)", "v(vdco)", "v(f3)", "i(vdco)", "v(n.xdco.xmh.nsg13_lv_pmos#gp)",
+             "v(xdco.vr)", "v(xdco.xcc0a1.1)"]
+    rows = np.array([[0.0, 0.0, 0.5, 1.0, 1.2, -1e-3, 0.4, 0.7, 0.1],
+                     [1e-9, 0.6, 0.55, 1.0, 1.2, -1e-3, 0.45, 0.74, 0.2]])
+    head = ["Title: t", "Date: now", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    path = tmp_path / "state.raw"
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    assert dco_runs.state_at_end(path) == {"outp": 0.6, "ib_dco": 0.55, "xdco.vr": 0.74}
+
+
+def test_offset_is_read_against_the_diode_gate():
+    """The head's gate is compared with the diode's gate: ib_dco itself for a plain diode; the diode's own gate node
+    where it sits behind a filter of its own (the head gate's leakage offset given to both)."""
+    from fiel.model.measure import diode_gate_node, gate_node, gate_offset_v
+    ring_lines = ["XP1 a1 outn vr vr sg13_lv_pmos w=1u l=1u", "XN1 a1 outn vss vss sg13_lv_nmos w=1u l=1u",
+                  "XP2 b1 outp vr vr sg13_lv_pmos w=1u l=1u", "XN2 b1 outp vss vss sg13_lv_nmos w=1u l=1u",
+                  "XP3 a2 a1 vr vr sg13_lv_pmos w=1u l=1u", "XN3 a2 a1 vss vss sg13_lv_nmos w=1u l=1u",
+                  "XP4 b2 b1 vr vr sg13_lv_pmos w=1u l=1u", "XN4 b2 b1 vss vss sg13_lv_nmos w=1u l=1u",
+                  "XP5 outp a2 vr vr sg13_lv_pmos w=1u l=1u", "XN5 outp a2 vss vss sg13_lv_nmos w=1u l=1u",
+                  "XP6 outn b2 vr vr sg13_lv_pmos w=1u l=1u", "XN6 outn b2 vss vss sg13_lv_nmos w=1u l=1u"]
+    head = ["XMH vr hg vdco vdco sg13_lv_pmos w=1u l=1u m=4", "XRF ibias hg vss rhigh w=0.5u l=270u",
+            "XCF hg vdco cap_cmim w=40u l=20u"]
+    plain = [".subckt fiel_dco vdco vss ibias byp outp outn", "XMB ibias ibias vdco vdco sg13_lv_pmos w=1u l=1u",
+             *head, *ring_lines, ".ends fiel_dco"]
+    own = [".subckt fiel_dco vdco vss ibias byp outp outn", "XMB ibias dg vdco vdco sg13_lv_pmos w=1u l=1u",
+           "XRD ibias dg vss rhigh w=0.5u l=270u", "XSGP ibias bb dg ibias sg13_lv_pmos w=1u l=0.13u",
+           *head, *ring_lines, ".ends fiel_dco"]
+    topo_plain, topo_own = ring.topology(plain), ring.topology(own)
+    assert gate_node(topo_plain) == gate_node(topo_own) == "xdco.hg"
+    assert diode_gate_node(topo_plain) == "ib_dco" and diode_gate_node(topo_own) == "xdco.dg"
+    means = {"xdco.hg": 0.5505, "ib_dco": 0.5500, "xdco.dg": 0.5504}
+    assert gate_offset_v(means, topo_plain) == pytest.approx(0.5e-3)
+    assert gate_offset_v(means, topo_own) == pytest.approx(0.1e-3)

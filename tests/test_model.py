@@ -219,3 +219,22 @@ def test_variant_with_the_rtl_values_is_the_loop():
         a = loop.run_loop(t0, t1, 400, (i * 64 + k) << 2, scale=scale, weight=weight, **kw)
         b = loop.run_variant(t0, t1, 400, (i * 64 + k) << 2, scale=scale, weight=weight, **kw)
         assert np.array_equal(a["word"], b["word"]) and np.max(np.abs(a["x"] - b["x"])) < 1e-18
+
+
+def test_static_offset_turns_into_a_frequency_shift():
+    """The head-gate filter's settled offset (R26, P5): 3 mV on the gate, a ring that gains 6 MHz/uA while its gate
+    falls 1.35 mV/uA, is kib off / (dV/dI) = -13.3 MHz at 468 MHz, -2.85 %; it scales every code's period by
+    1 / (1 + s) and the dither unit's step by (1 + s); no offset, no shift."""
+    meas = tables.test_meas("tt")
+    base0, base1 = loop.dco_periods_s(meas)
+    shifted = dict(meas, kib_hz_per_a=6e12, diode_dv_di_ohm=-1350.0, filter_offset_v=3e-3)
+    s = loop.static_offset_fraction(shifted)
+    assert s * 468e6 == pytest.approx(6e12 * 3e-3 / -1350.0)
+    assert s == pytest.approx(-0.02849, abs=1e-5)
+    assert loop.gate_fraction_per_v(shifted) * 1e-3 == pytest.approx(s / 3)
+    t0, t1 = loop.dco_periods_s(shifted)
+    assert t0 == pytest.approx(base0 / (1 + s), rel=1e-12)
+    assert 1 / t0 - 1 / t1 == pytest.approx((1 / base0 - 1 / base1) * (1 + s), rel=1e-9)
+    assert loop.static_offset_fraction(dict(shifted, filter_offset_v=None)) == 0.0
+    with pytest.raises(ValueError, match="dV/dI"):
+        loop.static_offset_fraction(dict(shifted, diode_dv_di_ohm=+1350.0))

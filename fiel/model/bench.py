@@ -5,11 +5,10 @@ measurements as `name = value` lines, writes them to meas.json in the work folde
 (fiel.model.loop.figures) and prints its figures. Any failed run or measure raises RuntimeError: the bench exits 1
 and prints no figure of the model.
 """
-import importlib.util
 import math
 import time
 
-from fiel.model import isf, measure
+from fiel.model import isf, loop, measure
 
 PRINTED = [
     # name, meas key or function, format
@@ -35,6 +34,16 @@ PRINTED = [
     ("ib_noise_flicker_a2", lambda m: m["ib_noise"][1], "{:.4e}"),
     ("ib_noise_bias_flicker_a2", lambda m: m["ib_noise_bias"][1], "{:.4e}"),
     ("bias_filter_khz", lambda m: m["bias_filter_hz"] / 1e3, "{:.3f}"),
+    # the head-gate filter's settled offset and the shift the model applies to the whole table (R26, P5)
+    ("filter_offset_mv", lambda m: m["filter_offset_v"] * 1e3, "{:.4f}"),
+    ("offset_shift_ppm", lambda m: loop.static_offset_fraction(m) * 1e6, "{:.1f}"),
+    ("gate_ppm_per_mv", lambda m: m["gate_per_mv_ppm"], "{:.1f}"),
+    ("diode_dvdi_kohm", lambda m: m["diode_dv_di_ohm"] / 1e3, "{:.4f}"),
+    ("gate_dvdi_kohm", lambda m: m["gate_dv_di_ohm"] / 1e3, "{:.4f}"),
+    ("kib_drawn_mhz_per_ua", lambda m: m["kib_drawn_hz_per_a"] / 1e12, "{:.4f}"),
+    ("gate_fine_mv", lambda m: max(m["gate_fine_mv"], key=abs), "{:.4f}"),
+    ("gate_table_max_mv", lambda m: max(m["gate_table_mv"].values(), key=abs), "{:.4f}"),
+    ("gate_table_max_ppm", lambda m: max(m["gate_table_mv"].values(), key=abs) * m["gate_per_mv_ppm"], "{:.1f}"),
 ]
 
 
@@ -68,6 +77,13 @@ def print_meas(meas):
           f"(BIAS, the diode, the filter) through the filter: {starve_l_dbc(meas, 1e6):.2f}")
     for value, node, device in meas["flicker_top"]:
         print(f"# flicker through the ISF: {device} into {node}: h3 share {value:.3e}")
+    print(f"# the head's gate against the diode's (v(hg) - v(ib_dco), or v(dg) where the diode's gate has a filter "
+          f"of its own), over each counted window (bypass off): table "
+          f"{min(meas['gate_table_mv'].values()):+.4f} to {max(meas['gate_table_mv'].values()):+.4f} mV, the T/200 "
+          f"codes {', '.join(f'{v:+.4f}' for v in meas['gate_fine_mv'])} mV; each frequency referred to the gate at "
+          f"the diode ({meas['gate_per_mv_ppm']:.1f} ppm a mV); the filter's settled offset "
+          f"{meas['filter_offset_v'] * 1e3:.4f} mV (operating point, byp low) moves the model's table by "
+          f"{loop.static_offset_fraction(meas) * 1e6:.1f} ppm")
     for part, minutes in sorted(meas["minutes"].items()):
         print(f"minutes_{part} = {minutes:.2f}")
 
@@ -79,10 +95,6 @@ def main(ctx):
     (ctx["dir"] / "meas.json").write_text(measure.to_json(meas))
     print(f"# measurements written to {ctx['dir'] / 'meas.json'}")
     print(f"minutes_measure = {(time.time() - t0) / 60:.2f}")
-    if importlib.util.find_spec("fiel.model.loop") is None:
-        raise RuntimeError("the model is not built yet (fiel/model/loop.py): the measurements are printed above, "
-                           "no loop figure")
-    from fiel.model import loop
     figs = loop.figures(meas)
     for note in figs.get("notes", []):
         print(f"# {note}")

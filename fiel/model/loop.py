@@ -71,21 +71,51 @@ def dco_periods_s(meas, band=None):
     through its codes), scaled by kappa = mean of T_200(n) / T_50fit(n) over meas["fine_hz"] (T/200 near the
     locked word in band meas["band"], R19: trap at T/50 reads 0.13 % fast, the same fraction at every code, so the
     locked band's kappa applies to every band); the dither unit lowers f by meas["dither_hz"] (measured at the locked code, taken as constant).
+    The head-gate filter's settled offset (meas["filter_offset_v"], static_offset_fraction) moves every code of
+    every band by one fraction s: T0 / (1 + s), and the dither unit's step by the same factor.
     """
     band = meas["band"] if band is None else band
     n = np.arange(FINE_UNITS + 1, dtype=float)
+    s = static_offset_fraction(meas)
     if "period_fit_s" in meas:
         ta, tb, tc = meas["period_fit_s"]
-        t = lambda u: ta + tb * u + tc * u * u          # noqa: E731
+        t = lambda u: (ta + tb * u + tc * u * u) / (1 + s)          # noqa: E731
         return t(n), t(n + 1)
     ta, tb, tc = period_fit_s({u: f for (b, u), f in meas["table_hz"].items() if b == band})
     kappa = 1.0
     if meas.get("fine_hz"):
         la, lb, lc = period_fit_s({u: f for (b, u), f in meas["table_hz"].items() if b == meas["band"]})
         kappa = float(np.mean([1 / f / (la + lb * u + lc * u * u) for u, f in meas["fine_hz"].items()]))
-    t0 = kappa * (ta + tb * n + tc * n * n)
+    t0 = kappa * (ta + tb * n + tc * n * n) / (1 + s)
     f0 = 1 / t0
-    return t0, 1 / (f0 - meas["dither_hz"])
+    return t0, 1 / (f0 - meas["dither_hz"] * (1 + s))
+
+
+def gate_fraction_per_v(meas):
+    """The ring's fractional frequency change per volt on its head's gate (negative: a higher gate, less current).
+
+    The head's gate follows the diode (ib_dco) at low frequency, through the filter: kib (Hz/A) is the ring's move
+    with the diode's current, and the diode moves dV/dI (diode_dv_di_ohm, negative: more current, a lower node), so
+    (df / f) / dV = kib / (dV/dI) / (N fref)."""
+    dv_di = meas["diode_dv_di_ohm"]
+    if not (math.isfinite(dv_di) and dv_di < 0):
+        raise ValueError(f"the diode's dV/dI is {dv_di} Ohm: more current must lower ib_dco (< 0)")
+    return meas["kib_hz_per_a"] / dv_di / (N * meas["fref_hz"])
+
+
+def static_offset_fraction(meas):
+    """The fractional frequency shift s of the head-gate filter's settled offset (design review R26, P5).
+
+    Every DCO run of the model bench reads the ring with the bypass ended before its counted window (held through
+    the ring's start, fiel/model/dco_runs.py), and every frequency of its table is referred to the head's gate at
+    the diode's gate (fiel/model/measure.py, referred_to_gate; the diode's gate is ib_dco itself, or a node behind
+    a filter of its own). The chip's gate settles off = v(hg) - v(diode's gate) away from it (meas["filter_offset_v"]:
+    an operating point with byp low, where only gate currents flow in the filters' resistors), so
+        df = kib off / (dV/dI),     s = df / (N fref) = gate_fraction_per_v x off.
+    Absent (a meas of another bench, or the loop bench's own fit): 0."""
+    if meas.get("filter_offset_v") is None:
+        return 0.0
+    return gate_fraction_per_v(meas) * meas["filter_offset_v"]
 
 
 def locked_word(t0, t1, target_s):

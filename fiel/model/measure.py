@@ -1,37 +1,50 @@
 """The model bench's measurements of every block at one corner: `measure(ctx) -> meas` (the model interface).
 
-Runs (all through the corner's header and the cells the bench is given; at most two ngspice processes at once):
-  table  the DCO held at T/50 (fiel.model.dco_runs): every band at fine 0, 16, 32, one run a band; the band whose
-         fine range holds N fref nearest its centre; that band also at fine 8 and 24. A short pilot run of bands
-         0 and 15 gives their rail's running level; every later run starts with the rail there (.ic: the ends'
-         from the pilot, the other bands' interpolated between the ends, the runs about the locked word from the
-         table's rail at their code), the diode node from its operating point (run_table).
+Runs (all through the corner's header and the cells the bench is given; at most WORKERS ngspice processes at once).
+Every DCO run reads the ring as the chip runs it (design review R26, P5; fiel.model.dco_runs, Starts): a start-up
+run holds byp high through the ring's start (BYPASS_S, 300 ns) and counts after its fall; every other run starts
+from a start-up's last point (settled start) with byp low from its first step.
+  table  the DCO held at T/50: every band at fine 0, 16, 32, one run a band; the band whose fine range holds N fref
+         nearest its centre; that band also at fine 8 and 24. Two start-up runs (pilots) of bands 0 and 15 give
+         their rail's running level and their last points; every band's run starts from the nearer pilot's last
+         point, its rail set to its own level (interpolated between the pilots'), all 16 side by side (run_table).
   fine   T/200 about the locked word, the loop bench's T/200 tolerances: fine n (n = floor of the T/50 word), n with
          the dither unit on, n + 1 (one run); df/dvdco and df/d(ib_dco) from two more runs at n, one with vdco
          + 10 mV (BIAS started from its own operating point there), one with 1 uA more drawn from ib_dco, each
-         against n's segment of the first (same start, same step, same settle, same count).
+         against n's segment of the first (same start, same step, same settle, same count). Each of the three
+         starts from its own start-up run at T/50 at code n (the ring's start at a quarter of the T/200 cost).
+  gate   with the bypass off, a code change moves the ring's rail, which kicks the head's gate through the head's
+         gate-drain capacitance, and the gate keeps the kick for RF CF's 30 us (the chip's loop sees it leak away).
+         Every counted window's v(hg) - v(diode's gate) is read (diode_gate_node: ib_dco, or dg where the diode's
+         gate has a filter of its own), and its frequency referred to the head's gate at the diode's
+         (referred_to_gate) through the ring's sensitivity to its gate: the ib run's df over its gate's move
+         (loop.gate_fraction_per_v). The filter's settled offset (an operating point with byp low) then moves the
+         whole table in the model (loop.static_offset_fraction).
   isf    the open DCO (every internal node a port, fiel.model.ring) at fine n: 32 charge kicks of 2 fC, 8 on one
          node of each complementary pair of the ring, spread over the cycle in one transient, against the same deck
          with the kicks at 0 A (same breakpoints, same maximum step T/200, same tolerances). With 4 kicks a node
          (every other of the 8) h2 and h3 of the ring moved by 8 to 33 % (tt), so 8 stay; with 8, where the kicks
          fall in the cycle still moves them by about 10 % (tt: ring h2 69 and 76, h3 8.3e7 and 9.2e7, the same
-         circuit at fine 18 and 17 with the kicks at other phases).
+         circuit at fine 18 and 17 with the kicks at other phases). Both start as the T/200 runs (settled_start),
+         byp falling at the first step: the pair is differenced, so it need only be alike.
   noise  .noise (ngspice's sparse solver: no KLU) with every node of the DCO held at its voltage at 16 phases of
          the free run's cycle: each ring node's noise current, white and flicker, device by device; the DCO's own
          bias path (head and diode, referred to a current into ib_dco); BIAS's ib_dco with its node held.
   pfd    the detector with ref and fb through two kit inverters each, e = t_fb - t_ref swept over a coarse grid
          and then a fine grid about the flip, each in one transient, at the pfd bench's tolerances.
   div    the divider clocked at N fref through a kit inverter, fb loaded by the detector: ck_div rise -> fb rise.
-Every DCO run holds BIAS's nodes at BIAS's own operating point through its operating point (.ic, as the dco
+Every DCO run from an operating point holds BIAS's nodes at BIAS's own operating point through it (.ic, as the dco
 bench does): BIAS as of this bench's runs has two operating points at tt (xbias.n1 0.150 and 0.153 V, the ring
-6 % apart), and two identical decks left free landed one in each. From the end bands' runs on, that operating
-point has BIAS's output at the diode voltage the pilot runs read (bias_start, run_table).
+6 % apart), and two identical decks left free landed one in each. After the pilots, that operating point has
+BIAS's output at the diode voltage the pilot runs read (bias_start, run_table); a settled start takes BIAS's nodes
+from its start-up's last point.
 pfd_sigma_s is the detector's resolution on a noiseless transient (half the fine grid's step, every decision
 right outside it), not its thermal noise, which is not measured here.
 Every figure starts unset and is checked; any failed run or measure raises RuntimeError.
 """
 import json
 import math
+import resource
 import threading
 import time
 from pathlib import Path
@@ -41,13 +54,13 @@ import numpy as np
 
 from fiel import bench as loop_bench
 from fiel import edges, kit, raw
-from fiel.model import dco_runs, isf, ring
+from fiel.model import dco_runs, isf, loop, ring
 
 N = loop_bench.N
 FREF_HZ = loop_bench.FREF_HZ
 F_TARGET_HZ = N * FREF_HZ
 BANDS = 16
-WORKERS = 2                     # at most two ngspice processes at once (R24)
+WORKERS = 3                     # at most three ngspice processes at once (R24)
 
 # T/50 table (run_table). Started from the kick, the end bands' runs had not settled: the head's gate, kicked
 # through the head's gate-drain capacitance as the rail fell from vdco to its running level, came back through the
@@ -126,24 +139,24 @@ def period_fit(table, band):
 
 
 def run_table(ctx, topo):
-    """Every band at fine 0, 16, 32 (T/50), one run a band, each started near its settled state (dco_runs).
+    """Every band at fine 0, 16, 32 (T/50), one run a band, each from a settled start (dco_runs, Starts).
 
-    1. pilot: bands 0 and 15 at fine 0, broad bounds, the rail started at PILOT_RAIL x vdco: the rail's mean and
-       the band's fastest period;
-    2. the end bands from the pilot's rail (the diode node from the operating point), their bounds from the
-       pilot's period (END_FINE_RANGE, TABLE_MARGIN);
-    3. the other bands, their bounds interpolated between the ends code by code (TABLE_MARGIN), the rail started
-       at the ends' fine-0 means interpolated.
-    The diode node is left to the operating point in every run (dco_runs, Settling); from the ends on, BIAS's
-    nodes start at BIAS's operating point with its output at the pilots' mean diode voltage (bias_start):
-    ctx["bias_start_v"] and ctx["v_ib"] are set here for every later run. Returns the table and each band's rail
-    mean at each code ({band: {units: {node: V}}}, start values for the later runs)."""
+    1. pilots: bands 0 and 15 at fine 0, start-up runs (byp high through the ring's start, dco_runs.BYPASS_S),
+       broad bounds, the rail started at PILOT_RAIL x vdco: the rail's mean, the band's fastest period, and the
+       run's last point (the settled state of every later table run);
+    2. every band from the nearer pilot's last point, byp low from the first step, the rail set to its fine-0 mean
+       interpolated between the pilots'; the bounds interpolated between the pilots' periods (END_FINE_RANGE over
+       the fine range, TABLE_MARGIN on each). All 16 side by side.
+    BIAS's nodes start at BIAS's operating point with its output at the pilots' mean diode voltage (bias_start) in
+    every later start-up run: ctx["bias_start_v"] and ctx["v_ib"] are set here. Returns the table (as read), each
+    band's means at each code ({band: {units: {node: V}}}: the rail, ib_dco and the head's gate), and the pilots'
+    last points ({band: state})."""
     table, settled = {}, {}
     codes = TABLE_CODES
     segments = [(u, False) for u in codes]
     lo, hi = loop_bench.F_TABLE_HZ
     vr = f"xdco.{topo['vr']}"
-    watch = [vr]
+    watch = list(dict.fromkeys([vr, "ib_dco", gate_node(topo), diode_gate_node(topo)]))
     last = BANDS - 1
     vdco = loop_bench.header_param(ctx, "vdco")
 
@@ -151,48 +164,109 @@ def run_table(ctx, topo):
         # band 0 within the loop bench's F_TABLE_HZ; band 15 down to 250 MHz (ss_hot with BIAS held at its own
         # operating point read band 15 below 330 MHz) and up to 480 MHz (only its step follows it)
         t_fast, t_slow = {0: (1 / hi, 1 / lo), last: (1 / 480e6, 1 / 250e6)}[band]
-        f, means = dco_runs.run_segments(dict(ctx, start_v={vr: PILOT_RAIL * vdco}),
-                                         ctx["dir"] / f"table_b{band:02d}_pilot", band, [(codes[0], False)],
-                                         loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch + ["ib_dco"],
-                                         settle=PILOT_SETTLE,
-                                         count=PILOT_COUNT)
-        return f[0], means[0]
-
-    def band_run(band, t_fast, t_slow, start):
-        f, means = dco_runs.run_segments(dict(ctx, start_v=start), ctx["dir"] / f"table_b{band:02d}", band,
-                                         segments, loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch)
-        return band, {(band, u): fk for u, fk in zip(codes, f)}, dict(zip(codes, means))
-
-    def end_run(band, f_p, means):
-        t_p = 1 / f_p
-        return band_run(band, t_p / TABLE_MARGIN,
-                        [t_p * (1 + END_FINE_RANGE * u / codes[-1]) * TABLE_MARGIN for u in codes], {vr: means[vr]})
+        f, means, state = dco_runs.run_segments(dict(ctx, start_v={vr: PILOT_RAIL * vdco}),
+                                                ctx["dir"] / f"table_b{band:02d}_pilot", band, [(codes[0], False)],
+                                                loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch,
+                                                settle=PILOT_SETTLE, count=PILOT_COUNT, keep_state=True)
+        return f[0], means[0], state
 
     pilots = dict(zip([0, last], pool_map(pilot, [0, last])))
-    # BIAS's nodes at its operating point with its output at the diode's voltage (bias_start): every later run
-    v_ib = float(np.mean([means["ib_dco"] for _, means in pilots.values()]))
+    # BIAS's nodes at its operating point with its output at the diode's voltage (bias_start): every later start-up
+    v_ib = float(np.mean([means["ib_dco"] for _, means, _ in pilots.values()]))
     ctx["bias_start_v"] = bias_start(ctx, v_ib=v_ib, name="bias_start_diode")
     ctx["v_ib"] = v_ib
-    for band, part, means in pool_map(lambda b: end_run(b, *pilots[b]), [0, last]):
-        table |= part
-        settled[band] = means
+    states = {b: state for b, (_, _, state) in pilots.items()}
 
-    def bounds(band):
-        # the period grows about linearly with the band's capacitance: interpolate the ends code by code (the middle
-        # bands lay up to 0.51 % above that line at tt)
+    def band_run(band):
+        # the period grows about linearly with the band's capacitance: interpolate the pilots' (the middle bands
+        # lay up to 0.51 % above that line at tt); the fine range at most END_FINE_RANGE of it
         w = band / last
-        t = [(1 - w) / table[(0, u)] + w / table[(last, u)] for u in codes]
-        start = {k: (1 - w) * settled[0][codes[0]][k] + w * settled[last][codes[0]][k] for k in watch}
-        return min(t) / TABLE_MARGIN, [x * TABLE_MARGIN for x in t], start
+        t0 = (1 - w) / pilots[0][0] + w / pilots[last][0]
+        t_slow = [t0 * (1 + END_FINE_RANGE * u / codes[-1]) * TABLE_MARGIN for u in codes]
+        start = {vr: (1 - w) * pilots[0][1][vr] + w * pilots[last][1][vr]}
+        f, means = dco_runs.run_segments(settled_start(ctx, topo, states[0 if w <= 0.5 else last], start),
+                                         ctx["dir"] / f"table_b{band:02d}", band, segments, loop_bench.STEPS_TABLE,
+                                         t0 / TABLE_MARGIN, t_slow, watch=watch)
+        return band, {(band, u): fk for u, fk in zip(codes, f)}, dict(zip(codes, means))
 
-    for band, part, means in pool_map(lambda b: band_run(b, *bounds(b)), list(range(1, last))):
+    for band, part, means in pool_map(band_run, list(range(BANDS))):
         table |= part
         settled[band] = means
     for band in range(BANDS):
         if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
             raise RuntimeError(f"band {band}: the frequency does not fall with the fine code: "
                                f"{[table[(band, u)] / 1e6 for u in (0, 16, 32)]} MHz")
-    return table, settled
+    return table, settled, states
+
+
+def gate_node(topo):
+    """The head's gate as saved (xdco.NODE): the filter's node between the diode and the head."""
+    gates = [g for g in topo["head_gates"] if g != "ibias"]
+    if len(gates) != 1:
+        raise RuntimeError(f"the DCO's head gate: {topo['head_gates']} (one filter node expected)")
+    return f"xdco.{gates[0]}"
+
+
+def settled_start(ctx, topo, state, start, bias_v=None):
+    """A run's context for a settled start from a start-up run's last point (dco_runs, Starts): the ring's nodes,
+    BIAS's (or bias_v), BUF's and the divider cell's held through the operating point at that point, the rail at
+    this run's own level (start); the diode node, the head's gate, the bypass's switch and the unit and band drivers
+    left to the operating point, with byp high through it and falling at the first step. So the gate sits at the
+    diode's voltage of this run's circuit (its vdco, its current drawn), as the bypass leaves it, and the drivers at
+    this run's codes; the ring runs from its settled oscillation, with no start to kick the gate."""
+    ring_nodes = {top_name_saved(n) for n in topo["ring"]} | {f"xdco.{topo['vr']}"}
+    kept = {k: v for k, v in state.items()
+            if k != "ib_dco" and (not k.startswith("xdco.") or k in ring_nodes)
+            and not (bias_v is not None and k.startswith("xbias."))}
+    return dict(ctx, state_v=kept | (bias_v or {}), start_v=start, byp_off_s=dco_runs.BYPASS_FIRST_STEP_S)
+
+
+def top_name_saved(node):
+    """A ring node as a run saves it: outp and outn at the top, the others inside the DCO (xdco.NODE)."""
+    return node if node in ("outp", "outn") else f"xdco.{node}"
+
+
+def diode_gate_node(topo):
+    """The mirror's input gate as saved: the gate of the PMOS from vdco whose drain is ibias (the diode XMB). Its
+    drain itself (ib_dco) when the diode is a plain diode; a node of its own (xdco.NODE) where the diode's gate sits
+    behind a filter of its own, which gives it the head gate's leakage offset (fiel_dco: dg behind RD). The head's
+    current follows the head's gate against this node: the filter's offset is v(hg) - v(this)."""
+    gates = {nodes[1] for inst, nodes, model in topo["devices"]
+             if model is not None and model.lower() == "sg13_lv_pmos" and nodes[0] == "ibias" and nodes[2] == "vdco"
+             and inst.lower() not in {h.lower() for h in topo["heads"]}}
+    if len(gates) != 1:
+        raise RuntimeError(f"the DCO's diode: gates {sorted(gates)} of the PMOS from vdco into ibias (one expected)")
+    gate = gates.pop()
+    return "ib_dco" if gate == "ibias" else f"xdco.{gate}"
+
+
+def gate_offset_v(means, topo):
+    """v(head's gate) - v(diode's gate) over a counted window (means of run_segments' watch)."""
+    return means[gate_node(topo)] - means[diode_gate_node(topo)]
+
+
+def filter_offset(ctx, topo, band, units, start):
+    """The head-gate filter's settled offset v(hg) - v(diode's gate) (V; diode_gate_node: ib_dco for a plain
+    diode): the operating point with byp low (only gate currents flow in the filters' resistors, so the operating
+    point is the state the chip settles to), the DCO at the locked band and code, the rail held at its running mean
+    through it (start: the head's gate current depends on its vsd), BIAS's nodes at their start."""
+    g = gate_node(topo)
+    ref = diode_gate_node(topo)
+    run_ctx = dict(ctx, start_v=start, byp_off_s=0.0, tolerances=loop_bench.TOLERANCES)
+
+    def deck(c):
+        return "\n".join([f"FIEL model bench, the head-gate filter's settled offset: byp low, band {band}, fine "
+                          f"{units}, the operating point"] + dco_runs.circuit(c)
+                         + dco_runs.code_lines(c["vdd"], band, [(units, False)], [0.0]) + [
+            ".tran 1p 2p 0 1p", ".control", loop_bench.OPTRAN, "save v(outp)", "run", ".endc", ".end", ""])
+
+    folder = ctx["dir"] / "sens_filter_offset"
+    loop_bench.run_kicked(run_ctx, deck, folder, "offset")
+    log = folder / "offset.log"
+    off = loop_bench.op_voltage(log, g) - loop_bench.op_voltage(log, ref)
+    if not math.isfinite(off):
+        raise RuntimeError(f"the filter's offset reads {off} V")
+    return off
 
 
 def start_at(settled_band, units):
@@ -513,9 +587,13 @@ def device_densities(out):
     return devs
 
 
+NOISY_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+NOISY_RES = ("rhigh", "rsil", "rppd")           # r3_cmc: their noise under the name NAME.nr1
+
+
 def re_device(name):
     tail = name.rsplit(".", 1)[-1]
-    return tail in ("nsg13_lv_nmos", "nsg13_lv_pmos")
+    return tail in tuple("n" + m for m in NOISY_MOS)
 
 
 def measure_noise(ctx, topo, block, band, units, tf, vf, rises, period, h_grid):
@@ -586,10 +664,12 @@ def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
     # the ring's nodes and its rail held at their cycle means; every other node (the head's gate, the bypass, the
     # unit drivers) from the operating point
     ring_nodes = {top_name(n, topo) for n in topo["ring"]} | {f"d_{topo['vr']}"}
-    free = {f"d_{g}" for g in topo["head_gates"] if g != "ibias"}
+    dg = diode_gate_node(topo)
+    free = {f"d_{g}" for g in topo["head_gates"] if g != "ibias"} | (
+        {"d_" + dg.split(".", 1)[1]} if dg.startswith("xdco.") else set())
     held = {n: v for n, v in mean_v.items() if n in ring_nodes}
     extra = [f"Iin ib_dco 0 dc {ib_a:.6g} ac 1"]
-    # the filter's node starts from the diode's voltage (no DC current flows in the filter)
+    # the filters' nodes start from the diode's voltage (only gate currents flow in their resistors)
     extra += [f".nodeset v({n})={v_ib:.6g}" for n in sorted(free)]
     deck = noise_deck(ctx, topo, block, [held], [vr], band, units, extra)
     deck = deck.replace(f"noise v(s_{vr}) vnin", f"noise v(s_{vr}) iin")
@@ -598,10 +678,12 @@ def bias_path_noise(ctx, topo, block, band, units, mean_v, v_ib):
     f, out = read_noise(folder / f"noise_00_{vr}.raw")
     gain2 = out["onoise_spectrum"][0] / out["inoise_spectrum"][0]         # |d i_vr / d i_in|^2
     heads = {h.lower() for h in topo["heads"]}
-    path_nodes = {"ibias"} | set(topo["head_gates"])
+    path_nodes = {"ibias"} | set(topo["head_gates"]) | ({dg.split(".", 1)[1]} if dg.startswith("xdco.") else set())
+    # the devices on the path with noise of their own: MOS (thin or thick oxide, a filter capacitor of either) and
+    # the kit's resistors; a cmim capacitor has none but its 55 mOhm plate resistance, left out
     path = {inst.lower() for inst, nodes, model in topo["devices"]
             if set(nodes) & path_nodes and inst.lower() not in heads and model is not None
-            and not model.lower().startswith("cparasitic")}
+            and model.lower() in NOISY_MOS + NOISY_RES}
     head_s, path_s = np.zeros_like(f), np.zeros_like(f)
     found = set()
     for dev, s in path_densities(out).items():
@@ -719,18 +801,25 @@ def measure(ctx):
     """The meas dict of the model interface, every figure from its own runs at this corner."""
     kit.run_ngspice = limited_run_ngspice        # the loop bench's helpers run ngspice through kit
     t_start = time.time()
+    cpu_start = children_cpu_s()
     _BUSY.clear()
     _RUNS.entered.clear()
     timer = Timer()
     meas = {"corner": ctx["corner"], "fref_hz": FREF_HZ, "n": N}
     block, topo = open_dco(ctx)
     kick_nodes = [a for a, _ in pair_nodes_from_guess(topo)]
+    vr = f"xdco.{topo['vr']}"
+    gate = gate_node(topo)
+    watch = list(dict.fromkeys([vr, "ib_dco", gate, diode_gate_node(topo)]))
     ctx = dict(ctx, bias_start_v=timer.run("bias_start", bias_start, ctx))
-    with ThreadPoolExecutor(8) as pool:
+    with ThreadPoolExecutor(12) as pool:
+        # the detector and the divider need no table: they take the slot the two pilots leave free
+        blocks = {"pfd": pool.submit(with_priority(2, timer.run), "pfd", measure_pfd, ctx),
+                  "div": pool.submit(with_priority(3, timer.run), "div", measure_div, ctx)}
         _JOB.priority = 0
-        table, settled = timer.run("table", run_table, ctx, topo)     # sets ctx's bias_start_v and v_ib
-        band, word = choose_band(table)
-        ta, tb, tc = period_fit(table, band)
+        table_read, settled, pilot_states = timer.run("table", run_table, ctx, topo)   # sets bias_start_v, v_ib
+        band, word = choose_band(table_read)
+        ta, tb, tc = period_fit(table_read, band)
         # trap reads about (2 pi / 50)^2 / 12 = 0.13 % fast at T/50 (R19): N fref then sits that much further
         # up the fine code at T/200, some 0.7 unit at tt and ss_hot (tt: T/50 word 8.95, the T/200 codes put it at
         # 9.6); the T/200 codes n, n + 1 are chosen about the corrected word
@@ -739,53 +828,60 @@ def measure(ctx):
         n = int(np.clip(math.floor(word_t200), 1, dco_runs.UNITS - 2))
         f_n = 1 / (ta + tb * n + tc * n * n)
         t_fast, t_slow = 1 / (f_n * 1.02), 1 / (f_n * 0.98)
-        # .ic of the later runs of this band: the rail at code n, between the table's codes; the diode node (and
-        # the head's gate with it) from each run's own operating point, with its vdco or its current drawn
-        start = start_at(settled[band], n)
-        ctx_b = dict(ctx, start_v=start)
-        start_open = {("d_" + k.split(".", 1)[1]) if k.startswith("xdco.") else k: v for k, v in start.items()}
+        # the rail at code n, between the table's codes (.ic of the runs at code n; the diode node and the head's
+        # gate from each run's own operating point, with its vdco or its current drawn)
+        start = {vr: start_at(settled[band], n)[vr]}
+        near = pilot_states[0 if band <= (BANDS - 1) / 2 else BANDS - 1]
+
+        def settled_t200(name, segments, vdco_shift=0.0, ib_extra_a=0.0, bias_v=None):
+            # from the nearer pilot's last point (settled_start): the ring's start was that pilot's, with the bypass
+            # held through it; the gate at this run's own diode voltage (its vdco + 10 mV, or 1 uA more)
+            return dco_runs.run_segments(settled_start(ctx, topo, near, start, bias_v), ctx["dir"] / name, band,
+                                         segments, loop_bench.STEPS_FINE, t_fast, t_slow, vdco_shift, ib_extra_a,
+                                         watch=watch)
 
         def fine():
-            return dco_runs.run_segments(ctx_b, ctx["dir"] / "fine", band, [(n, False), (n, True), (n + 1, False)],
-                                         loop_bench.STEPS_FINE, t_fast, t_slow)
+            return settled_t200("fine", [(n, False), (n, True), (n + 1, False)])
 
         def vdco_run():
             # every block at its own operating point at vdco + 10 mV: BIAS's nodes (bias_start), the diode node and
-            # the head's gate (the run's operating point); the rail from the table, as in the fine run
-            ctx_v = dict(ctx_b, bias_start_v=bias_start(ctx, DVDCO_V, ctx["v_ib"], "bias_start_vdco"))
-            return dco_runs.run_segments(ctx_v, ctx["dir"] / "sens_vdco", band,
-                                         [(n, False)], loop_bench.STEPS_FINE, t_fast, t_slow, vdco_shift=DVDCO_V)[0]
+            # the head's gate (the run's operating point, the bypass on through it); the rail from the table
+            return settled_t200("sens_vdco", [(n, False)], vdco_shift=DVDCO_V,
+                                bias_v=bias_start(ctx, DVDCO_V, ctx["v_ib"], "bias_start_vdco"))
 
         def ib_run():
             # df/d(ib_dco): 1 uA drawn beside BIAS. The head's gate sits behind a filter of some 5 kHz (fiel_dco):
             # started from the unshifted diode voltage (.ic) it kept that voltage through the run and the ring read
-            # 0.019 MHz/uA against 6.3 (tt); every run leaves the diode node to its operating point. The run
-            # without the current is the fine run's first segment: a run of that deck alone, to its end, gave the
-            # same edges (tt, band 3, fine 17)
-            return dco_runs.run_segments(ctx_b, ctx["dir"] / "sens_ib", band, [(n, False)], loop_bench.STEPS_FINE,
-                                         t_fast, t_slow, ib_extra_a=DIB_A)[0]
+            # 0.019 MHz/uA against 6.3 (tt); the run's operating point, with the bypass on through it, puts it at
+            # the diode's shifted voltage. The run without the current is the fine run's first segment (same start,
+            # same step, same settle, same count)
+            return settled_t200("sens_ib", [(n, False)], ib_extra_a=DIB_A)
 
         def t50_more():
-            # the locked band also at fine 8 and 24 (T/50), for its fit through five codes
+            # the locked band also at fine 8 and 24 (T/50), for its fit through five codes: from the nearer pilot's
+            # last point, as the table's runs
             t_more = [ta + tb * u + tc * u * u for u in MORE_CODES]
-            return dco_runs.run_segments(dict(ctx, start_v=start_at(settled[band], MORE_CODES[0])),
+            return dco_runs.run_segments(settled_start(ctx, topo, near, {vr: start_at(settled[band],
+                                                                                      MORE_CODES[0])[vr]}),
                                          ctx["dir"] / f"table_b{band:02d}_more", band,
                                          [(u, False) for u in MORE_CODES], loop_bench.STEPS_TABLE,
-                                         min(t_more) / TABLE_MARGIN, [t * TABLE_MARGIN for t in t_more])
+                                         min(t_more) / TABLE_MARGIN, [t * TABLE_MARGIN for t in t_more], watch=watch)
 
-        isf_future = pool.submit(with_priority(1, timer.run), "isf_runs", run_isf, dict(ctx, start_v=start_open),
-                                 band, n, f_n,
-                                 topo, block, kick_nodes)
+        # the ISF pair: from the nearer pilot's last point as the T/200 runs (settled_start; the open DCO's nodes
+        # d_NODE for xdco.NODE), byp falling at the first step in both (the pair is differenced at one fixed step: it
+        # must only be alike)
+        isf_future = pool.submit(with_priority(1, timer.run), "isf_runs", run_isf,
+                                 settled_start(ctx, topo, near, start), band, n, f_n, topo, block, kick_nodes)
         _RUNS.wait_entered(1, 2, isf_future)     # both ISF runs queued before the rest (at tt the fine run took a
                                                   # slot first)
-        # the longest runs first (the ISF's two, whose noise runs follow, then the fine run and the detector's two,
-        # one after the other), so that the pool's tail is short
+        # the longest runs first (the ISF's two, whose noise runs follow, then the fine run), so that the pool's
+        # tail is short
         jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
-                "pfd": pool.submit(with_priority(2, timer.run), "pfd", measure_pfd, ctx),
-                "div": pool.submit(with_priority(3, timer.run), "div", measure_div, ctx),
-                "vdco": pool.submit(with_priority(3, timer.run), "sensitivities", vdco_run),
-                "ib": pool.submit(with_priority(3, timer.run), "sensitivities", ib_run),
-                "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more)}
+                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run),
+                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", vdco_run),
+                "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more),
+                "offset": pool.submit(with_priority(3, timer.run), "sensitivities", filter_offset, ctx, topo, band,
+                                      n, start)}
         _JOB.priority = 1
         kicks, kicked, free = isf_future.result()
         samples, tf, vf, rises, period = timer.run("isf_read", isf_from_runs, ctx, kicks, kicked, free, f_n, topo)
@@ -794,18 +890,51 @@ def measure(ctx):
         (w_dcob, k_dcob), ib_noise, ib_op, filter_hz, bias_alone = timer.run(
             "noise", bias_path_noise, ctx, topo, block, band, n, ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
         results = {k: job.result() for k, job in jobs.items()}
-        meas |= results.pop("pfd") | results.pop("div")
+        meas |= blocks["pfd"].result() | blocks["div"].result()
 
-    f_fine = results["fine"]
-    for u, f in zip(MORE_CODES, results["t50"]):
-        table[(band, u)] = f
+    # the head's gate: its move with the diode (the ib run against the fine run's first segment, each from its own
+    # start-up) gives the ring's sensitivity to it; every frequency is then referred to the gate at the diode's
+    # voltage (gate_offset_v = 0), from which the model moves it by the filter's settled offset (loop.py,
+    # static_offset_fraction)
+    f_fine, m_fine = results["fine"]
+    f_ib, m_ib = results["ib"]
+    f_vdco, m_vdco = results["vdco"]
+    f_more, m_more = results["t50"]
+    # kib: the ring's move over its gate's (the two runs' gates may differ by their kicks as well as by the diode)
+    # times the diode's dV/dI; the gate follows the diode at low frequency
+    d_gate = m_ib[0][gate] - m_fine[0][gate]
+    d_diode = m_ib[0]["ib_dco"] - m_fine[0]["ib_dco"]
+    if not d_gate < 0 or not d_diode < 0:
+        raise RuntimeError(f"1 uA more in the diode moved ib_dco by {d_diode * 1e3:.4f} mV and the head's gate by "
+                           f"{d_gate * 1e3:.4f} mV (both must fall)")
+    meas["kib_drawn_hz_per_a"] = (f_ib[0] - f_fine[0]) / DIB_A
+    meas["kib_hz_per_a"] = (f_ib[0] - f_fine[0]) / d_gate * d_diode / DIB_A
+    meas["diode_dv_di_ohm"] = d_diode / DIB_A
+    meas["gate_dv_di_ohm"] = d_gate / DIB_A
+    meas["filter_offset_v"] = results["offset"]
+    per_v = loop.gate_fraction_per_v(meas)
+
+    def referred(f, means):
+        return referred_to_gate(f, gate_offset_v(means, topo), per_v)
+
+    table = {}
+    deltas = {}
+    for (b, u), f in table_read.items():
+        table[(b, u)] = referred(f, settled[b][u])
+        deltas[(b, u)] = gate_offset_v(settled[b][u], topo)
+    for u, f, m in zip(MORE_CODES, f_more, m_more):
+        table[(band, u)] = referred(f, m)
+        deltas[(band, u)] = gate_offset_v(m, topo)
+    fine_ref = [referred(f, m) for f, m in zip(f_fine, m_fine)]
     meas["table_hz"] = table
     meas["band"] = band
     meas["word_t50"] = word
-    meas["fine_hz"] = {n: f_fine[0], n + 1: f_fine[2]}
-    meas["dither_hz"] = f_fine[0] - f_fine[1]
-    meas["kvdco_hz_per_v"] = (results["vdco"] - f_fine[0]) / DVDCO_V
-    meas["kib_hz_per_a"] = (results["ib"] - f_fine[0]) / DIB_A
+    meas["fine_hz"] = {n: fine_ref[0], n + 1: fine_ref[2]}
+    meas["dither_hz"] = fine_ref[0] - fine_ref[1]
+    meas["kvdco_hz_per_v"] = (referred(f_vdco[0], m_vdco[0]) - fine_ref[0]) / DVDCO_V
+    meas["gate_table_mv"] = {k: v * 1e3 for k, v in deltas.items()}
+    meas["gate_fine_mv"] = [gate_offset_v(m, topo) * 1e3 for m in m_fine]
+    meas["gate_per_mv_ppm"] = per_v * 1e-3 * 1e6
     kib = meas["kib_hz_per_a"]
     h2 = ring_noise["h2_ring"] + kib ** 2 * w_dcob
     h3 = ring_noise["h3_ring"] + kib ** 2 * k_dcob
@@ -823,8 +952,24 @@ def measure(ctx):
     meas["minutes"] = {f"ngspice_{k}": v / 60 for k, v in _BUSY.items()}
     meas["minutes"] |= {f"span_{k}": v / 60 for k, v in timer.parts.items()}     # call to return, waits included
     meas["minutes"]["measure_wall"] = (time.time() - t_start) / 60
+    meas["minutes"]["measure_cpu"] = (children_cpu_s() - cpu_start) / 60
     check(meas)
     return meas
+
+
+def referred_to_gate(f_hz, gate_v, per_v):
+    """A frequency read with the head's gate gate_v (V) off the diode's gate, referred to the head's gate at the
+    diode's: f / (1 + per_v gate_v), per_v the ring's fractional sensitivity to its gate (loop.gate_fraction_per_v).
+    With the bypass off, each code change in a run moves the ring's rail, and the rail kicks the gate through the
+    head's gate-drain capacitance; on the chip such a kick leaks away through RF in RF CF's 30 us, and the gate
+    settles at the filter's offset, which the model carries (static_offset_fraction)."""
+    return f_hz / (1 + per_v * gate_v)
+
+
+def children_cpu_s():
+    """CPU seconds of the ngspice runs that have ended (this process's waited-for children)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def isf_on_grid(samples, tf, vf, period, topo, kick_nodes):
@@ -860,9 +1005,13 @@ def pair_nodes_from_guess(topo):
 
 def check(meas):
     """Every figure set and finite; a figure of the wrong sign fails."""
-    for key in ("dither_hz", "kvdco_hz_per_v", "pfd_offset_s", "pfd_sigma_s", "div_delay_s", "dco_l1m_dbc"):
+    for key in ("dither_hz", "kvdco_hz_per_v", "pfd_offset_s", "pfd_sigma_s", "div_delay_s", "dco_l1m_dbc",
+                "filter_offset_v", "diode_dv_di_ohm", "gate_dv_di_ohm"):
         if not np.isfinite(meas[key]):
             raise RuntimeError(f"{key} is not finite")
+    if not all(np.isfinite(v) for v in meas["gate_table_mv"].values()) or not np.all(np.isfinite(meas["gate_fine_mv"])):
+        raise RuntimeError("the head's gate over a counted window is not finite")
+    loop.static_offset_fraction(meas)          # raises on a diode that does not fall with its current
     if meas["dither_hz"] <= 0:
         raise RuntimeError(f"the dither unit's step is {meas['dither_hz']} Hz (the unit slows the ring: > 0)")
     if meas["kib_hz_per_a"] <= 0:
