@@ -3,23 +3,29 @@
 model: the block measurements at the corner and the loop model (fiel/model/bench.py).
 logic: cocotb around the model, no corner (fiel/logic_bench.py).
 
-loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19):
-  0. measurements: the whole transistor circuit with the codes held by sources, at T/50: the band whose fine range
-     holds N fref nearest its centre, and that band's period at fine 0, 16 and 32 (the fit of the phase-domain DCO);
-     the detector's zero (fiel/model/measure.py); the model's recovery after 1 ns on that fit and zero
-     (fiel/model/loop.py), which sets the settling run's length after the step (R20);
+loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19, R28, R35):
+  0. measurements: the whole transistor circuit with the codes held by sources, at T/50, each run settled as the
+     chip runs the DCO (byp high through the ring's start, low before the counted window; R26, P5) and bounded by
+     its expected frequency: bands 0 and 15 at fine 16, then the band whose fine range holds N fref nearest its
+     centre at fine 0, 16 and 32 (the fit of the phase-domain DCO); the detector's zero (fiel/model/measure.py);
+     the model's recovery after 1 ns on that fit and zero (fiel/model/loop.py), which sets the settling run's
+     length after the step (R20);
   1. settling run: that fitted DCO and the divider in the phase domain (spice/behav/fiel_dco_div_phase.spice), the
      detector on transistors, the logic in d_cosim, from the fitted word with e0 = 300 ps; 64 cycles held, then a
      1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us, and recovery_error_pct against the
      model's;
-  2. ten reference cycles on transistors alone (every block, the logic in d_cosim), started in lock from the
-     word refined by two runs at the integer codes either side of the fitted word, all three at T/200: every
-     feedback period must count N ck_div periods and every decision with |e| > 5 ps must move the word the way
-     that reduces |e| -> count_errors, sign_errors, power_mw. The settling run's held word must lie between the
-     refined pair's codes, so that the ten cycles start from its word, refined: the two runs go side by side
-     (R24), and the loop's figures are printed once both hold.
-  A run with an error, a settling run that did not lock, or a step that did not recover exits non-zero, so no
-  loop figure is printed from a loop that did not lock. Every run is limited by count (cycles, steps).
+  2. ten reference cycles on transistors alone (every block, the logic in d_cosim): one settled run of their own
+     circuit at the fitted word (byp high for 300 ns, then low; its last point, every node, saved); from that state
+     (.ic on every node, byp low from the first step) two held runs at T/200 at the integer codes either side of
+     the fitted word, each within 0.1 % of the fit, refine the word, which must lie between the two codes; from
+     the same state the ten cycles at T/200: every feedback period must count N ck_div periods, every decision
+     with |e| > 5 ps must move the word the way that reduces |e|, and the cycles must be locked by the
+     definition (every |e| <= 100 ps from a start within 30 ps, R28) -> count_errors, sign_errors, power_mw. The
+     settling run's held word must lie between the refined pair's codes; the two runs go side by side (R24), and
+     the loop's figures are printed once both hold.
+  A run with an error, a settling run that did not lock, a step that did not recover or ten cycles that are not
+  locked exits non-zero (the e series printed), so no loop figure is printed from a loop that did not lock. Every
+  run is limited by count (cycles, steps); each part's wall time is printed ("# time:").
 
 Under `signoff` the circuit is $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, and work goes into $SIGNOFF_DIR.
 By hand, `python -m fiel.bench loop --corner tt` runs the same in build/bench/loop-tt (header from fiel.kit).
@@ -27,8 +33,10 @@ By hand, `python -m fiel.bench loop --corner tt` runs the same in build/bench/lo
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,23 +55,40 @@ T_REF_S = 1 / FREF_HZ
 FINE_UNITS = 32
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count. The ring's start
-# kicks the head's gate and the diode's node (the ring's rail vr falls from its operating point, 0.91 V, to its
-# running mean, 0.74 V, through the head's gate-drain capacitance: -2 and -1 mV at the first period), and they
-# recover through the start-up bypass and CF with about 90 ns: T/200 at tt, band 4, fine 8, by hand: 472.1 MHz at
-# period 1, 469.3 over periods 20-30, 467.2 over 34-50, 464.5 at period 90. Every held run therefore counts the
-# same window, so that the T/50 fit and the T/200 runs compare like with like (ff_cold, CI run of commit 197ea47:
-# a T/200 run over periods 34-50 read 0.56 % under a fit over 20-30; over one window the two agreed within 0.05 %,
-# by hand); the ten cycles start from the same operating point and kick.
+# Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count, read as the chip runs
+# the DCO (design review R26, R28, P5): byp high through the ring's start, low before any counted window. The ring's
+# start kicks the head's gate and the diode's node (the ring's rail vr falls from its operating point, 0.91 V, to
+# its running mean, 0.74 V, through the head's gate-drain capacitance) and they recover through the bypass with
+# about 90 ns (T/200 at tt, band 4, fine 8, bypass on throughout, by hand: 472.1 MHz at period 1, 469.3 over
+# periods 20-30, 467.2 over 34-50, 464.5 at period 90): a window counted from the start reads a state the chip
+# never holds (settled by byp alone, band 0 fine 16 at tt read 526.6 MHz at 10 ns, 522.1 at 100, 519.8 at 200,
+# 518.9 at 290 ns). So every table run is a settled run: its own start with byp high for BYP_ON_S, byp low,
+# BYP_QUIET_S for the switch's charge and the rail, then HELD_COUNT periods counted; its last point (every node) is
+# saved (ngspice's wrnodev). The band's fine 16 is the settled run of the ten cycles' own circuit, and the refined
+# pair and the ten cycles start from its last point (.ic on every node, byp low from the first step). byp's fall
+# moved the ring by -0.015 to -0.03 % (40 ns before it against the counted window, five runs at tt).
 STEPS_TABLE = 50            # T/50 for the band and the fit (architecture: range and table runs)
-HELD_PERIODS = (34, 16)     # (periods left out, periods measured) in every held run
+BYP_ON_S = 300e-9           # byp high through the ring's start (R26, P5: at least 300 ns)
+BYP_QUIET_S = 10e-9         # after byp falls, before any counted period
+HELD_COUNT = 16             # periods counted in every held run
+STATE_SKIP = 4              # periods left out of a run from a settled state at another code: from fine 16 to 18
+                            # and 19 the first 4 periods read 0.034 and 0.055 % above the next 16, and those 16
+                            # within 0.001 % of a run from a state at 18 (tt, band 3, T/200)
 STEPS_FINE = 200            # T/200 wherever frequencies are compared at the 100 ppm level (R19)
-FIT_AGREEMENT = 0.005       # a T/200 held run against the T/50 fit: they agreed within 0.06 % at the three corners;
-                            # a start from the shortened transient operating point (OPTRAN) read 445.8 MHz against
-                            # 469.1 (ff_cold, band 5, fine 19, in the CI run of commit 40f89ee)
-F_TABLE_HZ = (280e6, 620e6) # bounds of any code at any corner for the table runs' step (dco bench: 298-592 MHz
-                            # over the corners and crossings; with 330 MHz band 15 at ss_hot gave 30 periods of 31)
-F_FINE_HZ = (0.97 * N * FREF_HZ, 1.03 * N * FREF_HZ)   # the refined word's codes lie a unit from N fref
+FIT_AGREEMENT = 0.001       # a T/200 held run against the T/50 fit (design review R28), each at its own step: the
+                            # table's readings are taken to a step-free frequency by trap's error (step_free_hz),
+                            # and the fit's value brought back to the T/200 run's step. Left as read, a T/200 run
+                            # from the settled state read 0.118 % above a T/53 fit (tt, band 3, fine 19, by hand),
+                            # where trap's error predicts 0.107 %.
+F_TABLE_HZ = (280e6, 620e6) # bounds of any code at any corner (dco bench: 298-592 MHz over the corners and
+                            # crossings); the model bench's table runs take their step from them
+F_END_HZ = {0: (430e6, 640e6), 15: (270e6, 440e6)}   # bands 0 and 15 at fine 16, every corner and crossing (dco
+                            # bench: 548.5 and 364.3 MHz at tt; f_max 481.7-592.0 MHz at fine 0 and f_min
+                            # 299.6-380.9 at fine 32 over the corners): their runs' step and stop time, and their
+                            # readings checked against them
+BAND_SPREAD = 0.06          # a band's code predicted from bands 0 and 15 (period linear in the band, the fine range
+                            # +-3.8 % about fine 16): its run's bounds, and its reading checked against them
+FINE_SPREAD = 0.01          # the refined pair's codes about the fit's value (their reading must agree within 0.1 %)
 
 # Settling run (phase domain)
 E0_S = 300e-12              # the definition's starting phase error
@@ -150,9 +175,11 @@ def run_kicked(ctx, deck_text, folder, name, transient_op_ok=False):
     transient aborted, or whose operating point reached only its transient form is run again with the other kick,
     and the corner keeps that kick for its later runs (ctx["start"]), so that the ten transistor cycles at ff_cold
     start from the kick that converged in the held runs before them. deck_text(ctx) makes the deck.
-    transient_op_ok: a run whose operating point reached only its transient form is kept (the ten cycles, whose
-    count and sign checks judge the run: at ff_cold their operating point took its transient form with either
-    kick, and the run with the kick reversed doubled the bench's longest run for nothing).
+    transient_op_ok: a run whose operating point reached only its transient form is kept (the ten cycles' settled
+    run, whose 300 ns with byp high settle the ring and BIAS, and whose reading is checked against its bounds and
+    the band's other codes: at ff_cold the ten cycles' operating point took its transient form with either kick,
+    and the run with the kick reversed doubled the bench's longest run for nothing). Runs from a settled state
+    (run_from_state) take no kick: their operating point holds every node.
     """
     start = ctx.get("start", {"kick": 1})      # the model bench's runs keep no kick between runs
     kick = start["kick"]
@@ -188,11 +215,12 @@ def op_nodesets(log_path, held_nodes):
     """.nodeset lines from the operating point a held run printed ("Initial Transient Solution"), leaving out the
     code lines and the nodes that the deck holds by .ic (held_nodes).
 
-    The ten cycles' deck is the held deck with the logic's drivers on the code lines: at ff_cold its operating
+    The ten cycles' circuit is the held one with the logic's drivers on the code lines: at ff_cold its operating
     point failed Newton, gmin and source stepping with the drivers in (by hand, band 7, fine 15: the held deck
     with kit inverters on its code sources alone failed the same way; more source or gmin steps did not help),
     and the transient form that followed was taken up to 45 times, once a pass of the logic's event loop. From
-    the held run's operating point Newton converged at once (the same deck, 4 s).
+    the held run's operating point Newton converged at once (the same deck, 4 s). Its settled run (ten_state)
+    starts from the settled held run of band 0 at fine 16.
     """
     lines = Path(log_path).read_text().splitlines()
     if "Initial Transient Solution" not in lines:
@@ -227,6 +255,78 @@ def in_parallel(function, items):
         return list(pool.map(function, items))
 
 
+# ---- settled states --------------------------------------------------------------------------------------------
+# A settled run ends with ngspice's wrnodev: every node of the circuit at its last time point, as `.ic v(n) = x`.
+# A run from that state takes those lines as .ic (the nodes its own sources hold left out) and no uic: the
+# operating point then holds every node at its settled voltage, so every device's charge starts consistent with it
+# (with uic the PSP gates' charges started at zero: the head's gate hg read 1 mV at the first step instead of
+# 547 mV, DCO alone at tt, by hand), and the ring goes on from its settled phase without a start. The bench checks
+# that every node the run's operating point lists has a settled voltage or a source of the deck (state_check), so a
+# run from a state of another circuit fails.
+STATE_MARK = "* @settled-state"
+
+
+def read_state(path):
+    """{node: volts} from a wrnodev file."""
+    state = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".ic v("):
+            name, rest = line[6:].split(")", 1)
+            state[name.lower()] = float(rest.split("=", 1)[1])
+    if len(state) < 100:
+        raise RuntimeError(f"{path}: {len(state)} node voltages in the settled state")
+    return state
+
+
+def source_nodes(deck_text):
+    """The nodes a deck's own voltage sources hold (V lines and voltage B lines at the top level)."""
+    held = set()
+    for line in deck_text.lower().splitlines():
+        fields = line.split()
+        if len(fields) < 4:
+            continue
+        if fields[0].startswith("v") or (fields[0].startswith("b") and re.match(r"v\s*=", " ".join(fields[3:]))):
+            held |= {fields[1], fields[2]} - {"0"}
+    return held
+
+
+def with_state(deck_text, state):
+    """The deck with the settled state's .ic lines in place of STATE_MARK (none on the deck's source nodes)."""
+    held = source_nodes(deck_text)
+    lines = [f".ic v({n})={v:.9g}" for n, v in sorted(state.items()) if n not in held]
+    if STATE_MARK not in deck_text:
+        raise RuntimeError("a deck run from a settled state has no place for it")
+    return deck_text.replace(STATE_MARK, "* the settled state (every node but the deck's sources)\n" + "\n".join(lines))
+
+
+def state_check(log_path, deck_text, state):
+    """Every node of the run's operating point has a settled voltage or a source of the deck: else raise."""
+    lines = Path(log_path).read_text().splitlines()
+    if "Initial Transient Solution" not in lines:
+        raise RuntimeError(f"{log_path}: no operating point printed")
+    held, missing, seen = source_nodes(deck_text), [], 0
+    for line in lines[lines.index("Initial Transient Solution") + 1:]:
+        fields = line.split()
+        if len(fields) != 2 or fields[0] in ("Node", "----"):
+            continue
+        if "#branch" in fields[0]:
+            break
+        seen += 1
+        if fields[0] not in state and fields[0] not in held and "#" not in fields[0]:
+            missing.append(fields[0])
+    if missing or seen < 100:
+        raise RuntimeError(f"{log_path}: {len(missing)} of {seen} nodes not in the settled state "
+                           f"({', '.join(missing[:8])}): the state is of another circuit")
+
+
+def run_from_state(ctx, deck_text, folder, name):
+    """Run a deck from the settled state ctx["state"]; its nodes checked against it."""
+    text = with_state(deck_text, ctx["state"])
+    run_deck(text, folder, name)
+    state_check(folder / f"{name}.log", text, ctx["state"])
+    return folder
+
+
 # ---- the whole transistor circuit ------------------------------------------------------------------------------
 
 def bypass_lines(ctx):
@@ -234,8 +334,33 @@ def bypass_lines(ctx):
     return dco_runs.bypass_lines(ctx)
 
 
+def byp_drive_lines(t_off_s):
+    """byp through a kit inverter on vdd, as from the sequencer's output cell: high until t_off_s, then low (the
+    bypass ended before any counted window, R26, P5); t_off_s = 0: low from the first step (a run from a settled
+    state, whose byp the state gives low)."""
+    src = ("Vbypi bypi 0 {vdd}" if t_off_s <= 0 else
+           f"Vbypi bypi 0 pwl(0 0 {t_off_s:.6g} 0 {t_off_s + 40e-12:.6g} {{vdd}})")
+    return ["* byp (the DCO's head-gate bypass) through a kit inverter, as the sequencer drives it", src,
+            "Xbyp byp bypi vdd 0 sg13g2_inv_1"]
+
+
 def circuit_lines(ctx, held=None):
-    """The top and its supplies; codes either held by sources (band, units on) or driven by the logic."""
+    """The top and its supplies; codes either held by sources (band, units on) or driven by the logic.
+
+    ctx["byp_off_s"] (the loop bench's runs): byp through a kit inverter, high until then (byp_drive_lines);
+    without it, bypass_lines (the model bench's runs). ctx["state"]: the run starts from a settled state (its .ic
+    lines go in at STATE_MARK, run_from_state) instead of the ring's kick and BIAS's held nodes.
+    """
+    if "state" in ctx:
+        start = [STATE_MARK]
+    else:
+        start = [
+            ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}" if ctx.get("kick", 1) > 0
+            else ".ic v(xpll.outp)={vdco} v(xpll.outn)=0",
+            "* BIAS's nodes at its own operating point (fiel/model/measure.py bias_start), held through the operating",
+            "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and",
+            "* BIAS started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
+            *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items())]
     lines = [ctx["header"]] + [f".include {path}" for path in ctx["cells"]] + [
         f".include {kit.pdk_root() / STDCELLS}",
         f".include {ROOT}/spice/fiel_pll.spice",
@@ -243,16 +368,12 @@ def circuit_lines(ctx, held=None):
         "* operating point converges (1 TOhm x 10 fF = 10 ms, no effect on the run)",
         ctx.get("tolerances", TOLERANCES) + " rshunt=1e12",
         "* supplies up and the bias settled at the operating point; the ring starts from a differential kick (a",
-        "* pseudo-differential ring can rest in its latched common-mode state)",
+        "* pseudo-differential ring can rest in its latched common-mode state), or from a settled state",
         "Vdd vdd 0 {vdd}",
         "Vdco vdco 0 {vdco}",
         "Ven en 0 {vdd}",
-        ".ic v(xpll.outp)=0 v(xpll.outn)={vdco}" if ctx.get("kick", 1) > 0 else ".ic v(xpll.outp)={vdco} v(xpll.outn)=0",
-        "* BIAS's nodes at its own operating point (fiel/model/measure.py bias_start), held through the operating",
-        "* point like the ring's kick: left free, the operating point fell to its transient form at ff_cold and BIAS",
-        "* started far from its state (band 6 read 832 MHz at period 2 and 449 MHz from period 25, fine 16)",
-        *(f".ic v(xpll.{node})={value:.6g}" for node, value in ctx.get("bias_start_v", {}).items()),
-        *bypass_lines(ctx),
+        *start,
+        *(byp_drive_lines(ctx["byp_off_s"]) if "byp_off_s" in ctx else bypass_lines(ctx)),
         *(f"Vp{i} p{i} 0 {{{'vdd' if bit else 0}}}" for i, bit in enumerate(P_BITS)),
         "Cload ck_out 0 1p",
         "Xpll vdd 0 vdco 0 ref en byp p0 p1 p2 p3 c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32))
@@ -268,62 +389,128 @@ def circuit_lines(ctx, held=None):
     return lines
 
 
-def held_deck(ctx, band, units, steps, periods, f_bounds_hz):
+def run_step_s(steps, f_bounds_hz):
+    """A held run's maximum step: 1/steps of the upper bound's period (T/200: of N fref's, the ten cycles' own)."""
+    return 1 / (N * FREF_HZ) / steps if steps == STEPS_FINE else 1 / max(f_bounds_hz) / steps
+
+
+def trap_factor(f_hz, step_s):
+    """Trap's frequency error (architecture, Simulation accuracy): a ring read at n = 1/(f step) steps a period
+    runs at 1 - (2 pi / n)^2 / 12 of its step-free frequency (0.12 % at T/50, 0.008 % at T/200)."""
+    return 1 - (2 * math.pi * f_hz * step_s) ** 2 / 12
+
+
+def step_free_hz(f_hz, step_s):
+    """A reading at a fixed maximum step taken to its step-free frequency (trap_factor)."""
+    return f_hz / trap_factor(f_hz, step_s)
+
+
+def held_deck(ctx, band, units, steps, f_bounds_hz):
     """The DCO's frequency at one code, every block on transistors, at a maximum step of 1/steps of a period.
 
-    f_bounds_hz: the code's frequency lies between these; the step follows the upper, the stop time the lower.
+    f_bounds_hz: the code's frequency lies between these; the step follows the upper (T/200: the ten cycles' own
+    step, 1/steps of N fref's period, the same in every run compared), the stop time the lower. From its own start
+    (no ctx["state"]): byp high for BYP_ON_S, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
+    (state.ic); from a settled state: byp low throughout, STATE_SKIP periods and HELD_COUNT periods.
     """
-    tmax = 1 / max(f_bounds_hz) / steps
-    t_stop = (sum(periods) + 1.5) / min(f_bounds_hz)
+    tmax = run_step_s(steps, f_bounds_hz)
+    if "state" in ctx:
+        t_stop = (STATE_SKIP + HELD_COUNT + 1.5) / min(f_bounds_hz)
+        ctx = dict(ctx, byp_off_s=0.0)
+    else:
+        t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
+        ctx = dict(ctx, byp_off_s=BYP_ON_S)
     tolerances = TOLERANCES if steps == STEPS_FINE else TABLE_TOLERANCES
     return "\n".join([f"FIEL loop bench, held code: band {band}, {units} fine units, T/{steps}"]
                      + circuit_lines(dict(ctx, tolerances=tolerances), (band, units)) + [
         f".tran {tmax:.5g} {t_stop:.5g} 0 {tmax:.5g}",
-        ".control", OPTRAN, "save v(xpll.outp)", "run", "set filetype=binary", "write held.raw v(xpll.outp)",
-        ".endc", ".end", ""])
+        ".control", OPTRAN, "save v(xpll.outp) v(xpll.xdco.hg)", "run", "wrnodev state.ic", "set filetype=binary",
+        "write held.raw v(xpll.outp) v(xpll.xdco.hg)", ".endc", ".end", ""])
 
 
-def held_frequency_hz(ctx, band, units, steps, expect_hz=None):
-    """The ring's frequency at one held code. With expect_hz (the fit's value at this code), a reading more than
-    FIT_AGREEMENT from it is taken as a failed start and run again with the kick reversed; a second miss raises.
-    """
-    f_hz, kick = held_run_hz(ctx, band, units, steps)
-    if expect_hz is None or abs(f_hz / expect_hz - 1) <= FIT_AGREEMENT:
-        return f_hz
-    print(f"# held run band {band}, fine {units}: {f_hz / 1e6:.3f} MHz against the fit's {expect_hz / 1e6:.3f}; "
-          "run again with the kick reversed")
-    reverse_kick(ctx, kick)
-    f_hz, _ = held_run_hz(ctx, band, units, steps)
+def held_frequency_hz(ctx, band, units, steps, f_bounds_hz, expect_hz):
+    """The ring's frequency at one held code from the settled state ctx["state"] (the refined pair), as read: it must
+    agree within FIT_AGREEMENT with the fit's step-free value expect_hz brought to this run's step, or the bench
+    fails."""
+    f_hz, _ = held_run_hz(ctx, band, units, steps, f_bounds_hz)
+    expect_hz *= trap_factor(expect_hz, run_step_s(steps, f_bounds_hz))     # the step-free fit at this run's step
+    print(f"fit_agreement_b{band:02d}_n{units:02d}_pct = {abs(f_hz / expect_hz - 1) * 100:.4f}")
     if abs(f_hz / expect_hz - 1) > FIT_AGREEMENT:
-        raise RuntimeError(f"band {band}, fine {units} read {f_hz / 1e6:.3f} MHz with either kick, against the "
-                           f"fit's {expect_hz / 1e6:.3f} MHz")
+        raise RuntimeError(f"band {band}, fine {units} read {f_hz / 1e6:.4f} MHz at T/{steps} against the fit's "
+                           f"{expect_hz / 1e6:.4f} MHz: more than {FIT_AGREEMENT * 100:.1f} % apart")
     return f_hz
 
 
-def held_run_hz(ctx, band, units, steps):
-    folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
-    skip, count = periods = HELD_PERIODS
-    bounds = F_FINE_HZ if steps == STEPS_FINE else F_TABLE_HZ
-    _, kick = run_kicked(ctx, lambda c: held_deck(c, band, units, steps, periods, bounds), folder, "held")
-    ctx.setdefault("held_ops", {})[(band, units, steps)] = (folder / "held.log", kick)
-    t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)"])
+def held_run_hz(ctx, band, units, steps, f_bounds_hz):
+    """One held run, from its own start (kick, byp high then low) or from ctx["state"]; its reading must lie within
+    the bounds that set its step and stop time."""
+    where = "s" if "state" in ctx else ""
+    folder = ctx["dir"] / f"held{where}_t{steps}_b{band:02d}_n{units:02d}"
+    deck = lambda c: held_deck(c, band, units, steps, f_bounds_hz)
+    if "state" in ctx:
+        run_from_state(ctx, deck(ctx), folder, "held")
+        kick = 0
+    else:
+        _, kick = run_kicked(ctx, deck, folder, "held")
+        ctx.setdefault("held_ops", {})[(band, units, steps)] = (folder / "held.log", kick)
+    t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
-    if len(rises) < skip + count + 1:
-        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {skip + count + 1} needed")
-    span = rises[skip:skip + count + 1]
-    return count / (span[-1] - span[0]), kick
+    if "state" in ctx:
+        first = STATE_SKIP
+        note = f"first {STATE_SKIP} periods {STATE_SKIP / (rises[STATE_SKIP] - rises[0]) / 1e6:.4f} MHz" \
+            if len(rises) > STATE_SKIP else ""
+    else:
+        first = int(np.searchsorted(rises, BYP_ON_S + BYP_QUIET_S))
+        before = rises[(rises > BYP_ON_S - 40e-9) & (rises < BYP_ON_S)]
+        note = (f"bypass on, 40 ns before it fell: {(before.size - 1) / (before[-1] - before[0]) / 1e6:.4f} MHz"
+                if before.size > 2 else "")
+    if len(rises) < first + HELD_COUNT + 1:
+        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {first + HELD_COUNT + 1} needed")
+    span = rises[first:first + HELD_COUNT + 1]
+    f_hz = HELD_COUNT / (span[-1] - span[0])
+    hg = np.interp([span[0], span[-1]], t, v["v(xpll.xdco.hg)"])
+    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {first}-{first + HELD_COUNT}; {note}; "
+          f"hg {hg[0] * 1e3:.3f} -> {hg[1] * 1e3:.3f} mV")
+    if not min(f_bounds_hz) <= f_hz <= max(f_bounds_hz):
+        raise RuntimeError(f"{folder}: {f_hz / 1e6:.3f} MHz outside the bounds that set its step and stop time "
+                           f"({min(f_bounds_hz) / 1e6:.0f}-{max(f_bounds_hz) / 1e6:.0f} MHz)")
+    return f_hz, kick
 
 
-def fit_band(ctx):
+def band_bounds_hz(f_end, band, units):
+    """A code's frequency bounds predicted from bands 0 and 15 at fine 16: the period linear in the band, the fine
+    range +-3.8 % about fine 16, and BAND_SPREAD either side."""
+    t0, t15 = 1 / f_end[0], 1 / f_end[1]
+    f_hz = (1 + 0.038 * (16 - units) / 16) / (t0 + (t15 - t0) * band / 15)
+    return f_hz * (1 - BAND_SPREAD), f_hz * (1 + BAND_SPREAD)
+
+
+def band_point(ctx, vvp, f_end, band, units):
+    """One code of the band's table at T/50, step-free (step_free_hz): fine 16 from the ten cycles' settled run,
+    the others held runs."""
+    bounds = band_bounds_hz(f_end, band, units)
+    if units != 16:
+        f_hz = held_run_hz(ctx, band, units, STEPS_TABLE, bounds)[0]
+    else:
+        f_hz, state = ten_state(ctx, vvp, band, bounds)
+        ctx.setdefault("ten_states", {})[band] = state
+    return step_free_hz(f_hz, run_step_s(STEPS_TABLE, bounds))
+
+
+def fit_band(ctx, vvp):
     """The band whose fine range holds N fref nearest its centre, and its period against units on.
 
     Bands 0 and 15 at fine 16 give the period's slope against the band (the period grows about linearly with
     the switched capacitance); the band so predicted is measured at fine 0, 16 and 32 and a quadratic in the
-    units on fitted to its period; a word outside 4..28 moves the band by one (three tries).
-    Returns band, (ta, tb, tc) in seconds, the fitted word, and the measured table.
+    units on fitted to its period; a word outside 4..28 moves the band by one (three tries). Every run is a
+    settled run (byp high through its start, low before its window), bounded by its band's prediction. The band's
+    fine 16 is the ten cycles' settled run (ten_state, preset word 16), beside the held runs at fine 0 and 32: its
+    last point, kept in ctx["ten_states"][band], starts the refined pair and the ten cycles.
+    Returns band, (ta, tb, tc) in seconds, the fitted word, and the measured table, all step-free (step_free_hz).
     """
     target_s = 1 / (N * FREF_HZ)
-    f_end = in_parallel(lambda b: held_frequency_hz(ctx, b, 16, STEPS_TABLE), [0, 15])
+    f_end = in_parallel(lambda b: step_free_hz(held_run_hz(ctx, b, 16, STEPS_TABLE, F_END_HZ[b])[0],
+                                               run_step_s(STEPS_TABLE, F_END_HZ[b])), [0, 15])
     table = {(0, 16): f_end[0], (15, 16): f_end[1]}
     # BIAS's held nodes for the later runs, at the diode voltage the whole circuit's operating point gave (held
     # at vdco - 0.45 V they relax once released: ib_dco 0.6188 V at ff_cold, 0.5495 at tt, loop bench by hand)
@@ -334,7 +521,7 @@ def fit_band(ctx):
     band = int(np.clip(round((target_s - t0) / (t15 - t0) * 15), 0, 15))
     for _ in range(3):
         points = [(band, n) for n in (0, 16, 32) if (band, n) not in table]
-        table |= dict(zip(points, in_parallel(lambda p: held_frequency_hz(ctx, *p, STEPS_TABLE), points)))
+        table |= dict(zip(points, in_parallel(lambda p: band_point(ctx, vvp, f_end, *p), points)))
         if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
             # a start that went wrong (the operating point's transient form left BIAS and the ring far from their
             # state: ff_cold, band 7 read 488.6, 470.6 and 594.9 MHz at fine 0, 16, 32, the last swinging
@@ -344,7 +531,7 @@ def fit_band(ctx):
                   "run again with the kick reversed")
             points = [(band, n) for n in (0, 16, 32)]
             reverse_kick(ctx, ctx["start"]["kick"])
-            table |= dict(zip(points, in_parallel(lambda p: held_run_hz(ctx, *p, STEPS_TABLE)[0], points)))
+            table |= dict(zip(points, in_parallel(lambda p: band_point(ctx, vvp, f_end, *p), points)))
             if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
                 raise RuntimeError(f"band {band}: the frequency does not fall with the fine code with either kick "
                                    f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz)")
@@ -382,7 +569,14 @@ def build_logic(folder):
     return "../" + vvp.name      # the decks run in subfolders of the folder that holds it (ngspice lowers a path's case)
 
 
-def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False):
+LOGIC_SHOWN_S = 6e-9        # the drivers take the bridges' outputs from here: d_cosim shows nothing (every line
+                            # low, band 0 and fine 0) until its first input event, the reset's release at 5.1 ns at
+                            # the latest. Taken from the first step, from the settled state (byp low), the ring ran
+                            # two periods at 536 MHz and its head's gate moved 0.2 mV (tt, band 3, by hand); the
+                            # logic's outputs came at 3.98 ns there
+
+
+def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False, reset_held=False):
     """The logic as d_cosim on ck_acc, sign and fb, driving c0..c3, f0..f31, dith; its decisions logged to decisions.txt.
 
     ramp_s: the code lines' edges into the phase-domain DCO, which reads their levels.
@@ -390,9 +584,13 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False):
     logic's own output cells (R16): the bridge gives the inverter's input the complement (out_low = vdd,
     out_high = 0) with 40 ps edges, and the inverter gives the line its real edge and source impedance. The
     operating point then sees the codes the logic shows from time 0 (the preset band and the preset word rounded,
-    benches/cosim/fiel_loop_cosim.sv), from a source in series with each bridge (zero from the first time step
-    on), and the logic's inputs at 0: the logic is first evaluated after the operating point, which is then found
+    benches/cosim/fiel_loop_cosim.sv), from a source in series with each bridge (zero from LOGIC_SHOWN_S on, once
+    the logic has shown them), and the logic's inputs at 0: the logic is first evaluated after the operating point, which is then found
     once, on the circuit of the held run it starts from (op_nodesets).
+    reset_held (drivers only): the logic held in reset, which shows the preset band and word rounded: its outputs
+    as sources at the bridge's nodes, with no XSPICE device (the ten cycles' settled run, whose code lines are then
+    those the ten cycles show from time 0). Every analog node stays; ngspice cuts trtol to 1 wherever an XSPICE
+    device is, which made that run 2.3 times as long a nanosecond as a held run (tt, 20 ns in 52 s, by hand).
     """
     word_q = int(round(word * 256))   # fine units in 2^-8 (6 fractional and 2 guard bits)
     codes = ("c0 c1 c2 c3 " + " ".join(f"f{i}" for i in range(32)) + " dith").split()
@@ -404,26 +602,31 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False):
         "* reset released at 5 ns: the logic shows the loaded preset from the seventh clk_acc edge after it (two",
         "* edges of its reset synchroniser, three of the load, two to the decode), about 140 ns, before the first",
         "* reference edge of either run; sign and fb are sampled on clk_acc's falling edge (R13, R23)",
-        "Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
-        f"Ain [{inputs}] [dck dsign drst dfb] bench_adc",
-        "Alogic [dck dsign drst dfb] [" + " ".join("d" + c for c in codes) + "] fiel_logic",
-        f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+fiel_coarse={band}" '
-        f'"+fiel_word={word_q}" "+fiel_gear=1" "+fiel_dither=1" "+fiel_log=1"]',
-        ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        "Vrst rst_n 0 0" if reset_held else "Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
     ]
+    if not reset_held:
+        lines += [
+            f"Ain [{inputs}] [dck dsign drst dfb] bench_adc",
+            "Alogic [dck dsign drst dfb] [" + " ".join("d" + c for c in codes) + "] fiel_logic",
+            f'.model fiel_logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+fiel_coarse={band}" '
+            f'"+fiel_word={word_q}" "+fiel_gear=1" "+fiel_dither=1" "+fiel_log=1"]',
+            ".model bench_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)"]
     if drivers:
         n_pre = (word_q + 128) // 256          # the preset word rounded, as the wrapper shows it until loaded
         on = {f"c{i}": bool(band >> i & 1) for i in range(4)} | {f"f{i}": i < n_pre for i in range(32)} \
             | {"dith": False}
         lines += ["* the logic's inputs, 0 at the operating point (time 0) and the nodes themselves after it",
                   *(f"Bop_{n} {n}_ev 0 V = time > 0 ? v({n}) : 0" for n in ("ck_acc", "sign", "fb")),
-                  "Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_bd" for c in codes)
-                  + "] drive_dac",
-                  ".model drive_dac dac_bridge (out_low={vdd} out_high=0 t_rise=40p t_fall=40p)",
+                  *(["* the logic in reset: the preset at the bridges' nodes (a line on: its driver's input low)",
+                     *(f"Vhold_{c} {c}_bd 0 {0 if on[c] else '{vdd}'}" for c in codes)] if reset_held else
+                    ["Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_bd" for c in codes)
+                     + "] drive_dac",
+                     ".model drive_dac dac_bridge (out_low={vdd} out_high=0 t_rise=40p t_fall=40p)"]),
                   "* each driver's input: the preset's level at the operating point (a source, so that source",
-                  "* stepping scales it), the bridge's output from the first time step on",
+                  "* stepping scales it) and until the logic has shown its outputs, the bridge's output after",
                   *(f"Vop_{c} {c}_b {c}_bm {0 if on[c] else '{vdd}'}" for c in codes),
-                  *(f"Bop_{c} {c}_bm 0 V = time > 0 ? v({c}_bd) - {0 if on[c] else '{vdd}'} : 0" for c in codes),
+                  *(f"Bop_{c} {c}_bm 0 V = time > {LOGIC_SHOWN_S:.3g} ? v({c}_bd) - {0 if on[c] else '{vdd}'} : 0"
+                    for c in codes),
                   "* the code lines' drivers, as the logic's output cells"]
         lines += [f"Xdrv_{c} {c} {c}_b vdd 0 sg13g2_inv_1" for c in codes]
     else:
@@ -556,20 +759,41 @@ def settling_run(ctx, vvp, band, fit, word, settle, recover):
 
 # ---- 2. ten cycles on transistors ------------------------------------------------------------------------------
 
-def ten_deck(ctx, vvp, band, word, nodesets):
-    t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
-    tmax = 1 / (N * FREF_HZ) / STEPS_FINE
-    return "\n".join([f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}"]
-                     + circuit_lines(ctx) + [
-        "* the operating point of the refined pair's held run at the lower code (op_nodesets)", *nodesets,
+def ten_deck(ctx, vvp, band, word, nodesets=None, f_bounds_hz=None):
+    """The ten cycles' circuit: every block on transistors, the logic in d_cosim with its code-line drivers, the
+    reference armed from fb.
+
+    With nodesets (the operating point of a held run, op_nodesets): its settled run, from the ring's kick with byp
+    high for BYP_ON_S, the logic held in reset (its outputs, the preset band and word rounded, as sources), the
+    reference never armed (go and armed_a held low), at T/50 of f_bounds_hz's upper bound, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
+    (state.ic). Without: the ten cycles from that state (ctx["state"]), byp low
+    from the first step, at T/200.
+    """
+    settled = nodesets is not None
+    if settled:
+        t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
+        tmax = run_step_s(STEPS_TABLE, f_bounds_hz)
+        ctx = dict(ctx, byp_off_s=BYP_ON_S)
+        saved = "v(xpll.outp) v(code) v(xpll.xdco.hg)"
+    else:
+        t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
+        tmax = 1 / (N * FREF_HZ) / STEPS_FINE
+        ctx = dict(ctx, byp_off_s=0.0)
+        saved = "v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco) v(xpll.outp) v(xpll.xdco.hg)"
+    title = (f"FIEL loop bench: the ten cycles' settled run, band {band}, preset {word:.4f}" if settled else
+             f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}")
+    return "\n".join([title] + circuit_lines(ctx) + [
+        *(["* the operating point of the band's settled held run at fine 16 (op_nodesets)", *nodesets]
+          if settled else []),
         "* arming: the first feedback rise after go freezes tc (tc = time until then); the reference's first",
-        "* rising edge comes one period later, so e starts near 0 (the run starts in lock)",
-        f"Vgo go 0 pwl(0 0 {TEN_GO_S:.6g} 0 {TEN_GO_S + 10e-12:.6g} {{vdd}})",
-        "Aarmin [go fb_ev] [dgo dfb] bench_adc",
-        "Aarm dgo dfb zero zero armed armedb bench_dff",
-        "Azero zero bench_zero",
-        "Aarmout [armed] [armed_a] arm_dac",
-        ".model arm_dac dac_bridge (out_low=0 out_high={vdd} t_rise=40p t_fall=40p)",
+        "* rising edge comes one period later, so e starts near 0 (the run starts in lock); never in the settled run",
+        *(["Vgo go 0 0", "Varm armed_a 0 0"] if settled else [
+            f"Vgo go 0 pwl(0 0 {TEN_GO_S:.6g} 0 {TEN_GO_S + 10e-12:.6g} {{vdd}})",
+            "Aarmin [go fb_ev] [dgo dfb] bench_adc",
+            "Aarm dgo dfb zero zero armed armedb bench_dff",
+            "Azero zero bench_zero",
+            "Aarmout [armed] [armed_a] arm_dac",
+            ".model arm_dac dac_bridge (out_low=0 out_high={vdd} t_rise=40p t_fall=40p)"]),
         "Btc 0 tc I = v(go) > {vdd/2} && v(armed_a) < {vdd/2} ? 1 : 0",
         "Ctc tc 0 1",
         "Rtc tc 0 1e15",
@@ -579,12 +803,50 @@ def ten_deck(ctx, vvp, band, word, nodesets):
         " : 0",
         "Xrf1 refb refi vdd 0 sg13g2_inv_1",
         "Xrf2 ref refb vdd 0 sg13g2_inv_1",
-        *logic_lines(ctx, vvp, band, word, drivers=True),
-        ".model bench_dff d_dff (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)",
-        ".model bench_zero d_pulldown",
+        *logic_lines(ctx, vvp, band, word, drivers=True, reset_held=settled),
+        *([] if settled else [
+            ".model bench_dff d_dff (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p "
+            "ic=0)", ".model bench_zero d_pulldown"]),
         f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
-        ".control", OPTRAN, "save v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco)", "run", "set filetype=binary",
-        "write ten.raw v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco)", ".endc", ".end", ""])
+        ".control", OPTRAN, f"save {saved}", "run", *(["wrnodev state.ic"] if settled else []),
+        "set filetype=binary", f"write ten.raw {saved}", ".endc", ".end", ""])
+
+
+def ten_state(ctx, vvp, band, f_bounds_hz):
+    """The ten cycles' settled run in band, the logic held at its preset word 16 (fine 16 on): its frequency after
+    the bypass (HELD_COUNT periods, the band's table at fine 16) and its last point, every node (read_state).
+
+    Its operating point starts from the settled held run of band 0 at fine 16 (op_nodesets; the ring's kick and
+    BIAS's nodes held by .ic: the drivers' circuit alone failed Newton, gmin and source stepping at ff_cold), with
+    the corner's kick (run_kicked).
+    """
+    log_path, _ = ctx["held_ops"][(0, 16, STEPS_TABLE)]
+    held_nodes = {"xpll.outp", "xpll.outn"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
+    nodesets = op_nodesets(log_path, held_nodes)
+    folder = ctx["dir"] / f"ten_state_b{band:02d}"
+    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, 16.0, nodesets, f_bounds_hz), folder, "ten",
+                           transient_op_ok=True)
+    if "Transient op started" in (folder / "ten.log").read_text():
+        print(f"# {folder.name}: the operating point took its transient form (its ring read below)")
+    t, v = raw.read_raw(folder / "ten.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)", "v(code)"])
+    rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
+    first = int(np.searchsorted(rises, BYP_ON_S + BYP_QUIET_S))
+    if len(rises) < first + HELD_COUNT + 1:
+        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {first + HELD_COUNT + 1} needed")
+    code = np.interp(rises[first], t, v["v(code)"])
+    if abs(code - 16) > 0.01:
+        raise RuntimeError(f"{folder}: the logic showed {code:.3f} fine units, 16 held")
+    span = rises[first:first + HELD_COUNT + 1]
+    f_hz = HELD_COUNT / (span[-1] - span[0])
+    before = rises[(rises > BYP_ON_S - 40e-9) & (rises < BYP_ON_S)]
+    hg = np.interp([span[0], span[-1]], t, v["v(xpll.xdco.hg)"])
+    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {first}-{first + HELD_COUNT}; bypass on, 40 ns "
+          f"before it fell: {(before.size - 1) / (before[-1] - before[0]) / 1e6:.4f} MHz; "
+          f"hg {hg[0] * 1e3:.3f} -> {hg[1] * 1e3:.3f} mV")
+    if not min(f_bounds_hz) <= f_hz <= max(f_bounds_hz):
+        raise RuntimeError(f"{folder}: {f_hz / 1e6:.3f} MHz outside the bounds that set its step and stop time "
+                           f"({min(f_bounds_hz) / 1e6:.0f}-{max(f_bounds_hz) / 1e6:.0f} MHz)")
+    return f_hz, read_state(folder / "state.ic")
 
 
 def decision_edges(t_dec, t_fb):
@@ -597,18 +859,18 @@ def decision_edges(t_dec, t_fb):
     return np.searchsorted(retimed, t_dec, side="right") - 1
 
 
-def ten_cycles(ctx, vvp, band, word, n_lo):
-    """The ten cycles from the operating point of the held run at band, n_lo (T/200), with that run's kick."""
-    log_path, kick = ctx["held_ops"][(band, n_lo, STEPS_FINE)]
-    held_nodes = {"xpll.outp", "xpll.outn"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
-    nodesets = op_nodesets(log_path, held_nodes)
-    ctx = dict(ctx, start={"kick": kick})
-    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, word, nodesets), ctx["dir"] / "ten", "ten",
-                           transient_op_ok=True)
-    if "Transient op started" in (folder / "ten.log").read_text():
-        print("# ten: the operating point took its transient form (kept: the count and sign checks judge the run)")
+def ten_cycles(ctx, vvp, band, word):
+    """The ten cycles from the settled state ctx["state"] (ten_state), byp low from the first step."""
+    folder = run_from_state(ctx, ten_deck(ctx, vvp, band, word), ctx["dir"] / "ten", "ten")
     vdd = ctx["vdd"]
-    t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)"])
+    t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)",
+                                             "v(xpll.outp)"])
+    # the ring from the settled state: the first 40 ns at the preset word rounded, then until the logic loads
+    rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
+    parts = [rises[(rises >= a) & (rises <= b)] for a, b in ((0, 40e-9), (40e-9, 110e-9))]
+    if all(r.size > 2 for r in parts):
+        print("# ten: the ring from the settled state " + ", ".join(
+            f"{(r.size - 1) / (r[-1] - r[0]) / 1e6:.4f} MHz over {r[0] * 1e9:.0f}-{r[-1] * 1e9:.0f} ns" for r in parts))
     t_ref_edges = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
     t_fb = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
     if len(t_ref_edges) < TEN_CYCLES + 1:
@@ -637,6 +899,10 @@ def ten_cycles(ctx, vvp, band, word, n_lo):
         sign_errors += int((2 * s - 1) != way or np.sign(di) != way or np.sign(dw) == -way)
     e_list = ", ".join(f"{x * 1e12:.1f}" for x in e_s)
     print(f"# ten-cycle run: e (ps) = {e_list}")
+    verdict = edges.ten_cycle_lock(e_s, TEN_CYCLES)
+    print(f"ten_e_start_ps = {abs(verdict['start_s']) * 1e12:.2f}")
+    print(f"ten_e_max_ps = {verdict['max_abs_s'] * 1e12:.2f}")
+    print(f"# ten cycles: {'locked' if verdict['locked'] else 'not locked: ' + verdict['reason']}")
     print(f"ten_periods = {len(counts)}")
     print(f"ten_decisions_judged = {judged}")
     print(f"count_errors = {count_errors}")
@@ -648,10 +914,51 @@ def ten_cycles(ctx, vvp, band, word, n_lo):
     power_w = edges.supply_power_w(t, v["i(vdd)"], vdd, t_ref[0], t_ref[-1])
     power_w += edges.supply_power_w(t, v["i(vdco)"], vdco, t_ref[0], t_ref[-1])
     np.savetxt(folder / "e.txt", np.column_stack([t_ref, e_s]), header="t_ref_s e_s")
-    return count_errors, sign_errors, power_w, e_s
+    return count_errors, sign_errors, power_w, e_s, verdict
 
 
 # ---- the bench -------------------------------------------------------------------------------------------------
+
+def refine_word(ctx, band, fit, n_lo):
+    """The word between two integer codes either side of N fref, read at T/200 from the settled state ctx["state"],
+    each within FIT_AGREEMENT of the fit: n_lo and n_lo + 1 first; a word beyond them (the fitted word lies within
+    a few hundredths of a unit of a code, and the fit and the pair differ by up to 0.1 %, half a unit) moves the
+    pair by one code, with one run more. Returns the lower code and the word."""
+    ta, tb, tc = fit
+    f = {}
+
+    def read(codes):
+        todo = [n for n in codes if n not in f]
+        f.update(zip(todo, in_parallel(lambda n: held_frequency_hz(
+            ctx, band, n, STEPS_FINE, (expect(n) * (1 - FINE_SPREAD), expect(n) * (1 + FINE_SPREAD)), expect(n)),
+            todo)))
+        for n in todo:
+            print(f"fine_f_n{n:02d}_mhz = {f[n] / 1e6:.4f}")
+
+    expect = lambda n: 1 / (ta + tb * n + tc * n * n)
+    read([n_lo, n_lo + 1])
+    word = n_lo + (f[n_lo] - N * FREF_HZ) / (f[n_lo] - f[n_lo + 1])
+    if not n_lo <= word <= n_lo + 1:
+        step = -1 if word < n_lo else 1
+        if 1 <= n_lo + step <= FINE_UNITS - 2:
+            print(f"# refined word {word:.4f} outside codes {n_lo} and {n_lo + 1}: the pair moves by {step}")
+            n_lo += step
+            read([n_lo, n_lo + 1])
+            word = n_lo + (f[n_lo] - N * FREF_HZ) / (f[n_lo] - f[n_lo + 1])
+    print(f"ten_word = {word:.4f}")
+    if not n_lo <= word <= n_lo + 1:
+        raise RuntimeError(f"the refined word {word:.4f} lies outside its two codes {n_lo} and {n_lo + 1}")
+    return n_lo, word
+
+
+def timed(name, function, *args):
+    """function(*args), its wall time printed (minutes)."""
+    start = time.monotonic()
+    try:
+        return function(*args)
+    finally:
+        print(f"# time: {name} {(time.monotonic() - start) / 60:.1f} min")
+
 
 def with_bias_start(ctx):
     """ctx with BIAS's operating point (its internal nodes, volts) for the start of every transistor run."""
@@ -670,17 +977,17 @@ def loop(ctx):
     ctx = dict(with_bias_start(ctx), start={"kick": 1})   # the ring's kick, kept per corner (run_kicked)
     with ThreadPoolExecutor(1) as pool:                # the detector's zero, beside the held-code runs
         pfd_job = pool.submit(measure.measure_pfd, ctx)
-        band, fit, word_fit, table = fit_band(ctx)
+        vvp = build_logic(ctx["dir"])
+        band, fit, word_fit, table = timed("table runs", fit_band, ctx, vvp)
         pfd = pfd_job.result()
     print(f"pfd_offset_ps = {pfd['pfd_offset_s'] * 1e12:.3f}")
-    for (b, n), f in sorted(table.items()):
+    for (b, n), f in sorted(table.items()):          # step-free (step_free_hz), settled, byp low
         print(f"table_f_b{b:02d}_n{n:02d}_mhz = {f / 1e6:.4f}")
     ta, tb, tc = fit
     kfine_hz = (tb + 2 * tc * word_fit) * (N * FREF_HZ) ** 2            # -df/dn at the fitted word
     print(f"band = {band}")
     print(f"fit_word = {word_fit:.3f}")
     print(f"kfine_mhz = {kfine_hz / 1e6:.4f}")
-    vvp = build_logic(ctx["dir"])
 
     # the model of this run on the same fit and detector zero (R20): its recovery sets the run's length after the
     # step (1.5 times, plus 32 cycles), and the two recoveries are compared (recovery_agreement)
@@ -690,32 +997,31 @@ def loop(ctx):
     print(f"model_recovery_us = {model_recovery_s * 1e6:.4f}")
     recover = math.ceil(1.5 * model_recovery_s / T_REF_S) + RECOVERY_HOLD_CYCLES
 
-    # the two runs side by side (R24): the settling run on the fit, and on transistors the word refined at T/200
-    # between the integer codes either side of the fitted word, then the ten cycles from it. The settling run
-    # locks about the fitted word (ff_cold: 12.133 fitted, 12.136 held in lock, CI run of commit 197ea47); its
-    # held word must lie between the refined pair's codes (checked below), so the ten cycles start from the
-    # settling run's word, refined.
+    # the two runs side by side (R24): the settling run on the fit, and on transistors the ten cycles' settled run
+    # at the fitted word, the word refined at T/200 between the integer codes either side of it (from that state),
+    # then the ten cycles from the same state. The settling run locks about the fitted word (ff_cold: 12.133
+    # fitted, 12.136 held in lock, CI run of commit 197ea47); its held word must lie between the refined pair's
+    # codes (checked below), so the ten cycles start from the settling run's word, refined.
     n_lo = int(np.clip(math.floor(word_fit), 1, FINE_UNITS - 2))
     with ThreadPoolExecutor(1) as pool:
-        settle_job = pool.submit(settling_run, ctx, vvp, band, fit, word_fit, settle, recover)
-        f_lo, f_hi = in_parallel(
-            lambda n: held_frequency_hz(ctx, band, n, STEPS_FINE, 1 / (ta + tb * n + tc * n * n)), [n_lo, n_lo + 1])
-        word = n_lo + (f_lo - N * FREF_HZ) / (f_lo - f_hi)
-        print(f"fine_f_n{n_lo:02d}_mhz = {f_lo / 1e6:.4f}")
-        print(f"fine_f_n{n_lo + 1:02d}_mhz = {f_hi / 1e6:.4f}")
-        print(f"ten_word = {word:.4f}")
-        if not 1 <= word <= FINE_UNITS - 1:
-            settle_job.cancel()
-            raise RuntimeError(f"the refined word {word:.3f} lies outside the fine range")
-        count_errors, sign_errors, power_w, _ = ten_cycles(ctx, vvp, band, word, n_lo)
+        settle_job = pool.submit(timed, "settling run", settling_run, ctx, vvp, band, fit, word_fit, settle, recover)
+        sctx = dict(ctx, state=ctx["ten_states"][band])
+        try:
+            n_lo, word = timed("refined pair", refine_word, sctx, band, fit, n_lo)
+            count_errors, sign_errors, power_w, e_s, verdict = timed("ten cycles", ten_cycles, sctx, vvp, band, word)
+        except (RuntimeError, ValueError, raw.RawFileError) as error:
+            print(f"# the transistor runs failed (the bench ends once the settling run has): {error}", flush=True)
+            raise
         s = settle_job.result()
     print(f"settle_word = {s['word']:.4f}")
     if not n_lo - 0.5 <= s["word"] <= n_lo + 1.5:
         raise RuntimeError(f"the settling run held word {s['word']:.3f}, away from the refined pair's codes "
                            f"{n_lo} and {n_lo + 1}: the ten cycles did not start from its word")
-    if count_errors or sign_errors:
+    if count_errors or sign_errors or not verdict["locked"]:
         raise RuntimeError(f"the ten transistor cycles gave {count_errors} count errors and {sign_errors} "
-                           f"sign errors: no loop figure from a loop that is not locked")
+                           f"sign errors, {'locked' if verdict['locked'] else 'not locked (' + verdict['reason'] + ')'}"
+                           f", e (ps) = {', '.join(f'{x * 1e12:.1f}' for x in e_s)}: no loop figure from a loop "
+                           "that is not locked")
     # the loop's figures, printed only now that both runs hold (signoff/fiel.limits.toml, Closed loop)
     print(f"e_rms_ps = {s['e_rms_s'] * 1e12:.3f}")
     print(f"lock_spread_ps = {s['spread_s'] * 1e12:.3f}")

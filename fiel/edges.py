@@ -2,7 +2,8 @@
 
 The definitions are the architecture's ("Definitions"): phase error e = t(fb edge) - t(ref edge) at the
 detector's inputs, each at VDD/2, one value per reference cycle; static phase error = mean of e over 256 cycles;
-lock = over each 64-cycle window, mean frequency error < 100 ppm and |e - window mean| < 100 ps; recovery = from the
+lock = over each 64-cycle window, mean frequency error < 100 ppm and |e - window mean| < 100 ps; locked on
+transistors (the ten cycles) = every |e| <= 100 ps over ten cycles from a start within 30 ps; recovery = from the
 step until e stays within 100 ps of its pre-step mean. Times in s, frequencies in Hz, unless a name says otherwise.
 """
 import numpy as np
@@ -149,6 +150,30 @@ def lock_check(t_ref_s, e_s, window_cycles=64, max_ppm=100.0, max_deviation_s=10
     locked = bool(np.all(np.abs(ppm) < max_ppm) and np.all(deviation < max_deviation_s))
     return dict(t_start_s=tw[:, 0], mean_e_s=mean, frequency_error_ppm=ppm,
                 max_deviation_s=deviation, locked=locked)
+
+
+def ten_cycle_lock(e_s, cycles=10, max_abs_s=100e-12, max_start_s=30e-12):
+    """The architecture's lock on transistors (the ten cycles, design review R28): the phase error series from the
+    first reference edge on, judged over cycles + 1 values (the first edge and `cycles` cycles after it).
+
+    Locked when |e| of the first value is within max_start_s and every |e| is within max_abs_s. No drift is fitted
+    over so few cycles (the dither's sawtooth near a whole unit alone fits 90-138 ppm there). Returns a dict:
+    locked, start_s, max_abs_s (the largest |e|), cycles (values judged - 1) and reason ('' when locked).
+    A series shorter than cycles + 1 values is not locked.
+    """
+    e = np.asarray(e_s, dtype=float)
+    if e.size < cycles + 1:
+        return dict(locked=False, start_s=float(e[0]) if e.size else float("nan"), max_abs_s=float("nan"),
+                    cycles=max(e.size - 1, 0), reason=f"{e.size} values, {cycles + 1} needed")
+    e = e[:cycles + 1]
+    worst = float(np.max(np.abs(e)))
+    reasons = []
+    if abs(e[0]) > max_start_s:
+        reasons.append(f"start {e[0] * 1e12:.1f} ps beyond {max_start_s * 1e12:.0f} ps")
+    if worst > max_abs_s:
+        k = int(np.argmax(np.abs(e)))
+        reasons.append(f"|e| {worst * 1e12:.1f} ps at cycle {k} beyond {max_abs_s * 1e12:.0f} ps")
+    return dict(locked=not reasons, start_s=float(e[0]), max_abs_s=worst, cycles=cycles, reason="; ".join(reasons))
 
 
 def recovery_time_s(t_ref_s, e_s, t_step_s, band_s=100e-12, hold_cycles=32, pre_cycles=None):

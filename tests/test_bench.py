@@ -41,3 +41,22 @@ def test_decisions_take_the_sign_retimed_before_them():
     t_fall = t_fb + T_REF_S / 2 + 1e-12  # a decision at fb's fall k is on pair k's retiming edge: it uses k - 1
     assert list(decision_edges(t_rise, t_fb)) == [0, 1, 2, 3, 4]
     assert list(decision_edges(t_fall, t_fb)) == [-1, 0, 1, 2, 3, 4]
+
+
+def test_a_run_from_a_settled_state_sets_every_node_but_its_sources(tmp_path):
+    from fiel.bench import STATE_MARK, source_nodes, state_check, with_state
+    deck = "\n".join(["title", "Vdd vdd 0 1.2", "Bcode code 0 V = v(f0)/1.2", "Btc 0 tc I = 1", STATE_MARK,
+                      "Xinv y a vdd 0 sg13g2_inv_1", ".end"])
+    assert source_nodes(deck) == {"vdd", "code"}
+    state = {f"xpll.n{i}": 0.5 for i in range(120)} | {"vdd": 1.2, "code": 3.0, "tc": 0.0, "y": 1.1}
+    text = with_state(deck, state)
+    assert ".ic v(y)=1.1" in text and ".ic v(tc)=0" in text
+    assert "v(vdd)=" not in text and "v(code)=" not in text
+    # the operating point lists every node: a node of another circuit fails the run
+    nodes = sorted(state) + ["a"]
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\n--------------------------\n"
+                   + "".join(f"{n} 0.5\n" for n in nodes) + "vdd#branch 0\n")
+    with pytest.raises(RuntimeError, match="1 of 125 nodes"):
+        state_check(log, text, state)
+    state_check(log, text, state | {"a": 0.1})
