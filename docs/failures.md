@@ -241,10 +241,61 @@ units, jitter 16.10 ps, spur -40.63 dBc at ss_hot (`--out build/h/r24-f-ss_hot`)
 repair: its later held runs hold BIAS at the diode voltage of its first held run's operating point (0.6188 V at
 ff_cold, 0.5495 at tt, against 0.60 and 0.55 held before).
 
+**The model bench's settled start with every node held froze the ring's ripple on the head's gate** (issue E, tt):
+band 5 read 2 % slow with hg 0.27 mV off over the run. Cause: the start-up run's last point holds hg at that
+instant's value, and with the bypass off nothing pulls it back. Fix: the diode node, both gates, the switches and
+the drivers are left to the operating point with byp high through it and falling at the first step; the ring, its
+rail, BIAS, the buffer and the divider cell are held (gate within 0.02 mV after one period).
+
+**kib read with the bypass off was 7 % low** (5.90 against 6.34 MHz/uA at tt). Cause: the 1 uA run's rail rises 3.4
+mV and kicks the filtered gate by 0.09 mV. Fix: kib as (df / d gate) times the diode's dV/dI, both measured; with
+the bypass held through the whole run the two ways agree (4.476 against 4.474 MHz/mV on the gate).
+
+**The model's static offset read against ib_dco showed the matched offset as a shift** (-1308 and -7390 ppm at ss_hot
+and ff_cold) once the diode's gate became dg. Fix: the reference is the diode's own gate, found from the netlist.
+
+**The bias path's noise check raised on the new filter's capacitors** (cmim and thick-oxide MOS gates have no noise
+entry). Fix: noiseless devices are left out of the path's sum.
+
 **The model bench's detector and divider runs took both slots at the table's end,** 45 s ahead of the ISF runs, the
 longest ones. Fix: they are queued after the ISF runs.
 
+
+**byp fell for 19 ns with en low for a single clk_ref cycle** (tests/rtl/tb_ctrl.sv case 5, on a copy). Cause: the
+falling-edge flop of byp took only the state, which reaches IDLE a cycle after en falls. Fix: byp_hold's next value
+has !en in it, so it is set at the fall inside the en-low cycle.
+
+**An en off-on during the band search took counts with the bypass on and chose the wrong band** (a scratch case:
+en off at 5.54 us for 1 us, N = 16: band 2 for 7, the preset clamped at 32.0, no lock within 40 us). Cause: en's fall
+does not stop fiel_band_search (design review R30). Fix tried on a copy: a cancel input on fiel_band_search driven by
+!en (the same run then locks in band 7 at 31.17 us, no count with byp high); it belongs to issue F's part 1 and is on
+signoff/pending as `repair/R30`.
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
+
+**The head-gate filter leaked its steady state away (design review R26).** Symptom: once the start-up bypass ended,
+the head's gate hg sat 3.0 / 1.8 / 4.0 / 1.8 / 5.4 mV above the diode (tt / ss_hot / ff_cold / slow-cold /
+fast-hot; DC operating points of BIAS and the DCO with byp low), the head's current 1.1-4.1 % under the mirror's
+ratio; every bench read the DCO with the bypass on. Cause: CF, 33 pF of thin-oxide PMOS gate, leaks about 3 nA at tt
+through RF (800 kOhm). Fix, first part: CF of thick-oxide PMOS gate under cap_cmim (neither has a gate current in
+the kit's models): 0.53 / 0.18 / 0.76 / 0.32 / 1.01 mV left, the head's own gate current (0.5 nA at tt, 1.9 nA at
+fast-hot) through RF; 0.2 mV across RF would need RF under about 100 kOhm and some 180 pF for the corner. Second part:
+the diode's gate dg behind RD (RF/4, the same rhigh) with a replica of four times the head's gate current (XMR) and
+CB across RD, so dg carries the same offset and the mirror sees hg - dg = 0.093 / -0.010 / 0.074 / 0.118 / 0.040 mV
+(DC, ring static), -0.005..0.013 mV with the rail near its running mean. The literal figure (across RF) stays open:
+signoff/pending `repair/R26`.
+
+**A replica canceller with an nA NMOS mirror sank 2.7 nA at ss_hot and 12 nA at fast-hot** where 0.35 and 2 nA were
+wanted (a first try at removing the head's gate current from RF). Cause: an lv NMOS leaks 1.6 nA at vgs = 0 at 125 C
+even at 0.15 / 30 um; an hv NMOS mirror needs vgs about 0.5 V at slow-cold, above the replica's node. Fix: dropped
+for the matched offset on the diode's gate. Runs: DC operating points of BIAS and the DCO at the five corners.
+
+**The matched diode-gate offset's first cut rang 0.35 mV after the bypass fell** (RD = 2 RF, CB 21 pF, fast-hot).
+Cause: the diode holds dg, so ibias falls with RD's time constant while hg lags it through RF CF. Fix: RD = RF / 4
+with a fourfold replica and a smaller CB (about 4.5 us): 0.034 mV peak. A node named gd clashed with the dither
+driver's output (the operating point put ibias near vdco): renamed dg.
+
+**XSWP's drain junction leaked 0.42-0.44 nA into hg at 125 C** with its well on vdco (some 0.3 mV across RF). Fix: the
+bypass switches' PMOS wells on ibias, where their junctions sit near zero bias.
 
 **Ring stuck at DC.** Symptom: no oscillation, the period measure out of its interval. Cause: an initial condition on
 outp alone put the pseudo-differential ring into its latched common-mode state (a_k = b_k), which is stable while

@@ -32,6 +32,20 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 7.4 / 8.2 / 7.4 minutes of measurement at tt / ss_hot / ff_cold (14.1 / 15.8 / 14.3 ngspice-minutes; 16.7 minutes at tt before: `signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`, two at once), its time in the whole sign-off as the README's Simulation time gives it; the loop bench about 45 minutes a corner by hand (its two runs now side by side), 110 minutes allowed in signoff/fiel.toml: the whole run is over 75 minutes, pending `repair/R24` |
 | R25 PRNG weight | PRNG_WEIGHT in rtl/fiel_pkg.sv (fiel_acc carries -1..+2 for weights >= 2, tests/rtl/tb_acc.sv at weights 1-8); `make spur-sweep` (fiel/model/spur_sweep.py -> docs/spur_sweep.md) over every fraction, PRNG off and weights 1-8, closed and open loop, at each corner | built: the mean of units on over 126 cycles equals the word at every weight (worst 62/8064 of a unit); the sweep (on the model's test noise, see docs/spur_sweep.md) gives the worst closed-loop line -40.2 / -40.0 / -37.1 / -34.4 dBc at weights 1-4 (the PRNG's own line lifted by the loop's peaking; the review's open-loop check had left fraction 0 out) and the open-loop line over 1.3-13 MHz -34.2 / -35.4 / -37.4 / -37.4 dBc: PRNG_WEIGHT = 2, the weight meeting the -40 dBc target closed-loop with the lower open-loop line |
 
+## Third review (R26-R35) and its plan check (P1-P5)
+
+Rows of issue E (R26, R27, R28, R35, P4, P5); R29-R33 are issue F's, R34 and P1-P2 the jitter row's design change
+after issue D (signoff/pending).
+
+| finding | test or run | status |
+|---|---|---|
+| R26 the head-gate filter leaks its steady state away | DC operating points of BIAS and the DCO with byp low at tt, ss_hot, ff_cold, slow-cold and fast-hot; the dco bench prints the filter's settled offset (filter_offset_mv = hg - dg, rf_offset_mv = hg - ibias) and band 0, fine 0 with the bypass ended and settled against held on (byp_off_shift_pct); the model bench carries the offset at the locked code as a static shift (offset_shift_ppm) | in part: CF is thick-oxide PMOS gate under cap_cmim (no gate current), and the diode's gate dg carries the head's gate-current offset by design (RD, replica XMR, CB), so hg - dg is -0.010..0.118 mV over the five (ring static, -0.005..0.013 mV with the rail near its running mean); the offset across RF stays 0.18-1.01 mV against 0.2 (pending `repair/R26`). dco bench by hand: byp_off_shift -0.048 % at tt, -0.091 % at fast-hot (thin-oxide filter: -2.63 % at tt) |
+| R27 a short disable does not re-arm the one-shot | the one-shot is gone: byp is a DCO port driven by fiel_seq (byp = !en or a falling-edge flop set in IDLE and WAIT); tests/rtl/tb_ctrl.sv checks byp over every case and an en off-on retry with en low one cycle (`python3 -m pytest tests/test_rtl.py`) | built: byp high in reset and within 0 ps of en falling, low 3.06 us after en rises and 365 ns before the first count gate, never raised by a hop or a loss of lock; 0 of 55 counts with byp high; the retry locks in 31.17 us. An en off-on during the search itself needs R30 (pending `repair/R30`, issue F) |
+| R28 the ten transistor cycles cannot fail | fiel.edges.ten_cycle_lock (every \|e\| <= 100 ps over the ten cycles from a start within 30 ps) judges the loop bench's ten cycles, which start with the refined pair from a settled run of their own circuit (every node's last voltage as .ic, byp low from the first step); the refined word between its two codes; a held run within 0.1 % of the fit; tests/test_ten_cycles.py feeds the recorded series of the CI run of cb52db5 | built: the three recorded series are rejected (`python3 -m pytest tests/test_ten_cycles.py`); on the thin-oxide filter the loop bench at tt (by hand) was judged not locked, e 14.0 -> 133.4 ps, the head's gate creeping 0.098 mV/us after the bypass ended (R26): CI_R28 |
+| R35 the sign-off costs more than the project can afford | the CI run's time and each bench's CPU minutes in the README | CI_R35 |
+| P4 the one-shot's length varies | byp from the sequencer (R27's row) | built: the bypass ends 3.06 us after en at every corner (a count of SEQ_WAIT clk_ref cycles plus one and a half) |
+| P5 every bench holds byp through the ring's start and low before its counted window | dco and dco_supply benches (one transient, byp high through a 300 ns start, the codes in segments after it), model bench (two 300 ns start-up runs, every other run from one's last point with byp low), loop bench (settled table runs with a 300 ns start; the refined pair and the ten cycles from a settled run's last point, byp low); the model carries the settled offset as a static offset | built: byp through a kit inverter in the dco, dco_supply and loop benches, a plain source in the model bench (as its code lines); range rows re-measured this way: CI_P5 |
+
 ## Second review of the plan (cases 1-6)
 
 Six cases found by reading the plan, nothing simulated. Each was checked against the plan and the parts built here;
