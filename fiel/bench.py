@@ -222,31 +222,36 @@ def op_nodesets(log_path, held_nodes):
     the held run's operating point Newton converged at once (the same deck, 4 s). Its settled run (ten_state)
     starts from the settled held run of band 0 at fine 16.
     """
+    out = [f".nodeset v({name})={value:.6g}" for name, value in op_table(log_path).items()
+           if name not in CODE_NODES and name not in held_nodes]
+    if len(out) < 100:
+        raise RuntimeError(f"{log_path}: {len(out)} node voltages read from its operating point")
+    return out
+
+
+def op_table(log_path):
+    """The node voltages of the operating point a run printed ("Initial Transient Solution"), in the order
+    printed, up to the first branch current: {node: volts}. A log with no such table raises."""
     lines = Path(log_path).read_text().splitlines()
     if "Initial Transient Solution" not in lines:
         raise RuntimeError(f"{log_path}: no operating point printed")
-    out = []
+    table = {}
     for line in lines[lines.index("Initial Transient Solution") + 1:]:
         fields = line.split()
         if len(fields) != 2 or fields[0] in ("Node", "----"):
             continue
         if "#branch" in fields[0]:
             break
-        name, value = fields[0], float(fields[1])
-        if name not in CODE_NODES and name not in held_nodes:
-            out.append(f".nodeset v({name})={value:.6g}")
-    if len(out) < 100:
-        raise RuntimeError(f"{log_path}: {len(out)} node voltages read from its operating point")
-    return out
+        table[fields[0]] = float(fields[1])
+    return table
 
 
 def op_voltage(log_path, node):
     """One node's voltage from the operating point a run printed."""
-    for line in Path(log_path).read_text().split("Initial Transient Solution", 1)[-1].splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == node:
-            return float(fields[1])
-    raise RuntimeError(f"{log_path}: no operating-point voltage of {node}")
+    table = op_table(log_path)
+    if node not in table:
+        raise RuntimeError(f"{log_path}: no operating-point voltage of {node}")
+    return table[node]
 
 
 def in_parallel(function, items):
@@ -301,19 +306,9 @@ def with_state(deck_text, state):
 
 def state_check(log_path, deck_text, state):
     """Every node of the run's operating point has a settled voltage or a source of the deck: else raise."""
-    lines = Path(log_path).read_text().splitlines()
-    if "Initial Transient Solution" not in lines:
-        raise RuntimeError(f"{log_path}: no operating point printed")
-    held, missing, seen = source_nodes(deck_text), [], 0
-    for line in lines[lines.index("Initial Transient Solution") + 1:]:
-        fields = line.split()
-        if len(fields) != 2 or fields[0] in ("Node", "----"):
-            continue
-        if "#branch" in fields[0]:
-            break
-        seen += 1
-        if fields[0] not in state and fields[0] not in held and "#" not in fields[0]:
-            missing.append(fields[0])
+    table, held = op_table(log_path), source_nodes(deck_text)
+    missing = [n for n in table if n not in state and n not in held and "#" not in n]
+    seen = len(table)
     if missing or seen < 100:
         raise RuntimeError(f"{log_path}: {len(missing)} of {seen} nodes not in the settled state "
                            f"({', '.join(missing[:8])}): the state is of another circuit")

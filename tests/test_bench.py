@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from fiel import bench
 from fiel.bench import FREF_HZ, N, T_REF_S, decision_edges, fitted_word, settling_cycles
 
 
@@ -60,3 +61,31 @@ def test_a_run_from_a_settled_state_sets_every_node_but_its_sources(tmp_path):
     with pytest.raises(RuntimeError, match="1 of 125 nodes"):
         state_check(log, text, state)
     state_check(log, text, state | {"a": 0.1})
+
+
+def test_op_table_reads_node_voltages_up_to_the_branches(tmp_path):
+    """The operating point's table as ngspice prints it: node voltages in order, none of the branch currents; the
+    three readers of it (.nodeset lines, one node, the settled-state check) agree with it."""
+    nodes = [f"xpll.n{i}" for i in range(120)]
+    log = ["Circuit: test", "", "Initial Transient Solution", "--------------------------", "",
+           "Node                                   Voltage", "----                                   -------",
+           "vdd                                        1.2", "c0                                           0"]
+    log += [f"{n}   {0.001 * i:.6g}" for i, n in enumerate(nodes)]
+    log += ["vdd#branch                          -1.6e-11", "vref#branch 3.5e-11", "", "No. of Data Rows : 10"]
+    path = tmp_path / "held.log"
+    path.write_text("\n".join(log) + "\n")
+    table = bench.op_table(path)
+    assert list(table)[:3] == ["vdd", "c0", "xpll.n0"]
+    assert len(table) == 122 and not any("#" in n for n in table)
+    assert bench.op_voltage(path, "xpll.n7") == pytest.approx(0.007)
+    with pytest.raises(RuntimeError):
+        bench.op_voltage(path, "vdd#branch")
+    sets = bench.op_nodesets(path, {"xpll.n0"})
+    assert len(sets) == 120 and sets[0] == ".nodeset v(vdd)=1.2" and ".nodeset v(xpll.n0)=0" not in sets
+    state = {n: 0.0 for n in nodes}
+    bench.state_check(path, "Vdd vdd 0 1.2\nVc0 c0 0 0\n", state)
+    with pytest.raises(RuntimeError):
+        bench.state_check(path, "Vdd vdd 0 1.2\nVc0 c0 0 0\n", {n: 0.0 for n in nodes[1:]})
+    (tmp_path / "none.log").write_text("Circuit: test\n")
+    with pytest.raises(RuntimeError):
+        bench.op_table(tmp_path / "none.log")
