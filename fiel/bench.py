@@ -86,8 +86,11 @@ F_END_HZ = {0: (430e6, 640e6), 15: (270e6, 440e6)}   # bands 0 and 15 at fine 16
                             # bench: 548.5 and 364.3 MHz at tt; f_max 481.7-592.0 MHz at fine 0 and f_min
                             # 299.6-380.9 at fine 32 over the corners): their runs' step and stop time, and their
                             # readings checked against them
-BAND_SPREAD = 0.06          # a band's code predicted from bands 0 and 15 (period linear in the band, the fine range
-                            # +-3.8 % about fine 16): its run's bounds, and its reading checked against them
+BAND_SPREAD = 0.08          # a band's code predicted from bands 0 and 15 (period linear in the band, the fine range
+                            # FINE_HALF_RANGE about fine 16): its run's bounds, and its reading checked against them
+                            # (0.06 with a half range of 3.8 % missed band 4, fine 0 at ff_cold by 2.7 %, its end
+                            # bands read from a failed operating point, the CI run of commit aed9765)
+FINE_HALF_RANGE = 0.045     # fine 0 and 32 about fine 16: 16 units of u0, 0.265 % at ff_cold (dco bench) = 4.2 %
 FINE_SPREAD = 0.01          # the refined pair's codes about the fit's value (their reading must agree within 0.1 %)
 
 # Settling run (phase domain)
@@ -335,8 +338,15 @@ def byp_drive_lines(t_off_s):
     state, whose byp the state gives low)."""
     src = ("Vbypi bypi 0 {vdd}" if t_off_s <= 0 else
            f"Vbypi bypi 0 pwl(0 0 {t_off_s:.6g} 0 {t_off_s + 40e-12:.6g} {{vdd}})")
-    return ["* byp (the DCO's head-gate bypass) through a kit inverter, as the sequencer drives it", src,
-            "Xbyp byp bypi vdd 0 sg13g2_inv_1"]
+    lines = ["* byp (the DCO's head-gate bypass) through a kit inverter, as the sequencer drives it", src,
+             "Xbyp byp bypi vdd 0 sg13g2_inv_1"]
+    if t_off_s > 0:
+        # byp held at its level through the operating point, as the kick is: with the kit inverter alone on it,
+        # source stepping failed and the operating point took its transient form with either kick (tt, band 0,
+        # fine 16, T/50, the CI run of commit aed9765: the ring then read 43 periods of the 46 the run needed),
+        # while with byp held it completed (ib_dco 0.5495 V, hg within 1 uV of it, by hand on that deck)
+        lines.append(".ic v(byp)={vdd}")
+    return lines
 
 
 def circuit_lines(ctx, held=None):
@@ -474,9 +484,9 @@ def held_run_hz(ctx, band, units, steps, f_bounds_hz):
 
 def band_bounds_hz(f_end, band, units):
     """A code's frequency bounds predicted from bands 0 and 15 at fine 16: the period linear in the band, the fine
-    range +-3.8 % about fine 16, and BAND_SPREAD either side."""
+    range FINE_HALF_RANGE about fine 16, and BAND_SPREAD either side."""
     t0, t15 = 1 / f_end[0], 1 / f_end[1]
-    f_hz = (1 + 0.038 * (16 - units) / 16) / (t0 + (t15 - t0) * band / 15)
+    f_hz = (1 + FINE_HALF_RANGE * (16 - units) / 16) / (t0 + (t15 - t0) * band / 15)
     return f_hz * (1 - BAND_SPREAD), f_hz * (1 + BAND_SPREAD)
 
 
@@ -515,7 +525,10 @@ def fit_band(ctx, vvp):
     t0, t15 = 1 / f_end[0], 1 / f_end[1]
     band = int(np.clip(round((target_s - t0) / (t15 - t0) * 15), 0, 15))
     for _ in range(3):
-        points = [(band, n) for n in (0, 16, 32) if (band, n) not in table]
+        # fine 16 from the ten cycles' settled run even where an end band's held run measured it (band 0 or 15:
+        # at ss_hot, band 0, the CI run of commit aed9765 had no settled state for the transistor runs)
+        points = [(band, n) for n in (0, 16, 32)
+                  if (band, n) not in table or (n == 16 and band not in ctx.get("ten_states", {}))]
         table |= dict(zip(points, in_parallel(lambda p: band_point(ctx, vvp, f_end, *p), points)))
         if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
             # a start that went wrong (the operating point's transient form left BIAS and the ring far from their

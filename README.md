@@ -3,8 +3,8 @@
 FIEL is clocking IP for the digital core of a system on chip: an integer-N bang-bang digital PLL that multiplies a
 26 MHz crystal reference to 416-468 MHz (N = 16, 17, 18) on IHP SG13G2 1.2 V CMOS. Its oscillator is a four-stage
 pseudo-differential ring DCO on a 1.0 V rail, tuned by a 4-bit coarse bank of MIM capacitors and a 32-unit fine bank
-of MOS-gate capacitors, starved through a head whose gate is low-passed at about 5 kHz (a one-shot bypasses the
-filter at start-up); the fine code's six fractional bits are dithered onto one more unit by a first-order
+of MOS-gate capacitors, starved through a head whose gate is low-passed at about 4-5 kHz (the sequencer's byp
+bypasses the filter from enable through the start-up wait, and again as soon as enable falls); the fine code's six fractional bits are dithered onto one more unit by a first-order
 accumulator randomised by a PRNG (two Galois LFSRs, a balanced +1/-1 sequence of length 126), clocked at 52 MHz
 from the divider's third cell. Every other block is plain: a sense-amplifier bang-bang detector, a TSPC 2/3
 divider chain, a constant-gm bias and an inverter output buffer.
@@ -109,6 +109,16 @@ near-integer jitter. The logic bench (`python -m fiel.bench logic`) runs cocotb 
 cases (cold starts at N = 16-18 on each corner's table, targets outside every band and on every band edge, a drift
 out of a band and back, 2-12 % frequency errors with a slipping detector, the RTL's and the model's lock flags,
 the PRNG's spectrum at small fractions, R2, reset with no unknown output), about 6 minutes, `failures = N`.
+
+Every bench reads the DCO as the chip runs it (design review R26, P5): byp high through the ring's start (300 ns)
+and low before any counted window. The dco bench runs its whole table in one transient after one bypassed start (the
+codes in segments, each read after two periods) and prints the head-gate filter's settled offset (an operating point
+with byp low: the head's gate against the diode's, filter_offset_mv, and across RF, rf_offset_mv) with band 0, fine
+0 read with the bypass ended and settled against held on; the model bench starts two runs with the bypass held
+through the ring's start and every other DCO run from one's last point with byp low, and carries the filter's
+settled offset at the locked code as a static shift of its table (offset_shift_ppm). The filter (spice/fiel_dco.spice)
+has no leaking capacitor (thick-oxide PMOS gate under cap_cmim) and gives the diode's gate the same gate-current
+offset as the head's (RD, a replica of the head's gate, CB), so the mirror keeps its ratio once the bypass has ended.
 
 Tracking gains (design review R8, rtl/fiel_pkg.sv): beta = 4/64 fine unit a decision, alpha = 1/256; acquisition
 beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pulls the phase in (R22).
