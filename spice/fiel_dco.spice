@@ -88,6 +88,11 @@ XCBH ibias dg ibias ibias sg13_hv_pmos w=40u l=20u m=4
 XCBM dg ibias cap_cmim w=40u l=20u m=4
 * Area of the filter: CF 12,000 um^2, CB 3,200 um^2 (each MOS gate under its cmim), XMR 960 um^2 of gate, RF and
 * RD 675 um^2 of rhigh body: about 17,000 um^2 (the thin-oxide design: 3840 um^2 of CF and 135 um^2 of RF).
+* Re-measured on this circuit (dco bench, CI run of commit 4037116; tt / ss_hot / ff_cold / slow-cold / fast-hot):
+* hg - dg settled 0.001 / 0.014 / -0.042 / 0.007 / -0.002 mV, hg - ibias 0.43 / 0.21 / 0.65 / 0.21 / 0.96 mV (over the
+* architecture's 0.2 mV across RF: signoff/pending repair/R26); band 0, fine 0 with the bypass ended and settled
+* against held on -0.048 / -0.068 / +0.033 / -0.057 / -0.091 % (the thin-oxide CF: -2.63 % at tt). Model bench, same
+* run: the filter's corner 4.75 / 4.21 / 5.45 kHz, the starve path's share of the jitter 2.4 / 1.9 / 3.2 ps.
 * --- bypass (R26, R27, P4): byp (VDD levels, from the sequencer fiel_seq) joins ibias to hg and to dg through
 * transmission gates while it is high: from enable through the ring's start and the start-up wait, and again as
 * soon as en falls, so that the head's gate follows the diode (some 40 ns with CF) instead of RF CF's time

@@ -35,68 +35,65 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of the commit named in "Simulation time" below; "bench" means `signoff sim signoff/fiel.toml BENCH --corner
-C` (with the crossing's `--at`) at this issue's circuit. Every block is a first-cut schematic with estimated wire
-loads, not yet drawn. The CI run of commit 6f5641f (`make test` in `bash .ci/run` on a clean clone, its spec
-check 68 minutes) measured every row at every corner; its verdict was SIGNOFF FAIL because six rows of
-signoff/pending had nothing failing under them (spur and the loop's rows, met there), and the run was stopped in its
-faults check to run again. The CI run of commit e0c95ac, which removes those rows, gave spec OPEN (18 of 24 items,
-61 minutes) and goals OPEN, every miss on signoff/pending; its faults check had not ended when this was written, so
-its verdict line is not given here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
+8 cores) of commit 4037116 (issue E: the DCO's head-gate filter and its byp port, every bench reading the DCO as the
+chip runs it, the ten transistor cycles judged by the lock definition); "bench" means `signoff sim signoff/fiel.toml
+BENCH --corner C` (with the crossing's `--at`). Every block is a first-cut schematic with estimated wire loads, not
+yet drawn. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
-| range_high: f_max >= 468 MHz | 537.06 | 481.65 | 592.03 | dco bench on this circuit (by hand) | met |
-| range_low: f_min <= 416 MHz | 336.89 | 299.62 | 380.89 | dco bench, as above | met |
-| band_overlap >= 0.25 fine range | 0.528 | 0.388 | 0.658 | dco bench, as above | met |
-| crossings: slow-cold (ss, -40 C, 1.14 V) / fast-hot (ff, 125 C, 1.14 V) | | f_max 501.42, f_min 298.84, overlap 0.313 (this circuit) | f_max 577.88, f_min 388.50, overlap 0.641 (this circuit) | dco bench (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
-| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 (mean 2.20) | | | pfd bench, seeds 1-30, in the CI run of 50a0249 (stopped before its end; the pfd bench complete) | met |
-| lock_tt, lock: lock spread <= 100 ps | 29.16 | 35.84 | 25.53 | loop bench, settling run, CI run of 6f5641f; its ten transistor cycles with 0 count and 0 sign errors at each corner (8 decisions judged each), but not started in lock (e grows 250-330 ps a cycle: signoff/pending `bench/held_start`) | met |
-| static_phase_error -80..80 ps | 2.12 | 1.17 | 1.17 | loop bench, settling run (detector on transistors), CI run of 6f5641f | met |
-| recovery_agreement <= 20 % | 6.43 | 0.014 | 23.60 | loop bench: the settling run's recovery (7.76 / 8.99 / 7.99 us) against the model's on the same fit (8.26 / 8.99 / 6.11 us), CI run of 6f5641f; at ff_cold the two trajectories agree within about 50 ps a cycle, but one undershoot leaves the 100 ps band and the other does not (docs/failures.md) | unmet at ff_cold (signoff/pending) |
-| power <= 70 mW (tt; stretch 40) | 1.729 | (1.563) | (1.923) | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI run of 6f5641f | met |
-| jitter <= 15 ps rms (stretch 12) | 17.38 | 16.10 | 18.40 | model bench, CI run of 6f5641f (the same by hand); shares dither 13.8 / 12.8 / 15.1, DCO 10.4 / 10.4 / 10.2, bias 3.4 / 3.0 / 4.0 ps; the CI run of 197ea47 read 17.24 / 34.13 / 17.84, its ss_hot an artefact of BIAS held at the wrong diode voltage (docs/failures.md); 1308 / 1328 / 1058 before the head-gate filter | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending) |
-| spur <= -35 dBc | -42.19 | -40.63 | -41.06 | model bench, CI run of 6f5641f; -34.44 at ss_hot in the CI run of 197ea47 (the same artefact) | met |
-| lock_time <= 40 us | 33.90 | 36.83 | 34.06 | model bench, CI run of 6f5641f; the check after the flag 71.7 / 65.6 / 92.5 ps and 33 / 41 / 54 ppm (limits 100 ps, 100 ppm), worst of 16 starting phases | met |
-| bandwidth <= 2.6 MHz | 1.928 | 1.802 | 1.704 | model bench, CI run of 6f5641f | met |
-| logic_tests = 0 failures | 0 of 29 cases | | | logic bench (`signoff sim signoff/fiel.toml logic`, build/h/rtl2-2) | met |
+| range_high: f_max >= 468 MHz | 536.88 | 485.83 | 591.88 | dco bench, CI | met |
+| range_low: f_min <= 416 MHz | 337.37 | 303.23 | 381.33 | dco bench, CI | met |
+| band_overlap >= 0.25 fine range | 0.529 | 0.386 | 0.659 | dco bench, CI | met |
+| crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.42, f_min 299.76, overlap 0.313 | f_max 577.52, f_min 388.95, overlap 0.642 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 | | | pfd bench, seeds 1-30, CI | met |
+| lock_tt, lock: lock spread <= 100 ps | 29.74 | 19.51 | no value | loop bench, settling run, CI; the ten transistor cycles locked by the definition at tt and ss_hot (every \|e\| <= 100 ps from a start within 30 ps: e 21.1 .. -18.9 and -29.1 .. -9.0 ps, no count or sign error); at ff_cold the bench stopped before its figures (a table run from a failed start, signoff/pending `bench/held_start`) | met at tt and ss_hot; pending at ff_cold |
+| static_phase_error -80..80 ps | 4.96 | 3.12 | no value | loop bench, settling run (detector on transistors), CI | met at tt and ss_hot; pending at ff_cold |
+| recovery_agreement <= 20 % | 0.92 | 4.45 | no value | loop bench: the settling run's recovery (8.26 / 9.53 us) against the model's on the same fit (8.34 / 9.11 us), CI; 23.60 % at ff_cold in the CI run of 6f5641f | pending (ff_cold; issue F, R29) |
+| power <= 70 mW (tt; stretch 40) | 1.739 | (1.566) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI | met |
+| jitter <= 15 ps rms (stretch 12) | 17.49 | 15.70 | 17.17 | model bench, CI; shares dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps (worst of the 64 fractions, at 40/64, 36/64, 36/64); 17.38 / 16.10 / 18.40 on the thin-oxide filter (CI run of 6f5641f) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
+| spur <= -35 dBc | -41.90 | -41.90 | -40.33 | model bench, CI | met |
+| lock_time <= 40 us | 34.02 | 34.52 | 33.83 | model bench, CI | met |
+| bandwidth <= 2.6 MHz | 1.927 | 1.804 | 2.074 | model bench, CI (at the locked word; the largest over the 64 fractions is issue F, R32) | met |
+| logic_tests = 0 failures | 0 | | | logic bench, CI (byp's sequence in tests/rtl/tb_ctrl.sv, pytest) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
-Block figures (no row of their own), from this issue's runs:
+Block figures (no row of their own):
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.598 | 1.610 | 1.558 | dco bench; fast-hot 1.490 (unmet, R21), slow-cold 1.684 |
-| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.222 / 1.148 | 0.182 / 0.859 | 0.266 / 1.508 | dco bench |
-| DCO power, band 0 fine 16 (mW) | 0.805 | 0.727 | 0.894 | dco bench |
-| VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.069 / +0.069 / +0.068 (band 8) | +0.083 / +0.090 / +0.086 | +0.060 / +0.068 / +0.074 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split (band of 468 MHz) |
-| drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 | 98 | 235 | dco_supply bench (tt); ss_hot, ff_cold: the dco bench before the split |
-| ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench |
-| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the head-gate filter (corner, kHz) | -99.25 / -100.71 / -114.1 (5.28) | -99.37 / -100.36 / -116.3 (5.47) | -99.95 / -101.93 / -113.2 (5.61) | model bench by hand on this circuit; before the filter -91.7 / -93.0 / -91.7 with BIAS's flicker another 11 dB over it |
-| kib (MHz/uA) at the locked code | 5.93 | 4.82 | 6.19 | model bench by hand on this circuit |
-| PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` |
-| divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench |
-| buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO) |
+| head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; architecture 0.2) / across RF, hg - ibias (mV) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963; across RF the 0.2 mV is not met (signoff/pending `repair/R26`) |
+| band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (by hand) |
+| R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.591 | 1.602 | 1.552 | dco bench, CI; fast-hot 1.485 (unmet, R21), slow-cold 1.676 |
+| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.857 | 0.265 / 1.500 | dco bench, CI |
+| DCO power, band 0 fine 16 (mW) | 0.805 | 0.728 | 0.894 | dco bench, CI |
+| VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | dco_supply bench at tt by hand on this circuit (no row uses it, so `signoff run` does not run it) |
+| drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | dco_supply bench at tt by hand on this circuit |
+| ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench (BIAS unchanged since issue B) |
+| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the filter (corner, kHz) | -99.31 / -101.00 / -104.2 (4.75) | -99.68 / -101.00 / -105.5 (4.21) | -99.59 / -101.37 / -104.3 (5.45) | model bench, CI |
+| kib (MHz/uA) at the locked code / the filter's offset there (mV) and the static shift the model takes (ppm) | 6.51 / -0.003, +29 | 5.30 / 0.014, -89 | 6.62 / -0.052, +604 | model bench, CI |
+| PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` (detector unchanged since issue B) |
+| divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench (unchanged since issue B) |
+| buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO; run in issue B, byp held high there) |
 
 The crossings of the block benches (issue B, part 8) are in docs/review.md.
 
 The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
-corner: held-code runs of the whole transistor circuit pick the band and fit the band's period against the fine code
-(T/50, every held run counting ring periods 34-50); the detector's zero is measured and the model's recovery after
-1 ns on that fit sets the settling run's length after the step (R20). Then, side by side: the settling run takes the
-fit as a phase-domain DCO and divider (spice/behav/fiel_dco_div_phase.spice), the detector on transistors and the
-logic in d_cosim (sign and fb sampled on clk_acc's falling edge, R13), from e0 = 300 ps through 64 held cycles and a
-1 ns step; and on transistors two held runs at T/200 refine the word between the integer codes either side of the
-fitted word, and ten reference cycles run with every block on transistors from that word and from the lower held
-run's operating point, the code lines through kit inverters (R16): every feedback period must count 18 ck_div
-periods and every decision on |e| > 5 ps must move the word the way that reduces |e|; the settling run's held word
-must lie between the refined pair's codes. The loop's figures are printed only when both runs hold. In the CI run
-of commit 6f5641f (tt / ss_hot / ff_cold): lock spread 29.16 / 35.84 / 25.53 ps, spe 2.12 / 1.17 / 1.17 ps,
-recovery 7.76 / 8.99 / 7.99 us against the model's 8.26 / 8.99 / 6.11 us; the ten cycles with no count or sign error
-(8 decisions judged each), power 1.729 mW at tt. The ten cycles do not start in lock: the ring's start-up slows the
-DCO by some 1.7 % over 300 ns (the head's gate and the diode, kicked as the ring's rail falls, settle through the
-start-up bypass and the gate's filter capacitor), after the refined pair has read it, and e grows 250-330 ps a cycle
-over the ten cycles, every decision of the right sign (signoff/pending `bench/held_start`).
+corner. Its table runs of the whole transistor circuit are settled runs: byp (through a kit inverter) high through a
+300 ns start, low 10 ns before 16 counted periods, each bounded by its band's predicted frequency and read at T/50
+taken to its step-free value; bands 0 and 15 give the band, its fine 0, 16 and 32 the fit, and fine 16 is the ten
+cycles' own circuit (the logic held at the preset), whose last point (every node, ngspice's wrnodev) starts the
+transistor runs. Then, side by side: the settling run (the fit as a phase-domain DCO and divider, the detector on
+transistors, the logic in d_cosim) from e0 = 300 ps through 64 held cycles and a 1 ns step, and on transistors,
+from the settled state with byp low, two held runs at T/200 refine the word between the integer codes either side
+of the fitted word (each within 0.1 % of the fit, the word between its two codes), then ten reference cycles with
+every block on transistors and the logic in d_cosim, judged by the lock definition (every |e| <= 100 ps from a start
+within 30 ps; tests/test_ten_cycles.py rejects the three unlocked series of the CI run of cb52db5) besides the count
+and sign checks. The loop's figures are printed only when both runs hold. In the CI run of commit 4037116: the ten
+cycles locked at tt (e 21.1, 17.8, 14.8, 12.4, 10.0, 7.8, 7.5, 14.3, -15.8, -17.6, -18.9 ps) and ss_hot (-29.1 ..
+-9.0 ps); lock spread 29.74 / 19.51 ps, spe 4.96 / 3.12 ps, recovery 8.26 / 9.53 us against the model's 8.34 / 9.11
+us, power 1.739 mW at tt. At ff_cold it stopped before its figures: one table run started from its operating point's
+transient form, so the refined pair lay 0.28 % from the fit (docs/failures.md, signoff/pending `bench/held_start`).
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
@@ -134,12 +131,16 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time: in the CI run of commit 6f5641f the spec check took 68 minutes (4079 s): the loop bench 62-68
-minutes a corner (its held runs at T/50 some 20 minutes under the run's load, the ten transistor cycles about 35),
-the model bench 15 minutes a corner (7.4-8.2 by hand), against the 75 minutes the design review allows the whole
-`signoff run` with its faults (pending `repair/R24`); the CI run of 197ea47 had timed out in the loop bench at 75
-minutes, its two runs one after the other. The dco bench takes about 8-12 minutes a corner with its crossings by
-hand.
+Simulation time, from the logs of the CI run of commit 4037116 (clean clone, 8 cores, started 21:45): the whole
+`bash .ci/run` CI_TOTAL minutes, against the 70 that design review R35 asks (pending `repair/R35`): pytest 3.7
+minutes (130 tests), the spec check 57.1 (3426 s), the faults CI_FAULTS. The loop bench sets the spec check (wall
+minutes from its own log, three corners at once): settled table runs 15.9 / 13.3 / 32.3 at tt / ss_hot / ff_cold,
+the refined pair 2.5 / 1.8 / 3.1, the ten transistor cycles 38.6 / 37.2 at tt / ss_hot (not reached at ff_cold), the
+settling run 29.8 / 30.9 / 14.6 beside them. The model bench 10.6 / 10.1 / 10.9 minutes of measurement (20.8 / 19.8
+/ 21.4 CPU-minutes of ngspice) and 11.8 / 11.3 / 12.0 with the model; the dco bench some 14-17 minutes of wall time a
+run over the three corners and two crossings at once (the deck prints no CPU time; its log files' times); the pfd
+bench's 30 samples about 15 minutes on the cores the loop bench left. Faults: the dco bench again at every corner
+(coarse_unit_doubled), the logic bench twice (5 minutes each).
 
 ## Set-up and use
 

@@ -112,6 +112,27 @@ whose operating point needs the transient form runs again with the kick reversed
 converges there (484.4, 466.9, 450.5 MHz), and a band whose frequency does not fall with the fine code runs again
 the same way. Open: bench/held_start in signoff/pending.
 
+**The loop bench's held runs took the operating point's transient form with the kit inverter on byp** (issue E, the
+CI run of commit aed9765: tt, band 0, fine 16 read 43 ring periods of the 46 its run needed; ff_cold read 520.5 MHz
+at band 0, fine 16 and a diode at 0.787 V, where 567 MHz and 0.619 V are its state). Cause: with byp driven through
+a kit inverter (R16) gmin and source stepping failed with either kick, while the same deck with byp from an ideal
+source, or the circuit of commit cb52db5, completed source stepping (by hand on that deck at tt and ff_cold). Fix:
+byp held at its level through the operating point (.ic), as the kick is; the next CI run's ops converged at tt and
+ss_hot, and at ff_cold with the kick reversed.
+
+**At ss_hot the loop bench had no settled state for its transistor runs** (KeyError, the same CI run). Cause: the band
+chosen was band 0, whose fine 16 the end band's held run had measured, so the ten cycles' settled run was never
+made. Fix: the chosen band's fine 16 always comes from the ten cycles' settled run.
+
+**At ff_cold a table run read from a failed start, so the fit missed the refined pair by 0.28 %** (the CI run of commit
+4037116: band 7, fine 32 read 421.4 MHz with the bypass on at 411.1 and hg 5.7 mV above the other runs', where about
+452 MHz is the band's; the fit's kfine 2.11 MHz a unit against about 1.2; fine 17 at T/200 read 467.31 MHz against
+the fit's 466.00). Cause: at ff_cold the operating point of the band's fine 0 and 32 runs failed with the corner's
+kick and the retry with the kick reversed is not itself checked, so one run started from the transient form; the
+0.1 % check on the refined pair then stopped the transistor runs, as it should. Open (signoff/pending
+`bench/held_start`): next, the band's fine 0 and 32 read from the ten cycles' settled state (a code change with byp
+low, no operating point), as the refined pair already is.
+
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
 **Start-up stuck, core at 1.2 uA (tt).** Cause: a cascode-bias device's drain went to a dead node, so the PMOS
