@@ -38,7 +38,10 @@ Figures from the runs named beside them. CI means `make test` inside `bash .ci/r
 8 cores) of commit 4037116 (issue E: the DCO's head-gate filter and its byp port, every bench reading the DCO as the
 chip runs it, the ten transistor cycles judged by the lock definition); "bench" means `signoff sim signoff/fiel.toml
 BENCH --corner C` (with the crossing's `--at`). Every block is a first-cut schematic with estimated wire loads, not
-yet drawn. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
+yet drawn. That run ended SIGNOFF FAIL: its spec check left lock, static_phase_error and the goal
+phase_error_total_ps without a value at ff_cold and they were not yet on signoff/pending; the commit after it
+puts them there with that reason (docs and pending only), and has had no CI run of its own here. What is not met
+stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
@@ -132,8 +135,8 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 5 | COUNT ro | [11:0] the last count |
 
 Simulation time, from the logs of the CI run of commit 4037116 (clean clone, 8 cores, started 21:45): the whole
-`bash .ci/run` CI_TOTAL minutes, against the 70 that design review R35 asks (pending `repair/R35`): pytest 3.7
-minutes (130 tests), the spec check 57.1 (3426 s), the faults CI_FAULTS. The loop bench sets the spec check (wall
+`bash .ci/run` 86.7 minutes, against the 70 that design review R35 asks (pending `repair/R35`): pytest 3.7
+minutes (130 tests), the spec check 57.1 (3426 s), the faults 25.8 (1545 s, three of three caught). The loop bench sets the spec check (wall
 minutes from its own log, three corners at once): settled table runs 15.9 / 13.3 / 32.3 at tt / ss_hot / ff_cold,
 the refined pair 2.5 / 1.8 / 3.1, the ten transistor cycles 38.6 / 37.2 at tt / ss_hot (not reached at ff_cold), the
 settling run 29.8 / 30.9 / 14.6 beside them. The model bench 10.6 / 10.1 / 10.9 minutes of measurement (20.8 / 19.8
