@@ -66,12 +66,12 @@ Block figures (no row of their own):
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; architecture 0.2) / across RF, hg - ibias (mV) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963; across RF the 0.2 mV is not met (signoff/pending `repair/R26`) |
-| band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (by hand) |
+| band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (`signoff sim signoff/fiel.toml dco --corner tt` on commit 6c96c06 with this deck, by hand) |
 | R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.591 | 1.602 | 1.552 | dco bench, CI; fast-hot 1.485 (unmet, R21), slow-cold 1.676 |
 | fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.857 | 0.265 / 1.500 | dco bench, CI |
 | DCO power, band 0 fine 16 (mW) | 0.805 | 0.728 | 0.894 | dco bench, CI |
-| VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | dco_supply bench at tt by hand on this circuit (no row uses it, so `signoff run` does not run it) |
-| drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | dco_supply bench at tt by hand on this circuit |
+| VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit (no row uses it, so `signoff run` does not run it) |
+| drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit |
 | ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench (BIAS unchanged since issue B) |
 | DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the filter (corner, kHz) | -99.31 / -101.00 / -104.2 (4.75) | -99.68 / -101.00 / -105.5 (4.21) | -99.59 / -101.37 / -104.3 (5.45) | model bench, CI |
 | kib (MHz/uA) at the locked code / the filter's offset there (mV) and the static shift the model takes (ppm) | 6.51 / -0.003, +29 | 5.30 / 0.014, -89 | 6.62 / -0.052, +604 | model bench, CI |

@@ -112,6 +112,38 @@ whose operating point needs the transient form runs again with the kick reversed
 converges there (484.4, 466.9, 450.5 MHz), and a band whose frequency does not fall with the fine code runs again
 the same way. Open: bench/held_start in signoff/pending.
 
+**Ten transistor cycles not locked on the thin-oxide filter** (issue E, `python3 -m fiel.bench loop --corner tt` by hand
+on commit 6c96c06 with the settled start): e 14.0 -> 133.4 ps over the ten cycles. Cause: once byp fell the head's gate
+crept 0.098 mV/us (R26), slowing the ring 0.9 ppm/ns, faster than the tracking integral follows. Fix: the new
+head-gate filter; on it the ten cycles locked at tt and ss_hot (CI run of commit 4037116).
+
+**A uic start from a saved state put the head's gate at 1 mV instead of 547 mV** (the DCO alone, tt, by hand). Cause:
+with uic the PSP devices' gate charges start at zero. Fix: the saved state as .ic without uic, so the operating
+point holds every node.
+
+**The first settled loop run failed late** (4 periods after the bypass where 8 were needed, reported only after the
+24-minute settling run). Cause: a fixed 320 ns stop time, and the bench waited for the settling run before it
+exited. Fix: the stop time from the band's bounds plus 16 periods, and a failure printed at once.
+
+**The ten cycles' settled run took 14.7 minutes for 320 ns.** Cause: ngspice cuts trtol to 1 wherever an XSPICE device
+is (about 2.3 times slower per ns). Fix: in that run the logic, held in reset, is replaced by its outputs as sources;
+the analog nodes are the same.
+
+**The refined pair read 0.118 % above the T/53 fit** (tt, band 3, fine 19, by hand). Cause: trap's frequency error at
+T/53 against T/200 (0.107 % predicted). Fix: the table's readings taken to their step-free value before the fit.
+
+**Every code line low for about 4 ns at the start of a ten-cycle run.** Cause: d_cosim shows nothing until its first
+input event. Fix: the drivers take the logic's outputs from 6 ns on (LOGIC_SHOWN_S).
+
+**The dco bench's settled bypass-off frequency read 0.41 % low** (tt, on the new filter). Cause: ib_dco held at its
+byp-high running mean through the operating point, while with byp low its mean sits 0.28 mV lower (the diode's gate
+carries the offset by design), so the head's gate was held off its settled state. Fix: a first settled run's ib_dco
+mean becomes the second's hold (-0.048 % at tt in the CI run of commit 4037116).
+
+**The restructured dco bench's first operating point failed at slow-cold** (gmin and source stepping, then 13.6
+CPU-minutes in the transient operating point). Cause: BIAS's starting guesses at 0 V, its zero-current state. Fix:
+tt's BIAS values as the deck's default guesses.
+
 **The loop bench's held runs took the operating point's transient form with the kit inverter on byp** (issue E, the
 CI run of commit aed9765: tt, band 0, fine 16 read 43 ring periods of the 46 its run needed; ff_cold read 520.5 MHz
 at band 0, fine 16 and a diode at 0.787 V, where 567 MHz and 0.619 V are its state). Cause: with byp driven through
