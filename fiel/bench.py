@@ -6,18 +6,20 @@ logic: cocotb around the model, no corner (fiel/logic_bench.py).
 loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19, R28, R35):
   0. measurements: the whole transistor circuit with the codes held by sources, at T/50, each run settled as the
      chip runs the DCO (byp high through the ring's start, low before the counted window; R26, P5) and bounded by
-     its expected frequency: bands 0 and 15 at fine 16, then the band whose fine range holds N fref nearest its
-     centre at fine 0, 16 and 32 (the fit of the phase-domain DCO); the detector's zero (fiel/model/measure.py);
+     its expected frequency: bands 0 and 15 at fine 16 from their own start, then, from band 0's last point, the
+     band whose fine range holds N fref nearest its centre at fine 16 (the ten cycles' circuit, its last point
+     saved) and from that point at fine 0 and 32 (the fit of the phase-domain DCO); the detector's zero
+     (fiel/model/measure.py);
      the model's recovery after 1 ns on that fit and zero (fiel/model/loop.py), which sets the settling run's
      length after the step (R20);
   1. settling run: that fitted DCO and the divider in the phase domain (spice/behav/fiel_dco_div_phase.spice), the
      detector on transistors, the logic in d_cosim, from the fitted word with e0 = 300 ps; 64 cycles held, then a
      1 ns step of the reference edges -> lock_spread_ps, spe_ps, recovery_us, and recovery_error_pct against the
      model's;
-  2. ten reference cycles on transistors alone (every block, the logic in d_cosim): one settled run of their own
-     circuit at the fitted word (byp high for 300 ns, then low; its last point, every node, saved); from that state
-     (.ic on every node, byp low from the first step) two held runs at T/200 at the integer codes either side of
-     the fitted word, each within 0.1 % of the fit, refine the word, which must lie between the two codes; from
+  2. ten reference cycles on transistors alone (every block, the logic in d_cosim): from the settled state of
+     their own circuit in the band (.ic on every node, byp low from the first step) two held runs at T/200 at the
+     integer codes either side of the fitted word, each within 0.1 % of the fit, refine the word, which must lie
+     between the two codes; from
      the same state the ten cycles at T/200: every feedback period must count N ck_div periods, every decision
      with |e| > 5 ps must move the word the way that reduces |e|, and the cycles must be locked by the
      definition (every |e| <= 100 ps from a start within 30 ps, R28) -> count_errors, sign_errors, power_mw. The
@@ -34,6 +36,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -64,9 +67,10 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # never holds (settled by byp alone, band 0 fine 16 at tt read 526.6 MHz at 10 ns, 522.1 at 100, 519.8 at 200,
 # 518.9 at 290 ns). So every table run is a settled run: its own start with byp high for BYP_ON_S, byp low,
 # BYP_QUIET_S for the switch's charge and the rail, then HELD_COUNT periods counted; its last point (every node) is
-# saved (ngspice's wrnodev). The band's fine 16 is the settled run of the ten cycles' own circuit, and the refined
-# pair and the ten cycles start from its last point (.ic on every node, byp low from the first step). byp's fall
-# moved the ring by -0.015 to -0.03 % (40 ns before it against the counted window, five runs at tt).
+# saved (ngspice's wrnodev). Only the two end bands pay that start: the chosen band's fine 16 is the settled run of
+# the ten cycles' own circuit from band 0's last point, and its fine 0 and 32, the refined pair and the ten cycles
+# start from that run's last point (.ic on every node, byp low from the first step). byp's fall moved the ring by
+# -0.015 to -0.03 % (40 ns before it against the counted window, five runs at tt).
 STEPS_TABLE = 50            # T/50 for the band and the fit (architecture: range and table runs)
 BYP_ON_S = 300e-9           # byp high through the ring's start (R26, P5: at least 300 ns)
 BYP_QUIET_S = 10e-9         # after byp falls, before any counted period
@@ -74,6 +78,8 @@ HELD_COUNT = 16             # periods counted in every held run
 STATE_SKIP = 4              # periods left out of a run from a settled state at another code: from fine 16 to 18
                             # and 19 the first 4 periods read 0.034 and 0.055 % above the next 16, and those 16
                             # within 0.001 % of a run from a state at 18 (tt, band 3, T/200)
+BAND_SKIP = 16              # periods left out of a run from band 0's settled state at another band (the coarse
+                            # switches turning on, their plates pulled from the off state's level)
 STEPS_FINE = 200            # T/200 wherever frequencies are compared at the 100 ppm level (R19)
 FIT_AGREEMENT = 0.001       # a T/200 held run against the T/50 fit (design review R28), each at its own step: the
                             # table's readings are taken to a step-free frequency by trap's error (step_free_hz),
@@ -123,7 +129,11 @@ E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to 
 # transistor cycles, all compared with each other at one setting): reltol 1e-3 with chgtol 1e-15, far below the
 # default 1e-14 C that exceeds every charge in the detector (known-here). Against reltol 1e-4 with chgtol 1e-17,
 # the settling run's e came within 1.2 ps (16 cycles at tt) and a held run's frequency within 30 ppm (band 5,
-# fine 15, tt), at a sixth of the time points. The fit's table runs need 0.05 %: default tolerances.
+# fine 15, tt), at a sixth of the time points. The fit's table runs need 0.05 %: default tolerances. ngspice sets
+# trtol to 1 in a deck with an XSPICE device (the logic's); `set xtrtol=7` (the held runs' trtol) was tried to cut
+# time and left out: the ten cycles took 9 % fewer time points (the T/200 step bounds them) and their e moved by up
+# to 3.3 ps, and the settling run's first 4 us took 39 % less time but its e moved by up to 125 ps (tt, the
+# decks of the CI run of commit 4037116, by hand).
 TOLERANCES = ".option method=trap reltol=1e-3 chgtol=1e-15"
 TABLE_TOLERANCES = ".option method=trap"
 
@@ -164,72 +174,50 @@ def run_deck(text, folder, name):
 # ngspice's last resort for an operating point is a transient of 10 us at 100 ns steps (optran 1 1 1 100n 10u 0):
 # on the whole transistor circuit that runs for hours. Newton, gmin and source stepping stay; the transient form is
 # cut to 100 ps. Where it then fails, or succeeds only in that transient form (a state far from the ring's and
-# BIAS's), run_kicked runs the deck again with the other kick; a held run whose reading still misses the fit
-# (FIT_AGREEMENT) runs again the same way, and the ten cycles' count and sign checks catch the rest.
+# BIAS's), run_kicked takes the other kick (start_probe_ok); every reading is checked against its bounds.
 OPTRAN = "optran 1 1 1 10p 100p 0"
 
 
-def run_kicked(ctx, deck_text, folder, name, transient_op_ok=False):
-    """Run a deck of the whole transistor circuit from the corner's kick; on a failed start, once more reversed.
+def start_probe_ok(deck_text, folder, name):
+    """The deck's start alone: its operating point (the kick and BIAS's nodes held by .ic) and 20 ps of its
+    transient, in seconds where the whole run takes minutes. True if the operating point converged without its
+    transient form."""
+    text = re.sub(r"\.tran\s+(\S+)\s.*", r".tran \1 20p 0 \1", deck_text, count=1)
+    text = re.sub(r"\.control.*?\.endc", "\n".join([".control", OPTRAN, "run", ".endc"]), text, count=1, flags=re.S)
+    try:
+        run_deck(text, folder, name)
+    except RuntimeError:
+        return False
+    return "Transient op started" not in (folder / f"{name}.log").read_text()
+
+
+def run_kicked(ctx, deck_text, folder, name):
+    """Run a deck of the whole transistor circuit from the corner's kick, the one whose start converges.
 
     The ring's kick (outp low, outn high, or reversed) is held during the operating point. At ff_cold, band 5,
     fine 19 (T/200) gmin stepping, source stepping and the transient operating point all failed with outp low;
-    with the kick reversed, as valid a start, source stepping converged. A run whose operating point failed, whose
-    transient aborted, or whose operating point reached only its transient form is run again with the other kick,
-    and the corner keeps that kick for its later runs (ctx["start"]), so that the ten transistor cycles at ff_cold
-    start from the kick that converged in the held runs before them. deck_text(ctx) makes the deck.
-    transient_op_ok: a run whose operating point reached only its transient form is kept (the ten cycles' settled
-    run, whose 300 ns with byp high settle the ring and BIAS, and whose reading is checked against its bounds and
-    the band's other codes: at ff_cold the ten cycles' operating point took its transient form with either kick,
-    and the run with the kick reversed doubled the bench's longest run for nothing). Runs from a settled state
-    (run_from_state) take no kick: their operating point holds every node.
+    with the kick reversed, as valid a start, source stepping converged; and an operating point reached only in its
+    transient form (OPTRAN) starts BIAS and the ring far from their state (ff_cold, band 7 read 594.9 MHz at fine
+    32, swinging 271-665 MHz over its periods). So the deck's start is first probed alone (start_probe_ok) with the
+    corner's kick, then with the other; the run goes with the first that converged, and the corner keeps that kick
+    for its later runs (ctx["start"]). With neither, the run fails. Before the probe, a failed start cost a whole run
+    and its repeat (ff_cold, both end bands: 32.3 minutes of table runs, the CI run of commit 4037116).
+    deck_text(ctx) makes the deck. Runs from a settled state (run_from_state) take no kick: their operating point
+    holds every node.
     """
     start = ctx.get("start", {"kick": 1})      # the model bench's runs keep no kick between runs
-    kick = start["kick"]
-    try:
-        run_deck(deck_text(dict(ctx, kick=kick)), folder, name)
-        if transient_op_ok or "Transient op started" not in (folder / f"{name}.log").read_text():
-            return folder, kick
-        # the operating point reached only its transient form (OPTRAN), which starts BIAS and the ring far from
-        # their state: at ff_cold band 7 read 594.9 MHz at fine 32 (swinging 271-665 MHz over its periods), while
-        # with the kick reversed source stepping converged (484.4, 466.9, 450.5 MHz at fine 0, 16, 32)
-        reason = "the operating point needed its transient form"
-    except RuntimeError as error:
-        # an operating point that failed, or a transient aborted after the operating point's transient form
-        # (ff_cold, the ten cycles: "Too many iterations without convergence", run aborted)
-        if not any(key in str(error) for key in ("operating point", "op failed", "aborted")):
-            raise
-        reason = f"the run failed ({str(error)[-80:]})"
-    print(f"# {folder.name}: {reason} with the kick outp {'low' if kick > 0 else 'high'}; run again with it "
-          "reversed, and keep that kick at this corner")
-    start["kick"] = -kick
-    return run_deck(deck_text(dict(ctx, kick=-kick)), folder, name), -kick
-
-
-def reverse_kick(ctx, kick):
-    """A run from this kick started wrong: the corner's later runs start from the other one."""
-    ctx["start"]["kick"] = -kick
-
-
-CODE_NODES = {f"c{i}" for i in range(4)} | {f"f{i}" for i in range(32)} | {"dith", "code"}
-
-
-def op_nodesets(log_path, held_nodes):
-    """.nodeset lines from the operating point a held run printed ("Initial Transient Solution"), leaving out the
-    code lines and the nodes that the deck holds by .ic (held_nodes).
-
-    The ten cycles' circuit is the held one with the logic's drivers on the code lines: at ff_cold its operating
-    point failed Newton, gmin and source stepping with the drivers in (by hand, band 7, fine 15: the held deck
-    with kit inverters on its code sources alone failed the same way; more source or gmin steps did not help),
-    and the transient form that followed was taken up to 45 times, once a pass of the logic's event loop. From
-    the held run's operating point Newton converged at once (the same deck, 4 s). Its settled run (ten_state)
-    starts from the settled held run of band 0 at fine 16.
-    """
-    out = [f".nodeset v({name})={value:.6g}" for name, value in op_table(log_path).items()
-           if name not in CODE_NODES and name not in held_nodes]
-    if len(out) < 100:
-        raise RuntimeError(f"{log_path}: {len(out)} node voltages read from its operating point")
-    return out
+    for kick in (start["kick"], -start["kick"]):
+        if start_probe_ok(deck_text(dict(ctx, kick=kick)), folder / "probe", name):
+            break
+        print(f"# {folder.name}: the start with the kick outp {'low' if kick > 0 else 'high'} did not converge "
+              "without the operating point's transient form")
+    else:
+        raise RuntimeError(f"{folder}: the start converged with neither kick (operating point, see probe/{name}.log)")
+    start["kick"] = kick
+    run_deck(deck_text(dict(ctx, kick=kick)), folder, name)
+    if "Transient op started" in (folder / f"{name}.log").read_text():
+        raise RuntimeError(f"{folder}: the run's operating point took its transient form where its probe's did not")
+    return folder, kick
 
 
 def op_table(log_path):
@@ -307,21 +295,22 @@ def with_state(deck_text, state):
     return deck_text.replace(STATE_MARK, "* the settled state (every node but the deck's sources)\n" + "\n".join(lines))
 
 
-def state_check(log_path, deck_text, state):
-    """Every node of the run's operating point has a settled voltage or a source of the deck: else raise."""
+def state_check(log_path, deck_text, state, added=()):
+    """Every node of the run's operating point has a settled voltage or a source of the deck: else raise.
+    added: nodes the run's circuit adds to the state's own, named (their voltages from the operating point)."""
     table, held = op_table(log_path), source_nodes(deck_text)
-    missing = [n for n in table if n not in state and n not in held and "#" not in n]
+    missing = [n for n in table if n not in state and n not in held and n not in added and "#" not in n]
     seen = len(table)
     if missing or seen < 100:
         raise RuntimeError(f"{log_path}: {len(missing)} of {seen} nodes not in the settled state "
                            f"({', '.join(missing[:8])}): the state is of another circuit")
 
 
-def run_from_state(ctx, deck_text, folder, name):
-    """Run a deck from the settled state ctx["state"]; its nodes checked against it."""
+def run_from_state(ctx, deck_text, folder, name, added=()):
+    """Run a deck from the settled state ctx["state"]; its nodes checked against it (state_check)."""
     text = with_state(deck_text, ctx["state"])
     run_deck(text, folder, name)
-    state_check(folder / f"{name}.log", text, ctx["state"])
+    state_check(folder / f"{name}.log", text, ctx["state"], added)
     return folder
 
 
@@ -457,7 +446,7 @@ def held_run_hz(ctx, band, units, steps, f_bounds_hz):
         kick = 0
     else:
         _, kick = run_kicked(ctx, deck, folder, "held")
-        ctx.setdefault("held_ops", {})[(band, units, steps)] = (folder / "held.log", kick)
+        ctx.setdefault("held_states", {})[(band, units, steps)] = folder / "state.ic"
     t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
     if "state" in ctx:
@@ -490,16 +479,15 @@ def band_bounds_hz(f_end, band, units):
     return f_hz * (1 - BAND_SPREAD), f_hz * (1 + BAND_SPREAD)
 
 
-def band_point(ctx, vvp, f_end, band, units):
-    """One code of the band's table at T/50, step-free (step_free_hz): fine 16 from the ten cycles' settled run,
-    the others held runs."""
-    bounds = band_bounds_hz(f_end, band, units)
-    if units != 16:
-        f_hz = held_run_hz(ctx, band, units, STEPS_TABLE, bounds)[0]
-    else:
-        f_hz, state = ten_state(ctx, vvp, band, bounds)
-        ctx.setdefault("ten_states", {})[band] = state
-    return step_free_hz(f_hz, run_step_s(STEPS_TABLE, bounds))
+def band_table(ctx, vvp, f_end, band):
+    """The band's fine 0, 16 and 32 at T/50, step-free (step_free_hz): fine 16 the ten cycles' settled run, which
+    goes on from band 0's settled held run (ten_state), fine 0 and 32 held runs from its last point, which is kept
+    in ctx["ten_states"][band] for the refined pair and the ten cycles."""
+    bounds = {n: band_bounds_hz(f_end, band, n) for n in (0, 16, 32)}
+    f = {16: ten_state(ctx, vvp, band, bounds[16])}
+    sctx = dict(ctx, state=ctx["ten_states"][band])
+    f |= dict(zip((0, 32), in_parallel(lambda n: held_run_hz(sctx, band, n, STEPS_TABLE, bounds[n])[0], (0, 32))))
+    return {(band, n): step_free_hz(f[n], run_step_s(STEPS_TABLE, bounds[n])) for n in (0, 16, 32)}
 
 
 def fit_band(ctx, vvp):
@@ -507,42 +495,25 @@ def fit_band(ctx, vvp):
 
     Bands 0 and 15 at fine 16 give the period's slope against the band (the period grows about linearly with
     the switched capacitance); the band so predicted is measured at fine 0, 16 and 32 and a quadratic in the
-    units on fitted to its period; a word outside 4..28 moves the band by one (three tries). Every run is a
-    settled run (byp high through its start, low before its window), bounded by its band's prediction. The band's
-    fine 16 is the ten cycles' settled run (ten_state, preset word 16), beside the held runs at fine 0 and 32: its
-    last point, kept in ctx["ten_states"][band], starts the refined pair and the ten cycles.
-    Returns band, (ta, tb, tc) in seconds, the fitted word, and the measured table, all step-free (step_free_hz).
+    units on fitted to its period; a word outside 4..28 moves the band by one (three tries). The two end bands are
+    settled runs from their own start (byp high through it, low before their window); every other run goes on from
+    a settled state, band 0's (band_table), so that only those two pay the ring's start. Every run is bounded by
+    its band's prediction. Returns band, (ta, tb, tc) in seconds, the fitted word, and the measured table, all
+    step-free (step_free_hz).
     """
     target_s = 1 / (N * FREF_HZ)
     f_end = in_parallel(lambda b: step_free_hz(held_run_hz(ctx, b, 16, STEPS_TABLE, F_END_HZ[b])[0],
                                                run_step_s(STEPS_TABLE, F_END_HZ[b])), [0, 15])
     table = {(0, 16): f_end[0], (15, 16): f_end[1]}
-    # BIAS's held nodes for the later runs, at the diode voltage the whole circuit's operating point gave (held
-    # at vdco - 0.45 V they relax once released: ib_dco 0.6188 V at ff_cold, 0.5495 at tt, loop bench by hand)
-    v_ib = op_voltage(ctx["held_ops"][(0, 16, STEPS_TABLE)][0], "xpll.ib_dco")
-    print(f"ib_dco_op_v = {v_ib:.5f}")
-    ctx["bias_start_v"] = bias_start_at(ctx, v_ib)
     t0, t15 = 1 / f_end[0], 1 / f_end[1]
     band = int(np.clip(round((target_s - t0) / (t15 - t0) * 15), 0, 15))
     for _ in range(3):
-        # fine 16 from the ten cycles' settled run even where an end band's held run measured it (band 0 or 15:
-        # at ss_hot, band 0, the CI run of commit aed9765 had no settled state for the transistor runs)
-        points = [(band, n) for n in (0, 16, 32)
-                  if (band, n) not in table or (n == 16 and band not in ctx.get("ten_states", {}))]
-        table |= dict(zip(points, in_parallel(lambda p: band_point(ctx, vvp, f_end, *p), points)))
+        # fine 16 from the ten cycles' settled run even where an end band's held run measured it (band 0 or 15)
+        if band not in ctx.get("ten_states", {}):
+            table |= band_table(ctx, vvp, f_end, band)
         if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
-            # a start that went wrong (the operating point's transient form left BIAS and the ring far from their
-            # state: ff_cold, band 7 read 488.6, 470.6 and 594.9 MHz at fine 0, 16, 32, the last swinging
-            # 271-665 MHz over its periods): the band once more with the kick reversed
-            print(f"# band {band}: the frequency does not fall with the fine code "
-                  f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz); "
-                  "run again with the kick reversed")
-            points = [(band, n) for n in (0, 16, 32)]
-            reverse_kick(ctx, ctx["start"]["kick"])
-            table |= dict(zip(points, in_parallel(lambda p: band_point(ctx, vvp, f_end, *p), points)))
-            if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
-                raise RuntimeError(f"band {band}: the frequency does not fall with the fine code with either kick "
-                                   f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz)")
+            raise RuntimeError(f"band {band}: the frequency does not fall with the fine code "
+                               f"({', '.join(f'{table[(band, n)] / 1e6:.2f}' for n in (0, 16, 32))} MHz)")
         n = np.array([0, 16, 32], dtype=float)
         period = np.array([1 / table[(band, k)] for k in (0, 16, 32)])
         tc, tb, ta = np.polyfit(n, period, 2)
@@ -593,8 +564,8 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False, reset_held=F
     out_high = 0) with 40 ps edges, and the inverter gives the line its real edge and source impedance. The
     operating point then sees the codes the logic shows from time 0 (the preset band and the preset word rounded,
     benches/cosim/fiel_loop_cosim.sv), from a source in series with each bridge (zero from LOGIC_SHOWN_S on, once
-    the logic has shown them), and the logic's inputs at 0: the logic is first evaluated after the operating point, which is then found
-    once, on the circuit of the held run it starts from (op_nodesets).
+    the logic has shown them), and the logic's inputs at 0: the logic is first evaluated after the operating point,
+    which holds every node of the settled state it starts from (run_from_state).
     reset_held (drivers only): the logic held in reset, which shows the preset band and word rounded: its outputs
     as sources at the bridge's nodes, with no XSPICE device (the ten cycles' settled run, whose code lines are then
     those the ten cycles show from time 0). Every analog node stays; ngspice cuts trtol to 1 wherever an XSPICE
@@ -767,32 +738,28 @@ def settling_run(ctx, vvp, band, fit, word, settle, recover):
 
 # ---- 2. ten cycles on transistors ------------------------------------------------------------------------------
 
-def ten_deck(ctx, vvp, band, word, nodesets=None, f_bounds_hz=None):
+def ten_deck(ctx, vvp, band, word, f_bounds_hz=None):
     """The ten cycles' circuit: every block on transistors, the logic in d_cosim with its code-line drivers, the
-    reference armed from fb.
+    reference armed from fb; from the settled state ctx["state"], byp low from the first step.
 
-    With nodesets (the operating point of a held run, op_nodesets): its settled run, from the ring's kick with byp
-    high for BYP_ON_S, the logic held in reset (its outputs, the preset band and word rounded, as sources), the
-    reference never armed (go and armed_a held low), at T/50 of f_bounds_hz's upper bound, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
-    (state.ic). Without: the ten cycles from that state (ctx["state"]), byp low
-    from the first step, at T/200.
+    With f_bounds_hz: its settled run (ten_state), from band 0's settled held run, the logic held in reset (its
+    outputs, the preset band and word rounded, as sources), the reference never armed (go and armed_a held low), at
+    T/50 of f_bounds_hz's upper bound, for BAND_SKIP and HELD_COUNT periods, its last point saved (state.ic).
+    Without: the ten cycles from the band's settled state, at T/200.
     """
-    settled = nodesets is not None
+    settled = f_bounds_hz is not None
+    ctx = dict(ctx, byp_off_s=0.0)
     if settled:
-        t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
+        t_stop = (BAND_SKIP + HELD_COUNT + 1.5) / min(f_bounds_hz)
         tmax = run_step_s(STEPS_TABLE, f_bounds_hz)
-        ctx = dict(ctx, byp_off_s=BYP_ON_S)
         saved = "v(xpll.outp) v(code) v(xpll.xdco.hg)"
     else:
         t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
         tmax = 1 / (N * FREF_HZ) / STEPS_FINE
-        ctx = dict(ctx, byp_off_s=0.0)
         saved = "v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco) v(xpll.outp) v(xpll.xdco.hg)"
     title = (f"FIEL loop bench: the ten cycles' settled run, band {band}, preset {word:.4f}" if settled else
              f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}")
     return "\n".join([title] + circuit_lines(ctx) + [
-        *(["* the operating point of the band's settled held run at fine 16 (op_nodesets)", *nodesets]
-          if settled else []),
         "* arming: the first feedback rise after go freezes tc (tc = time until then); the reference's first",
         "* rising edge comes one period later, so e starts near 0 (the run starts in lock); never in the settled run",
         *(["Vgo go 0 0", "Varm armed_a 0 0"] if settled else [
@@ -821,40 +788,37 @@ def ten_deck(ctx, vvp, band, word, nodesets=None, f_bounds_hz=None):
 
 
 def ten_state(ctx, vvp, band, f_bounds_hz):
-    """The ten cycles' settled run in band, the logic held at its preset word 16 (fine 16 on): its frequency after
-    the bypass (HELD_COUNT periods, the band's table at fine 16) and its last point, every node (read_state).
-
-    Its operating point starts from the settled held run of band 0 at fine 16 (op_nodesets; the ring's kick and
-    BIAS's nodes held by .ic: the drivers' circuit alone failed Newton, gmin and source stepping at ff_cold), with
-    the corner's kick (run_kicked).
+    """The ten cycles' settled run in band, the logic held at its preset word 16 (fine 16 on), from the last point
+    of band 0's settled held run at fine 16 (the ring's start and the bypass already behind it, byp low from the
+    first step): its frequency over HELD_COUNT periods after BAND_SKIP (the band's table at fine 16), kept in
+    ctx["ten_states"][band] with its last point, every node (read_state). The run's circuit adds the reference's
+    first inverter (refb) and the arming's time node (tc, at 0: never armed) to the held run's; every other node it
+    has is in band 0's state or held by its sources.
     """
-    log_path, _ = ctx["held_ops"][(0, 16, STEPS_TABLE)]
-    held_nodes = {"xpll.outp", "xpll.outn"} | {f"xpll.{n}" for n in ctx.get("bias_start_v", {})}
-    nodesets = op_nodesets(log_path, held_nodes)
-    folder = ctx["dir"] / f"ten_state_b{band:02d}"
-    folder, _ = run_kicked(ctx, lambda c: ten_deck(c, vvp, band, 16.0, nodesets, f_bounds_hz), folder, "ten",
-                           transient_op_ok=True)
-    if "Transient op started" in (folder / "ten.log").read_text():
-        print(f"# {folder.name}: the operating point took its transient form (its ring read below)")
+    sctx = dict(ctx, state=read_state(ctx["held_states"][(0, 16, STEPS_TABLE)]))
+    folder = run_from_state(sctx, ten_deck(sctx, vvp, band, 16.0, f_bounds_hz), ctx["dir"] / f"ten_state_b{band:02d}",
+                            "ten", added={"refb", "tc"})
     t, v = raw.read_raw(folder / "ten.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)", "v(code)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
-    first = int(np.searchsorted(rises, BYP_ON_S + BYP_QUIET_S))
-    if len(rises) < first + HELD_COUNT + 1:
-        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {first + HELD_COUNT + 1} needed")
-    code = np.interp(rises[first], t, v["v(code)"])
+    if len(rises) < BAND_SKIP + HELD_COUNT + 1:
+        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {BAND_SKIP + HELD_COUNT + 1} needed")
+    code = np.interp(rises[BAND_SKIP], t, v["v(code)"])
     if abs(code - 16) > 0.01:
         raise RuntimeError(f"{folder}: the logic showed {code:.3f} fine units, 16 held")
-    span = rises[first:first + HELD_COUNT + 1]
+    span = rises[BAND_SKIP:BAND_SKIP + HELD_COUNT + 1]
     f_hz = HELD_COUNT / (span[-1] - span[0])
-    before = rises[(rises > BYP_ON_S - 40e-9) & (rises < BYP_ON_S)]
+    # the band's change settling: the skipped periods in two halves against the counted ones
+    halves = [rises[:BAND_SKIP // 2 + 1], rises[BAND_SKIP // 2:BAND_SKIP + 1]]
     hg = np.interp([span[0], span[-1]], t, v["v(xpll.xdco.hg)"])
-    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {first}-{first + HELD_COUNT}; bypass on, 40 ns "
-          f"before it fell: {(before.size - 1) / (before[-1] - before[0]) / 1e6:.4f} MHz; "
-          f"hg {hg[0] * 1e3:.3f} -> {hg[1] * 1e3:.3f} mV")
+    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {BAND_SKIP}-{BAND_SKIP + HELD_COUNT}; from band 0's "
+          "state, periods 0-{0} and {0}-{1}: {2} MHz; hg {3:.3f} -> {4:.3f} mV".format(
+              BAND_SKIP // 2, BAND_SKIP, " and ".join(f"{(h.size - 1) / (h[-1] - h[0]) / 1e6:.4f}" for h in halves),
+              hg[0] * 1e3, hg[1] * 1e3))
     if not min(f_bounds_hz) <= f_hz <= max(f_bounds_hz):
         raise RuntimeError(f"{folder}: {f_hz / 1e6:.3f} MHz outside the bounds that set its step and stop time "
                            f"({min(f_bounds_hz) / 1e6:.0f}-{max(f_bounds_hz) / 1e6:.0f} MHz)")
-    return f_hz, read_state(folder / "state.ic")
+    ctx.setdefault("ten_states", {})[band] = read_state(folder / "state.ic")
+    return f_hz
 
 
 def decision_edges(t_dec, t_fb):
@@ -974,12 +938,6 @@ def with_bias_start(ctx):
     return dict(ctx, bias_start_v=measure.bias_start(ctx))
 
 
-def bias_start_at(ctx, v_ib):
-    """BIAS's operating point with ib_dco held at v_ib (the diode's voltage in the whole circuit)."""
-    from fiel.model import measure
-    return measure.bias_start(ctx, v_ib=v_ib, name="bias_start_diode")
-
-
 def loop(ctx):
     from fiel.model import loop as model, measure     # the loop model and its detector measurement
     ctx = dict(with_bias_start(ctx), start={"kick": 1})   # the ring's kick, kept per corner (run_kicked)
@@ -1058,6 +1016,10 @@ def main(argv=None):
     except (RuntimeError, ValueError, raw.RawFileError, subprocess.CalledProcessError) as error:
         print(f"{args.bench} bench failed at {ctx['corner']}: {error}", file=sys.stderr)
         return 1
+    finally:
+        # CPU time of the bench and of every run it waited for (ngspice, Icarus), for the simulation budget
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"# cpu: {sum(u.ru_utime + u.ru_stime for u in used) / 60:.1f} min", flush=True)
     return 0
 
 

@@ -65,7 +65,7 @@ def test_a_run_from_a_settled_state_sets_every_node_but_its_sources(tmp_path):
 
 def test_op_table_reads_node_voltages_up_to_the_branches(tmp_path):
     """The operating point's table as ngspice prints it: node voltages in order, none of the branch currents; the
-    three readers of it (.nodeset lines, one node, the settled-state check) agree with it."""
+    two readers of it (one node, the settled-state check) agree with it."""
     nodes = [f"xpll.n{i}" for i in range(120)]
     log = ["Circuit: test", "", "Initial Transient Solution", "--------------------------", "",
            "Node                                   Voltage", "----                                   -------",
@@ -80,12 +80,12 @@ def test_op_table_reads_node_voltages_up_to_the_branches(tmp_path):
     assert bench.op_voltage(path, "xpll.n7") == pytest.approx(0.007)
     with pytest.raises(RuntimeError):
         bench.op_voltage(path, "vdd#branch")
-    sets = bench.op_nodesets(path, {"xpll.n0"})
-    assert len(sets) == 120 and sets[0] == ".nodeset v(vdd)=1.2" and ".nodeset v(xpll.n0)=0" not in sets
     state = {n: 0.0 for n in nodes}
     bench.state_check(path, "Vdd vdd 0 1.2\nVc0 c0 0 0\n", state)
     with pytest.raises(RuntimeError):
         bench.state_check(path, "Vdd vdd 0 1.2\nVc0 c0 0 0\n", {n: 0.0 for n in nodes[1:]})
+    # a node the run's circuit adds to the state's, named as added, is taken from the operating point
+    bench.state_check(path, "Vdd vdd 0 1.2\nVc0 c0 0 0\n", {n: 0.0 for n in nodes[1:]}, added={nodes[0]})
     (tmp_path / "none.log").write_text("Circuit: test\n")
     with pytest.raises(RuntimeError):
         bench.op_table(tmp_path / "none.log")
