@@ -6,14 +6,14 @@ FIEL dco: tuning table over coarse and fine codes, with BIAS, BUF and the divide
 * at 0 / {vdd}. Band = coarse code (c0 LSB), fine code n = units f0..f(n-1) on.
 * The DCO as the chip runs it (R26, P5): byp high through the ring's start, low before any counted window. One
 * transient reads the whole table: the ring starts with the bypass on, byp falls at 300 ns, and the codes follow in
-* segments, each set by alter at a stop of the run and read over 8 periods after 2; the filter's node hg is never
+* segments, each set by alter at a stop of the run and read over 5 periods after 2; the filter's node hg is never
 * rejoined to the diode, as on the chip through the band search. The filter's settled state (byp low for much longer
 * than RF CF's 26-31 us, out of any transient's reach) is the operating point with byp low: nothing but leakage
 * flows in the filter; short transients start from it (band 0, fine 0, byp low throughout) with vr and the diode's
 * node ib_dco held at their running means through that operating point, so the ring's start barely moves hg or
 * ib_dco (both moves are printed).
 * Start (R17): one operating point of the whole deck (no .ic: the ring sits at its metastable point; it needs
-* source stepping at every corner, as before this deck) finds the bias. Each tran then starts from an operating
+* source stepping at tt and the cold corners, dynamic gmin stepping at 125 C) finds the bias. Each tran then starts from an operating
 * point that holds the bias's nodes at those values, the ring's kick (outp low, outn high), vr at its running mean,
 * and the buffer and the divider cell at the levels the kick gives them; the simulator solves the rest (the ring's
 * other nodes from a guess, the devices' inner nodes) by plain Newton, with no gmin or source stepping, at every
@@ -189,13 +189,32 @@ Vbyp byp_b 0 0
   *     segments of the table (sb: band, sn: fine code), each code set by alter at a stop and read from there; the
   *     last segment re-reads the first (band 0, fine 0) after the whole table: f_b00_n00_reread_mhz.
   * Read (a segment from time tseg): the run goes on by stop / resume until outp has risen 3 times after tseg
-  * (a first stop at 3.3 guessed periods, then one period at a time), then to 8.3 periods past rise 3 (half a
-  * period at a time after that) until rise 11; f = 8 periods from rise 3 to rise 11 at vdco/2. Rises are counted
-  * on the vectors before any meas is asked for one (a failed meas keeps its old value), and every meas is checked.
+  * (a first stop at 3.3 guessed periods, then one period at a time), then to nw + 0.3 periods past rise 3 (half a
+  * period at a time after that) until rise 3 + nw, with two time points after it; f = nw periods from rise 3 to
+  * rise 3 + nw at vdco/2. Steps 0-2 and the bypass-on window: 8 periods between crossings found by meas (linear
+  * between time points), as before; their runs are short. The table: nw = nwin = 5 periods, each crossing found by
+  * meas and refined by the cubic through the two time points either side of it (meas keeps 7 digits, 1 ps at
+  * 1 us, up to 100 ppm of a 5-period window: the refinement only starts from it); one that can't be refined fails
+  * the read. Rises are counted on the vectors before any meas is asked for one (a failed meas keeps its old value),
+  * and every meas is checked.
   * Two periods settle a code change: the ring runs on, and vr (set by the head's current) moves by a few mV only;
   * at tt the 8-period windows from rise 3 and from rise 5 agreed within 51 ppm over the first ten segments, within
   * 47 ppm just after byp fell and within 75 ppm at the calibration's cold start (the window of 4 + 8 periods cost a
   * fifth more time).
+  * The table's window (R35): on the vectors of one whole table at tt (the reference: 8 periods from rise 3 with
+  * cubic crossings), the 8-period meas read of commit deec70e was off by 13 ppm rms (30 max), 5 periods with cubic
+  * crossings by 16 rms (54 max, just after byp fell, where the ring still settles: the periods 3-7 and 7-11 there
+  * differ by 197 ppm, 46 rms over the table), 5 periods by meas alone 35 rms (90), 4 cubic 23 rms (98). At tt the
+  * 5-period cubic table read f_max within 21 ppm of the 8-period one, every band's end within 75 ppm (the run
+  * after byp fell is the same to the last digit); the re-read comes 0.28 us sooner, so with less of the filter's
+  * creep in it.
+  * Cost (R35): the stops and measures cost nothing that shows (each segment's wall time equals its transient's
+  * analysis time within 0.1 s, rusage at tt); the time points do: the fixed step t0/50 sets them (3 % more for
+  * truncation error, 5 % rejected), 4.1 Newton iterations a point, 93 % of it device loading (KLU instead of
+  * Sparse: within 4 %, not taken). At tt the table's transient took 153,000 iterations (39,000 time points) over
+  * 1.33 us with 8-period windows (300 ns of start, then 39 segments of 11 periods), and runs 1.05 us with 5 (8
+  * periods a segment): about 121,000. The first operating point took 15 s at tt (gmin stepping fails there and at
+  * the cold corners, then source stepping converges; at 125 C dynamic gmin stepping converges).
   * Step: steps 1 and 2 and the table at one fixed maximum step, 1/50 of t0 (band 0, fine 0, the table's fastest
   * code): every code of the table at T/50 or finer, and the bypass-on, -off and re-read frequencies at one step.
   * A code change with the bypass off moves hg only through the head's gate-drain capacitance against the filter's
@@ -232,6 +251,10 @@ Vbyp byp_b 0 0
   let tmax = 0
   let tbound = 0
   let tbyp = 300e-9
+  let nwin = 5
+  let nw = 8
+  let rb = 11
+  let ncub = 0
   let tseg = 0
   let tg = 0
   let tq = 0
@@ -413,7 +436,12 @@ Vbyp byp_b 0 0
         let tg = tprev
       end
     end
-    * ---- read: rise 3 after tseg
+    * ---- read: rise 3 after tseg; the window: 8 periods in steps 0-2, nwin in the table
+    let nw = 8
+    if j > 2
+      let nw = nwin
+    end
+    let rb = 3 + nw
     let tpa = 0
     let tpb = 0
     let tnext = tseg + 3.3 * tg
@@ -446,9 +474,9 @@ Vbyp byp_b 0 0
       let tnext = tnext + tg
       let nadv = nadv + 1
     end
-    * ---- read: rise 11
+    * ---- read: rise rb = 3 + nw, with two time points after it for its cubic
     if tpa > 0
-      let tnext = tpa + 8.3 * tq
+      let tnext = tpa + (nw + 0.3) * tq
       let nadv = 0
       while tpb = 0 & nadv < 40
         let nt = length(time)
@@ -456,10 +484,10 @@ Vbyp byp_b 0 0
         let dup = up[1,nt-1] - up[0,nt-2]
         let tt0 = time[0,nt-2]
         let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
-        if nr > 10
+        if nr > rb - 1
           let mrb = 0
-          meas tran mrb when v(outp)=$&vh rise=11 td=$&tseg
-          if mrb > tpa
+          meas tran mrb when v(outp)=$&vh rise=$&rb td=$&tseg
+          if mrb > tpa & mrb < time[nt-4]
             let tpb = mrb
           end
         end
@@ -473,9 +501,74 @@ Vbyp byp_b 0 0
         let nadv = nadv + 1
       end
     end
+    if tpb > 0 & j > 2
+      let cx = vector(2)
+      let cx[0] = tpa
+      let cx[1] = tpb
+      * the crossings in cx (found by meas, linear between time points) refined by the cubic through the two points
+      * either side of each; a crossing that can't be refined fails the read
+      let ncub = 0
+      let kc = 0
+      while kc < length(cx)
+        let tlx = cx[kc]
+        let nt = length(time)
+        let ic = floor(mean(time le tlx) * nt + 0.5) - 1
+        * meas keeps 7 digits (1 ps at 1 us): the crossing may lie in the next interval or the one before
+        if ic > 0 & ic < nt - 3
+          if v(outp)[ic+1] - vh < 1e-12
+            let ic = ic + 1
+          else
+            if v(outp)[ic] - vh > 0
+              let ic = ic - 1
+            end
+          end
+        end
+        if ic > 0 & ic < nt - 2
+          let ch = time[ic+1] - time[ic]
+          let cu0 = (time[ic-1] - time[ic]) / ch
+          let cu3 = (time[ic+2] - time[ic]) / ch
+          let cy0 = v(outp)[ic-1] - vh
+          let cy1 = v(outp)[ic] - vh
+          let cy2 = v(outp)[ic+1] - vh
+          let cy3 = v(outp)[ic+2] - vh
+          if cy1 < 1e-12 & cy2 > 0 & ch > 0
+            * Newton's divided differences on u = (t - time[ic]) / ch, nodes cu0, 0, 1, cu3
+            let d01 = (cy1 - cy0) / (0 - cu0)
+            let d12 = cy2 - cy1
+            let d23 = (cy3 - cy2) / (cu3 - 1)
+            let d012 = (d12 - d01) / (1 - cu0)
+            let d123 = (d23 - d12) / cu3
+            let d0123 = (d123 - d012) / (cu3 - cu0)
+            let cu = (tlx - time[ic]) / ch
+            let dpu = 0
+            let kq = 0
+            while kq < 6
+              let pu = cy0 + d01 * (cu - cu0) + d012 * (cu - cu0) * cu + d0123 * (cu - cu0) * cu * (cu - 1)
+              let dpu = d01 + d012 * (2 * cu - cu0) + d0123 * (cu * (cu - 1) + (cu - cu0) * (cu - 1) + (cu - cu0) * cu)
+              if dpu > 0
+                let cu = cu - pu / dpu
+              end
+              let kq = kq + 1
+            end
+            if cu > -1e-9 & cu < 1 + 1e-9 & dpu > 0
+              let cx[kc] = time[ic] + cu * ch
+              let ncub = ncub + 1
+            end
+          end
+        end
+        let kc = kc + 1
+      end
+      if ncub = 2
+        let tpa = cx[0]
+        let tpb = cx[1]
+      else
+        let tpb = 0
+        echo "dco bench: a crossing of step $&j could not be refined"
+      end
+    end
     if tpb > 0
-      let fmhz = 8 / (tpb - tpa) / 1e6
-      let tprev = (tpb - tpa) / 8
+      let fmhz = nw / (tpb - tpa) / 1e6
+      let tprev = (tpb - tpa) / nw
       let mhg = 0
       let mib = 0
       meas tran mhg avg v(xdco.hg) from=$&tpa to=$&tpb

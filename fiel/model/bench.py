@@ -84,6 +84,8 @@ def print_meas(meas):
           f"the diode ({meas['gate_per_mv_ppm']:.1f} ppm a mV); the filter's settled offset "
           f"{meas['filter_offset_v'] * 1e3:.4f} mV (operating point, byp low) moves the model's table by "
           f"{loop.static_offset_fraction(meas) * 1e6:.1f} ppm")
+    print(f"# the band was chosen after {meas['band_chosen_after']} of the {measure.BANDS} bands' runs; its runs went "
+          f"before the other bands'")
     for part, minutes in sorted(meas["minutes"].items()):
         print(f"minutes_{part} = {minutes:.2f}")
 

@@ -35,7 +35,7 @@ RAMP_S = 20e-12
 
 # Settling. Every run starts with the ring's rail held at its running mean through the operating point (start_v,
 # .ic): from the kick the rail falls from vdco to that level and kicks the head's gate (fiel/model/measure.py,
-# run_table). The diode node is left to the operating point (earlier, with the bypass held on through every run:
+# run_pilots). The diode node is left to the operating point (earlier, with the bypass held on through every run:
 # held (.ic) at its mean in the table's run, 0.549484 V against its own operating point's 0.549547 V, it set the
 # head's gate there, and the ring read 200 ppm fast and still fell 380 ppm from period 2 to period 24, T/200 at tt,
 # band 3, fine 18; left free it was within 10 ppm from period 8 on). One fine unit or the dither unit: within
@@ -57,7 +57,8 @@ FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT, FINE_SPARE = 8, 4, 8, 1
 # without it. byp falls over BYPASS_EDGE_S (the switch's charge goes to the gate, as on the chip: -0.004 mV at tt,
 # band 0) and the first counted window starts SETTLE_STARTED periods after it. A start-up run at T/50 (300 ns and a
 # few periods, some 9,900 time points at 537 MHz) costs as much as eight runs of a band's three codes (1,230 each),
-# so the bench makes two (the table's pilots) and starts every other DCO run from one's last point (settled start):
+# so the bench makes two (the table's pilots, fiel/model/measure.py PILOT_STEPS) and starts every other DCO run from
+# one's last point (settled start):
 # the ring's nodes, the rail, BIAS, BUF and the divider cell held (.ic) through the operating point, the rail at the
 # new run's own level (start_v); the diode node, the head's gate, the bypass's switch and the unit and band drivers
 # left to the operating point, with byp high through it (the gate at this run's diode voltage, as the bypass leaves
@@ -195,12 +196,12 @@ def run_segments(ctx, folder, band, segments, steps, t_fast_s, t_slow_s, vdco_sh
     t_fast_s: the fastest period of any code in the run (the maximum step is t_fast / steps); t_slow_s: the slowest
     period expected, one value for every segment or one a segment (each segment's length follows its own).
     settle, count: the first segment's settling periods and every segment's counted periods (default: the
-    constants above for the run's step).
+    constants above for the run's step: the table's at T/50 or coarser, the T/200 runs' finer).
     """
     settled = bool(ctx.get("state_v"))
     # every run counts from a settled ring: after a start-up run's bypass has ended, or from a settled start
     settle_default, skip, count_default, spare = (
-        (TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT, TABLE_SPARE) if steps == loop_bench.STEPS_TABLE else
+        (TABLE_SETTLE_STARTED, TABLE_SKIP, TABLE_COUNT, TABLE_SPARE) if steps <= loop_bench.STEPS_TABLE else
         (FINE_SETTLE_STARTED, FINE_SKIP, FINE_COUNT, FINE_SPARE))
     settle = settle or settle_default
     count = count or count_default
@@ -210,7 +211,7 @@ def run_segments(ctx, folder, band, segments, steps, t_fast_s, t_slow_s, vdco_sh
     starts = [0.0] + [t + t_byp for t in starts[1:]]
     t_stop += t_byp
     tmax = t_fast_s / steps
-    tolerances = loop_bench.TOLERANCES if steps == loop_bench.STEPS_FINE else loop_bench.TABLE_TOLERANCES
+    tolerances = loop_bench.TABLE_TOLERANCES if steps <= loop_bench.STEPS_TABLE else loop_bench.TOLERANCES
     saved = " ".join(["v(outp)"] + [f"v({w})" for w in watch])
     run_ctx = dict(ctx, tolerances=tolerances,
                    byp_off_s=ctx.get("byp_off_s", 0.0) if settled else BYPASS_S)

@@ -57,6 +57,21 @@ def phase_steps_rad(t_kick_s, t_edges_kicked_s, t_edges_free_s, period_s, settle
     return -2 * math.pi * np.diff(levels) / period_s
 
 
+def merged_edges(pairs):
+    """Edges of several nodes as one pair of arrays for phase_steps_rad: pairs = [(kicked edges, free edges), ...],
+    one a node, each node's edges paired in order (both runs start alike); returns (kicked, free) ordered by the
+    free run's times. After a kick has settled every node of the ring is shifted by the same phase, so any node's
+    edge reads it; the ring's nodes together give an edge every eighth of a cycle where outp gives one a half."""
+    kicked, free = [], []
+    for k, f in pairs:
+        n = min(len(k), len(f))
+        kicked.append(np.asarray(k, float)[:n])
+        free.append(np.asarray(f, float)[:n])
+    kicked, free = np.concatenate(kicked), np.concatenate(free)
+    order = np.argsort(free, kind="stable")
+    return kicked[order], free[order]
+
+
 def kick_phases_rad(t_kick_s, t_rises_free_s):
     """Phase of each kick in the cycle of the free run: 2 pi (t - last rise before it) / (that period)."""
     rises = np.asarray(t_rises_free_s, float)

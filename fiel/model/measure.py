@@ -6,8 +6,9 @@ run holds byp high through the ring's start (BYPASS_S, 300 ns) and counts after 
 from a start-up's last point (settled start) with byp low from its first step.
   table  the DCO held at T/50: every band at fine 0, 16, 32, one run a band; the band whose fine range holds N fref
          nearest its centre; that band also at fine 8 and 24. Two start-up runs (pilots) of bands 0 and 15 give
-         their rail's running level and their last points; every band's run starts from the nearer pilot's last
-         point, its rail set to its own level (interpolated between the pilots'), all 16 side by side (run_table).
+         their rail's running level and their last points (PILOT_STEPS); every band's run starts from the nearer
+         pilot's last point, its rail set to its own level (interpolated between the pilots'), run_pilots and
+         band_run.
   fine   T/200 about the locked word, the loop bench's T/200 tolerances: fine n (n = floor of the T/50 word), n with
          the dither unit on, n + 1 (one run); df/dvdco and df/d(ib_dco) from two more runs at n, one with vdco
          + 10 mV (BIAS started from its own operating point there), one with 1 uA more drawn from ib_dco, each
@@ -21,7 +22,8 @@ from a start-up's last point (settled start) with byp low from its first step.
          (loop.gate_fraction_per_v). The filter's settled offset (an operating point with byp low) then moves the
          whole table in the model (loop.static_offset_fraction).
   isf    the open DCO (every internal node a port, fiel.model.ring) at fine n: 32 charge kicks of 2 fC, 8 on one
-         node of each complementary pair of the ring, spread over the cycle in one transient, against the same deck
+         node of each complementary pair of the ring, spread over the cycle in one transient (17/32 of a period
+         apart, each read on the edges of every ring node 0.3 periods after it), against the same deck
          with the kicks at 0 A (same breakpoints, same maximum step T/200, same tolerances). With 4 kicks a node
          (every other of the 8) h2 and h3 of the ring moved by 8 to 33 % (tt), so 8 stay; with 8, where the kicks
          fall in the cycle still moves them by about 10 % (tt: ring h2 69 and 76, h3 8.3e7 and 9.2e7, the same
@@ -36,8 +38,13 @@ from a start-up's last point (settled start) with byp low from its first step.
 Every DCO run from an operating point holds BIAS's nodes at BIAS's own operating point through it (.ic, as the dco
 bench does): BIAS as of this bench's runs has two operating points at tt (xbias.n1 0.150 and 0.153 V, the ring
 6 % apart), and two identical decks left free landed one in each. After the pilots, that operating point has
-BIAS's output at the diode voltage the pilot runs read (bias_start, run_table); a settled start takes BIAS's nodes
-from its start-up's last point.
+BIAS's output at the diode voltage the pilot runs read (bias_start, run_pilots); a settled start takes BIAS's
+nodes from its start-up's last point.
+Order (measure; the bench's wall time is the longest path through WORKERS slots): the two pilots first, the
+detector and the divider in the slot they leave; then the three bands predicted about N fref (band_order); once
+their readings fix the band (early_band) its runs start (the ISF pair, then its noise runs, as one job; the T/200
+runs; the band's further T/50 codes; the filter's offset), the other bands' runs after them. The band is checked
+against the whole table's choice (choose_band), and its runs are made again at that choice where it differs.
 pfd_sigma_s is the detector's resolution on a noiseless transient (half the fine grid's step, every decision
 right outside it), not its thermal noise, which is not measured here.
 Every figure starts unset and is checked; any failed run or measure raises RuntimeError.
@@ -48,7 +55,7 @@ import resource
 import threading
 import time
 from pathlib import Path
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -62,7 +69,7 @@ F_TARGET_HZ = N * FREF_HZ
 BANDS = 16
 WORKERS = 3                     # at most three ngspice processes at once (R24)
 
-# T/50 table (run_table). Started from the kick, the end bands' runs had not settled: the head's gate, kicked
+# T/50 table (run_pilots, band_run). Started from the kick, the end bands' runs had not settled: the head's gate, kicked
 # through the head's gate-drain capacitance as the rail fell from vdco to its running level, came back through the
 # one-shot's bypass and CF over some 100 ns (50 periods): band 0 fine 0 read 546.4 MHz at period 4 and 541.4 at
 # period 52, still falling, and both ends read about 1 % fast (tt). With the rail started within 4 mV of its running
@@ -73,6 +80,19 @@ TABLE_CODES = (0, 16, 32)
 MORE_CODES = (8, 24)            # the locked band's further codes
 PILOT_RAIL = 0.75
 PILOT_SETTLE, PILOT_COUNT = 2, 2      # the rail's mean and the period over two periods
+PILOT_STEPS = 50                # the pilots' maximum step: T/50 of the broad bound (620 MHz for band 0, 480 for band
+                                # 15). A pilot's reading is no table entry (its period bounds the band runs, its rail's
+                                # mean starts them), but its last point starts every later DCO run. At T/25 band 0's
+                                # pilot took 32,270 Newton iterations against 41,488 at tt (136 s against 174, side
+                                # by side), 41,263 against 45,833 at ff_cold (trap rejected 2,226 steps of 8,885
+                                # there); the table moved by its reading noise (tt: -285 to +220 ppm), but the T/200
+                                # runs started from it by -99 and -91 ppm at ff_cold (fine 16, 17) and the ISF's h3 by
+                                # up to 10 %, and the model's figures with them (ss_hot: lock_time 34.52 -> 36.83 us):
+                                # it stays at T/50
+OTHER_BANDS = 6                 # the other bands' priority: after every run of the chosen band (1 to 4) and the
+                                # detector's and divider's (2, 3)
+EARLY_BANDS = 3                 # the bands run first (band_order): the chosen band and its two neighbours
+PREDICTED_FINE_RANGE = 0.075    # the fine range's share of the period for the bands' order (tt: 7.2-7.8 %)
 END_FINE_RANGE = 0.10           # an end band's period over its fine range, at most (tt: 7.8 %; u0 up to 0.27 %)
 TABLE_MARGIN = 1.03             # on every bound: the middle bands lay within 0.51 % of the ends' interpolation (tt)
 
@@ -80,17 +100,21 @@ DVDCO_V = 0.010                 # vdco step for df/dvdco
 DIB_A = 1e-6                    # current drawn from ib_dco beside BIAS's (2 % of 50 uA) for df/d(ib_dco)
 
 ISF_KICKS_PER_NODE = 8
-ISF_SPACING = 1 + 1 / 32        # periods between kicks: kick j sits at j / 32 of the cycle, so the 32 kicks take
-                                # 32 phases, 8 a node at eighths of the cycle
+ISF_SPACING = 1 / 2 + 1 / 32    # periods between kicks: kick j on kicked node j mod 4 sits at 17 j / 32 of the
+                                # cycle, so node k takes the phases k / 32 + i / 8 (i = 0..7), the 32 kicks 32 phases,
+                                # 8 a node at eighths of the cycle (as with 1 + 1 / 32, at half the run's length: tt,
+                                # 78-84 s a run at 1 + 1 / 32)
 ISF_SETTLE_PERIODS = 3          # started from the table's rail (dco_runs); the two runs start alike; six edges
                                 # before the first kick give the runs' own difference
 ISF_TAIL_PERIODS = 2            # after the last kick: its window holds three edges
 ISF_Q_C = 2e-15                 # kick charge: up to about 0.01 rad (3.5 ps) on the lightest ring node (h up to
                                 # 5e12 rad/C at tt), 20 mV on its 0.75 V swing
 ISF_PULSE_S = 10e-12            # triangle 0 -> peak -> 0 over 2 x this
-ISF_READ_AFTER = 0.4            # periods after a kick before its phase is read (the amplitude has settled): at
+ISF_READ_AFTER = 0.3            # periods after a kick before its phase is read (the amplitude has settled): at
                                 # tt, with kicks 1.5 + 1/32 periods apart, the ring's h2 and h3 read from 0.3, 0.4,
-                                # 0.5, 0.6 and 0.75 periods after the kicks agreed within 0.5 %
+                                # 0.5, 0.6 and 0.75 periods after the kicks agreed within 0.5 %. Read on the edges of
+                                # every ring node (isf.merged_edges, each at its own mid-swing), an edge an eighth of
+                                # a cycle: the 0.23 periods to the next kick hold one or two
 # Tolerances of the two ISF runs: the loop bench's T/200 ones (reltol 1e-3, chgtol 1e-15). At tt (band 5, fine 15,
 # 48 kicks of 0.5 fC) reltol 1e-4 with chgtol 1e-17 took 545 s a run against 318 s, and the two gave the same ISF
 # within 0.0003-0.0007 rad/fC (10-25 % of its typical 0.002-0.005): numerical noise of some 0.07 ps on the edges.
@@ -138,22 +162,13 @@ def period_fit(table, band):
     return np.polyfit(n, t, 2)[::-1]                       # ta, tb, tc
 
 
-def run_table(ctx, topo):
-    """Every band at fine 0, 16, 32 (T/50), one run a band, each from a settled start (dco_runs, Starts).
-
-    1. pilots: bands 0 and 15 at fine 0, start-up runs (byp high through the ring's start, dco_runs.BYPASS_S),
-       broad bounds, the rail started at PILOT_RAIL x vdco: the rail's mean, the band's fastest period, and the
-       run's last point (the settled state of every later table run);
-    2. every band from the nearer pilot's last point, byp low from the first step, the rail set to its fine-0 mean
-       interpolated between the pilots'; the bounds interpolated between the pilots' periods (END_FINE_RANGE over
-       the fine range, TABLE_MARGIN on each). All 16 side by side.
+def run_pilots(ctx, topo):
+    """The table's two start-up runs (pilots): bands 0 and 15 at fine 0, byp high through the ring's start
+    (dco_runs.BYPASS_S), broad bounds, the rail started at PILOT_RAIL x vdco, at T/PILOT_STEPS of the broad bound:
+    the rail's mean, the band's fastest period, and the run's last point (the settled state of every later run).
     BIAS's nodes start at BIAS's operating point with its output at the pilots' mean diode voltage (bias_start) in
-    every later start-up run: ctx["bias_start_v"] and ctx["v_ib"] are set here. Returns the table (as read), each
-    band's means at each code ({band: {units: {node: V}}}: the rail, ib_dco and the head's gate), and the pilots'
-    last points ({band: state})."""
-    table, settled = {}, {}
+    every later start-up run: ctx["bias_start_v"] and ctx["v_ib"] are set here. Returns {band: (f, means, state)}."""
     codes = TABLE_CODES
-    segments = [(u, False) for u in codes]
     lo, hi = loop_bench.F_TABLE_HZ
     vr = f"xdco.{topo['vr']}"
     watch = list(dict.fromkeys([vr, "ib_dco", gate_node(topo), diode_gate_node(topo)]))
@@ -164,39 +179,76 @@ def run_table(ctx, topo):
         # band 0 within the loop bench's F_TABLE_HZ; band 15 down to 250 MHz (ss_hot with BIAS held at its own
         # operating point read band 15 below 330 MHz) and up to 480 MHz (only its step follows it)
         t_fast, t_slow = {0: (1 / hi, 1 / lo), last: (1 / 480e6, 1 / 250e6)}[band]
-        f, means, state = dco_runs.run_segments(dict(ctx, start_v={vr: PILOT_RAIL * vdco}),
-                                                ctx["dir"] / f"table_b{band:02d}_pilot", band, [(codes[0], False)],
-                                                loop_bench.STEPS_TABLE, t_fast, t_slow, watch=watch,
-                                                settle=PILOT_SETTLE, count=PILOT_COUNT, keep_state=True)
-        return f[0], means[0], state
+        return dco_runs.run_segments(dict(ctx, start_v={vr: PILOT_RAIL * vdco}),
+                                     ctx["dir"] / f"table_b{band:02d}_pilot", band, [(codes[0], False)],
+                                     PILOT_STEPS, t_fast, t_slow, watch=watch,
+                                     settle=PILOT_SETTLE, count=PILOT_COUNT, keep_state=True)
 
-    pilots = dict(zip([0, last], pool_map(pilot, [0, last])))
+    pilots = {b: (f[0], means[0], state) for b, (f, means, state) in zip([0, last], pool_map(pilot, [0, last]))}
     # BIAS's nodes at its operating point with its output at the diode's voltage (bias_start): every later start-up
     v_ib = float(np.mean([means["ib_dco"] for _, means, _ in pilots.values()]))
     ctx["bias_start_v"] = bias_start(ctx, v_ib=v_ib, name="bias_start_diode")
     ctx["v_ib"] = v_ib
-    states = {b: state for b, (_, _, state) in pilots.items()}
+    return pilots
 
-    def band_run(band):
-        # the period grows about linearly with the band's capacitance: interpolate the pilots' (the middle bands
-        # lay up to 0.51 % above that line at tt); the fine range at most END_FINE_RANGE of it
+
+def band_order(pilots):
+    """The bands, those whose fine range is predicted to hold N fref nearest fine 16 first (the period linear in
+    the band between the pilots', the fine range PREDICTED_FINE_RANGE of the period): the band is chosen as soon as
+    its neighbours are read (early_band), and the runs that need it start while the other bands run."""
+    last = BANDS - 1
+    target = 1 / F_TARGET_HZ
+
+    def predicted_word(band):
         w = band / last
         t0 = (1 - w) / pilots[0][0] + w / pilots[last][0]
-        t_slow = [t0 * (1 + END_FINE_RANGE * u / codes[-1]) * TABLE_MARGIN for u in codes]
-        start = {vr: (1 - w) * pilots[0][1][vr] + w * pilots[last][1][vr]}
-        f, means = dco_runs.run_segments(settled_start(ctx, topo, states[0 if w <= 0.5 else last], start),
-                                         ctx["dir"] / f"table_b{band:02d}", band, segments, loop_bench.STEPS_TABLE,
-                                         t0 / TABLE_MARGIN, t_slow, watch=watch)
-        return band, {(band, u): fk for u, fk in zip(codes, f)}, dict(zip(codes, means))
+        return dco_runs.UNITS * (target / t0 - 1) / PREDICTED_FINE_RANGE
 
-    for band, part, means in pool_map(band_run, list(range(BANDS))):
-        table |= part
-        settled[band] = means
-    for band in range(BANDS):
-        if not table[(band, 0)] > table[(band, 16)] > table[(band, 32)]:
-            raise RuntimeError(f"band {band}: the frequency does not fall with the fine code: "
-                               f"{[table[(band, u)] / 1e6 for u in (0, 16, 32)]} MHz")
-    return table, settled, states
+    return sorted(range(BANDS), key=lambda b: abs(predicted_word(b) - dco_runs.UNITS / 2))
+
+
+def band_run(ctx, topo, pilots, band):
+    """One band at fine 0, 16, 32 (T/50) from the nearer pilot's last point, byp low from the first step, the rail
+    set to its fine-0 mean interpolated between the pilots'; the bounds interpolated between the pilots' periods
+    (END_FINE_RANGE over the fine range, TABLE_MARGIN on each). Returns the band's readings {(band, units): Hz} and
+    its means at each code ({units: {node: V}}: the rail, ib_dco and the head's gate)."""
+    codes = TABLE_CODES
+    last = BANDS - 1
+    vr = f"xdco.{topo['vr']}"
+    watch = list(dict.fromkeys([vr, "ib_dco", gate_node(topo), diode_gate_node(topo)]))
+    # the period grows about linearly with the band's capacitance: interpolate the pilots' (the middle bands lay up
+    # to 0.51 % above that line at tt); the fine range at most END_FINE_RANGE of it
+    w = band / last
+    t0 = (1 - w) / pilots[0][0] + w / pilots[last][0]
+    t_slow = [t0 * (1 + END_FINE_RANGE * u / codes[-1]) * TABLE_MARGIN for u in codes]
+    start = {vr: (1 - w) * pilots[0][1][vr] + w * pilots[last][1][vr]}
+    state = pilots[0 if w <= 0.5 else last][2]
+    f, means = dco_runs.run_segments(settled_start(ctx, topo, state, start), ctx["dir"] / f"table_b{band:02d}", band,
+                                     [(u, False) for u in codes], loop_bench.STEPS_TABLE, t0 / TABLE_MARGIN, t_slow,
+                                     watch=watch)
+    if not f[0] > f[1] > f[2]:
+        raise RuntimeError(f"band {band}: the frequency does not fall with the fine code: "
+                           f"{[x / 1e6 for x in f]} MHz")
+    return {(band, u): fk for u, fk in zip(codes, f)}, dict(zip(codes, means))
+
+
+def early_band(table):
+    """choose_band over the bands read so far, once no band still to be read can hold N fref nearer fine 16: the
+    word falls with the band (a slower band needs fewer units), so the chosen band's neighbours bound it (the one
+    below at or above fine 16, the one above at or below it). None until then. The choice is checked against the
+    whole table's (choose_band) when every band has been read."""
+    done = sorted({b for b, _ in table})
+    words = {}
+    for band in done:
+        ta, tb, tc = period_fit(table, band)
+        words[band] = loop_bench.fitted_word(ta, tb, tc, 1 / F_TARGET_HZ)
+    inside = [b for b in done if 0 <= words[b] <= 32]
+    if not inside:
+        return None
+    band = min(inside, key=lambda b: abs(words[b] - 16))
+    below = band == 0 or (band - 1 in words and words[band - 1] >= 16)
+    above = band == BANDS - 1 or (band + 1 in words and words[band + 1] <= 16)
+    return (band, words[band]) if below and above else None
 
 
 def gate_node(topo):
@@ -421,7 +473,7 @@ def bias_start(ctx, vdco_shift=0.0, v_ib=None, name="bias_start"):
     BIAS's nodes held at an operating point of another output voltage relax through the run once released: at tt,
     vdco + 10 mV with the nodes of vdco, the ring fell 0.2 % over 50 ns as BIAS's output mirror settled; at ss_hot,
     the diode at 0.5095 V against the 0.50 V held here, every T/200 run fell about 35 ppm a period from start to
-    end. The model bench holds ib_dco at the diode voltage its pilot runs read (run_table)."""
+    end. The model bench holds ib_dco at the diode voltage its pilot runs read (run_pilots)."""
     held = f"{{vdco + {vdco_shift:.6g} - 0.45}}" if v_ib is None else f"{v_ib + vdco_shift:.6g}"
     nodes = ring.internal_nodes(ctx["cells"], "fiel_bias")
     lines = ["FIEL model bench, BIAS operating point for the DCO runs' start", ctx["header"],
@@ -471,8 +523,9 @@ def isf_deck(ctx, band, units, t_fast, t_slow, kicks, scale, save_all, topo, blo
     for node, times in by_node.items():
         pts = ["0 0"] + [f"{t:.12g} 0 {t + ISF_PULSE_S:.12g} {peak:.6g} {t + 2 * ISF_PULSE_S:.12g} 0" for t in times]
         lines.append(f"Ik_{node} 0 {top_name(node, topo)} PWL({' '.join(pts)})")
+    ring_nodes = [f"v({top_name(n, topo)})" for n in topo["ring"]]
     saved = ["v(outp)"] + ([f"v({n})" for n in ["ib_dco", "outn"] + [f"d_{m}" for m in topo["internal"]]]
-                           if save_all else [])
+                           if save_all else [n for n in ring_nodes if n != "v(outp)"])
     return "\n".join([f"FIEL model bench, ISF of the ring: band {band}, fine {units}, kicks x {scale}"] + lines + [
         f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
         ".control", loop_bench.OPTRAN, "save " + " ".join(saved), "run", "set filetype=binary",
@@ -512,19 +565,27 @@ def run_isf(ctx, band, units, f_hz, topo, block, kick_nodes):
 
 
 def isf_from_runs(ctx, kicks, kicked, free, f_hz, topo):
+    """Each kick's phase step, from the edges of every ring node (isf.merged_edges): outp at vdco / 2, each other
+    node at the middle of its swing over the free run's last four periods, the same level in both runs."""
     vh = loop_bench.header_param(ctx, "vdco") / 2
-    tk, vk = raw.read_raw(kicked / "isf.raw", ["v(outp)"])
+    nodes = [top_name(n, topo) for n in topo["ring"]]
+    tk, vk = raw.read_raw(kicked / "isf.raw", [f"v({n})" for n in nodes])
     tf, vf = raw.read_raw(free / "isf.raw")
-    period = 1 / f_hz
 
-    def all_edges(t, v):
-        r = edges.crossing_times_s(t, v, vh, "rising")
-        f = edges.crossing_times_s(t, v, vh, "falling")
+    def all_edges(t, v, level):
+        r = edges.crossing_times_s(t, v, level, "rising")
+        f = edges.crossing_times_s(t, v, level, "falling")
         return r, np.sort(np.concatenate([r, f]))
 
-    rises_f, edges_f = all_edges(tf, vf["v(outp)"])
-    _, edges_k = all_edges(tk, vk["v(outp)"])
-    period = float(np.median(np.diff(rises_f[-20:])))
+    rises_f, _ = all_edges(tf, vf["v(outp)"], vh)
+    period = float(np.median(np.diff(rises_f[-8:])))
+    last = tf > tf[-1] - 4 * period
+    pairs = []
+    for node in nodes:
+        wave = vf[f"v({node})"]
+        level = vh if node == "outp" else 0.5 * (float(np.max(wave[last])) + float(np.min(wave[last])))
+        pairs.append((all_edges(tk, vk[f"v({node})"], level)[1], all_edges(tf, wave, level)[1]))
+    edges_k, edges_f = isf.merged_edges(pairs)
     t_kick = np.array([t for t, _ in kicks]) + ISF_PULSE_S          # the triangle's centre
     steps = isf.phase_steps_rad(t_kick, edges_k, edges_f, period, ISF_READ_AFTER * period)
     phases = isf.kick_phases_rad(t_kick, rises_f)
@@ -732,6 +793,7 @@ class Slots:
         self.cond = threading.Condition()
         self.count = 0
         self.entered = {}           # runs that have asked for a slot, by priority
+        self.started = set()        # the folders' names of the runs that have had a slot
 
     def __enter__(self):
         with self.cond:
@@ -750,11 +812,12 @@ class Slots:
             self.free += 1
             self.cond.notify_all()
 
-    def wait_entered(self, priority, n, job):
-        """Until n runs of this priority have asked for a slot (their decks written), or their job has ended (an
-        error): the runs queued after them cannot take a slot first while those decks are still being written."""
+    def wait_started(self, names, job):
+        """Until the runs in these folders (by name) have had a slot, or their job has ended (an error): the runs
+        submitted after them take no slot first. A run whose start is probed first (fiel.bench.run_kicked) gives
+        its slot up between the probe and the run, and waits for one again at its own priority."""
         with self.cond:
-            while self.entered.get(priority, 0) < n and not job.done():
+            while not set(names) <= self.started and not job.done():
                 self.cond.wait(1.0)
 
 
@@ -780,6 +843,9 @@ def limited_run_ngspice(deck, folder, timeout_steps=None):
     """kit.run_ngspice, at most WORKERS at once across every thread of the bench; each run's wall time is added
     to its part's (two runs side by side add twice: the part's ngspice time)."""
     with _RUNS:
+        with _RUNS.cond:
+            _RUNS.started.add(Path(folder).name)
+            _RUNS.cond.notify_all()
         t0 = time.time()
         try:
             return _run_ngspice(deck, folder, timeout_steps)
@@ -804,6 +870,7 @@ def measure(ctx):
     cpu_start = children_cpu_s()
     _BUSY.clear()
     _RUNS.entered.clear()
+    _RUNS.started.clear()
     timer = Timer()
     meas = {"corner": ctx["corner"], "fref_hz": FREF_HZ, "n": N}
     block, topo = open_dco(ctx)
@@ -812,13 +879,10 @@ def measure(ctx):
     gate = gate_node(topo)
     watch = list(dict.fromkeys([vr, "ib_dco", gate, diode_gate_node(topo)]))
     ctx = dict(ctx, bias_start_v=timer.run("bias_start", bias_start, ctx))
-    with ThreadPoolExecutor(12) as pool:
-        # the detector and the divider need no table: they take the slot the two pilots leave free
-        blocks = {"pfd": pool.submit(with_priority(2, timer.run), "pfd", measure_pfd, ctx),
-                  "div": pool.submit(with_priority(3, timer.run), "div", measure_div, ctx)}
-        _JOB.priority = 0
-        table_read, settled, pilot_states = timer.run("table", run_table, ctx, topo)   # sets bias_start_v, v_ib
-        band, word = choose_band(table_read)
+
+    def locked_runs(pool, table_read, settled, pilots, band, word):
+        """The runs at the chosen band, started as soon as it is chosen: the ISF pair and its noise runs (one job,
+        the longest path), the T/200 runs, the band's further T/50 codes and the filter's offset."""
         ta, tb, tc = period_fit(table_read, band)
         # trap reads about (2 pi / 50)^2 / 12 = 0.13 % fast at T/50 (R19): N fref then sits that much further
         # up the fine code at T/200, some 0.7 unit at tt and ss_hot (tt: T/50 word 8.95, the T/200 codes put it at
@@ -831,7 +895,7 @@ def measure(ctx):
         # the rail at code n, between the table's codes (.ic of the runs at code n; the diode node and the head's
         # gate from each run's own operating point, with its vdco or its current drawn)
         start = {vr: start_at(settled[band], n)[vr]}
-        near = pilot_states[0 if band <= (BANDS - 1) / 2 else BANDS - 1]
+        near = pilots[0 if band <= (BANDS - 1) / 2 else BANDS - 1][2]
 
         def settled_t200(name, segments, vdco_shift=0.0, ib_extra_a=0.0, bias_v=None):
             # from the nearer pilot's last point (settled_start): the ring's start was that pilot's, with the bypass
@@ -867,29 +931,87 @@ def measure(ctx):
                                          [(u, False) for u in MORE_CODES], loop_bench.STEPS_TABLE,
                                          min(t_more) / TABLE_MARGIN, [t * TABLE_MARGIN for t in t_more], watch=watch)
 
-        # the ISF pair: from the nearer pilot's last point as the T/200 runs (settled_start; the open DCO's nodes
-        # d_NODE for xdco.NODE), byp falling at the first step in both (the pair is differenced at one fixed step: it
-        # must only be alike)
-        isf_future = pool.submit(with_priority(1, timer.run), "isf_runs", run_isf,
-                                 settled_start(ctx, topo, near, start), band, n, f_n, topo, block, kick_nodes)
-        _RUNS.wait_entered(1, 2, isf_future)     # both ISF runs queued before the rest (at tt the fine run took a
-                                                  # slot first)
-        # the longest runs first (the ISF's two, whose noise runs follow, then the fine run), so that the pool's
-        # tail is short
-        jobs = {"fine": pool.submit(with_priority(2, timer.run), "fine", fine),
-                "ib": pool.submit(with_priority(2, timer.run), "sensitivities", ib_run),
-                "vdco": pool.submit(with_priority(2, timer.run), "sensitivities", vdco_run),
-                "t50": pool.submit(with_priority(3, timer.run), "table_more", t50_more),
-                "offset": pool.submit(with_priority(3, timer.run), "sensitivities", filter_offset, ctx, topo, band,
+        def isf_chain():
+            # the ISF pair: from the nearer pilot's last point as the T/200 runs (settled_start; the open DCO's nodes
+            # d_NODE for xdco.NODE), byp falling at the first step in both (the pair is differenced at one fixed
+            # step: it must only be alike); then the noise runs at the free run's cycle
+            kicks, kicked, free = timer.run("isf_runs", run_isf, settled_start(ctx, topo, near, start), band, n,
+                                            f_n, topo, block, kick_nodes)
+            samples, tf, vf, rises, period = timer.run("isf_read", isf_from_runs, ctx, kicks, kicked, free, f_n,
+                                                       topo)
+            h_grid = isf_on_grid(samples, tf, vf, period, topo, kick_nodes)
+            ring_noise = timer.run("noise", measure_noise, ctx, topo, block, band, n, tf, vf, rises, period, h_grid)
+            bias_noise = timer.run("noise", bias_path_noise, ctx, topo, block, band, n, ring_noise["mean_v"],
+                                   float(np.mean(vf["v(ib_dco)"])))
+            return samples, ring_noise, bias_noise
+
+        # the longest runs first (the ISF's two, whose noise runs follow, then the fine run, then the two
+        # sensitivities'), so that the pool's tail is short; the table's other bands after them (OTHER_BANDS). The
+        # ISF pair and the fine run hold their slots before the rest is submitted: a slot free with none waiting
+        # goes to the first run that asks (ff_cold: the ib run's 51 s went before the fine run's 153)
+        isf_job = pool.submit(with_priority(1, isf_chain))
+        fine_job = pool.submit(with_priority(2, timer.run), "fine", fine)
+        _RUNS.wait_started(["isf_kicked", "isf_free"], isf_job)
+        _RUNS.wait_started(["fine"], fine_job)
+        jobs = {"isf": isf_job,
+                "fine": fine_job,
+                "ib": pool.submit(with_priority(3, timer.run), "sensitivities", ib_run),
+                "vdco": pool.submit(with_priority(3, timer.run), "sensitivities", vdco_run),
+                "t50": pool.submit(with_priority(4, timer.run), "table_more", t50_more),
+                "offset": pool.submit(with_priority(4, timer.run), "sensitivities", filter_offset, ctx, topo, band,
                                       n, start)}
-        _JOB.priority = 1
-        kicks, kicked, free = isf_future.result()
-        samples, tf, vf, rises, period = timer.run("isf_read", isf_from_runs, ctx, kicks, kicked, free, f_n, topo)
-        h_grid = isf_on_grid(samples, tf, vf, period, topo, kick_nodes)
-        ring_noise = timer.run("noise", measure_noise, ctx, topo, block, band, n, tf, vf, rises, period, h_grid)
-        (w_dcob, k_dcob), ib_noise, ib_op, filter_hz, bias_alone = timer.run(
-            "noise", bias_path_noise, ctx, topo, block, band, n, ring_noise["mean_v"], float(np.mean(vf["v(ib_dco)"])))
-        results = {k: job.result() for k, job in jobs.items()}
+        return dict(band=band, word=word, n=n, jobs=jobs)
+
+    with ThreadPoolExecutor(12) as pool, ThreadPoolExecutor(BANDS) as band_pool:
+        # the pilots first; the detector and the divider need no table: they take the slot the two pilots leave free
+        t_table = time.time()
+        pilot_job = pool.submit(with_priority(0, timer.run), "table_pilots", run_pilots, ctx, topo)
+        _RUNS.wait_started(["table_b00_pilot", f"table_b{BANDS - 1:02d}_pilot"], pilot_job)
+        blocks = {"pfd": pool.submit(with_priority(2, timer.run), "pfd", measure_pfd, ctx),
+                  "div": pool.submit(with_priority(3, timer.run), "div", measure_div, ctx)}
+        pilots = pilot_job.result()                 # sets ctx's bias_start_v and v_ib
+        # every band from the nearer pilot's last point, the bands about N fref first (band_order); once the band is
+        # chosen (early_band) its runs go before the other bands' (OTHER_BANDS)
+        order = band_order(pilots)
+        band_jobs = {}
+
+        def submit_bands(bands, priority):
+            for band in bands:
+                band_jobs[band_pool.submit(with_priority(priority, band_run), ctx, topo, pilots, band)] = band
+
+        submit_bands(order[:EARLY_BANDS], 0)
+        table_read, settled = {}, {}
+        locked = None
+        chosen_after = BANDS
+        pending = set(band_jobs)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for job in done:
+                part, means = job.result()
+                table_read |= part
+                settled[band_jobs[job]] = means
+            if locked is None and (pending or len(band_jobs) < BANDS):
+                chosen = early_band(table_read)
+                if chosen is not None:
+                    locked = locked_runs(pool, table_read, settled, pilots, *chosen)
+                    chosen_after = len(settled)
+            if len(band_jobs) < BANDS and (locked is not None or not pending):
+                # the other bands after the chosen band's runs (or all of them, the band not yet chosen)
+                submit_bands(order[len(band_jobs):], OTHER_BANDS if locked is not None else 0)
+                pending = {job for job in band_jobs if band_jobs[job] not in settled}
+        timer.parts["table"] = time.time() - t_table
+        band, word = choose_band(table_read)
+        if locked is None or locked["band"] != band:
+            # the whole table chose another band than its first bands did (or the last band decided): the band's
+            # runs again, at the whole table's choice
+            if locked is not None:
+                chosen_after = BANDS
+                for job in locked["jobs"].values():
+                    job.result()
+            locked = locked_runs(pool, table_read, settled, pilots, band, word)
+        n = locked["n"]
+        results = {k: job.result() for k, job in locked["jobs"].items()}
+        samples, ring_noise, ((w_dcob, k_dcob), ib_noise, ib_op, filter_hz, bias_alone) = results["isf"]
         meas |= blocks["pfd"].result() | blocks["div"].result()
 
     # the head's gate: its move with the diode (the ib run against the fine run's first segment, each from its own
@@ -951,6 +1073,7 @@ def measure(ctx):
     meas["flicker_top"] = [(float(v), nd, d) for v, nd, d in ring_noise["top_flicker"]]
     meas["minutes"] = {f"ngspice_{k}": v / 60 for k, v in _BUSY.items()}
     meas["minutes"] |= {f"span_{k}": v / 60 for k, v in timer.parts.items()}     # call to return, waits included
+    meas["band_chosen_after"] = chosen_after
     meas["minutes"]["measure_wall"] = (time.time() - t_start) / 60
     meas["minutes"]["measure_cpu"] = (children_cpu_s() - cpu_start) / 60
     check(meas)

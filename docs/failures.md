@@ -161,9 +161,31 @@ made. Fix: the chosen band's fine 16 always comes from the ten cycles' settled r
 452 MHz is the band's; the fit's kfine 2.11 MHz a unit against about 1.2; fine 17 at T/200 read 467.31 MHz against
 the fit's 466.00). Cause: at ff_cold the operating point of the band's fine 0 and 32 runs failed with the corner's
 kick and the retry with the kick reversed is not itself checked, so one run started from the transient form; the
-0.1 % check on the refined pair then stopped the transistor runs, as it should. Open (signoff/pending
-`bench/held_start`): next, the band's fine 0 and 32 read from the ten cycles' settled state (a code change with byp
-low, no operating point), as the refined pair already is.
+0.1 % check on the refined pair then stopped the transistor runs, as it should. Fix: only the two end bands start
+on their own; the chosen band's fine 16 (the ten cycles' circuit, the logic held in reset) goes on from band 0's
+settled state and its fine 0 and 32 from that run's last point, each a code change with byp low and an operating
+point that holds every node; and each own start is probed alone with either kick before its run (run_kicked,
+start_probe_ok: the operating point and 20 ps), so a failed start costs seconds, not a run. By hand on commit
+af1acea's bench (`signoff sim signoff/fiel.toml loop --corner ff_cold --out build/h/lead-ff_cold`): band 7 read
+485.86 / 468.47 / 452.06 MHz at fine 0 / 16 / 32 (the first period after each code change within the reading's
+noise of the rest), the refined pair 0.050 and 0.051 % from the fit, the ten cycles locked (e from 24.8 ps, at most
+65.4), recovery_error_pct 13.29; table runs 10.6 minutes where they took 32.3.
+
+**The ten cycles' settled run from band 0's state stopped on the state check** (tt and ff_cold, by hand): "1 of 431
+nodes not in the settled state (tc)". Cause: the arming's time node tc (a capacitor charged by a current source,
+held at 0 in the settled run) and the reference's first inverter are the ten cycles' circuit's own, not the held
+run's. Fix: the run names the nodes its circuit adds (refb, tc); every other node must still be in the state or
+held by a source of the deck.
+
+**The sign-off's time: ngspice's trtol with the logic in the deck** (R35). ngspice sets trtol to 1 wherever an XSPICE
+device is. Tried: `set xtrtol=7` (the held runs' own trtol) on the decks of the CI run of commit 4037116 at tt, by
+hand: the ten cycles took 9 % fewer time points (the T/200 step bounds them) and their e moved by up to 3.3 ps; the
+settling run's first 4 us took 39 % less time and its e moved by up to 125 ps. Not kept: the time goes to the
+ten cycles' length and circuit (about 35 minutes at tt under a load of 7-10, commit af1acea by hand). Tried
+too: the logic's clock input fed nine 0.4 ns pulses after a reset released at 1.1 ns, so that it loads its presets
+in 5 ns and the reference arms at 8 ns instead of 120 (a run 18 % shorter); d_cosim then showed every code line low
+from the drivers' hand-over (6 ns) to 40 ns, through the real ck_acc's edges (tt, the ten cycles' deck of that run,
+by hand). Not kept.
 
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
@@ -273,6 +295,17 @@ the tt measurements). Cause: the model started the DCO edge at e0, so e[0] = e0 
 cold start and jitter (the loop bench's own phase-domain divider keeps 9/9, and so does the model of its settling
 run). Effect at tt: the jitter at fraction 32/64 15.3 -> 16.4 ps, the bandwidth at the locked word 4.28 -> 2.12 MHz
 (test noise, weight 1).
+
+**The model bench's runs waited behind each other** (R35, issue E; `signoff sim signoff/fiel.toml model` at tt,
+ss_hot, ff_cold). Band 0's pilot waited 23 s behind the detector run, the chosen band's ISF pair behind other bands'
+runs, and the fine run (153 s) behind the ib run (51 s). Causes: the start probe (fiel.bench.run_kicked) took and gave
+up the pilot's slot; the other bands were queued first; a free slot goes to whichever run asks first. Fixes: the
+pilots' slots are waited for by their own folders (Slots.wait_started); the three bands predicted to hold N fref run
+first and the chosen band's runs (ISF pair with its noise runs, fine, sensitivities) before the other bands; the fine
+run asks first. The ISF run's kicks come 17/32 of a period apart (each node at the same phases as before, the run
+60 % as long). Tried and not kept: the pilots at T/25 moved the T/200 readings by -99/-91 ppm at ff_cold and lock
+time at ss_hot from 34.52 to 36.83 us (every later run starts from a pilot's last point), for 10-22 % fewer Newton
+iterations. The bench's measurements took 6.9 / 7.7 / 7.6 minutes (tt / ss_hot / ff_cold) under a load of 4-13.
 
 **The model bench's end bands' table runs, started from the kick, had not settled** (R24 work). The rail fell from
 vdco and kicked the head's gate, which came back over more than 100 ns: bands 0 and 15 read about 1 % fast (tt, band
@@ -384,6 +417,20 @@ the first `signoff sim signoff/fiel.toml dco --corner ss_hot`.
 **dco bench over its ten-minute aim (12.9-16.4 min a corner).** Cause: the TSPC divider (the chip's load on ck_div)
 costs about 60 % of the run (25.3 s against 9.3 s for 60 ns, 1.5 times the Newton iterations). Not fixed: the bench
 keeps the divider as the chip has it; recorded here as a miss of the aim.
+
+**dco bench still over its 8 minutes (R35, issue E).** Found: the table transient sets the cost (38,925 time points,
+152,919 Newton iterations over 1.33 us, about 608 s of the run's 652 s at tt, `rusage` after each segment of an
+instrumented copy); its stops and measures cost nothing that shows (85 stops), and KLU, itl4 = 20 and a coarser
+start (ngspice takes tmax again on every resume) gave nothing. Fix, in part: each table segment read over 5 periods
+(rises 3 to 8) with crossings refined by the cubic through the two time points either side, against 8 periods from
+`meas` alone: 21 % less simulated time (table end 1331 -> 1050 ns at tt) with every band figure within 52-92 ppm of
+the 8-period read (`signoff sim signoff/fiel.toml dco` at tt, ss_hot, the two crossings and ff_cold). The first
+version, with steps 0-2 read the same way, moved f_max by +96 ppm and the bypass-on read by -138 ppm at tt: those
+reads changed t0 and the held rail and diode by microvolts, and with them the table's crossings by 9 ps at 281 ns;
+steps 0-2 and the bypass-on window keep their `meas` reads. `meas` keeps 7 significant digits, so a crossing near
+1 us is rounded to 1 ps and can land in the neighbouring interval: the refinement searches it. Wall time 9.4-14.3
+minutes a corner with 4-13 other runs on the machine, so 8 under CI's load is not shown (signoff/pending
+`repair/R35`).
 
 **dco bench did not start at the slow-cold crossing (R17).** Symptom: at ss, -40 C the operating point of most codes
 failed gmin and source stepping (every bias node nan), ngspice went on to its transient operating point, and the
