@@ -119,8 +119,9 @@ TDIV_S = 1e-9               # fb after ck_acc's edge in the phase-domain divider
 
 # Ten transistor cycles
 TEN_CYCLES = 10
-TEN_GO_S = 120e-9           # arming: the first fb rise after this sets the reference's phase; the reference's
-                            # first edge comes a period later, after the logic shows its loaded preset (140 ns)
+TEN_GO_S = 8e-9             # arming: the first fb rise after this sets the reference's phase; the reference's
+                            # first edge comes a period later; the logic shows its loaded preset from 6 ns
+                            # (logic_lines: its clock input pulsed through the load)
 TEN_ALIGN_S = 130e-12       # the reference's two drivers and the arming's own delay: with 0.5 ns in their place e
                             # started at -632 ps (tt) and -620 ps (ss_hot)
 E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to reduce |e|
@@ -548,6 +549,7 @@ def build_logic(folder):
     return "../" + vvp.name      # the decks run in subfolders of the folder that holds it (ngspice lowers a path's case)
 
 
+LOAD_START_S, LOAD_PERIOD_S, LOAD_END_S = 1.5e-9, 0.4e-9, 5e-9   # the ten cycles' logic clocked through its load
 LOGIC_SHOWN_S = 6e-9        # the drivers take the bridges' outputs from here: d_cosim shows nothing (every line
                             # low, band 0 and fine 0) until its first input event, the reset's release at 5.1 ns at
                             # the latest. Taken from the first step, from the settled state (byp low), the ring ran
@@ -578,10 +580,16 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False, reset_held=F
         inputs = "ck_acc_ev sign_ev rst_n fb_ev"
     lines = [
         "* the logic: PI filter (tracking gear), accumulator with PRNG, fine decode, in the clk_acc domain (rtl/)",
-        "* reset released at 5 ns: the logic shows the loaded preset from the seventh clk_acc edge after it (two",
-        "* edges of its reset synchroniser, three of the load, two to the decode), about 140 ns, before the first",
-        "* reference edge of either run; sign and fb are sampled on clk_acc's falling edge (R13, R23)",
-        "Vrst rst_n 0 0" if reset_held else "Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
+        "* reset asserted, then released (at 5.1 ns; at 1.1 ns where the clock is pulsed through the load): the",
+        "* logic shows the loaded preset from the seventh clk_acc edge after the release (two edges of its reset",
+        "* synchroniser, three of the load, two to the decode), before the first reference edge of either run; sign",
+        "* and fb are sampled on clk_acc's falling edge (R13, R23). The bridge gives the logic its inputs at 0 from",
+        "* the start, so a reset low from time 0 has no falling edge: the flops' asynchronous reset then acted only",
+        "* at a clk_acc edge inside it, and a run whose ck_acc started low kept every output unknown (the ten cycles",
+        "* at ss_hot, code 0 from 6 ns, no decision logged); rst_n starts high",
+        "Vrst rst_n 0 0" if reset_held else
+        "Vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 1n 0 1.1n {vdd})" if drivers else
+        "Vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5n 0 5.1n {vdd})",
     ]
     if not reset_held:
         lines += [
@@ -595,7 +603,15 @@ def logic_lines(ctx, vvp, band, word, ramp_s=40e-12, drivers=False, reset_held=F
         on = {f"c{i}": bool(band >> i & 1) for i in range(4)} | {f"f{i}": i < n_pre for i in range(32)} \
             | {"dith": False}
         lines += ["* the logic's inputs, 0 at the operating point (time 0) and the nodes themselves after it",
-                  *(f"Bop_{n} {n}_ev 0 V = time > 0 ? v({n}) : 0" for n in ("ck_acc", "sign", "fb")),
+                  *(f"Bop_{n} {n}_ev 0 V = time > 0 ? v({n}) : 0" for n in ("sign", "fb")),
+                  "* the logic's clock: nine 0.4 ns pulses from 1.5 ns after the reset's release (1.1 ns), then",
+                  "* ck_acc: the logic loads its presets (seven edges) by 4.7 ns, before the drivers take its outputs",
+                  "* (LOGIC_SHOWN_S), and the reference is armed from 8 ns (TEN_GO_S) instead of after 145 ns of",
+                  "* ck_acc's own edges (a ten-cycle run 18 % shorter). The ring runs at the preset word rounded",
+                  "* until the drivers take the loaded word, as before",
+                  f"Bop_ck_acc ck_acc_ev 0 V = time > 0 ? (time < {LOAD_END_S:.3g} ? (time > {LOAD_START_S:.3g} && "
+                  f"sin(6.283185307*(time - {LOAD_START_S:.3g})/{LOAD_PERIOD_S:.3g}) > 0 ? {{vdd}} : 0) : v(ck_acc))"
+                  " : 0",
                   *(["* the logic in reset: the preset at the bridges' nodes (a line on: its driver's input low)",
                      *(f"Vhold_{c} {c}_bd 0 {0 if on[c] else '{vdd}'}" for c in codes)] if reset_held else
                     ["Aout [" + " ".join("d" + c for c in codes) + "] [" + " ".join(c + "_bd" for c in codes)
@@ -836,13 +852,17 @@ def ten_cycles(ctx, vvp, band, word):
     folder = run_from_state(ctx, ten_deck(ctx, vvp, band, word), ctx["dir"] / "ten", "ten")
     vdd = ctx["vdd"]
     t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)",
-                                             "v(xpll.outp)"])
-    # the ring from the settled state: the first 40 ns at the preset word rounded, then until the logic loads
+                                             "v(xpll.outp)", "v(code)"])
+    # the logic's word on the code lines once the drivers take it, up to the first reference edge: the ring there
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
-    parts = [rises[(rises >= a) & (rises <= b)] for a, b in ((0, 40e-9), (40e-9, 110e-9))]
-    if all(r.size > 2 for r in parts):
-        print("# ten: the ring from the settled state " + ", ".join(
-            f"{(r.size - 1) / (r[-1] - r[0]) / 1e6:.4f} MHz over {r[0] * 1e9:.0f}-{r[-1] * 1e9:.0f} ns" for r in parts))
+    shown = rises[(rises >= LOGIC_SHOWN_S + 1e-9) & (rises <= TEN_GO_S + T_REF_S)]
+    inside = (t >= LOGIC_SHOWN_S + 1e-9) & (t <= TEN_GO_S + T_REF_S)
+    code = float(np.mean(v["v(code)"][inside])) if np.any(inside) else float("nan")
+    print(f"# ten: the code lines from {(LOGIC_SHOWN_S + 1e-9) * 1e9:.0f} ns to the arming's period: {code:.3f} "
+          f"units on (word {word:.4f})" + (f", the ring {(shown.size - 1) / (shown[-1] - shown[0]) / 1e6:.4f} MHz"
+                                           if shown.size > 2 else ""))
+    if not abs(code - word) < 1.5:
+        raise RuntimeError(f"the logic showed {code:.3f} fine units on the code lines against its word {word:.4f}")
     t_ref_edges = edges.crossing_times_s(t, v["v(ref)"], vdd / 2, "rising")
     t_fb = edges.crossing_times_s(t, v["v(fb)"], vdd / 2, "rising")
     if len(t_ref_edges) < TEN_CYCLES + 1:

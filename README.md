@@ -82,21 +82,21 @@ Block figures (no row of their own):
 The crossings of the block benches (issue B, part 8) are in docs/review.md.
 
 The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
-corner. Its table runs of the whole transistor circuit are settled runs: byp (through a kit inverter) high through a
-300 ns start, low 10 ns before 16 counted periods, each bounded by its band's predicted frequency and read at T/50
-taken to its step-free value; bands 0 and 15 give the band, its fine 0, 16 and 32 the fit, and fine 16 is the ten
-cycles' own circuit (the logic held at the preset), whose last point (every node, ngspice's wrnodev) starts the
-transistor runs. Then, side by side: the settling run (the fit as a phase-domain DCO and divider, the detector on
-transistors, the logic in d_cosim) from e0 = 300 ps through 64 held cycles and a 1 ns step, and on transistors,
-from the settled state with byp low, two held runs at T/200 refine the word between the integer codes either side
-of the fitted word (each within 0.1 % of the fit, the word between its two codes), then ten reference cycles with
-every block on transistors and the logic in d_cosim, judged by the lock definition (every |e| <= 100 ps from a start
-within 30 ps; tests/test_ten_cycles.py rejects the three unlocked series of the CI run of cb52db5) besides the count
-and sign checks. The loop's figures are printed only when both runs hold. In the CI run of commit 4037116: the ten
-cycles locked at tt (e 21.1, 17.8, 14.8, 12.4, 10.0, 7.8, 7.5, 14.3, -15.8, -17.6, -18.9 ps) and ss_hot (-29.1 ..
--9.0 ps); lock spread 29.74 / 19.51 ps, spe 4.96 / 3.12 ps, recovery 8.26 / 9.53 us against the model's 8.34 / 9.11
-us, power 1.739 mW at tt. At ff_cold it stopped before its figures: one table run started from its operating point's
-transient form, so the refined pair lay 0.28 % from the fit (docs/failures.md, signoff/pending `bench/held_start`).
+corner. Its table runs of the whole transistor circuit are settled runs, each bounded by its band's predicted
+frequency and read at T/50 taken to its step-free value: bands 0 and 15 at fine 16 from their own start (byp,
+through a kit inverter, high through a 300 ns start and low 10 ns before 16 counted periods; the start probed with
+either kick before the run), then the chosen band from band 0's last point (every node, ngspice's wrnodev, as .ic):
+its fine 16 in the ten cycles' own circuit (the logic held at the preset), and its fine 0 and 32 from that run's
+last point, which also starts the transistor runs. Then, side by side: the settling run (the fit as a phase-domain
+DCO and divider, the detector on transistors, the logic in d_cosim) from e0 = 300 ps through 64 held cycles and a
+1 ns step, and on transistors, from the settled state with byp low, two held runs at T/200 refine the word between
+the integer codes either side of the fitted word (each within 0.1 % of the fit, the word between its two codes),
+then ten reference cycles with every block on transistors and the logic in d_cosim, judged by the lock definition
+(every |e| <= 100 ps from a start within 30 ps; tests/test_ten_cycles.py rejects the three unlocked series of the
+CI run of cb52db5) besides the count and sign checks. The loop's figures are printed only when both runs hold.
+By hand before the CI run below (commit af1acea's bench, `signoff sim signoff/fiel.toml loop --corner C`): locked
+at tt and ff_cold; at ss_hot its ten cycles' logic never left reset (a reset with no falling edge for the bridge,
+docs/failures.md), mended in the next commit, whose ten cycles locked at ss_hot and tt on those runs' states.
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
