@@ -35,29 +35,30 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of commit 4037116 (issue E: the DCO's head-gate filter and its byp port, every bench reading the DCO as the
-chip runs it, the ten transistor cycles judged by the lock definition); "bench" means `signoff sim signoff/fiel.toml
-BENCH --corner C` (with the crossing's `--at`). Every block is a first-cut schematic with estimated wire loads, not
-yet drawn. That run ended SIGNOFF FAIL: its spec check left lock, static_phase_error and the goal
-phase_error_total_ps without a value at ff_cold and they were not yet on signoff/pending; the commit after it
-puts them there with that reason (docs and pending only), and has had no CI run of its own here. What is not met
-stands in signoff/pending. Only SIGNOFF PASS is signed off.
+8 cores) of commit 10fc5e0 (issue E: the loop bench's chosen band from band 0's settled state, its starts probed,
+the ten cycles' logic clocked through its load; the dco and model benches cut for time); "bench" means `signoff sim
+signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). Every block is a first-cut schematic with
+estimated wire loads, not yet drawn. That run ended SIGNOFF FAIL: the ten transistor cycles at ff_cold were judged
+not locked (their start 62.3 ps against the definition's 30), so lock, static_phase_error, recovery_agreement and the
+goal phase_error_total_ps had no ff_cold value, and those rows had been taken off signoff/pending on by-hand runs
+that locked; the commit after it puts them back with that reason (docs and pending only) and has had no CI run of its
+own here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
-| range_high: f_max >= 468 MHz | 536.88 | 485.83 | 591.88 | dco bench, CI | met |
-| range_low: f_min <= 416 MHz | 337.37 | 303.23 | 381.33 | dco bench, CI | met |
-| band_overlap >= 0.25 fine range | 0.529 | 0.386 | 0.659 | dco bench, CI | met |
-| crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.42, f_min 299.76, overlap 0.313 | f_max 577.52, f_min 388.95, overlap 0.642 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
+| range_high: f_max >= 468 MHz | 536.87 | 485.84 | 591.87 | dco bench, CI | met |
+| range_low: f_min <= 416 MHz | 337.39 | 303.23 | 381.34 | dco bench, CI | met |
+| band_overlap >= 0.25 fine range | 0.530 | 0.387 | 0.660 | dco bench, CI | met |
+| crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.42, f_min 299.76, overlap 0.313 | f_max 577.54, f_min 388.97, overlap 0.642 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
 | detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 | | | pfd bench, seeds 1-30, CI | met |
-| lock_tt, lock: lock spread <= 100 ps | 29.74 | 19.51 | no value | loop bench, settling run, CI; the ten transistor cycles locked by the definition at tt and ss_hot (every \|e\| <= 100 ps from a start within 30 ps: e 21.1 .. -18.9 and -29.1 .. -9.0 ps, no count or sign error); at ff_cold the bench stopped before its figures (a table run from a failed start, signoff/pending `bench/held_start`) | met at tt and ss_hot; pending at ff_cold |
-| static_phase_error -80..80 ps | 4.96 | 3.12 | no value | loop bench, settling run (detector on transistors), CI | met at tt and ss_hot; pending at ff_cold |
-| recovery_agreement <= 20 % | 0.92 | 4.45 | no value | loop bench: the settling run's recovery (8.26 / 9.53 us) against the model's on the same fit (8.34 / 9.11 us), CI; 23.60 % at ff_cold in the CI run of 6f5641f | pending (ff_cold; issue F, R29) |
-| power <= 70 mW (tt; stretch 40) | 1.739 | (1.566) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI | met |
-| jitter <= 15 ps rms (stretch 12) | 17.49 | 15.70 | 17.17 | model bench, CI; shares dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps (worst of the 64 fractions, at 40/64, 36/64, 36/64); 17.38 / 16.10 / 18.40 on the thin-oxide filter (CI run of 6f5641f) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
-| spur <= -35 dBc | -41.90 | -41.90 | -40.33 | model bench, CI | met |
-| lock_time <= 40 us | 34.02 | 34.52 | 33.83 | model bench, CI | met |
-| bandwidth <= 2.6 MHz | 1.927 | 1.804 | 2.074 | model bench, CI (at the locked word; the largest over the 64 fractions is issue F, R32) | met |
+| lock_tt, lock: lock spread <= 100 ps | 30.47 | 20.58 | no value | loop bench, settling run, CI; the ten transistor cycles locked by the definition at tt (e 6.9 .. 37.4 ps) and ss_hot (3.2 .. 30.8 ps), no count or sign error; at ff_cold judged not locked: e 62.3, 45.4, 67.7, 51.8, 36.2, 59.6, 44.6, 30.1, 15.8, 1.9, 26.9 ps, a start beyond 30 ps (by hand on commit af1acea, before the logic was clocked through its load: e 24.8 .. 65.4 ps, locked) | met at tt and ss_hot; pending at ff_cold |
+| static_phase_error -80..80 ps | 2.73 | 3.18 | no value | loop bench, settling run (detector on transistors), CI; 0.85 at ff_cold by hand on commit af1acea | met at tt and ss_hot; pending at ff_cold |
+| recovery_agreement <= 20 % | 7.26 | 5.16 | no value | loop bench: the settling run's recovery (8.49 / 8.91 us) against the model's on the same fit (7.88 / 9.38 us), CI; 13.29 % at ff_cold by hand on commit af1acea | met at tt and ss_hot; pending at ff_cold |
+| power <= 70 mW (tt; stretch 40) | 1.738 | (1.567) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI | met |
+| jitter <= 15 ps rms (stretch 12) | 17.39 | 16.07 | 17.40 | model bench, CI; 17.49 / 15.70 / 17.17 in the CI run of commit 4037116 (shares there dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
+| spur <= -35 dBc | -42.13 | -41.17 | -41.69 | model bench, CI | met |
+| lock_time <= 40 us | 34.06 | 34.52 | 33.83 | model bench, CI | met |
+| bandwidth <= 2.6 MHz | 1.884 | 1.774 | 1.840 | model bench, CI (at the locked word; the largest over the 64 fractions is issue F, R32) | met |
 | logic_tests = 0 failures | 0 | | | logic bench, CI (byp's sequence in tests/rtl/tb_ctrl.sv, pytest) | met |
 | supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
 
@@ -68,12 +69,12 @@ Block figures (no row of their own):
 | head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; architecture 0.2) / across RF, hg - ibias (mV) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963; across RF the 0.2 mV is not met (signoff/pending `repair/R26`) |
 | band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (`signoff sim signoff/fiel.toml dco --corner tt` on commit 6c96c06 with this deck, by hand) |
 | R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.591 | 1.602 | 1.552 | dco bench, CI; fast-hot 1.485 (unmet, R21), slow-cold 1.676 |
-| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.857 | 0.265 / 1.500 | dco bench, CI |
+| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.857 | 0.265 / 1.502 | dco bench, CI |
 | DCO power, band 0 fine 16 (mW) | 0.805 | 0.728 | 0.894 | dco bench, CI |
 | VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit (no row uses it, so `signoff run` does not run it) |
 | drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit |
 | ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench (BIAS unchanged since issue B) |
-| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the filter (corner, kHz) | -99.31 / -101.00 / -104.2 (4.75) | -99.68 / -101.00 / -105.5 (4.21) | -99.59 / -101.37 / -104.3 (5.45) | model bench, CI |
+| DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the filter (corner, kHz) | -99.30 / -100.98 / -104.2 (4.75) | -99.74 / -101.07 / -105.5 (4.21) | -99.56 / -101.34 / -104.3 (5.45) | model bench, CI |
 | kib (MHz/uA) at the locked code / the filter's offset there (mV) and the static shift the model takes (ppm) | 6.51 / -0.003, +29 | 5.30 / 0.014, -89 | 6.62 / -0.052, +604 | model bench, CI |
 | PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` (detector unchanged since issue B) |
 | divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench (unchanged since issue B) |
@@ -94,9 +95,12 @@ the integer codes either side of the fitted word (each within 0.1 % of the fit, 
 then ten reference cycles with every block on transistors and the logic in d_cosim, judged by the lock definition
 (every |e| <= 100 ps from a start within 30 ps; tests/test_ten_cycles.py rejects the three unlocked series of the
 CI run of cb52db5) besides the count and sign checks. The loop's figures are printed only when both runs hold.
-By hand before the CI run below (commit af1acea's bench, `signoff sim signoff/fiel.toml loop --corner C`): locked
-at tt and ff_cold; at ss_hot its ten cycles' logic never left reset (a reset with no falling edge for the bridge,
-docs/failures.md), mended in the next commit, whose ten cycles locked at ss_hot and tt on those runs' states.
+In the CI run of commit 10fc5e0 the ten cycles locked at tt (e 6.9 .. 37.4 ps) and ss_hot (3.2 .. 30.8 ps) with no
+count or sign error, and at ff_cold were judged not locked: every |e| within 67.7 ps but a start of 62.3 ps against
+the definition's 30 (signoff/pending `fiel:spec:lock`). Two causes are found and not yet mended: the refined pair
+reads the held circuit, whose code lines come from ideal sources, while the ten cycles run the code lines' drivers
+(0.08 % slower at one code at ss_hot), and the reference's two drivers take 49.6 / 64.8 / 86.4 ps at ff_cold / tt /
+ss_hot against one fixed alignment (docs/failures.md).
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
@@ -134,16 +138,25 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time, from the logs of the CI run of commit 4037116 (clean clone, 8 cores, started 21:45): the whole
-`bash .ci/run` 86.7 minutes, against the 70 that design review R35 asks (pending `repair/R35`): pytest 3.7
-minutes (130 tests), the spec check 57.1 (3426 s), the faults 25.8 (1545 s, three of three caught). The loop bench sets the spec check (wall
-minutes from its own log, three corners at once): settled table runs 15.9 / 13.3 / 32.3 at tt / ss_hot / ff_cold,
-the refined pair 2.5 / 1.8 / 3.1, the ten transistor cycles 38.6 / 37.2 at tt / ss_hot (not reached at ff_cold), the
-settling run 29.8 / 30.9 / 14.6 beside them. The model bench 10.6 / 10.1 / 10.9 minutes of measurement (20.8 / 19.8
-/ 21.4 CPU-minutes of ngspice) and 11.8 / 11.3 / 12.0 with the model; the dco bench some 14-17 minutes of wall time a
-run over the three corners and two crossings at once (the deck prints no CPU time; its log files' times); the pfd
-bench's 30 samples about 15 minutes on the cores the loop bench left. Faults: the dco bench again at every corner
-(coarse_unit_doubled), the logic bench twice (5 minutes each).
+Simulation time, from the logs of the CI run of commit 10fc5e0 (clean clone, 8 cores, started 03:09): the whole
+`bash .ci/run` 78.2 minutes, against the 70 that design review R35 asks (pending `repair/R35`; 86.7 in the CI run of
+commit 4037116): pytest 4.3 minutes (130 tests), the spec check 53.7 (3219 s), the faults 19.9 (1192 s, three of
+three caught). signoff runs eight runs at once: the three loop and five dco runs first, then the 30 pfd samples,
+then the model and logic benches (26 minutes into the check). Each bench, wall minutes (from its logs) and CPU
+minutes (the bench's own `# cpu:` line, its ngspice and Icarus runs included; a deck's ngspice run is one thread, so
+its wall time bounds its CPU time):
+
+| bench | tt | ss_hot | ff_cold | crossings | CPU |
+|---|---|---|---|---|---|
+| loop (table runs / refined pair / ten cycles; settling run beside them) | 49.2 (12.4 / 2.8 / 33.8; 29.8) | 46.3 (11.9 / 2.4 / 31.9; 31.2) | 53.6 (15.3 / 2.2 / 36.0; 28.4) | | 61.9 / 59.8 / 67.5 |
+| model (measurements) | 15.8 (14.3) | 15.5 (14.0) | 15.8 (14.6) | | 21.8 / 21.1 / 22.7 |
+| dco | 17.0 | 14.6 | 16.9 | slow-cold 17.3, fast-hot 15.1 | at most the wall time |
+| pfd (30 samples, tt) | 1.1-2.8 a sample, 52.6 in all | | | | at most the wall time |
+| logic | 12.2 | | | | 6.1 |
+| faults: coarse_unit_doubled (dco) / band_search_off_by_one, prng_held (logic) | 10.9 / 5.3, 6.0 | 9.9 | 10.1 | | |
+
+The loop bench's ten cycles (one transistor run, 25 minutes allowed) and the dco bench (8 allowed) stay over their
+budgets under this load; by hand at a load of 2-3 the ten cycles took 23-25 minutes (docs/failures.md).
 
 ## Set-up and use
 

@@ -181,11 +181,33 @@ held by a source of the deck.
 device is. Tried: `set xtrtol=7` (the held runs' own trtol) on the decks of the CI run of commit 4037116 at tt, by
 hand: the ten cycles took 9 % fewer time points (the T/200 step bounds them) and their e moved by up to 3.3 ps; the
 settling run's first 4 us took 39 % less time and its e moved by up to 125 ps. Not kept: the time goes to the
-ten cycles' length and circuit (about 35 minutes at tt under a load of 7-10, commit af1acea by hand). Tried
-too: the logic's clock input fed nine 0.4 ns pulses after a reset released at 1.1 ns, so that it loads its presets
-in 5 ns and the reference arms at 8 ns instead of 120 (a run 18 % shorter); d_cosim then showed every code line low
-from the drivers' hand-over (6 ns) to 40 ns, through the real ck_acc's edges (tt, the ten cycles' deck of that run,
-by hand). Not kept.
+ten cycles' length and circuit (about 35 minutes at tt under a load of 7-10, commit af1acea by hand).
+
+**The ten cycles' logic never left reset at ss_hot** (`signoff sim signoff/fiel.toml loop --corner ss_hot` by hand on
+commit af1acea): the code lines fell to 0 when the drivers took the logic's outputs (6 ns), the ring ran at band 0,
+fine 0 (484-488 MHz), e grew from -1536 to -16954 ps, no decision was logged, and the bench stopped on "0 judged
+decisions". The same symptom came from a first try at pulsing the logic's clock through its load at tt. Cause: the
+bridge gives the logic its inputs at 0 from the start, so rst_n low from time 0 has no falling edge and the flops'
+asynchronous reset acts only at a clk_acc edge while rst_n is low; ss_hot's settled state had ck_acc low at time 0
+(tt's and ff_cold's had it high, whose first step gave the edge), so every flop stayed unknown. Fix: rst_n starts
+high and falls before its release (every run with the logic in d_cosim), and the ten cycles check that the code
+lines show the logic's word before the reference arms. With it the ten cycles' logic is also clocked through its
+load (nine 0.4 ns pulses on its clock input after the release at 1.1 ns, ck_acc from 5 ns), so the reference arms at
+8 ns instead of 120 and the run is 18 % shorter: on the states of the by-hand runs, the ten cycles locked at ss_hot
+(e 3.2 .. 30.8 ps, 23.2 minutes) and tt (e 7.4 .. 38.2 ps, 25.4 minutes, power 1.738 mW as before), no count or sign
+error (the decks of commit 10fc5e0, by hand).
+
+**The ten cycles at ff_cold started 62.3 ps off** (CI run of commit 10fc5e0; judged not locked by the definition's
+30 ps start, every |e| within 67.7 ps, no count or sign error; e 62.3, 45.4, 67.7, 51.8, 36.2, 59.6, 44.6, 30.1,
+15.8, 1.9, 26.9 ps; by hand on commit af1acea, with the reference armed at 120 ns, e 24.8 .. 65.4 ps, the same
+offset of some +40 ps with a luckier start). Causes found, not mended: (1) the refined pair reads the held circuit
+(code lines from ideal sources) while the ten cycles run the code lines' kit-inverter drivers, and at one code the
+latter reads up to 0.08 % slower (ss_hot, band 0, fine 16: 472.63 against 473.00 MHz), so the ten cycles start off
+the refined word's frequency (ff_cold: refined word 16.18, the settling run's 16.41); (2) the reference's two drivers
+(the kit inverters into the detector) take 49.6 / 64.8 / 86.4 ps at ff_cold / tt / ss_hot (a deck of the chain
+alone with the detector as its load, by hand), against one fixed alignment (TEN_ALIGN_S = 130 ps, set at tt and
+ss_hot). Next: the refined pair read on the ten cycles' own circuit (the logic held at the code), and the alignment
+from the corner's measured delay of the reference's chain.
 
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
