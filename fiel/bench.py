@@ -19,8 +19,8 @@ loop: at one corner, the architecture's two runs (architecture, Benches: loop; d
   2. ten reference cycles on transistors alone (every block, the logic in d_cosim): from the settled state of
      their own circuit in the band (.ic on every node, byp low from the first step) two held runs at T/200 at the
      integer codes either side of the fitted word, each within 0.1 % of the fit, refine the word, which must lie
-     between the two codes; from
-     the same state the ten cycles at T/200: every feedback period must count N ck_div periods, every decision
+     between the two codes; from the same state the ten cycles at T/200 (the code lines must show the logic's
+     word before the reference arms): every feedback period must count N ck_div periods, every decision
      with |e| > 5 ps must move the word the way that reduces |e|, and the cycles must be locked by the
      definition (every |e| <= 100 ps from a start within 30 ps, R28) -> count_errors, sign_errors, power_mw. The
      settling run's held word must lie between the refined pair's codes; the two runs go side by side (R24), and
@@ -551,8 +551,8 @@ def build_logic(folder):
 
 LOAD_START_S, LOAD_PERIOD_S, LOAD_END_S = 1.5e-9, 0.4e-9, 5e-9   # the ten cycles' logic clocked through its load
 LOGIC_SHOWN_S = 6e-9        # the drivers take the bridges' outputs from here: d_cosim shows nothing (every line
-                            # low, band 0 and fine 0) until its first input event, the reset's release at 5.1 ns at
-                            # the latest. Taken from the first step, from the settled state (byp low), the ring ran
+                            # low, band 0 and fine 0) until its first input event, the reset's fall at 0.6 ns at
+                            # the latest (logic_lines). Taken from the first step, from the settled state (byp low), the ring ran
                             # two periods at 536 MHz and its head's gate moved 0.2 mV (tt, band 3, by hand); the
                             # logic's outputs came at 3.98 ns there
 
@@ -1017,6 +1017,12 @@ def loop(ctx):
     print(f"power_mw = {power_w * 1e3:.4f}")
 
 
+def print_cpu():
+    """CPU time of the bench and of every run it waited for (ngspice, Icarus), for the simulation budget."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"# cpu: {sum(u.ru_utime + u.ru_stime for u in used) / 60:.1f} min", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fiel.bench", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -1034,12 +1040,10 @@ def main(argv=None):
             from fiel import logic_bench                       # cocotb around the model (no corner)
             logic_bench.main(ctx)
     except (RuntimeError, ValueError, raw.RawFileError, subprocess.CalledProcessError) as error:
+        print_cpu()          # before the failure, which stays the log's last line (signoff quotes it)
         print(f"{args.bench} bench failed at {ctx['corner']}: {error}", file=sys.stderr)
         return 1
-    finally:
-        # CPU time of the bench and of every run it waited for (ngspice, Icarus), for the simulation budget
-        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        print(f"# cpu: {sum(u.ru_utime + u.ru_stime for u in used) / 60:.1f} min", flush=True)
+    print_cpu()
     return 0
 
 
