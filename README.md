@@ -41,8 +41,8 @@ signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). Every block is
 estimated wire loads, not yet drawn. That run ended SIGNOFF FAIL: the ten transistor cycles at ff_cold were judged
 not locked (their start 62.3 ps against the definition's 30), so lock, static_phase_error, recovery_agreement and the
 goal phase_error_total_ps had no ff_cold value, and those rows had been taken off signoff/pending on by-hand runs
-that locked; the commit after it puts them back with that reason (docs and pending only) and has had no CI run of its
-own here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
+that locked; the commits after it put them back with that reason (docs, pending, and the loop bench's print order and
+comments) and have had no CI run of their own here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
