@@ -19,7 +19,7 @@ plots: deps ## tuning curves (dco bench at tt) and the lock transient (the last 
 	$(PYTHON) -m fiel.plots
 
 test: deps ## pytest, then `signoff run`, then the pending list
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup tests
 	signoff run $(SIGNOFF_CONFIG)
 	@echo "== signoff/pending: what is not signed off yet =="
 	@cat signoff/pending

@@ -6,8 +6,8 @@ FIEL dco: tuning table over coarse and fine codes, with BIAS, BUF and the divide
 * at 0 / {vdd}. Band = coarse code (c0 LSB), fine code n = units f0..f(n-1) on.
 * The DCO as the chip runs it (R26, P5): byp high through the ring's start, low before any counted window. One
 * transient reads the whole table: the ring starts with the bypass on, byp falls at 300 ns, and the codes follow in
-* segments, each set by alter at a stop of the run and read over 5 periods after 2; the filter's node hg is never
-* rejoined to the diode, as on the chip through the band search. The filter's settled state (byp low for much longer
+* segments, each set by alter at a stop of the run and read over 4 periods after 1 (after 2 in the first); the
+* filter's node hg is never rejoined to the diode, as on the chip through the band search. The filter's settled state (byp low for much longer
 * than RF CF's 26-31 us, out of any transient's reach) is the operating point with byp low: nothing but leakage
 * flows in the filter; short transients start from it (band 0, fine 0, byp low throughout) with vr and the diode's
 * node ib_dco held at their running means through that operating point, so the ring's start barely moves hg or
@@ -188,15 +188,16 @@ Vbyp byp_b 0 0
   *     (the last 10.5 periods before it read with the bypass held on -> f_b00_n00_byp_on_mhz); then the 39
   *     segments of the table (sb: band, sn: fine code), each code set by alter at a stop and read from there; the
   *     last segment re-reads the first (band 0, fine 0) after the whole table: f_b00_n00_reread_mhz.
-  * Read (a segment from time tseg): the run goes on by stop / resume until outp has risen 3 times after tseg
-  * (a first stop at 3.3 guessed periods, then one period at a time), then to nw + 0.3 periods past rise 3 (half a
-  * period at a time after that) until rise 3 + nw, with two time points after it; f = nw periods from rise 3 to
-  * rise 3 + nw at vdco/2. Steps 0-2 and the bypass-on window: 8 periods between crossings found by meas (linear
-  * between time points), as before; their runs are short. The table: nw = nwin = 5 periods, each crossing found by
-  * meas and refined by the cubic through the two time points either side of it (meas keeps 7 digits, 1 ps at
-  * 1 us, up to 100 ppm of a 5-period window: the refinement only starts from it); one that can't be refined fails
-  * the read. Rises are counted on the vectors before any meas is asked for one (a failed meas keeps its old value),
-  * and every meas is checked.
+  * Read (a segment from time tseg): the run goes on by stop / resume until outp has risen r0 times after tseg
+  * (a first stop at r0 + 0.3 guessed periods, then one period at a time), then to nw + 0.3 periods past rise r0
+  * (half a period at a time after that) until rise r0 + nw, with two time points after it; f = nw periods from
+  * rise r0 to rise r0 + nw at vdco/2. Steps 0-2 and the bypass-on window: 8 periods from rise 3 between crossings
+  * found by meas (linear between time points), as before; their runs are short. The table: nw = nwin = 4 periods
+  * from rise 3 in its first segment (just after byp fell, where the ring still settles) and from rise 2 in the
+  * others, each crossing found by meas and refined by the cubic through the two time points either side of it
+  * (meas keeps 7 digits, 1 ps at 1 us, up to 100 ppm of a 4-period window: the refinement only starts from it);
+  * one that can't be refined fails the read. Rises are counted on the vectors before any meas is asked for one (a
+  * failed meas keeps its old value), and every meas is checked.
   * Two periods settle a code change: the ring runs on, and vr (set by the head's current) moves by a few mV only;
   * at tt the 8-period windows from rise 3 and from rise 5 agreed within 51 ppm over the first ten segments, within
   * 47 ppm just after byp fell and within 75 ppm at the calibration's cold start (the window of 4 + 8 periods cost a
@@ -207,7 +208,11 @@ Vbyp byp_b 0 0
   * differ by 197 ppm, 46 rms over the table), 5 periods by meas alone 35 rms (90), 4 cubic 23 rms (98). At tt the
   * 5-period cubic table read f_max within 21 ppm of the 8-period one, every band's end within 75 ppm (the run
   * after byp fell is the same to the last digit); the re-read comes 0.28 us sooner, so with less of the filter's
-  * creep in it.
+  * creep in it. 4 periods from rise 2 after the first segment (`signoff sim signoff/fiel.toml dco --corner tt`
+  * against the CI run of commit 10fc5e0 at tt, 5 periods from rise 3): every band's end within 110 ppm (43 rms),
+  * f_max 536.84 against 536.87 MHz, f_min 337.39 against 337.39, overlap_min 0.5281 against 0.5296; the table
+  * 0.86 us long against 1.05, and, with rise 2 in every segment, 542 s of CPU against 637 for the deck as it was,
+  * the two side by side by hand (-15 %).
   * Cost (R35): the stops and measures cost nothing that shows (each segment's wall time equals its transient's
   * analysis time within 0.1 s, rusage at tt); the time points do: the fixed step t0/50 sets them (3 % more for
   * truncation error, 5 % rejected), 4.1 Newton iterations a point, 93 % of it device loading (KLU instead of
@@ -251,7 +256,9 @@ Vbyp byp_b 0 0
   let tmax = 0
   let tbound = 0
   let tbyp = 300e-9
-  let nwin = 5
+  let nwin = 4
+  let r0 = 3
+  let r1 = 2
   let nw = 8
   let rb = 11
   let ncub = 0
@@ -436,15 +443,21 @@ Vbyp byp_b 0 0
         let tg = tprev
       end
     end
-    * ---- read: rise 3 after tseg; the window: 8 periods in steps 0-2, nwin in the table
+    * ---- read: rise r0 after tseg (3, and 2 in the table after its first segment); the window: 8 periods in
+    * steps 0-2, nwin in the table
     let nw = 8
+    let r0 = 3
     if j > 2
       let nw = nwin
     end
-    let rb = 3 + nw
+    if j > 3
+      let r0 = 2
+    end
+    let r1 = r0 - 1
+    let rb = r0 + nw
     let tpa = 0
     let tpb = 0
-    let tnext = tseg + 3.3 * tg
+    let tnext = tseg + (r0 + 0.3) * tg
     let nadv = 0
     while tpa = 0 & nadv < 40
       delete all
@@ -461,11 +474,11 @@ Vbyp byp_b 0 0
       let dup = up[1,nt-1] - up[0,nt-2]
       let tt0 = time[0,nt-2]
       let nr = floor(mean((dup gt 0.5) * (tt0 gt tseg)) * (nt - 1) + 0.5)
-      if nr > 2
+      if nr > r1
         let mra = 0
         let mrp = 0
-        meas tran mra when v(outp)=$&vh rise=3 td=$&tseg
-        meas tran mrp when v(outp)=$&vh rise=2 td=$&tseg
+        meas tran mra when v(outp)=$&vh rise=$&r0 td=$&tseg
+        meas tran mrp when v(outp)=$&vh rise=$&r1 td=$&tseg
         if mra > mrp & mrp > tseg
           let tpa = mra
           let tq = mra - mrp

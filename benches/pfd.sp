@@ -102,10 +102,11 @@ let tl = 0
 
 * 1. offset (dec = 1, fb first, below it): a run at dt = 0 (it gives the drivers' skew), one at dt = -skew (0 at
 * the pins), then steps of 2, 4, 8 ps ... away from the decision until it turns (the bracket), then halvings down
-* to 1/8 ps; the midpoint's error (at most 1/16 ps) is 0.04 ps rms, nothing against the row's 26.6 ps (samples 1-4
-* of the earlier detector with ideal sources moved by 0.001-0.063 ps from the earlier bench's 1/40 ps search). At
-* most 30 runs, and |dt| <= 400 ps; a search that ends without a bracket leaves the failing values and voids the
-* run (below).
+* to 1/4 ps; the midpoint's error (at most 1/8 ps) is 0.07 ps rms, nothing against the row's 26.6 ps (samples 1-4
+* of the earlier detector with ideal sources moved by 0.001-0.063 ps from the earlier bench's 1/40 ps search).
+* Halving down to 1/8 ps took one run more of the six or seven a sample (5 of its 63 s at tt, sample 1, by hand:
+* the search 35 s, the sign check and resolution 9 s, the frequency check 19 s; R35). At most 30 runs, and
+* |dt| <= 400 ps; a search that ends without a bracket leaves the failing values and voids the run (below).
 while searching > 0.5
   let tdfa = t0 + x
   let pwa = tp/2 - ter
@@ -140,7 +141,7 @@ while searching > 0.5
   let search_runs = search_runs + 1
   if searching > 0.5
     if flo > 0.5 & fhi > 0.5
-      if hi - lo < 0.13e-12
+      if hi - lo < 0.26e-12
         let searching = 0
       else
         let x = (lo + hi)/2
@@ -162,7 +163,7 @@ while searching > 0.5
     end
   end
 end
-if flo > 0.5 & fhi > 0.5 & nbad < 0.5 & hi - lo < 0.13e-12
+if flo > 0.5 & fhi > 0.5 & nbad < 0.5 & hi - lo < 0.26e-12
   let skew = (skew_lo + skew_hi)/2
   let offset_ps = ((lo + hi)/2 + skew)*1e12
   let search_step_ps = (hi - lo)*1e12

@@ -104,6 +104,11 @@ E0_S = 300e-12              # the definition's starting phase error
 STEP_S = 1e-9               # the definition's reference step
 HOLD_CYCLES = 64            # one PRNG period held before the step
 RECOVERY_HOLD_CYCLES = 32   # e within 100 ps for 32 cycles
+RECOVER_MARGIN = 1.3        # the settling run after the step: the model's recovery on its fit times this, plus
+                            # RECOVERY_HOLD_CYCLES (R35: the step run no longer than its recovery needs). A
+                            # transistor recovery up to 30 % longer than the model's is still read and printed (the
+                            # row allows 20 %); 1.5 before (ff_cold: 328 cycles after the step, 7.57 us of recovery
+                            # in the model)
 BETA_TRK_UNITS = PKG["BETA_TRK"] / 2 ** PKG["FRAC"]   # tracking beta (rtl/fiel_pkg.sv): fine units a decision
 T_ARM_S = 150e-9            # the logic shows its loaded presets (seven clk_acc edges after 5 ns) before this
 SETTLE_MAX_STEP_S = 200e-12 # settling run's maximum step; the detector's edges set the step below it. At 1 ns a
@@ -122,8 +127,17 @@ TEN_CYCLES = 10
 TEN_GO_S = 8e-9             # arming: the first fb rise after this sets the reference's phase; the reference's
                             # first edge comes a period later; the logic shows its loaded preset from 6 ns
                             # (logic_lines: its clock input pulsed through the load)
-TEN_ALIGN_S = 130e-12       # the reference's two drivers and the arming's own delay: with 0.5 ns in their place e
-                            # started at -632 ps (tt) and -620 ps (ss_hot)
+ARM_DELAY_S = 43e-12        # the arming's own delay, from the fb rise at vdd/2 to the time the reference's phase
+                            # counts from (go's rise plus tc): the bridge's 1 ps, the flop's, half the 40 ps ramp of
+                            # armed_a, less go's 5 ps, and up to a time step more (the bridge sees the crossing at
+                            # the next time point). 44.1 / 43.5 / 40.5 ps in the ten cycles at tt / ss_hot /
+                            # ff_cold (ten_arm_delay_ps, which every run prints; `signoff sim signoff/fiel.toml loop
+                            # --corner C`, by hand), 47.4-54.0 ps for a 50 ps ramp at four phases against the T/200
+                            # step (XSPICE alone, by hand). The
+                            # reference's two drivers add their delay at the corner (ten_align_s): with a fixed 130 ps
+                            # in place of both, e's start came out about 30 ps high at ff_cold (62.3 ps, judged not
+                            # locked, in the CI run of commit 10fc5e0) and 7 ps low at ss_hot (their 49.9 / 64.8 /
+                            # 86.4 ps at ff_cold / tt / ss_hot)
 E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to reduce |e|
 
 # Tolerances. Wherever picoseconds or 100 ppm are read (the settling run, the refined word's runs and the ten
@@ -403,18 +417,14 @@ def step_free_hz(f_hz, step_s):
 def held_deck(ctx, band, units, steps, f_bounds_hz):
     """The DCO's frequency at one code, every block on transistors, at a maximum step of 1/steps of a period.
 
-    f_bounds_hz: the code's frequency lies between these; the step follows the upper (T/200: the ten cycles' own
-    step, 1/steps of N fref's period, the same in every run compared), the stop time the lower. From its own start
-    (no ctx["state"]): byp high for BYP_ON_S, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
-    (state.ic); from a settled state: byp low throughout, STATE_SKIP periods and HELD_COUNT periods.
+    f_bounds_hz: the code's frequency lies between these; the step follows the upper, the stop time the lower.
+    From its own start: byp high for BYP_ON_S, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
+    (state.ic). The code lines from ideal sources: the end bands' runs, which predict the band and start the ten
+    cycles' circuit (ten_state); every run after them is of that circuit (ten_held_hz).
     """
     tmax = run_step_s(steps, f_bounds_hz)
-    if "state" in ctx:
-        t_stop = (STATE_SKIP + HELD_COUNT + 1.5) / min(f_bounds_hz)
-        ctx = dict(ctx, byp_off_s=0.0)
-    else:
-        t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
-        ctx = dict(ctx, byp_off_s=BYP_ON_S)
+    t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
+    ctx = dict(ctx, byp_off_s=BYP_ON_S)
     tolerances = TOLERANCES if steps == STEPS_FINE else TABLE_TOLERANCES
     return "\n".join([f"FIEL loop bench, held code: band {band}, {units} fine units, T/{steps}"]
                      + circuit_lines(dict(ctx, tolerances=tolerances), (band, units)) + [
@@ -423,11 +433,11 @@ def held_deck(ctx, band, units, steps, f_bounds_hz):
         "write held.raw v(xpll.outp) v(xpll.xdco.hg)", ".endc", ".end", ""])
 
 
-def held_frequency_hz(ctx, band, units, steps, f_bounds_hz, expect_hz):
-    """The ring's frequency at one held code from the settled state ctx["state"] (the refined pair), as read: it must
-    agree within FIT_AGREEMENT with the fit's step-free value expect_hz brought to this run's step, or the bench
-    fails."""
-    f_hz, _ = held_run_hz(ctx, band, units, steps, f_bounds_hz)
+def held_frequency_hz(ctx, vvp, band, units, steps, f_bounds_hz, expect_hz):
+    """The ring's frequency at one code on the ten cycles' circuit (ten_held_hz) from the band's settled state
+    ctx["ten_states"][band] (the refined pair), as read: it must agree within FIT_AGREEMENT with the fit's step-free
+    value expect_hz brought to this run's step, or the bench fails."""
+    f_hz, _ = ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, ctx["ten_states"][band], STATE_SKIP)
     expect_hz *= trap_factor(expect_hz, run_step_s(steps, f_bounds_hz))     # the step-free fit at this run's step
     print(f"fit_agreement_b{band:02d}_n{units:02d}_pct = {abs(f_hz / expect_hz - 1) * 100:.4f}")
     if abs(f_hz / expect_hz - 1) > FIT_AGREEMENT:
@@ -437,28 +447,17 @@ def held_frequency_hz(ctx, band, units, steps, f_bounds_hz, expect_hz):
 
 
 def held_run_hz(ctx, band, units, steps, f_bounds_hz):
-    """One held run, from its own start (kick, byp high then low) or from ctx["state"]; its reading must lie within
-    the bounds that set its step and stop time."""
-    where = "s" if "state" in ctx else ""
-    folder = ctx["dir"] / f"held{where}_t{steps}_b{band:02d}_n{units:02d}"
-    deck = lambda c: held_deck(c, band, units, steps, f_bounds_hz)
-    if "state" in ctx:
-        run_from_state(ctx, deck(ctx), folder, "held")
-        kick = 0
-    else:
-        _, kick = run_kicked(ctx, deck, folder, "held")
-        ctx.setdefault("held_states", {})[(band, units, steps)] = folder / "state.ic"
+    """One held run from its own start (kick, byp high then low); its reading must lie within the bounds that set
+    its step and stop time."""
+    folder = ctx["dir"] / f"held_t{steps}_b{band:02d}_n{units:02d}"
+    _, kick = run_kicked(ctx, lambda c: held_deck(c, band, units, steps, f_bounds_hz), folder, "held")
+    ctx.setdefault("held_states", {})[(band, units, steps)] = folder / "state.ic"
     t, v = raw.read_raw(folder / "held.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
-    if "state" in ctx:
-        first = STATE_SKIP
-        note = f"first {STATE_SKIP} periods {STATE_SKIP / (rises[STATE_SKIP] - rises[0]) / 1e6:.4f} MHz" \
-            if len(rises) > STATE_SKIP else ""
-    else:
-        first = int(np.searchsorted(rises, BYP_ON_S + BYP_QUIET_S))
-        before = rises[(rises > BYP_ON_S - 40e-9) & (rises < BYP_ON_S)]
-        note = (f"bypass on, 40 ns before it fell: {(before.size - 1) / (before[-1] - before[0]) / 1e6:.4f} MHz"
-                if before.size > 2 else "")
+    first = int(np.searchsorted(rises, BYP_ON_S + BYP_QUIET_S))
+    before = rises[(rises > BYP_ON_S - 40e-9) & (rises < BYP_ON_S)]
+    note = (f"bypass on, 40 ns before it fell: {(before.size - 1) / (before[-1] - before[0]) / 1e6:.4f} MHz"
+            if before.size > 2 else "")
     if len(rises) < first + HELD_COUNT + 1:
         raise RuntimeError(f"{folder}: {len(rises)} ring periods, {first + HELD_COUNT + 1} needed")
     span = rises[first:first + HELD_COUNT + 1]
@@ -481,13 +480,17 @@ def band_bounds_hz(f_end, band, units):
 
 
 def band_table(ctx, vvp, f_end, band):
-    """The band's fine 0, 16 and 32 at T/50, step-free (step_free_hz): fine 16 the ten cycles' settled run, which
-    goes on from band 0's settled held run (ten_state), fine 0 and 32 held runs from its last point, which is kept
-    in ctx["ten_states"][band] for the refined pair and the ten cycles."""
+    """The band's fine 0, 16 and 32 at T/50 on the ten cycles' own circuit (ten_held_hz), step-free
+    (step_free_hz), the three side by side, each going on from band 0's settled held run at fine 16 and leaving out
+    BAND_SKIP periods; fine 16's last point (ten_state) is kept in ctx["ten_states"][band] for the refined pair and
+    the ten cycles. Fine 0 and 32 went on from fine 16's last point before, after it (STATE_SKIP periods): the
+    table's longest path one run shorter for 12 periods more in two runs."""
     bounds = {n: band_bounds_hz(f_end, band, n) for n in (0, 16, 32)}
-    f = {16: ten_state(ctx, vvp, band, bounds[16])}
-    sctx = dict(ctx, state=ctx["ten_states"][band])
-    f |= dict(zip((0, 32), in_parallel(lambda n: held_run_hz(sctx, band, n, STEPS_TABLE, bounds[n])[0], (0, 32))))
+    state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
+    f = dict(zip((16, 0, 32), in_parallel(
+        lambda n: ten_state(ctx, vvp, band, bounds[n]) if n == 16 else
+        ten_held_hz(ctx, vvp, band, n, STEPS_TABLE, bounds[n], state, BAND_SKIP, added={"refb", "tc"})[0],
+        (16, 0, 32))))
     return {(band, n): step_free_hz(f[n], run_step_s(STEPS_TABLE, bounds[n])) for n in (0, 16, 32)}
 
 
@@ -754,27 +757,28 @@ def settling_run(ctx, vvp, band, fit, word, settle, recover):
 
 # ---- 2. ten cycles on transistors ------------------------------------------------------------------------------
 
-def ten_deck(ctx, vvp, band, word, f_bounds_hz=None):
+def ten_deck(ctx, vvp, band, word, f_bounds_hz=None, steps=STEPS_TABLE, skip=BAND_SKIP):
     """The ten cycles' circuit: every block on transistors, the logic in d_cosim with its code-line drivers, the
     reference armed from fb; from the settled state ctx["state"], byp low from the first step.
 
-    With f_bounds_hz: its settled run (ten_state), from band 0's settled held run, the logic held in reset (its
-    outputs, the preset band and word rounded, as sources), the reference never armed (go and armed_a held low), at
-    T/50 of f_bounds_hz's upper bound, for BAND_SKIP and HELD_COUNT periods, its last point saved (state.ic).
-    Without: the ten cycles from the band's settled state, at T/200.
+    With f_bounds_hz: a held run of this circuit (ten_held_hz), the logic held in reset (its outputs, the preset
+    band and word rounded, as sources), the reference never armed (go and armed_a held low), at 1/steps of
+    f_bounds_hz's upper bound (run_step_s), for skip and HELD_COUNT periods, its last point saved (state.ic).
+    Without: the ten cycles from the band's settled state, at T/200; the reference's phase is set from the arming
+    fb rise by ctx["align_s"] (ten_align_s).
     """
     settled = f_bounds_hz is not None
     ctx = dict(ctx, byp_off_s=0.0)
     if settled:
-        t_stop = (BAND_SKIP + HELD_COUNT + 1.5) / min(f_bounds_hz)
-        tmax = run_step_s(STEPS_TABLE, f_bounds_hz)
+        t_stop = (skip + HELD_COUNT + 1.5) / min(f_bounds_hz)
+        tmax = run_step_s(steps, f_bounds_hz)
         saved = "v(xpll.outp) v(code) v(xpll.xdco.hg)"
     else:
         t_stop = TEN_GO_S + (TEN_CYCLES + 2.6) * T_REF_S
         tmax = 1 / (N * FREF_HZ) / STEPS_FINE
-        saved = "v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco) v(xpll.outp) v(xpll.xdco.hg)"
-    title = (f"FIEL loop bench: the ten cycles' settled run, band {band}, preset {word:.4f}" if settled else
-             f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}")
+        saved = "v(ref) v(fb) v(xpll.ck_div) v(code) i(vdd) i(vdco) v(xpll.outp) v(xpll.xdco.hg) v(tc) v(done)"
+    title = (f"FIEL loop bench: the ten cycles' circuit held, band {band}, preset {word:.4f}, T/{steps}" if settled
+             else f"FIEL loop bench: ten reference cycles on transistors from band {band}, word {word:.4f}")
     return "\n".join([title] + circuit_lines(ctx) + [
         "* arming: the first feedback rise after go freezes tc (tc = time until then); the reference's first",
         "* rising edge comes one period later, so e starts near 0 (the run starts in lock); never in the settled run",
@@ -788,7 +792,7 @@ def ten_deck(ctx, vvp, band, word, f_bounds_hz=None):
         "Btc 0 tc I = v(go) > {vdd/2} && v(armed_a) < {vdd/2} ? 1 : 0",
         "Ctc tc 0 1",
         "Rtc tc 0 1e15",
-        f"Bphi phi 0 V = {FREF_HZ:.8g}*(time - {TEN_GO_S:.4g} - v(tc) + {TEN_ALIGN_S:.4g})",
+        f"Bphi phi 0 V = {FREF_HZ:.8g}*(time - {TEN_GO_S:.4g} - v(tc) + {ctx.get('align_s', 0.0):.6g})",
         "* ideal 26 MHz reference, low until half a period after arming, through two kit inverters (R16)",
         "Brefi refi 0 V = v(armed_a) > {vdd/2} && v(phi) > 0.5 ? {vdd}*(0.5 + 0.5*tanh(340*sin(6.283185307*v(phi))))"
         " : 0",
@@ -799,42 +803,90 @@ def ten_deck(ctx, vvp, band, word, f_bounds_hz=None):
             ".model bench_dff d_dff (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p "
             "ic=0)", ".model bench_zero d_pulldown"]),
         f".tran {tmax:.5g} {t_stop:.6g} 0 {tmax:.5g}",
-        ".control", OPTRAN, f"save {saved}", "run", *(["wrnodev state.ic"] if settled else []),
+        *([] if settled else [
+            f"* the run's end: {TEN_CYCLES + 1.6:g} reference periods after arming (the eleventh edge pair's decision",
+            "* logged), or the stop time, which bounds the latest arming",
+            f"Bdone done 0 V = v(armed_a) > {{vdd/2}} && time > {TEN_GO_S:.4g} + v(tc) + "
+            f"{(TEN_CYCLES + 1.6) * T_REF_S:.6g} ? 1 : 0"]),
+        ".control", OPTRAN, f"save {saved}", *([] if settled else ["stop when v(done) > 0.5"]), "run",
+        *(["wrnodev state.ic"] if settled else []),
         "set filetype=binary", f"write ten.raw {saved}", ".endc", ".end", ""])
 
 
+def ten_align_s(ctx):
+    """The reference's lead on the arming fb rise that puts its edges on fb's at the detector's pins (e = 0 for a
+    ring at N fref): ARM_DELAY_S plus the delay of its two kit inverters at the corner (refi -> ref at vdd/2, the
+    ten cycles' tanh source and the detector's ref input as their load, the mean of two rising edges at a 1 ps
+    step), read by a run of its own."""
+    deck = "\n".join([
+        "FIEL loop bench: the reference's drivers into the detector, their delay", ctx["header"],
+        *(f".include {path}" for path in ctx["cells"]), f".include {kit.pdk_root() / STDCELLS}", TOLERANCES,
+        "Vdd vdd 0 {vdd}", "Vfb fb 0 0",
+        f"Bphi phi 0 V = {FREF_HZ:.8g}*time",
+        "Brefi refi 0 V = v(phi) > 0.5 ? {vdd}*(0.5 + 0.5*tanh(340*sin(6.283185307*v(phi)))) : 0",
+        "Xrf1 refb refi vdd 0 sg13g2_inv_1", "Xrf2 ref refb vdd 0 sg13g2_inv_1",
+        "Xpfd vdd 0 ref fb fb sign fiel_pfd",
+        f".tran 1p {2.2 / FREF_HZ:.6g} 0 1p",
+        ".control", "save v(refi) v(ref)", "run", "set filetype=binary", "write dref.raw v(refi) v(ref)", ".endc",
+        ".end", ""])
+    folder = run_deck(deck, ctx["dir"] / "ref_delay", "dref")
+    t, v = raw.read_raw(folder / "dref.raw", ["v(refi)", "v(ref)"])
+    t_in = edges.crossing_times_s(t, v["v(refi)"], ctx["vdd"] / 2, "rising")
+    t_out = edges.crossing_times_s(t, v["v(ref)"], ctx["vdd"] / 2, "rising")
+    if len(t_in) != 2 or len(t_out) != 2 or not np.all((t_out - t_in > 0) & (t_out - t_in < 1e-9)):
+        raise RuntimeError(f"{folder}: the reference's drivers gave {len(t_in)} input and {len(t_out)} output "
+                           "rises, two of each within 1 ns expected")
+    delay_s = float(np.mean(t_out - t_in))
+    print(f"ref_driver_delay_ps = {delay_s * 1e12:.2f}")
+    return ARM_DELAY_S + delay_s
+
+
 def ten_state(ctx, vvp, band, f_bounds_hz):
-    """The ten cycles' settled run in band, the logic held at its preset word 16 (fine 16 on), from the last point
-    of band 0's settled held run at fine 16 (the ring's start and the bypass already behind it, byp low from the
-    first step): its frequency over HELD_COUNT periods after BAND_SKIP (the band's table at fine 16), kept in
-    ctx["ten_states"][band] with its last point, every node (read_state). The run's circuit adds the reference's
-    first inverter (refb) and the arming's time node (tc, at 0: never armed) to the held run's; every other node it
-    has is in band 0's state or held by its sources.
+    """The ten cycles' circuit held in band at fine 16 (ten_held_hz) from the last point of band 0's settled held
+    run at fine 16 (the ring's start and the bypass already behind it, byp low from the first step), for
+    BAND_SKIP and HELD_COUNT periods at T/50: the band's table at fine 16. Its last point, every node (read_state),
+    is kept in ctx["ten_states"][band]: fine 0 and 32, the refined pair and the ten cycles go on from it. The run's
+    circuit adds the reference's first inverter (refb) and the arming's time node (tc, at 0: never armed) to the
+    held run's; every other node it has is in band 0's state or held by its sources.
     """
-    sctx = dict(ctx, state=read_state(ctx["held_states"][(0, 16, STEPS_TABLE)]))
-    folder = run_from_state(sctx, ten_deck(sctx, vvp, band, 16.0, f_bounds_hz), ctx["dir"] / f"ten_state_b{band:02d}",
-                            "ten", added={"refb", "tc"})
+    state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
+    f_hz, folder = ten_held_hz(ctx, vvp, band, 16, STEPS_TABLE, f_bounds_hz, state, BAND_SKIP, added={"refb", "tc"})
+    ctx.setdefault("ten_states", {})[band] = read_state(folder / "state.ic")
+    return f_hz
+
+
+def ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, state, skip, added=()):
+    """The ring's frequency with units fine units on in band, on the ten cycles' own circuit (ten_deck: every
+    block on transistors, the code lines through the logic's drivers, the logic held in reset at that preset), from
+    the settled state `state`: over HELD_COUNT periods after skip, at 1/steps of a period (run_step_s). The held
+    circuit (held_deck: the code lines from ideal sources) read up to 0.08 % faster at one code (ss_hot, band 0,
+    fine 16: 473.00 against 472.63 MHz), about 30 ps of e over a reference cycle: the fit, the refined pair and
+    the ten cycles are all read on this circuit. Returns the frequency and the run's folder (its last point in
+    state.ic)."""
+    sctx = dict(ctx, state=state)
+    name = (f"ten_state_b{band:02d}" if (units, steps) == (16, STEPS_TABLE) else
+            f"tenheld_t{steps}_b{band:02d}_n{units:02d}")
+    folder = run_from_state(sctx, ten_deck(sctx, vvp, band, float(units), f_bounds_hz, steps, skip), ctx["dir"] / name,
+                            "ten", added=added)
     t, v = raw.read_raw(folder / "ten.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)", "v(code)"])
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
-    if len(rises) < BAND_SKIP + HELD_COUNT + 1:
-        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {BAND_SKIP + HELD_COUNT + 1} needed")
-    code = np.interp(rises[BAND_SKIP], t, v["v(code)"])
-    if abs(code - 16) > 0.01:
-        raise RuntimeError(f"{folder}: the logic showed {code:.3f} fine units, 16 held")
-    span = rises[BAND_SKIP:BAND_SKIP + HELD_COUNT + 1]
+    if len(rises) < skip + HELD_COUNT + 1:
+        raise RuntimeError(f"{folder}: {len(rises)} ring periods, {skip + HELD_COUNT + 1} needed")
+    code = np.interp(rises[skip], t, v["v(code)"])
+    if abs(code - units) > 0.01:
+        raise RuntimeError(f"{folder}: the logic showed {code:.3f} fine units, {units} held")
+    span = rises[skip:skip + HELD_COUNT + 1]
     f_hz = HELD_COUNT / (span[-1] - span[0])
-    # the band's change settling: the skipped periods in two halves against the counted ones
-    halves = [rises[:BAND_SKIP // 2 + 1], rises[BAND_SKIP // 2:BAND_SKIP + 1]]
+    # the code's change settling: the skipped periods in two halves against the counted ones
+    halves = [rises[:skip // 2 + 1], rises[skip // 2:skip + 1]]
     hg = np.interp([span[0], span[-1]], t, v["v(xpll.xdco.hg)"])
-    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {BAND_SKIP}-{BAND_SKIP + HELD_COUNT}; from band 0's "
-          "state, periods 0-{0} and {0}-{1}: {2} MHz; hg {3:.3f} -> {4:.3f} mV".format(
-              BAND_SKIP // 2, BAND_SKIP, " and ".join(f"{(h.size - 1) / (h[-1] - h[0]) / 1e6:.4f}" for h in halves),
-              hg[0] * 1e3, hg[1] * 1e3))
+    print(f"# {folder.name}: {f_hz / 1e6:.4f} MHz over periods {skip}-{skip + HELD_COUNT}; periods 0-{skip // 2} "
+          f"and {skip // 2}-{skip}: " + " and ".join(f"{(h.size - 1) / (h[-1] - h[0]) / 1e6:.4f}" for h in halves)
+          + f" MHz; hg {hg[0] * 1e3:.3f} -> {hg[1] * 1e3:.3f} mV")
     if not min(f_bounds_hz) <= f_hz <= max(f_bounds_hz):
         raise RuntimeError(f"{folder}: {f_hz / 1e6:.3f} MHz outside the bounds that set its step and stop time "
                            f"({min(f_bounds_hz) / 1e6:.0f}-{max(f_bounds_hz) / 1e6:.0f} MHz)")
-    ctx.setdefault("ten_states", {})[band] = read_state(folder / "state.ic")
-    return f_hz
+    return f_hz, folder
 
 
 def decision_edges(t_dec, t_fb):
@@ -852,7 +904,7 @@ def ten_cycles(ctx, vvp, band, word):
     folder = run_from_state(ctx, ten_deck(ctx, vvp, band, word), ctx["dir"] / "ten", "ten")
     vdd = ctx["vdd"]
     t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)",
-                                             "v(xpll.outp)", "v(code)"])
+                                             "v(xpll.outp)", "v(code)", "v(tc)"])
     # the logic's word on the code lines once the drivers take it, up to the first reference edge: the ring there
     rises = edges.crossing_times_s(t, v["v(xpll.outp)"], header_param(ctx, "vdco") / 2, "rising")
     shown = rises[(rises >= LOGIC_SHOWN_S + 1e-9) & (rises <= TEN_GO_S + T_REF_S)]
@@ -868,6 +920,10 @@ def ten_cycles(ctx, vvp, band, word):
     if len(t_ref_edges) < TEN_CYCLES + 1:
         raise RuntimeError(f"the ten-cycle run gave {len(t_ref_edges)} reference edges, {TEN_CYCLES + 1} needed")
     t_ref, e_s = edges.phase_error_series_s(t_ref_edges, t_fb)
+    # the arming's delay as it came (ARM_DELAY_S assumed): from the first fb rise after go's to go plus tc
+    armed_by = t_fb[t_fb > TEN_GO_S + 5e-12]
+    if armed_by.size:
+        print(f"ten_arm_delay_ps = {(TEN_GO_S + v['v(tc)'][-1] - armed_by[0]) * 1e12:.2f}")
     # every feedback period from the first reference edge on counts N ck_div periods
     t_div = edges.crossing_times_s(t, v["v(xpll.ck_div)"], vdd / 2, "rising")
     fb_in = t_fb[t_fb >= t_ref[0] - T_REF_S / 2]
@@ -911,8 +967,9 @@ def ten_cycles(ctx, vvp, band, word):
 
 # ---- the bench -------------------------------------------------------------------------------------------------
 
-def refine_word(ctx, band, fit, n_lo):
-    """The word between two integer codes either side of N fref, read at T/200 from the settled state ctx["state"],
+def refine_word(ctx, vvp, band, fit, n_lo):
+    """The word between two integer codes either side of N fref, read at T/200 on the ten cycles' circuit from the
+    band's settled state (held_frequency_hz),
     each within FIT_AGREEMENT of the fit: n_lo and n_lo + 1 first; a word beyond them (the fitted word lies within
     a few hundredths of a unit of a code, and the fit and the pair differ by up to 0.1 %, half a unit) moves the
     pair by one code, with one run more. Returns the lower code and the word."""
@@ -922,7 +979,7 @@ def refine_word(ctx, band, fit, n_lo):
     def read(codes):
         todo = [n for n in codes if n not in f]
         f.update(zip(todo, in_parallel(lambda n: held_frequency_hz(
-            ctx, band, n, STEPS_FINE, (expect(n) * (1 - FINE_SPREAD), expect(n) * (1 + FINE_SPREAD)), expect(n)),
+            ctx, vvp, band, n, STEPS_FINE, (expect(n) * (1 - FINE_SPREAD), expect(n) * (1 + FINE_SPREAD)), expect(n)),
             todo)))
         for n in todo:
             print(f"fine_f_n{n:02d}_mhz = {f[n] / 1e6:.4f}")
@@ -962,10 +1019,10 @@ def loop(ctx):
     from fiel.model import loop as model, measure     # the loop model and its detector measurement
     ctx = dict(with_bias_start(ctx), start={"kick": 1})   # the ring's kick, kept per corner (run_kicked)
     with ThreadPoolExecutor(1) as pool:                # the detector's zero, beside the held-code runs
-        pfd_job = pool.submit(measure.measure_pfd, ctx)
+        pfd_job = pool.submit(lambda: (measure.measure_pfd(ctx), ten_align_s(ctx)))
         vvp = build_logic(ctx["dir"])
         band, fit, word_fit, table = timed("table runs", fit_band, ctx, vvp)
-        pfd = pfd_job.result()
+        pfd, align_s = pfd_job.result()
     print(f"pfd_offset_ps = {pfd['pfd_offset_s'] * 1e12:.3f}")
     for (b, n), f in sorted(table.items()):          # step-free (step_free_hz), settled, byp low
         print(f"table_f_b{b:02d}_n{n:02d}_mhz = {f / 1e6:.4f}")
@@ -976,12 +1033,12 @@ def loop(ctx):
     print(f"kfine_mhz = {kfine_hz / 1e6:.4f}")
 
     # the model of this run on the same fit and detector zero (R20): its recovery sets the run's length after the
-    # step (1.5 times, plus 32 cycles), and the two recoveries are compared (recovery_agreement)
+    # step (RECOVER_MARGIN times, plus 32 cycles), and the two recoveries are compared (recovery_agreement)
     settle, _ = settling_cycles(kfine_hz)
     model_recovery_s = model.recovery_s({"fref_hz": FREF_HZ, "band": band, "period_fit_s": fit,
                                          "pfd_offset_s": pfd["pfd_offset_s"]}, word=word_fit, settle_cycles=settle)
     print(f"model_recovery_us = {model_recovery_s * 1e6:.4f}")
-    recover = math.ceil(1.5 * model_recovery_s / T_REF_S) + RECOVERY_HOLD_CYCLES
+    recover = math.ceil(RECOVER_MARGIN * model_recovery_s / T_REF_S) + RECOVERY_HOLD_CYCLES
 
     # the two runs side by side (R24): the settling run on the fit, and on transistors the ten cycles' settled run
     # at the fitted word, the word refined at T/200 between the integer codes either side of it (from that state),
@@ -991,9 +1048,9 @@ def loop(ctx):
     n_lo = int(np.clip(math.floor(word_fit), 1, FINE_UNITS - 2))
     with ThreadPoolExecutor(1) as pool:
         settle_job = pool.submit(timed, "settling run", settling_run, ctx, vvp, band, fit, word_fit, settle, recover)
-        sctx = dict(ctx, state=ctx["ten_states"][band])
+        sctx = dict(ctx, state=ctx["ten_states"][band], align_s=align_s)
         try:
-            n_lo, word = timed("refined pair", refine_word, sctx, band, fit, n_lo)
+            n_lo, word = timed("refined pair", refine_word, ctx, vvp, band, fit, n_lo)
             count_errors, sign_errors, power_w, e_s, verdict = timed("ten cycles", ten_cycles, sctx, vvp, band, word)
         except (RuntimeError, ValueError, raw.RawFileError) as error:
             print(f"# the transistor runs failed (the bench ends once the settling run has): {error}", flush=True)

@@ -22,6 +22,10 @@ RTL = [ROOT / "rtl/fiel_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv")
 P = L.P
 
 
+# one xdist worker runs this module (make test: --dist loadgroup), so the twin is built once
+pytestmark = pytest.mark.xdist_group("twin")
+
+
 @pytest.fixture(scope="module")
 def twin(tmp_path_factory):
     """Build tb_twin once; returns run(mode, stimulus text) -> list of dumped lines (lists of ints)."""

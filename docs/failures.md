@@ -208,6 +208,23 @@ the refined word's frequency (ff_cold: refined word 16.18, the settling run's 16
 alone with the detector as its load, by hand), against one fixed alignment (TEN_ALIGN_S = 130 ps, set at tt and
 ss_hot). Next: the refined pair read on the ten cycles' own circuit (the logic held at the code), and the alignment
 from the corner's measured delay of the reference's chain.
+Fix (issue E): both. The reference now leads the arming fb rise by ARM_DELAY_S plus its two drivers' delay read at
+the corner (fiel.bench.ten_align_s: 49.86 ps at ff_cold), and the fit's fine 0, 16 and 32, the refined pair and the
+ten cycles are all read on the ten cycles' circuit (ten_held_hz). At ff_cold (`signoff sim signoff/fiel.toml loop
+--corner ff_cold`, by hand) the ten cycles locked: e 3.3, 24.8, 18.3, 2.4, 25.4, 10.1, -4.9, -19.5, 4.7, 0.4,
+-13.0 ps, no count or sign error; lock_spread 25.1 ps, spe -1.06 ps, recovery_error 4.78 %. Cause (2) was most of
+it: the new alignment leads by 29 ps less (100.9 ps against 130), and e's mean over the eleven edges fell from 40.2 ps
+to 4.7; the pair on the ten cycles' circuit gave the word 16.1864, the held circuit's 16.18 before (the fit
+at T/50 says 16.416: trap's error taken out by step_free_hz, 0.044 % from the T/200 pair, within the 0.1 % allowed),
+and the arming itself took 40.5 ps there, not the 51 ps a deck of the arming alone gave (ARM_DELAY_S set to 43 ps
+from the runs at the three corners, 40.5-44.1 ps; every ten-cycle run prints ten_arm_delay_ps). With those, by hand
+at tt and ss_hot: e -17.1 .. 20.8 ps and 1.0 .. -17.0 ps, locked, no count or sign error; recovery_error 0.97 and
+1.62 %.
+
+**The ten cycles' early stop named a node the run did not save** (by hand at tt and ss_hot). Symptom: "Error:
+v(done): no such node" twice in each run's log, which ran on to its stop time and failed the bench. Cause: `stop
+when v(done) > 0.5` reads a saved vector, and the deck's save list left done out. Fix: done saved with the other
+vectors (a short run of the tt deck with the stop 5 ns after arming stopped there, "condition met").
 
 ## BIAS (spice/fiel_bias.spice, bench benches/bias.sp)
 
