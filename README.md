@@ -35,27 +35,25 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of commit 10fc5e0 (issue E: the loop bench's chosen band from band 0's settled state, its starts probed,
-the ten cycles' logic clocked through its load; the dco and model benches cut for time); "bench" means `signoff sim
-signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). Every block is a first-cut schematic with
-estimated wire loads, not yet drawn. That run ended SIGNOFF FAIL: the ten transistor cycles at ff_cold were judged
-not locked (their start 62.3 ps against the definition's 30), so lock, static_phase_error, recovery_agreement and the
-goal phase_error_total_ps had no ff_cold value, and those rows had been taken off signoff/pending on by-hand runs
-that locked; the commits after it put them back with that reason (docs, pending, and the loop bench's print order and
-comments) and have had no CI run of their own here. What is not met stands in signoff/pending. Only SIGNOFF PASS is signed off.
+8 cores) of commit 4f17ddb (issue E: the ten cycles' reference aligned from its drivers' delay read at the corner,
+the fit, the refined pair and the ten cycles all on the ten cycles' own circuit; the dco bench's table read over 4
+periods, the pfd search to 1/4 ps, pytest on 8 workers); "bench" means `signoff sim signoff/fiel.toml BENCH --corner
+C` (with the crossing's `--at`). Every block is a first-cut schematic with estimated wire loads, not yet drawn. That
+run ended SIGNOFF OPEN in 67.3 minutes: everything that failed is on signoff/pending (jitter; the LDO's and the
+flow's rows, not built yet). Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
-| range_high: f_max >= 468 MHz | 536.87 | 485.84 | 591.87 | dco bench, CI | met |
-| range_low: f_min <= 416 MHz | 337.39 | 303.23 | 381.34 | dco bench, CI | met |
-| band_overlap >= 0.25 fine range | 0.530 | 0.387 | 0.660 | dco bench, CI | met |
-| crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.42, f_min 299.76, overlap 0.313 | f_max 577.54, f_min 388.97, overlap 0.642 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
-| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.09 | | | pfd bench, seeds 1-30, CI | met |
-| lock_tt, lock: lock spread <= 100 ps | 30.47 | 20.58 | no value | loop bench, settling run, CI; the ten transistor cycles locked by the definition at tt (e 6.9 .. 37.4 ps) and ss_hot (3.2 .. 30.8 ps), no count or sign error; at ff_cold judged not locked: e 62.3, 45.4, 67.7, 51.8, 36.2, 59.6, 44.6, 30.1, 15.8, 1.9, 26.9 ps, a start beyond 30 ps (by hand on commit af1acea, before the logic was clocked through its load: e 24.8 .. 65.4 ps, locked) | met at tt and ss_hot; pending at ff_cold |
-| static_phase_error -80..80 ps | 2.73 | 3.18 | no value | loop bench, settling run (detector on transistors), CI; 0.85 at ff_cold by hand on commit af1acea | met at tt and ss_hot; pending at ff_cold |
-| recovery_agreement <= 20 % | 7.26 | 5.16 | no value | loop bench: the settling run's recovery (8.49 / 8.91 us) against the model's on the same fit (7.88 / 9.38 us), CI; 13.29 % at ff_cold by hand on commit af1acea | met at tt and ss_hot; pending at ff_cold |
-| power <= 70 mW (tt; stretch 40) | 1.738 | (1.567) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI | met |
-| jitter <= 15 ps rms (stretch 12) | 17.39 | 16.07 | 17.40 | model bench, CI; 17.49 / 15.70 / 17.17 in the CI run of commit 4037116 (shares there dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
+| range_high: f_max >= 468 MHz | 536.84 | 485.87 | 591.87 | dco bench, CI | met |
+| range_low: f_min <= 416 MHz | 337.39 | 303.22 | 381.35 | dco bench, CI | met |
+| band_overlap >= 0.25 fine range | 0.528 | 0.387 | 0.660 | dco bench, CI | met |
+| crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.41, f_min 299.76, overlap 0.312 | f_max 577.54, f_min 388.99, overlap 0.641 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
+| detector_offset_sigma <= 26.6 ps (30 samples, tt) | 2.10 | | | pfd bench, seeds 1-30, CI | met |
+| lock_tt, lock: lock spread <= 100 ps | 29.88 | 34.22 | 24.77 | loop bench, settling run, CI; the ten transistor cycles locked by the definition at every corner, no count or sign error: e -15.1 .. 18.8 ps (tt), 2.9 .. 22.9 (ss_hot), -3.6 .. 18.6 (ff_cold), starts 15.1 / 2.9 / 3.6 ps | met |
+| static_phase_error -80..80 ps | 1.83 | -4.19 | 1.08 | loop bench, settling run (detector on transistors), CI; goal phase_error_total_ps = 4.19 + 3 x 2.10 = 10.5 ps (80 allowed) | met |
+| recovery_agreement <= 20 % | 0.97 | 1.62 | 4.54 | loop bench: the settling run's recovery (7.80 / 9.57 / 7.65 us) against the model's on the same fit (7.88 / 9.41 / 7.30 us), CI | met |
+| power <= 70 mW (tt; stretch 40) | 1.739 | (1.567) | | loop bench, ten cycles on transistors (every block, buffer with 1 pF), CI | met |
+| jitter <= 15 ps rms (stretch 12) | 17.39 | 16.07 | 17.40 | model bench, CI (the same in the CI run of commit 10fc5e0); 17.49 / 15.70 / 17.17 in the CI run of commit 4037116 (shares there dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
 | spur <= -35 dBc | -42.13 | -41.17 | -41.69 | model bench, CI | met |
 | lock_time <= 40 us | 34.06 | 34.52 | 33.83 | model bench, CI | met |
 | bandwidth <= 2.6 MHz | 1.884 | 1.774 | 1.840 | model bench, CI (at the locked word; the largest over the 64 fractions is issue F, R32) | met |
@@ -69,7 +67,7 @@ Block figures (no row of their own):
 | head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; architecture 0.2) / across RF, hg - ibias (mV) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963; across RF the 0.2 mV is not met (signoff/pending `repair/R26`) |
 | band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (`signoff sim signoff/fiel.toml dco --corner tt` on commit 6c96c06 with this deck, by hand) |
 | R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.591 | 1.602 | 1.552 | dco bench, CI; fast-hot 1.485 (unmet, R21), slow-cold 1.676 |
-| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.857 | 0.265 / 1.502 | dco bench, CI |
+| fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.858 | 0.265 / 1.502 | dco bench, CI |
 | DCO power, band 0 fine 16 (mW) | 0.805 | 0.728 | 0.894 | dco bench, CI |
 | VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit (no row uses it, so `signoff run` does not run it) |
 | drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit |
@@ -87,20 +85,20 @@ corner. Its table runs of the whole transistor circuit are settled runs, each bo
 frequency and read at T/50 taken to its step-free value: bands 0 and 15 at fine 16 from their own start (byp,
 through a kit inverter, high through a 300 ns start and low 10 ns before 16 counted periods; the start probed with
 either kick before the run), then the chosen band from band 0's last point (every node, ngspice's wrnodev, as .ic):
-its fine 16 in the ten cycles' own circuit (the logic held at the preset), and its fine 0 and 32 from that run's
-last point, which also starts the transistor runs. Then, side by side: the settling run (the fit as a phase-domain
-DCO and divider, the detector on transistors, the logic in d_cosim) from e0 = 300 ps through 64 held cycles and a
-1 ns step, and on transistors, from the settled state with byp low, two held runs at T/200 refine the word between
-the integer codes either side of the fitted word (each within 0.1 % of the fit, the word between its two codes),
-then ten reference cycles with every block on transistors and the logic in d_cosim, judged by the lock definition
+its fine 0, 16 and 32 side by side in the ten cycles' own circuit (the code lines through the logic's drivers, the
+logic held at the preset); fine 16's last point starts the transistor runs. Then, side by side: the settling run
+(the fit as a phase-domain DCO and divider, the detector on transistors, the logic in d_cosim) from e0 = 300 ps
+through 64 held cycles and a 1 ns step, and on transistors, from the settled state with byp low, two runs of the
+same circuit at T/200 refine the word between the integer codes either side of the fitted word (each within 0.1 %
+of the fit, the word between its two codes), then ten reference cycles with every block on transistors and the
+logic in d_cosim, the reference armed on an fb rise and leading it by the arming's delay and its two drivers' delay
+read at the corner (a run of its own), stopped 11.6 reference periods after arming, judged by the lock definition
 (every |e| <= 100 ps from a start within 30 ps; tests/test_ten_cycles.py rejects the three unlocked series of the
 CI run of cb52db5) besides the count and sign checks. The loop's figures are printed only when both runs hold.
-In the CI run of commit 10fc5e0 the ten cycles locked at tt (e 6.9 .. 37.4 ps) and ss_hot (3.2 .. 30.8 ps) with no
-count or sign error, and at ff_cold were judged not locked: every |e| within 67.7 ps but a start of 62.3 ps against
-the definition's 30 (signoff/pending `fiel:spec:lock`). Two causes are found and not yet mended: the refined pair
-reads the held circuit, whose code lines come from ideal sources, while the ten cycles run the code lines' drivers
-(0.08 % slower at one code at ss_hot), and the reference's two drivers take 49.6 / 64.8 / 86.4 ps at ff_cold / tt /
-ss_hot against one fixed alignment (docs/failures.md).
+In the CI run of commit 4f17ddb the ten cycles locked at every corner with no count or sign error (starts 15.1 /
+2.9 / 3.6 ps at tt / ss_hot / ff_cold, every |e| within 22.9 ps). In that of commit 10fc5e0 they were judged not
+locked at ff_cold (a start of 62.3 ps): the alignment was one fixed 130 ps, about 30 ps too much there
+(docs/failures.md).
 
 The model bench (`python -m fiel.bench model`) measures every block at the corner through the sign-off's netlist:
 the DCO's table (T/50) and the codes about the locked word (T/200), the dither unit's step, the ring's ISF from 32
@@ -138,25 +136,27 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time, from the logs of the CI run of commit 10fc5e0 (clean clone, 8 cores, started 03:09): the whole
-`bash .ci/run` 78.2 minutes, against the 70 that design review R35 asks (pending `repair/R35`; 86.7 in the CI run of
-commit 4037116): pytest 4.3 minutes (130 tests), the spec check 53.7 (3219 s), the faults 19.9 (1192 s, three of
-three caught). signoff runs eight runs at once: the three loop and five dco runs first, then the 30 pfd samples,
-then the model and logic benches (26 minutes into the check). Each bench, wall minutes (from its logs) and CPU
-minutes (the bench's own `# cpu:` line, its ngspice and Icarus runs included; a deck's ngspice run is one thread, so
-its wall time bounds its CPU time):
+Simulation time, from the logs of the CI run of commit 4f17ddb (clean clone, 8 cores, 07:30-08:38): the whole
+`bash .ci/run` 67.3 minutes, within the 70 that design review R35 asks (78.2 in the CI run of commit 10fc5e0, 86.7
+in that of 4037116): pytest 1.1 minutes (130 tests on 8 workers; 4.3 on one), the spec check 52.4 (3142 s), the
+faults 13.6 (813 s, three of three caught). signoff runs eight runs at once: the three loop and five dco runs first,
+then the 30 pfd samples, then the model and logic benches (24 minutes into the check). Each bench, wall minutes
+(from its logs) and CPU minutes (the bench's own `# cpu:` line, its ngspice and Icarus runs included; a deck's
+ngspice run is one thread, so its wall time bounds its CPU time):
 
 | bench | tt | ss_hot | ff_cold | crossings | CPU |
 |---|---|---|---|---|---|
-| loop (table runs / refined pair / ten cycles; settling run beside them) | 49.2 (12.4 / 2.8 / 33.8; 29.8) | 46.3 (11.9 / 2.4 / 31.9; 31.2) | 53.6 (15.3 / 2.2 / 36.0; 28.4) | | 61.9 / 59.8 / 67.5 |
-| model (measurements) | 15.8 (14.3) | 15.5 (14.0) | 15.8 (14.6) | | 21.8 / 21.1 / 22.7 |
-| dco | 17.0 | 14.6 | 16.9 | slow-cold 17.3, fast-hot 15.1 | at most the wall time |
-| pfd (30 samples, tt) | 1.1-2.8 a sample, 52.6 in all | | | | at most the wall time |
-| logic | 12.2 | | | | 6.1 |
-| faults: coarse_unit_doubled (dco) / band_search_off_by_one, prng_held (logic) | 10.9 / 5.3, 6.0 | 9.9 | 10.1 | | |
+| loop (table runs / refined pair / ten cycles; settling run beside them) | 48.4 (13.0 / 2.8 / 32.5; 25.6) | 45.9 (12.0 / 3.1 / 30.7; 27.6) | 52.4 (15.2 / 2.8 / 34.3; 26.6) | | 62.0 / 59.5 / 67.5 |
+| model (measurements) | 14.6 (13.0) | 14.3 (12.6) | 14.6 (13.2) | | 19.7 / 19.3 / 20.5 |
+| dco | 15.1 | 13.1 | 16.4 | slow-cold 15.6, fast-hot 14.5 | at most the wall time |
+| pfd (30 samples, tt) | 1.1-2.1 a sample, 48.6 in all | | | | at most the wall time |
+| logic | 12.1 | | | | 6.1 |
+| faults: coarse_unit_doubled (dco) / band_search_off_by_one, prng_held (logic) | 7.5 / 4.1, 4.9 | 7.0 | 6.7 | | |
 
-The loop bench's ten cycles (one transistor run, 25 minutes allowed) and the dco bench (8 allowed) stay over their
-budgets under this load; by hand at a load of 2-3 the ten cycles took 23-25 minutes (docs/failures.md).
+The parts stay over the architecture's budgets under this load (signoff/pending `repair/R35`): the model bench 10
+minutes a corner, one transistor run 25 (the ten cycles took 21.5-22.0 minutes by hand at a load of 5-9), the dco
+bench 8 (8.2 by hand beside two more dco runs and a loop bench; 6.7-7.5 in the faults' runs), the pfd bench 1.5 a
+sample. That leaves 53 minutes under CI's 120 for the drawn core's configuration, the flow and the LDO.
 
 ## Set-up and use
 
