@@ -29,6 +29,8 @@ Vddd vddd 0 {vdd}
 Xbias vbd 0 vring vbd ib_dco vbd vbd fiel_bias
 Xdco vring 0 ib_dco byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22
 + f23 f24 f25 f26 f27 f28 f29 f30 f31 dith outp outn fiel_dco
+* fiel_dco joins the DCO's two leaves, fiel_dco_head and fiel_dco_core, which the sign-off supplies
+.include spice/fiel_dco.spice
 Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf
 Cout ck_out 0 1p
 .include spice/fiel_div.spice
@@ -124,14 +126,14 @@ Vdith dith_b 0 {vdd}
 .ic v(xbias.no2)={1e-6*s_no2} v(xbias.no3)={1e-6*s_no3} v(xbias.ns)={1e-6*s_ns} v(xbias.rnb)={1e-6*s_rnb}
 .ic v(xbias.rpb)={1e-6*s_rpb} v(xbias.vnc)={1e-6*s_vnc} v(xbias.vp)={1e-6*s_vp} v(xbias.vpc)={1e-6*s_vpc}
 .ic v(xbias.x)={1e-6*s_x} v(ib_dco)={1e-6*s_ibd}
-.nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
-.nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0 v(xdco.vr)={0.92*vdco}
+.nodeset v(xdco.xcore.a1)={0.92*vdco} v(xdco.xcore.b1)=0 v(xdco.xcore.a2)=0 v(xdco.xcore.b2)={0.92*vdco}
+.nodeset v(xdco.xcore.a4)={0.92*vdco} v(xdco.xcore.b4)=0 v(xdco.vr)={0.92*vdco}
 * the DCO's head-gate filter (fiel_dco: RF, CF): its node hg has RF as its only DC path. Guessed at the diode's
 * voltage, with ib_dco, for the first operating point (left to Newton from 0 V it failed at the slow-cold crossing,
 * gmin and source stepping both); byp high, so the bypass joins hg to the diode through each run (with it off,
 * vr's fall at the ring's start kicks hg through the head's gate-drain capacitance and CF holds the kick for 30 us:
 * 4 % fast at tt, band 8, fine 16).
-.nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
+.nodeset v(xdco.xhead.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
 * rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well

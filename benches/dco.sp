@@ -34,6 +34,8 @@ Vmdco vdco vdco_dco 0
 Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias
 Xdco vdco_dco 0 ib_dco byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + dith outp outn fiel_dco
+* fiel_dco joins the DCO's two leaves, fiel_dco_head and fiel_dco_core, which the sign-off supplies
+.include spice/fiel_dco.spice
 Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf
 Cout ck_out 0 1p
 * ck_div's load (R24): the divider's first 2/3 cell, as fiel_div wires it (its ckin, p = p0, modin = m2 from the
@@ -152,13 +154,13 @@ Vbyp byp_b 0 0
 .ic v(xdco.vr)={1e-6*s_vr}
 * the ring's other nodes are left free (the kick sets them), with a guess of the levels it gives them: without it
 * the codes with every fine unit off needed gmin stepping at tt, -40 C (195 iterations against 46)
-.nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
-.nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
+.nodeset v(xdco.xcore.a1)={0.92*vdco} v(xdco.xcore.b1)=0 v(xdco.xcore.a2)=0 v(xdco.xcore.b2)={0.92*vdco}
+.nodeset v(xdco.xcore.a4)={0.92*vdco} v(xdco.xcore.b4)=0
 * the DCO's head-gate filter (fiel_dco): its node hg has the filter's resistor as its only DC path with the
 * bypass off. Guessed at the diode's voltage, with ib_dco, for the first operating point (left to Newton from
 * 0 V it failed at the slow-cold crossing, gmin and source stepping both). With byp low the operating point
 * puts hg at the filter's settled offset (its leakage through the resistor); with byp high, at the diode.
-.nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
+.nodeset v(xdco.xhead.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
 * rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well
@@ -403,7 +405,7 @@ Vbyp byp_b 0 0
       alter vbyp dc = 0
       let tbound = tbyp + 2e-6 + 2000 * t0
       delete all
-      save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+      save outp vdco vmdco#branch xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
       stop when time > $&tbyp
       tran $&tmax $&tbound 0 $&tmax
       * bypass held on: the last 10.5 periods before tbyp, 8 periods from the first rise in them
@@ -461,7 +463,7 @@ Vbyp byp_b 0 0
     let nadv = 0
     while tpa = 0 & nadv < 40
       delete all
-      save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+      save outp vdco vmdco#branch xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
       stop when time > $&tnext
       if fresh = 1
         tran $&tmax $&tbound 0 $&tmax
@@ -506,7 +508,7 @@ Vbyp byp_b 0 0
         end
         if tpb = 0
           delete all
-          save outp vdco vmdco#branch xdco.vr xdco.hg xdco.dg ib_dco
+          save outp vdco vmdco#branch xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
           stop when time > $&tnext
           resume
           let tnext = tnext + 0.5 * tq
@@ -584,7 +586,7 @@ Vbyp byp_b 0 0
       let tprev = (tpb - tpa) / nw
       let mhg = 0
       let mib = 0
-      meas tran mhg avg v(xdco.hg) from=$&tpa to=$&tpb
+      meas tran mhg avg v(xdco.xhead.hg) from=$&tpa to=$&tpb
       meas tran mib avg v(ib_dco) from=$&tpa to=$&tpb
       if mhg > 0.1 & mib > 0.1
         let sv = 1e3 * (mhg - mib)
@@ -631,11 +633,11 @@ Vbyp byp_b 0 0
       let f_b00_n00_byp_off_mhz = fmhz
       * the filter's settled offset as the mirror sees it: the head's gate against the diode's own gate dg, which
       * fiel_dco gives the same gate-current offset on purpose (RD, XMR); rf_offset_mv: across RF itself
-      let filter_offset_mv = 1e3 * (v(xdco.hg)[0] - v(xdco.dg)[0])
-      let rf_offset_mv = 1e3 * (v(xdco.hg)[0] - v(ib_dco)[0])
+      let filter_offset_mv = 1e3 * (v(xdco.xhead.hg)[0] - v(xdco.xhead.dg)[0])
+      let rf_offset_mv = 1e3 * (v(xdco.xhead.hg)[0] - v(ib_dco)[0])
       * the ring's start with byp low: what it moved hg (the head's gate) and ib_dco (the diode), read window mean
       * against the operating point
-      let hg_kick_off_mv = 1e3 * (mhgv - v(xdco.hg)[0])
+      let hg_kick_off_mv = 1e3 * (mhgv - v(xdco.xhead.hg)[0])
       let ib_shift_off_mv = 1e3 * (mibv - v(ib_dco)[0])
     end
     if okrun = 1 & j > 2

@@ -17,7 +17,7 @@ FIEL dco_supply: the DCO's frequency shift for a VDD step (R12) and its drift wi
 * The same circuit and start as the range deck (benches/dco.sp), split from it so that its extra operating points
 * (another supply, other temperatures) run at the three corners only: at the slow-cold crossing the operating point
 * at 1.20 V fell into the bias's zero-current state and its error voided the range rows' run. Its figures have no
-* row: R12's shift (the ldo bench's supply_step_shift is issue D) and R15's drift, for the review.
+* row: R12's shift (the ldo bench's supply_step_shift comes with the LDO) and R15's drift, for the review.
 * bias node voltages for the start, in uV, set from each operating point by the control section. The first
 * operating point starts from them as from .nodeset: tt's values here (left at 0, the beta multiplier's
 * zero-current state, that operating point failed at the slow-cold crossing, gmin and source stepping both, on
@@ -33,6 +33,8 @@ Vmdco vdco vdco_dco 0
 Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias
 Xdco vdco_dco 0 ib_dco byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + dith outp outn fiel_dco
+* fiel_dco joins the DCO's two leaves, fiel_dco_head and fiel_dco_core, which the sign-off supplies
+.include spice/fiel_dco.spice
 Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf
 Cout ck_out 0 1p
 * ck_div's load (R24): the divider's first 2/3 cell, as fiel_div wires it (its ckin, p = p0, modin = m2 from the
@@ -151,13 +153,13 @@ Vbyp byp_b 0 0
 .ic v(xdco.vr)={1e-6*s_vr}
 * the ring's other nodes are left free (the kick sets them), with a guess of the levels it gives them: without it
 * the codes with every fine unit off needed gmin stepping at tt, -40 C (195 iterations against 46)
-.nodeset v(xdco.a1)={0.92*vdco} v(xdco.b1)=0 v(xdco.a2)=0 v(xdco.b2)={0.92*vdco}
-.nodeset v(xdco.a4)={0.92*vdco} v(xdco.b4)=0
+.nodeset v(xdco.xcore.a1)={0.92*vdco} v(xdco.xcore.b1)=0 v(xdco.xcore.a2)=0 v(xdco.xcore.b2)={0.92*vdco}
+.nodeset v(xdco.xcore.a4)={0.92*vdco} v(xdco.xcore.b4)=0
 * the DCO's head-gate filter (fiel_dco): its node hg has the filter's resistor as its only DC path with the
 * bypass off. Guessed at the diode's voltage, with ib_dco, for the first operating point (left to Newton from
 * 0 V it failed at the slow-cold crossing, gmin and source stepping both). With byp low the operating point
 * puts hg at the filter's settled offset (its leakage through the resistor); with byp high, at the diode.
-.nodeset v(xdco.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
+.nodeset v(xdco.xhead.hg)={vdco-0.45} v(ib_dco)={vdco-0.45}
 * rshunt: 1 TOhm from every node to ground gives the filter's node and the divider's dynamic nodes
 * a DC path (1 TOhm x 40 pF = 40 s: no effect on the run); without it the first operating point failed at the
 * slow-cold crossing with the guesses above as well
@@ -415,7 +417,7 @@ Vbyp byp_b 0 0
         let tmax = t0 / 50
         let tbound = tbyp + 400 * t0
         delete all
-        save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+        save outp vdco xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
         stop when time > $&tbyp
         tran $&tmax $&tbound 0 $&tmax
         alter vbyp dc = $&vddv
@@ -443,7 +445,7 @@ Vbyp byp_b 0 0
       let nadv = 0
       while tpa = 0 & nadv < 40
         delete all
-        save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+        save outp vdco xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
         stop when time > $&tnext
         if fresh = 1
           tran $&tmax $&tbound 0 $&tmax
@@ -488,7 +490,7 @@ Vbyp byp_b 0 0
           end
           if tpb = 0
             delete all
-            save outp vdco xdco.vr xdco.hg xdco.dg ib_dco
+            save outp vdco xdco.vr xdco.xhead.hg xdco.xhead.dg ib_dco
             stop when time > $&tnext
             resume
             let tnext = tnext + 0.5 * tq
@@ -527,7 +529,7 @@ Vbyp byp_b 0 0
       if okst = 1 & sk[j] = 4
         * the filter's settled offset at this condition: hg - dg at the operating point (the head's gate against the diode's)
         * the head's gate against the diode's own gate dg (fiel_dco gives dg the same gate-current offset)
-        let offs[j] = 1e3 * (v(xdco.hg)[0] - v(xdco.dg)[0])
+        let offs[j] = 1e3 * (v(xdco.xhead.hg)[0] - v(xdco.xhead.dg)[0])
       end
     end
     if okst = 0

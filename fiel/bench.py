@@ -46,7 +46,7 @@ from pathlib import Path
 import numpy as np
 
 from fiel import edges, kit, raw
-from fiel.model import params
+from fiel.model import params, ring
 
 PKG = params.load()           # the logic's constants (rtl/fiel_pkg.sv)
 
@@ -57,6 +57,7 @@ P_BITS = (0, 1, 0, 0)       # N = 16 + p, p = 2
 T_REF_S = 1 / FREF_HZ
 FINE_UNITS = 32
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DCO_PARENT = ROOT / "spice/fiel_dco.spice"     # fiel_dco: the instances of its two leaves (ring.flat_dco)
 
 # Held-code runs (codes from sources): the DCO's frequency from outp's rising edges, by count, read as the chip runs
 # the DCO (design review R26, R28, P5): byp high through the ring's start, low before any counted window. The ring's
@@ -131,13 +132,13 @@ ARM_DELAY_S = 43e-12        # the arming's own delay, from the fb rise at vdd/2 
                             # counts from (go's rise plus tc): the bridge's 1 ps, the flop's, half the 40 ps ramp of
                             # armed_a, less go's 5 ps, and up to a time step more (the bridge sees the crossing at
                             # the next time point). 44.1 / 43.5 / 40.5 ps in the ten cycles at tt / ss_hot /
-                            # ff_cold (ten_arm_delay_ps, which every run prints; `signoff sim signoff/fiel.toml loop
-                            # --corner C`, by hand), 47.4-54.0 ps for a 50 ps ramp at four phases against the T/200
-                            # step (XSPICE alone, by hand). The
-                            # reference's two drivers add their delay at the corner (ten_align_s): with a fixed 130 ps
-                            # in place of both, e's start came out about 30 ps high at ff_cold (62.3 ps, judged not
-                            # locked, in the CI run of commit 10fc5e0) and 7 ps low at ss_hot (their 49.9 / 64.8 /
-                            # 86.4 ps at ff_cold / tt / ss_hot)
+                            # ff_cold by hand (ten_arm_delay_ps, which every run prints; `signoff sim
+                            # signoff/fiel.toml loop --corner C`), 44.1 / 43.5 / 39.3 in the CI run of commit
+                            # 4f17ddb; 47.4-54.0 ps for a 50 ps ramp at four phases against the T/200 step (XSPICE
+                            # alone, by hand). The reference's two drivers add their delay at the corner
+                            # (ten_align_s; 65.1 / 86.7 / 49.9 ps at tt / ss_hot / ff_cold in that CI run): with a
+                            # fixed 130 ps in place of both, e's start came out about 30 ps high at ff_cold (62.3 ps,
+                            # judged not locked, in the CI run of commit 10fc5e0) and 7 ps low at ss_hot
 E_SIGN_S = 5e-12            # decisions on |e| above this must move the word to reduce |e|
 
 # Tolerances. Wherever picoseconds or 100 ppm are read (the settling run, the refined word's runs and the ten
@@ -154,21 +155,25 @@ TABLE_TOLERANCES = ".option method=trap"
 
 
 def context(args):
-    """Where the circuit, the models and the work folder are, under signoff or by hand."""
+    """Where the circuit, the models and the work folder are, under signoff or by hand. The cells are the leaf
+    blocks (signoff's $SIGNOFF_NETLIST, or the schematics by hand) and fiel_dco as one flat subcircuit of its two
+    leaves, written into the work folder (ring.flat_dco): every deck here .includes them and spice/fiel_pll.spice."""
     if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
         return {
             "corner": os.environ["SIGNOFF_CORNER"],
             "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-            "cells": [Path(os.environ["SIGNOFF_NETLIST"])],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "cells": leaves + [ring.write_flat_dco(leaves, DCO_PARENT, folder / "fiel_dco_flat.spice")],
+            "dir": folder,
             "vdd": float(os.environ["SIGNOFF_VDD"]),
         }
     corner = args.corner
-    cells = [ROOT / "spice" / f"fiel_{name}.spice" for name in ("bias", "dco", "buf", "div", "pfd")]
+    leaves = [ROOT / "spice" / f"fiel_{name}.spice" for name in ("bias", "dco_core", "dco_head", "buf", "div", "pfd")]
     folder = ROOT / "build/bench" / f"{args.bench}-{corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    return {"corner": corner, "header": kit.header(corner), "cells": cells, "dir": folder,
-            "vdd": kit.corners()[corner]["vdd"]}
+    return {"corner": corner, "header": kit.header(corner), "dir": folder, "vdd": kit.corners()[corner]["vdd"],
+            "cells": leaves + [ring.write_flat_dco(leaves, DCO_PARENT, folder / "fiel_dco_flat.spice")]}
 
 
 def header_param(ctx, name):
@@ -420,7 +425,7 @@ def held_deck(ctx, band, units, steps, f_bounds_hz):
     f_bounds_hz: the code's frequency lies between these; the step follows the upper, the stop time the lower.
     From its own start: byp high for BYP_ON_S, then BYP_QUIET_S and HELD_COUNT periods, its last point saved
     (state.ic). The code lines from ideal sources: the end bands' runs, which predict the band and start the ten
-    cycles' circuit (ten_state); every run after them is of that circuit (ten_held_hz).
+    cycles' circuit (band_table); every run after them is of that circuit (ten_held_hz).
     """
     tmax = run_step_s(steps, f_bounds_hz)
     t_stop = BYP_ON_S + BYP_QUIET_S + (HELD_COUNT + 1.5) / min(f_bounds_hz)
@@ -433,9 +438,9 @@ def held_deck(ctx, band, units, steps, f_bounds_hz):
         "write held.raw v(xpll.outp) v(xpll.xdco.hg)", ".endc", ".end", ""])
 
 
-def held_frequency_hz(ctx, vvp, band, units, steps, f_bounds_hz, expect_hz):
-    """The ring's frequency at one code on the ten cycles' circuit (ten_held_hz) from the band's settled state
-    ctx["ten_states"][band] (the refined pair), as read: it must agree within FIT_AGREEMENT with the fit's step-free
+def pair_frequency_hz(ctx, vvp, band, units, steps, f_bounds_hz, expect_hz):
+    """One code of the refined pair: the ring's frequency on the ten cycles' circuit (ten_held_hz) from the band's
+    settled state ctx["ten_states"][band], as read; it must agree within FIT_AGREEMENT with the fit's step-free
     value expect_hz brought to this run's step, or the bench fails."""
     f_hz, _ = ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, ctx["ten_states"][band], STATE_SKIP)
     expect_hz *= trap_factor(expect_hz, run_step_s(steps, f_bounds_hz))     # the step-free fit at this run's step
@@ -481,17 +486,22 @@ def band_bounds_hz(f_end, band, units):
 
 def band_table(ctx, vvp, f_end, band):
     """The band's fine 0, 16 and 32 at T/50 on the ten cycles' own circuit (ten_held_hz), step-free
-    (step_free_hz), the three side by side, each going on from band 0's settled held run at fine 16 and leaving out
-    BAND_SKIP periods; fine 16's last point (ten_state) is kept in ctx["ten_states"][band] for the refined pair and
-    the ten cycles. Fine 0 and 32 went on from fine 16's last point before, after it (STATE_SKIP periods): the
-    table's longest path one run shorter for 12 periods more in two runs."""
+    (step_free_hz), the three side by side, each going on from the last point of band 0's settled held run at fine
+    16 (the ring's start and the bypass behind it, byp low from the first step) and leaving out BAND_SKIP periods.
+    Fine 16's last point, every node (read_state), is kept in ctx["ten_states"][band]: the refined pair and the ten
+    cycles go on from it. The runs' circuit adds the reference's first inverter (refb) and the arming's time node
+    (tc, at 0: never armed) to the held run's; every other node it has is in band 0's state or held by its sources.
+    Fine 0 and 32 went on from fine 16's last point before (STATE_SKIP periods, after it): side by side the table's
+    longest path is one run shorter, for 12 periods more in two runs (7.4 / 6.9 / 8.8 minutes at tt / ss_hot /
+    ff_cold by hand at a load of 5-9, against 11.0 at ff_cold one after the other; 13.0 / 12.0 / 15.2 in the CI run
+    of commit 4f17ddb, against 12.4 / 11.9 / 15.3 in that of 10fc5e0: no gain under that run's load)."""
     bounds = {n: band_bounds_hz(f_end, band, n) for n in (0, 16, 32)}
     state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
-    f = dict(zip((16, 0, 32), in_parallel(
-        lambda n: ten_state(ctx, vvp, band, bounds[n]) if n == 16 else
-        ten_held_hz(ctx, vvp, band, n, STEPS_TABLE, bounds[n], state, BAND_SKIP, added={"refb", "tc"})[0],
+    runs = dict(zip((16, 0, 32), in_parallel(
+        lambda n: ten_held_hz(ctx, vvp, band, n, STEPS_TABLE, bounds[n], state, BAND_SKIP, added={"refb", "tc"}),
         (16, 0, 32))))
-    return {(band, n): step_free_hz(f[n], run_step_s(STEPS_TABLE, bounds[n])) for n in (0, 16, 32)}
+    ctx.setdefault("ten_states", {})[band] = read_state(runs[16][1] / "state.ic")
+    return {(band, n): step_free_hz(f, run_step_s(STEPS_TABLE, bounds[n])) for n, (f, _) in runs.items()}
 
 
 def fit_band(ctx, vvp):
@@ -841,28 +851,14 @@ def ten_align_s(ctx):
     return ARM_DELAY_S + delay_s
 
 
-def ten_state(ctx, vvp, band, f_bounds_hz):
-    """The ten cycles' circuit held in band at fine 16 (ten_held_hz) from the last point of band 0's settled held
-    run at fine 16 (the ring's start and the bypass already behind it, byp low from the first step), for
-    BAND_SKIP and HELD_COUNT periods at T/50: the band's table at fine 16. Its last point, every node (read_state),
-    is kept in ctx["ten_states"][band]: fine 0 and 32, the refined pair and the ten cycles go on from it. The run's
-    circuit adds the reference's first inverter (refb) and the arming's time node (tc, at 0: never armed) to the
-    held run's; every other node it has is in band 0's state or held by its sources.
-    """
-    state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
-    f_hz, folder = ten_held_hz(ctx, vvp, band, 16, STEPS_TABLE, f_bounds_hz, state, BAND_SKIP, added={"refb", "tc"})
-    ctx.setdefault("ten_states", {})[band] = read_state(folder / "state.ic")
-    return f_hz
-
-
 def ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, state, skip, added=()):
     """The ring's frequency with units fine units on in band, on the ten cycles' own circuit (ten_deck: every
     block on transistors, the code lines through the logic's drivers, the logic held in reset at that preset), from
-    the settled state `state`: over HELD_COUNT periods after skip, at 1/steps of a period (run_step_s). The held
-    circuit (held_deck: the code lines from ideal sources) read up to 0.08 % faster at one code (ss_hot, band 0,
-    fine 16: 473.00 against 472.63 MHz), about 30 ps of e over a reference cycle: the fit, the refined pair and
-    the ten cycles are all read on this circuit. Returns the frequency and the run's folder (its last point in
-    state.ic)."""
+    the settled state `state`: over HELD_COUNT periods after skip, at 1/steps of a period (run_step_s). The fit,
+    the refined pair and the ten cycles are all read on this circuit: the held circuit (held_deck, the code lines
+    from ideal sources) read 0.08 % faster at one code by hand (ss_hot, band 0, fine 16: 473.00 against 472.63 MHz),
+    about 30 ps of e over a reference cycle, although at ff_cold the pair gave the same word on either (16.1864
+    against 16.18). Returns the frequency and the run's folder (its last point in state.ic)."""
     sctx = dict(ctx, state=state)
     name = (f"ten_state_b{band:02d}" if (units, steps) == (16, STEPS_TABLE) else
             f"tenheld_t{steps}_b{band:02d}_n{units:02d}")
@@ -900,7 +896,7 @@ def decision_edges(t_dec, t_fb):
 
 
 def ten_cycles(ctx, vvp, band, word):
-    """The ten cycles from the settled state ctx["state"] (ten_state), byp low from the first step."""
+    """The ten cycles from the settled state ctx["state"] (band_table), byp low from the first step."""
     folder = run_from_state(ctx, ten_deck(ctx, vvp, band, word), ctx["dir"] / "ten", "ten")
     vdd = ctx["vdd"]
     t, v = raw.read_raw(folder / "ten.raw", ["v(ref)", "v(fb)", "v(xpll.ck_div)", "i(vdd)", "i(vdco)",
@@ -969,7 +965,7 @@ def ten_cycles(ctx, vvp, band, word):
 
 def refine_word(ctx, vvp, band, fit, n_lo):
     """The word between two integer codes either side of N fref, read at T/200 on the ten cycles' circuit from the
-    band's settled state (held_frequency_hz),
+    band's settled state (pair_frequency_hz),
     each within FIT_AGREEMENT of the fit: n_lo and n_lo + 1 first; a word beyond them (the fitted word lies within
     a few hundredths of a unit of a code, and the fit and the pair differ by up to 0.1 %, half a unit) moves the
     pair by one code, with one run more. Returns the lower code and the word."""
@@ -978,7 +974,7 @@ def refine_word(ctx, vvp, band, fit, n_lo):
 
     def read(codes):
         todo = [n for n in codes if n not in f]
-        f.update(zip(todo, in_parallel(lambda n: held_frequency_hz(
+        f.update(zip(todo, in_parallel(lambda n: pair_frequency_hz(
             ctx, vvp, band, n, STEPS_FINE, (expect(n) * (1 - FINE_SPREAD), expect(n) * (1 + FINE_SPREAD)), expect(n)),
             todo)))
         for n in todo:

@@ -78,7 +78,7 @@ package fiel_pkg;
   // sequencer (fiel_seq), in clk_ref cycles (26 MHz)
   // wait for BIAS and the LDO: the architecture's lock-time budget gives 3 us for both; the bias bench measured
   // BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us, from the start of a 1 us ramp) at the three
-  // corners; the LDO's part is a budget until issue D measures it (run/startup, second review case 4)
+  // corners; the LDO's part is a budget until the start-up run with the LDO measures it (run/startup, second review case 4)
   localparam int SEQ_WAIT   = 78;   // 3.0 us
   localparam int SEQ_BOOST  = 182;  // boosted gear 7.0 us: pull-in of up to a period (38 ns) at 250 ps a cycle (154),
                                     // then about 28 decisions of its integral

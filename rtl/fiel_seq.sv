@@ -2,7 +2,7 @@
 // cases 2, 4). From enable:
 //   WAIT    SEQ_WAIT reference cycles (3.0 us) for BIAS and the LDO. The architecture's lock-time budget gives
 //           3 us for both: the bias bench measured BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us) at
-//           the three corners; the LDO's part is a budget until issue D measures the start-up of BIAS, LDO and
+//           the three corners; the LDO's part is a budget until the start-up run with the LDO measures BIAS, LDO and
 //           DCO from 0 V (run/startup).
 //   SEARCH  fiel_band_search (about 5 counts); its failure (target outside every band) -> FAIL.
 //   BOOST   the search's band and fine preset, boosted gear with pull-in (R22) for SEQ_BOOST cycles: fiel_pi holds

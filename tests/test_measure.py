@@ -125,6 +125,44 @@ def test_ring_topology_of_a_small_ring():
     assert opened[0].split()[-len(topo["internal"]):] == topo["internal"]
 
 
+def test_flat_dco_joins_its_leaves(tmp_path):
+    """fiel_dco's two instances replaced by their leaves' elements: ports mapped to the parent's nets, inner nodes
+    and element names kept; an inner node that two leaves share raises (it would short them)."""
+    (tmp_path / "parent.spice").write_text(
+        ".subckt fiel_dco vdco vss ibias outp outn\nXhead vdco vss ibias vr head\n"
+        "Xcore vdco vss vr outp\n+ outn core\n.ends fiel_dco\n")
+    (tmp_path / "head.spice").write_text(
+        ".subckt head vp vn bias rail\nXMB bias hg vp vp sg13_lv_pmos w=1u l=1u\n"
+        "XMH rail hg vp vp sg13_lv_pmos w=1u l=1u m=4 $ the head\nXCW10 bias vn cparasitic c=5f\n.ends head\n")
+    (tmp_path / "core.spice").write_text(
+        ".subckt core vp vn rail op on\nXP1 op on rail rail sg13_lv_pmos w=1u l=1u\nCw0 op a1 1e-16\n"
+        ".ends core\n")
+    cells = [tmp_path / "head.spice", tmp_path / "core.spice"]
+    flat = ring.flat_dco(cells, tmp_path / "parent.spice")
+    body = [line for line in flat[1:-1] if not line.startswith("*")]
+    assert flat[0].startswith(".subckt fiel_dco vdco vss ibias outp outn") and flat[-1] == ".ends fiel_dco"
+    assert body == ["XMB ibias hg vdco vdco sg13_lv_pmos w=1u l=1u",
+                    "XMH vr hg vdco vdco sg13_lv_pmos w=1u l=1u m=4",
+                    "XCW10 ibias vss cparasitic c=5f",
+                    "XP1 outp outn vr vr sg13_lv_pmos w=1u l=1u", "Cw0 outp a1 1e-16"]
+    (tmp_path / "core.spice").write_text(".subckt core vp vn rail op on\nCw0 op hg 1e-16\n.ends core\n")
+    with pytest.raises(RuntimeError):
+        ring.flat_dco(cells, tmp_path / "parent.spice")
+
+
+def test_flat_dco_of_the_design_finds_its_ring():
+    """The committed fiel_dco, flattened from its two leaves' schematics, has the ring, its rail and the head's
+    filter node that the model bench reads, and every element of both leaves once."""
+    spice = ring.Path(__file__).resolve().parent.parent / "spice"
+    leaves = [spice / "fiel_dco_core.spice", spice / "fiel_dco_head.spice"]
+    block = ring.flat_dco(leaves, spice / "fiel_dco.spice")
+    topo = ring.topology(block)
+    assert sorted(topo["ring"]) == ["a1", "a2", "a4", "b1", "b2", "b4", "outn", "outp"]
+    assert topo["vr"] == "vr" and topo["head_gates"] == ["hg"]
+    count = sum(len(ring.devices(ring.subckt_text([leaf], leaf.stem))) for leaf in leaves)
+    assert len(topo["devices"]) == count
+
+
 def test_segments_follow_each_code_period():
     """Each held segment lasts its periods at its own code's slowest period; a segment's frequency comes from the
     last count + 1 rises before its end, none within skip periods of its start."""

@@ -75,8 +75,8 @@ def test_step_response_of_a_linear_stand_in():
 def test_model_recovery_against_the_loop_bench():
     """recovery_s on the loop bench's own fit (tt, band 5: table runs 482.5209, 467.0212, 452.4311 MHz at fine 0, 16,
     32; fit word 14.960; 125 settling cycles) against that run's settling transient (detector on transistors):
-    8.80 us (the loop bench at tt, `python -m fiel.bench loop --corner tt` before issue B); the agreement row allows
-    20 %."""
+    8.80 us (the loop bench at tt, `python -m fiel.bench loop --corner tt`, a run of the design before the model
+    bench existed); the agreement row allows 20 %."""
     pts = {0: 482.5209e6, 16: 467.0212e6, 32: 452.4311e6}
     meas = {"fref_hz": 26e6, "band": 5, "period_fit_s": loop.period_fit_s(pts), "pfd_offset_s": -5e-12}
     r = loop.recovery_s(meas, word=14.960, settle_cycles=125)

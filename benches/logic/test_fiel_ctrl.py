@@ -175,7 +175,7 @@ async def reset_no_unknown(dut):
 
 
 async def cold_start(dut, corner, n):
-    """Issue B part 5, R22: cold-start lock at N on the corner's table: the lock flag rises within the lock_time
+    """R22: cold-start lock at N on the corner's table: the lock flag rises within the lock_time
     row's 40 us of the enable and stays for HOLD_US, with no failure flag; the fine word stays inside its range."""
     h, t_lock = await cold_lock(dut, corner, n)
     state = int(find(dut, "u_seq.state").value)

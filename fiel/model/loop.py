@@ -1058,7 +1058,7 @@ def figures(meas):
         f"jitter: worst over the 64 fractions of the word (table shifted; scan of {JITTER_SCAN_REF} cycles a "
         f"fraction: {out['jitter_scan_best_ps']:.2f}-{out['jitter_scan_worst_ps']:.2f} ps), at k = {k_worst}/64, "
         f"shares there; at the measured locked word ({w:.3f}): {out['jitter_locked_word_ps']:.2f} ps",
-        "supply: left out (meas['vdco_noise'] is None until the LDO, issue D): no jitter_supply_ps"
+        "supply: left out (meas['vdco_noise'] is None until the LDO exists): no jitter_supply_ps"
         if meas["vdco_noise"] is None else "supply: meas['vdco_noise'] through kvdco, left out in turn like the DCO",
         "supply room: the budget's 4 ps for bias and supply less the bias's share leaves "
         f"{out.get('supply_room_ps', float('nan')):.2f} ps: white LDO noise up to "

@@ -15,7 +15,7 @@ Sources (architecture, Definitions: jitter):
   supply       the LDO's output noise S_V(f) = white + flicker / f (meas["vdco_noise"] = (white_v2_hz, flicker_v2))
                through the DCO's measured supply sensitivity kvdco = df / dvdco (meas["kvdco_hz_per_v"]):
                S_y = kvdco^2 S_V / f0^2 (second review case 3); meas["vdco_noise"] is None until the LDO exists
-               (issue D): then no term (the shares say so)
+               (with the LDO): then no term (the shares say so)
   reference    the architecture's assumed 26 MHz crystal oscillator: L(f) = -135 dBc/Hz at 1 kHz falling at
                10 dB a decade (flicker of phase, the larger of the usual slopes between 1 kHz and the floor) to a
                -155 dBc/Hz floor; S_phi = 2 L; its edges' time error x = phi / (2 pi fref)

@@ -1,8 +1,11 @@
 """The DCO's netlist read as text: its nodes, its ring, and an open copy with every internal node a port.
 
 The model bench kicks the ring's nodes (ISF) and holds every node of the DCO at a phase of its cycle (.noise),
-so it needs the internal nodes. It reads them from the fiel_dco subcircuit the run is given ($SIGNOFF_NETLIST or
-spice/fiel_dco.spice), never from names written here: the ring is found by its connections.
+so it needs the internal nodes. It reads them from the fiel_dco subcircuit the run is given, never from names
+written here: the ring is found by its connections. fiel_dco (spice/fiel_dco.spice) only joins its two leaves,
+fiel_dco_head and fiel_dco_core, which the run is given ($SIGNOFF_NETLIST: the schematics, or the core's extracted
+netlist); the Python benches simulate it as one flat subcircuit of the same devices (flat_dco), so that its nodes
+keep one level under the instance (xdco.hg, xdco.a1) whatever the leaves are.
 - ring nodes: starting from the ports outp and outn, every drain of a MOS device whose gate is a ring node
   (drain != source: the MOS-gate capacitors of the fine bank are left out);
 - vr: the source (and bulk) of the PMOS devices whose drains are ring nodes; the head: the PMOS whose drain is vr;
@@ -87,6 +90,70 @@ def open_subckt(block, name="fiel_dco_open"):
     params = [w for w in head[2:] if "=" in w]
     first = " ".join([".subckt", name] + topo["ports"] + topo["internal"] + params)
     return [first] + block[1:-1] + [f".ends {name}"], topo
+
+
+def element_nodes(code):
+    """The node words of one element line (comments and parameters left out): an X line's words before its
+    subcircuit or model, an M line's four, a C or R line's two (the words after them are values)."""
+    words = code.split()
+    plain = [w for w in words[1:] if "=" not in w]
+    kind = words[0][0].lower()
+    if kind == "x":
+        return plain[:-1]
+    if kind == "m":
+        return plain[:4]
+    if kind in "crl":
+        return plain[:2]
+    raise RuntimeError(f"fiel_dco: an element flat_dco cannot read: {code}")
+
+
+def flat_dco(cells, parent, name="fiel_dco"):
+    """The subcircuit NAME of the file parent, whose every line is an instance of a leaf that cells hold, as one
+    flat subcircuit of the leaves' elements: each leaf's ports replaced by the parent's nets, its inner nodes and
+    its elements keeping their own names. Two leaves that share an inner node or an element name would short or
+    clash here: that raises. Returns the block's lines (.subckt ... .ends)."""
+    block = subckt_text([parent], name)
+    codes = [line.split(";")[0].split("$")[0].strip() for line in block[1:-1]]
+    codes = [code for code in codes if code and code[0] not in "*."]
+    seen_nodes = set(ports(block)) | {n for code in codes if code[0].lower() == "x" for n in element_nodes(code)}
+    lines, seen_names = [block[0]], set()
+    for code in codes:
+        words = code.split()
+        if words[0][0].lower() != "x":
+            raise RuntimeError(f"{parent}: {name} holds more than its leaves' instances: {code}")
+        nets, leaf = element_nodes(code), words[-1]
+        child = subckt_text(cells, leaf)
+        pins = ports(child)
+        if len(pins) != len(nets):
+            raise RuntimeError(f"{parent}: {words[0]} gives {len(nets)} nets to {leaf}'s {len(pins)} ports")
+        net_of = dict(zip(pins, nets))
+        inner = set()
+        lines.append(f"* {words[0]}: {leaf}")
+        for child_line in child[1:-1]:
+            child_code = child_line.split(";")[0].split("$")[0].strip()
+            if not child_code or child_code[0] in "*.":
+                continue
+            head, *rest = child_code.split()
+            if head.lower() in seen_names:
+                raise RuntimeError(f"fiel_dco: the element {head} is in two of its leaves")
+            seen_names.add(head.lower())
+            nodes = element_nodes(child_code)
+            inner |= {n for n in nodes if n not in net_of and n != "0"}
+            mapped = [net_of.get(w, w) if i < len(nodes) else w for i, w in enumerate(rest)]
+            lines.append(" ".join([head] + mapped))
+        clash = inner & seen_nodes
+        if clash:
+            raise RuntimeError(f"fiel_dco: {leaf}'s inner nodes {sorted(clash)} are also nodes of another leaf")
+        seen_nodes |= inner
+    return lines + [block[-1]]
+
+
+def write_flat_dco(cells, parent, path):
+    """flat_dco written to path (a simulation view of the run's own leaves, made in its work folder)."""
+    Path(path).write_text("* fiel_dco as one flat subcircuit of its leaves' elements (fiel/model/ring.py, flat_dco),\n"
+                          "* written for this run from spice/fiel_dco.spice and the leaves it was given\n"
+                          + "\n".join(flat_dco(cells, parent)) + "\n")
+    return Path(path)
 
 
 def internal_nodes(cells, name):
