@@ -3,8 +3,9 @@ PYTHON ?= python3
 BENCH  ?= dco
 CORNER ?= tt
 SIGNOFF_CONFIG := signoff/fiel.toml
+DCO_CONFIG := signoff/fiel_dco.toml
 
-.PHONY: all deps lock plots test sim spread tables spur-sweep model-tables help
+.PHONY: all deps lock plots test sim spread tables spur-sweep model-tables layout help
 
 all: lock plots ## install the Python requirements, lock the loop at typical and write docs/plots
 
@@ -18,11 +19,16 @@ plots: deps ## tuning curves (dco bench at tt) and the lock transient (the last 
 	signoff sim $(SIGNOFF_CONFIG) dco --corner tt
 	$(PYTHON) -m fiel.plots
 
-test: deps ## pytest, then `signoff run`, then the pending list
+test: deps ## pytest, then `signoff run` of both configurations (the drawn core's beside the whole), then the pending list
 	$(PYTHON) -m pytest -q -n auto --dist loadgroup tests
-	signoff run $(SIGNOFF_CONFIG)
-	@echo "== signoff/pending: what is not signed off yet =="
-	@cat signoff/pending
+	$(MAKE) layout
+	@# the drawn core's configuration (about 3 minutes) runs beside the whole one; its log is printed after it
+	signoff run $(DCO_CONFIG) > build/signoff_fiel_dco.log 2>&1 & core=$$!; \
+	signoff run $(SIGNOFF_CONFIG); whole=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "== signoff run $(DCO_CONFIG) =="; cat build/signoff_fiel_dco.log; \
+	echo "== signoff/pending: what is not signed off yet =="; cat signoff/pending; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 sim: ## one bench at one corner: make sim BENCH=dco CORNER=tt
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
@@ -42,6 +48,11 @@ spur-sweep: deps ## dither-spur sweep: every fraction, PRNG off and weights 1-8,
 model-tables: deps ## the model's per-corner DCO tables (fiel/model/tables/) from the dco bench at each corner
 	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c --out build/tables/$$c || exit 1; done
 	$(PYTHON) -m fiel.model.tables $(foreach c,tt ss_hot ff_cold,$(c)=build/tables/$(c)/spec/dco/$(c)/run.log)
+
+layout: deps ## the DCO core drawn by layout/fiel_dco_core.py: build/layout/fiel_dco_core.gds, docs/plots/layout_dco.png
+	mkdir -p build/layout
+	grep -v '^XCW' spice/fiel_dco_core.spice > build/layout/fiel_dco_core.spice
+	$(PYTHON) layout/fiel_dco_core.py
 
 tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables
 	$(PYTHON) char/sweep.py

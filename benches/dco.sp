@@ -34,8 +34,14 @@ Vmdco vdco vdco_dco 0
 Xbias vdd 0 vdco vdd ib_dco vdd vdd fiel_bias
 Xdco vdco_dco 0 ib_dco byp c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + dith outp outn fiel_dco
-* fiel_dco joins the DCO's two leaves, fiel_dco_head and fiel_dco_core, which the sign-off supplies
+* fiel_dco joins the DCO's two leaves, fiel_dco_head and fiel_dco_core. The sign-off supplies the cells its
+* configuration lists and drops this deck's copies of them: signoff/fiel.toml lists every leaf here; the drawn
+* core's configuration (signoff/fiel_dco.toml) lists only fiel_dco_core, its extracted netlist, and the rest comes
+* from these files
 .include spice/fiel_dco.spice
+.include spice/fiel_dco_head.spice
+.include spice/fiel_bias.spice
+.include spice/fiel_buf.spice
 Xbuf vdd vdco 0 outp outn ck_div ck_out fiel_buf
 Cout ck_out 0 1p
 * ck_div's load (R24): the divider's first 2/3 cell, as fiel_div wires it (its ckin, p = p0, modin = m2 from the

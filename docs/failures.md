@@ -2,7 +2,7 @@
 
 One entry per failure met while building FIEL: symptom, cause, fix, and the run that showed it.
 
-## Loop (issue A: behavioural loop first, then one transistor block at a time)
+## Loop (the behavioural loop first, then one transistor block at a time)
 
 **Behavioural loop ran away.** Symptom: the first behavioural loop at tt (`python -m fiel.bench loop --corner tt
 --behav`) did not lock: e grew to 12 ns with an accelerating slope, lock check 2465 ppm. Cause: the behavioural
@@ -112,7 +112,7 @@ whose operating point needs the transient form runs again with the kick reversed
 converges there (484.4, 466.9, 450.5 MHz), and a band whose frequency does not fall with the fine code runs again
 the same way. Open: bench/held_start in signoff/pending.
 
-**Ten transistor cycles not locked on the thin-oxide filter** (issue E, `python3 -m fiel.bench loop --corner tt` by hand
+**Ten transistor cycles not locked on the thin-oxide filter** (`python3 -m fiel.bench loop --corner tt` by hand
 on commit 6c96c06 with the settled start): e 14.0 -> 133.4 ps over the ten cycles. Cause: once byp fell the head's gate
 crept 0.098 mV/us (R26), slowing the ring 0.9 ppm/ns, faster than the tracking integral follows. Fix: the new
 head-gate filter; on it the ten cycles locked at tt and ss_hot (CI run of commit 4037116).
@@ -144,7 +144,7 @@ mean becomes the second's hold (-0.048 % at tt in the CI run of commit 4037116).
 CPU-minutes in the transient operating point). Cause: BIAS's starting guesses at 0 V, its zero-current state. Fix:
 tt's BIAS values as the deck's default guesses.
 
-**The loop bench's held runs took the operating point's transient form with the kit inverter on byp** (issue E, the
+**The loop bench's held runs took the operating point's transient form with the kit inverter on byp** (the
 CI run of commit aed9765: tt, band 0, fine 16 read 43 ring periods of the 46 its run needed; ff_cold read 520.5 MHz
 at band 0, fine 16 and a diode at 0.787 V, where 567 MHz and 0.619 V are its state). Cause: with byp driven through
 a kit inverter (R16) gmin and source stepping failed with either kick, while the same deck with byp from an ideal
@@ -208,7 +208,7 @@ the refined word's frequency (ff_cold: refined word 16.18, the settling run's 16
 alone with the detector as its load, by hand), against one fixed alignment (TEN_ALIGN_S = 130 ps, set at tt and
 ss_hot). Next: the refined pair read on the ten cycles' own circuit (the logic held at the code), and the alignment
 from the corner's measured delay of the reference's chain.
-Fix (issue E): both. The reference now leads the arming fb rise by ARM_DELAY_S plus its two drivers' delay read at
+Fix: both. The reference now leads the arming fb rise by ARM_DELAY_S plus its two drivers' delay read at
 the corner (fiel.bench.ten_align_s: 49.86 ps at ff_cold), and the fit's fine 0, 16 and 32, the refined pair and the
 ten cycles are all read on the ten cycles' circuit (ten_held_hz). At ff_cold (`signoff sim signoff/fiel.toml loop
 --corner ff_cold`, by hand) the ten cycles locked: e 3.3, 24.8, 18.3, 2.4, 25.4, 10.1, -4.9, -19.5, 4.7, 0.4,
@@ -265,7 +265,7 @@ inside a loop. Fix: declared `automatic`. Run: the first tb_prng and tb_pi build
 **Icarus: "sorry: constant selects in always_* processes".** Cause: part-selects inside always_comb. Fix: continuous
 assignments. Run: the first `iverilog -g2012` compile of rtl/.
 
-### Logic of issue B (band search, lock, hop, sequencer, the repairs R13, R14, R22, R25)
+### Logic: band search, lock, hop, sequencer (the repairs R13, R14, R22, R25)
 
 **Icarus stopped at the first `import fiel_pkg::*`.** Symptom: "syntax error" from `iverilog -g2012` on the sorted
 rtl/*.sv, where fiel_acc.sv comes before the package. Fix: rtl/fiel_pkg.sv compiled first (tests/test_rtl.py,
@@ -335,7 +335,7 @@ cold start and jitter (the loop bench's own phase-domain divider keeps 9/9, and 
 run). Effect at tt: the jitter at fraction 32/64 15.3 -> 16.4 ps, the bandwidth at the locked word 4.28 -> 2.12 MHz
 (test noise, weight 1).
 
-**The model bench's runs waited behind each other** (R35, issue E; `signoff sim signoff/fiel.toml model` at tt,
+**The model bench's runs waited behind each other** (R35; `signoff sim signoff/fiel.toml model` at tt,
 ss_hot, ff_cold). Band 0's pilot waited 23 s behind the detector run, the chosen band's ISF pair behind other bands'
 runs, and the fine run (153 s) behind the ib run (51 s). Causes: the start probe (fiel.bench.run_kicked) took and gave
 up the pilot's slot; the other bands were queued first; a free slot goes to whichever run asks first. Fixes: the
@@ -366,7 +366,7 @@ units, jitter 16.10 ps, spur -40.63 dBc at ss_hot (`--out build/h/r24-f-ss_hot`)
 repair: its later held runs hold BIAS at the diode voltage of its first held run's operating point (0.6188 V at
 ff_cold, 0.5495 at tt, against 0.60 and 0.55 held before).
 
-**The model bench's settled start with every node held froze the ring's ripple on the head's gate** (issue E, tt):
+**The model bench's settled start with every node held froze the ring's ripple on the head's gate** (tt):
 band 5 read 2 % slow with hg 0.27 mV off over the run. Cause: the start-up run's last point holds hg at that
 instant's value, and with the bypass off nothing pulls it back. Fix: the diode node, both gates, the switches and
 the drivers are left to the operating point with byp high through it and falling at the first step; the ring, its
@@ -393,7 +393,7 @@ has !en in it, so it is set at the fall inside the en-low cycle.
 **An en off-on during the band search took counts with the bypass on and chose the wrong band** (a scratch case:
 en off at 5.54 us for 1 us, N = 16: band 2 for 7, the preset clamped at 32.0, no lock within 40 us). Cause: en's fall
 does not stop fiel_band_search (design review R30). Fix tried on a copy: a cancel input on fiel_band_search driven by
-!en (the same run then locks in band 7 at 31.17 us, no count with byp high); it belongs to issue F's part 1 and is on
+!en (the same run then locks in band 7 at 31.17 us, no count with byp high); it belongs with the logic's finishing (no silent hang) and is on
 signoff/pending as `repair/R30`.
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
@@ -457,7 +457,7 @@ the first `signoff sim signoff/fiel.toml dco --corner ss_hot`.
 costs about 60 % of the run (25.3 s against 9.3 s for 60 ns, 1.5 times the Newton iterations). Not fixed: the bench
 keeps the divider as the chip has it; recorded here as a miss of the aim.
 
-**dco bench still over its 8 minutes (R35, issue E).** Found: the table transient sets the cost (38,925 time points,
+**dco bench still over its 8 minutes (R35).** Found: the table transient sets the cost (38,925 time points,
 152,919 Newton iterations over 1.33 us, about 608 s of the run's 652 s at tt, `rusage` after each segment of an
 instrumented copy); its stops and measures cost nothing that shows (85 stops), and KLU, itl4 = 20 and a coarser
 start (ngspice takes tmax again on every resume) gave nothing. Fix, in part: each table segment read over 5 periods
@@ -524,7 +524,7 @@ of 8 minutes fails at ff_cold and the slow-cold crossing on a loaded machine; wh
 38 codes through 156 PSP instances, about 4 Newton iterations a step. Runs: `signoff sim signoff/fiel.toml dco
 --corner tt` (and ss_hot, ff_cold, with -j 3) and the two crossing commands above.
 
-### DCO and BIAS repairs of issue B (R12, R15, R16, R21)
+### DCO and BIAS repairs (R12, R15, R16, R21)
 
 **A starve from rsil spread the ring over the corners.** BIAS's R1 in rsil gave a current flat in temperature, but
 43.9 uA at ss_hot against 64.1 at ff_cold: S' about 1.47 and f_lo(15) at ff_cold about 460 MHz, against 416. Cause:
@@ -667,6 +667,63 @@ gate within 1 mV of the diode from 1.5 us, the bypass ending at about 10 us (s f
 (signoff/pending `run/startup`); the bypass ends inside the band search, where a step of 0.4 mV would move f by about
 0.3 %.
 
+## DCO core layout (layout/fiel_dco_core.py, signoff/fiel_dco.toml)
+
+Runs: `make layout`, then `signoff run signoff/fiel_dco.toml --only drc,lvs,pex` (the DRC markers are the kit's
+KLayout deck's rule names); the extraction figures from `signoff sim signoff/fiel_dco.toml core --corner C` with and
+without `--schematic`.
+
+**LVS refused the schematic with its estimated wire loads.** Symptom: "the schematic holds ideal elements, which
+can't be drawn: XCW1" (a trial cell with one kit cparasitic beside a transistor). Cause: the schematic's estimated
+wire loads are the kit's cparasitic, which no layout draws. Fix: LVS compares the core's subcircuit without its XCW
+lines, written by `make layout` with one grep (build/layout/fiel_dco_core.spice); signoff/fiel.toml keeps simulating
+the schematic with them until the core goes back into every bench from its own extraction.
+
+**Gate fingers not joined by a poly box abutting their ends** (the same trial: two unmatched gate nets in Magic's
+extraction). Fix: the script joins a device's fingers by poly that overlaps them, with its contact beside.
+
+**Every fine-unit driver misplaced** (Gat.d, Cnt.e, M1.b, M2.b and NW.d markers at the top of each driver). Cause:
+the script took the largest Activ box as the device's extent, which for the 0.15 um dogbone NMOS is its channel,
+0.075 um short at each end. Fix: the union of all its Activ boxes.
+
+**Every f input lacked an nmos and a pmos gate in LVS** (after the fix above). Cause: that device's poly end cap is
+only 0.105 um, so the input contact's poly pad no longer reached it. Fix: a poly strip from the finger's end to the
+pad.
+
+**Small Metal1 and Metal2 pieces** (99 M1.d and 6 M2.d markers). Cause: Via1 pads of 0.23 x 0.29 um on the drivers'
+short strips are under 0.09 um2; the one-finger switches' drain straps were 0.3 x 0.3 um on Metal2. Fix: pads 0.32
+um wide, straps at least 0.5 um long.
+
+**Implant notches** (3 pSD.b markers in the fine bank): the PMOS cells' own pSD stuck out past the script's pSD box.
+Fix: one box covering them. **Metal3 spacing** (4 M3.b markers in the channel): lone landing pads drawn tall came
+within 0.2 um of the next track. Fix: drawn wide. **TopMetal1 notch** (2 TM1.b markers at the a1/b1 climb, also in
+copies redrawn with the ring and banks scaled by 2 and 3): the TopMetal1 joining the climb to the strap left a gap
+under 1.64 um beside the first cap's top plate. Fix: that TopMetal1 runs into the plate and covers the climb's pad
+and the strap.
+
+**a1 coupled 4.1 fF to b1 and 2.2 fF to b4** in the first extraction. Cause: a1's track ran beside b4's, and the
+TopMetal1 strap lay along the caps' edges facing the b half. Fix: the tracks reordered and the strap raised: 3.4 and
+1.6 fF (the split found by re-extracting edited copies in Magic). Moving the a and b caps further apart would take
+another 0.8 fF for about 5 % more area; not done.
+
+**The tuned pair carries 28 fF of extracted capacitance, not the 15 fF estimated** (a1 27.8, b1 27.4 fF; a2/b2 10,
+a4/b4 14-15, outp/outn 10.6 against 5 estimated). Found by cutting pieces out of the flat layout and re-extracting:
+about 16 fF of a1's is in the ring, mostly the PCells' own source-to-drain Metal1 in stage 1's 12 PMOS and 6 NMOS
+fingers and metal over the vr well, about 8 fF in TopMetal1 and the caps' fringe to their bottom plates, 1.9 fF in
+the fine units' strips and 2.5 fF in the Metal2 run. So the routed wire is well under the estimate; the rest is
+device metal that the schematic's models leave out. Not changed: the device sizes are the schematic's.
+
+**The extraction counts the fine units' shared junctions twice** (found on the extracted core's tt run). Symptom:
+f_max 545.71 MHz on the extracted netlist against 552.96 with the double count removed, u0 0.2023 against 0.2049 %
+(`signoff sim signoff/fiel_dco.toml core --corner tt`, against the same deck on that run's cells.spice edited by
+hand, on an earlier drawing of the same floorplan). Cause: Magic gives a shared diffusion's whole area to one device
+(about 20 um2 and 260 um of perimeter on one unit of a1 and one of b1) and writes as=0 ps=0 / ad=0 pd=0 on the
+other 31 units; the kit's sg13_lv_nmos then computes a junction from w wherever as <= 0, so each of those terminals
+gets about 0.8 um2 and 5.5 um a second time. Not mended: it sits in signoff's extraction, and it errs slow (range
+high is judged against more capacitance than is drawn). The extracted-to-bare ratio at band 0 is understated by
+about 1.3 % by it. The project's own extraction (the cell's `extracted` key, R39) or fine units each on their own
+diffusion would remove it; the re-centring step chooses.
+
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 
 **Arbiter decided too late (offset -0.22 ps, mirrored by swapping the inputs, moving with the time step).** Cause:
@@ -685,7 +742,7 @@ accuracy, and ngspice's default charge tolerance (1e-14 C) exceeds every charge 
 reltol = 1e-4 and chgtol = 1e-17 (relaxed for its 2 us frequency runs); offsets then agree at 50 ps and 200 ps
 maximum steps. Run: seed 1 at both steps, 1.918 ps.
 
-**The detector did not resolve 1 ps at slow-cold** (ss, -40 C, 1.14 V; found by the crossing runs of issue B).
+**The detector did not resolve 1 ps at slow-cold** (ss, -40 C, 1.14 V; found by the crossing runs of the block benches).
 Symptom: the arbiter kept its previous decision for the whole 1 ns; 10 ps resolved in 0.50 ns. Cause: the reset
 delay disarmed the arbiter about 0.45 ns after the later edge, while 1 ps needs 0.42 ns even at tt: no margin.
 Fix: the reset delay's three long-L inverters (XMd1-XMd6) at l = 0.4u: 1 ps resolves in 0.73 ns at slow-cold and
