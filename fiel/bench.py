@@ -156,24 +156,24 @@ TABLE_TOLERANCES = ".option method=trap"
 
 def context(args):
     """Where the circuit, the models and the work folder are, under signoff or by hand. The cells are the leaf
-    blocks (signoff's $SIGNOFF_NETLIST, or the schematics by hand) and fiel_dco as one flat subcircuit of its two
-    leaves, written into the work folder (ring.flat_dco): every deck here .includes them and spice/fiel_pll.spice."""
+    blocks (signoff's $SIGNOFF_NETLIST, or the schematics by hand) and, for the benches that simulate transistors
+    (loop, model), fiel_dco as one flat subcircuit of its two leaves, written into the work folder (ring.flat_dco):
+    every deck here .includes them and spice/fiel_pll.spice. The logic bench simulates no transistor: signoff gives
+    it no cells, and it gets none."""
     if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
-        return {
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-            "cells": leaves + [ring.write_flat_dco(leaves, DCO_PARENT, folder / "fiel_dco_flat.spice")],
-            "dir": folder,
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    corner = args.corner
-    leaves = [ROOT / "spice" / f"fiel_{name}.spice" for name in ("bias", "dco_core", "dco_head", "buf", "div", "pfd")]
-    folder = ROOT / "build/bench" / f"{args.bench}-{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    return {"corner": corner, "header": kit.header(corner), "dir": folder, "vdd": kit.corners()[corner]["vdd"],
-            "cells": leaves + [ring.write_flat_dco(leaves, DCO_PARENT, folder / "fiel_dco_flat.spice")]}
+        ctx = {"corner": os.environ["SIGNOFF_CORNER"], "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+               "dir": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "cells": [Path(os.environ["SIGNOFF_NETLIST"])]}
+    else:
+        corner = args.corner
+        folder = ROOT / "build/bench" / f"{args.bench}-{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        ctx = {"corner": corner, "header": kit.header(corner), "dir": folder, "vdd": kit.corners()[corner]["vdd"],
+               "cells": [ROOT / "spice" / f"fiel_{name}.spice"
+                         for name in ("bias", "dco_core", "dco_head", "buf", "div", "pfd")]}
+    if args.bench != "logic":
+        ctx["cells"].append(ring.write_flat_dco(ctx["cells"], DCO_PARENT, ctx["dir"] / "fiel_dco_flat.spice"))
+    return ctx
 
 
 def header_param(ctx, name):

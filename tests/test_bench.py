@@ -89,3 +89,25 @@ def test_op_table_reads_node_voltages_up_to_the_branches(tmp_path):
     (tmp_path / "none.log").write_text("Circuit: test\n")
     with pytest.raises(RuntimeError):
         bench.op_table(tmp_path / "none.log")
+
+
+def test_context_under_signoff(tmp_path, monkeypatch):
+    """Under signoff the logic bench gets no cells (it simulates no transistor) and is given none; the transistor
+    benches get the leaves and fiel_dco flattened from them (the CI run of commit 954d211 stopped the logic bench on
+    'no subcircuit fiel_dco_head')."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": header,
+                       "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": "1.2"}.items():
+        monkeypatch.setenv(key, str(value))
+    ctx = bench.context(type("Args", (), {"bench": "logic", "corner": "tt"})())
+    assert ctx["cells"] == [netlist]
+    with pytest.raises(RuntimeError):
+        bench.context(type("Args", (), {"bench": "model", "corner": "tt"})())
+    spice = bench.ROOT / "spice"
+    netlist.write_text((spice / "fiel_dco_core.spice").read_text() + (spice / "fiel_dco_head.spice").read_text())
+    ctx = bench.context(type("Args", (), {"bench": "model", "corner": "tt"})())
+    assert ctx["cells"][0] == netlist and ctx["cells"][1].name == "fiel_dco_flat.spice"
+    assert ".subckt fiel_dco " in ctx["cells"][1].read_text()

@@ -28,7 +28,7 @@ divider chain, a constant-gm bias and an inverter output buffer.
                                                                  | MOS-gate bank + dither unit |
                       +--------------------------+   ib_dco      +--------------^--------------+
                       | BIAS: constant-gm beta   |----------------------------->| VDCO 1.0 V
-                      | multiplier, start-up     |                              | (LDO: issue D; a source now)
+                      | multiplier, start-up     |                              | (LDO to come; a source now)
                       +--------------------------+
 ```
 
@@ -56,29 +56,75 @@ flow's rows, not built yet). Only SIGNOFF PASS is signed off.
 | jitter <= 15 ps rms (stretch 12) | 17.39 | 16.07 | 17.40 | model bench, CI (the same in the CI run of commit 10fc5e0); 17.49 / 15.70 / 17.17 in the CI run of commit 4037116 (shares there dither 14.2 / 12.4 / 13.9, DCO 10.0 / 9.8 / 10.4, bias 2.4 / 1.9 / 3.2 ps) | unmet: the dither at near-integer fractions and the ring's flicker (signoff/pending; design review R34) |
 | spur <= -35 dBc | -42.13 | -41.17 | -41.69 | model bench, CI | met |
 | lock_time <= 40 us | 34.06 | 34.52 | 33.83 | model bench, CI | met |
-| bandwidth <= 2.6 MHz | 1.884 | 1.774 | 1.840 | model bench, CI (at the locked word; the largest over the 64 fractions is issue F, R32) | met |
+| bandwidth <= 2.6 MHz | 1.884 | 1.774 | 1.840 | model bench, CI (at the locked word; the largest over the 64 fractions comes with the model's twin, R32) | met |
 | logic_tests = 0 failures | 0 | | | logic bench, CI (byp's sequence in tests/rtl/tb_ctrl.sv, pytest) | met |
-| supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (issue D) |
+| supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (with the LDO and the flow) |
 
 Block figures (no row of their own):
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; architecture 0.2) / across RF, hg - ibias (mV) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963; across RF the 0.2 mV is not met (signoff/pending `repair/R26`) |
+| head-gate filter, settled (byp low): the head's gate against the diode's, hg - dg (mV; the architecture's figure, at most 0.2) / across RF, hg - ibias (mV, printed for reference: the diode carries the same offset) | 0.001 / 0.435 | 0.014 / 0.206 | -0.042 / 0.647 | dco bench, CI; slow-cold 0.007 / 0.205, fast-hot -0.002 / 0.963: hg - dg within 0.2 mV at every corner and crossing |
 | band 0, fine 0 with the bypass ended and settled against held on (%) | -0.048 | -0.068 | +0.033 | dco bench, CI; slow-cold -0.057, fast-hot -0.091; -2.63 % at tt on the thin-oxide filter (`signoff sim signoff/fiel.toml dco --corner tt` on commit 6c96c06 with this deck, by hand) |
 | R = f_hi(0) / f_lo(15) against 1.15 S' = 1.514 (S' = 1.316 over the corners and crossings) | 1.591 | 1.602 | 1.552 | dco bench, CI; fast-hot 1.485 (unmet, R21), slow-cold 1.676 |
 | fine step u0 in band 0 (%) / kfine (MHz a unit) | 0.221 / 1.144 | 0.182 / 0.858 | 0.265 / 1.502 | dco bench, CI |
 | DCO power, band 0 fine 16 (mW) | 0.805 | 0.728 | 0.894 | dco bench, CI |
 | VDD step 1.14 -> 1.20 V, vdco held, words 1/16/31 (%, R12) | +0.065 / +0.069 / +0.071 (band 8) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit (no row uses it, so `signoff run` does not run it) |
 | drift at band 8, code 16, worst of -40..27 and 27..125 C (ppm/K, R15; budget 500) | 119 (120 with the filter settled) | | | `signoff sim signoff/fiel.toml dco_supply --corner tt` on this circuit |
-| ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench (BIAS unchanged since issue B) |
+| ib_dco (uA) / start-up (us) / shift for VDD 1.14 -> 1.20 V (%) / power (uW) | 46.5 / 1.24 / 0.137 / 86.7 | 45.7 / 1.44 / 0.169 / 85.6 | 48.0 / 1.09 / 0.127 / 91.1 | bias bench (BIAS unchanged since that run) |
 | DCO L(1 MHz) at 468 MHz (dBc/Hz; budget -102 at ss_hot): ring and head / the ring alone / the starve path through the filter (corner, kHz) | -99.30 / -100.98 / -104.2 (4.75) | -99.74 / -101.07 / -105.5 (4.21) | -99.56 / -101.34 / -104.3 (5.45) | model bench, CI |
 | kib (MHz/uA) at the locked code / the filter's offset there (mV) and the static shift the model takes (ppm) | 6.51 / -0.003, +29 | 5.30 / 0.014, -89 | 6.62 / -0.052, +604 | model bench, CI |
-| PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` (detector unchanged since issue B) |
-| divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench (unchanged since issue B) |
-| buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO; run in issue B, byp held high there) |
+| PFD offset (nominal, ps) / 1 ps decided within (ns) / power (uW) | 1.795 / 0.427 / 9.41 | 2.185 / 0.636 / 8.37 | 1.325 / 0.289 / 10.70 | pfd bench, `--samples 0` (detector unchanged since that run) |
+| divider: N = 16, 17, 18 exact, 600 MHz / power at N = 18 (uW) | yes / 38.8 | yes / 35.0 | yes / 43.6 | div bench (divider unchanged since that run) |
+| buffer duty, band 5 fine 16 / band 8 fine 31 (%) / power with 1 pF (mW) | 46.83 / 47.00 / 0.857 | 47.01 / 47.14 / 0.641 | 47.04 / 47.21 / 0.981 | buf bench (driven by the DCO, byp held high in that run) |
 
-The crossings of the block benches (issue B, part 8) are in docs/review.md.
+The crossings of the block benches are in docs/review.md.
+
+### The drawn DCO core (layout/fiel_dco_core.py, signoff/fiel_dco.toml)
+
+The DCO core (spice/fiel_dco_core.spice: the ring, both banks, the dither unit and the unit drivers) is drawn by
+`make layout`: a gdstk script that takes the kit's PCells from KLayout, reads every size from the core's
+subcircuit and wires them itself (a1 and b1 mirrored about one axis, the fine bank and the coarse caps on the tuned
+pair's two tracks). Its own configuration, signoff/fiel_dco.toml, runs the kit's DRC, LVS against the core's
+subcircuit without its estimated wire loads, Magic's extraction (capacitance only) and the row core_range_high on
+the extracted core (benches/core.sp: band 0 with every fine unit off, the head, BIAS and the buffer as schematics);
+its planned fault (a fine unit's gate left open in the script) must fail LVS. signoff/fiel.toml still simulates the
+core's schematic with its estimated wire loads: the core goes back into every bench once re-centred from this
+extraction (signoff/pending `layout/fiel_dco`).
+
+![layout](docs/plots/layout_dco.png)
+
+*docs/plots/layout_dco.png: `make layout` on commit 54406a0 (ring left, fine bank with its drivers in the middle,
+coarse caps right; the a half above the axis, the b half its mirror).*
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| core_range_high: f_max (band 0, fine 0) on the extracted core >= 468 MHz | 549.11 | 494.52 | 609.54 | `signoff run signoff/fiel_dco.toml` (CI_DCO_RUN) |
+| the same on the bare schematic (no estimated wire loads) | 557.39 | 506.02 | 611.54 | `signoff sim signoff/fiel_dco.toml core --corner C --schematic`, by hand |
+| x = extracted / bare at band 0, fine 0 / fine 32 | 0.985 / 0.993 | 0.977 / 0.984 | 0.997 / 1.006 | the two rows above |
+| x at band 15, fine 0 / fine 32 | 1.000 / 1.006 | 0.996 / 1.000 | 1.007 / 1.014 | the same runs |
+| fine step u0 at band 0 (%), extracted / bare | 0.204 / 0.229 | 0.167 / 0.189 | 0.246 / 0.272 | the same runs (x 0.890 / 0.884 / 0.904) |
+| k >= 12 (1/x - 1) (R38, x at band 0, fine 0) | 0.18 | 0.28 | 0.04 | |
+
+- DRC, LVS (213 devices, 42 ports) and extraction pass; 97.3 x 30.5 um, fiel_dco_core.area_um2 = 2968.7, 203 fF of
+  extracted wiring, of which 27.8 / 27.4 fF on a1 / b1 (15 estimated), 10-15 fF on the other ring nodes (5
+  estimated); most of it is the PCells' own source-drain metal in stage 1, not routed wire (docs/failures.md).
+- The first extraction slows the ring by 1.5-2.3 % at band 0 (x 0.977-0.997), far less than the 0.45-0.8 that the
+  architecture allowed for: R38's k is 0.28 at the worst corner, so the core needs no scaling for range_high (it
+  holds 494.52 MHz at ss_hot, 5.7 % over the row). Band 15 reads up to 1.4 % faster extracted than bare and the fine
+  step 10-12 % smaller: the drawn devices' shared diffusions and metal replace the schematic's default per-finger
+  junctions; the split between them was not traced. Signoff's extraction counts the fine units' shared junctions
+  twice, which alone slows band 0 by about 1.3 % at tt (docs/failures.md): x is understated by that much.
+- Against the schematic with its estimated wire loads (the dco bench's f_max 536.84 / 485.87 / 591.87 MHz) the
+  extracted core is 1.8-3.0 % faster: the estimates were pessimistic for band 0.
+- Cost: the dco bench at tt on the extracted core (`signoff sim signoff/fiel_dco.toml dco --corner tt`, which runs
+  benches/dco.sp on it) took 263 s of ngspice CPU against 213 s on the schematic (+24 %; the two decks rerun by
+  ngspice side by side on an otherwise idle machine), for 279 device instances (271 MOS fingers, 8 cmim) and 576
+  capacitors against the schematic's 213 devices; its table there: f_max 549.17, f_min 347.66 MHz, overlap 0.467,
+  u0 0.204 %, R 1.580. The core bench itself: 2.0-2.6 minutes a corner extracted, 1.4-1.8 bare (by hand).
+- Area: the drawn core 2968.7 um2 (above); the head's filter, not drawn, estimated from its devices at about 17,000
+  um2 (CF 12,000, CB 3,200 under their cmim, XMR 960 um2 of gate, RF and RD 675 um2 of rhigh body;
+  spice/fiel_dco_head.spice).
 
 The loop bench (`python -m fiel.bench loop`, architecture, Benches: loop) runs the specification's two runs at each
 corner. Its table runs of the whole transistor circuit are settled runs, each bounded by its band's predicted
@@ -164,14 +210,15 @@ Two commands do all set-up on a fresh machine of this project's kind (ngspice 45
 d_cosim, Icarus Verilog, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
     make          # installs the Python requirements, runs the loop bench at tt (build/bench/loop-tt), writes docs/plots
-    make test     # pytest, then `signoff run signoff/fiel.toml`, then prints signoff/pending
+    make test     # pytest, make layout, then `signoff run` of signoff/fiel.toml and signoff/fiel_dco.toml side by side, then prints signoff/pending
 
 `make` takes about 45 minutes (the loop bench at tt, then the dco bench at tt). `make help` lists the rest: `make sim
 BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the dco bench at the three corners and both crossings and
-prints S' and both sides of R >= 1.15 S' (design review R1, R21); `make spur-sweep` writes docs/spur_sweep.md; `make tables` re-sweeps the device tables.
+prints S' and both sides of R >= 1.15 S' (design review R1, R21); `make layout` draws the DCO core (build/layout/fiel_dco_core.gds, never committed, and docs/plots/layout_dco.png); `make spur-sweep` writes docs/spur_sweep.md; `make tables` re-sweeps the device tables.
 
 **`signoff` is a tool the project needs**: it is the project's sign-off, on the PATH of the project's machines. Its
-last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
+last line is the verdict, and only **SIGNOFF PASS** is signed off; `make test` runs both of the project's
+configurations (the whole, signoff/fiel.toml, and the drawn DCO core alone, signoff/fiel_dco.toml), each with its own verdict. SIGNOFF OPEN means that everything that failed
 is on the pending list, signoff/pending, which `make test` prints; the project is not signed off until that list is
 empty.
 
@@ -179,12 +226,13 @@ empty.
 
 | path | what |
 |---|---|
-| spice/fiel_*.spice | the blocks, one a file, sizes with their reasons; spice/fiel_pll.spice wires them (not a sign-off cell) |
+| spice/fiel_*.spice | the blocks, one a file, sizes with their reasons; the DCO's two leaves fiel_dco_core (drawn) and fiel_dco_head, joined by spice/fiel_dco.spice; spice/fiel_pll.spice wires the blocks (neither is a sign-off cell) |
+| layout/ | fiel_dco_core.py, the DCO core's layout script (`make layout`) |
 | spice/behav/ | behavioural stand-ins with the blocks' ports (the loop closed on them first), and the phase-domain DCO and divider of the loop bench's settling run |
 | rtl/ | the logic: fiel_ctrl (top, two clock domains), fiel_seq, fiel_band_search, fiel_count, fiel_hop, fiel_lock, fiel_regs, fiel_loop (PI, accumulator, PRNG, decode), fiel_sync, fiel_rst_sync; the constants in fiel_pkg.sv, read by the model too |
-| benches/ | ngspice decks of the sign-off benches (dco, dco_supply, pfd, bias, div, buf); benches/cosim/ the logic's d_cosim wrapper; benches/logic/ the cocotb cases |
+| benches/ | ngspice decks of the sign-off benches (dco, dco_supply, pfd, bias, div, buf, and core: the drawn core's row); benches/cosim/ the logic's d_cosim wrapper; benches/logic/ the cocotb cases |
 | fiel/ | Python: raw files, edges and phase error, corners, the command benches (`python -m fiel.bench loop|model|logic`), plots; fiel/model/ the loop model, its bit-true logic and its block measurements |
 | char/ | gm/ID and inverter-delay tables of sg13_lv_nmos/pmos at three corners, with their generator |
-| signoff/ | fiel.toml (cells, benches), the locked fiel.limits.toml, and pending (what is not met or not built) |
+| signoff/ | fiel.toml (cells, benches, faults) with the locked fiel.limits.toml; fiel_dco.toml (the drawn core alone, kind analog) with the locked fiel_dco.limits.toml; pending (what is not met or not built) |
 | docs/ | review.md (design-review findings and their tests), failures.md, plots/ |
 | tests/ | pytest: measurement code, the loop bench's arithmetic, the model, RTL cases under Verilator (R2, R7, R13, R14, PRNG, PI, decode, the whole logic in a behavioural loop) and the RTL against its Python twin; tests/faults/ the planned faults' patches |

@@ -713,6 +713,27 @@ fingers and metal over the vr well, about 8 fF in TopMetal1 and the caps' fringe
 the fine units' strips and 2.5 fF in the Metal2 run. So the routed wire is well under the estimate; the rest is
 device metal that the schematic's models leave out. Not changed: the device sizes are the schematic's.
 
+**The first extraction against the bare schematic (R18, R38, R39): a slow-down far smaller than planned for.**
+Symptom: the architecture allowed an extracted ring at 0.45-0.8 of its bare schematic; the drawn core reads x =
+0.985 / 0.977 / 0.997 at band 0, fine 0 (tt / ss_hot / ff_cold: 549.11 / 494.52 / 609.54 MHz extracted in
+`signoff run signoff/fiel_dco.toml`, against 557.39 / 506.02 / 611.54 bare in `signoff sim signoff/fiel_dco.toml core
+--corner C --schematic`), 0.993 / 0.984 / 1.006 at band 0, fine 32, 1.000 / 0.996 / 1.007 at band 15, fine 0,
+1.006 / 1.000 / 1.014 at band 15, fine 32, and 0.890 / 0.884 / 0.904 on the fine step u0. R38's k >= 12 (1/x - 1)
+is 0.18 / 0.28 / 0.04: no scaling is needed for range_high, and the power stays at 0.8 mW. Cause, as far as the
+runs show: the drawn wiring is small against the ring's own devices, and the drawn multi-finger devices share
+diffusion where the schematic's models take default junctions finger by finger (band 15 runs up to 1.4 % faster
+extracted); the split was not traced. The smaller fine step moves P1's joint rule (u <= 0.15 % at 468 MHz) closer
+and R21's R (1.580 extracted at tt against 1.591) lower. Cost (R39): the dco bench at tt on the extracted core took
+263 s of ngspice CPU against 213 s on the schematic (279 instances, 271 MOS fingers and 8 cmim, and 576
+capacitors, against 213 devices), so the benches stay on signoff's extraction for now. Next: the re-centring
+step takes x from these runs.
+
+**The logic bench stopped on "no subcircuit fiel_dco_head"** (the CI run of commit 954d211: logic_tests gave no
+value, SIGNOFF FAIL). Cause: after the DCO's split every Python bench wrote fiel_dco flattened from the leaves in
+$SIGNOFF_NETLIST, but signoff gives the logic bench (a command bench with no cell) no leaves. Fix: only the transistor
+benches (loop, model) get the flat DCO; tests/test_bench.py::test_context_under_signoff. The dco, model and loop
+benches had been run by hand at tt after the split, the logic bench had not.
+
 **The extraction counts the fine units' shared junctions twice** (found on the extracted core's tt run). Symptom:
 f_max 545.71 MHz on the extracted netlist against 552.96 with the double count removed, u0 0.2023 against 0.2049 %
 (`signoff sim signoff/fiel_dco.toml core --corner tt`, against the same deck on that run's cells.spice edited by
