@@ -35,16 +35,18 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of commit 4f17ddb (issue E: the ten cycles' reference aligned from its drivers' delay read at the corner,
-the fit, the refined pair and the ten cycles all on the ten cycles' own circuit; the dco bench's table read over 4
-periods, the pfd search to 1/4 ps, pytest on 8 workers); "bench" means `signoff sim signoff/fiel.toml BENCH --corner
-C` (with the crossing's `--at`). Every block is a first-cut schematic with estimated wire loads, not yet drawn. That
-run ended SIGNOFF OPEN in 67.3 minutes: everything that failed is on signoff/pending (jitter; the LDO's and the
-flow's rows, not built yet). Only SIGNOFF PASS is signed off.
+8 cores) of commit 11dde48 (the DCO split into its drawn core and its head, the core drawn and signed off alone);
+"bench" means `signoff sim signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). signoff/fiel.toml still
+simulates every block as a schematic, the DCO core with its estimated wire loads; the drawn core has its own
+configuration, signoff/fiel_dco.toml (below). That run ended SIGNOFF OPEN for signoff/fiel.toml (everything that
+failed is on signoff/pending: jitter; the LDO's and the flow's rows, not built yet) and SIGNOFF PASS for
+signoff/fiel_dco.toml, in 32.2 minutes. Every row's figure of signoff/fiel.toml equals the CI run of commit 4f17ddb's (the
+circuit is the same; the split changed no device). Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
 | range_high: f_max >= 468 MHz | 536.84 | 485.87 | 591.87 | dco bench, CI | met |
+| core_range_high: the drawn core, extracted, band 0 with every fine unit off, >= 468 MHz | 549.11 | 494.52 | 609.54 | core bench of signoff/fiel_dco.toml, CI | met |
 | range_low: f_min <= 416 MHz | 337.39 | 303.22 | 381.35 | dco bench, CI | met |
 | band_overlap >= 0.25 fine range | 0.528 | 0.387 | 0.660 | dco bench, CI | met |
 | crossings: slow-cold (ss, -40 C, 1.14 V, vdco 0.95) / fast-hot (ff, 125 C, 1.14 V, vdco 0.95) | | f_max 502.41, f_min 299.76, overlap 0.312 | f_max 577.54, f_min 388.99, overlap 0.641 | dco bench, CI (`--corner ss_hot --at temp=-40`; `--corner ff_cold --at temp=125 --at vdd=1.14 --at vdco=0.95`) | met (the six crossing rows) |
@@ -99,7 +101,7 @@ coarse caps right; the a half above the axis, the b half its mirror).*
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| core_range_high: f_max (band 0, fine 0) on the extracted core >= 468 MHz | 549.11 | 494.52 | 609.54 | `signoff run signoff/fiel_dco.toml` (CI_DCO_RUN) |
+| core_range_high: f_max (band 0, fine 0) on the extracted core >= 468 MHz | 549.11 | 494.52 | 609.54 | `signoff run signoff/fiel_dco.toml`, CI (the same by hand on commit 54406a0) |
 | the same on the bare schematic (no estimated wire loads) | 557.39 | 506.02 | 611.54 | `signoff sim signoff/fiel_dco.toml core --corner C --schematic`, by hand |
 | x = extracted / bare at band 0, fine 0 / fine 32 | 0.985 / 0.993 | 0.977 / 0.984 | 0.997 / 1.006 | the two rows above |
 | x at band 15, fine 0 / fine 32 | 1.000 / 1.006 | 0.996 / 1.000 | 1.007 / 1.014 | the same runs |
@@ -182,27 +184,27 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time, from the logs of the CI run of commit 4f17ddb (clean clone, 8 cores, 07:30-08:38): the whole
-`bash .ci/run` 67.3 minutes, within the 70 that design review R35 asks (78.2 in the CI run of commit 10fc5e0, 86.7
-in that of 4037116): pytest 1.1 minutes (130 tests on 8 workers; 4.3 on one), the spec check 52.4 (3142 s), the
-faults 13.6 (813 s, three of three caught). signoff runs eight runs at once: the three loop and five dco runs first,
-then the 30 pfd samples, then the model and logic benches (24 minutes into the check). Each bench, wall minutes
-(from its logs) and CPU minutes (the bench's own `# cpu:` line, its ngspice and Icarus runs included; a deck's
-ngspice run is one thread, so its wall time bounds its CPU time):
+Simulation time, from the logs of the CI run of commit 11dde48 (clean clone, 8 cores, 20:26-20:58): the whole
+`bash .ci/run` 32.2 minutes (75 asked for this scope): pytest 0.5 minutes (133 tests on 8 workers), `make layout`
+0.2, the spec check of signoff/fiel.toml 22.8 (1366 s), its faults 8.6 (519 s, three of three caught); beside them
+signoff/fiel_dco.toml took 6.5 minutes (drc 14 s, lvs 2 s, pex 2 s, the core bench 4.8-5.9 minutes a corner, its
+fault 28 s). The CI run of commit 4f17ddb took 67.3 minutes on the same benches with about twice the CPU minutes a
+bench (62.0 / 59.5 / 67.5 for the loop bench against 26.9 / 25.8 / 29.0 here): the host of this run is faster, the
+benches did not change. Each bench, wall minutes (from its logs) and CPU minutes (the bench's own `# cpu:` line,
+its ngspice and Icarus runs included; a deck's ngspice run is one thread, so its wall time bounds its CPU time):
 
 | bench | tt | ss_hot | ff_cold | crossings | CPU |
 |---|---|---|---|---|---|
-| loop (table runs / refined pair / ten cycles; settling run beside them) | 48.4 (13.0 / 2.8 / 32.5; 25.6) | 45.9 (12.0 / 3.1 / 30.7; 27.6) | 52.4 (15.2 / 2.8 / 34.3; 26.6) | | 62.0 / 59.5 / 67.5 |
-| model (measurements) | 14.6 (13.0) | 14.3 (12.6) | 14.6 (13.2) | | 19.7 / 19.3 / 20.5 |
-| dco | 15.1 | 13.1 | 16.4 | slow-cold 15.6, fast-hot 14.5 | at most the wall time |
-| pfd (30 samples, tt) | 1.1-2.1 a sample, 48.6 in all | | | | at most the wall time |
-| logic | 12.1 | | | | 6.1 |
-| faults: coarse_unit_doubled (dco) / band_search_off_by_one, prng_held (logic) | 7.5 / 4.1, 4.9 | 7.0 | 6.7 | | |
+| loop (table runs / refined pair / ten cycles; settling run beside them) | 20.8 (6.9 / 1.5 / 12.4; 10.5) | 19.8 (6.6 / 1.5 / 11.6; 11.1) | 22.8 (8.4 / 1.0 / 13.3; 9.7) | | 26.9 / 25.8 / 29.0 |
+| model | 5.8 | 5.5 | 5.6 | | 7.9 / 7.6 / 8.2 |
+| dco | 7.9 | 7.0 | 8.1 | slow-cold 7.9, fast-hot 6.8 | at most the wall time |
+| pfd (30 samples, tt) | 0.5-1.1 a sample | | | | at most the wall time |
+| logic | 4.1 | | | | 2.2 |
+| core (signoff/fiel_dco.toml, extracted core) | 5.3 | 4.8 | 5.9 | | at most the wall time |
 
-The parts stay over the architecture's budgets under this load (signoff/pending `repair/R35`): the model bench 10
-minutes a corner, one transistor run 25 (the ten cycles took 21.5-22.0 minutes by hand at a load of 5-9), the dco
-bench 8 (8.2 by hand beside two more dco runs and a loop bench; 6.7-7.5 in the faults' runs), the pfd bench 1.5 a
-sample. That leaves 53 minutes under CI's 120 for the drawn core's configuration, the flow and the LDO.
+Against the architecture's budgets (R35): the model bench within 10 minutes a corner, one transistor run within 25,
+the pfd bench within 1.5 a sample; the dco bench at 6.8-8.1 minutes against 8 (over by 0.1 at ff_cold; signoff/pending
+`repair/R35`).
 
 ## Set-up and use
 
