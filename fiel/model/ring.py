@@ -35,21 +35,37 @@ def subckt_text(cells, name="fiel_dco"):
     raise RuntimeError(f"no subcircuit {name} in {', '.join(str(p) for p in cells)}")
 
 
+def element_codes(block):
+    """The element lines of a subcircuit block, comments ('*', ';', '$') and dot lines left out."""
+    codes = (line.split(";")[0].split("$")[0].strip() for line in block[1:-1])
+    return [code for code in codes if code and code[0] not in "*."]
+
+
+def element_nodes(code):
+    """The node words of one element line (parameters left out): an X line's words before its subcircuit or
+    model, an M line's four, a C, R or L line's two (the words after them are values)."""
+    words = code.split()
+    plain = [w for w in words[1:] if "=" not in w]
+    kind = words[0][0].lower()
+    if kind == "x":
+        return plain[:-1]
+    if kind == "m":
+        return plain[:4]
+    if kind in "crl":
+        return plain[:2]
+    raise RuntimeError(f"an element whose nodes cannot be read: {code}")
+
+
 def devices(block):
     """[(instance, [nodes], model), ...] of the X, C, R, M lines of a subcircuit block."""
     out = []
-    for line in block[1:-1]:
-        code = line.split(";")[0].split("$")[0].strip()
-        if not code or code[0] in "*.":
-            continue
+    for code in element_codes(block):
         words = code.split()
-        plain = [w for w in words[1:] if "=" not in w]
-        if words[0][0].lower() == "x":
-            out.append((words[0], plain[:-1], plain[-1]))
-        elif words[0][0].lower() in "cr":
-            out.append((words[0], plain[:2], None))
-        elif words[0][0].lower() == "m":
-            out.append((words[0], plain[:4], plain[4]))
+        kind = words[0][0].lower()
+        if kind in "xcrm":
+            nodes = element_nodes(code)
+            plain = [w for w in words[1:] if "=" not in w]
+            out.append((words[0], nodes, plain[len(nodes)] if kind in "xm" else None))
     return out
 
 
@@ -92,29 +108,13 @@ def open_subckt(block, name="fiel_dco_open"):
     return [first] + block[1:-1] + [f".ends {name}"], topo
 
 
-def element_nodes(code):
-    """The node words of one element line (comments and parameters left out): an X line's words before its
-    subcircuit or model, an M line's four, a C or R line's two (the words after them are values)."""
-    words = code.split()
-    plain = [w for w in words[1:] if "=" not in w]
-    kind = words[0][0].lower()
-    if kind == "x":
-        return plain[:-1]
-    if kind == "m":
-        return plain[:4]
-    if kind in "crl":
-        return plain[:2]
-    raise RuntimeError(f"fiel_dco: an element flat_dco cannot read: {code}")
-
-
 def flat_dco(cells, parent, name="fiel_dco"):
     """The subcircuit NAME of the file parent, whose every line is an instance of a leaf that cells hold, as one
     flat subcircuit of the leaves' elements: each leaf's ports replaced by the parent's nets, its inner nodes and
     its elements keeping their own names. Two leaves that share an inner node or an element name would short or
     clash here: that raises. Returns the block's lines (.subckt ... .ends)."""
     block = subckt_text([parent], name)
-    codes = [line.split(";")[0].split("$")[0].strip() for line in block[1:-1]]
-    codes = [code for code in codes if code and code[0] not in "*."]
+    codes = element_codes(block)
     seen_nodes = set(ports(block)) | {n for code in codes if code[0].lower() == "x" for n in element_nodes(code)}
     lines, seen_names = [block[0]], set()
     for code in codes:
@@ -129,10 +129,7 @@ def flat_dco(cells, parent, name="fiel_dco"):
         net_of = dict(zip(pins, nets))
         inner = set()
         lines.append(f"* {words[0]}: {leaf}")
-        for child_line in child[1:-1]:
-            child_code = child_line.split(";")[0].split("$")[0].strip()
-            if not child_code or child_code[0] in "*.":
-                continue
+        for child_code in element_codes(child):
             head, *rest = child_code.split()
             if head.lower() in seen_names:
                 raise RuntimeError(f"fiel_dco: the element {head} is in two of its leaves")
