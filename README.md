@@ -109,21 +109,25 @@ coarse caps right; the a half above the axis, the b half its mirror).*
 | k >= 12 (1/x - 1) (R38, x at band 0, fine 0) | 0.18 | 0.28 | 0.04 | |
 
 - DRC, LVS (213 devices, 42 ports) and extraction pass; 97.3 x 30.5 um, fiel_dco_core.area_um2 = 2968.7, 203 fF of
-  extracted wiring, of which 27.8 / 27.4 fF on a1 / b1 (15 estimated), 10-15 fF on the other ring nodes (5
-  estimated); most of it is the PCells' own source-drain metal in stage 1, not routed wire (docs/failures.md).
+  extracted wiring (`signoff run signoff/fiel_dco.toml`, CI). Of it, 27.8 / 27.4 fF on a1 / b1 (15 estimated) and
+  10-15 fF on the other ring nodes (5 estimated): sums of the extracted netlist's capacitors at each node
+  (build/signoff/fiel_dco/netlists/fiel_dco_core.spice of `signoff run signoff/fiel_dco.toml --only drc,lvs,pex` on
+  the committed layout, by hand); most of it is the PCells' own source-drain metal in stage 1, not routed wire
+  (docs/failures.md).
 - The first extraction slows the ring by 1.5-2.3 % at band 0 (x 0.977-0.997), far less than the 0.45-0.8 that the
   architecture allowed for: R38's k is 0.28 at the worst corner, so the core needs no scaling for range_high (it
   holds 494.52 MHz at ss_hot, 5.7 % over the row). Band 15 reads up to 1.4 % faster extracted than bare and the fine
-  step 10-12 % smaller: the drawn devices' shared diffusions and metal replace the schematic's default per-finger
-  junctions; the split between them was not traced. Signoff's extraction counts the fine units' shared junctions
+  step 10-12 % smaller (the same runs); a likely cause, not traced: the drawn multi-finger devices share diffusion
+  where the schematic's models take default junctions finger by finger. Signoff's extraction counts the fine units' shared junctions
   twice, which alone slows band 0 by about 1.3 % at tt (docs/failures.md): x is understated by that much.
-- Against the schematic with its estimated wire loads (the dco bench's f_max 536.84 / 485.87 / 591.87 MHz) the
-  extracted core is 1.8-3.0 % faster: the estimates were pessimistic for band 0.
+- Against the schematic with its estimated wire loads (the dco bench's f_max 536.84 / 485.87 / 591.87 MHz, CI) the
+  extracted core is 2.3 / 1.8 / 3.0 % faster: the estimates were pessimistic for band 0.
 - Cost: the dco bench at tt on the extracted core (`signoff sim signoff/fiel_dco.toml dco --corner tt`, which runs
   benches/dco.sp on it) took 263 s of ngspice CPU against 213 s on the schematic (+24 %; the two decks rerun by
   ngspice side by side on an otherwise idle machine), for 279 device instances (271 MOS fingers, 8 cmim) and 576
   capacitors against the schematic's 213 devices; its table there: f_max 549.17, f_min 347.66 MHz, overlap 0.467,
-  u0 0.204 %, R 1.580. The core bench itself: 2.0-2.6 minutes a corner extracted, 1.4-1.8 bare (by hand).
+  u0 0.204 %, R 1.580. The core bench itself: 2.0-2.6 minutes a corner extracted, 1.4-1.8 bare (`signoff sim signoff/fiel_dco.toml core
+  --corner C`, with and without `--schematic`, by hand at a load of 2-3); 4.8-5.9 in CI beside the whole run.
 - Area: the drawn core 2968.7 um2 (above); the head's filter, not drawn, estimated from its devices at about 17,000
   um2 (CF 12,000, CB 3,200 under their cmim, XMR 960 um2 of gate, RF and RD 675 um2 of rhigh body;
   spice/fiel_dco_head.spice).

@@ -23,7 +23,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R15 PTAT starve, temperature hidden by the corners | ib_dco from 4 copies of BIAS's PTAT core and 10 copies of a Vgs loop over rppd (spice/fiel_bias.spice); the drift at band 8, code 16 from -40, 27 and 125 C (dco_supply bench); the six crossing rows (dco bench) | built: drift 117 / 98 / 235 ppm/K at tt / ss_hot / ff_cold and 254 at fast-hot, within 500 ppm/K; range met at fast-hot (f_min 388.08, f_max 578.09 MHz, overlap 0.641) and at slow-cold (f_max 502.25, f_min 298.20, overlap 0.310: a deck run; the CI run judges it) (`signoff sim signoff/fiel.toml dco --corner C` with the crossings' `--at`) |
 | R16 ideal sources drive inputs | kit inverter drivers (sg13g2_inv_1) on every clock and code input: the loop bench's ref and fb (both runs) and code lines (ten transistor cycles), the dco, dco_supply, pfd, div and buf benches; the buffer bench driven by the DCO; each block loaded by its next stage | built (the decks, read at each review) |
 | R17 dco bench start at cold crossings, failing start values | a start the bench controls (one operating point for BIAS, then each code from BIAS held, vr at its running mean, the buffer's and divider cell's levels); every figure from a failing value, every measure checked; the crossing rows in CI; the pfd, div and buf benches likewise | built: the range deck starts at the three corners and both crossings; the extra operating points of the VDD step and the drift (which failed at slow-cold at 1.20 V) are their own deck at the three corners; pfd, div and buf benches preset and check every measure (a pfd search with no bracket voids its run) |
-| R18 extraction slows the ring | the core drawn (layout/fiel_dco_core.py) and signed off alone (signoff/fiel_dco.toml): core_range_high on the extracted core at three corners (benches/core.sp), against the same deck on the bare schematic (`--schematic`); the dco bench on the extracted core at tt (`signoff sim signoff/fiel_dco.toml dco --corner tt`) | in part: extracted f_max 549.11 / 494.52 / 609.54 MHz at tt / ss_hot / ff_cold (row met), x = 0.985 / 0.977 / 0.997 at band 0 and 0.996-1.014 at band 15 against the bare schematic, u0 x 0.88-0.90; the dco bench's table on the extracted core at tt: f_max 549.17, f_min 347.66 MHz, overlap 0.467 (README, The drawn DCO core). Every bench of signoff/fiel.toml on the extracted core comes with the re-centred core: pending `layout/fiel_dco` |
+| R18 extraction slows the ring | the core drawn (layout/fiel_dco_core.py) and signed off alone (signoff/fiel_dco.toml): core_range_high on the extracted core at three corners (benches/core.sp), against the same deck on the bare schematic (`--schematic`); the dco bench on the extracted core at tt (`signoff sim signoff/fiel_dco.toml dco --corner tt`) | in part: extracted f_max 549.11 / 494.52 / 609.54 MHz at tt / ss_hot / ff_cold (row met), x = 0.985 / 0.977 / 0.997 at band 0 and 0.996-1.014 at band 15 against the bare schematic, u0 x 0.88-0.90; the dco bench's table on the extracted core at tt: f_max 549.17, f_min 347.66 MHz, overlap 0.467 (README, The drawn DCO core). The row was seen to fail: a scratch copy of the deck with 600 fF more on outp and outn read f_max 276.82 MHz at ss_hot, "row core_range_high, missed" (`signoff sim signoff/fiel_dco.toml core --corner ss_hot`, by hand); the deck's own checks left every figure at its failing value with a run bound cut short and with a dead ring (scratch copies, by hand); the layout fault dco_gate_open is caught by lvs (CI run of commit 11dde48). Every bench of signoff/fiel.toml on the extracted core comes with the re-centred core: pending `layout/fiel_dco` |
 | R19 frequencies compared at different steps | the refined word's two runs and the ten transistor cycles at one maximum step (T/200) and one set of tolerances; test: the ten cycles start within 100 ppm | built: the two held runs and the ten cycles at T/200 and reltol 1e-3, chgtol 1e-15; at tt the refined word 15.230 (468.219 MHz at fine 15, 469.168 at 14) put the ten cycles' e within -28..13 ps, drifting less than 5 ps a cycle; the held runs are also checked against the T/50 fit (within 0.5 %) |
 | R20 step deck sized for tt | the settling run's length after the step from the model's recovery on the same fit and detector zero (1.5 times, plus 32 cycles); before the step from the tracking slew (fiel.bench.settling_cycles) | built: at tt the model's recovery on the loop bench's fit was 8.38 us against the settling run's 8.65 us (a run of that logic, `python -m fiel.bench loop --corner tt` in a copy at the commit's logic) |
 | R21 range rule per corner | the dco bench prints r_range = f_hi(0) / f_lo(15); `make spread` prints S' over the corners and crossings and both sides of R >= 1.15 S' | built, not met: S' = 1.316, R = 1.598 / 1.610 / 1.558 at tt / ss_hot / ff_cold and 1.684 at slow-cold, but 1.490 at fast-hot against 1.514 (dco bench runs): pending `repair/R21` |
