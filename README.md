@@ -35,12 +35,12 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of commit 11dde48 (the DCO split into its drawn core and its head, the core drawn and signed off alone);
+8 cores) of commit 28db845 (the DCO split into its drawn core and its head, the core drawn and signed off alone);
 "bench" means `signoff sim signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). signoff/fiel.toml still
 simulates every block as a schematic, the DCO core with its estimated wire loads; the drawn core has its own
 configuration, signoff/fiel_dco.toml (below). That run ended SIGNOFF OPEN for signoff/fiel.toml (everything that
 failed is on signoff/pending: jitter; the LDO's and the flow's rows, not built yet) and SIGNOFF PASS for
-signoff/fiel_dco.toml, in 32.2 minutes. Every row's figure of signoff/fiel.toml equals the CI run of commit 4f17ddb's (the
+signoff/fiel_dco.toml, in 36.2 minutes (32.2 in that of commit 11dde48, the same figures). Every row's figure of signoff/fiel.toml equals the CI run of commit 4f17ddb's (the
 circuit is the same; the split changed no device). Only SIGNOFF PASS is signed off.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
@@ -188,27 +188,28 @@ beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pull
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time, from the logs of the CI run of commit 11dde48 (clean clone, 8 cores, 20:26-20:58): the whole
-`bash .ci/run` 32.2 minutes (75 asked for this scope): pytest 0.5 minutes (133 tests on 8 workers), `make layout`
-0.2, the spec check of signoff/fiel.toml 22.8 (1366 s), its faults 8.6 (519 s, three of three caught); beside them
-signoff/fiel_dco.toml took 6.5 minutes (drc 14 s, lvs 2 s, pex 2 s, the core bench 4.8-5.9 minutes a corner, its
-fault 28 s). The CI run of commit 4f17ddb took 67.3 minutes on the same benches with about twice the CPU minutes a
-bench (62.0 / 59.5 / 67.5 for the loop bench against 26.9 / 25.8 / 29.0 here): the host of this run is faster, the
-benches did not change. Each bench, wall minutes (from its logs) and CPU minutes (the bench's own `# cpu:` line,
-its ngspice and Icarus runs included; a deck's ngspice run is one thread, so its wall time bounds its CPU time):
+Simulation time, from the logs of the CI run of commit 28db845 (clean clone, 8 cores, 21:29-22:05): the whole
+`bash .ci/run` 36.2 minutes (75 asked for this scope; 32.2 in the CI run of commit 11dde48): pytest 0.6 minutes (133
+tests on 8 workers), `make layout` 0.2, the spec check of signoff/fiel.toml 27.0 (1618 s), its faults 8.4 (504 s,
+three of three caught); beside them signoff/fiel_dco.toml (drc 14 s, lvs 2 s, pex 2 s, the core bench 5.1-6.0
+minutes a corner, its fault 20 s, one of one caught). The CI run of commit 4f17ddb took 67.3 minutes on the same
+benches with about twice the CPU minutes a bench (62.0 / 59.5 / 67.5 for the loop bench against 31.8 / 30.4 / 34.4
+here): the host of this run is faster, the benches did not change. Each bench, wall minutes (from its logs) and CPU
+minutes (the bench's own `# cpu:` line, its ngspice and Icarus runs included; a deck's ngspice run is one thread, so
+its wall time bounds its CPU time):
 
 | bench | tt | ss_hot | ff_cold | crossings | CPU |
 |---|---|---|---|---|---|
-| loop (table runs / refined pair / ten cycles; settling run beside them) | 20.8 (6.9 / 1.5 / 12.4; 10.5) | 19.8 (6.6 / 1.5 / 11.6; 11.1) | 22.8 (8.4 / 1.0 / 13.3; 9.7) | | 26.9 / 25.8 / 29.0 |
-| model | 5.8 | 5.5 | 5.6 | | 7.9 / 7.6 / 8.2 |
-| dco | 7.9 | 7.0 | 8.1 | slow-cold 7.9, fast-hot 6.8 | at most the wall time |
-| pfd (30 samples, tt) | 0.5-1.1 a sample | | | | at most the wall time |
-| logic | 4.1 | | | | 2.2 |
-| core (signoff/fiel_dco.toml, extracted core) | 5.3 | 4.8 | 5.9 | | at most the wall time |
+| loop (table runs / refined pair / ten cycles; settling run beside them) | 25.1 (7.1 / 1.5 / 16.3; 13.0) | 23.9 (6.7 / 1.8 / 15.4; 13.5) | 27.0 (8.3 / 1.3 / 17.3; 12.3) | | 31.8 / 30.4 / 34.4 |
+| model | 6.7 | 6.6 | 6.9 | | 9.4 / 9.3 / 10.0 |
+| dco | 8.0 | 7.2 | 8.3 | slow-cold 8.0, fast-hot 7.2 | at most the wall time |
+| pfd (30 samples, tt) | 0.6-1.4 a sample | | | | at most the wall time |
+| logic | 5.1 | | | | 2.6 |
+| core (signoff/fiel_dco.toml, extracted core) | 5.6 | 5.1 | 6.0 | | at most the wall time |
 
 Against the architecture's budgets (R35): the model bench within 10 minutes a corner, one transistor run within 25,
-the pfd bench within 1.5 a sample; the dco bench at 6.8-8.1 minutes against 8 (over by 0.1 at ff_cold; signoff/pending
-`repair/R35`).
+the pfd bench within 1.5 a sample; the dco bench at 7.2-8.3 minutes against 8 (over at ff_cold and, by a hair, at tt
+and slow-cold; signoff/pending `repair/R35`).
 
 ## Set-up and use
 
