@@ -12,10 +12,10 @@ all: lock plots ## install the Python requirements, lock the loop at typical and
 deps: ## install the Python packages that the project imports
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-lock: deps ## the loop bench at tt by hand (settling run, ten transistor cycles) into build/bench/loop-tt
-	$(PYTHON) -m fiel.bench loop --corner tt
+lock: deps layout ## the loop bench at tt (settling run, ten transistor cycles) on the drawn core's extraction
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
-plots: deps ## tuning curves (dco bench at tt) and the lock transient (the last `make lock`) into docs/plots
+plots: deps layout ## tuning curves (dco bench at tt) and the lock transient (the last `make lock`) into docs/plots
 	signoff sim $(SIGNOFF_CONFIG) dco --corner tt
 	$(PYTHON) -m fiel.plots
 
@@ -30,10 +30,10 @@ test: deps ## pytest, then `signoff run` of both configurations (the drawn core'
 	echo "== signoff/pending: what is not signed off yet =="; cat signoff/pending; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
-sim: ## one bench at one corner: make sim BENCH=dco CORNER=tt
+sim: layout ## one bench at one corner: make sim BENCH=dco CORNER=tt
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
-spread: ## the dco bench at the three corners and both crossings, then S' and both sides of R >= 1.15 S' (R1, R21)
+spread: layout ## the dco bench at the three corners and both crossings, then S' and both sides of R >= 1.15 S' (R1, R21)
 	mkdir -p build/spread
 	signoff sim $(SIGNOFF_CONFIG) dco --corner tt --at temp=27 --at vdd=1.2 --at vdco=1.0 --out build/spread/tt
 	signoff sim $(SIGNOFF_CONFIG) dco --corner ss_hot --at temp=125 --at vdd=1.14 --at vdco=0.95 --out build/spread/ss_hot
@@ -45,13 +45,12 @@ spread: ## the dco bench at the three corners and both crossings, then S' and bo
 spur-sweep: deps ## dither-spur sweep: every fraction, PRNG off and weights 1-8, every corner -> docs/spur_sweep.md (long)
 	$(PYTHON) -m fiel.model.spur_sweep $(if $(SPUR_MEAS),--meas $(SPUR_MEAS))
 
-model-tables: deps ## the model's per-corner DCO tables (fiel/model/tables/) from the dco bench at each corner
+model-tables: deps layout ## the model's per-corner DCO tables (fiel/model/tables/) from the dco bench at each corner
 	for c in tt ss_hot ff_cold; do signoff sim $(SIGNOFF_CONFIG) dco --corner $$c --out build/tables/$$c || exit 1; done
 	$(PYTHON) -m fiel.model.tables $(foreach c,tt ss_hot ff_cold,$(c)=build/tables/$(c)/spec/dco/$(c)/run.log)
 
 layout: deps ## the DCO core drawn by layout/fiel_dco_core.py: build/layout/fiel_dco_core.gds, docs/plots/layout_dco.png
 	mkdir -p build/layout
-	grep -v '^XCW' spice/fiel_dco_core.spice > build/layout/fiel_dco_core.spice
 	$(PYTHON) layout/fiel_dco_core.py
 
 tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables

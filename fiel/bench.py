@@ -30,7 +30,9 @@ loop: at one corner, the architecture's two runs (architecture, Benches: loop; d
   run is limited by count (cycles, steps); each part's wall time is printed ("# time:").
 
 Under `signoff` the circuit is $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, and work goes into $SIGNOFF_DIR.
-By hand, `python -m fiel.bench loop --corner tt` runs the same in build/bench/loop-tt (header from fiel.kit).
+By hand, `python -m fiel.bench loop --corner tt` runs the same decks in build/bench/loop-tt (header from fiel.kit)
+on every block's schematic, the DCO core's too; `signoff sim signoff/fiel.toml loop --corner tt` (`make lock`)
+simulates the core's extracted netlist, as the sign-off does.
 """
 import argparse
 import math
@@ -485,11 +487,17 @@ def band_bounds_hz(f_end, band, units):
 
 
 def band_table(ctx, vvp, f_end, band):
-    """The band's fine 0, 16 and 32 at T/50 on the ten cycles' own circuit (ten_held_hz), step-free
-    (step_free_hz), the three side by side, each going on from the last point of band 0's settled held run at fine
-    16 (the ring's start and the bypass behind it, byp low from the first step) and leaving out BAND_SKIP periods.
-    Fine 16's last point, every node (read_state), is kept in ctx["ten_states"][band]: the refined pair and the ten
-    cycles go on from it. The runs' circuit adds the reference's first inverter (refb) and the arming's time node
+    """The band's fine 0 and 32 at T/50 and fine 16 at T/200 on the ten cycles' own circuit (ten_held_hz), each
+    step-free (step_free_hz), the three side by side, each going on from the last point of band 0's settled held run
+    at fine 16 (the ring's start and the bypass behind it, byp low from the first step) and leaving out BAND_SKIP
+    periods. Fine 16's last point, every node (read_state), is kept in ctx["ten_states"][band]: the refined pair and
+    the ten cycles go on from it, at the step it was run at. A run that goes on from a state taken at another step
+    starts off the ring's waveform at its own step, and the start kicks the head's gate through the head's
+    gate-drain capacitance, a shift that the filter holds for its 36 us: on the drawn core's extraction at tt, band
+    3, fine 16, a T/200 run from a T/50 run's last point read 0.09 % above the same code run at T/200 from band 0's
+    state (hg 0.09 mV lower), and 0.03 % above it from a T/200 run's last point (hg 0.03 mV lower; by hand on the
+    loop bench's decks of `signoff sim signoff/fiel.toml loop --corner tt`). So the state run is read at the pair's
+    step, and the T/50 fit's fine 0 and 32 come from the same start as it. The runs' circuit adds the reference's first inverter (refb) and the arming's time node
     (tc, at 0: never armed) to the held run's; every other node it has is in band 0's state or held by its sources.
     Fine 0 and 32 went on from fine 16's last point before (STATE_SKIP periods, after it): side by side the table's
     longest path is one run shorter, for 12 periods more in two runs (7.4 / 6.9 / 8.8 minutes at tt / ss_hot /
@@ -497,11 +505,13 @@ def band_table(ctx, vvp, f_end, band):
     of commit 4f17ddb, against 12.4 / 11.9 / 15.3 in that of 10fc5e0: no gain under that run's load)."""
     bounds = {n: band_bounds_hz(f_end, band, n) for n in (0, 16, 32)}
     state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
+    steps = {16: STEPS_FINE, 0: STEPS_TABLE, 32: STEPS_TABLE}
     runs = dict(zip((16, 0, 32), in_parallel(
-        lambda n: ten_held_hz(ctx, vvp, band, n, STEPS_TABLE, bounds[n], state, BAND_SKIP, added={"refb", "tc"}),
+        lambda n: ten_held_hz(ctx, vvp, band, n, steps[n], bounds[n], state, BAND_SKIP, added={"refb", "tc"},
+                              name=f"ten_state_b{band:02d}" if n == 16 else None),
         (16, 0, 32))))
     ctx.setdefault("ten_states", {})[band] = read_state(runs[16][1] / "state.ic")
-    return {(band, n): step_free_hz(f, run_step_s(STEPS_TABLE, bounds[n])) for n, (f, _) in runs.items()}
+    return {(band, n): step_free_hz(f, run_step_s(steps[n], bounds[n])) for n, (f, _) in runs.items()}
 
 
 def fit_band(ctx, vvp):
@@ -851,7 +861,7 @@ def ten_align_s(ctx):
     return ARM_DELAY_S + delay_s
 
 
-def ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, state, skip, added=()):
+def ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, state, skip, added=(), name=None):
     """The ring's frequency with units fine units on in band, on the ten cycles' own circuit (ten_deck: every
     block on transistors, the code lines through the logic's drivers, the logic held in reset at that preset), from
     the settled state `state`: over HELD_COUNT periods after skip, at 1/steps of a period (run_step_s). The fit,
@@ -860,8 +870,7 @@ def ten_held_hz(ctx, vvp, band, units, steps, f_bounds_hz, state, skip, added=()
     about 30 ps of e over a reference cycle, although at ff_cold the pair gave the same word on either (16.1864
     against 16.18). Returns the frequency and the run's folder (its last point in state.ic)."""
     sctx = dict(ctx, state=state)
-    name = (f"ten_state_b{band:02d}" if (units, steps) == (16, STEPS_TABLE) else
-            f"tenheld_t{steps}_b{band:02d}_n{units:02d}")
+    name = name or f"tenheld_t{steps}_b{band:02d}_n{units:02d}"
     folder = run_from_state(sctx, ten_deck(sctx, vvp, band, float(units), f_bounds_hz, steps, skip), ctx["dir"] / name,
                             "ten", added=added)
     t, v = raw.read_raw(folder / "ten.raw", ["v(xpll.outp)", "v(xpll.xdco.hg)", "v(code)"])

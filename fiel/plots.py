@@ -4,7 +4,7 @@
                  (`signoff sim signoff/fiel.toml dco --corner tt`)
   lock_tt.png    the loop bench at tt: the settling run's phase error e per reference cycle (e0 = 300 ps, 64 held
                  cycles, the 1 ns step) and its fine word, and e over the ten transistor cycles (`make lock`:
-                 python -m fiel.bench loop --corner tt, in build/bench/loop-tt)
+                 `signoff sim signoff/fiel.toml loop --corner tt`, on the DCO core's extracted netlist)
 
   phase_noise_ss_hot.png  the loop model at ss_hot: L(f) at 468 MHz of the output, every source together, and each
                  source's part (the total less the run without it, on the same seeds), with the free-running DCO
@@ -63,7 +63,7 @@ def tuning(corner="tt", folder=None, command=None):
 
 def lock(corner="tt", folder=None, command=None):
     """The loop bench's two runs: the settling run's e and fine word, and the ten transistor cycles' e."""
-    folder = folder / f"loop/{corner}" if folder else kit.ROOT / f"build/bench/loop-{corner}"
+    folder = (folder or SIM / "fiel.sim.loop/spec") / f"loop/{corner}"
     settle = np.loadtxt(folder / "settle/e.txt")
     ten = np.loadtxt(folder / "ten/e.txt")
     dec = np.loadtxt(folder / "settle/decisions.txt")

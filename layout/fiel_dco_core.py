@@ -3,22 +3,37 @@
 
 Floorplan (um; y = 0 is the mirror axis): the a half (a1, a2, outp, a4, the even fine units and the dither unit,
 the a1 coarse caps) above the axis, the b half its mirror image below. Left to right: the ring (stages 4, 3, 2, 1),
-the fine bank (a column a unit: the gate capacitor on the tuned node, its two-inverter driver above it, its input
-at the edge), the coarse bank (each cap_cmim over its bottom-plate switch). a1 and b1 leave stage 1 on one track
-each, cross every fine capacitor's strips and climb to TopMetal1, which joins the caps' top plates. Ring: PMOS rows
+the fine bank, the coarse bank (each cap_cmim over its bottom-plate switch). Fine bank: a tile a unit, six columns
+by three rows in each half (the a half's 16 even fine units and the dither unit, the b half's 16 odd units; the a
+half's last tile and the b half's last two are empty). Under each unit's cmim lie only its own devices: its
+bottom-plate switch under the plate's edge, the drain climbing straight into the plate (Via1 to Via4 at one point),
+its two-inverter driver beside it, and three Metal3 tracks (the inputs of the column's units, led down from the
+edge, or vss below them). A vss guard runs round every tile on Metal5, F_GAP from the plate at its sides and 0.72
+um above and below it, with vss lines under it on Metal4 and Metal3 (and Metal2 on the tie lines), so that no
+unit's plate, drain or via pad has another unit's for its neighbour. a1 (b1) climbs to Metal5 at the ring's end and
+to TopMetal1 beside the bank, where three strips, each as tall as a row's plates and over them, run to a bar along
+the bank's right edge and on into the coarse bank's TopMetal1, which joins its caps' top plates; the strips stay
+at least TM_OFF from the axis, so that a1's and b1's TopMetal1 stay apart. Every tile is one drawing (rows 0 and 2
+its mirror image), so every unit, the dither unit too, has the same capacitance on its bottom plate. Ring: PMOS rows
 on both sides of the axis in one n-well with vr along the axis; NMOS rows outside; vss along the cell's top and
-bottom edges. Each half's channel, between its PMOS and NMOS rows, wires the stages on Metal2 (vertical) and
-Metal3 (horizontal); Metal4 crosses the axis for the latch pairs and for stage 1's inputs. Sizes come from the
-subcircuit and positions from the device cells' extents, so a re-sized schematic is redrawn by running this again.
+bottom edges. Each half's channel, between its PMOS and NMOS rows, wires the stages on Metal2 (vertical) and Metal3
+(horizontal); Metal4 crosses the axis for the latch pairs and for stage 1's inputs. Sizes come from the subcircuit
+and positions from the device cells' extents, so a re-sized schematic is redrawn by running this again.
 
 Run by `make layout`: KLayout draws the kit's PCells (build/layout/devices.gds, then the ties, whose lengths follow
-the plan, in taps.gds and wtaps.gds), gdstk places them and draws the wiring into build/layout/fiel_dco_core.gds
-(top cell fiel_dco_core), and `klayout -zz -r build/layout/png.py` (pya.LayoutView with the kit's layer colours)
-writes docs/plots/layout_dco.png. `signoff run signoff/fiel_dco.toml --only drc,lvs,pex` passes on the result:
-97.3 x 30.5 um (2969 um2), 213 devices matched, 203 fF of extracted wiring; redrawn with the ring, both banks and
-the units scaled by 2 and by 3, it passes the same three.
+the plan, in taps.gds), gdstk places them and draws the wiring into build/layout/fiel_dco_core.gds (top cell
+fiel_dco_core), and `klayout -zz -r build/layout/png.py` (pya.LayoutView with the kit's layer colours) writes
+docs/plots/layout_dco.png. `signoff run signoff/fiel_dco.toml --only drc,lvs,pex` passes on the result: 105.35 x
+35.86 um (3777.9 um2), 246 devices matched, 387 fF of extracted wiring, of which 41.5 fF on a1 and 41.5 fF on b1
+(5.4 fF of that to the fine units' bottom plates) and 3.9 fF between them. Each of the 33 bottom plates carries
+2.33 fF of extracted wiring (all within 0.3 % of their mean), about 0.31 fF of it to its own tuned node, and none
+over 0.002 fF to another unit's plate or to the other tuned node (sums of the extracted netlist's capacitors). It
+passed the same three, the plates as even, redrawn with the fine cmims at 1.6 and 2.0 um and their switches at 0.3
+and 0.6 um (2.0 um makes the cell 0.8 um taller), with the coarse caps 15 % larger in area (on an earlier set of
+sizes), with every MOS width doubled, and with the coarse caps doubled (the planned fault coarse_unit_doubled).
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -52,10 +67,25 @@ TAP_N = 0.40               # NMOS Activ to a ptap's Activ: pSD.j 0.3 from the NF
 WELL_GAP = 0.70            # NMOS to PMOS Activ across a well edge: NW.c/NW.d 0.31 each side; pSD.j 0.3
 GAP_DEV = 0.60             # Activ to Activ in a ring row: keeps the gate bars 0.18 apart (Gat.b)
 NBL_N = 1.30               # an ntap's Activ to unrelated N+ Activ: NBL.e 1.0 from its nBuLay (0.24 out)
-M5_GAP = 0.60              # the caps' bottom plates: M5.f 0.6 between plates over 10 um
+M5_GAP = 0.60              # the coarse caps' bottom plates: M5.f 0.6 between plates over 10 um
 MIM_TM1 = 0.60             # MIM.e: TopMetal1 0.6 from a MIM it does not enter
-Y_SW = 0.90                # switches' Activ above the axis: the axis tie's pSD (0.53) plus pSD.j 0.3
+Y_SW = 0.90                # coarse switches' Activ above the axis: the axis tie's pSD (0.53) plus pSD.j 0.3
 Y_M5 = 0.40                # caps' bottom plates above the axis: 0.8 apart across it (M5.e)
+TAP_F = 0.60               # the fine bank's vss ties (ptap1) across
+F_GAP = 0.50               # a fine unit's bottom plate to the vss guard beside it (Metal5). The extraction couples a
+                           # plate's side to its nearest Metal5 only, 53.1 aF/um over (gap + 0.02 um), the larger
+                           # part of each unit's off-state parasitic: 2.47 / 2.29 / 2.17 fF on each bottom plate at
+                           # 0.4 / 0.5 / 0.6 um, the cell 1 um wider each step
+W_G = 0.20                 # the guard's lines (M5.a), and the vss lines under them on Metal4 and Metal3
+TM_OFF = 4.20              # the fine bank's TopMetal1 at least this far from the axis: a1's and b1's 8.4 um apart,
+                           # past the extraction's 8 um reach (fine-bank TopMetal1 drawn 5 and 7 um apart added 0.31
+                           # and 0.23 fF of a1-b1 coupling)
+
+
+def grid(v, step=0.005, up=False):
+    """v on the drawing grid (the deck's 5 nm), rounded up or down."""
+    n = v / step
+    return round((math.ceil(n - 1e-6) if up else math.floor(n + 1e-6)) * step, 6)
 
 
 # ---------------------------------------------------------------- the schematic's device lines
@@ -67,7 +97,7 @@ def subckt(path, name="fiel_dco_core"):
     for line in body.splitlines():
         words = line.split()
         if not words or words[0][0] not in "Xx" or "cparasitic" in words:
-            continue   # comments, and the estimated wire loads (not drawn)
+            continue   # comments, and any ideal wire load (cparasitic), which no layout draws
         params = {k: float(v.rstrip("u")) for k, v in (w.split("=") for w in words if "=" in w)}
         plain = [w for w in words[1:] if "=" not in w]
         found[words[0]] = (plain[:-1], plain[-1], params)
@@ -132,6 +162,8 @@ class Geo:
         self.poly_y = (min(b[1] for b in boxes(cell, "GatPoly")), max(b[3] for b in boxes(cell, "GatPoly")))
         self.ext = y0 - self.poly_y[0]                          # the gate's end cap beyond the Activ
         self.xg = (self.fingers[0][0] + self.fingers[0][1]) / 2  # first finger's centre
+        psd = boxes(cell, "pSD")                                # a PMOS cell's own pSD, (x0, x1)
+        self.psd = (min(b[0] for b in psd), max(b[2] for b in psd)) if psd else None
 
 
 # ---------------------------------------------------------------- the devices and their cells
@@ -147,10 +179,11 @@ def ring_devs(k, h):
 
 
 def unit_devs(unit):
-    """A fine unit's capacitor and driver devices (the dither unit is a copy of a fine unit)."""
+    """A fine unit's cmim, its bottom-plate switch and its driver devices (the dither unit is a copy of a fine
+    unit)."""
     f = "dith" if unit == "dith" else f"f{unit}"
-    return {"cap": "XMFD" if unit == "dith" else f"XMF{unit}",
-            **{t: f"X{t}{f}" for t in ("DON", "DOP", "DIP", "DIN")}}
+    k = "D" if unit == "dith" else unit
+    return {"cap": f"XCF{k}", "sw": f"XMF{k}", **{t: f"X{t}{f}" for t in ("DON", "DOP", "DIP", "DIN")}}
 
 
 KEY = {inst: pcell(inst)[0] for inst in NET}
@@ -183,21 +216,75 @@ N_BOT = SLOT[-1] + 0.60                       # NMOS Activ bottoms, gate bars be
 Y_C = SLOT[0]                                 # the tuned node's track: a1 leaves stage 1 along it
 
 unit0 = unit_devs("0")
-CAP = geo(unit0["cap"])
+SW = geo(unit0["sw"])
 DRV = {t: geo(unit0[t]) for t in ("DON", "DOP", "DIP", "DIN")}
-CAP_Y = Y_C - 0.45                            # capacitor's Activ bottom: the a1 wire crosses its strips at Y_C
-E = CAP_Y + CAP.h                             # its Activ top; its gate contact above it
-Y_DON = E + POLY_BAR[1] + 0.18 + DRV["DON"].ext                 # Gat.b 0.18 from the capacitor's gate pad
-Y_DOP = Y_DON + DRV["DON"].h + WELL_GAP
-C_HK = Y_DOP + DRV["DOP"].h + 0.20                              # hk contact on the output inverter's poly
-Y_DIP = C_HK + 0.23 + 0.18 + DRV["DIP"].ext
-Y_DIN = Y_DIP + DRV["DIP"].h + WELL_GAP
-C_FK = Y_DIN + DRV["DIN"].h + CONT_AT                           # f contact on the input inverter's poly
-F_PAD = 0.45                                                   # the f pad's Metal1, Via1 at its top
-Y_TAP = max(N_BOT + N_H + TAP_N, C_FK + F_PAD + 0.21)           # vss tie: Metal1 0.18 from the f pads
+for u in FINE[0] + FINE[1]:   # one unit drawn for all: every fine unit and the dither unit alike
+    assert all(KEY[i] == KEY[j] for i, j in zip(unit_devs(u).values(), unit0.values())), f"unit {u} differs"
+Y_TAP = N_BOT + N_H + TAP_N                   # the ring's vss tie along the top edge
 Y_VSS = Y_TAP + TAP / 2
+
+# ---------------------------------------------------------------- the fine bank: a tile a unit
+# Each unit (and the dither unit) is a tile: its cmim's bottom plate in the middle; a vss guard on the tile's edges
+# (Metal5, F_GAP from the plate's sides and (P_Y - F_PLATE - W_G) / 2 above and below it, with vss lines under it on
+# Metal4 and Metal3, and Metal2 beside the drains); under the plate only the unit's own devices, its switch's drain
+# climbing straight into the plate, and three Metal3 tracks. Every tile is the same drawing (rows 0 and 2 mirrored),
+# so every unit's bottom plate sees the same capacitance, none of it to another unit. Tile coordinates: x from the
+# tile's left guard line, y from its vss tie's centre line (the row's guard line) to the n-well's (the next guard
+# line). Three devices side by side: R the input inverter (DIN below, DIP above in the well), L the output inverter
+# (DON, DOP), S the switch, whose drain sits under the plate's right edge.
+F_MIM, F_M5, F_TM = cap_boxes(unit0["cap"])
+F_W = F_MIM[2] - F_MIM[0]                                      # the cmim's side
+assert abs(F_W - (F_MIM[3] - F_MIM[1])) < 1e-6, "the fine cmims are drawn square"
+F_PLATE = F_M5[2] - F_M5[0]                                    # its bottom plate's side (MIM.c 0.6 around)
+FP = grid(max([SW.w] + [g.w for g in DRV.values()]) + 0.26, 0.01, up=True)   # R, L, S apart (Act.b, M1.b)
+F_PAD = 0.45                                                   # the f pad's Metal1, Via1 at its top
+P_X = grid(F_PLATE + 2 * F_GAP + W_G, 0.01, up=True)           # tile pitch along x
+W_X = W_Y = W_G
+Y_N = TAP_F / 2 + TAP_N                                        # NMOS Activ bottoms
+P_Y = max(P_X, grid(F_PLATE + PADT, 0.01, up=True))            # along y: a plate and TM1.b (see T_S), or what the
+                                                               # devices need
+for _ in range(20):
+    Y_D = max(Y_N + SW.h / 2, grid(P_Y / 2 - F_PLATE / 2 + 0.15, up=True))   # the switch's drain via stack: its
+                                                               # Via4 inside the plate by 0.055 (V4.c)
+    Y_S = Y_D - SW.h / 2                                       # the switch's Activ bottom
+    E_S = Y_S + SW.h                                           # its top, its gate contact above
+    Y_P = max(E_S, Y_N + DRV["DON"].h, Y_N + DRV["DIN"].h) + WELL_GAP   # PMOS Activ bottoms
+    C_H = Y_P + DRV["DOP"].h + 0.20                            # the h and f contacts, above the PMOS
+    Y_F = C_H + F_PAD - 0.145                                  # the f landing (Via1, Via2 onto its track)
+    need = Y_F + 0.15 + 0.21 + W_G / 2 + 0.30                  # the landing's Metal3 pad, M3.b, and in row 0 the vss
+    if need <= P_Y:                                            # track below it down to guard line 0's Metal3 (M2.b
+        break                                                  # to the mirrored tile's landing needs less)
+    P_Y = grid(need, 0.01, up=True)
+T_S = round(P_Y - PADT, 6)       # the tuned node's TopMetal1 strip over each row: as tall as TM1.b allows, so that it
+                                 # covers its plates whole and the strips leave no plate's edge between them
+Y_V = Y_P + DRV["DIP"].h / 2                                   # the vdco rail (Metal2) over the PMOS sources
+XD = round(P_X / 2 + F_PLATE / 2 - 0.20, 6)                    # the drain: its Via4 0.105 inside the plate (V4.c)
+XG_S = round(XD - (sum(SW.strips[1]) / 2 - SW.xg), 6)
+XG_L = round(XG_S - FP, 6)
+XG_R = round(XG_L - FP, 6)
+XF = round(XG_R - 0.20, 6)                                     # the f contact, left of the gate: M1.b to h
+X_T = [round(XF + j * PITCH, 6) for j in range(3)]            # the tracks: j for the unit in row j below
+ACT_R0 = XG_R - max(DRV["DIN"].xg - DRV["DIN"].act[0], DRV["DIP"].xg - DRV["DIP"].act[0])  # R's Activ left
+ACT_S1 = XG_S + SW.act[2] - SW.xg                              # S's Activ right
+SEG = (round(X_T[-1] + 0.36, 6), round(P_X + X_T[0] - 0.36, 6))   # Metal3 lane pieces between the tracks
+assert X_T[0] - 0.36 >= W_X / 2, "the f tracks too near the tile's edge"
+assert SEG[0] <= XD - 0.19 - 0.30, "the f tracks too near the drain's via stack"
+assert XD + 0.19 + 0.21 <= P_X - W_X / 2, "the drain's via pads too near the guard's Metal3/Metal4 lines"
+assert Y_D - 0.095 >= P_Y / 2 - F_PLATE / 2 + 0.05, "the drain's Via4 outside the plate"
+assert ACT_R0 + P_X - ACT_S1 >= 0.5, "tiles' devices too close"
+ROWS = 3
+NCOL = -(-max(map(len, FINE)) // ROWS)                         # tile columns
+TILE = [(i // ROWS, i % ROWS) for i in range(NCOL * ROWS)]    # unit i of a half: (column, row)
+L_Y = [round(TM_OFF - P_Y / 2 + T_S / 2 + k * P_Y, 6) for k in range(ROWS + 1)]   # the guard's horizontal lines
+                                                               # (a half): row 0's strip from TM_OFF up
+ROW = [(L_Y[1], -1), (L_Y[1], 1), (L_Y[3], -1)]                # row r: its tie line and which way it faces
+# rows 0 and 1 share the tie on line 1, rows 1 and 2 the well on line 2; row 0's well is on line 0, row 2's tie on
+# line 3, the top one
+WELL_A = (round(L_Y[0] - 1.20 - TAP, 6), round(L_Y[1] - (Y_P - 0.31), 6))   # row 0's n-well (NW.c 0.31 around
+                                                               # the PMOS), its vdco tie along the bottom
+WELL_B = (round(L_Y[1] + Y_P - 0.31, 6), round(L_Y[3] - (Y_P - 0.31), 6))   # rows 1 and 2's, ties at the ends
 M5_H = max(cap_boxes(f"XCC{j}a1")[1][3] - cap_boxes(f"XCC{j}a1")[1][1] for j in COARSE)
-Y_TOP = max(Y_TAP + TAP + 0.03, Y_M5 + M5_H)                    # the cell's top edge (ptap's pSD 0.03 out)
+Y_TOP = max(Y_TAP + TAP + 0.03, Y_M5 + M5_H, L_Y[3] + TAP_F / 2 + 0.03)   # the cell's top edge (pSD 0.03 out)
 
 # ---------------------------------------------------------------- horizontal plan: ring, fine bank, coarse bank
 X0 = 1.0                                      # the ring's first Activ; rails and ports start at x = 0
@@ -209,14 +296,25 @@ for k in (3, 2, 1, 0):
     STAGE_X[k] = (x, x + wl + GAP_DEV)
     x += wl + GAP_DEV + wm + GAP_DEV
 RING_END = x - GAP_DEV
-FP = max([CAP.w] + [g.w for g in DRV.values()]) + 0.26          # column pitch: Act.b 0.21 with margin
-NCOL = max(map(len, FINE))
-X_NTAP0 = RING_END + NBL_N                    # left vdco tie, NBL.e from the ring's NMOS
-XG = [X_NTAP0 + TAP + NBL_N + CAP.w / 2 + i * FP for i in range(NCOL)]   # columns' gate x
-X_NTAP1 = XG[-1] + CAP.w / 2 + NBL_N          # right vdco tie
-X_VSS_F = X_NTAP0 - 0.60                      # the fine bank's vss riser (Metal2), left of its left tie
-X_VDCO = X_NTAP1 + TAP + 0.60                 # vdco riser (Metal3), right of the right tie
-X_ST = X_VDCO + 1.10                          # a1 climbs to TopMetal1 here
+# left vdco ties, NBL.e from the ring's NMOS; further right if the upper well's ties would come within NW.b1 (1.8)
+# of the ring's vr well
+X_NTAP0 = RING_END + (NBL_N if WELL_B[0] - (P_TOP + 0.31) >= 1.80 else 0.80 + 1.80 + 0.50)
+X_G = [round(X_NTAP0 + TAP + NBL_N - ACT_R0 + c * P_X, 6) for c in range(NCOL + 1)]   # the guard's vertical lines
+X_NTAP1 = X_G[-2] + ACT_S1 + NBL_N            # right vdco ties
+X_VSS_F = X_NTAP0 - 0.60                      # the fine bank's vss riser (Metal2), left of its left ties
+X_VDCO = X_NTAP1 + TAP + 0.60                 # vdco riser (Metal3), right of the right ties
+X_UP = RING_END + 0.60                        # a1 climbs from its Metal3 track to Metal5 here
+X_TV = X_G[0] - W_X / 2 - 0.24 - PAD5 / 2     # ... and on to TopMetal1 here, next to the fine bank's guard (M5.e):
+                                              # a1's TopMetal1 kept off stage 1's devices, whose b1 nodes it couples
+X_ST = X_VDCO + 0.30                          # the fine bank's TopMetal1 meets the coarse bank's here
+Y_STRIP = [oy + t * P_Y / 2 for oy, t in ROW]   # the tuned node's TopMetal1 strips, one over each row of plates
+Y_SPINE = Y_STRIP[0]                          # the coarse bank's TopMetal1 meets the lowest
+# the coarse caps' TopMetal1 strap: inside the smallest top plate, PADT tall, 0.10 below its top
+Y_CSTRAP = min(cap_boxes(f"XCC{j}a1")[2][3] + Y_M5 - cap_boxes(f"XCC{j}a1")[1][1] for j in COARSE) - PADT - 0.10
+# the junction of the fine bank's TopMetal1 with the coarse bank's: one bottom edge for both boxes there, so no
+# TM1.b step between them whatever the caps' sizes
+Y_JOIN = min(Y_CSTRAP, Y_SPINE - PADT / 2, Y_STRIP[0] - T_S / 2)
+assert X_TV >= X_UP, "no room for a1's climb beside the fine bank"
 X_VSS_C = X_ST + 0.70                         # the coarse bank's vss riser (Metal2)
 X_CAP, x = {}, X_ST + PADT / 2 + MIM_TM1      # each cap's MIM left edge
 for j in COARSE:
@@ -224,22 +322,31 @@ for j in COARSE:
     X_CAP[j] = x
     x += (m5[2] - mim[0]) + M5_GAP + (mim[0] - m5[0])
 X_END = x - M5_GAP - (mim[0] - m5[0]) + 0.20  # the cell's right edge
-CELLS.update(make_cells(dict([tap("ptap1", X_END - 0.06, TAP), tap("ptap1", X_END - X_VSS_C + 0.30, TAP),
-                              tap("ntap1", RING_END - X0 + 1.0, TAP)]), "taps"))
-WELL = ((Y_DON + DRV["DON"].h + Y_DOP) / 2, (Y_DIP + DRV["DIP"].h + Y_DIN) / 2)   # the drivers' vdco well
-CELLS.update(make_cells(dict([tap("ntap1", TAP, WELL[1] - WELL[0] - 1.2)]), "wtaps"))
+X_TIE = (X_NTAP0 - 0.74, X_NTAP1 + TAP + 0.74)   # the top edge's ties end there, NBL.f from the vdco ties
+T_TOP = [tap("ptap1", X_TIE[0] - 0.03, TAP), tap("ptap1", X_END - 0.03 - X_TIE[1], TAP)]
+T_FINE = tap("ptap1", X_G[-1] - X_G[0] + 0.60, TAP_F)
+X_WA = max(X_G[0], RING_END + 0.50 + 2 * 0.24 + 3.20)   # row 0's vdco tie starts here: its nBuLay and the ring's vr
+                                              # tie's (each 0.24 out, the tie to RING_END + 0.5) 3.2 apart (NBL.c)
+T_WELL = [tap("ntap1", X_NTAP1 + TAP - X_WA, TAP), tap("ntap1", TAP, WELL_B[1] - WELL_B[0] - 1.2)]
+CELLS.update(make_cells(dict(T_TOP + T_WELL + [T_FINE, tap("ptap1", X_END - X_VSS_C + 0.30, TAP),
+                                               tap("ntap1", RING_END - X0 + 1.0, TAP)]), "taps"))
 
 # ---------------------------------------------------------------- drawing
 TOP = gdstk.Cell("fiel_dco_core")
 
 
 class Draw:
-    """Draws in the a half's coordinates; s = -1 mirrors every shape and device about the axis (the b half)."""
-    def __init__(self, s=1):
-        self.s = s
+    """Draws in the a half's coordinates; s = -1 mirrors every shape and device about the axis (the b half). A fine
+    tile's drawing has its own coordinates: x from ox, y from oy, facing up (t = 1) or down (t = -1)."""
+    def __init__(self, s=1, ox=0.0, oy=0.0, t=1):
+        self.s, self.ox, self.oy, self.t = s, ox, oy, t
+
+    def tile(self, ox, oy, t):
+        return Draw(self.s, ox, oy, t)
 
     def box(self, layer, x0, y0, x1, y1):
-        y0, y1 = self.s * y0, self.s * y1
+        x0, x1 = self.ox + x0, self.ox + x1
+        y0, y1 = self.s * (self.oy + self.t * y0), self.s * (self.oy + self.t * y1)
         TOP.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), *LAYER[layer]))
 
     def sq(self, layer, x, y, w, h=None):
@@ -247,7 +354,8 @@ class Draw:
         self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
     def place(self, key, x, y):
-        TOP.add(gdstk.Reference(CELLS[key], (x, self.s * y), x_reflection=self.s < 0))
+        TOP.add(gdstk.Reference(CELLS[key], (self.ox + x, self.s * (self.oy + self.t * y)),
+                                x_reflection=self.s * self.t < 0))
 
     def via(self, n, x, y, lo=PAD, hi=PAD):
         """Via n (1 = Via1 ... 5 = TopVia1) at (x, y), with pads on the metals below and above (0: none)."""
@@ -270,7 +378,8 @@ class Draw:
         self.box(layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
 
     def label(self, layer, text, x, y):
-        TOP.add(gdstk.Label(text, (x, self.s * y), layer=LAYER[layer][0], texttype=TEXT))
+        TOP.add(gdstk.Label(text, (self.ox + x, self.s * (self.oy + self.t * y)), layer=LAYER[layer][0],
+                            texttype=TEXT))
 
 
 class Placed:
@@ -357,63 +466,146 @@ def draw_ring(d, h):
     d.box("pSD", X0 - 0.18, Y_P0 - 0.30, RING_END + 0.18, P_TOP + 0.30)   # one piece: no pSD.b notches
 
 
+def draw_unit(d, unit, r):
+    """One fine tile in its own coordinates (see the fine bank's plan): the unit's cmim, its switch with the drain
+    straight up into the cmim's bottom plate, its two-inverter driver, and the f input onto track r."""
+    u = unit_devs(unit)
+    sw = Placed(d, u["sw"], XG_S, Y_S)
+    don, dop = Placed(d, u["DON"], XG_L, Y_N), Placed(d, u["DOP"], XG_L, Y_P)
+    din, dip = Placed(d, u["DIN"], XG_R, Y_N), Placed(d, u["DIP"], XG_R, Y_P)
+    d.place(KEY[u["cap"]], P_X / 2 - (F_MIM[0] + F_MIM[2]) / 2, P_Y / 2 - (F_MIM[1] + F_MIM[3]) / 2)
+    # the switch's drain (right strip): Via1 to Via4 at one point, into the bottom plate above; its source (left
+    # strip) down to the vss tie
+    assert abs(sw.strips[1] - XD) < 1e-6
+    strap(d, sw, Y_D, 1)
+    d.via(2, XD, Y_D, lo=PADS, hi=PADS)
+    d.via(3, XD, Y_D, lo=0, hi=PADS)
+    d.via(4, XD, Y_D, lo=0, hi=0)
+    # the switch's gate (gk): poly pad and contact above its Activ, Metal1 to the output inverter's drains
+    d.box("GatPoly", XG_S - 0.15, E_S + 0.11, XG_S + 0.15, E_S + POLY_BAR[1])
+    d.box("Cont", XG_S - 0.08, E_S + CONT_AT, XG_S + 0.08, E_S + CONT_AT + 0.16)
+    xo = dop.strips[1]
+    d.box("M1", xo - 0.08, E_S + CONT_AT, XG_S + 0.13, E_S + CONT_AT + 0.16)
+    d.box("M1", xo - 0.08, don.y0, xo + 0.08, dop.y1)
+    # output inverter (hk -> gk): poly joined across the well edge, hk contact above its PMOS
+    d.box("GatPoly", XG_L - 0.065, don.poly[1] - 0.05, XG_L + 0.065, dop.poly[0] + 0.05)
+    d.box("GatPoly", XG_L - 0.15, C_H - 0.07, XG_L + 0.15, C_H + 0.23)
+    d.box("Cont", XG_L - 0.08, C_H, XG_L + 0.08, C_H + 0.16)
+    # input inverter (f -> hk): drains joined up to the hk wire, which runs right to the output inverter's contact
+    xh = sorted((din.strips[1], dip.strips[1]))
+    d.box("M1", xh[0] - 0.08, din.y0, xh[1] + 0.08, C_H + 0.16)
+    d.box("M1", xh[0] - 0.08, C_H, XG_L + 0.13, C_H + 0.16)
+    # its gate: poly joined across the well edge and on up past the PMOS to the f contact, left of the gate
+    d.box("GatPoly", XG_R - 0.065, din.poly[1] - 0.05, XG_R + 0.065, dip.poly[0] + 0.05)
+    d.box("GatPoly", XG_R - 0.065, dip.poly[1] - 0.05, XG_R + 0.065, C_H)
+    d.box("GatPoly", XF - 0.15, C_H - 0.07, XG_R + 0.065, C_H + 0.23)
+    d.box("Cont", XF - 0.08, C_H, XF + 0.08, C_H + 0.16)
+    d.box("M1", XF - 0.17, C_H, XF + 0.17, C_H + F_PAD)
+    d.via(1, XF, Y_F, lo=0)
+    d.hwire("M2", XF, X_T[r], Y_F, PAD)                       # onto track r
+    d.via(2, X_T[r], Y_F, lo=PADS)                             # M2.d: 0.144 um2 where r = 0
+    # sources: the NMOS down to the vss tie, the PMOS onto the vdco rail
+    for m in (sw, don, din):
+        d.box("M1", m.strips[0] - 0.08, 0.0, m.strips[0] + 0.08, m.y0 + 0.10)
+    for m in (dop, dip):
+        strap(d, m, Y_V, 0)
+    d.box("pSD", dip.x0 - 0.18, Y_P - 0.30, dop.x1 + 0.18, dop.y1 + 0.30)   # both PMOS' pSD in one: no notch
+
+
 def draw_fine(d, h):
-    """The fine bank's columns in half h; the b half's last slot stays empty (the dither unit is on a1)."""
-    cols = []
-    for i, unit in enumerate(FINE[h]):
-        xg, u = XG[i], unit_devs(unit)
-        cap = Placed(d, u["cap"], xg, CAP_Y)
-        don, dop = Placed(d, u["DON"], xg, Y_DON), Placed(d, u["DOP"], xg, Y_DOP)
-        dip, din = Placed(d, u["DIP"], xg, Y_DIP), Placed(d, u["DIN"], xg, Y_DIN)
-        strap(d, cap, Y_C, 0), strap(d, cap, Y_C, 1)             # both strips on the tuned node
-        # the capacitor's gate (gk): poly pad and contact above it, Metal1 to the output inverter's drains
-        d.box("GatPoly", xg - 0.15, E + 0.11, xg + 0.15, E + POLY_BAR[1])
-        d.box("Cont", xg - 0.08, E + CONT_AT, xg + 0.08, E + CONT_AT + 0.16)
-        xr = dop.strips[1]
-        d.box("M1", xg - 0.13, E + CONT_AT, xr + 0.08, E + CONT_AT + 0.16)
-        d.box("M1", xr - 0.08, E + CONT_AT, xr + 0.08, dop.y1)
-        # output inverter (hk -> gk): poly joined across the well edge; hk contact above its PMOS
-        d.box("GatPoly", xg - 0.065, don.poly[1] - 0.05, xg + 0.065, dop.poly[0] + 0.05)
-        d.box("GatPoly", xg - 0.15, C_HK - 0.07, xg + 0.15, C_HK + 0.23)
-        d.box("Cont", xg - 0.08, C_HK, xg + 0.08, C_HK + 0.16)
-        xh = max(dip.strips[1], din.strips[1])
-        d.box("M1", xg - 0.13, C_HK, dip.strips[1] + 0.08, C_HK + 0.16)
-        d.box("M1", dip.strips[1] - 0.08, C_HK, dip.strips[1] + 0.08, dip.y1)
-        # input inverter (f -> hk): poly joined across the well edge, drains joined, f contact above its NMOS
-        d.box("GatPoly", xg - 0.065, dip.poly[1] - 0.05, xg + 0.065, din.poly[0] + 0.05)
-        d.box("M1", min(dip.strips[1], din.strips[1]) - 0.08, dip.y1 - 0.10, xh + 0.08, din.y0 + 0.10)
-        d.box("GatPoly", xg - 0.15, C_FK - 0.07, xg + 0.15, C_FK + 0.23)
-        d.box("GatPoly", xg - 0.065, din.poly[1] - 0.05, xg + 0.065, C_FK)      # a short end cap reaches it
-        d.box("Cont", xg - 0.08, C_FK, xg + 0.08, C_FK + 0.16)
-        d.box("M1", xg - 0.17, C_FK, xg + 0.17, C_FK + F_PAD)
-        d.via(1, xg, C_FK + F_PAD - 0.145, lo=0)                  # its Metal2 0.21 above the vss rail (M2.b)
-        d.vwire("M2", xg, C_FK + F_PAD - 0.145, Y_TOP)                   # the unit's input, out at the edge
-        d.label("M2", "dith" if unit == "dith" else f"f{unit}", xg, Y_TOP - 0.10)
-        # sources: vss over each NMOS, vdco over both PMOS
-        for m, y in ((don, (don.y0 + don.y1) / 2), (din, (din.y0 + din.y1) / 2),
-                     (dop, dop.y1 - 0.20), (dip, (dip.y0 + dip.y1) / 2)):
-            strap(d, m, y, 0)
-        cols.append((don, dop, dip, din))
-    don, dop, dip, din = cols[0]
-    y_vss = ((don.y0 + don.y1) / 2, (din.y0 + din.y1) / 2)
-    y_vdco = (dop.y1 - 0.20, (dip.y0 + dip.y1) / 2)
-    for y in y_vss:
-        d.hwire("M2", X_VSS_F, XG[-1] + 0.5, y, PAD)
-    d.vwire("M2", X_VSS_F, y_vss[0] - 0.15, Y_VSS, PAD)
+    """The fine bank of half h: a tile a unit (the a half's last tile and the b half's last two empty: 17 and 16
+    units in 6 x 3 tiles), the guard (Metal5) with vss lines under it on Metal4 and Metal3 (and Metal2 on the tie
+    lines), the f tracks, the ties, wells and vdco rails, and the tuned node's TopMetal1 strips over the rows."""
+    units = FINE[h]
+    for i, (c, r) in enumerate(TILE):
+        if i < len(units):
+            draw_unit(d.tile(X_G[c], *ROW[r]), units[i], r)
+    # the f tracks (Metal3), one for each row of a tile column: the unit's input from the edge down to its tile;
+    # below that (and all of an empty tile's) the same track on vss, ending on guard line 0's Metal3, so that every
+    # plate has the same three tracks under it
+    for c in range(NCOL):
+        for j in range(ROWS):
+            x, i = X_G[c] + X_T[j], c * ROWS + j
+            if i < len(units):
+                oy, t = ROW[j]
+                y = oy + t * Y_F
+                d.vwire("M3", x, y, Y_TOP)
+                d.label("M3", "dith" if units[i] == "dith" else f"f{units[i]}", x, Y_TOP - 0.10)
+                if y - 0.40 > L_Y[0] + W23 / 2:
+                    d.vwire("M3", x, L_Y[0], y - 0.40)
+            else:
+                d.vwire("M3", x, L_Y[0], L_Y[-1])
+    # the guard: Metal5 lines around every tile, F_GAP from each plate's sides, with vss lines under them on Metal4
+    # and Metal3 (pieces between the f tracks) and, on the tie lines, Metal2; stacked vias at every crossing
+    x0, x1 = X_G[0] - W_X / 2, X_G[-1] + W_X / 2
+    y0, y1 = L_Y[0] - W_Y / 2, L_Y[-1] + W_Y / 2
+    for xg in X_G:
+        d.box("M5", xg - W_X / 2, y0, xg + W_X / 2, y1)
+        for layer in ("M4", "M3"):
+            d.vwire(layer, xg, y0, y1)
+    for k, y in enumerate(L_Y):
+        d.box("M5", x0, y - W_Y / 2, x1, y + W_Y / 2)
+        d.hwire("M4", x0, x1, y)
+        if k == 0:
+            d.hwire("M3", x0, x1, y)
+        else:
+            for c in range(-1, NCOL):
+                d.box("M3", max(x0, X_G[0] + c * P_X + SEG[0]), y - W23 / 2, min(x1, X_G[0] + c * P_X + SEG[1]),
+                      y + W23 / 2)
+        for xg in X_G:
+            d.via(4, xg, y)
+            d.via(3, xg, y)
+            if k % 2:
+                d.via(2, xg, y)
+                d.via(1, xg, y)
+        if k % 2:                                              # lines 1 and 3: the vss ties
+            d.hwire("M2", x0, x1, y)
+            for xg in X_G:                                     # and up the vertical lines to below the vdco rails,
+                d.vwire("M2", xg, y - (Y_P - 0.25), min(y + Y_P - 0.25, y1))   # beside the drains' Metal2 pads
+            d.place(T_FINE[0], X_G[0] - 0.30, y - TAP_F / 2)
+            d.box("M1", X_VSS_F - 0.15, y - TAP_F / 2 + 0.03, X_VSS_C + 0.15, y + TAP_F / 2 - 0.03)
+            if abs(y - Y_VSS) < TAP / 2 + TAP_F / 2 + 0.15:        # near the top edge's tie: joined to it (M1.b)
+                for xa, xb in ((X_VSS_F - 0.15, X_G[0] - 0.30), (X_G[-1] + 0.30, X_VSS_C + 0.15)):
+                    d.box("M1", xa, min(y, Y_VSS) - 0.27, xb, max(y, Y_VSS) + 0.27)
+            d.via(1, X_VSS_F, y)
+    d.vwire("M2", X_VSS_F, L_Y[1], max(L_Y[3], Y_VSS), PAD)    # the fine bank's vss riser, on to the ring's tie
     d.via(1, X_VSS_F, Y_VSS)
-    d.box("M2", X_NTAP0 + 0.2, y_vdco[0] - 0.15, X_VDCO + 0.15, y_vdco[1] + 0.15)
-    d.via(2, X_VDCO, (y_vdco[0] + y_vdco[1]) / 2)
-    d.box("NWell", X_NTAP0 - 0.5, WELL[0], X_NTAP1 + TAP + 0.5, WELL[1])
-    d.box("pSD", XG[0] - FP / 2, dop.y0 - 0.30, XG[-1] + FP / 2, dip.y1 + 0.30)   # covers the cells' pSD
-    for xt in (X_NTAP0, X_NTAP1):            # vdco ties at both ends of the well (LU.a: 20 um)
-        d.place(tap("ntap1", TAP, WELL[1] - WELL[0] - 1.2)[0], xt, WELL[0] + 0.6)
-        d.via(1, xt + TAP / 2, y_vdco[0])
-    return (X_VDCO, (y_vdco[0] + y_vdco[1]) / 2)
+    # n-wells with vdco ties at both ends, the vdco rails (Metal2) over the PMOS sources, out to the riser
+    # (row 0's well, next to the ring's vr well, has its tie along its bottom instead: NW.b1 1.8 from that well)
+    ys = [L_Y[1] - Y_V, L_Y[1] + Y_V, L_Y[3] - Y_V]
+    ya, yb = WELL_A[0] + 0.60 + TAP / 2, (WELL_B[0] + WELL_B[1]) / 2
+    d.box("NWell", X_G[0] - 0.30, WELL_A[0], X_NTAP1 + TAP + 0.50, WELL_A[1])
+    d.place(T_WELL[0][0], X_WA, WELL_A[0] + 0.60)
+    d.box("NWell", X_NTAP0 - 0.50, WELL_B[0], X_NTAP1 + TAP + 0.50, WELL_B[1])
+    for xt in (X_NTAP0, X_NTAP1):
+        d.place(T_WELL[1][0], xt, WELL_B[0] + 0.60)
+        d.via(1, xt + TAP / 2, yb)
+    d.via(1, X_NTAP1 + TAP / 2, ya)
+    d.vwire("M2", X_NTAP0 + TAP / 2, ys[1], ys[2], PAD)
+    d.vwire("M2", X_NTAP1 + TAP / 2, ya, ys[2], PAD)
+    d.hwire("M2", X_G[0], X_VDCO, ys[0], PAD)
+    for y in ys[1:]:
+        d.hwire("M2", X_NTAP0 + TAP / 2, X_VDCO, y, PAD)
+    for y in ys:
+        d.via(2, X_VDCO, y)
+    # the tuned node: up from its Metal3 track at X_UP to Metal5, and to TopMetal1 at X_TV, off stage 1; three
+    # TopMetal1 strips, each over a row of plates and as tall as they are, so that no plate's edge lies between two
+    # strips, joined by a bar along the bank's right edge (the strips' ends face only the guard there) and on to the
+    # coarse bank's TopMetal1 at X_ST
+    d.stack(X_UP, Y_C, 3, 5)
+    d.vwire("M5", X_UP, Y_C, Y_STRIP[0], PAD5)
+    d.hwire("M5", X_UP, X_TV, Y_STRIP[0], PAD5)
+    d.via(5, X_TV, Y_STRIP[0], lo=PAD5, hi=PADT)
+    for k, y in enumerate(Y_STRIP):
+        d.box("TM1", X_TV - PADT / 2 if k == 0 else x0, y - T_S / 2, x1 + PADT, y + T_S / 2)
+    d.box("TM1", x1, Y_STRIP[0] - T_S / 2, x1 + PADT, Y_STRIP[-1] + T_S / 2)
+    d.box("TM1", x1, Y_JOIN, X_ST, Y_SPINE + PADT / 2)   # to the coarse bank's; no TM1.b notch by it
+    return (X_VDCO, max(ys))
 
 
 def draw_coarse(d, h):
-    """The coarse caps in a row (bit 3 first), each over its switch; TopMetal1 joins their top plates and takes
-    the tuned node down to its Metal2 wire at X_ST."""
+    """The coarse caps in a row (bit 3 first), each over its switch; TopMetal1 joins their top plates and meets
+    the fine bank's spine at X_ST."""
     tm = []
     for j in COARSE:
         cap, sw = (f"XCC{j}{'ab'[h]}1", f"XMS{j}{'ab'[h]}1")
@@ -431,20 +623,21 @@ def draw_coarse(d, h):
         d.via(2, xg, yg, lo=PADS)
         to_rail(d, m, 0.0)
         GATE[j] = (xg, yg)
-    d.hwire("M2", RING_END + 0.6, X_ST, Y_C, PAD)                # the tuned node along the fine capacitors
-    d.via(2, RING_END + 0.6, Y_C)
-    d.stack(X_ST, Y_C, 2, 6)
     # the strap runs inside the smallest top plate, off the plates' edges that face the b half (a1-b1 coupling)
     y0 = min(t[3] for t in tm) - PADT - 0.10
-    d.box("TM1", X_ST - PADT / 2, min(y0, Y_C - PADT / 2), tm[0][0] + 0.10,
-          max(y0 + PADT, Y_C + PADT / 2))                        # from the climb into the top plate: no TM1.b notch
+    assert abs(y0 - Y_CSTRAP) < 1e-6
+    d.box("TM1", X_ST - PADT / 2, Y_JOIN, tm[0][0] + 0.10,
+          max(y0 + PADT, Y_SPINE + PADT / 2))                    # from the spine into the top plate: no TM1.b notch
     d.box("TM1", X_ST - PADT / 2, y0, (tm[-1][0] + tm[-1][2]) / 2, y0 + PADT)
 
 
 def draw_edges(d):
-    """vss along the top edge (ptap1 and Metal1) from x = 0 to the right edge."""
-    d.place(tap("ptap1", X_END - 0.06, TAP)[0], 0.03, Y_TAP)
-    d.box("M1", 0.0, Y_TAP + 0.03, X_END, Y_TAP + TAP - 0.03)
+    """vss along the top edge (ptap1 and Metal1) over the ring and over the coarse bank; the fine bank's own tie
+    runs along its top (guard line 3), joined to both by the vss risers."""
+    d.place(T_TOP[0][0], 0.03, Y_TAP)
+    d.box("M1", 0.0, Y_TAP + 0.03, X_VSS_F + 0.15, Y_TAP + TAP - 0.03)
+    d.place(T_TOP[1][0], X_TIE[1], Y_TAP)
+    d.box("M1", X_TIE[1], Y_TAP + 0.03, X_END, Y_TAP + TAP - 0.03)
 
 
 def draw_channels():
@@ -494,9 +687,12 @@ def draw_shared(vdco):
     d.label("M1", "vss", 0.1, Y_VSS)
     d.place(tap("ptap1", X_END - X_VSS_C + 0.30, TAP)[0], X_VSS_C - 0.30, -TAP / 2)
     d.box("M1", X_VSS_C - 0.30, -TAP / 2 + 0.03, X_END, TAP / 2 - 0.03)
-    d.vwire("M2", X_VSS_C, -Y_VSS, Y_VSS, PAD)
-    for y in (-Y_VSS, 0.0, Y_VSS):
+    y = max(Y_VSS, L_Y[3])
+    d.vwire("M2", X_VSS_C, -y, y, PAD)
+    for y in (Y_VSS, L_Y[1], L_Y[3]):
         d.via(1, X_VSS_C, y)
+        d.via(1, X_VSS_C, -y)
+    d.via(1, X_VSS_C, 0.0)
     for j, (xg, yg) in GATE.items():                             # c_j: both switches' gates, out at the top edge
         d.vwire("M3", xg, -yg, Y_TOP)
         d.label("M3", f"c{j}", xg, Y_TOP - 0.10)

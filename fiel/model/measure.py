@@ -1120,10 +1120,22 @@ def untop(name):
 
 
 def pair_nodes_from_guess(topo):
-    """Kicked nodes before any waveform exists: the ring's nodes in the order found (outp, outn, then each
-    stage's pair as its devices list them) taken two by two; the pairing is checked on the free run later."""
-    r = topo["ring"]
-    return [(r[i], r[i + 1]) for i in range(0, len(r), 2)]
+    """Kicked nodes before any waveform exists: each ring node with its latch partner (the node that a MOS drives
+    it from and that a MOS drives from it: the cross-coupled pair), in the order the ring was found; an extracted
+    netlist lists its devices in any order, so the pairing is read from the wiring, and checked on the free run
+    later."""
+    ring = topo["ring"]
+    drives = {(g, d) for _, (d, g, s, b), _ in topo["mos"] if d in ring and g in ring}
+    pairs, done = [], set()
+    for a in ring:
+        if a in done:
+            continue
+        partners = [b for b in ring if b != a and (a, b) in drives and (b, a) in drives]
+        if len(partners) != 1:
+            raise RuntimeError(f"ISF: ring node {a} has latch partners {partners} (one expected)")
+        pairs.append((a, partners[0]))
+        done |= {a, partners[0]}
+    return pairs
 
 
 def check(meas):

@@ -76,7 +76,10 @@ def ports(block):
 def topology(block):
     """ring nodes (in the order found), vr, the head's instance, every internal node, the MOS devices."""
     devs = devices(block)
-    mos = [(inst, nodes, model) for inst, nodes, model in devs if model and model.lower() in MOS]
+    # a MOS's channel is symmetric and an extracted netlist lists its two ends in either order: the end on the
+    # device's bulk is taken as its source (the ring's PMOS sit on vr, its NMOS and switches on vss)
+    mos = [(inst, [s, g, d, b] if d == b != s else [d, g, s, b], model)
+           for inst, (d, g, s, b), model in ((i, n, m) for i, n, m in devs if m and m.lower() in MOS)]
     ring = ["outp", "outn"]
     grew = True
     while grew:

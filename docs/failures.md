@@ -745,6 +745,110 @@ high is judged against more capacitance than is drawn). The extracted-to-bare ra
 about 1.3 % by it. The project's own extraction (the cell's `extracted` key, R39) or fine units each on their own
 diffusion would remove it; the re-centring step chooses.
 
+## DCO core re-centred from its extraction (R18, R21, R38, P1)
+
+Runs: the core bench on scratch copies of the core's schematic (`signoff sim signoff/fiel_dco.toml core --corner C
+--schematic`, slow-cold and fast-hot with `--at temp=-40` / `--at temp=125 --at vdd=1.14 --at vdco=0.95`; band 0 and
+15 at fine 0 and 32 and the fine step at band 0, from which the coarse step against the fine range s is read as the
+band-0-to-15 period step over 15 against the fine range's), then the dco bench on the extracted core at the three
+corners and both crossings (`make spread`'s five runs, by hand) with `python -m fiel.spread` for S' and R21.
+
+**The MOS-gate fine unit could not close R21 with the overlap (attempt 1 recorded earlier; P1).** Symptom, bare
+schematic without estimated wire loads: s = 0.348 / 0.468 / 0.600 at ff_cold / tt / ss_hot, 0.357 at fast-hot and
+0.685 at slow-cold; R 1.499 at fast-hot; on the extracted core the unit read 0.89 of the bare one (the first
+extraction), so the slow-cold overlap would have fallen to about 0.2. Cause: the unit's capacitance is the channel's
+inversion over the part of the swing below vdco - Vth, so it moves with the threshold (u_ss / u_ff 0.68) while the
+coarse cmim does not. Scaling the unit up for R at fast-hot would put u0 over 0.3 % at ff_cold (about 0.31 % by R = 1 + 32 u0 (1 +
+15 s) with s held at slow-cold's 0.65; worked by hand, not run). Fix
+(attempt 2): every fine unit a switched cap_cmim (the coarse bits' structure at a small size). Bare schematic at
+1.25 um with a 0.3 um switch: s = 0.900-0.943 at every corner and crossing (flat, but the fine range too small).
+
+**The MIM units moved the whole range up 8 %.** Symptom (bare schematic, unit 1.6 um, coarse area x 1.1):
+f_lo(15) 411.08 MHz at fast-hot, 1.2 % under range_low's 416, and f_hi(0) 546.94 at ss_hot, 17 % over 468. Cause:
+the MOS units' fixed junction and overlap capacitance (32 units of 2.4 um on a1/b1) left the tuned node. Fix: the
+ring and both banks scaled by k = 1.12 at the head's fixed current (d ln f / d ln k about -0.6; k = 1.085 gave
+525.67 / 393.00, k = 1.12 517.21 / 386.09 at ss_hot / fast-hot), the power unchanged.
+
+**R21 missed by 0.003 % on the extracted core (attempt 2).** Sizes: ring x 1.12, coarse LSB 5.54 um (46 fF, switch
+2 um), fine unit 1.82 um (switch 0.4 um). Extracted, dco bench: R = 1.58587 at fast-hot against 1.15 S' = 1.58592
+(S' = 1.3791 at f_lo(15), fast-hot over slow-cold); overlap 0.405 at every corner and crossing, u0 0.197-0.277 %,
+f_hi(0) 509.74 at ss_hot, f_lo(15) 381.94 at fast-hot. Cause: S' grows with the MIM share of the tuned node (the cap
+corner, 0.9x at ff and 1.1x at ss, adds to the ring's spread at band 15), so a bank sized on the bare schematic's
+estimate (R 1.598 against about 1.558) lost its margin to the extraction. Fix (attempt 3): the coarse caps' area x
+1.07 (LSB 5.73 um, 49 fF, switch 2.15 um) and the fine unit's x 1.035 (1.85 um).
+
+**Attempt 3, met:** R = 1.6191 at fast-hot against 1.15 S' = 1.5973 (S' = 1.3889; r_margin 1.0137); R 1.781 /
+1.821 / 1.702 at tt / ss_hot / ff_cold, 1.934 at slow-cold; overlap 0.381-0.384 at every corner and crossing; u0
+0.203-0.285 %; f_hi(0) 508.21 MHz at ss_hot, f_lo(15) 373.10 / 360.06 at fast-hot / ff_cold; hg - dg -0.052 to
++0.009 mV (`make spread`, by hand; the CI figures are in the README).
+
+**The model bench stopped on the extracted core: "the ring's PMOS sources are [a1, a2, ...], one rail expected".**
+Cause: fiel/model/ring.py's topology took each MOS's first node as its drain, and Magic's extraction lists a
+channel's two ends in either order. Fix: the end on the device's bulk is its source (tests/test_measure.py
+test_topology_of_an_extracted_ordering). **Then "ISF: the ring pairs d_a4 with d_b4, but one node of each pair was
+kicked".** Cause: the kicked nodes were the ring's nodes taken two by two in the order the devices were listed.
+Fix: each node's partner is read from the wiring (the cross-coupled latch pair). Run: `signoff sim signoff/fiel.toml
+model --corner tt` on a scratch copy of the first drawn core with its layout key set (jitter 16.7 ps there).
+
+**The dither unit stepped 1.195 fine units, and the spur and lock time failed with it.** Symptom: the model bench
+on the first drawing of the MIM bank at tt (`signoff sim signoff/fiel.toml model --corner tt`, by hand):
+dither_over_unit 1.195, jitter 25.84 ps (limit cycle alone 18.87), spur -36.07 dBc, no lock in the modelled cold
+start (lock_time 76.92 us as a bound). Cause: each unit's bottom plate carried 1.64-2.84 fF of extracted wiring,
+0.28-0.54 fF of it to other units' plates, which float while those units are off and follow a1 through their own
+cmims; so a unit's step depended on its row and on its neighbours' states. Fix: every unit in a tile of its own, a
+vss guard grid round each plate on Metal5 (vss beneath on Metal4 to Metal2), the switch's drain straight up into
+its own plate, three input tracks under every plate (vss dummies where no input runs), TopMetal1 strips each as
+tall as its row of plates. Extracted: every bf node 2.288 fF within -0.27 / +0.24 %, the worst bf-bf coupling 0.0019
+fF, each plate to its own node 0.3112 fF within 0.001 fF; the dither unit 0.999 of a fine step by the network's
+solution. The guard's 2.3 fF a plate to vss made the unit's step 19 % smaller (u0 0.2007 against 0.2485 % at tt,
+1.85 um unit; `signoff sim signoff/fiel_dco.toml core --corner tt` on both drawings).
+
+**The logic bench's PRNG spectrum failed at fractions 2/64 and 8/64** (-34.4 and -34.8 dBc against -35, at u 0.257 %:
+`signoff sim signoff/fiel.toml logic` on the tables of attempt 3). Cause: the largest unit at 468 MHz over the
+corners grew to 0.257 % (ss_hot, where 468 MHz lies in band 1 and the cap corner is 1.1x): the accumulator's
+sawtooth scales with u. Before, the largest was under 0.23 %. So attempt 3's unit, sized for R21, breaks the spur,
+and R >= 1.15 S' (a larger unit or coarse step), u at 468 MHz <= about 0.225 % (the spur) and the overlap >= 0.35
+(a coarse step <= 0.65 of the fine range) cannot hold together: P1's joint rule, with S' = 1.39 on the MIM banks.
+Sizes now (the spur and both overlaps first): fine unit 1.90 um, coarse LSB 5.44 um (44 fF); R21 stays pending
+with its figure.
+
+**The loop bench stopped: "band 3, fine 16 read 468.6759 MHz at T/200 against the fit's 468.1357 MHz: more than
+0.1 % apart"** (`signoff sim signoff/fiel.toml loop --corner tt` on the extracted core of attempt 3; 0.115 and 0.125 %
+for the pair). Cause, found on that run's decks by hand: the refined pair went on at T/200 from the T/50 run's last
+point, and a run that goes on from a state at another step kicks the head's gate (hg 0.09 mV lower, held by the
+filter's 36 us), 0.09 % faster; the same code from band 0's state at T/200 read 468.2604 MHz, within 0.02 % of the
+fit, and from a T/200 run's last point 0.03 % above it. Widening every fine switch four times moved it by 0.01 %
+(the switches' time constant is not the cause). Fix: the band's fine 16, whose last point starts the pair and the ten
+cycles, is read at T/200 (fine 0 and 32 stay at T/50, side by side with it); the same run then agreed within
+0.032 / 0.042 % (fiel/bench.py band_table), and the table runs took 5.0 minutes against 5.4.
+
+**Layout of the switched-MIM fine bank** (`make layout`, `signoff run signoff/fiel_dco.toml --only drc,lvs,pex`):
+- pSD.b notches at the drivers' well (3): the box was sized from half the column pitch, which fell from 1.20 to
+  1.10 um; the PMOS cells' own pSD stuck out. Fix: the box from the cells' own pSD extent.
+- M4.b notches on the drain routes (10; at a 2.0 um unit two pads 0.2 um apart as well). Fix: every drain-route
+  segment as wide as the pads (0.38 um); the guarded drawing has no drain routes (each drain goes straight up).
+- Off-grid pSD and Metal4 at a 2.2 um unit: the pitch (1.235 um) and its half fell off the 5 nm grid. Fix: the
+  pitch snapped to 10 nm and the rows to 5 nm.
+- Bottom plates merged and a1 split in LVS with the ring scaled by 2: two drain wires took one gap between cap
+  columns. Fix: only one wire a gap (then no routes at all in the guarded drawing).
+- a1-b1 coupling rose from 3.37 to 3.68 fF with the TopMetal1 spine level with a1's track and the combs 5 um apart;
+  later to 3.815 fF with a1's TopMetal1 landing over stage 1's end. Fix: the combs about 9 um apart, the landing
+  next to the bank: 3.795 fF.
+- vdco shorted to vr in LVS (24 PMOS bodies on vr): the first tile row's n-well merged with the ring's vr well.
+  Fix: that well 1.8 um (NW.b1) from the ring's, its vdco tie along its bottom. NBL.b beside the ring's vr tie:
+  the tie moved to where the buried layers are 3.2 um apart (NBL.c).
+- M2.d (16) at the input tracks' landings (Via1 and Via2 at one point with 0.3 um pads) and M3.b (72) at the Metal3
+  guard pieces drawn as wires (half a width past each end). Fix: 0.38 um pads; the guard pieces as boxes.
+- TM1.b notches where the fine bank's TopMetal1 meets the coarse bank's (twice: gaps of 0.09-1.15 um, then a 0.11 um
+  step with the coarse caps 10 % smaller). Fix: both boxes at the junction share one bottom edge (Y_JOIN), whatever
+  the caps' sizes.
+- A whole TopMetal1 sheet over the bank added 11.8 fF to a1 (fringe from the guard's edges); 1.64 um strips left
+  plate edges under the gaps (up to 0.04 fF more on some units). Fix: the row pitch is a plate plus 1.64 um and each
+  strip covers its row whole.
+- 0.0054 fF between neighbouring units' drain pads on Metal2: vss stubs up the guard's vertical lines (0.0019 fF).
+- With every MOS width doubled: the tile's fixed height put mirrored landings 0.09 um apart, and a tie landed in the
+  ring's well. Fix: the tile's height solved from the devices; those ties move right near the ring's well.
+
 ## PFD (spice/fiel_pfd.spice, bench benches/pfd.sp)
 
 **Arbiter decided too late (offset -0.22 ps, mirrored by swapping the inputs, moving with the time step).** Cause:
