@@ -809,8 +809,10 @@ corners grew to 0.257 % (ss_hot, where 468 MHz lies in band 1 and the cap corner
 sawtooth scales with u. Before, the largest was under 0.23 %. So attempt 3's unit, sized for R21, breaks the spur,
 and R >= 1.15 S' (a larger unit or coarse step), u at 468 MHz <= about 0.225 % (the spur) and the overlap >= 0.35
 (a coarse step <= 0.65 of the fine range) cannot hold together: P1's joint rule, with S' = 1.39 on the MIM banks.
-Sizes now (the spur and both overlaps first): fine unit 1.90 um, coarse LSB 5.44 um (44 fF); R21 stays pending
-with its figure.
+Sizes now (the spur and the overlap first): fine unit 1.90 um, coarse LSB 5.44 um (44 fF): overlap 0.349-0.366 at
+every corner and crossing, the largest unit at 468 MHz 0.222 % (ss_hot), R = 1.547 at fast-hot against 1.15 S' =
+1.582 (`make spread`, by hand); the logic bench passes (`signoff sim signoff/fiel.toml logic`: 0 failures) and the
+model's spur is -42.19 / -41.51 dBc at tt / ss_hot (model bench, by hand). R21 stays pending with its figure.
 
 **The loop bench stopped: "band 3, fine 16 read 468.6759 MHz at T/200 against the fit's 468.1357 MHz: more than
 0.1 % apart"** (`signoff sim signoff/fiel.toml loop --corner tt` on the extracted core of attempt 3; 0.115 and 0.125 %

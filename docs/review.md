@@ -23,10 +23,10 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R15 PTAT starve, temperature hidden by the corners | ib_dco from 4 copies of BIAS's PTAT core and 10 copies of a Vgs loop over rppd (spice/fiel_bias.spice); the drift at band 8, code 16 from -40, 27 and 125 C (dco_supply bench); the six crossing rows (dco bench) | built: drift 117 / 98 / 235 ppm/K at tt / ss_hot / ff_cold and 254 at fast-hot, within 500 ppm/K; range met at fast-hot (f_min 388.08, f_max 578.09 MHz, overlap 0.641) and at slow-cold (f_max 502.25, f_min 298.20, overlap 0.310: a deck run; the CI run judges it) (`signoff sim signoff/fiel.toml dco --corner C` with the crossings' `--at`) |
 | R16 ideal sources drive inputs | kit inverter drivers (sg13g2_inv_1) on every clock and code input: the loop bench's ref and fb (both runs) and code lines (ten transistor cycles), the dco, dco_supply, pfd, div and buf benches; the buffer bench driven by the DCO; each block loaded by its next stage | built (the decks, read at each review) |
 | R17 dco bench start at cold crossings, failing start values | a start the bench controls (one operating point for BIAS, then each code from BIAS held, vr at its running mean, the buffer's and divider cell's levels); every figure from a failing value, every measure checked; the crossing rows in CI; the pfd, div and buf benches likewise | built: the range deck starts at the three corners and both crossings; the extra operating points of the VDD step and the drift (which failed at slow-cold at 1.20 V) are their own deck at the three corners; pfd, div and buf benches preset and check every measure (a pfd search with no bracket voids its run) |
-| R18 extraction slows the ring | the core drawn (layout/fiel_dco_core.py) and signed off alone (signoff/fiel_dco.toml): core_range_high on the extracted core at three corners (benches/core.sp), against the same deck on the bare schematic (`--schematic`); the dco bench on the extracted core at tt (`signoff sim signoff/fiel_dco.toml dco --corner tt`) | in part: extracted f_max 549.11 / 494.52 / 609.54 MHz at tt / ss_hot / ff_cold (row met), x = 0.985 / 0.977 / 0.997 at band 0 and 0.996-1.014 at band 15 against the bare schematic, u0 x 0.88-0.90; the dco bench's table on the extracted core at tt: f_max 549.17, f_min 347.66 MHz, overlap 0.467 (README, The drawn DCO core). The row was seen to fail: a scratch copy of the deck with 600 fF more on outp and outn read f_max 276.82 MHz at ss_hot, "row core_range_high, missed" (`signoff sim signoff/fiel_dco.toml core --corner ss_hot`, by hand); the deck's own checks left every figure at its failing value with a run bound cut short and with a dead ring (scratch copies, by hand); the layout fault dco_gate_open is caught by lvs (CI run of commit 11dde48). Every bench of signoff/fiel.toml on the extracted core comes with the re-centred core: pending `layout/fiel_dco` |
+| R18 extraction slows the ring | the core drawn (layout/fiel_dco_core.py) and signed off alone (signoff/fiel_dco.toml): core_range_high on the extracted core at three corners (benches/core.sp) against the same deck on the bare schematic (`--schematic`); the core's layout key in signoff/fiel.toml, so the dco bench's range rows at every corner and crossing, the model and the loop run on the extracted core | built: first drawing (MOS-gate units) x = 0.985 / 0.977 / 0.997 at band 0 (tt / ss_hot / ff_cold); the re-centred drawing (switched-MIM units, ring and banks x 1.12) core_range_high 545.28 / 498.07 / 601.19 MHz extracted against 559.83 / 514.01 / 610.89 bare, x = 0.974 / 0.969 / 0.984 (by hand on commit 709f349, the same in its CI run); the dco bench on the extracted core in the CI run of that commit: f_max 545.42 / 498.13 / 601.11 MHz, 508.16 at slow-cold, f_min 383.55 at fast-hot, overlap 0.349-0.366 at every corner and crossing. The row was seen to fail on a slowed copy of the deck (600 fF more on outp and outn: 276.82 MHz at ss_hot, by hand); the layout fault is caught by lvs |
 | R19 frequencies compared at different steps | the refined word's two runs and the ten transistor cycles at one maximum step (T/200) and one set of tolerances; test: the ten cycles start within 100 ppm | built: the two held runs and the ten cycles at T/200 and reltol 1e-3, chgtol 1e-15; at tt the refined word 15.230 (468.219 MHz at fine 15, 469.168 at 14) put the ten cycles' e within -28..13 ps, drifting less than 5 ps a cycle; the held runs are also checked against the T/50 fit (within 0.5 %) |
 | R20 step deck sized for tt | the settling run's length after the step from the model's recovery on the same fit and detector zero (1.5 times, plus 32 cycles); before the step from the tracking slew (fiel.bench.settling_cycles) | built: at tt the model's recovery on the loop bench's fit was 8.38 us against the settling run's 8.65 us (a run of that logic, `python -m fiel.bench loop --corner tt` in a copy at the commit's logic) |
-| R21 range rule per corner | the dco bench prints r_range = f_hi(0) / f_lo(15); `make spread` prints S' over the corners and crossings and both sides of R >= 1.15 S' | built, not met: S' = 1.316, R = 1.598 / 1.610 / 1.558 at tt / ss_hot / ff_cold and 1.684 at slow-cold, but 1.490 at fast-hot against 1.514 (dco bench runs): pending `repair/R21` |
+| R21 range rule per corner | the dco bench prints r_range = f_hi(0) / f_lo(15); `make spread` prints S' over the corners and crossings and both sides of R >= 1.15 S' | built, not met: on the extracted core S' = 1.376 (band 15, fine 32), R = 1.689 / 1.727 / 1.619 at tt / ss_hot / ff_cold and 1.823 at slow-cold, but 1.547 at fast-hot against 1.582 (`make spread` on commit 709f349, by hand; the dco bench's figures equal its CI run's). Attempts (docs/failures.md): the MOS-gate unit 1.485 against 1.514; switched-MIM units with a 46 fF LSB 1.58587 against 1.58592; a 49 fF LSB met it (1.619 against 1.597) but raised the largest unit at 468 MHz to 0.257 % and failed the logic bench's PRNG spectrum (-34.4 dBc against -35); the spur and the 0.35 overlap now set the banks: pending `repair/R21` (P1's joint rule) |
 | R22 lock time with the planned gears | the search's fine-word preset from two counts of the chosen band (fine 8 and 24), a boosted gear of 4 units a decision with its integral held until the first sign reversal (rtl/fiel_band_search.sv, fiel_pi.sv, fiel_seq.sv); cold starts in tests/rtl/tb_ctrl.sv; the model's lock_time at every corner | built (logic): preset within 0.66 unit, cold lock in 31.0-34.0 us at fine units of 0.16, 0.20 and 0.27 % (tb_ctrl, a behavioural DCO, divider and detector in SystemVerilog); the model's lock_time: see `fiel:spec:lock_time` |
 | R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's falling edge (R13's repair); the flow's SDC times them against that edge | built (RTL, tested with R13); the loop bench's logic takes fb from the divider (settling run: the phase-domain fb; ten cycles: the transistor divider); the flow's slack pending `bench/flow` (with the flow) |
 | R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 7.4 / 8.2 / 7.4 minutes of measurement at tt / ss_hot / ff_cold (14.1 / 15.8 / 14.3 ngspice-minutes; 16.7 minutes at tt before: `signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`, two at once), its time in the whole sign-off as the README's Simulation time gives it; the loop bench about 45 minutes a corner by hand (its two runs now side by side), 110 minutes allowed in signoff/fiel.toml: the whole run is over 75 minutes, pending `repair/R24` |
@@ -42,21 +42,24 @@ with the jitter row's design change once the whole specification is built (signo
 | R26 the head-gate filter leaks its steady state away | DC operating points of BIAS and the DCO with byp low at tt, ss_hot, ff_cold, slow-cold and fast-hot; the dco bench prints the filter's settled offset (filter_offset_mv = hg - dg, rf_offset_mv = hg - ibias) and band 0, fine 0 with the bypass ended and settled against held on (byp_off_shift_pct); the model bench carries the offset at the locked code as a static shift (offset_shift_ppm) | built, settled in the fourth review: the architecture's figure is the mirror's offset hg - dg, 0.001 / 0.014 / -0.042 mV at tt / ss_hot / ff_cold, 0.007 / -0.002 at slow-cold / fast-hot with byp low (dco bench, CI run of commit 4f17ddb), within 0.2 mV; the offset across RF (0.21-0.96 mV) stays printed (rf_offset_mv) and is carried equally on the diode's side. Before: CF is thick-oxide PMOS gate under cap_cmim (no gate current), and the diode's gate dg carries the head's gate-current offset by design (RD, replica XMR, CB), so hg - dg is -0.010..0.118 mV over the five (ring static, -0.005..0.013 mV with the rail near its running mean); the offset across RF stays 0.18-1.01 mV against 0.2 (pending `repair/R26`). dco bench in the CI run of commit 4037116 (tt / ss_hot / ff_cold / slow-cold / fast-hot): filter_offset_mv 0.001 / 0.014 / -0.042 / 0.007 / -0.002, rf_offset_mv 0.43 / 0.21 / 0.65 / 0.21 / 0.96, band 0 fine 0 with the bypass ended and settled against held on -0.048 / -0.068 / +0.033 / -0.057 / -0.091 % (the thin-oxide filter: -2.63 % at tt, by hand) |
 | R27 a short disable does not re-arm the one-shot | the one-shot is gone: byp is a DCO port driven by fiel_seq (byp = !en or a falling-edge flop set in IDLE and WAIT); tests/rtl/tb_ctrl.sv checks byp over every case and an en off-on retry with en low one cycle (`python3 -m pytest tests/test_rtl.py`) | built: byp high in reset and within 0 ps of en falling, low 3.06 us after en rises and 365 ns before the first count gate, never raised by a hop or a loss of lock; 0 of 55 counts with byp high; the retry locks in 31.17 us. An en off-on during the search itself needs R30 (pending `repair/R30`, with the logic's finishing) |
 | R28 the ten transistor cycles cannot fail | fiel.edges.ten_cycle_lock (every \|e\| <= 100 ps over the ten cycles from a start within 30 ps) judges the loop bench's ten cycles, which start with the refined pair, both read on their own circuit from a settled run of it, (every node's last voltage as .ic, byp low from the first step); the refined word between its two codes; a held run within 0.1 % of the fit; the code lines must show the logic's word before the reference arms; tests/test_ten_cycles.py feeds the recorded series of the CI run of cb52db5; the reference leads the arming fb rise by the arming's delay and its drivers' delay read at the corner (fiel.bench.ten_align_s) | built: the three recorded series are rejected (`python3 -m pytest tests/test_ten_cycles.py`). CI run of commit 4f17ddb: locked at every corner, no count or sign error: e -15.1 .. 18.8 ps at tt, 2.9 .. 22.9 at ss_hot, -3.6 .. 18.6 at ff_cold (starts 15.1 / 2.9 / 3.6 ps). In the CI run of commit 10fc5e0 the judgment held ff_cold NOT locked (start 62.3 ps, every \|e\| within 67.7 ps), so lock, static_phase_error and recovery_agreement had no ff_cold value: the fixed 130 ps alignment was about 30 ps too much there (the drivers take 49.9 ps at ff_cold, 86.7 at ss_hot); reading the pair on the ten cycles' own circuit gave the same word (16.1864 against 16.18), so that second suspect did not matter (docs/failures.md). The judgment also caught, by hand, a ten-cycle run whose logic never left reset (ss_hot, e to -16954 ps), mended in commit 10fc5e0; the code-line check added with that mend rejects that recorded run ("the logic showed 0.000 fine units on the code lines against its word 22.3840": fiel.bench.ten_cycles on its saved waveform, by hand). The start probe refused the kick outp low for both end bands at ff_cold in the CI run of commit 10fc5e0, and those runs started with the other kick; ff_cold's table from a failed start (bench/held_start) is mended: the chosen band goes on from band 0's settled state and every start is probed with either kick |
-| R35 the sign-off costs more than the project can afford | the CI run's time and each bench's minutes in the README (Simulation time) | met for the whole run, not for every part: 67.3 minutes in the CI run of commit 4f17ddb (pytest 1.1, spec check 52.4, faults 13.6; SIGNOFF OPEN), from 78.2 in that of 10fc5e0 and 86.7 in that of 4037116, no check removed: pytest on 8 workers, the dco bench's table read over 4 periods (0.86 us against 1.05 at tt; its fault runs 6.7-7.5 minutes against 9.9-10.9), the pfd search ended at 1/4 ps (one run of seven a sample), the ten cycles stopped 11.6 periods after arming, the settling run 1.3 times the model's recovery after the step (1.5 before), the band's three table runs side by side; before them the end bands alone from their own start, the starts probed, the ten cycles' logic clocked through its load, the model bench's chosen band first. Under that run's load the parts stay over the architecture's budgets: the ten cycles 30.7-34.3 minutes (one transistor run 25), the model bench 14.2-14.6 a corner (10), the dco bench 13.1-16.4 a run (8), the pfd bench 1.1-2.1 a sample (1.5): pending `repair/R35`; the CI run of commit 11dde48 (with the drawn core's configuration beside the whole one): 32.2 minutes on a faster host, every part within its budget but the dco bench (8.1 minutes at ff_cold against 8); that of commit 28db845: 36.2 minutes, the dco bench 7.2-8.3 |
+| R35 the sign-off costs more than the project can afford | the CI run's time and each bench's minutes in the README (Simulation time) | met for the whole run, not for every part: 67.3 minutes in the CI run of commit 4f17ddb (pytest 1.1, spec check 52.4, faults 13.6; SIGNOFF OPEN), from 78.2 in that of 10fc5e0 and 86.7 in that of 4037116, no check removed: pytest on 8 workers, the dco bench's table read over 4 periods (0.86 us against 1.05 at tt; its fault runs 6.7-7.5 minutes against 9.9-10.9), the pfd search ended at 1/4 ps (one run of seven a sample), the ten cycles stopped 11.6 periods after arming, the settling run 1.3 times the model's recovery after the step (1.5 before), the band's three table runs side by side; before them the end bands alone from their own start, the starts probed, the ten cycles' logic clocked through its load, the model bench's chosen band first. Under that run's load the parts stay over the architecture's budgets: the ten cycles 30.7-34.3 minutes (one transistor run 25), the model bench 14.2-14.6 a corner (10), the dco bench 13.1-16.4 a run (8), the pfd bench 1.1-2.1 a sample (1.5): pending `repair/R35`; the CI run of commit 11dde48 (with the drawn core's configuration beside the whole one): 32.2 minutes on a faster host, every part within its budget but the dco bench (8.1 minutes at ff_cold against 8); that of commit 28db845: 36.2 minutes, the dco bench 7.2-8.3; in the CI run of commit 709f349, every bench on the drawn core's extraction, 41.5 minutes (85 asked), the dco bench 9.7-10.6 minutes under its load against 8 (pending `repair/R35`) |
 | P4 the one-shot's length varies | byp from the sequencer (R27's row) | built: the bypass ends 3.06 us after en at every corner (a count of SEQ_WAIT clk_ref cycles plus one and a half) |
 | P5 every bench holds byp through the ring's start and low before its counted window | dco and dco_supply benches (one transient, byp high through a 300 ns start, the codes in segments after it), model bench (two 300 ns start-up runs, every other run from one's last point with byp low), loop bench (the end bands' settled runs with a 300 ns start, the chosen band from band 0's settled state; the refined pair and the ten cycles from a settled run's last point, byp low); the model carries the settled offset as a static offset | built: byp through a kit inverter in the dco, dco_supply and loop benches, a plain source in the model bench (as its code lines); range rows re-measured this way in the CI runs of commits 4037116 and 10fc5e0 (the same figures within 92 ppm): met at the three corners and both crossings (f_max 485.83 MHz at ss_hot the least, f_min 388.95 at fast-hot the most, overlap 0.313 at slow-cold the least); R = 1.591 / 1.602 / 1.552, fast-hot 1.485 against 1.514 (pending `repair/R21`) |
 
 ## Fourth review (R36-R42)
 
-R36, R37 and R26's settlement are repairs of what had landed; R18 and R39 are in part (the first extraction is
-measured; the core goes back into every bench once re-centred); R38, R40-R42 come with the re-centred core, the
-logic's finishing and the LDO (signoff/pending).
+R36, R37 and R26's settlement are repairs of what had landed; R18, R38, R39, R41 and R42 come with the core's
+re-centring and its return to every bench (commit 709f349); R40 and the LDO's part of R38 come with the logic's
+finishing and the LDO (signoff/pending).
 
 | finding | test or run | status |
 |---|---|---|
 | R36 project files name issues | `git grep -i "issue [A-H]"` and a reading of every "issue" over the tree; pending rows and comments name the part that builds a thing (with the re-centred core, with the flow, with the LDO, with the logic's finishing) | built: README, signoff/pending, rtl/fiel_seq.sv, rtl/fiel_pkg.sv, fiel/model, tests, benches and docs reworded; the grep finds nothing in the commit that writes this row (run before committing it) |
-| R37 committed plots from an old design | every plot redrawn from a run of the committed design and naming it in its caption: docs/plots/lock_tt.png and tuning_tt.png from `signoff sim signoff/fiel.toml loop` and `dco --corner tt` on commit 1ce2356 (the DCO split, the same circuit as the CI run's), phase_noise_ss_hot.png from `signoff sim signoff/fiel.toml model --corner ss_hot` on that commit, layout_dco.png from `make layout` on commit 54406a0 | built: the lock plot shows the ten transistor cycles locked (e -15..19 ps), not the drift to 3.5 ns |
-| R39 an extracted netlist simulates every finger | the drawn leaf is the core alone (spice/fiel_dco_core.spice); the head, diode and filter are the schematic leaf fiel_dco_head; the extracted netlist's device and finger counts and one dco bench run's CPU on it against the schematic | in part: 279 instances (271 MOS fingers, 8 cmim) and 576 capacitors against the schematic's 213 devices; the dco bench at tt 263 s of ngspice CPU extracted against 213 s on the schematic (+24 %), within its budget, so signoff's extraction serves for now; the other benches on the extracted core come with the re-centred core |
+| R37 committed plots from an old design | every plot redrawn from a run of the committed design and naming it in its caption: docs/plots/lock_tt.png and tuning_tt.png from the loop and dco benches at tt of the CI run of commit 709f349 (`python -m fiel.plots --runs` on its folder), phase_noise_ss_hot.png from that run's model bench at ss_hot, layout_dco.png from `make layout` on that commit | built: the lock plot shows the ten transistor cycles locked on the extracted core (e -10..21 ps at tt) |
+| R38 re-centring by current fails for most of the known slow-down | the first extraction's ratio x at three corners (core bench, extracted against `--schematic`), k >= 12 (1/x - 1), the ring, head and banks scaled together, the DCO's power at tt | built: x = 0.977-0.997 on the first drawing, so k <= 0.28 and no scaling for range_high (docs/failures.md); the switched-MIM fine units then moved the range up 8 %, and the ring and both banks were scaled by k = 1.12 at the head's fixed current to re-centre it (f_hi(0) 498.13 MHz at ss_hot, f_lo(15) 383.55 at fast-hot, dco bench in the CI run of commit 709f349); the re-centred drawing's x = 0.969-0.984; DCO power 0.810 mW at tt (0.8 k = 0.90); the LDO's rating (1.3 x 1.09 x the ring's current) comes with the LDO |
+| R39 an extracted netlist simulates every finger | the drawn leaf is the core alone; every bench of signoff/fiel.toml on its extraction (layout key); each bench's CPU minutes in the README against the schematic's | built, in part: the extracted core has 312 instances (271 MOS fingers, 41 cmim) and 1068 capacitors against 246 devices; the CI run of commit 709f349 took 41.5 minutes (85 asked); loop 34.4 / 29.3 / 38.7 CPU-minutes, model 10.5 / 10.0 / 10.9, against 31.8 / 30.4 / 34.4 and 9.4 / 9.3 / 10.0 on the first core's schematics; the same circuit's schematic at tt by hand: dco 4.5 against 5.0 minutes, model 8.6 against 10.5 CPU-minutes, loop 25.4 against 34.4. The dco bench took 9.7-10.6 minutes under CI's load against its 8, and the project's own merged extraction is not built: pending `repair/R39` |
+| R41 a fault on a drawn block's schematic is not seen | coarse_unit_doubled patches the core's subcircuit lines that the layout script draws from, its build `make layout`, so the faulty drawing is extracted and simulated; dither_unit_4x likewise (not configured: pending `fault/dither_unit_4x`); the layout fault dco_gate_open | built: coarse_unit_doubled caught by band_overlap in the CI run of commit 709f349 (-0.329 to -0.291 fine ranges at the three corners against 0.25; the doubled drawing passes DRC, LVS and extraction, by hand); dco_gate_open caught by lvs in the same run |
+| R42 a scaled head's gate current | the dco bench's hg - dg at every corner and crossing | built: the head is not scaled (k applies to the ring and the banks at the head's fixed current), so the replica XMR and CB stand; hg - dg -0.052 / -0.033 mV at ff_cold / fast-hot, -0.006 / 0.009 / 0.005 mV at tt / ss_hot / slow-cold, within 0.2 (dco bench, CI run of commit 709f349) |
 
 ## Second review of the plan (cases 1-6)
 
