@@ -176,8 +176,8 @@ Vbyp byp_b 0 0
   * of it. The fine step at band 0 as the dco bench defines it, 100 (f8 - f24) / 16 / f16, with f16 taken as the
   * mean of f8 and f24 (tt, dco bench: 518.27 against the 518.16 MHz read, 2e-4 of u0).
   * Checked against the dco bench on one circuit (the first core's schematic, commit 54406a0, with its estimated
-  * wire loads as the cell, `signoff sim` of this bench at each corner): f_max 536.92 / 485.70 / 591.89 MHz at tt / ss_hot / ff_cold against
-  * its 536.84 / 485.87 / 591.87; at tt every other code within 140 ppm of its table, u0 0.2212 against 0.2208 %.
+  * wire loads as the cell, `signoff sim` of this bench at each corner): f_max 536.92 / 485.70 / 591.89 MHz at tt /
+  * ss_hot / ff_cold against its 536.84 / 485.87 / 591.87; at tt every other code within 140 ppm of its table, u0 0.2212 against 0.2208 %.
   * Cost (`signoff sim signoff/fiel_dco.toml core --corner tt --schematic`, two runs): about 100 s of CPU, of it
   * 85-89 s in the run's transient (13,300 time points, 8,400 of them in the 300 ns of start), 10-15 s in the first
   * operating point and the calibration; on the extracted core (the same without --schematic) 138 s, 124 s of it

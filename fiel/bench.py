@@ -497,12 +497,13 @@ def band_table(ctx, vvp, f_end, band):
     3, fine 16, a T/200 run from a T/50 run's last point read 0.09 % above the same code run at T/200 from band 0's
     state (hg 0.09 mV lower), and 0.03 % above it from a T/200 run's last point (hg 0.03 mV lower; by hand on the
     loop bench's decks of `signoff sim signoff/fiel.toml loop --corner tt`). So the state run is read at the pair's
-    step, and the T/50 fit's fine 0 and 32 come from the same start as it. The runs' circuit adds the reference's first inverter (refb) and the arming's time node
-    (tc, at 0: never armed) to the held run's; every other node it has is in band 0's state or held by its sources.
-    Fine 0 and 32 went on from fine 16's last point before (STATE_SKIP periods, after it): side by side the table's
-    longest path is one run shorter, for 12 periods more in two runs (7.4 / 6.9 / 8.8 minutes at tt / ss_hot /
-    ff_cold by hand at a load of 5-9, against 11.0 at ff_cold one after the other; 13.0 / 12.0 / 15.2 in the CI run
-    of commit 4f17ddb, against 12.4 / 11.9 / 15.3 in that of 10fc5e0: no gain under that run's load)."""
+    step, and the T/50 fit's fine 0 and 32 come from the same start as it. The runs' circuit adds the reference's
+    first inverter (refb) and the arming's time node (tc, at 0: never armed) to the held run's; every other node it
+    has is in band 0's state or held by its sources. Fine 0 and 32 went on from fine 16's last point before
+    (STATE_SKIP periods, after it): side by side the table's longest path is one run shorter, for 12 periods more in
+    two runs (7.4 / 6.9 / 8.8 minutes at tt / ss_hot / ff_cold by hand at a load of 5-9, against 11.0 at ff_cold one
+    after the other; 13.0 / 12.0 / 15.2 in the CI run of commit 4f17ddb, against 12.4 / 11.9 / 15.3 in that of
+    10fc5e0: no gain under that run's load)."""
     bounds = {n: band_bounds_hz(f_end, band, n) for n in (0, 16, 32)}
     state = read_state(ctx["held_states"][(0, 16, STEPS_TABLE)])
     steps = {16: STEPS_FINE, 0: STEPS_TABLE, 32: STEPS_TABLE}

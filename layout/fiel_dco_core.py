@@ -232,7 +232,7 @@ Y_VSS = Y_TAP + TAP / 2
 # tile's left guard line, y from its vss tie's centre line (the row's guard line) to the n-well's (the next guard
 # line). Three devices side by side: R the input inverter (DIN below, DIP above in the well), L the output inverter
 # (DON, DOP), S the switch, whose drain sits under the plate's right edge.
-F_MIM, F_M5, F_TM = cap_boxes(unit0["cap"])
+F_MIM, F_M5, _ = cap_boxes(unit0["cap"])
 F_W = F_MIM[2] - F_MIM[0]                                      # the cmim's side
 assert abs(F_W - (F_MIM[3] - F_MIM[1])) < 1e-6, "the fine cmims are drawn square"
 F_PLATE = F_M5[2] - F_M5[0]                                    # its bottom plate's side (MIM.c 0.6 around)
@@ -623,12 +623,11 @@ def draw_coarse(d, h):
         d.via(2, xg, yg, lo=PADS)
         to_rail(d, m, 0.0)
         GATE[j] = (xg, yg)
-    # the strap runs inside the smallest top plate, off the plates' edges that face the b half (a1-b1 coupling)
-    y0 = min(t[3] for t in tm) - PADT - 0.10
-    assert abs(y0 - Y_CSTRAP) < 1e-6
+    # the strap (Y_CSTRAP) runs inside the smallest top plate, off the plates' edges that face the b half (a1-b1
+    # coupling)
     d.box("TM1", X_ST - PADT / 2, Y_JOIN, tm[0][0] + 0.10,
-          max(y0 + PADT, Y_SPINE + PADT / 2))                    # from the spine into the top plate: no TM1.b notch
-    d.box("TM1", X_ST - PADT / 2, y0, (tm[-1][0] + tm[-1][2]) / 2, y0 + PADT)
+          max(Y_CSTRAP + PADT, Y_SPINE + PADT / 2))              # from the spine into the top plate: no TM1.b notch
+    d.box("TM1", X_ST - PADT / 2, Y_CSTRAP, (tm[-1][0] + tm[-1][2]) / 2, Y_CSTRAP + PADT)
 
 
 def draw_edges(d):

@@ -165,8 +165,10 @@ def test_flat_dco_of_the_design_finds_its_ring():
 
 def test_topology_of_an_extracted_ordering():
     """An extracted netlist lists a MOS's channel ends in either order and its devices in any order: the design's
-    flat fiel_dco with every ring device's drain and source swapped and the lines reversed still gives the same
-    ring, rail, head gate and latch pairs."""
+    flat fiel_dco with every ring device's drain and source swapped and its lines shuffled (seed 1, an order in
+    which the ring's nodes taken two by two are not the latch pairs) still gives the same ring, rail, head gate and
+    latch pairs."""
+    import random
     from fiel.model.measure import pair_nodes_from_guess
     spice = ring.Path(__file__).resolve().parent.parent / "spice"
     block = ring.flat_dco([spice / "fiel_dco_core.spice", spice / "fiel_dco_head.spice"], spice / "fiel_dco.spice")
@@ -176,11 +178,16 @@ def test_topology_of_an_extracted_ordering():
         if words and words[0][:3] in ("XMP", "XMN", "XML"):
             words[1], words[3] = words[3], words[1]
         swapped.append(" ".join(words))
-    topo = ring.topology([block[0]] + swapped[::-1] + [block[-1]])
+    random.Random(1).shuffle(swapped)
+    topo = ring.topology([block[0]] + swapped + [block[-1]])
     assert sorted(topo["ring"]) == ["a1", "a2", "a4", "b1", "b2", "b4", "outn", "outp"]
     assert topo["vr"] == "vr" and topo["head_gates"] == ["hg"]
     pairs = {frozenset(p) for p in pair_nodes_from_guess(topo)}
     assert pairs == {frozenset(p) for p in (("a1", "b1"), ("a2", "b2"), ("outp", "outn"), ("a4", "b4"))}
+    # a ring whose stage 2 lost the latch that drives a2 from b2 has no pair there: the guess refuses it
+    cut = [line for line in swapped if not line.startswith(("XMLPa2 ", "XMLNa2 "))]
+    with pytest.raises(RuntimeError):
+        pair_nodes_from_guess(ring.topology([block[0]] + cut + [block[-1]]))
 
 
 def test_segments_follow_each_code_period():

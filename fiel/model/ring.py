@@ -78,8 +78,11 @@ def topology(block):
     devs = devices(block)
     # a MOS's channel is symmetric and an extracted netlist lists its two ends in either order: the end on the
     # device's bulk is taken as its source (the ring's PMOS sit on vr, its NMOS and switches on vss)
-    mos = [(inst, [s, g, d, b] if d == b != s else [d, g, s, b], model)
-           for inst, (d, g, s, b), model in ((i, n, m) for i, n, m in devs if m and m.lower() in MOS)]
+    mos = []
+    for inst, nodes, model in devs:
+        if model and model.lower() in MOS:
+            d, g, s, b = nodes
+            mos.append((inst, [s, g, d, b] if d == b != s else [d, g, s, b], model))
     ring = ["outp", "outn"]
     grew = True
     while grew:

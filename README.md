@@ -110,14 +110,17 @@ columns by three rows a half, drivers under each plate; coarse caps right; the a
 mirror).*
 
 Re-centring (design review R18, R21, R38, P1). The first drawing (MOS-gate fine units) read x = 0.977-0.997 of its
-bare schematic at band 0: R38's k >= 12 (1/x - 1) was at most 0.28, so no scaling was needed for range_high. But the
-MOS-gate unit moves with its threshold (u_ss / u_ff 0.68), so the coarse step ran from 0.38 to 0.71 of the fine
-range over the corners, and R21 missed at fast-hot. Every fine unit is now a switched cmim like a coarse bit: the
+bare schematic at band 0 (core bench, CI run of commit 28db845, against `--schematic` by hand): R38's k >= 12 (1/x -
+1) was at most 0.28, so no scaling was needed for range_high. But the MOS-gate unit moves with its threshold (u_ss /
+u_ff 0.68), so the coarse step ran from 0.38 to 0.71 of the fine range over the corners, and R21 missed at fast-hot
+(dco bench at the corners and crossings, CI run of commit 28db845). Every fine unit is now a switched cmim like a coarse bit: the
 coarse step against the fine range is about 0.64 at every corner and crossing, and u0 moves only with the cap corner.
 Without the MOS units' fixed capacitance the range rose by about 8 %, so the ring and both banks were scaled by k =
 1.12 at the head's fixed current (f falls, the power stays). The banks' sizes are set by the spur first (the
-largest unit at 468 MHz over the corners, 0.222 % at ss_hot) and the overlap second (>= 0.35 designed); R >= 1.15 S'
-then misses at fast-hot (1.547 against 1.582: signoff/pending `repair/R21`, its attempts in docs/failures.md).
+largest unit at 468 MHz over the corners, 0.222 % at ss_hot in the model's tables from the dco bench, `make spread` by
+hand on commit 709f349) and the overlap second (>= 0.35 designed); R >= 1.15 S' then misses at fast-hot (1.547
+against 1.582, dco bench at the corners and crossings, CI run of commit 709f349: signoff/pending `repair/R21`, its
+attempts in docs/failures.md).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
