@@ -23,11 +23,16 @@
 // Band measure (meas, R9, second review case 2): after a band hop, the same two counts and the same preset in the
 // given band meas_band only (no binary search): 2 counts, about 170 reference cycles (6.5 us). The failure rule is
 // the search's (band 0 or 15 with the target beyond its end: outside every band).
+// No silent hang (R30): a count that does not come within SEARCH_TMO reference cycles of the gate's close (the
+// counter's clock ck_cnt is dead) ends the search with fail and tmo; cancel (en fallen, from fiel_seq) ends a search
+// or a measure at once, the gate closed, with no result (a count still on its way is ignored: it arrives while the
+// search is idle, and a new search starts only after the sequencer's wait).
 module fiel_band_search
   import fiel_pkg::*;
 (
   input  logic        clk,
   input  logic        rst_n,       // synchronised (fiel_rst_sync, clk_ref domain)
+  input  logic        cancel,      // abort: back to idle, gate closed, no result (en low)
   input  logic        start,       // one cycle: begin a search
   input  logic        meas,        // one cycle: measure band meas_band only (after a band hop)
   input  logic [3:0]  meas_band,
@@ -43,6 +48,7 @@ module fiel_band_search
   // result
   output logic        done,        // one cycle: band, preset and fail are final
   output logic        fail,
+  output logic        tmo,         // with fail: a count did not come (SEARCH_TMO)
   output logic [12:0] preset,      // q8
   output logic [11:0] last_count
 );
@@ -78,16 +84,18 @@ module fiel_band_search
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= S_IDLE; code <= '0; step <= '0; tcnt <= '0; trial <= 1'b0; band <= '0; fine <= '0; gate <= 1'b0;
-      done <= 1'b0; fail <= 1'b0; preset <= '0; last_count <= '0; c_a <= '0; slope <= '0;
+      done <= 1'b0; fail <= 1'b0; tmo <= 1'b0; preset <= '0; last_count <= '0; c_a <= '0; slope <= '0;
       rem <= '0; quo <= '0; qi <= '0; ovf <= 1'b0;
+    end else if (cancel) begin
+      st <= S_IDLE; trial <= 1'b0; done <= 1'b0; gate <= 1'b0; tmo <= 1'b0;
     end else begin
       trial <= 1'b0;
       done  <= 1'b0;
       case (st)
         S_IDLE: if (start) begin
-          code <= '0; step <= 3'd3; fail <= 1'b0; st <= S_TRIAL;
+          code <= '0; step <= 3'd3; fail <= 1'b0; tmo <= 1'b0; st <= S_TRIAL;
         end else if (meas) begin                         // counts a and b of meas_band
-          code <= meas_band; step <= 3'd4; fail <= 1'b0; st <= S_TRIAL;
+          code <= meas_band; step <= 3'd4; fail <= 1'b0; tmo <= 1'b0; st <= S_TRIAL;
         end
         S_TRIAL: begin                                   // this trial's band and fine word to the loop
           band  <= step[2] ? code : (code | (4'd1 << step[1:0]));
@@ -98,9 +106,12 @@ module fiel_band_search
         end
         S_SETTLE: if (tcnt == 7'(SEARCH_SETTLE - 1)) begin tcnt <= '0; gate <= 1'b1; st <= S_GATE; end
                   else tcnt <= tcnt + 1'b1;
-        S_GATE: if (tcnt == 7'(SEARCH_W - 1)) begin gate <= 1'b0; st <= S_WAIT; end
+        S_GATE: if (tcnt == 7'(SEARCH_W - 1)) begin tcnt <= '0; gate <= 1'b0; st <= S_WAIT; end
                 else tcnt <= tcnt + 1'b1;
-        S_WAIT: if (cnt_ld) begin
+        S_WAIT: if (!cnt_ld) begin                       // the count's return, bounded (R30)
+          if (tcnt == 7'(SEARCH_TMO - 1)) begin tmo <= 1'b1; st <= S_DONE; end
+          else tcnt <= tcnt + 1'b1;
+        end else begin
           last_count <= cnt;
           case (step)
             3'd4: begin                                  // count a (band 0, or a measure): fine 8 of the band
@@ -132,7 +143,7 @@ module fiel_band_search
         S_DONE: begin
           done   <= 1'b1;
           band   <= code;
-          fail   <= slope[12] || slope < 13'(SEARCH_SLOPE_MIN)
+          fail   <= tmo || slope[12] || slope < 13'(SEARCH_SLOPE_MIN)
                     || (code == 4'd0 && pre_s < 16'sd256) || (code == 4'd15 && pre_s > 16'sd8191);
           preset <= pre_s < 16'sd256 ? 13'd256 : (pre_s > 16'sd8191 ? 13'd8191 : 13'(pre_s));
           st     <= S_IDLE;

@@ -19,9 +19,9 @@ module fiel_count
 
   fiel_rst_sync u_rst (.clk(ck_cnt), .rst_n, .rst_n_sync(rst_s));
 
-  // two-flop synchroniser; ld (gate_chg) marks the first cycle after the synchronised gate changed
+  // two-flop synchroniser; ld (gate_chg) marks the first cycle after the synchronised gate changed (from q itself)
   fiel_sync #(.W(1), .QUAL(1'b0)) u_sync_gate (
-    .clk(ck_cnt), .rst_n(rst_s), .req(gate), .d(gate), .q(gate_s), .ld(gate_chg));
+    .clk(ck_cnt), .rst_n(rst_s), .req(1'b0), .d(gate), .q(gate_s), .ld(gate_chg));
 
   always_ff @(posedge ck_cnt or negedge rst_s)
     if (!rst_s) begin

@@ -9,8 +9,12 @@
 //     LOL_WIN decisions (a loop slipping cycles at 2-12 % frequency error breaks runs with the odd opposite sign,
 //     but its net count stays near the window's length). A 1 ns step in tracking gave runs of 85-131 equal signs
 //     and a net count of 55-87 over a window at u = 0.16-0.27 % (tests/rtl/tb_ctrl.sv): neither trips.
-//   hop (sticky): the integral pushed against its top (hop_hi) or bottom (hop_lo) on HOP_SAT consecutive
-//     decisions: the fine code is saturated in tracking (R9). lock falls with lol and with hop.
+//   hop (sticky): the integral within HOP_NEAR alphas of its top (hop_hi) or bottom (hop_lo) after HOP_SAT
+//     consecutive decisions: the fine code is saturated in tracking (R9). Near rather than against the rail (R31):
+//     past about 3 % beyond the band, a slipping detector's wrong sign takes the integral one alpha off its rail
+//     every few decisions, and a count of decisions that pushed against the rail never reached HOP_SAT (a DCO
+//     step of +12 % or -8 % at N = 18 cycled between acquisition and tracking for over 100 us with lock and fail
+//     low). lock falls with lol and with hop.
 module fiel_lock
   import fiel_pkg::*;
 (
@@ -20,8 +24,8 @@ module fiel_lock
   input  logic clr,         // a new cfg: start again
   input  logic dec,         // a decision at this edge (fiel_pi)
   input  logic sgn,         // its sign
-  input  logic sat_hi,      // it pushed the integral against the top
-  input  logic sat_lo,      // ... against the bottom
+  input  logic near_hi,     // after it the integral lies within HOP_NEAR alphas of its top
+  input  logic near_lo,     // ... of its bottom
   output logic lock,
   output logic lol,
   output logic hop_hi,
@@ -36,14 +40,14 @@ module fiel_lock
   assign net_nx   = net + s;
   assign lnet_nx  = lnet + s;
   assign run_nx   = (run != '0 && sgn == last) ? (run > CW'(LOL_RUN) ? run : run + 1'b1) : CW'(1);
-  assign satc_nx  = (sat_hi || sat_lo) ? (satc >= CW'(HOP_SAT) ? satc : satc + 1'b1) : '0;
+  assign satc_nx  = (near_hi || near_lo) ? (satc >= CW'(HOP_SAT) ? satc : satc + 1'b1) : '0;
   assign lock_end = cnt == CW'(LOCK_WIN - 1);
   assign lol_end  = lcnt == CW'(LOL_WIN - 1);
   assign runx_nx  = runx || run_nx > CW'(LOCK_RUN);
   assign lol_nx   = lol || run_nx > CW'(LOL_RUN)
                     || (lol_end && (lnet_nx > (CW+1)'(LOL_NET) || lnet_nx < -(CW+1)'(LOL_NET)));
-  assign hop_hi_nx = hop_hi || (sat_hi && satc_nx >= CW'(HOP_SAT));
-  assign hop_lo_nx = hop_lo || (sat_lo && satc_nx >= CW'(HOP_SAT));
+  assign hop_hi_nx = hop_hi || (near_hi && satc_nx >= CW'(HOP_SAT));
+  assign hop_lo_nx = hop_lo || (near_lo && satc_nx >= CW'(HOP_SAT));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -10,6 +10,10 @@
 // fiel_sync needs stat held for 4 of its clocks):
 //   stat = {cfg_par, lock, lol, hop_hi, hop_lo, integral[12:0]}, cfg_par = the parity of cfg loads received (equal
 //   to cfg_req once the latest cfg is in force; lock, lol and hop restart at each cfg load).
+// tick: bit 3 of the status's cycle counter, a flop toggling every 8 clk_acc cycles from the domain's reset
+// release: the sign, seen in the clk_ref domain through a fiel_sync, that the ring's clock runs (fiel_seq's wait,
+// R40). Its toggles are >= 106 ns apart up to clk_acc = 75 MHz (a 601 MHz DCO): about 2.8 clk_ref periods, so the
+// two-flop synchroniser sees every one.
 // Latency: the word changes on the edge that takes a decision (fb's rise); f and dith follow on the next edge
 // (fb's fall).
 module fiel_loop
@@ -37,12 +41,13 @@ module fiel_loop
   output logic                      loaded,       // c, f, dith show the loaded presets
   // clk_acc domain, to the clk_ref domain
   output logic                      stat_req,
-  output logic [17:0]               stat
+  output logic [17:0]               stat,
+  output logic                      tick          // toggles every 8 clk_acc cycles (the ring runs)
 );
   localparam int WC = 25;
   localparam logic [WC-1:0] CFG_INIT = {8'(ALPHA_TRK), 8'(BETA_TRK), 1'b0, 1'b0, 1'b0, 2'(GEAR_HOLD), 4'd0};
   logic                  rst_s, cfg_ld, pre_ld, cfg_in, pre_seen, pi_in, cfg_par, dither_en, prng_en, pull;
-  logic                  dec, sgn, sat_hi, sat_lo, lock, lol, hop_hi, hop_lo;
+  logic                  dec, sgn, near_hi, near_lo, lock, lol, hop_hi, hop_lo;
   logic [1:0]            gear;
   logic [7:0]            trk_beta, trk_alpha;
   logic [INT+FRAC+GUARD-1:0] preset, integ;
@@ -77,10 +82,10 @@ module fiel_loop
 
   fiel_pi u_pi (
     .clk(clk_acc), .rst_n(rst_s), .sign, .fb, .gear, .pull, .trk_beta, .trk_alpha, .load(pre_seen), .preset,
-    .word, .integ, .dec, .sgn, .sat_hi, .sat_lo);
+    .word, .integ, .dec, .sgn, .near_hi, .near_lo);
 
   fiel_lock u_lock (
-    .clk(clk_acc), .rst_n(rst_s), .en(gear == 2'(GEAR_TRK)), .clr(cfg_ld), .dec, .sgn, .sat_hi, .sat_lo,
+    .clk(clk_acc), .rst_n(rst_s), .en(gear == 2'(GEAR_TRK)), .clr(cfg_ld), .dec, .sgn, .near_hi, .near_lo,
     .lock, .lol, .hop_hi, .hop_lo);
 
   fiel_prng u_prng (.clk(clk_acc), .rst_n(rst_s), .en(prng_en), .d);
@@ -88,6 +93,8 @@ module fiel_loop
   fiel_acc u_acc (.clk(clk_acc), .rst_n(rst_s), .en(dither_en), .word, .d, .code, .dith(dith_c));
 
   fiel_fine_decode u_dec (.clk(clk_acc), .rst_n(rst_s), .code, .dith_in(dith_c), .f, .dith);
+
+  assign tick = stat_cnt[3];
 
   // status to clk_ref: loaded and toggled every STAT_PERIOD cycles, held in between
   always_ff @(posedge clk_acc or negedge rst_s)

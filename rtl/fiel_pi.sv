@@ -17,7 +17,8 @@
 // pull = 0 rearms it.
 // Range (integer >= 1): integral in [1, 2^INT - 2^-(FRAC+GUARD)], word in [1, 2^INT - 2^-FRAC] fine units, so
 // that the accumulator's borrow (fiel_acc, R7) always has a thermometer unit to drop.
-// sat_hi / sat_lo: this edge's decision pushed the integral against its top / bottom (band hop, R9).
+// near_hi / near_lo: after this edge's decision the integral lies within HOP_NEAR alphas of its top / bottom (band
+// hop, R9, R31): a slipping detector's odd wrong sign moves it one alpha off the rail, and the flag stays.
 module fiel_pi
   import fiel_pkg::*;
 (
@@ -35,8 +36,8 @@ module fiel_pi
   output logic [INT+FRAC+GUARD-1:0]   integ,     // integral, 2^-(FRAC+GUARD) units
   output logic                        dec,       // this rising edge takes a decision
   output logic                        sgn,       // the decision's sign (sampled on the falling edge)
-  output logic                        sat_hi,    // dec and the integral hits its top
-  output logic                        sat_lo     // dec and the integral hits its bottom
+  output logic                        near_hi,   // dec and the integral within HOP_NEAR alphas of its top
+  output logic                        near_lo    // dec and the integral within HOP_NEAR alphas of its bottom
 );
   localparam int WI   = INT + FRAC + GUARD;
   localparam int WW   = INT + FRAC;
@@ -51,7 +52,7 @@ module fiel_pi
   logic                   pl_any, pl_last, pulled;           // pull-in: a decision seen, its sign, reversed
   logic [WI-1:0]          i_nx, p_sat;
   logic [WW-1:0]          w_nx;
-  logic signed [WS-1:0]   alpha, beta, i_sum, w_sum;
+  logic signed [WS-1:0]   alpha, beta, i_sum, w_sum, near_m;
 
   // sign and fb on clk's falling edge (R23): far from fb's edges, which follow clk's rising edges
   always_ff @(negedge clk or negedge rst_n)
@@ -71,8 +72,10 @@ module fiel_pi
   // integral += s alpha, saturating
   assign i_sum  = $signed({2'b00, integ}) + (sgn ? alpha : -alpha);
   assign i_nx   = i_sum < IMIN ? IMIN[WI-1:0] : (i_sum > IMAX ? IMAX[WI-1:0] : i_sum[WI-1:0]);
-  assign sat_hi = dec && i_sum > IMAX;
-  assign sat_lo = dec && i_sum < IMIN;
+  // near the rails: the gear's alpha (tracking: the GAIN register's) times HOP_NEAR from either end
+  assign near_m  = alpha * WS'(HOP_NEAR);
+  assign near_hi = dec && $signed({2'b00, i_nx}) >= IMAX - near_m;
+  assign near_lo = dec && $signed({2'b00, i_nx}) <= IMIN + near_m;
   // word = integral without its guard bits + s beta, saturating
   assign w_sum = $signed({{(GUARD + 2){1'b0}}, i_nx[WI-1:GUARD]}) + (sgn ? beta : -beta);
   assign w_nx  = w_sum < WMIN ? WMIN[WW-1:0] : (w_sum > WMAX ? WMAX[WW-1:0] : w_sum[WW-1:0]);

@@ -54,8 +54,11 @@ package fiel_pkg;
   localparam int LOL_RUN   = 160;   // run of equal signs
   localparam int LOL_WIN   = 256;   // fixed window (decisions) ...
   localparam int LOL_NET   = 160;   // ... net sign count above this
-  // band hop (R9): the integral pushed against its limit for this many consecutive tracking decisions
+  // band hop (R9, R31): the integral within HOP_NEAR alphas of its rail after each of HOP_SAT consecutive tracking
+  // decisions. A slipping detector's wrong sign takes the integral one alpha off its rail (a few in a row at
+  // most), so it does not clear the count, as pushing against the rail itself did (design review R31).
   localparam int HOP_SAT   = 32;
+  localparam int HOP_NEAR  = 4;
   // status from clk_acc to clk_ref: one update every STAT_PERIOD clk_acc cycles (held >= 4 clk_ref periods up
   // to clk_acc = 88 MHz, the fastest band's 750 MHz / 8.5)
   localparam int STAT_PERIOD = 32;
@@ -74,16 +77,27 @@ package fiel_pkg;
                                        // (nominal 14-24 counts at u = 0.16-0.27 %), a failure
   localparam int SEARCH_MID    = 16;  // the band's centre: the loop model's (fiel/model/loop.py) band-hop preset;
                                       // the RTL measures the new band instead (fiel_band_search's meas)
+  localparam int SEARCH_TMO    = 16;  // clk_ref cycles from the gate's close to its count (the count's return
+                                      // takes 4-5: two ck_cnt edges, then fiel_sync's three clk_ref edges);
+                                      // none by then: the counter's clock is dead, the search fails (R30)
 
   // sequencer (fiel_seq), in clk_ref cycles (26 MHz)
   // wait for BIAS and the LDO: the architecture's lock-time budget gives 3 us for both; the bias bench measured
   // BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us, from the start of a 1 us ramp) at the three
   // corners; the LDO's part is a budget until the start-up run with the LDO measures it (run/startup, second review case 4)
-  localparam int SEQ_WAIT   = 78;   // 3.0 us
+  localparam int SEQ_WAIT   = 78;   // 3.0 us, the least wait
+  // ... and the wait goes on until the ring's clock has run (R40): SEQ_RING_TICKS toggles of the loop's tick
+  // (a clk_acc-domain flop toggling every 8 clk_acc cycles, fiel_loop) seen through a synchroniser, 24 clk_acc
+  // cycles = 192 DCO cycles after the clk_acc domain's reset release: >= 300 ns up to a 640 MHz DCO (the drawn
+  // core's highest, 601 MHz at ff_cold). No ring by SEQ_RING_MAX cycles after en: the failure flag (STATUS
+  // wdog_fail). 10 us: a late rail at slow-cold (BIAS alone 3.45 us, then the LDO) starts well within it.
+  localparam int SEQ_RING_TICKS = 3;
+  localparam int SEQ_RING_MAX   = 260;  // 10.0 us
   localparam int SEQ_BOOST  = 182;  // boosted gear 7.0 us: pull-in of up to a period (38 ns) at 250 ps a cycle (154),
                                     // then about 28 decisions of its integral
   localparam int SEQ_ACQ    = 78;   // acquisition gear 3.0 us, then tracking
-  // watchdog (fiel_regs): no status update from the clk_acc domain for this many clk_ref cycles -> failure
+  // watchdog (fiel_regs), armed from the end of the wait: no status update from the clk_acc domain for this many
+  // clk_ref cycles -> failure
   localparam int WDOG_CYCLES = 64;  // 2.5 us; an update comes every 32 clk_acc cycles (<= 0.9 us at 35 MHz)
   /* verilator lint_on UNUSEDPARAM */
 endpackage

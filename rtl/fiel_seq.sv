@@ -1,10 +1,14 @@
-// fiel_seq: start-up sequencer, clk_ref domain (architecture, Logic; design review R4, R9, R22; second review
-// cases 2, 4). From enable:
-//   WAIT    SEQ_WAIT reference cycles (3.0 us) for BIAS and the LDO. The architecture's lock-time budget gives
-//           3 us for both: the bias bench measured BIAS's start-up from a 0 V ramp at 1.0-1.4 us (startup_us) at
-//           the three corners; the LDO's part is a budget until the start-up run with the LDO measures BIAS, LDO and
-//           DCO from 0 V (run/startup).
-//   SEARCH  fiel_band_search (about 5 counts); its failure (target outside every band) -> FAIL.
+// fiel_seq: start-up sequencer, clk_ref domain (architecture, Logic; design review R4, R9, R22, R30, R40; second
+// review cases 2, 4). From enable:
+//   WAIT    at least SEQ_WAIT reference cycles (3.0 us) for BIAS and the LDO, and until the ring's clock has run
+//           (R40): SEQ_RING_TICKS toggles of the loop's tick (fiel_loop: every 8 clk_acc cycles from the clk_acc
+//           domain's reset release, seen through a fiel_sync), 24 clk_acc cycles, >= 300 ns up to a 640 MHz DCO.
+//           The bias bench measured BIAS's start-up from a 0 V ramp at 1.0-1.4 us at the three corners but 3.45 us
+//           at ss, -40 C, 1.14 V, and the LDO starts after it: a fixed wait could end the bypass before the ring
+//           runs. No ring by SEQ_RING_MAX cycles (10 us) after en: FAIL with ring_fail (no silent hang, R30); byp
+//           stays high there, as the ring never ran.
+//   SEARCH  fiel_band_search (about 5 counts); its failure (target outside every band, or a count that never
+//           came: the counter's clock dead, R30) -> FAIL. en falling aborts it (cancel).
 //   BOOST   the search's band and fine preset, boosted gear with pull-in (R22) for SEQ_BOOST cycles: fiel_pi holds
 //           the integral until the phase error first crosses zero (a run of up to ~150 equal signs would wind a
 //           running integral up by many units), then lets it run to remove the preset's error (about a unit).
@@ -20,14 +24,15 @@
 // Every setting goes to the loop as one cfg load (and a preset load where the word is set); the loop's status
 // (stat, every 32 clk_acc cycles) counts only when its cfg parity equals the last cfg sent, so a status from
 // before the latest cfg is never acted on.
-// byp, the DCO's head-gate bypass (architecture, DCO and fiel_seq; design review R26, R27, P4): high in reset, in
-// IDLE and through WAIT; low half a clk_ref cycle after WAIT ends, 79.5 cycles (3.06 us) after en's rise and 9.5
-// cycles (365 ns) before the search's first gate opens; high again on the very clk_ref edge at which en falls. The
-// bypass outlasts the ring's start by 300 ns or more if the ring starts within 2.76 us of en (bias_en = en; BIAS
-// measured 1.0-1.4 us, the LDO's start is a budget until the start-up run measures it). It stays low through SEARCH, BOOST, ACQ, TRACK, a band
-// hop's measure (TRACK -> SEARCH: the filter stays in place, a hop is not a start), a loss of lock, and FAIL (the
-// chip's running state: the ring runs; an en off-on retry raises byp again and restarts from WAIT).
-// Form: byp = !en | byp_hold, byp_hold a flop on clk_ref's FALL (set in reset): byp_hold <= !en | IDLE | WAIT.
+// byp, the DCO's head-gate bypass (architecture, DCO and fiel_seq; design review R26, R27, R40, P4): high in reset,
+// in IDLE and through WAIT; low half a clk_ref cycle after WAIT ends (at least 79.5 cycles, 3.06 us, after en's
+// rise, and after the ring's clock has run 24 clk_acc cycles) and 9.5 cycles (365 ns) before the search's first
+// gate opens; high again on the very clk_ref edge at which en falls. It stays low through SEARCH, BOOST, ACQ,
+// TRACK, a band hop's measure (TRACK -> SEARCH: the filter stays in place, a hop is not a start), a loss of lock,
+// and FAIL (the chip's running state: the ring runs; an en off-on retry raises byp again and restarts from WAIT),
+// but for a FAIL whose ring never ran (ring_fail), where it stays high.
+// Form: byp = !en | byp_hold, byp_hold a flop on clk_ref's FALL (set in reset):
+// byp_hold <= !en | IDLE | WAIT | ring_fail.
 // en is a flop of fiel_regs on clk_ref's rise, so the OR's two inputs never change on the same edge and each is a
 // flop's output: byp makes one clean transition for each change, no hazard (it drives an analog switch). In reset
 // both inputs go high together (en cleared, byp_hold set, asynchronously): byp rises before any clock. The !en term
@@ -43,6 +48,8 @@ module fiel_seq
   input  logic        dither_en,
   input  logic        prng_en,
   input  logic [3:0]  half_n,       // floor(N / 2)
+  input  logic [15:0] trk,          // the GAIN register: {tracking alpha, tracking beta}
+  input  logic        tick_ld,      // a toggle of the loop's tick seen (the ring's clock runs)
   // the loop's status (clk_ref side of its fiel_sync)
   input  logic        stat_ld,
   input  logic [4:0]  stat,         // the status's flags: {cfg_par, lock, lol, hop_hi, hop_lo}
@@ -57,6 +64,8 @@ module fiel_seq
   output logic        cfg_pull,
   output logic        cfg_dither,
   output logic        cfg_prng,
+  output logic [15:0] cfg_trk,      // the gains as the loop loads them: taken from trk with each cfg load only,
+                                    // so that a GAIN write never changes them while a load is on its way
   output logic        pre_req,
   output logic [12:0] pre_word,
   // the DCO's head-gate bypass (VDD levels; see above)
@@ -65,14 +74,17 @@ module fiel_seq
   output logic [2:0]  state,
   output logic        lock,
   output logic        search_fail,
+  output logic        search_tmo,   // with search_fail: a count did not come
+  output logic        ring_fail,    // the ring's clock did not run within SEQ_RING_MAX cycles of en
   output logic        hop_fail,
   output logic [12:0] search_preset,
   output logic [11:0] search_count
 );
   localparam logic [2:0] S_IDLE = 3'd0, S_WAIT = 3'd1, S_SEARCH = 3'd2, S_BOOST = 3'd3, S_ACQ = 3'd4,
                          S_TRACK = 3'd5, S_FAIL = 3'd6;
-  logic [7:0]  tcnt;
-  logic        s_start, s_trial, s_done, s_fail, st_valid, st_lock, st_lol, st_hop_hi, st_hop_lo;
+  logic [8:0]  tcnt;
+  logic [$clog2(SEQ_RING_TICKS + 1)-1:0] ticks;   // the loop's tick toggles seen since IDLE (saturating)
+  logic        s_start, s_trial, s_done, s_fail, s_tmo, st_valid, st_lock, st_lol, st_hop_hi, st_hop_lo;
   logic        hop_clr, hop_req, hop_nofit, s_meas, s_hop;
   logic [3:0]  m_band;
   logic [3:0]  s_band, hop_next;
@@ -93,21 +105,28 @@ module fiel_seq
   logic byp_hold;
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) byp_hold <= 1'b1;
-    else        byp_hold <= !en || state == S_IDLE || state == S_WAIT;
+    else        byp_hold <= !en || state == S_IDLE || state == S_WAIT || ring_fail;
   assign byp = !en || byp_hold;
 
+  // the ring's clock (R40): toggles of the loop's tick, counted from IDLE (en low restarts the count)
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                               ticks <= '0;
+    else if (!en || state == S_IDLE)          ticks <= '0;
+    else if (tick_ld && ticks != $bits(ticks)'(SEQ_RING_TICKS)) ticks <= ticks + 1'b1;
+
   fiel_band_search u_search (
-    .clk, .rst_n, .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial), .band(s_band),
-    .fine(s_fine), .gate, .cnt_ld, .cnt, .done(s_done), .fail(s_fail), .preset(s_preset), .last_count(search_count));
+    .clk, .rst_n, .cancel(!en), .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial), .band(s_band),
+    .fine(s_fine), .gate, .cnt_ld, .cnt, .done(s_done), .fail(s_fail), .tmo(s_tmo), .preset(s_preset), .last_count(search_count));
 
   fiel_hop u_hop (
-    .clk, .rst_n, .clr(hop_clr), .req(hop_req), .up(st_hop_hi), .cur(s_done ? s_band : cfg_coarse),
+    .clk, .rst_n, .clr(hop_clr || !en), .req(hop_req), .up(st_hop_hi), .cur(s_done ? s_band : cfg_coarse),
     .next(hop_next), .nofit(hop_nofit), .fail(hop_fail));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= S_IDLE; tcnt <= '0; s_start <= 1'b0; s_meas <= 1'b0; s_hop <= 1'b0; m_band <= '0; lock <= 1'b0;
-      search_fail <= 1'b0; search_preset <= '0;
+      search_fail <= 1'b0; search_tmo <= 1'b0; ring_fail <= 1'b0; search_preset <= '0;
+      cfg_trk <= {8'(ALPHA_TRK), 8'(BETA_TRK)};
       cfg_req <= 1'b0; cfg_coarse <= '0; cfg_gear <= 2'(GEAR_HOLD); cfg_dither <= 1'b0; cfg_prng <= 1'b0;
       cfg_pull <= 1'b0;
       pre_req <= 1'b0; pre_word <= '0;
@@ -116,32 +135,36 @@ module fiel_seq
       s_meas  <= 1'b0;
       if (!en) begin
         if (state != S_IDLE) begin                          // disabled: the loop holds its word
-          cfg_gear <= 2'(GEAR_HOLD); cfg_req <= ~cfg_req;
+          cfg_gear <= 2'(GEAR_HOLD); {cfg_req, cfg_trk} <= {~cfg_req, trk};
         end
-        state <= S_IDLE; lock <= 1'b0; search_fail <= 1'b0;
+        state <= S_IDLE; lock <= 1'b0; search_fail <= 1'b0; search_tmo <= 1'b0; ring_fail <= 1'b0;
       end else
         case (state)
           S_IDLE: begin state <= S_WAIT; tcnt <= '0; end
-          S_WAIT: if (tcnt == 8'(SEQ_WAIT - 1)) begin state <= S_SEARCH; s_start <= 1'b1; s_hop <= 1'b0; end
-                  else tcnt <= tcnt + 1'b1;
+          S_WAIT: if (tcnt >= 9'(SEQ_WAIT - 1) && ticks == $bits(ticks)'(SEQ_RING_TICKS)) begin
+                    state <= S_SEARCH; s_start <= 1'b1; s_hop <= 1'b0;
+                  end else if (tcnt == 9'(SEQ_RING_MAX - 1)) begin     // no ring: failure, byp stays high
+                    ring_fail <= 1'b1; state <= S_FAIL;
+                  end else tcnt <= tcnt + 1'b1;
           S_SEARCH:
             if (s_trial) begin                              // a trial: band, fine m.0, hold, dither off
               cfg_coarse <= s_band; cfg_gear <= 2'(GEAR_HOLD); cfg_dither <= 1'b0; cfg_prng <= 1'b0;
-              cfg_req <= ~cfg_req; pre_word <= {s_fine, 8'h00}; pre_req <= ~pre_req;
+              {cfg_req, cfg_trk} <= {~cfg_req, trk}; pre_word <= {s_fine, 8'h00}; pre_req <= ~pre_req;
             end else if (s_done) begin
               search_preset <= s_preset;
-              if (s_fail) begin search_fail <= 1'b1; state <= S_FAIL; end
+              if (s_fail) begin search_fail <= 1'b1; search_tmo <= s_tmo; state <= S_FAIL; end
               else begin
                 cfg_coarse <= s_band; cfg_gear <= 2'(GEAR_BOOST); cfg_dither <= dither_en; cfg_prng <= prng_en;
-                cfg_pull <= 1'b1; cfg_req <= ~cfg_req; pre_word <= s_preset; pre_req <= ~pre_req;
+                cfg_pull <= 1'b1; {cfg_req, cfg_trk} <= {~cfg_req, trk}; pre_word <= s_preset; pre_req <= ~pre_req;
                 state <= S_BOOST; tcnt <= '0;
               end
             end
-          S_BOOST: if (tcnt == 8'(SEQ_BOOST - 1)) begin
-                     cfg_gear <= 2'(GEAR_ACQ); cfg_pull <= 1'b0; cfg_req <= ~cfg_req; state <= S_ACQ; tcnt <= '0;
+          S_BOOST: if (tcnt == 9'(SEQ_BOOST - 1)) begin
+                     cfg_gear <= 2'(GEAR_ACQ); cfg_pull <= 1'b0; {cfg_req, cfg_trk} <= {~cfg_req, trk};
+                     state <= S_ACQ; tcnt <= '0;
                    end else tcnt <= tcnt + 1'b1;
-          S_ACQ: if (tcnt == 8'(SEQ_ACQ - 1)) begin
-                   cfg_gear <= 2'(GEAR_TRK); cfg_req <= ~cfg_req; state <= S_TRACK; lock <= 1'b0;
+          S_ACQ: if (tcnt == 9'(SEQ_ACQ - 1)) begin
+                   cfg_gear <= 2'(GEAR_TRK); {cfg_req, cfg_trk} <= {~cfg_req, trk}; state <= S_TRACK; lock <= 1'b0;
                  end else tcnt <= tcnt + 1'b1;
           S_TRACK: if (st_valid) begin
             if (st_hop_hi || st_hop_lo) begin               // saturated fine code: the next band, or failure
@@ -151,7 +174,8 @@ module fiel_seq
                 m_band <= hop_next; s_meas <= 1'b1; s_hop <= 1'b1; state <= S_SEARCH;
               end
             end else if (st_lol) begin                      // loss of lock: acquisition gains again
-              lock <= 1'b0; cfg_gear <= 2'(GEAR_ACQ); cfg_req <= ~cfg_req; state <= S_ACQ; tcnt <= '0;
+              lock <= 1'b0; cfg_gear <= 2'(GEAR_ACQ); {cfg_req, cfg_trk} <= {~cfg_req, trk}; state <= S_ACQ;
+              tcnt <= '0;
             end else lock <= st_lock;
           end
           S_FAIL: ;

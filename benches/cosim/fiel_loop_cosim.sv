@@ -73,7 +73,7 @@ module fiel_loop_cosim (
     .cfg_req(1'b1), .cfg_coarse(4'(coarse)), .cfg_pull(1'b0), .cfg_gear(gear_cfg), .cfg_dither(dither[0]), .cfg_prng(dither[0]),
     .cfg_trk_beta(8'(fiel_pkg::BETA_TRK)), .cfg_trk_alpha(8'(fiel_pkg::ALPHA_TRK)),
     .pre_req(1'b1), .pre_word(13'(word)),
-    .c(c_loop), .f(f_loop), .dith(dith_loop), .loaded, .stat_req, .stat);
+    .c(c_loop), .f(f_loop), .dith(dith_loop), .loaded, .stat_req, .stat, .tick());
 
   // u_pi takes a decision at the rising edges where its dec is 1 (fiel_pi); read before the edge updates them
   always @(posedge clk_acc)

@@ -1,6 +1,7 @@
 // tb_pi: fiel_pi's word steps for sign sequences in every gear (boosted, with and without pull-in, acquisition,
 // tracking at the package's gains and at register values), no change in hold, saturation at both ends of the range (integer >= 1) with the
-// sat flags, and the decision edge (R13, R23): sign and fb sampled on clk's falling edge, exactly one decision a
+// near flags (the integral within HOP_NEAR alphas of a rail, R31; also with a slipping detector's odd wrong sign at the
+// rail), and the decision edge (R13, R23): sign and fb sampled on clk's falling edge, exactly one decision a
 // feedback period, at fb's rise, taking the sign that the detector retimed at fb's fall before it.
 // The expected words are computed here from the equations in fiel_pi.sv and checked against hand values.
 `timescale 1ns / 1ps
@@ -12,12 +13,12 @@ module tb_pi;
   logic [7:0] trk_beta = 8'(BETA_TRK), trk_alpha = 8'(ALPHA_TRK);
   logic [WI-1:0] preset = '0, integ;
   logic [WW-1:0] word;
-  logic dec, sgn, sat_hi, sat_lo;
-  int errors = 0, integ_m, word_m, sat_m, n_dec = 0, n_fbrise = 0, n_bad_edge = 0;
+  logic dec, sgn, near_hi, near_lo;
+  int errors = 0, integ_m, word_m, near_m, n_dec = 0, n_fbrise = 0, n_bad_edge = 0;
   bit sign_at_fall;
 
   fiel_pi dut (.clk, .rst_n, .sign, .fb, .gear, .pull, .trk_beta, .trk_alpha, .load, .preset, .word, .integ, .dec, .sgn,
-               .sat_hi, .sat_lo);
+               .near_hi, .near_lo);
   always #9.6 clk = ~clk;
   always @(posedge clk) fb <= #0.05 ~fb;             // the divider: fb toggles one TSPC delay after clk's rise
 
@@ -36,8 +37,8 @@ module tb_pi;
     int beta  = g == GEAR_BOOST ? BETA_BOOST  : (g == GEAR_ACQ ? BETA_ACQ  : int'(trk_beta));
     if (g == GEAR_HOLD) return;
     integ_m = integ_m + (s ? alpha : -alpha);
-    sat_m = integ_m > 8191 ? 1 : (integ_m < 256 ? -1 : 0);
     integ_m = integ_m < 256 ? 256 : (integ_m > 8191 ? 8191 : integ_m);
+    near_m = integ_m >= 8191 - HOP_NEAR * alpha ? 1 : (integ_m <= 256 + HOP_NEAR * alpha ? -1 : 0);
     word_m = (integ_m >> 2) + (s ? beta : -beta);
     word_m = word_m < 64 ? 64 : (word_m > 2047 ? 2047 : word_m);
   endfunction
@@ -72,13 +73,13 @@ module tb_pi;
     @(negedge fb); #0.3;
   endtask
 
-  // the same, with the sat flags of the decision read just before it (after the falling edge that saw fb low)
+  // the same, with the near flags of the decision read just before it (after the falling edge that saw fb low)
   task automatic step_sat(input bit s);
     sign = s; sign_at_fall = s;
     @(negedge clk); #0.1;
     decide(s, int'(gear));
-    if (sat_hi != (sat_m == 1) || sat_lo != (sat_m == -1)) begin
-      errors++; $display("FAIL: sat flags %0d %0d, model %0d", sat_hi, sat_lo, sat_m);
+    if (near_hi != (near_m == 1) || near_lo != (near_m == -1)) begin
+      errors++; $display("FAIL: near flags %0d %0d, model %0d (integral %0d)", near_hi, near_lo, near_m, integ_m);
     end
     @(posedge fb); #1;
     if (int'(word) != word_m) begin errors++; $display("FAIL: saturating step: word %0d, model %0d", word, word_m); end
@@ -124,14 +125,23 @@ module tb_pi;
     step(1'b1, (2562 >> 2) + 8);                   // 648
     step(1'b0, (2560 >> 2) - 8);                   // 632
     trk_beta = 8'(BETA_TRK); trk_alpha = 8'(ALPHA_TRK);
-    // saturation: integer >= 1 at the bottom, 31 + 63/64 at the top, every active gear, with the sat flags
+    // saturation: integer >= 1 at the bottom, 31 + 63/64 at the top, every active gear, with the near flags; at
+    // each rail a slipping detector's wrong sign every fifth decision (the flag must stay: R31)
     for (int g = 1; g < 4; g++) begin
       gear = 2'(g); do_load(300);
       for (int k = 0; k < 60; k++) step_sat(1'b0);
       if (int'(word) != 64 || int'(dut.integ) != 256) begin errors++; $display("FAIL: bottom: word %0d integ %0d", word, dut.integ); end
+      for (int k = 0; k < 20; k++) begin            // step_sat checks the RTL's flags against near_m
+        step_sat(1'(k % 5 == 4));
+        if (near_m != -1) begin errors++; $display("FAIL: gear %0d: not near the bottom after a wrong sign", g); end
+      end
       do_load(8100);
       for (int k = 0; k < 100; k++) step_sat(1'b1);
       if (int'(word) != 2047 || int'(dut.integ) != 8191) begin errors++; $display("FAIL: top: word %0d integ %0d", word, dut.integ); end
+      for (int k = 0; k < 20; k++) begin
+        step_sat(1'(k % 5 != 4));
+        if (near_m != 1) begin errors++; $display("FAIL: gear %0d: not near the top after a wrong sign", g); end
+      end
     end
     // a preset below 1.0 is brought to 1.0
     gear = 2'(GEAR_TRK); do_load(10);
