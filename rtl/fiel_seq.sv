@@ -13,7 +13,11 @@
 //           the integral until the phase error first crosses zero (a run of up to ~150 equal signs would wind a
 //           running integral up by many units), then lets it run to remove the preset's error (about a unit).
 //   ACQ     acquisition gear for SEQ_ACQ cycles, then
-//   TRACK   tracking gear. lock = the loop's fiel_lock flag in tracking. Loss of lock -> ACQ (R4); a saturated
+//   TRACK   tracking gear. lock = the loop's fiel_lock flag in tracking. Loss of lock -> the same band measured
+//           again (SEARCH with meas, as below), then BOOST and ACQ: a loss of lock means a frequency step or a
+//           slipping detector (a 1 ns step does not trip it), and acquisition gains alone could not pull in the
+//           phase left after a step: at -2 % at tt (N = 18) the loop went ACQ -> TRACK -> loss of lock for over
+//           150 us (the logic bench's freq_error_m2pct; R4's return to acquisition gains, R31). A saturated
 //           fine code (hop_hi / hop_lo) -> the next band of fiel_hop, measured as the search measures its result
 //           (SEARCH with fiel_band_search's meas: counts at fine 8 and 24 of that band, preset from them, about
 //           6.5 us), then BOOST with that preset and ACQ, as at the cold start (R9); no band left -> FAIL.
@@ -173,9 +177,9 @@ module fiel_seq
               else begin                                    // measure the next band (its trials set the loop)
                 m_band <= hop_next; s_meas <= 1'b1; s_hop <= 1'b1; state <= S_SEARCH;
               end
-            end else if (st_lol) begin                      // loss of lock: acquisition gains again
-              lock <= 1'b0; cfg_gear <= 2'(GEAR_ACQ); {cfg_req, cfg_trk} <= {~cfg_req, trk}; state <= S_ACQ;
-              tcnt <= '0;
+            end else if (st_lol) begin                      // loss of lock: the band measured again, then
+              lock <= 1'b0;                                 // boosted gear and acquisition, as after a hop
+              m_band <= cfg_coarse; s_meas <= 1'b1; s_hop <= 1'b1; state <= S_SEARCH;
             end else lock <= st_lock;
           end
           S_FAIL: ;

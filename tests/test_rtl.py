@@ -89,3 +89,44 @@ def test_no_latches(tmp_path):
               "select -assert-none t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_PP_ t:$_DFFE_PN_; stat")
     r = run([tool("yosys"), "-q", "-p", script], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
+
+
+def flop_crossings(netlist, top="fiel_ctrl", clocks=("clk_ref", "clk_acc", "ck_cnt")):
+    """Every flop bit of the elaborated, flattened top (yosys proc, before any register is merged) whose D input is
+    another clock domain's flop output, directly: {source net: [receiving flops]}. A qualified load's flops take d
+    through their load mux, so they are not listed (their d is held stable for two periods before they take it)."""
+    import json
+    module = json.loads(Path(netlist).read_text())["modules"][top]
+    clock_of_bit = {b: name for name in clocks for b in module["ports"][name]["bits"]}
+    bits = []
+    for name, cell in module["cells"].items():
+        if cell["type"] in ("$dff", "$adff", "$aldff", "$dffe", "$adffe", "$aldffe"):
+            conn = cell["connections"]
+            assert conn["CLK"][0] in clock_of_bit, f"flop {name} is clocked by none of {clocks}"
+            bits += [(name, clock_of_bit[conn["CLK"][0]], d, q) for d, q in zip(conn["D"], conn["Q"])]
+        else:
+            assert "ff" not in cell["type"] and "latch" not in cell["type"], f"{name}: a {cell['type']}"
+    domain = {q: clock for _, clock, _, q in bits}
+    names = {b: n for n, net in module["netnames"].items() for b in net["bits"] if not n.startswith("$")}
+    found = {}
+    for name, clock, d, _ in bits:
+        if domain.get(d, clock) != clock:
+            found.setdefault(names.get(d, str(d)), []).append(name)
+    return found
+
+
+def test_one_flop_per_crossing(tmp_path):
+    """Every clock-domain crossing of fiel_ctrl is a fiel_sync instance whose first stage is the one flop that
+    samples the other domain's signal (R30: two flops on one asynchronous signal can resolve one change a clock
+    apart, as fiel_count's gate did through fiel_sync's req and d, each with its own flop). Checked on the
+    elaborated netlist, before synthesis merges equal registers."""
+    script = (f"read_slang {' '.join(map(str, RTL))} --top fiel_ctrl; hierarchy -top fiel_ctrl; proc; flatten; "
+              f"opt_clean; write_json {tmp_path / 'ctrl.json'}")
+    r = run([tool("yosys"), "-q", "-p", script], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    found = flop_crossings(tmp_path / "ctrl.json")
+    assert len(found) >= 6, f"only {len(found)} crossings found: {found}"    # cfg, preset, stat, count, gate, tick
+    for net, flops in found.items():
+        assert len(flops) == 1, f"{net} is sampled by {len(flops)} flops of another domain: {flops}"
+        assert ".u_sync_" in flops[0] or flops[0].startswith("$driver$u_sync_"), (
+            f"{net} crosses into {flops[0]}, not a fiel_sync instance's first stage")

@@ -74,6 +74,7 @@ class Harness:
         self.error = None                 # an exception of the driver: the case cannot run
         self.before_rise = None           # hooks at each ck_acc rising edge: before it (pre-edge values) ...
         self.after_rise = None            # ... and after it (the codes it registered)
+        self.ck_cnt_dead = False          # ck_cnt held low (a dead first divider cell's output to the counter)
         LIVE.append(self)
 
     async def wait_fs(self, t_fs):
@@ -152,7 +153,8 @@ async def drive(h, t_start_fs):
     period = h.period_fs()
     while not h.stop:
         n = h.modulus()
-        events = [e for e in feedback_events(n) if e[2] == "sign" or h.port(e[2]) is not None]
+        events = [e for e in feedback_events(n) if (e[2] == "sign" or h.port(e[2]) is not None)
+                  and not (e[2] == "ck_cnt" and h.ck_cnt_dead)]
         i = 0
         while i < len(events):
             cyc, delay = events[i][0], events[i][1]

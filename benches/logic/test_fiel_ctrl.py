@@ -7,7 +7,7 @@ top's p. Registers are written on the bus of fiel_regs (CTRL at address 0). Run 
 """
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from harness import CORNERS, FREF_HZ, P, R2, T_REF_FS, Harness, corner_table, dco_driver, find, run_case, stop
@@ -18,6 +18,13 @@ S_IDLE, S_WAIT, S_SEARCH, S_BOOST, S_ACQ, S_TRACK, S_FAIL = range(7)     # fiel_
 LOCK_TIME_US = 40.0          # the lock_time row: cold-start lock, band search included
 HOLD_US = 10.0               # the lock flag must stay this long after it rises ("rises and stays")
 ERRORS_PCT = (2, -2, 4, -4, 8, -8, 12, -12)
+SLIP_END_US = 150.0          # after a frequency step: relock (held HOLD_US) or the failure flag within this (R31)
+FAIL_US = 10.5               # a dead or never-starting ring: fail within the sequencer's ring bound (10 us) and a
+                             # few cycles of the status path (R30, R40)
+RING_LATE_US = (4.0, 6.5, 8.0)   # the ring's clock starting this long after en (R30, R40): lock must follow
+RING_RUN_NS = 300.0          # byp must stay high until the ring's clock has run this long (R40, P5)
+RETRY_STATES = ("wait", "search", "boost", "acq", "track", "fail")   # an en off-on retry in each (R30)
+RETRY_OFF_US = 1.0           # en low this long in a retry
 HOP_RATES_PPM_US = (500, 200)  # the band hop's drifts, ppm of f a microsecond: faster than tracking follows (so
                                # loss of lock and acquisition along the way), and two rates put the hops at two phases
 EDGE_FINE = (1, 31)          # the targets at each band's ends, inside the PI's range (word 1.0 .. 31.98) ...
@@ -35,6 +42,9 @@ def case_names():
             + [f"band_edges_{c}" for c in CORNERS]
             + [f"band_hop_drift_{r}ppm_us" for r in HOP_RATES_PPM_US]
             + [f"freq_error_{'p' if x > 0 else 'm'}{abs(x)}pct" for x in ERRORS_PCT]
+            + ["dco_off_from_reset", "ring_stopped_before_en", "dco_stops_in_search", "ck_cnt_dead"]
+            + [f"ring_late_{str(t).replace('.', 'p')}us" for t in RING_LATE_US]
+            + [f"en_retry_in_{s}" for s in RETRY_STATES]
             + ["lock_flags_agree", "r2_codes_on_ck_acc"])
 
 
@@ -45,9 +55,9 @@ def ctrl_word(n, en=1, dither=1, prng=1):
     return en | dither << 1 | prng << 2 | (n - 16) << 4
 
 
-async def clocks_in_reset(dut, h):
+async def clocks_in_reset(dut, h, dco=True):
     """Reset held, the bus idle, and the clocks started: clk_ref from a multiple of T_REF_FS, the DCO from the
-    top's codes."""
+    top's codes (dco False: the DCO's clocks held low, to be started by start_dco)."""
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wr.value = 0
@@ -57,12 +67,30 @@ async def clocks_in_reset(dut, h):
     h.clock = Clock(dut.clk_ref, T_REF_FS, unit="fs")
     h.clock.start(start_high=True)
     h.k_ref = get_sim_time("fs") // T_REF_FS
-    h.task = cocotb.start_soon(dco_driver(h, get_sim_time("fs") + T_REF_FS // 3))
+    if dco:
+        h.task = cocotb.start_soon(dco_driver(h, get_sim_time("fs") + T_REF_FS // 3))
+    else:
+        dco_off(dut, h)
 
 
-async def start_top(dut, h):
-    """Reset with the clocks running, the monitor on, then reset released."""
-    await clocks_in_reset(dut, h)
+def dco_off(dut, h):
+    """The DCO stopped: its driver ended, ck_acc, fb, ck_cnt and sign held low."""
+    task = getattr(h, "task", None)
+    if task is not None and not task.done():
+        task.cancel()
+    h.task = None
+    for name in ("clk_acc", "fb", "ck_cnt", "sign"):
+        getattr(dut, name).value = 0
+
+
+def start_dco(h, t_fs):
+    """The DCO (its driver) runs from t_fs (absolute), phase-continuous from there."""
+    h.task = cocotb.start_soon(dco_driver(h, int(t_fs)))
+
+
+async def start_top(dut, h, dco=True):
+    """Reset with the clocks running (dco False: the DCO's held low), the monitor on, then reset released."""
+    await clocks_in_reset(dut, h, dco)
     h.monitor = cocotb.start_soon(monitor(dut, h))
     await h.wait_fs(4 * T_REF_FS)
     dut.rst_n.value = 1
@@ -302,14 +330,19 @@ async def band_hop_drift(dut, rate_ppm_us):
 
 
 async def freq_error(dut, x_pct):
-    """Second review, case 5: locked at tt, N = 18, the DCO steps by x % (2-12 %, both ways) and the detector slips
-    (one wrong decision a slip, the pfd bench's worst): the top's lock output must fall within two of the loss of
-    lock's net-count windows (2 LOL_WIN decisions) and the status path (32 clk_acc cycles); the runs of equal
-    signs are logged against LOL_RUN."""
+    """Second review, case 5, and R31: locked at tt, N = 18, the DCO steps by x % (2-12 %, both ways) and the
+    detector slips (one wrong decision a slip, the pfd bench's worst): the top's lock output must fall within two of
+    the loss of lock's net-count windows (2 LOL_WIN decisions) and the status path (32 clk_acc cycles), and then,
+    within SLIP_END_US of the step, the loop must lock again (lock held HOLD_US; a band hop where the word runs out)
+    or raise the failure flag: never cycle between the gears with lock and fail both low. The runs of equal signs
+    are logged against LOL_RUN."""
     h, t_lock = await cold_lock(dut, "tt", 18)
     assert t_lock is not None, "no lock before the step"
     await hold_lock(dut, h, 2)
+    seq = find(dut, "u_seq")
+    b0 = int(seq.cfg_coarse.value)
     k0, slips0 = len(h.decisions), h.pfd.lost
+    t0 = get_sim_time("fs")
     h.scale *= 1 + x_pct / 100
     limit = 2 * P["LOL_WIN"] + 16
     fell = None
@@ -318,17 +351,179 @@ async def freq_error(dut, x_pct):
         if not int(dut.lock.value):
             fell = len(h.decisions) - k0
             break
-    end(h)
     signs = [d[2] for d in h.decisions[k0:]]
     run, longest = 1, 1
     for a, b in zip(signs, signs[1:]):
         run = run + 1 if a == b else 1
         longest = max(longest, run)
+    outcome, t_end = None, None
+    while fell is not None and get_sim_time("fs") - t0 < SLIP_END_US * 1e9:
+        await h.wait_fs(4 * T_REF_FS)
+        if int(dut.fail.value):
+            outcome, t_end = "fail", (get_sim_time("fs") - t0) / 1e9
+            break
+        if int(dut.lock.value):
+            t_rise = (get_sim_time("fs") - t0) / 1e9
+            if await hold_lock(dut, h, HOLD_US):
+                outcome, t_end = "relock", t_rise
+                break
+    band = int(seq.cfg_coarse.value)
+    end(h)
     dut._log.info(f"freq_error {x_pct:+d} %: lock fell after {fell} decisions, longest run {longest} "
-                  f"(LOL_RUN {P['LOL_RUN']}), {h.pfd.lost - slips0} slips")
+                  f"(LOL_RUN {P['LOL_RUN']}), {h.pfd.lost - slips0} slips; then {outcome or 'neither'} "
+                  f"{'' if t_end is None else f'at {t_end:.1f} us'} (band {b0} -> {band})")
     assert fell is not None and fell <= limit, (
         f"{x_pct:+d} %: lock did not fall within {limit} decisions (longest run {longest}, "
         f"{h.pfd.lost - slips0} slips)")
+    assert outcome is not None, (f"{x_pct:+d} %: neither relock nor fail within {SLIP_END_US:.0f} us of the step "
+                                 f"(band {b0} -> {band}, state {int(seq.state.value)})")
+
+
+async def fail_within(dut, h, limit_us):
+    """Time (us from now) until the top's fail output rises, or None within limit_us."""
+    t0 = get_sim_time("fs")
+    while get_sim_time("fs") - t0 < limit_us * 1e9:
+        await h.wait_fs(T_REF_FS)
+        if int(dut.fail.value):
+            return (get_sim_time("fs") - t0) / 1e9
+    return None
+
+
+async def reg_read(dut, h, addr):
+    """One bus read: the address from clk_ref's falling edge, the data one rising edge later."""
+    now = get_sim_time("fs")
+    await h.wait_fs((now // T_REF_FS + 1) * T_REF_FS + T_REF_FS // 2 - now)
+    dut.reg_addr.value = addr
+    await h.wait_fs(2 * T_REF_FS)
+    return int(dut.reg_rdata.value)
+
+
+async def byp_watch(dut, h):
+    """The times (fs) of byp's falls into h.byp_falls."""
+    h.byp_falls = []
+    while True:
+        await FallingEdge(dut.byp)
+        h.byp_falls.append(get_sim_time("fs"))
+
+
+async def dead_ring(dut, stopped_before_en):
+    """R30, R40: the DCO never runs after en (off from the chip's reset, or run through reset and stopped before
+    en): fail must rise within FAIL_US of en, with STATUS wdog_fail (no ck_acc), lock low and byp high throughout."""
+    h = Harness(dut, corner_table("tt"), None)
+    await start_top(dut, h, dco=stopped_before_en)
+    if stopped_before_en:
+        await h.wait_fs(40 * T_REF_FS)                   # the clk_acc domain out of reset, the status running
+        dco_off(dut, h)
+        await h.wait_fs(4 * T_REF_FS)
+    await reg_write(dut, h, 0, ctrl_word(18))
+    t_fail = await fail_within(dut, h, FAIL_US + 5)
+    byp, lock = int(dut.byp.value), int(dut.lock.value)
+    status = await reg_read(dut, h, 2)
+    end(h)
+    assert t_fail is not None and t_fail <= FAIL_US, (
+        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en (within {FAIL_US} us asked; "
+        f"sequencer state {int(find(dut, 'u_seq.state').value)})")
+    assert status >> 4 & 1 and not lock and byp, f"STATUS {status:#06x} (wdog_fail bit 4), lock {lock}, byp {byp}"
+
+
+async def dco_stops_in_search(dut):
+    """R30: the DCO stops during the band search (after the wait): the count never comes and the status stops; fail
+    must rise within FAIL_US, never a hang in the search."""
+    h = Harness(dut, corner_table("tt"), None)
+    await start_top(dut, h)
+    await reg_write(dut, h, 0, ctrl_word(18))
+    seq = find(dut, "u_seq")
+    while int(seq.state.value) != S_SEARCH:
+        await h.wait_fs(T_REF_FS)
+    await h.wait_fs(30 * T_REF_FS)                       # inside the search's first counts
+    dco_off(dut, h)
+    t_fail = await fail_within(dut, h, FAIL_US + 5)
+    status = await reg_read(dut, h, 2)
+    end(h)
+    assert t_fail is not None and t_fail <= FAIL_US, (
+        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after the DCO stopped in the search "
+        f"(state {int(seq.state.value)}, STATUS {status:#06x})")
+
+
+async def ck_cnt_dead(dut):
+    """R30: the counter's clock ck_cnt dead while ck_acc runs (the watchdog stays fed): the band search's count
+    never comes, and its time-out must end the search with the failure flag within FAIL_US of en (STATUS
+    search_fail and search_tmo), never a hang in the search."""
+    h = Harness(dut, corner_table("tt"), None)
+    h.ck_cnt_dead = True
+    await start_top(dut, h)
+    await reg_write(dut, h, 0, ctrl_word(18))
+    t_fail = await fail_within(dut, h, FAIL_US + 5)
+    status = await reg_read(dut, h, 2)
+    state = int(find(dut, "u_seq.state").value)
+    end(h)
+    assert t_fail is not None and t_fail <= FAIL_US, (
+        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en with ck_cnt dead (state {state})")
+    assert status >> 2 & 1 and status >> 12 & 1, f"STATUS {status:#06x}: search_fail (bit 2) and search_tmo (bit 12)"
+
+
+async def ring_late(dut, late_us):
+    """R30, R40: the ring's clock starts late_us after en (a late rail: BIAS, then the LDO): byp must stay high until
+    the ring has run RING_RUN_NS, and lock must follow within the lock_time row's 40 us of the ring's start, with
+    no failure flag."""
+    h = Harness(dut, corner_table("tt"), None)
+    await start_top(dut, h, dco=False)
+    watch = cocotb.start_soon(byp_watch(dut, h))
+    await reg_write(dut, h, 0, ctrl_word(18))
+    t_en = get_sim_time("fs") - T_REF_FS // 2            # en rose at the write's clk_ref edge
+    t_ring = t_en + late_us * 1e9
+    await h.wait_fs(t_ring - get_sim_time("fs"))
+    start_dco(h, t_ring)
+    t_lock = await wait_lock(dut, h, LOCK_TIME_US + 10)
+    watch.cancel()
+    falls = list(h.byp_falls)
+    fail = int(dut.fail.value)
+    end(h)
+    assert falls, "byp never fell"
+    run_ns = (falls[0] - t_ring) / 1e6
+    dut._log.info(f"ring_late {late_us} us: byp fell {run_ns:.0f} ns after the ring's start, lock "
+                  f"{'none' if t_lock is None else f'{t_lock:.2f} us after it'}")
+    assert run_ns >= RING_RUN_NS, f"byp fell {run_ns:.0f} ns after the ring's start (>= {RING_RUN_NS:.0f} asked)"
+    assert t_lock is not None and t_lock <= LOCK_TIME_US and not fail, (
+        f"lock {'none' if t_lock is None else f'{t_lock:.2f} us'} after the ring's start, fail {fail}")
+
+
+async def en_retry(dut, state_name):
+    """R30: an en off-on retry (en low RETRY_OFF_US) in a state of the sequencer, at tt, N = 18: the retry must lock
+    within the lock_time row's 40 us of en's return, in a band that holds the target with its word inside the
+    PI's range, with no failure flag. The failure state is reached with the target above every band (the DCO
+    scaled 3 % slow); the retry runs with the DCO back at its table."""
+    corner, n = "tt", 18
+    table = corner_table(corner)
+    h = Harness(dut, table, None)
+    if state_name == "fail":
+        h.scale = n * FREF_HZ / table(0, 0) / 1.03
+    await start_top(dut, h)
+    seq = find(dut, "u_seq")
+    await reg_write(dut, h, 0, ctrl_word(n))
+    target = STATE_NAMES.index(state_name)
+    t0 = get_sim_time("fs")
+    while int(seq.state.value) != target:
+        await h.wait_fs(T_REF_FS)
+        assert get_sim_time("fs") - t0 < 80e9, f"the sequencer never reached {state_name}"
+    stay = {"wait": 40, "search": 72, "boost": 60, "acq": 30, "track": 100, "fail": 10}[state_name]
+    await h.wait_fs(stay * T_REF_FS)                     # well inside the state (the search: its second count)
+    await reg_write(dut, h, 0, ctrl_word(n, en=0))
+    h.scale = 1.0
+    await h.wait_fs(RETRY_OFF_US * 1e9)
+    await reg_write(dut, h, 0, ctrl_word(n))
+    t_lock = await wait_lock(dut, h, LOCK_TIME_US + 10)
+    band, fail = int(seq.cfg_coarse.value), int(dut.fail.value)
+    word = target_word(corner, band, n, h.scale)
+    end(h)
+    dut._log.info(f"en_retry_in_{state_name}: lock {'none' if t_lock is None else f'{t_lock:.2f} us'} after en's "
+                  f"return, band {band}, target word {'outside' if word is None else f'{word:.1f}'}, fail {fail}")
+    assert t_lock is not None and t_lock <= LOCK_TIME_US and not fail, (
+        f"retry in {state_name}: lock {'none' if t_lock is None else f'after {t_lock:.2f} us'}, fail {fail}, "
+        f"band {band}, state {int(seq.state.value)}")
+    assert word is not None and 1.0 <= word <= 31.0, (
+        f"retry in {state_name}: locked in band {band}, whose word for the target is "
+        f"{'outside it' if word is None else f'{word:.1f}'}")
 
 
 async def lock_flags_agree(dut):
@@ -345,7 +540,7 @@ async def lock_flags_agree(dut):
         if not int(lk.en.value) or int(lk.clr.value):
             pending.append(None)
         elif int(pi.dec.value):
-            pending.append((hh.sign, int(pi.sgn.value), int(pi.sat_hi.value), int(pi.sat_lo.value)))
+            pending.append((hh.sign, int(pi.sgn.value), int(pi.near_hi.value), int(pi.near_lo.value)))
 
     def after(hh):
         while pending:
@@ -427,6 +622,18 @@ async def hop(dut):
 async def slips(dut):
     for x in ERRORS_PCT:
         await run_case(f"freq_error_{'p' if x > 0 else 'm'}{abs(x)}pct", freq_error, dut, x)
+
+
+@cocotb.test()
+async def no_hang(dut):
+    await run_case("dco_off_from_reset", dead_ring, dut, False)
+    await run_case("ring_stopped_before_en", dead_ring, dut, True)
+    await run_case("dco_stops_in_search", dco_stops_in_search, dut)
+    await run_case("ck_cnt_dead", ck_cnt_dead, dut)
+    for late in RING_LATE_US:
+        await run_case(f"ring_late_{str(late).replace('.', 'p')}us", ring_late, dut, late)
+    for state_name in RETRY_STATES:
+        await run_case(f"en_retry_in_{state_name}", en_retry, dut, state_name)
 
 
 @cocotb.test()

@@ -23,6 +23,12 @@
 //      clk_ref cycle. Each edge is printed ("byp:", time, state). Then a chip reset mid-run (byp high at once, no
 //      clock edge between), a cold start at N = 17 and an en off-on retry with en low for a single clk_ref cycle:
 //      byp high throughout, again through the wait, low before the retry's first count, and lock again.
+//   7. the loop's cfg fields (the qualified load into clk_acc) change only on a clk_ref edge that toggles cfg_req,
+//      also when the GAIN register is written in lock (case 1b writes it twice): the sequencer holds the gains
+//      between its loads (R30).
+//   6. a late ring (R40): the DCO starts 4 us after en: byp falls no earlier than 300 ns after the DCO's first edge
+//      (the monitor checks it at every fall after a start), and lock follows; then a DCO that never starts: fail
+//      (STATUS wdog_fail) within 10.5 us of en, byp high throughout, lock low.
 `timescale 1ns / 1fs
 /* verilator lint_off ZERODLY */
 module tb_ctrl #(
@@ -51,7 +57,8 @@ module tb_ctrl #(
   // byp monitor (case 5): every check at each edge of clk_ref and of en, byp and the gate
   int byp_err = 0, n_en_rise = 0, n_en_fall = 0, n_byp_fall = 0, n_byp_rise_en = 0, n_cnt = 0, n_cnt_byp = 0;
   realtime t_en_rise = 0.0, t_en_fall = 0.0, t_byp_edge = -1.0e9, t_byp_fall = 0.0, hold_min = 1.0e9;
-  realtime lead_min = 1.0e9, en_lag_max = 0.0;
+  realtime lead_min = 1.0e9, en_lag_max = 0.0, t_ring = -1.0e9, run_min = 1.0e9;
+  int n_no_ring = 0;                                  // en rises after which the ring never runs (no byp fall)
   bit gate_pending = 1'b0, win_byp = 1'b0;          // win_byp: byp seen high in the current count's window
   always @(posedge dut.en) begin t_en_rise = $realtime; n_en_rise++; end
   always @(negedge dut.en) begin
@@ -81,6 +88,13 @@ module tb_ctrl #(
                dut.u_seq.state, ($realtime - t_en_rise) / 1000.0);
       if ($realtime - t_en_rise < SEQ_WAIT * TREF) begin
         byp_err++; $display("FAIL: byp fell %0.1f ns after en rose, inside the wait", $realtime - t_en_rise);
+      end
+      if (t_ring > t_en_rise) begin                 // the ring started after en (case 6): it must have run 300 ns
+        if ($realtime - t_ring < run_min) run_min = $realtime - t_ring;
+        $display("byp: %9.4f us  byp falls %0.1f ns after the ring's start", $realtime / 1000.0, $realtime - t_ring);
+        if ($realtime - t_ring < 300.0) begin
+          byp_err++; $display("FAIL: byp fell %0.1f ns after the ring's start (>= 300 asked)", $realtime - t_ring);
+        end
       end
     end else
       $display("byp: %9.4f us  byp rises (state %0d, en %0d, rst_n %0d)", $realtime / 1000.0, dut.u_seq.state,
@@ -118,6 +132,23 @@ module tb_ctrl #(
     #1;                                               // rst_n low, before clk_ref's first edge (19.2 ns)
     if (byp !== 1'b1) begin byp_err++; $display("FAIL: byp %b in reset before the first clock", byp); end
     else $display("byp: %9.4f us  byp high in reset, before the first clock", $realtime / 1000.0);
+  end
+
+  // case 7: the cfg fields at fiel_loop's inputs against cfg_req, at every clk_ref edge
+  logic [24:0] cfg_last = '0;
+  logic cfg_req_last = 1'b0;
+  int n_cfg_bad = 0;
+  always @(posedge clk_ref) begin
+    #0.5;
+    if (rst_n && {dut.u_loop.cfg_trk_alpha, dut.u_loop.cfg_trk_beta, dut.u_loop.cfg_pull, dut.u_loop.cfg_prng,
+                  dut.u_loop.cfg_dither, dut.u_loop.cfg_gear, dut.u_loop.cfg_coarse} != cfg_last
+        && dut.u_loop.cfg_req == cfg_req_last) begin
+      n_cfg_bad++;
+      if (n_cfg_bad < 4) $display("FAIL: the loop's cfg changed at %0.4f us with no cfg load", $realtime / 1000.0);
+    end
+    cfg_last = {dut.u_loop.cfg_trk_alpha, dut.u_loop.cfg_trk_beta, dut.u_loop.cfg_pull, dut.u_loop.cfg_prng,
+                dut.u_loop.cfg_dither, dut.u_loop.cfg_gear, dut.u_loop.cfg_coarse};
+    cfg_req_last = dut.u_loop.cfg_req;
   end
 
   real ref_extra = 0.0, half;                       // a step of the reference's edges (ns), taken once
@@ -233,6 +264,10 @@ module tb_ctrl #(
       $display("ctrl: |e| <= %0.1f ps over 128 cycles after lock", e_max);
       if (e_max > 100.0) begin errors++; $display("FAIL: |e| up to %0.1f ps in lock", e_max); end
     end
+    // 7. GAIN written in lock (tracking beta 5/64, then back to the package's): the cfg monitor above
+    wr(1, (ALPHA_TRK << 8) | 5);
+    repeat (20) @(negedge clk_ref);
+    wr(1, (ALPHA_TRK << 8) | BETA_TRK);
     // 1b. a 1 ns step of the reference, later then earlier, in lock: lock stays (no loss of lock), e recovers
     for (int dir = 0; dir < 2; dir++) begin
       automatic int run_max = 0, net_max = 0, lnet_i;
@@ -331,13 +366,43 @@ module tb_ctrl #(
     $display("ctrl: byp case, en off-on retry (en low one cycle): lock %0d after %0.2f us, byp %0d", ok,
              ($realtime - t_lock) / 1000.0, byp);
     if (!ok || byp) begin errors++; $display("FAIL: no lock with byp low after the retry"); end
-    $display("ctrl: byp: %0d en rises, %0d en falls, %0d byp falls; byp high >= %0.4f us after en rose (SEQ_WAIT %0.4f us); first gate >= %0.1f ns after byp fell; byp high <= %0.0f ps after en fell; byp rises with en high %0d; counts taken with byp high in their window %0d of %0d",
+    // 6. a late ring: the DCO starts 4 us after en, then a DCO that never starts
+    wr(0, 'h00);
+    dco_on = 1'b0;
+    repeat (10) @(negedge clk_ref);
+    wr(0, 'h27);
+    #4000;
+    dco_on = 1'b1;                                    // t_ring (below); the byp monitor checks the 300 ns
+    t_lock = $realtime;
+    wait_lock(40.0, ok);
+    $display("ctrl: ring 4 us after en: lock %0d %0.2f us after the ring's start, byp %0d", ok,
+             ($realtime - t_lock) / 1000.0, byp);
+    if (!ok || byp || fail) begin errors++; $display("FAIL: no lock after a ring starting 4 us late"); end
+    wr(0, 'h00);
+    dco_on = 1'b0;
+    repeat (10) @(negedge clk_ref);
+    wr(0, 'h27); n_no_ring++;
+    t_lock = $realtime;
+    while (!fail && $realtime - t_lock < 15000.0) @(posedge clk_ref);
+    rd(2, status);
+    $display("ctrl: no ring: fail %0d after %0.2f us, status %h, byp %0d, lock %0d", fail,
+             ($realtime - t_lock) / 1000.0, status, byp, lock);
+    if (!fail || $realtime - t_lock > 10500.0 || ((status >> 4) & 1) != 1 || !byp || lock) begin
+      errors++; $display("FAIL: a ring that never starts did not raise fail (wdog_fail) within 10.5 us with byp high");
+    end
+    wr(0, 'h00);
+    $display("ctrl: byp: %0d en rises, %0d en falls, %0d byp falls; byp high >= %0.4f us after en rose (SEQ_WAIT %0.4f us); first gate >= %0.1f ns after byp fell; byp high <= %0.0f ps after en fell; byp rises with en high %0d; counts taken with byp high in their window %0d of %0d; byp fell >= %0.1f ns after a late ring's start",
              n_en_rise, n_en_fall, n_byp_fall, hold_min / 1000.0, SEQ_WAIT * TREF / 1000.0, lead_min,
-             1000.0 * en_lag_max, n_byp_rise_en, n_cnt_byp, n_cnt);
-    if (n_byp_fall != n_en_rise) begin errors++; $display("FAIL: %0d byp falls for %0d en rises", n_byp_fall, n_en_rise); end
-    errors += byp_err;
+             1000.0 * en_lag_max, n_byp_rise_en, n_cnt_byp, n_cnt, run_min);
+    if (n_byp_fall != n_en_rise - n_no_ring) begin
+      errors++; $display("FAIL: %0d byp falls for %0d en rises (%0d with no ring)", n_byp_fall, n_en_rise, n_no_ring);
+    end
+    if (run_min > 1.0e8) begin errors++; $display("FAIL: no byp fall after a late ring was checked"); end
+    $display("ctrl: the loop's cfg changed with no cfg load %0d times", n_cfg_bad);
+    errors += byp_err + n_cfg_bad;
     if (errors == 0) $display("PASS tb_ctrl");
     else $fatal(1, "tb_ctrl: %0d failures", errors);
     $finish;
   end
+  always @(posedge dco_on) t_ring = $realtime;
 endmodule

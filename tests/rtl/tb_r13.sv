@@ -28,7 +28,7 @@ module tb_r13;
     fiel_loop u (.clk_acc(clk), .rst_n(rst_n[i]), .sign, .fb, .cfg_req, .cfg_coarse(4'd7), .cfg_pull(1'b0), .cfg_gear(2'(GEAR_ACQ)),
                  .cfg_dither(1'b1), .cfg_prng(1'b1), .cfg_trk_beta(8'(BETA_TRK)), .cfg_trk_alpha(8'(ALPHA_TRK)),
                  .pre_req(1'b1), .pre_word(13'(16 * 256)), .c(c[i]), .f(f[i]), .dith(dith[i]), .loaded(loaded[i]),
-                 .stat_req(stat_req[i]), .stat(stat[i]));
+                 .stat_req(stat_req[i]), .stat(stat[i]), .tick());
     // the decision log, as the cosim wrapper writes it; the word and integral after the edge
     always @(posedge clk) if (u.u_pi.dec && n_dec[i] < ND) begin
       if (fb) begin errors++; $display("FAIL: copy %0d decided at %0t, where fb falls", i, $realtime); end

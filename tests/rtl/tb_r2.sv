@@ -23,7 +23,7 @@ module tb_r2;
 
   fiel_loop dut (.clk_acc(clk), .rst_n, .sign, .fb, .cfg_req(1'b1), .cfg_coarse(4'd9), .cfg_pull(1'b0), .cfg_gear(2'(GEAR_ACQ)),
                  .cfg_dither(1'b1), .cfg_prng(1'b1), .cfg_trk_beta(8'(BETA_TRK)), .cfg_trk_alpha(8'(ALPHA_TRK)),
-                 .pre_req(1'b1), .pre_word, .c, .f, .dith, .loaded, .stat_req, .stat);
+                 .pre_req(1'b1), .pre_word, .c, .f, .dith, .loaded, .stat_req, .stat, .tick());
   always #9.6 clk = ~clk;
   always @(posedge clk) fb <= #0.05 ~fb;
 
