@@ -420,6 +420,8 @@ async def dead_ring(dut, stopped_before_en):
     byp, lock = int(dut.byp.value), int(dut.lock.value)
     status = await reg_read(dut, h, 2)
     end(h)
+    dut._log.info(f"{'ring_stopped_before_en' if stopped_before_en else 'dco_off_from_reset'}: fail "
+                  f"{'none' if t_fail is None else f'{t_fail:.2f} us'} after en, STATUS {status:#06x}, byp {byp}")
     assert t_fail is not None and t_fail <= FAIL_US, (
         f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en (within {FAIL_US} us asked; "
         f"sequencer state {int(find(dut, 'u_seq.state').value)})")
@@ -440,6 +442,8 @@ async def dco_stops_in_search(dut):
     t_fail = await fail_within(dut, h, FAIL_US + 5)
     status = await reg_read(dut, h, 2)
     end(h)
+    dut._log.info(f"dco_stops_in_search: fail {'none' if t_fail is None else f'{t_fail:.2f} us'} after the stop, "
+                  f"STATUS {status:#06x}")
     assert t_fail is not None and t_fail <= FAIL_US, (
         f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after the DCO stopped in the search "
         f"(state {int(seq.state.value)}, STATUS {status:#06x})")
@@ -457,6 +461,7 @@ async def ck_cnt_dead(dut):
     status = await reg_read(dut, h, 2)
     state = int(find(dut, "u_seq.state").value)
     end(h)
+    dut._log.info(f"ck_cnt_dead: fail {'none' if t_fail is None else f'{t_fail:.2f} us'} after en, STATUS {status:#06x}")
     assert t_fail is not None and t_fail <= FAIL_US, (
         f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en with ck_cnt dead (state {state})")
     assert status >> 2 & 1 and status >> 12 & 1, f"STATUS {status:#06x}: search_fail (bit 2) and search_tmo (bit 12)"

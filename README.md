@@ -189,13 +189,21 @@ offset as the head's (RD, a replica of the head's gate, CB), so the mirror keeps
 Tracking gains (design review R8, rtl/fiel_pkg.sv): beta = 4/64 fine unit a decision, alpha = 1/256; acquisition
 beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pulls the phase in (R22).
 
+Sequencer (rtl/fiel_seq.sv): from en, a wait of at least 3 us that ends only once the ring's clock has run 24
+clk_acc cycles (R40; byp high until then); the band search (about 15 us); the boosted gear (7 us), acquisition (3
+us), tracking, where lock is fiel_lock's rule. A fine code within four alphas of its rail for 32 tracking decisions
+hops to a neighbouring band, measured by two counts (R9, R31); a loss of lock measures the same band again before
+the boosted gear. No silent hang (R30): no ring within 10 us of en, a count that never comes, the status from the
+clk_acc domain missing for 2.5 us after the wait, or no band left raise fail; en falling aborts any state, raises
+byp at once, and an en off-on retries from the wait.
+
 ### Registers (rtl/fiel_regs.sv; bus on clk_ref: a write at the edge with reg_wr high, read data one cycle after reg_addr)
 
 | addr | register | fields (reset) |
 |---|---|---|
 | 0 | CTRL rw | [0] en (0); [1] dither_en (1); [2] prng_en (1); [7:4] p (2), N = 16 + p |
 | 1 | GAIN rw | [7:0] tracking beta in 2^-6 units (4); [15:8] tracking alpha in 2^-8 units (1); applied at the next gear change |
-| 2 | STATUS ro | [0] lock; [1] fail; [2] search_fail; [3] hop_fail; [4] wdog_fail; [7:5] state (0 idle ... 5 tracking, 6 fail); [11:8] band |
+| 2 | STATUS ro | [0] lock; [1] fail; [2] search_fail; [3] hop_fail; [4] wdog_fail (no ck_acc: the watchdog, or no ring by 10 us after en); [7:5] state (0 idle ... 5 tracking, 6 fail); [11:8] band; [12] search_tmo (a count did not come) |
 | 3 | INTEG ro | [12:0] loop integral, 2^-8 units |
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |

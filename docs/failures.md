@@ -392,9 +392,52 @@ has !en in it, so it is set at the fall inside the en-low cycle.
 
 **An en off-on during the band search took counts with the bypass on and chose the wrong band** (a scratch case:
 en off at 5.54 us for 1 us, N = 16: band 2 for 7, the preset clamped at 32.0, no lock within 40 us). Cause: en's fall
-does not stop fiel_band_search (design review R30). Fix tried on a copy: a cancel input on fiel_band_search driven by
-!en (the same run then locks in band 7 at 31.17 us, no count with byp high); it belongs with the logic's finishing (no silent hang) and is on
-signoff/pending as `repair/R30`.
+does not stop fiel_band_search (design review R30). Fix: a cancel input on fiel_band_search driven by !en, which
+closes the gate and drops the search; a count still on its way arrives while the search is idle. The logic bench's
+en_retry_in_search (tt, N = 18, en off 72 reference cycles into the search for 1 us) failed on the logic of commit
+f10c906 (band 1, no lock) and locks in band 3 at 31.38 us on commit 1e57a78 (`python3 -m fiel.bench logic`, both).
+
+**A dead DCO hung the sequencer with lock and fail both low** (R30). Symptom (the logic bench on commit f10c906's
+logic): the DCO off from reset, or run through reset and stopped before en: state 2 (search) for ever, fail never
+rose; ck_cnt dead with ck_acc running: the same. Cause: the watchdog armed only once the clk_acc domain had loaded
+its presets (a dead ring never loads), and the search's wait for a count had no bound. Fix: the watchdog armed at
+the end of the wait (which ends only once the ring's clock runs, or fails at 10 us), and a count time-out of
+SEARCH_TMO = 16 reference cycles that ends the search with search_fail and search_tmo (STATUS bit 12). Cases
+dco_off_from_reset, ring_stopped_before_en, ck_cnt_dead (commit 1e57a78: fail at 10.1 us, 10.1 us and 6.4 us).
+
+**byp fell before a late ring ran** (R40). Symptom: the ring's clock starting 4, 6.5 and 8 us after en, byp fell
+0.94, 3.44 and 4.94 us before it (the logic bench's ring_late cases, commit f10c906's logic); tb_ctrl's ring 4 us
+late likewise. On the chip byp's switches sit on vdco: a bypass that ends before the rail is up never closes, and
+the head stays off. Cause: the wait was a fixed SEQ_WAIT (3 us), while BIAS alone takes 3.45 us at slow-cold and
+the LDO starts after it. Fix: the wait ends no earlier than SEQ_WAIT and only after three toggles of the loop's
+tick (a clk_acc-domain flop toggling every 8 cycles) through a fiel_sync: byp falls 596 ns after the ring's first
+edge in each case (commit 1e57a78), lock 28.8 us after it. No ring by 10 us: fail, with byp kept high.
+
+**A slipping detector past about 3 % beyond the band never hopped nor failed** (R31). Symptom: locked at tt,
+N = 18, a DCO step of +-8 % or +-12 % left the sequencer between acquisition and tracking for the whole 150 us with
+lock and fail low (freq_error cases on commit f10c906's logic, 113-202 slips). Cause: each slip's wrong sign took the
+integral one alpha off its rail, and the saturation count (decisions that pushed against the rail) restarted. Fix:
+the count takes decisions after which the integral lies within HOP_NEAR = 4 alphas of its rail (fiel_pi's near_hi,
+near_lo): the same steps now hop to both neighbours and fail at 67-73 us (commit 1e57a78).
+
+**A -2 % step cycled between acquisition and tracking for 150 us** (freq_error_m2pct, on commit f10c906's logic and
+again on commit 205d8fa's with the near rule). Cause: loss of lock returned to the acquisition gains (R4), whose
+integral moves 2.4 units in the 3 us of ACQ and whose beta (32/64 unit, about 36 ps a cycle) cannot pull in up to
+half a reference period of phase before tracking loses lock again. Fix: loss of lock measures the band again (two
+counts, the preset from them) and runs the boosted gear with pull-in and then acquisition, as after a hop: relock at
+34.5-34.7 us after +-2 % steps and at 53.8-54.8 us after +-4 % (with a hop) on commit 1e57a78.
+
+**A GAIN write in lock changed the loop's cfg with no cfg load** (tb_ctrl's case 7, on commit f10c906's logic: two
+changes at 225.5 and 226.4 us). Cause: fiel_loop's cfg fiel_sync took the tracking gains straight from fiel_regs,
+so a write while a load was on its way could change d under the qualified load. Fix: fiel_seq takes the gains from
+the register with each cfg load only (cfg_trk).
+
+**fiel_count's gate was sampled by two flops** (R30). fiel_sync's two-flop form had a flop on req and one on d, and
+fiel_count tied both to the gate, so a change near a ck_cnt edge could resolve a cycle apart in the two: ld (count
+from 1, or the count's end) without the level it marks. Synthesis happened to merge the two equal registers; the
+RTL did not say so. Fix: the two-flop form derives ld from q and a delayed q. tests/test_rtl.py
+test_one_flop_per_crossing (the elaborated netlist, before registers merge) fails on commit f10c906's logic with
+exactly this gate and passes on commit 1e57a78.
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
 **The head-gate filter leaked its steady state away (design review R26).** Symptom: once the start-up bypass ended,

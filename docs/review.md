@@ -9,7 +9,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R1 banks vs ring spread | dco bench at tt, ss_hot, ff_cold (`signoff sim signoff/fiel.toml dco --corner C`); `python -m fiel.spread` prints S and both sides of the R1 inequality from those three runs | built: S = 1.025 (band 0 fine 0) and 1.022 (band 15 fine 32); R1 holds at every corner, left side 1.58-1.62 against 1.15 S = 1.18 (dco bench at tt, ss_hot, ff_cold) |
 | R2 one clock domain | tests/rtl/tb_r2.sv (pytest `tests/test_rtl.py::test_r2_boundaries`): the word crosses every integer boundary up and down; f0..f31 and dith change on the same clk_acc edge | built: passes (`python3 -m pytest tests/test_rtl.py`): every integer code visited up and down, f0..f31 and dith change only on clk_acc edges, over 4432 edges; logic bench case r2_codes_on_ck_acc: no code changed off a ck_acc rising edge in 1,386,211 reads |
 | R3 supply step through the bias | bias bench (`signoff sim signoff/fiel.toml bias --corner C`): ib_dco_shift_pct for VDD 1.14 -> 1.20 V | built: 0.136 % (tt), 0.154 % (ss_hot), 0.125 % (ff_cold), limit 0.3 %; the DCO's d ln f / d ln I = 0.61 (dco exploration run at tt) makes the bias path 0.08-0.09 % of f, within its 0.1 % budget |
-| R4 two decks from a locked preset | superseded by R11's two runs; the model's step response (fiel/model/loop.py recovery_s) at every corner in the model bench, and on the loop bench's own fit in the loop bench | built: the model bench prints recovery_us (8.34 us at tt, build/bench/model-final-tt, `python -m fiel.bench model --corner tt`); the loop bench prints the model's recovery on its fit beside its own (recovery_error_pct) |
+| R4 two decks from a locked preset | superseded by R11's two runs; the model's step response (fiel/model/loop.py recovery_s) at every corner in the model bench, and on the loop bench's own fit in the loop bench | built: the model bench prints recovery_us (8.34 us at tt, build/bench/model-final-tt, `python -m fiel.bench model --corner tt`); the loop bench prints the model's recovery on its fit beside its own (recovery_error_pct). Loss of lock no longer returns to the acquisition gains alone: it measures the band again and runs the boosted gear, then acquisition (R31's row), since a 1 ns step does not trip it and a frequency step left the acquisition gains cycling (docs/failures.md) |
 | R5 lock rule | fiel_lock (rtl/fiel_lock.sv) and its twin fiel/model/logic.py lock_step, equal edge by edge (tests/test_logic_model.py); the model's lock_time through that rule, checked by the 64-cycle lock check after the flag; the logic bench's case comparing the RTL's and the model's flags | built (RTL and twin): twin = RTL over 20000 cycles and a slip case (`python3 -m pytest tests/test_logic_model.py`); a lock needs the net count within LOCK_NET and no run over LOCK_RUN in a 64-decision window (the net count alone declared lock at \|e\| = 9 ns in tests/rtl/tb_ctrl.sv); the logic bench's lock_flags_agree: the RTL's and the model's flags differ on 0 of 982 tracking decisions |
 | R6 band search resolution | fiel_band_search (W = 63: one count 0.198 % at N = 16, 17, 0.176 % at 18); tests/test_logic_model.py::test_band_search (14 tables); tests/rtl/tb_ctrl.sv cold starts at N = 16-18; the logic bench's band-edge cases | built (RTL and twin); the logic bench's band_edges cases: 32 of 32 targets at each corner's table, target_above/below_bands raise the failure flag |
 | R7 borrow at fraction 0 and 63 | tests/rtl/tb_acc.sv (pytest `tests/test_rtl.py::test_r7_mean_dither`): every fractional code 0..63 at several integer codes, mean of integer + dither over 126 cycles | built: passes for the RTL, 640 words, worst |mean - word| 62/8064 of a unit against the bound 63/8064 (accumulator start/end difference); the model's side: the model's accumulator is bit-true with the RTL (tests/test_logic_model.py) |
@@ -34,29 +34,32 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 
 ## Third review (R26-R35) and its plan check (P1-P5)
 
-R26-R28, R35, P4 and P5 are built; R29-R33 come with the logic's finishing and the model's twin, R34 and P1-P2
-with the jitter row's design change once the whole specification is built (signoff/pending).
+R26-R28, R30, R31, R35, P4 and P5 are built; R29, R32 and R33 (the model made honest) come with the jitter row's
+design change, and R34 and P1-P2 with it, once the whole specification is built (signoff/pending).
 
 | finding | test or run | status |
 |---|---|---|
 | R26 the head-gate filter leaks its steady state away | DC operating points of BIAS and the DCO with byp low at tt, ss_hot, ff_cold, slow-cold and fast-hot; the dco bench prints the filter's settled offset (filter_offset_mv = hg - dg, rf_offset_mv = hg - ibias) and band 0, fine 0 with the bypass ended and settled against held on (byp_off_shift_pct); the model bench carries the offset at the locked code as a static shift (offset_shift_ppm) | built, settled in the fourth review: the architecture's figure is the mirror's offset hg - dg, 0.001 / 0.014 / -0.042 mV at tt / ss_hot / ff_cold, 0.007 / -0.002 at slow-cold / fast-hot with byp low (dco bench, CI run of commit 4f17ddb), within 0.2 mV; the offset across RF (0.21-0.96 mV) stays printed (rf_offset_mv) and is carried equally on the diode's side. Before: CF is thick-oxide PMOS gate under cap_cmim (no gate current), and the diode's gate dg carries the head's gate-current offset by design (RD, replica XMR, CB), so hg - dg is -0.010..0.118 mV over the five (ring static, -0.005..0.013 mV with the rail near its running mean); the offset across RF stays 0.18-1.01 mV against 0.2 (pending `repair/R26`). dco bench in the CI run of commit 4037116 (tt / ss_hot / ff_cold / slow-cold / fast-hot): filter_offset_mv 0.001 / 0.014 / -0.042 / 0.007 / -0.002, rf_offset_mv 0.43 / 0.21 / 0.65 / 0.21 / 0.96, band 0 fine 0 with the bypass ended and settled against held on -0.048 / -0.068 / +0.033 / -0.057 / -0.091 % (the thin-oxide filter: -2.63 % at tt, by hand) |
-| R27 a short disable does not re-arm the one-shot | the one-shot is gone: byp is a DCO port driven by fiel_seq (byp = !en or a falling-edge flop set in IDLE and WAIT); tests/rtl/tb_ctrl.sv checks byp over every case and an en off-on retry with en low one cycle (`python3 -m pytest tests/test_rtl.py`) | built: byp high in reset and within 0 ps of en falling, low 3.06 us after en rises and 365 ns before the first count gate, never raised by a hop or a loss of lock; 0 of 55 counts with byp high; the retry locks in 31.17 us. An en off-on during the search itself needs R30 (pending `repair/R30`, with the logic's finishing) |
+| R27 a short disable does not re-arm the one-shot | the one-shot is gone: byp is a DCO port driven by fiel_seq (byp = !en or a falling-edge flop set in IDLE and WAIT); tests/rtl/tb_ctrl.sv checks byp over every case and an en off-on retry with en low one cycle (`python3 -m pytest tests/test_rtl.py`) | built: byp high in reset and within 0 ps of en falling, low 3.06 us after en rises and 365 ns before the first count gate, never raised by a hop or a loss of lock; 0 of 55 counts with byp high; the retry locks in 31.17 us. An en off-on during the search itself is R30's (built, see its row); since R40 byp falls only once the ring's clock has run 24 clk_acc cycles, at least 3.06 us after en |
 | R28 the ten transistor cycles cannot fail | fiel.edges.ten_cycle_lock (every \|e\| <= 100 ps over the ten cycles from a start within 30 ps) judges the loop bench's ten cycles, which start with the refined pair, both read on their own circuit from a settled run of it, (every node's last voltage as .ic, byp low from the first step); the refined word between its two codes; a held run within 0.1 % of the fit; the code lines must show the logic's word before the reference arms; tests/test_ten_cycles.py feeds the recorded series of the CI run of cb52db5; the reference leads the arming fb rise by the arming's delay and its drivers' delay read at the corner (fiel.bench.ten_align_s) | built: the three recorded series are rejected (`python3 -m pytest tests/test_ten_cycles.py`). CI run of commit 4f17ddb: locked at every corner, no count or sign error: e -15.1 .. 18.8 ps at tt, 2.9 .. 22.9 at ss_hot, -3.6 .. 18.6 at ff_cold (starts 15.1 / 2.9 / 3.6 ps). In the CI run of commit 10fc5e0 the judgment held ff_cold NOT locked (start 62.3 ps, every \|e\| within 67.7 ps), so lock, static_phase_error and recovery_agreement had no ff_cold value: the fixed 130 ps alignment was about 30 ps too much there (the drivers take 49.9 ps at ff_cold, 86.7 at ss_hot); reading the pair on the ten cycles' own circuit gave the same word (16.1864 against 16.18), so that second suspect did not matter (docs/failures.md). The judgment also caught, by hand, a ten-cycle run whose logic never left reset (ss_hot, e to -16954 ps), mended in commit 10fc5e0; the code-line check added with that mend rejects that recorded run ("the logic showed 0.000 fine units on the code lines against its word 22.3840": fiel.bench.ten_cycles on its saved waveform, by hand). The start probe refused the kick outp low for both end bands at ff_cold in the CI run of commit 10fc5e0, and those runs started with the other kick; ff_cold's table from a failed start (bench/held_start) is mended: the chosen band goes on from band 0's settled state and every start is probed with either kick |
+| R30 a dead or late DCO hangs the sequencer | the watchdog armed at the end of the wait; the search's count bounded by SEARCH_TMO (16 reference cycles: search_fail with search_tmo, STATUS bit 12); en falling cancels the search and clears the hop record; the gains held by fiel_seq between its cfg loads; each crossing sampled by one flop (fiel_sync's two-flop form derives ld from q). The logic bench (`python3 -m fiel.bench logic`): dco_off_from_reset, ring_stopped_before_en, dco_stops_in_search, ck_cnt_dead, ring_late_6p5us and en_retry_in_{wait, search, boost, acq, track, fail}; tests/rtl/tb_ctrl.sv cases 6 and 7; tests/test_rtl.py test_one_flop_per_crossing | built: on commit 1e57a78 every case passes. Each was run once on commit f10c906's logic (the new cases beside the old RTL): dco_off_from_reset, ring_stopped_before_en and ck_cnt_dead failed (state 2, fail never rose), en_retry_in_search failed (band 1, no lock), ring_late_6p5us failed (byp fell 3.44 us before the ring ran), tb_ctrl failed (cfg changed twice with no load on a GAIN write; no fail with byp high for a ring that never starts), test_one_flop_per_crossing failed (fiel_count's gate on two flops); dco_stops_in_search and en_retry_in_{wait, boost, acq, track, fail} passed there too (the old watchdog was armed in those, and a retry outside the search restarted cleanly) |
+| R31 a slipping detector never hops or fails beyond about 3 % | saturation counted as the integral within HOP_NEAR = 4 alphas of its rail over HOP_SAT decisions (fiel_pi near_hi / near_lo, fiel_lock; tests/rtl/tb_pi.sv with a wrong sign every fifth decision at each rail); loss of lock measures the band again before the boosted gear; the logic bench's freq_error cases (+-2, 4, 8, 12 %, the slipping detector) require relock (held 10 us) or fail within 150 us of the step | built: on commit 1e57a78 +-2 % relock in band 3 at 34.5 / 34.7 us, +-4 % hop and relock at 54.8 / 53.8 us, +-8 % and +-12 % try both neighbours and fail at 67-73 us. On commit f10c906's logic -2, +-8 and +-12 % failed (neither within 150 us), +2 and +-4 % passed; with the near rule alone (commit 205d8fa) -2 % still failed (acquisition and tracking in turn), which the re-measure mended (docs/failures.md) |
 | R35 the sign-off costs more than the project can afford | the CI run's time and each bench's minutes in the README (Simulation time) | met for the whole run, not for every part: 67.3 minutes in the CI run of commit 4f17ddb (pytest 1.1, spec check 52.4, faults 13.6; SIGNOFF OPEN), from 78.2 in that of 10fc5e0 and 86.7 in that of 4037116, no check removed: pytest on 8 workers, the dco bench's table read over 4 periods (0.86 us against 1.05 at tt; its fault runs 6.7-7.5 minutes against 9.9-10.9), the pfd search ended at 1/4 ps (one run of seven a sample), the ten cycles stopped 11.6 periods after arming, the settling run 1.3 times the model's recovery after the step (1.5 before), the band's three table runs side by side; before them the end bands alone from their own start, the starts probed, the ten cycles' logic clocked through its load, the model bench's chosen band first. Under that run's load the parts stay over the architecture's budgets: the ten cycles 30.7-34.3 minutes (one transistor run 25), the model bench 14.2-14.6 a corner (10), the dco bench 13.1-16.4 a run (8), the pfd bench 1.1-2.1 a sample (1.5): pending `repair/R35`; the CI run of commit 11dde48 (with the drawn core's configuration beside the whole one): 32.2 minutes on a faster host, every part within its budget but the dco bench (8.1 minutes at ff_cold against 8); that of commit 28db845: 36.2 minutes, the dco bench 7.2-8.3; in the CI run of commit 709f349, every bench on the drawn core's extraction, 41.5 minutes (85 asked), the dco bench 9.7-10.6 minutes under its load against 8 (pending `repair/R35`) |
-| P4 the one-shot's length varies | byp from the sequencer (R27's row) | built: the bypass ends 3.06 us after en at every corner (a count of SEQ_WAIT clk_ref cycles plus one and a half) |
+| P4 the one-shot's length varies | byp from the sequencer (R27's row) | built: the bypass ends 3.06 us after en at every corner (a count of SEQ_WAIT clk_ref cycles plus one and a half), later where the ring starts late (R40's row) |
 | P5 every bench holds byp through the ring's start and low before its counted window | dco and dco_supply benches (one transient, byp high through a 300 ns start, the codes in segments after it), model bench (two 300 ns start-up runs, every other run from one's last point with byp low), loop bench (the end bands' settled runs with a 300 ns start, the chosen band from band 0's settled state; the refined pair and the ten cycles from a settled run's last point, byp low); the model carries the settled offset as a static offset | built: byp through a kit inverter in the dco, dco_supply and loop benches, a plain source in the model bench (as its code lines); range rows re-measured this way in the CI runs of commits 4037116 and 10fc5e0 (the same figures within 92 ppm): met at the three corners and both crossings (f_max 485.83 MHz at ss_hot the least, f_min 388.95 at fast-hot the most, overlap 0.313 at slow-cold the least); R = 1.591 / 1.602 / 1.552, fast-hot 1.485 against 1.514 (pending `repair/R21`) |
 
 ## Fourth review (R36-R42)
 
 R36, R37 and R26's settlement are repairs of what had landed; R18, R38, R39, R41 and R42 come with the core's
-re-centring and its return to every bench (commit 709f349); R40 and the LDO's part of R38 come with the logic's
-finishing and the LDO (signoff/pending).
+re-centring and its return to every bench (commit 709f349); R40's logic comes with the logic's finishing (commit
+1e57a78), and its start-up run and the LDO's part of R38 with the LDO (signoff/pending).
 
 | finding | test or run | status |
 |---|---|---|
 | R36 project files name issues | `git grep -i "issue [A-H]"` and a reading of every "issue" over the tree; pending rows and comments name the part that builds a thing (with the re-centred core, with the flow, with the LDO, with the logic's finishing) | built: README, signoff/pending, rtl/fiel_seq.sv, rtl/fiel_pkg.sv, fiel/model, tests, benches and docs reworded; the grep finds nothing in the commit that writes this row (run before committing it) |
 | R37 committed plots from an old design | every plot redrawn from a run of the committed design and naming it in its caption: docs/plots/lock_tt.png and tuning_tt.png from the loop and dco benches at tt of the CI run of commit 709f349 (`python -m fiel.plots --runs` on its folder), phase_noise_ss_hot.png from that run's model bench at ss_hot, layout_dco.png from `make layout` on that commit | built: the lock plot shows the ten transistor cycles locked on the extracted core (e -10..21 ps at tt) |
 | R38 re-centring by current fails for most of the known slow-down | the first extraction's ratio x at three corners (core bench, extracted against `--schematic`), k >= 12 (1/x - 1), the ring, head and banks scaled together, the DCO's power at tt | built: x = 0.977-0.997 on the first drawing, so k <= 0.28 and no scaling for range_high (docs/failures.md); the switched-MIM fine units then moved the range up 8 %, and the ring and both banks were scaled by k = 1.12 at the head's fixed current to re-centre it (f_hi(0) 498.13 MHz at ss_hot, f_lo(15) 383.55 at fast-hot, dco bench in the CI run of commit 709f349); the re-centred drawing's x = 0.969-0.984; DCO power 0.810 mW at tt (0.8 k = 0.90); the LDO's rating (1.3 x 1.09 x the ring's current) comes with the LDO |
+| R40 a late rail loses the ring | fiel_seq's wait ends no earlier than SEQ_WAIT and only after SEQ_RING_TICKS = 3 toggles of the loop's tick (every 8 clk_acc cycles, through a fiel_sync), 24 clk_acc cycles after the clk_acc domain's reset release, >= 300 ns up to a 640 MHz DCO; no ring by SEQ_RING_MAX (10 us): fail with byp kept high. The logic bench's ring_late_4p0us, 6p5us, 8p0us (lock must follow within 40 us of the ring's start, byp >= 300 ns after it) and dco_off_from_reset; tb_ctrl case 6 and its byp monitor; the model's cold start takes the same wait | built (logic): byp falls 596 ns after the ring's first edge and lock follows 28.8 us after it in each ring_late case (commit 1e57a78); all three failed on commit f10c906's logic (byp fell 0.94 / 3.44 / 4.94 us before the ring ran). The start-up run at slow-cold comes with the LDO (pending `run/startup`) |
 | R39 an extracted netlist simulates every finger | the drawn leaf is the core alone; every bench of signoff/fiel.toml on its extraction (layout key); each bench's CPU minutes in the README against the schematic's | built, in part: the extracted core has 312 instances (271 MOS fingers, 41 cmim) and 1068 capacitors against 246 devices; the CI run of commit 709f349 took 41.5 minutes (85 asked); loop 34.4 / 29.3 / 38.7 CPU-minutes, model 10.5 / 10.0 / 10.9, against 31.8 / 30.4 / 34.4 and 9.4 / 9.3 / 10.0 on the first core's schematics; the same circuit's schematic at tt by hand: dco 4.5 against 5.0 minutes, model 8.6 against 10.5 CPU-minutes, loop 25.4 against 34.4. The dco bench took 9.7-10.6 minutes under CI's load against its 8, and the project's own merged extraction is not built: pending `repair/R39` |
 | R41 a fault on a drawn block's schematic is not seen | coarse_unit_doubled patches the core's subcircuit lines that the layout script draws from, its build `make layout`, so the faulty drawing is extracted and simulated; dither_unit_4x likewise (not configured: pending `fault/dither_unit_4x`); the layout fault dco_gate_open | built: coarse_unit_doubled caught by band_overlap in the CI run of commit 709f349 (-0.329 to -0.291 fine ranges at the three corners against 0.25; the doubled drawing passes DRC, LVS and extraction, by hand); dco_gate_open caught by lvs in the same run |
 | R42 a scaled head's gate current | the dco bench's hg - dg at every corner and crossing | built: the head is not scaled (k applies to the ring and the banks at the head's fixed current), so the replica XMR and CB stand; hg - dg -0.052 / -0.033 mV at ff_cold / fast-hot, -0.006 / 0.009 / 0.005 mV at tt / ss_hot / slow-cold, within 0.2 (dco bench, CI run of commit 709f349) |
