@@ -57,10 +57,31 @@ def runs(rng, n, p_change):
     return x
 
 
+def rail_slips():
+    """fiel_pi at each rail in every active gear with a slipping detector (design review R31): a preset near the rail,
+    a run into it, then the pushing sign with the odd wrong one (every fifth, a pair, a run of HOP_NEAR and one of
+    HOP_NEAR + 1 that must take the integral beyond the near band); in tracking at the package's and at register
+    gains; and a pull-in held at the rail (alpha 0: only the rail itself is near). Rows as test_pi_every_gear's."""
+    rows = []
+    wrong = [k % 5 == 4 for k in range(40)] + [False] * 10 + [True, True] + [False] * 10
+    wrong += [True] * P["HOP_NEAR"] + [False] * 10 + [True] * (P["HOP_NEAR"] + 1) + [False] * 20
+    for gear, beta, alpha in ((1, 0, 0), (2, 0, 0), (3, P["BETA_TRK"], P["ALPHA_TRK"]), (3, 9, 5)):
+        for up, preset in ((1, 8100), (0, 300)):
+            rows.append((gear, up, 1, preset, beta or P["BETA_TRK"], alpha or P["ALPHA_TRK"], 0))
+            rows += [(gear, up, 0, preset, beta or P["BETA_TRK"], alpha or P["ALPHA_TRK"], 0)] * 100
+            rows += [(gear, up ^ int(w), 0, preset, beta or P["BETA_TRK"], alpha or P["ALPHA_TRK"], 0) for w in wrong]
+    for up, preset in ((1, 8191), (0, 256)):     # boosted gear, pull-in before its reversal: alpha 0 at the rail
+        rows.append((1, up, 1, preset, P["BETA_TRK"], P["ALPHA_TRK"], 1))
+        rows += [(1, up, 0, preset, P["BETA_TRK"], P["ALPHA_TRK"], 1)] * 20
+        rows += [(1, up ^ 1, 0, preset, P["BETA_TRK"], P["ALPHA_TRK"], 1)] * 3 + [(1, up, 0, preset, 4, 1, 0)] * 3
+    return rows
+
+
 def test_pi_every_gear(twin):
     """fiel_pi: 5000 decisions in hold, boosted, acquisition and tracking gears (register gains changing, pull-in
     on and off), presets
-    and long runs that saturate both ends."""
+    and long runs that saturate both ends; then each rail with a slipping detector's odd wrong sign (rail_slips): the
+    near flags (the integral within HOP_NEAR alphas of its rail) on every decision, set also off the rail."""
     rng = np.random.default_rng(13)
     n = 5000
     signs = np.concatenate([runs(rng, n // 2, 0.4), runs(rng, n // 2, 0.01)])
@@ -78,9 +99,10 @@ def test_pi_every_gear(twin):
         if k >= 3000:                           # boosted and acquisition gears, runs of 400: both ends saturate
             gear, sign, load, pull = (1 if (k // 500) % 2 == 0 else 2), (k // 400) % 2, 0, 0
         rows.append((gear, sign, load, preset, beta, alpha, pull))
+    rows += rail_slips()
     dump = twin("pi", "".join(" ".join(map(str, r)) + "\n" for r in rows))
-    assert len(dump) == n
-    st, sat_seen = L.pi_reset(), [0, 0]
+    assert len(dump) == len(rows)
+    st, near_seen, off_rail, cleared = L.pi_reset(), [0, 0], [0, 0], [0, 0]
     for k, (gear, sign, load, preset, beta, alpha, pull) in enumerate(rows):
         if load:                                # a load keeps the pull-in flags; pull 0 clears them
             st, hi, lo = L.pi_preset(preset, st if pull else None), False, False
@@ -88,9 +110,16 @@ def test_pi_every_gear(twin):
             st, hi, lo = L.pi_step(st, sign, gear, beta, alpha, pull)
         want = [int(st["integ"]), int(st["word"]), int(hi), int(lo)]
         assert dump[k] == want, f"decision {k} {rows[k]}: RTL {dump[k]}, twin {want}"
-        sat_seen[0] += int(hi)
-        sat_seen[1] += int(lo)
-    assert min(sat_seen) > 0, f"the stimulus never saturated both ends: {sat_seen}"
+        near_seen[0] += int(hi)
+        near_seen[1] += int(lo)
+        off_rail[0] += int(hi and st["integ"] < L.IMAX)     # near, one alpha or more off the rail
+        off_rail[1] += int(lo and st["integ"] > L.IMIN)
+        if k >= n and not load and gear != 0:
+            cleared[0] += int(not hi and st["integ"] > L.IMAX // 2)
+            cleared[1] += int(not lo and st["integ"] < L.IMAX // 2)
+    assert min(near_seen) > 0, f"the stimulus never came near both ends: {near_seen}"
+    assert min(off_rail) >= 50, f"the near flags were seldom set off the rails: {off_rail}"
+    assert min(cleared) > 0, f"the run of HOP_NEAR + 1 wrong signs never left the near band: {cleared}"
 
 
 def test_prng_acc_decode(twin):
@@ -147,22 +176,44 @@ def lock_stimulus(rng, n):
     return rows[:n]
 
 
+def slipping_at_rail(up, length=200):
+    """Tracking decisions of a loop beyond its band's end whose detector slips (design review R31): the pushing sign
+    with a wrong one every fifth, the integral started at its rail; the near flags from the twin's fiel_pi
+    (pi_step). Rows as lock_stimulus's, with the integral after each decision as a last column."""
+    st = L.pi_preset(L.IMAX if up else L.IMIN)
+    rows = []
+    for j in range(length):
+        sgn = up ^ int(j % 5 == 4)
+        st, hi, lo = L.pi_step(st, sgn, L.GEAR_TRK)
+        rows.append((1, 0, 1, sgn, int(hi), int(lo), int(st["integ"])))
+    return rows
+
+
 def test_lock_rule(twin):
-    """fiel_lock: 20000 cycles of mixed, run, slipping and saturated segments; every flag on every cycle."""
+    """fiel_lock: 20000 cycles of mixed, run, slipping and saturated segments; every flag on every cycle. Then a
+    slipping detector at each rail (slipping_at_rail): the near flags stay through the wrong signs, so the hop flag
+    rises after HOP_SAT decisions (R31)."""
     rng = np.random.default_rng(5)
     rows = lock_stimulus(rng, 20000)
-    dump = twin("lock", "".join(" ".join(map(str, r)) + "\n" for r in rows))
-    assert len(dump) == len(rows)
+    slips = [(0, 0, 0, 0, 0, 0)] + [r[:6] for r in slipping_at_rail(1)] + [(0, 0, 0, 0, 0, 0)]
+    slips += [r[:6] for r in slipping_at_rail(0)]
+    dump = twin("lock", "".join(" ".join(map(str, r)) + "\n" for r in rows + slips))
+    assert len(dump) == len(rows) + len(slips)
     st, seen = L.lock_reset(), np.zeros(4, int)
-    for k, (en, clr, dec, sgn, hi, lo) in enumerate(rows):
+    for k, (en, clr, dec, sgn, hi, lo) in enumerate(rows + slips):
         if not en or clr:
             st = L.lock_reset()
         elif dec:
             st = L.lock_step(st, sgn, hi, lo)
         want = [int(st["lock"]), int(st["lol"]), int(st["hop_hi"]), int(st["hop_lo"])]
-        assert dump[k] == want, f"cycle {k} {rows[k]}: RTL {dump[k]}, twin {want}"
+        assert dump[k] == want, f"cycle {k} {(rows + slips)[k]}: RTL {dump[k]}, twin {want}"
         seen += np.array(want)
     assert np.all(seen > 0), f"a flag never rose: lock, lol, hop_hi, hop_lo = {seen}"
+    top, bottom = dump[len(rows) + 1:len(rows) + 201], dump[len(rows) + 202:]
+    off = [r[6] for r in slipping_at_rail(1)]
+    assert min(off) < L.IMAX and all(r[4] for r in slipping_at_rail(1)), "the top segment left the near band"
+    assert [r[2] for r in top].index(1) == P["HOP_SAT"] - 1 and not any(r[3] for r in top), top[:40]
+    assert [r[3] for r in bottom].index(1) == P["HOP_SAT"] - 1 and not any(r[2] for r in bottom), bottom[:40]
 
 
 def test_lock_slips(twin):

@@ -40,7 +40,7 @@ def test_lint(top, params, tmp_path):
     "tb_prng",     # balance (63 +1, 63 -1 in every 126-cycle window), period 126, no LFSR tie, disabled = 0;
                    # R14: a zero LFSR reloads its seed, every mixed state of a racing release recovers in step
     "tb_decode",   # thermometer f0..f(n-1), monotonic, registered with dith
-    "tb_pi",       # word steps in every gear, hold, saturation and sat flags; one decision a feedback period, at
+    "tb_pi",       # word steps in every gear, hold, saturation and near flags; one decision a feedback period, at
                    # fb's rise, with the sign retimed at fb's fall (R13, R23)
     "tb_acc",      # R7, R25: mean units over 126 cycles = word, every fraction 0..63 at five integers, weights 1..8,
                    # PRNG on and off, dither off; carry in {-1, 0, +1, +2}

@@ -345,7 +345,7 @@ async def lock_flags_agree(dut):
         if not int(lk.en.value) or int(lk.clr.value):
             pending.append(None)
         elif int(pi.dec.value):
-            pending.append((hh.sign, int(pi.sgn.value), int(pi.sat_hi.value), int(pi.sat_lo.value)))
+            pending.append((hh.sign, int(pi.sgn.value), int(pi.near_hi.value), int(pi.near_lo.value)))
 
     def after(hh):
         while pending:
@@ -353,8 +353,8 @@ async def lock_flags_agree(dut):
             if item is None:
                 model["state"] = logic.lock_reset()
                 continue
-            presented, sampled, sat_hi, sat_lo = item
-            model["state"] = logic.lock_step(model["state"], presented, sat_hi, sat_lo)
+            presented, sampled, near_hi, near_lo = item
+            model["state"] = logic.lock_step(model["state"], presented, near_hi, near_lo)
             st = model["state"]
             rows.append((presented, sampled, (int(lk.lock.value), int(lk.lol.value), int(lk.hop_hi.value),
                                               int(lk.hop_lo.value)),

@@ -61,12 +61,15 @@ def pi_unpull(state):
 
 
 def pi_step(state, sign, gear, trk_beta=P["BETA_TRK"], trk_alpha=P["ALPHA_TRK"], pull=0):
-    """One decision (fb's rise): returns (new state, sat_hi, sat_lo). sign 1: the DCO is fast, the word rises.
+    """One decision (fb's rise): returns (new state, near_hi, near_lo). sign 1: the DCO is fast, the word rises.
 
     integral = sat(integral + s alpha), word = sat(floor(integral / 4) + s beta), s = +-1; gear hold: no change.
     pull 1 (the sequencer's phase pull-in): alpha = 0 until a decision's sign differs from the one before it in
     this pull-in (state "pulled"); pull 0 rearms the flags (as pi_unpull).
-    sat_hi / sat_lo: the decision pushed the integral against its top / bottom (band hop).
+    near_hi / near_lo (band hop, design review R9, R31): after the decision the integral lies within HOP_NEAR
+    alphas of its top / bottom, integral >= IMAX - HOP_NEAR alpha / <= IMIN + HOP_NEAR alpha, alpha the one the
+    decision used (0 in a pull-in before its reversal: then only the rail itself); a slipping detector's odd wrong
+    sign takes the integral one alpha off its rail and the flag stays.
     """
     s = np.where(_int(sign) != 0, 1, -1)
     beta, alpha = gains(gear, trk_beta, trk_alpha)
@@ -83,7 +86,8 @@ def pi_step(state, sign, gear, trk_beta=P["BETA_TRK"], trk_alpha=P["ALPHA_TRK"],
            "pl_any": np.where(pull, np.where(active, 1, state["pl_any"]), z),
            "pl_last": np.where(pull, np.where(active, sgn, state["pl_last"]), z),
            "pulled": np.where(pull, np.where(active, state["pulled"] | rev, state["pulled"]), z)}
-    return new, active & (i_sum > IMAX), active & (i_sum < IMIN)
+    near = alpha * P["HOP_NEAR"]
+    return new, active & (integ >= IMAX - near), active & (integ <= IMIN + near)
 
 
 # ---- PRNG (fiel_prng) ------------------------------------------------------------------------------------------
@@ -151,7 +155,7 @@ def decode_bits(code):
     return np.arange(32) < _int(code)[..., None]
 
 
-# ---- lock rule and band hop's saturation flag (fiel_lock) ------------------------------------------------------
+# ---- lock rule and band hop's near-rail count (fiel_lock) ------------------------------------------------------
 
 def lock_reset(shape=()):
     """fiel_lock at the start of tracking (or after any new cfg): every counter and flag 0."""
@@ -159,26 +163,28 @@ def lock_reset(shape=()):
     return {k: np.zeros(shape, np.int64) for k in keys}
 
 
-def lock_step(state, sign, sat_hi=0, sat_lo=0):
+def lock_step(state, sign, near_hi=0, near_lo=0):
     """One tracking decision: returns the new state (keys "lock", "lol", "hop_hi", "hop_lo" and the counters).
 
     Lock at the end of a window of LOCK_WIN decisions with |net sign count| <= LOCK_NET and no run of equal signs
     longer than LOCK_RUN in the window; loss of lock (sticky)
-    on a run of equal signs > LOL_RUN or |net| > LOL_NET over a fixed window of LOL_WIN; hop_hi / hop_lo after
-    HOP_SAT consecutive decisions that pushed the integral against its top / bottom; lock falls with lol or hop.
+    on a run of equal signs > LOL_RUN or |net| > LOL_NET over a fixed window of LOL_WIN; satc counts consecutive
+    decisions with near_hi or near_lo (pi_step's flags: the integral within HOP_NEAR alphas of a rail), and hop_hi
+    / hop_lo (sticky) rise with the flag of the decision that brings the count to HOP_SAT; lock falls with lol or
+    hop.
     """
     st = state
-    sign, sat_hi, sat_lo = _int(sign) != 0, _int(sat_hi) != 0, _int(sat_lo) != 0
+    sign, near_hi, near_lo = _int(sign) != 0, _int(near_hi) != 0, _int(near_lo) != 0
     s = np.where(sign, 1, -1)
     net_nx, lnet_nx = st["net"] + s, st["lnet"] + s
     run_nx = np.where((st["run"] != 0) & (sign == (st["last"] != 0)),
                       np.where(st["run"] > P["LOL_RUN"], st["run"], st["run"] + 1), 1)
-    satc_nx = np.where(sat_hi | sat_lo, np.where(st["satc"] >= P["HOP_SAT"], st["satc"], st["satc"] + 1), 0)
+    satc_nx = np.where(near_hi | near_lo, np.where(st["satc"] >= P["HOP_SAT"], st["satc"], st["satc"] + 1), 0)
     lock_end, lol_end = st["cnt"] == P["LOCK_WIN"] - 1, st["lcnt"] == P["LOL_WIN"] - 1
     runx = (st["runx"] != 0) | (run_nx > P["LOCK_RUN"])
     lol = (st["lol"] != 0) | (run_nx > P["LOL_RUN"]) | (lol_end & (np.abs(lnet_nx) > P["LOL_NET"]))
-    hop_hi = (st["hop_hi"] != 0) | (sat_hi & (satc_nx >= P["HOP_SAT"]))
-    hop_lo = (st["hop_lo"] != 0) | (sat_lo & (satc_nx >= P["HOP_SAT"]))
+    hop_hi = (st["hop_hi"] != 0) | (near_hi & (satc_nx >= P["HOP_SAT"]))
+    hop_lo = (st["hop_lo"] != 0) | (near_lo & (satc_nx >= P["HOP_SAT"]))
     lock = ~(lol | hop_hi | hop_lo) & ((st["lock"] != 0) | (lock_end & ~runx & (np.abs(net_nx) <= P["LOCK_NET"])))
     i64 = lambda x: np.asarray(x, np.int64)                                      # noqa: E731
     return {"cnt": i64(np.where(lock_end, 0, st["cnt"] + 1)), "net": i64(np.where(lock_end, 0, net_nx)),

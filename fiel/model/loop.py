@@ -149,7 +149,7 @@ def acc_step_fast(acc, word, wd, en):
 
 
 def pi_step_fast(state, sign, beta, alpha, active):
-    """logic.pi_step without its saturation flags: integral = clip(integral + s alpha), word = clip(integral / 4 +
+    """logic.pi_step without its near flags: integral = clip(integral + s alpha), word = clip(integral / 4 +
     s beta); hold (active false): unchanged."""
     s = np.where(sign, 1, -1)
     integ = np.minimum(np.maximum(state["integ"] + s * alpha, IMIN), IMAX)
@@ -256,12 +256,12 @@ def run_loop(t0, t1, n_ref, integ0, *, accumulate_on=True, weight=PRNG_WEIGHT, s
             lock_state = lock_reset((b,))
         if k >= 1:
             if check or lock:
-                state, sat_hi, sat_lo = logic.pi_step(state, signs[:, k - 1], gear, *trk)
+                state, near_hi, near_lo = logic.pi_step(state, signs[:, k - 1], gear, *trk)
             else:
                 state = pi_step_fast(state, signs[:, k - 1], beta, alpha, active)
             if lock:
                 tracking = gear == logic.GEAR_TRK
-                stepped = lock_step(lock_state, signs[:, k - 1], sat_hi, sat_lo)
+                stepped = lock_step(lock_state, signs[:, k - 1], near_hi, near_lo)
                 cleared = lock_reset((b,))
                 lock_state = {key: np.where(tracking, stepped[key], cleared[key]) for key in stepped}
                 for key in flags:
@@ -913,9 +913,9 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
         x = x + half_period(state["word"], m) - tn[0]
         if k >= 1:
             pull = (gear == logic.GEAR_BOOST).astype(np.int64)
-            state, sat_hi, sat_lo = logic.pi_step(state, signs[:, k - 1], gear, pull=pull)
+            state, near_hi, near_lo = logic.pi_step(state, signs[:, k - 1], gear, pull=pull)
             tracking = gear == logic.GEAR_TRK
-            stepped = logic.lock_step(lock_state, signs[:, k - 1], sat_hi, sat_lo)
+            stepped = logic.lock_step(lock_state, signs[:, k - 1], near_hi, near_lo)
             cleared = logic.lock_reset((b,))
             lock_state = {key: np.where(tracking, stepped[key], cleared[key]) for key in stepped}
             # the status load: fiel_seq acts STAT_XING cycles later (a pending reaction is not overwritten)

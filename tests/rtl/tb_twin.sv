@@ -2,10 +2,10 @@
 // (fiel/model/logic.py) and compares every line. +mode=pi|acc|lock|search|hop +stim=FILE +dump=FILE.
 //   pi:     fiel_pi with clk, fb = clk / 2 and the detector's sign set 0.3 ns after each fb fall; one stimulus line
 //           a feedback period "gear sign load preset trk_beta trk_alpha pull" (load: preset held over the next fb
-//           rise); dump after each fb rise "integ word sat_hi sat_lo" (flags read just before the rise).
+//           rise); dump after each fb rise "integ word near_hi near_lo" (flags read just before the rise).
 //   acc:    fiel_prng -> fiel_acc -> fiel_fine_decode; a line a clk cycle "word prng_en dither_en" set at the
 //           falling edge; dump after the rising edge "d units_f dith acc" (d of the cycle, units of f0..f31).
-//   lock:   fiel_lock; a line a cycle "en clr dec sgn sat_hi sat_lo"; dump after the edge "lock lol hop_hi hop_lo".
+//   lock:   fiel_lock; a line a cycle "en clr dec sgn near_hi near_lo"; dump after the edge "lock lol hop_hi hop_lo".
 //   search: fiel_band_search on a table of counts: first line "half_n mband" (mband < 0: the search; 0..15: a
 //           measure of band mband, the meas input), then 16 x 33 counts (band-major); every
 //           trial answered with table[band][fine] after its gate; dump a line a count "band fine count" and a last
@@ -28,9 +28,9 @@ module tb_twin;
   logic [7:0] trk_beta = '0, trk_alpha = '0;
   logic [12:0] preset = '0, integ;
   logic [10:0] word;
-  logic dec, sgn, sat_hi, sat_lo;
+  logic dec, sgn, near_hi, near_lo;
   fiel_pi u_pi (.clk, .rst_n, .sign, .fb, .gear, .pull, .trk_beta, .trk_alpha, .load, .preset, .word, .integ, .dec, .sgn,
-                .sat_hi, .sat_lo);
+                .near_hi, .near_lo);
   // acc
   logic prng_en = 1'b0, dither_en = 1'b0, dith, dith_c;
   logic [10:0] acc_word = '0;
@@ -42,7 +42,7 @@ module tb_twin;
   fiel_fine_decode u_dec (.clk, .rst_n, .code, .dith_in(dith_c), .f, .dith);
   // lock
   logic l_en = 1'b0, l_clr = 1'b0, l_dec = 1'b0, l_sgn = 1'b0, l_hi = 1'b0, l_lo = 1'b0, lock, lol, hop_hi, hop_lo;
-  fiel_lock u_lock (.clk, .rst_n, .en(l_en), .clr(l_clr), .dec(l_dec), .sgn(l_sgn), .sat_hi(l_hi), .sat_lo(l_lo),
+  fiel_lock u_lock (.clk, .rst_n, .en(l_en), .clr(l_clr), .dec(l_dec), .sgn(l_sgn), .near_hi(l_hi), .near_lo(l_lo),
                     .lock, .lol, .hop_hi, .hop_lo);
   // search
   logic s_start = 1'b0, s_meas = 1'b0, trial, gate, cnt_ld = 1'b0, done, s_fail;
@@ -51,9 +51,9 @@ module tb_twin;
   logic [11:0] cnt = '0, last_count;
   logic [12:0] s_preset;
   int table_c [16][33];
-  fiel_band_search u_search (.clk, .rst_n, .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial,
-                             .band, .fine, .gate, .cnt_ld, .cnt,
-                             .done, .fail(s_fail), .preset(s_preset), .last_count);
+  fiel_band_search u_search (.clk, .rst_n, .cancel(1'b0), .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n,
+                             .trial, .band, .fine, .gate, .cnt_ld, .cnt,
+                             .done, .fail(s_fail), .tmo(), .preset(s_preset), .last_count);   // every count answered
   // hop
   logic h_clr = 1'b0, h_req = 1'b0, h_up = 1'b0, h_nofit, h_fail;
   logic [3:0] h_cur = '0, h_next;
@@ -74,7 +74,7 @@ module tb_twin;
         while ($fscanf(fi, "%d %d %d %d %d %d %d", a0, a1, a2, a3, a4, a5, a6) == 7) begin
           gear = 2'(a0); sign = 1'(a1); load = 1'(a2); preset = 13'(a3); trk_beta = 8'(a4); trk_alpha = 8'(a5);
           pull = 1'(a6);
-          @(negedge clk); #0.1 a0 = int'(sat_hi); a1 = int'(sat_lo);   // the falling edge that saw fb low
+          @(negedge clk); #0.1 a0 = int'(near_hi); a1 = int'(near_lo);   // the falling edge that saw fb low
           @(posedge fb);
           #0.3 load = 1'b0;
           $fdisplay(fo, "%0d %0d %0d %0d", integ, word, a0, a1);
