@@ -2,11 +2,12 @@
 
 tests/rtl/tb_twin.sv (Verilator) reads a seeded stimulus, drives one block and dumps its state at every decision,
 clock edge or count; the twin takes the same stimulus and must give every line exactly. Blocks: fiel_pi in every
-gear (with presets, register gains and saturation), fiel_prng + fiel_acc + fiel_fine_decode (PRNG weight from
-the package, PRNG and dither switched on and off), fiel_lock (lock, both loss-of-lock rules, hop flags),
-fiel_band_search (tables of counts from DCOs with random spans, N = 16, 17, 18, targets outside every band) and
-fiel_hop. Plus the twin's own checks of R7/R25 (mean units = word over the PRNG's period at every weight 1..8)
-and R14 (the PRNG from a zero or mixed state). A missing tool or a failed build fails (never a skip).
+gear (with presets, register gains, saturation and the near flags, a slipping detector at each rail included),
+fiel_prng + fiel_acc + fiel_fine_decode (PRNG weight from the package, PRNG and dither switched on and off),
+fiel_lock (lock, both loss-of-lock rules, hop flags), fiel_band_search (tables of counts from DCOs with random
+spans, N = 16, 17, 18, targets outside every band), fiel_hop, and fiel_seq's wait with the tick's synchroniser.
+Plus the twin's own checks of R7/R25 (mean units = word over the PRNG's period at every weight 1..8) and R14 (the
+PRNG from a zero or mixed state). A missing tool or a failed build fails (never a skip).
 """
 import shutil
 import subprocess
@@ -316,6 +317,34 @@ def test_band_hop(twin):
                 visited, hops = vis2, hops + 1
         assert rtl_fail == fail, (k, rows[k], dump[k], fail)
     assert hops > 0 and fails > 0
+
+
+def test_seq_wait(twin):
+    """fiel_seq's wait (R40) with the tick's two-flop fiel_sync, on the RTL and logic.seq_wait: 300 starts of the
+    loop's tick (three toggles, fixed seed) from before P1 to beyond SEQ_RING_MAX, gaps of 0.3-8 clk periods (two
+    toggles in one period cancel in the synchroniser), none at all, and the cold start's own (a ring from en and one
+    5 us late, tb_ctrl's band 0 at 26 MHz); the edge at which the wait ends and ring_fail on every start. No toggle
+    lies within 0.03 periods of an edge (the synchroniser's flop would resolve either way)."""
+    from fiel.model import loop, tables
+    rng = np.random.default_rng(17)
+    cases = []
+    for _ in range(300):
+        t = float(rng.uniform(0.05, 1.1 * P["SEQ_RING_MAX"])) + np.cumsum([0, *rng.uniform(0.3, 8.0, 2)])
+        cases.append(np.where(np.abs(t - np.round(t)) < 0.03, t + 0.07, t))
+    cases.append(np.array([-1.0, -1.0, -1.0]))
+    f_init = tables.tb_ctrl_meas(1600)["table_hz"][(0, 16)]
+    cases += [loop.ring_tick_times_ref(phi, f_init, t_ring) for phi in (0.0, 7.3) for t_ring in (0.0, 5e-6)]
+    milli = [np.round(1000 * t).astype(int) for t in cases]
+    dump = twin("wait", "".join(" ".join(map(str, m)) + "\n" for m in milli))
+    assert len(dump) == len(cases)
+    ends = []
+    for k, m in enumerate(milli):
+        p_wait, ring_fail = L.seq_wait(m[m >= 0] / 1000)
+        assert dump[k] == [p_wait, int(ring_fail)], f"start {k} {m}: RTL {dump[k]}, twin {[p_wait, int(ring_fail)]}"
+        ends.append((p_wait, ring_fail))
+    assert ends[-4] == (1 + P["SEQ_WAIT"], False) and ends[-3][0] > 1 + P["SEQ_WAIT"] and not ends[-3][1]
+    assert sum(e == (1 + P["SEQ_WAIT"], False) for e in ends) >= 10
+    assert sum(e[0] > 1 + P["SEQ_WAIT"] and not e[1] for e in ends) >= 100 and sum(e[1] for e in ends) >= 20
 
 
 @pytest.mark.parametrize("weight", range(1, 9))

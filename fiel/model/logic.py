@@ -294,6 +294,31 @@ def hop_next(band, origin, visited, up):
 
 # ---- sequencer (fiel_seq) --------------------------------------------------------------------------------------
 
+def seq_wait(t_ticks_ref):
+    """fiel_seq's wait (design review R40) on clk_ref's rising edges P0, P1, .. (P0 takes the CTRL write: en rises
+    after it; P1: IDLE -> WAIT, tcnt 0). t_ticks_ref: the times of the loop's tick's toggles (fiel_loop: stat_cnt[3],
+    clk_acc edges 2 + 8 j after the ring starts), in clk_ref periods after P0. fiel_sync (two flops): s1 takes the
+    tick at each edge, q takes s1, qd takes q; ld = q ^ qd in the period after q changed; ticks counts ld's
+    periods, saturating at SEQ_RING_TICKS, cleared while en is low or in IDLE (at P0 and P1). At each edge of WAIT:
+    tcnt >= SEQ_WAIT - 1 and ticks == SEQ_RING_TICKS -> the search starts (s_start); else tcnt == SEQ_RING_MAX - 1
+    -> ring_fail; else tcnt + 1. A toggle at an edge's instant counts as after it.
+    Returns (p_wait, ring_fail): the edge at which the wait ends (1 + SEQ_WAIT when the ring runs from en)."""
+    t = np.sort(np.asarray(t_ticks_ref, dtype=float).ravel())
+    s1 = q = qd = ticks = tcnt = 0
+    for p in range(2 + P["SEQ_RING_MAX"]):
+        ld = q ^ qd
+        tick = int(np.count_nonzero(t < p)) & 1           # the tick's level just before edge p
+        if p >= 2:                                         # WAIT (state and ticks before the edge)
+            if tcnt >= P["SEQ_WAIT"] - 1 and ticks == P["SEQ_RING_TICKS"]:
+                return p, False
+            if tcnt == P["SEQ_RING_MAX"] - 1:
+                return p, True
+            tcnt += 1
+        ticks = 0 if p <= 1 else (ticks + 1 if ld and ticks != P["SEQ_RING_TICKS"] else ticks)
+        s1, q, qd = tick, s1, q
+    raise AssertionError("fiel_seq's wait ends by edge 1 + SEQ_RING_MAX")
+
+
 def seq_phases():
     """The start-up order and lengths in clk_ref cycles (None: until an event): wait, search (search_cycles),
     the search's band and preset in the boosted gear with pull-in (pull = 1: the integral held until the first

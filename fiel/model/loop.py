@@ -759,16 +759,23 @@ def recovery_s(meas, word=None, settle_cycles=None, after_cycles=4000, return_ru
 # accumulator, PRNG, lock rule and band hop (hop_next), on the RTL's clk_ref timeline (rtl/fiel_seq.sv,
 # fiel_band_search.sv, fiel_count.sv, fiel_loop.sv; reference cycles counted from the edge P0 that takes the CTRL
 # write, as tests/rtl/tb_ctrl.sv times it from the write's end, P0 + T/2):
-#   P1                       fiel_seq sees en: WAIT (SEQ_WAIT cycles)
-#   P(2 + SEQ_WAIT + 76 i)   trial i of the search: its cfg and preset toggle one cycle later and reach the DCO
+#   P1                       fiel_seq sees en: WAIT
+#   P_wait                   the wait's end (logic.seq_wait, R40): at least SEQ_WAIT cycles (P(1 + SEQ_WAIT)), and
+#                            until the loop's tick has toggled SEQ_RING_TICKS times (ring_tick_times_ref: the ring
+#                            starts t_ring_s after en) and fiel_sync has passed the last toggle; none by
+#                            P(1 + SEQ_RING_MAX): failure (ring_fail)
+#   P(P_wait + 1 + 76 i)     trial i of the search: its cfg and preset toggle one cycle later and reach the DCO
 #                            XING_PRE cycles after that; fiel_count's gate is open from SEARCH_SETTLE to
 #                            SEARCH_SETTLE + SEARCH_W cycles after the trial; 76 cycles a count (search_cycles)
-#   P_boost = P(1 + SEQ_WAIT + search_cycles(n))   the boosted gear's cfg and the preset; the preset is on the DCO
+#   P_boost = P(P_wait + search_cycles(n))   the boosted gear's cfg and the preset; the preset is on the DCO
 #                            XING_PRE cycles later: the loop's decision index k = 0 there
 #   P_boost + SEQ_BOOST      acquisition (reaches the loop XING_CFG later), + SEQ_ACQ: tracking
 # The loop's status (stat, every STAT_PERIOD clk_acc cycles = 16 decisions, at a phase fixed by the chip's reset)
 # reaches fiel_seq STAT_XING cycles after its load: then the lock output follows fiel_lock's flag, and a loss of
-# lock (-> acquisition) or a saturated fine code (-> the next band at fine 16.0, boosted gear, acquisition) acts.
+# lock (-> acquisition) or a saturated fine code acts: the next band (fiel_hop) measured as the search measures
+# its result (fiel_band_search's meas: the same timeline from the reaction's edge P_r in place of P_wait, two counts
+# at fine SEARCH_FINE and SEARCH_FINE2 made from the loop's own DCO phase, dither off, the hold gear; count_in_loop),
+# then the boosted gear at P(P_r + search_cycles(2)) with the measure's preset, acquisition, tracking.
 
 def lock_rule():
     """(lock_reset, lock_step) of fiel_lock."""
@@ -793,12 +800,26 @@ def ck_cnt_edges(phi, n=N):
     return q * h + np.minimum(np.ceil(r / 2), h)
 
 
-def search_from_phase(periods, phi0, f_start_hz, fref_hz=FREF_HZ):
+def ring_tick_times_ref(phi0, f_hz, t_ring_s=0.0, fref_hz=FREF_HZ, n=N):
+    """The loop's tick's toggles (fiel_loop: stat_cnt[3]) in clk_ref periods after P0: the ring starts t_ring_s after
+    en (P0) at the DCO's phase phi0 (DCO cycles from an fb rise) and runs at f_hz; ck_acc rises at the phases
+    k n and k n + H_ACC[0] after phi0; the clk_acc domain's reset synchroniser takes its first 2 edges, then
+    stat_cnt counts one an edge and its bit 3 toggles at edges 2 + 8 j, j = 1 .. SEQ_RING_TICKS."""
+    edges = 2 + 8 * np.arange(1, PKG["SEQ_RING_TICKS"] + 1)
+    k0 = math.floor(phi0 / n)
+    phases = np.array([k * n + h for k in range(k0, k0 + edges[-1] + 2) for h in (0, H_ACC[0])], dtype=float)
+    after = phases[phases > phi0]
+    return (t_ring_s + (after[edges - 1] - phi0) / f_hz) * fref_hz
+
+
+def search_from_phase(periods, phi0, f_start_hz, fref_hz=FREF_HZ, p_wait=1 + PKG["SEQ_WAIT"]):
     """The band search (logic.search_run) with each count made as fiel_count makes it: the ck_cnt edges between the
     gate's opening and closing reference edges, from the DCO's phase integrated over the RTL's timeline (each trial's
     setting on the DCO XING_PRE cycles after its cfg, dither off, no noise). phi0: the DCO's phase at P0 (DCO cycles
-    from an fb rise), f_start_hz: its frequency until the first trial. Returns the search's dict and, for the loop,
-    "p_boost" (the boost's reference edge), "phi_start" (the DCO's phase XING_PRE cycles later) and "f_last"."""
+    from an fb rise; a ring that starts later: its phase at the start less f_start_hz times the delay),
+    f_start_hz: its frequency until the first trial; p_wait: the edge at which the wait ends (logic.seq_wait).
+    Returns the search's dict and, for the loop, "p_boost" (the boost's reference edge), "phi_start" (the DCO's
+    phase XING_PRE cycles later) and "f_last"."""
     st = {"i": 0, "t": 0.0, "phi": float(phi0), "f": float(f_start_hz)}
 
     def advance(t_ref):
@@ -806,7 +827,7 @@ def search_from_phase(periods, phi0, f_start_hz, fref_hz=FREF_HZ):
         st["t"] = t_ref
 
     def count_fn(band, units):
-        p_trial = 2 + PKG["SEQ_WAIT"] + COUNT_CYCLES * st["i"]
+        p_trial = p_wait + 1 + COUNT_CYCLES * st["i"]
         advance(p_trial + 1 + XING_PRE)
         st["f"] = 1 / periods[band][0][units]
         advance(p_trial + PKG["SEARCH_SETTLE"])
@@ -816,10 +837,26 @@ def search_from_phase(periods, phi0, f_start_hz, fref_hz=FREF_HZ):
         return int(min(ck_cnt_edges(st["phi"]) - ck_cnt_edges(a), 4095))
 
     out = logic.search_run(count_fn, N)
-    out["p_boost"] = 1 + PKG["SEQ_WAIT"] + logic.search_cycles(len(out["trials"]))
+    out["p_boost"] = p_wait + logic.search_cycles(len(out["trials"]))
     advance(out["p_boost"] + XING_PRE)
     out["phi_start"], out["f_last"] = st["phi"], st["f"]
     return out
+
+
+def count_in_loop(xs, x_ref, k_open, fref_hz=FREF_HZ, halves=H_ACC):
+    """fiel_count's count made from the loop's own samples (a band hop's measure): the ck_cnt edges (ck_cnt_edges)
+    between the gate's reference edges k_open and k_open + SEARCH_W (loop index j: the edge at j T + x_ref[j]), the
+    DCO's phase interpolated within each half period (its period is constant there). xs: one run's x at the ck_acc
+    edges so far (x[m] = t[m] less the nominal m-th edge; edge 2k is fb's rise k, at DCO phase k N)."""
+    t_ref = 1 / fref_hz
+    m = np.arange(np.size(xs))
+    t = (m // 2) * t_ref + (m % 2) * halves[0] / (N * fref_hz) + xs
+    phase = (m // 2) * N + (m % 2) * halves[0]
+    k_close = k_open + PKG["SEARCH_W"]
+    if k_close * t_ref + x_ref[k_close] >= t[-1]:
+        raise ValueError("count_in_loop: the gate closes after the last sample")
+    at = np.interp([k_open * t_ref + x_ref[k_open], k_close * t_ref + x_ref[k_close]], t, phase)
+    return int(min(ck_cnt_edges(at[1]) - ck_cnt_edges(at[0]), 4095))
 
 
 def band_periods(meas):
@@ -831,19 +868,28 @@ def band_periods(meas):
     return np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs])
 
 
-def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_REF, weight=PRNG_WEIGHT):
+def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_REF, weight=PRNG_WEIGHT,
+               t_ring_s=0.0):
     """The cold start from enable, `phases` runs side by side (the DCO's phase at enable spread over a feedback
     period, the status's phase over its 16 decisions, the PRNG's over its period), each through the RTL's timeline
-    (see above): the search on the corner's table (search_from_phase, every band from meas["table_hz"]); then the
+    (see above): the wait (logic.seq_wait) on the loop's tick from a ring that starts t_ring_s after en (0: from en,
+    the model's assumption until the transistor start-up run measures it) at band 0, word 16.0 (ring_tick_times_ref),
+    no ring by SEQ_RING_MAX cycles -> failure; the search on the corner's table (search_from_phase, every band from
+    meas["table_hz"]); then the
     loop at the clk_acc rate as run_loop (the same half-period steps and decision timing) from the preset: boosted
     gear with pull-in (logic.pi_step(pull=1)) for SEQ_BOOST cycles, acquisition SEQ_ACQ, tracking; fiel_lock on the
     tracking decisions (cleared at every cfg); the status every 16 decisions; loss of lock -> acquisition; a hop
-    (logic.hop_next) -> the next band at 16.0, boost, acquisition; no band left -> failure. The detector compares
+    (logic.hop_next) -> the next band measured (logic.measure_run on two counts made from the loop's DCO phase,
+    count_in_loop, dither off, hold gear), then boost with its preset, acquisition; no band left or a failed
+    measure -> failure. The detector compares
     each fb rise with the reference edge paired with it (the DCO's first fb rise after the preset against the
     nearest reference edge) and slips a cycle, keeping its sign, beyond one period either way (a phase-frequency
     detector). noisy: every noise source of meas (fixed seeds), else none (a behavioural bench's conditions).
     Returns per run (arrays of `phases`): lock_us (the lock output's last rise, from the CTRL write's end as
-    tb_ctrl times it; nan: none that stays), band, preset_q8, counts, e0_s, hops, fail, and e (phases, n_ref)."""
+    tb_ctrl times it; nan: none that stays), band, preset_q8, counts, e0_s, hops, fail, and e (phases, n_ref);
+    p_wait (the edge from P0 at which the wait ends), t_tick_ref (the tick's last counted toggle, clk_ref periods
+    after P0), ring_fail, and hop_measures (each run's list of its hops' measures: measure_run's dict and "k", the
+    loop index of the reaction)."""
     fref = meas["fref_hz"]
     t_ref = 1 / fref
     t0_all, t1_all = band_periods(meas)
@@ -851,7 +897,17 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     runs = np.arange(b)
     f_init = 1 / t0_all[0][16]                        # after reset: band 0, word 16.0, dither off (CFG_INIT)
     periods = {bd: (t0_all[bd], t1_all[bd]) for bd in range(16)}
-    searches = [search_from_phase(periods, N * i / b, f_init, fref) for i in runs]
+    ticks = [ring_tick_times_ref(N * i / b, f_init, t_ring_s, fref) for i in runs]
+    waits = [logic.seq_wait(t) for t in ticks]
+    searches = []
+    for i in runs:
+        phi_p0 = N * i / b - f_init * t_ring_s           # the ring's phase extrapolated back to P0
+        p_wait, ring_fail = waits[i]
+        if ring_fail:                                    # FAIL at the wait's end: no search, the ring held
+            searches.append({"band": 0, "preset_q8": logic.IRST, "fail": True, "trials": [], "p_boost": p_wait,
+                             "phi_start": phi_p0, "f_last": f_init})
+        else:
+            searches.append(search_from_phase(periods, phi_p0, f_init, fref, p_wait=p_wait))
     fail = np.array([s["fail"] for s in searches])
     band = np.array([s["band"] for s in searches], dtype=np.int64)
     preset = np.array([s["preset_q8"] for s in searches], dtype=np.int64)
@@ -880,6 +936,8 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     dw = d_seq[d_idx]
     t_flat = np.concatenate([t0_all, t1_all], axis=1).ravel()           # index band * 66 + dith * 33 + code
     stat_phase = (5 * runs) % STAT_DECISIONS
+    xs = np.empty((b, m_total + 1))
+    xs[:, 0] = x
 
     state = logic.pi_preset(preset)
     acc = np.zeros(b, dtype=np.int64)
@@ -898,35 +956,71 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     slip = np.zeros(b)
     e = np.empty((b, n_ref))
     signs = np.zeros((b, n_ref), dtype=bool)
+    dith_on = np.ones(b, dtype=bool)                       # cfg_dither (off in a measure's trials)
+    meas_k = np.full(b, -1, dtype=np.int64)                # a hop's measure: the loop index of its reaction
+    meas_band = np.zeros(b, dtype=np.int64)
+    hop_measures = [[] for _ in runs]
+    # a measure's steps, cycles after its reaction (the search's timeline from P_r): trial a's and b's settings on
+    # the DCO, their gates' opening edges, and the boost's preset on the DCO
+    trial_on = (2 + XING_PRE, 2 + COUNT_CYCLES + XING_PRE)
+    gate_open = (1 + PKG["SEARCH_SETTLE"], 1 + COUNT_CYCLES + PKG["SEARCH_SETTLE"])
+    boost_on = logic.search_cycles(2) + XING_PRE
 
     def half_period(word, m):
         nonlocal acc
-        acc, code, dith = logic.acc_step(acc, word, dw[:, m], en=1, weight=weight)
+        acc, code, dith = logic.acc_step(acc, word, dw[:, m], en=dith_on.astype(np.int64), weight=weight)
         return t_flat[band * 66 + dith * (FINE_UNITS + 1) + code] * hy[m]
+
+    def set_state(i, one):
+        for key in state:
+            state[key] = state[key].copy()
+            state[key][i] = one[key][0] if np.ndim(one[key]) else one[key]
 
     for k in range(n_ref):
         m = 2 * k
+        # a band hop's measure (fiel_band_search's meas): its settings reach the DCO at this cycle's fb rise
+        fresh = np.zeros(b, dtype=bool)                    # the boost's preset just loaded: no decision this cycle
+        for i in np.flatnonzero(meas_k >= 0):
+            j = k - meas_k[i]
+            if j in trial_on:                              # trial a / b: fine 8.0 / 24.0, hold, dither off
+                fine = PKG["SEARCH_FINE"] if j == trial_on[0] else PKG["SEARCH_FINE2"]
+                band[i], gear[i], dith_on[i] = meas_band[i], logic.GEAR_HOLD, False
+                set_state(i, logic.pi_preset(np.array([fine << (FRAC + GUARD)])))
+            elif j == boost_on:                            # the counts, the preset, then boost with pull-in
+                counts = {u: count_in_loop(xs[i, :m + 1], x_ref, meas_k[i] + g)
+                          for u, g in zip((PKG["SEARCH_FINE"], PKG["SEARCH_FINE2"]), gate_open)}
+                res = logic.measure_run(lambda bd, u: counts[u], N, meas_band[i])
+                hop_measures[i].append(res | {"k": int(meas_k[i])})
+                meas_k[i] = -1
+                if res["fail"]:
+                    fail[i] = True
+                else:
+                    set_state(i, logic.pi_preset(np.array([res["preset_q8"]])))
+                    gear[i], left[i], dith_on[i] = logic.GEAR_BOOST, PKG["SEQ_BOOST"] - XING_PRE + XING_CFG, True
+                    fresh[i] = True
         ek = x - ref[k]
         e[:, k] = ek
         slip += (ek - slip * t_ref > t_ref).astype(float) - (ek - slip * t_ref < -t_ref)
         signs[:, k] = ek - slip * t_ref + det[k] < 0
         x = x + half_period(state["word"], m) - tn[0]
+        xs[:, m + 1] = x
         if k >= 1:
             pull = (gear == logic.GEAR_BOOST).astype(np.int64)
-            state, near_hi, near_lo = logic.pi_step(state, signs[:, k - 1], gear, pull=pull)
+            gear_dec = np.where(fresh, logic.GEAR_HOLD, gear)
+            state, near_hi, near_lo = logic.pi_step(state, signs[:, k - 1], gear_dec, pull=pull)
             tracking = gear == logic.GEAR_TRK
             stepped = logic.lock_step(lock_state, signs[:, k - 1], near_hi, near_lo)
             cleared = logic.lock_reset((b,))
             lock_state = {key: np.where(tracking, stepped[key], cleared[key]) for key in stepped}
             # the status load: fiel_seq acts STAT_XING cycles later (a pending reaction is not overwritten)
-            load = tracking & (k % STAT_DECISIONS == stat_phase) & (act_k < 0)
+            load = tracking & (k % STAT_DECISIONS == stat_phase) & (act_k < 0) & (meas_k < 0)
             kind = np.select([lock_state["hop_hi"] != 0, lock_state["hop_lo"] != 0, lock_state["lol"] != 0],
                              [3, 4, 2], 1)
             act_k = np.where(load, k + STAT_XING, act_k)
             act_kind = np.where(load, kind, act_kind)
             act_lock = np.where(load, lock_state["lock"] != 0, act_lock)
             # the sequencer's own counts (boost -> acquisition -> tracking)
-            left = left - 1
+            left = left - np.where(fresh, 0, 1)
             to_acq = (gear == logic.GEAR_BOOST) & (left <= 0)
             to_trk = (gear == logic.GEAR_ACQ) & (left <= 0)
             gear = np.where(to_acq, logic.GEAR_ACQ, np.where(to_trk, logic.GEAR_TRK, gear))
@@ -935,7 +1029,7 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
             changed = to_acq | to_trk
             # fiel_seq's reactions to a status
             due = act_k == k
-            for i in np.flatnonzero(due & (gear == logic.GEAR_TRK)):
+            for i in np.flatnonzero(due & (gear == logic.GEAR_TRK) & (meas_k < 0)):
                 if act_kind[i] == 1:
                     if act_lock[i] and not out_now[i]:
                         origin[i], visited[i] = logic.hop_clear(band[i])      # lock regained: record cleared
@@ -950,28 +1044,27 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
                     hops[i] += 1
                     if nxt < 0:
                         fail[i], gear[i] = True, logic.GEAR_HOLD
-                    else:
-                        band[i] = nxt
-                        one = logic.pi_preset(np.array([PKG["SEARCH_MID"] << (FRAC + GUARD)]))
-                        for key in state:
-                            state[key] = state[key].copy()
-                            state[key][i] = one[key][0]
-                        gear[i], left[i] = logic.GEAR_BOOST, PKG["SEQ_BOOST"] - XING_PRE + XING_CFG
+                    else:                                                     # measure it (tracking until then)
+                        meas_k[i], meas_band[i] = k, nxt
                     changed[i] = True
             act_k = np.where(due, -1, act_k)
             if np.any(changed):
                 cleared = logic.lock_reset((b,))
                 lock_state = {key: np.where(changed, cleared[key], v) for key, v in lock_state.items()}
                 act_k = np.where(changed, -1, act_k)
+        gear[fail] = logic.GEAR_HOLD
         lock_out[:, k] = out_now
         x = x + half_period(state["word"], m + 1) - tn[1]
+        xs[:, m + 2] = x
     # the lock output's last rise; tb_ctrl sees it at the next reference edge, and times from P0 + T/2
     down = np.where(~lock_out, np.arange(n_ref)[None, :], -1).max(axis=1)
     stays = lock_out[:, -1] & (down < n_ref - STAY_REF)
     lock_us = np.where(stays & ~fail, (p_start + down + 1 + 1 - 0.5) * t_ref * 1e6, np.nan)
     return dict(lock_us=lock_us, band=band, preset_q8=preset, e0_s=e0, hops=hops, fail=fail, e=e,
                 counts=[[c for _, _, c in s["trials"]] for s in searches], trials=[s["trials"] for s in searches],
-                k_lock=down + 1, search_us=np.array([(s["p_boost"] - 1 - PKG["SEQ_WAIT"]) for s in searches]) * t_ref * 1e6)
+                k_lock=down + 1, p_wait=np.array([w[0] for w in waits]), ring_fail=np.array([w[1] for w in waits]),
+                t_tick_ref=np.array([t[-1] for t in ticks]), hop_measures=hop_measures,
+                search_us=np.array([s["p_boost"] - w[0] for s, w in zip(searches, waits)]) * t_ref * 1e6)
 
 
 def lock_time_figures(meas, noisy=True):

@@ -1,5 +1,5 @@
 // tb_twin: per-edge dumps of the RTL for tests/test_logic_model.py, which feeds the same stimulus to the Python twin
-// (fiel/model/logic.py) and compares every line. +mode=pi|acc|lock|search|hop +stim=FILE +dump=FILE.
+// (fiel/model/logic.py) and compares every line. +mode=pi|acc|lock|search|hop|wait +stim=FILE +dump=FILE.
 //   pi:     fiel_pi with clk, fb = clk / 2 and the detector's sign set 0.3 ns after each fb fall; one stimulus line
 //           a feedback period "gear sign load preset trk_beta trk_alpha pull" (load: preset held over the next fb
 //           rise); dump after each fb rise "integ word near_hi near_lo" (flags read just before the rise).
@@ -11,6 +11,9 @@
 //           trial answered with table[band][fine] after its gate; dump a line a count "band fine count" and a last
 //           line "band preset fail last_count".
 //   hop:    fiel_hop; a line a cycle "clr req up cur"; dump before the edge "next nofit" and after it "fail".
+//   wait:   fiel_seq's wait with the tick's fiel_sync (two flops) as fiel_ctrl has them; a line a start "t1 t2 t3": the
+//           tick's toggles in 1/1000 clk periods after P0 (-1: none); each start from reset, en raised just after
+//           P0; dump "p ring_fail", p the edge (P0 = 0) after which fiel_seq has left WAIT (SEARCH or FAIL).
 `timescale 1ns / 1ps
 module tb_twin;
   import fiel_pkg::*;
@@ -59,6 +62,17 @@ module tb_twin;
   logic [3:0] h_cur = '0, h_next;
   fiel_hop u_hop (.clk, .rst_n, .clr(h_clr), .req(h_req), .up(h_up), .cur(h_cur), .next(h_next), .nofit(h_nofit),
                   .fail(h_fail));
+  // wait
+  logic w_en = 1'b0, w_tick = 1'b0, w_tick_q, w_tick_ld, w_ring_fail;
+  logic [2:0] w_state;
+  int w_t [3];
+  real t_p0, w_dly;
+  fiel_sync #(.W(1), .QUAL(1'b0)) u_sync_tick (.clk, .rst_n, .req(1'b0), .d(w_tick), .q(w_tick_q), .ld(w_tick_ld));
+  fiel_seq u_seq (.clk, .rst_n, .en(w_en), .dither_en(1'b1), .prng_en(1'b1), .half_n(4'd9),
+                  .trk({8'(ALPHA_TRK), 8'(BETA_TRK)}), .tick_ld(w_tick_ld), .stat_ld(1'b0), .stat(5'd0), .gate(),
+                  .cnt_ld(1'b0), .cnt(12'd0), .cfg_req(), .cfg_coarse(), .cfg_gear(), .cfg_pull(), .cfg_dither(),
+                  .cfg_prng(), .cfg_trk(), .pre_req(), .pre_word(), .byp(), .state(w_state), .lock(), .search_fail(),
+                  .search_tmo(), .ring_fail(w_ring_fail), .hop_fail(), .search_preset(), .search_count());
 
   initial begin
     if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("stim=%s", stim_f) || !$value$plusargs("dump=%s", dump_f))
@@ -127,6 +141,31 @@ module tb_twin;
           @(posedge clk); #0.1;
           $fdisplay(fo, "%0d", h_fail);
           @(negedge clk);
+          lines++;
+        end
+      end
+      "wait": begin
+        while ($fscanf(fi, "%d %d %d", w_t[0], w_t[1], w_t[2]) == 3) begin
+          rst_n = 1'b0; w_en = 1'b0; w_tick = 1'b0;
+          repeat (2) @(negedge clk);
+          rst_n = 1'b1;
+          repeat (2) @(posedge clk);                          // P0: en rises just after it (fiel_regs' flop)
+          t_p0 = $realtime;
+          #0.1 w_en = 1'b1;
+          a0 = -1; a1 = 0;
+          for (int p = 1; p <= 300 && a0 < 0; p++) begin
+            for (int j = 0; j < 3; j++)                       // the toggles before edge p, in time order
+              if (w_t[j] >= 0 && w_t[j] < 1000 * p && w_t[j] >= 1000 * (p - 1)) begin
+                w_dly = t_p0 + w_t[j] * 0.0192 - $realtime;
+                if (w_dly <= 0.0) $fatal(1, "tb_twin: a toggle at %0d/1000 lies within 0.1 ns after an edge", w_t[j]);
+                /* verilator lint_off ZERODLY */
+                #(w_dly) w_tick = ~w_tick;
+                /* verilator lint_on ZERODLY */
+              end
+            @(posedge clk); #0.1;
+            if (w_state == 3'd2 || w_state == 3'd6) begin a0 = p; a1 = int'(w_ring_fail); end
+          end
+          $fdisplay(fo, "%0d %0d", a0, a1);
           lines++;
         end
       end
