@@ -238,3 +238,56 @@ def test_static_offset_turns_into_a_frequency_shift():
     assert loop.static_offset_fraction(dict(shifted, filter_offset_v=None)) == 0.0
     with pytest.raises(ValueError, match="dV/dI"):
         loop.static_offset_fraction(dict(shifted, diode_dv_di_ohm=+1350.0))
+
+
+def test_cold_start_waits_for_the_ring():
+    """fiel_seq's wait (R40) in the cold start, on tb_ctrl's behavioural DCO (U_PPM = 1600, no noise): a ring that
+    starts with en leaves the wait at SEQ_WAIT (edge P(1 + SEQ_WAIT)); one that starts 5 us after en ends it 3 edges
+    after the tick's third toggle (fiel_sync's two flops and the count), 26 ck_acc edges after the ring's start,
+    and the lock moves by the wait's extension (the same 30.9-34.1 us after it as test_cold_start_against_tb_ctrl);
+    one that starts 12 us after en fails at P(1 + SEQ_RING_MAX) with no search and no lock."""
+    meas = tables.tb_ctrl_meas(1600)
+    t_ref_us = 1e6 / meas["fref_hz"]
+    first = loop.cold_start(meas, noisy=False)
+    assert np.all(first["p_wait"] == 1 + logic.P["SEQ_WAIT"]) and not np.any(first["ring_fail"])
+    late = loop.cold_start(meas, noisy=False, t_ring_s=5e-6)
+    f_init = meas["table_hz"][(0, 16)]
+    assert np.all(late["t_tick_ref"] * t_ref_us >= 5.0 + 26 * 8 / f_init * 1e6)
+    assert np.array_equal(late["p_wait"], np.floor(late["t_tick_ref"]).astype(int) + 4)
+    assert np.all(late["p_wait"] > 1 + logic.P["SEQ_WAIT"]) and not np.any(late["fail"])
+    shifted = late["lock_us"] - (late["p_wait"] - 1 - logic.P["SEQ_WAIT"]) * t_ref_us
+    assert np.all((shifted >= 30.9) & (shifted <= 34.1)), shifted
+    dead = loop.cold_start(meas, noisy=False, t_ring_s=12e-6)
+    assert np.all(dead["ring_fail"]) and np.all(dead["fail"]) and np.all(np.isnan(dead["lock_us"]))
+    assert np.all(dead["p_wait"] == 1 + logic.P["SEQ_RING_MAX"])
+
+
+def test_cold_start_hop_measures_the_band():
+    """A band hop in the cold start measured as fiel_band_search's meas (R9): tb_ctrl's DCO with a coarse step of
+    28 units (u = 2000 ppm) and 468 MHz at fine 34 of band 5: the search keeps band 5, its preset clamps at 31.996,
+    the integral sits at its top and the hop goes to band 6, where 468 MHz lies at fine 6.36. The hop's measure
+    counts band 6 at fine 8 and 24 (the table's counts, +-1 for the gate's phase), its preset is
+    logic.preset_from_counts of those two counts (within a unit of 6.36, not SEARCH_MID), and the lock comes after
+    the measure (search_cycles(2) cycles), the boost and the acquisition gear."""
+    u, r = 2000e-6, 1 - 28 * 2000e-6
+    f_top = 468e6 / (r ** 5 * (1 - 34 * u))
+    meas = tables.tb_ctrl_meas(2000) | {"band": 6, "dither_hz": f_top * r ** 6 * u}
+    meas["table_hz"] = {(b, n): f_top * r ** b * (1 - u * n) for b in range(16) for n in range(33)}
+    run = loop.cold_start(meas, noisy=False)
+    assert np.all(run["hops"] == 1) and np.all(run["band"] == 6) and not np.any(run["fail"])
+    assert np.all(run["preset_q8"] == 8191)
+    target = logic.search_target(18)
+    t_ref_us = 1e6 / meas["fref_hz"]
+    for i, hop in enumerate(run["hop_measures"]):
+        (m,) = hop
+        (b_a, fine_a, c_a), (b_b, fine_b, c_b) = m["trials"]
+        assert (b_a, fine_a, b_b, fine_b) == (6, 8, 6, 24)
+        for fine, c in ((8, c_a), (24, c_b)):
+            nominal = int(logic.cnt_count(meas["table_hz"][(6, fine)], 18))
+            assert c in (nominal, nominal + 1), (i, fine, c, nominal)
+        assert m["preset_q8"] == logic.preset_from_counts(c_a, c_b, target)[0]
+        assert m["preset_q8"] != logic.P["SEARCH_MID"] << 8 and abs(m["preset_q8"] / 256 - 6.36) < 1.0
+        # the lock output cannot rise before the measure, the boost, the acquisition and one lock window
+        p_hop = run["p_wait"][i] + logic.search_cycles(len(run["trials"][i])) + loop.XING_PRE + m["k"]
+        earliest = p_hop + logic.search_cycles(2) + logic.P["SEQ_BOOST"] + logic.P["SEQ_ACQ"] + logic.P["LOCK_WIN"]
+        assert run["lock_us"][i] > earliest * t_ref_us, (i, run["lock_us"][i], earliest * t_ref_us)
