@@ -320,7 +320,8 @@ def seq_wait(t_ticks_ref):
 
 
 def seq_phases():
-    """The start-up order and lengths in clk_ref cycles (None: until an event): wait, search (search_cycles),
+    """The start-up order and lengths in clk_ref cycles (None: until an event): wait (at least SEQ_WAIT, and until
+    the ring's clock has run: seq_wait), search (search_cycles),
     the search's band and preset in the boosted gear with pull-in (pull = 1: the integral held until the first
     sign reversal), acquisition (pull 0), tracking. In tracking: loss of lock -> ("acq", SEQ_ACQ), then
     tracking; a hop -> the next band measured (("search", search_cycles(2)): measure_run, its preset; a failure ->

@@ -395,6 +395,20 @@ en off at 5.54 us for 1 us, N = 16: band 2 for 7, the preset clamped at 32.0, no
 does not stop fiel_band_search (design review R30). Fix tried on a copy: a cancel input on fiel_band_search driven by
 !en (the same run then locks in band 7 at 31.17 us, no count with byp high); it belongs with the logic's finishing (no silent hang) and is on
 signoff/pending as `repair/R30`.
+
+**The logic's twin bench did not build after fiel_pi's flags became near_hi / near_lo** (R31, R30: `python3 -m pytest
+-q tests/test_logic_model.py tests/test_rtl.py -k "twin or lint or pi"`: Verilator's PINNOTFOUND for sat_hi and
+sat_lo in tests/rtl/tb_twin.sv, and PINMISSING for fiel_band_search's new cancel and tmo). Cause: the bench named the
+old ports. Fix: the bench uses near_hi / near_lo, ties cancel low and leaves tmo open (every count is answered); the
+model's pi_step computes the near rule (the integral within HOP_NEAR alphas of its rail after the decision), and the
+twin's stimulus gains a slipping detector at each rail, on which the old rule's flags differ from the RTL's.
+
+**The model's cold start after a band hop locked about 6.8 us early** (a table with a coarse step of 28 units and
+468 MHz at fine 34 of band 5, tb_ctrl's DCO at 2000 ppm, no noise, 16 phases: every run hops to band 6; locks at
+42.7-45.7 us with the model of commit 205d8fa, 49.5-52.5 us now). Cause: the model preset the hopped band at 16.0 at
+once, where fiel_seq measures it first (fiel_band_search's meas: two counts, about 170 reference cycles). Fix:
+cold_start measures the band as the RTL does, counts from the loop's own DCO phase, and boosts from their preset
+(6.22-7.20 units here, a count being about a unit; the band's 468 MHz at 6.36); tests/test_model.py, test_cold_start_hop_measures_the_band.
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
 **The head-gate filter leaked its steady state away (design review R26).** Symptom: once the start-up bypass ended,
