@@ -408,7 +408,9 @@ twin's stimulus gains a slipping detector at each rail, on which the old rule's 
 42.7-45.7 us with the model of commit 205d8fa, 49.5-52.5 us now). Cause: the model preset the hopped band at 16.0 at
 once, where fiel_seq measures it first (fiel_band_search's meas: two counts, about 170 reference cycles). Fix:
 cold_start measures the band as the RTL does, counts from the loop's own DCO phase, and boosts from their preset
-(6.22-7.20 units here, a count being about a unit; the band's 468 MHz at 6.36); tests/test_model.py, test_cold_start_hop_measures_the_band.
+(6.22-7.20 units here, a count being about a unit; the band's 468 MHz at 6.36); tests/test_model.py,
+test_cold_start_hop_measures_the_band.
+
 ## DCO (spice/fiel_dco.spice, bench benches/dco.sp)
 
 **The head-gate filter leaked its steady state away (design review R26).** Symptom: once the start-up bypass ended,
