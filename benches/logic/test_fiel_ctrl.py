@@ -553,8 +553,8 @@ async def lock_flags_agree(dut):
             if item is None:
                 model["state"] = logic.lock_reset()
                 continue
-            presented, sampled, sat_hi, sat_lo = item
-            model["state"] = logic.lock_step(model["state"], presented, sat_hi, sat_lo)
+            presented, sampled, near_hi, near_lo = item
+            model["state"] = logic.lock_step(model["state"], presented, near_hi, near_lo)
             st = model["state"]
             rows.append((presented, sampled, (int(lk.lock.value), int(lk.lol.value), int(lk.hop_hi.value),
                                               int(lk.hop_lo.value)),
