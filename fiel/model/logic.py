@@ -323,10 +323,10 @@ def seq_phases():
     """The start-up order and lengths in clk_ref cycles (None: until an event): wait (at least SEQ_WAIT, and until
     the ring's clock has run: seq_wait), search (search_cycles),
     the search's band and preset in the boosted gear with pull-in (pull = 1: the integral held until the first
-    sign reversal), acquisition (pull 0), tracking. In tracking: loss of lock -> ("acq", SEQ_ACQ), then
-    tracking; a hop -> the next band measured (("search", search_cycles(2)): measure_run, its preset; a failure ->
-    fail), ("boost", SEQ_BOOST) with pull-in, ("acq", SEQ_ACQ), tracking; the record of visited bands is cleared
-    by the search's result and a regained lock, not by a hop's measure.
+    sign reversal), acquisition (pull 0), tracking. In tracking: loss of lock -> the same band measured again,
+    a hop -> the next band measured (("search", search_cycles(2)): measure_run, its preset; a failure -> fail),
+    then ("boost", SEQ_BOOST) with pull-in, ("acq", SEQ_ACQ), tracking; the record of visited bands is cleared by
+    the search's result and a regained lock, not by a measure.
     The loop's status reaches the sequencer every STAT_PERIOD clk_acc cycles plus about 4 clk_ref cycles, so the
     lock output and the reactions to lol and hop lag fiel_lock's flags by up to about 20 clk_ref cycles."""
     return [("wait", P["SEQ_WAIT"]), ("search", None), ("boost", P["SEQ_BOOST"]), ("acq", P["SEQ_ACQ"]),

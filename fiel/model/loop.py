@@ -878,8 +878,8 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     meas["table_hz"]); then the
     loop at the clk_acc rate as run_loop (the same half-period steps and decision timing) from the preset: boosted
     gear with pull-in (logic.pi_step(pull=1)) for SEQ_BOOST cycles, acquisition SEQ_ACQ, tracking; fiel_lock on the
-    tracking decisions (cleared at every cfg); the status every 16 decisions; loss of lock -> acquisition; a hop
-    (logic.hop_next) -> the next band measured (logic.measure_run on two counts made from the loop's DCO phase,
+    tracking decisions (cleared at every cfg); the status every 16 decisions; loss of lock -> the same band
+    measured again, a hop (logic.hop_next) -> the next band measured (logic.measure_run on two counts made from the loop's DCO phase,
     count_in_loop, dither off, hold gear), then boost with its preset, acquisition; no band left or a failed
     measure -> failure. The detector compares
     each fb rise with the reference edge paired with it (the DCO's first fb rise after the preset against the
@@ -888,8 +888,8 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     Returns per run (arrays of `phases`): lock_us (the lock output's last rise, from the CTRL write's end as
     tb_ctrl times it; nan: none that stays), band, preset_q8, counts, e0_s, hops, fail, and e (phases, n_ref);
     p_wait (the edge from P0 at which the wait ends), t_tick_ref (the tick's last counted toggle, clk_ref periods
-    after P0), ring_fail, and hop_measures (each run's list of its hops' measures: measure_run's dict and "k", the
-    loop index of the reaction)."""
+    after P0), ring_fail, and hop_measures (each run's list of its measures after a hop or a loss of lock:
+    measure_run's dict and "k", the loop index of the reaction)."""
     fref = meas["fref_hz"]
     t_ref = 1 / fref
     t0_all, t1_all = band_periods(meas)
@@ -1034,9 +1034,9 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
                     if act_lock[i] and not out_now[i]:
                         origin[i], visited[i] = logic.hop_clear(band[i])      # lock regained: record cleared
                     out_now[i] = act_lock[i]
-                elif act_kind[i] == 2:                                        # loss of lock: acquisition
+                elif act_kind[i] == 2:                    # loss of lock: the same band measured again
                     out_now[i] = False
-                    gear[i], left[i] = logic.GEAR_ACQ, PKG["SEQ_ACQ"] + XING_CFG
+                    meas_k[i], meas_band[i] = k, band[i]
                     changed[i] = True
                 else:                                                         # a saturated fine code: hop
                     out_now[i] = False
