@@ -1,7 +1,9 @@
-"""FIEL's command benches: `python -m fiel.bench loop|model|logic`.
+"""FIEL's command benches: `python -m fiel.bench loop|model|logic|flow`.
 
 model: the block measurements at the corner and the loop model (fiel/model/bench.py).
 logic: cocotb around the model, no corner (fiel/logic_bench.py).
+flow: the logic through the OpenROAD flow, and the routed design's slack, DRC and power, no corner
+  (fiel/flow_bench.py; by hand in build/flow).
 
 loop: at one corner, the architecture's two runs (architecture, Benches: loop; design review R11, R19, R28, R35):
   0. measurements: the whole transistor circuit with the codes held by sources, at T/50, each run settled as the
@@ -160,20 +162,20 @@ def context(args):
     """Where the circuit, the models and the work folder are, under signoff or by hand. The cells are the leaf
     blocks (signoff's $SIGNOFF_NETLIST, or the schematics by hand) and, for the benches that simulate transistors
     (loop, model), fiel_dco as one flat subcircuit of its two leaves, written into the work folder (ring.flat_dco):
-    every deck here .includes them and spice/fiel_pll.spice. The logic bench simulates no transistor: signoff gives
-    it no cells, and it gets none."""
+    every deck here .includes them and spice/fiel_pll.spice. The logic and flow benches simulate no transistor:
+    signoff gives them no cells, and they get none."""
     if os.environ.get("SIGNOFF_DIR"):
         ctx = {"corner": os.environ["SIGNOFF_CORNER"], "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                "dir": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
                "cells": [Path(os.environ["SIGNOFF_NETLIST"])]}
     else:
         corner = args.corner
-        folder = ROOT / "build/bench" / f"{args.bench}-{corner}"
+        folder = ROOT / "build/flow" if args.bench == "flow" else ROOT / "build/bench" / f"{args.bench}-{corner}"
         folder.mkdir(parents=True, exist_ok=True)
         ctx = {"corner": corner, "header": kit.header(corner), "dir": folder, "vdd": kit.corners()[corner]["vdd"],
                "cells": [ROOT / "spice" / f"fiel_{name}.spice"
                          for name in ("bias", "dco_core", "dco_head", "buf", "div", "pfd")]}
-    if args.bench != "logic":
+    if args.bench not in ("logic", "flow"):
         ctx["cells"].append(ring.write_flat_dco(ctx["cells"], DCO_PARENT, ctx["dir"] / "fiel_dco_flat.spice"))
     return ctx
 
@@ -1089,7 +1091,7 @@ def print_cpu():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fiel.bench", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop", "model", "logic"])
+    parser.add_argument("bench", choices=["loop", "model", "logic", "flow"])
     parser.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is $SIGNOFF_CORNER")
     args = parser.parse_args(argv)
     ctx = context(args)
@@ -1099,6 +1101,9 @@ def main(argv=None):
         elif args.bench == "model":
             from fiel.model import bench as model_bench        # the block measurements, then the model
             model_bench.main(ctx)
+        elif args.bench == "flow":
+            from fiel import flow_bench                        # OpenROAD flow and the routed design (no corner)
+            flow_bench.main(ctx)
         else:
             from fiel import logic_bench                       # cocotb around the model (no corner)
             logic_bench.main(ctx)
