@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/fiel.toml
 DCO_CONFIG := signoff/fiel_dco.toml
 
-.PHONY: all deps lock plots test sim spread tables spur-sweep model-tables layout help
+.PHONY: all deps lock plots test sim spread tables spur-sweep model-tables layout flow help
 
 all: lock plots ## install the Python requirements, lock the loop at typical and write docs/plots
 
@@ -52,6 +52,10 @@ model-tables: deps layout ## the model's per-corner DCO tables (fiel/model/table
 layout: deps ## the DCO core drawn by layout/fiel_dco_core.py: build/layout/fiel_dco_core.gds, docs/plots/layout_dco.png
 	mkdir -p build/layout
 	$(PYTHON) layout/fiel_dco_core.py
+
+flow: deps ## the logic through the OpenROAD flow and the flow bench by hand (build/flow), then docs/plots/layout_logic.png
+	$(PYTHON) -m fiel.bench flow
+	$(PYTHON) -m fiel.flow_bench png build/flow
 
 tables: deps ## re-sweep the gm/ID and inverter-delay tables into char/tables
 	$(PYTHON) char/sweep.py
