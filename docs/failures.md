@@ -898,3 +898,41 @@ signoff/fiel.toml buf --corner tt`, the loop bench's preset run at tt.
 
 **Divider outputs stuck at 0.06 V.** Cause: the sub-cell's port list named `ckoutb` where the internal node was `ab`.
 Fix: port renamed. Run: div bench at tt.
+
+## Logic through the OpenROAD flow (flow/, fiel/flow_bench.py)
+
+**byp missed its output budget by 1.30 ns.** Symptom: the first flow run (`flow/run.sh build/flow/orfs`, the clock
+tree stage's report at the slow corner) ended with -1.30 ns of setup slack on byp. Cause: byp = !en | byp_hold, and
+byp_hold is a flop on clk_ref's fall: half a period of output budget against the rise left its path nothing. Fix:
+byp is held to a quarter period against both edges (flow/constraint.sdc), which is what its glitch-free OR needs:
+each input settled within a quarter period of its own edge, the two edges half a period apart.
+
+**The DCO codes' budget fell on the clock ports and on fail.** Symptom: the flow bench's first timing session warned
+STA-0440 (set_output_delay not allowed on input port ck_cnt, clk_acc, clk_ref, fb). Cause: the port patterns c* and
+f* matched ck_cnt, clk_acc, clk_ref, fb and fail too, so that first flow run gave fail clk_acc's output budget.
+Fix: bus patterns c[*], f[*], p[*], reg_addr[*], reg_wdata[*], reg_rdata[*].
+
+**Global density under the kit's 35 %: five DRC markers.** Symptom: the kit's deck (run_drc.py, default rule set) on
+the first routed GDS (40 % utilisation, 405 um die, the platform's fill): AFil.g (Activ 25.4 %), M1.j (21.4 %),
+M2.j (16.6 %), M3.j (18.0 %), M4.j (32.9 %). Cause: fill cells carry little Activ or Metal1, the platform's metal
+fill keeps 1 um from other metal and 1.2 um between its 2 x 5 um shapes, and the 17.5 um margin for the supply rings
+holds no Activ at all. Fix: decap cells in every gap of the rows before detailed routing (flow/decap.tcl; Activ
+34.1 %, M2 28.5 %, M3 33.0 % at 40 %), then a denser metal fill (flow/fill.json: shapes of 5 down to 1 um, 0.5 um
+from other metal) and 26 % utilisation, so that the core is 86 % of the die: Activ 35.8 %, Metal1 38.1 %, Metal2
+42.0 %, Metal3 45.3 %, Metal4 48.4 %, Metal5 50.5 % (`run_drc.py --density_only` on the GDS of `flow/run.sh`) and no
+marker in the whole deck. Detailed routing around the decaps takes 260-280 s against 180 s.
+
+**The deck took 8.4 minutes.** Symptom: run_drc.py with --mp=4 on the first routed GDS ran 503 s, 500 s of it in the
+extra rules (sg13g2_maximal), one process. Cause: that deck in KLayout's deep mode on a flat block of 25,000
+instances. Fix: flat mode (--run_mode=flat, the same rules): 256 s for the extra rules, 260 s in all, run beside the
+timing and power sessions.
+
+**Power from the ports' activity alone.** Symptom: OpenROAD's read_vcd annotated 87 pins of the routed netlist, its
+ports, and report_power gave 3.29 mW with every inner pin at the default activity. Cause: the VCD held only the
+top's nets, and OpenSTA's reader annotates pins: the top's ports and, one level down, the cells' pins. Fix: the dump
+takes two levels (the cells' pins): 12,575 pins annotated, every pin of the design, 3.38 mW. The bench now fails
+when fewer pins than the design's take their activity from the VCD.
+
+**The VCD refused (STA-0800, unknown vcd command).** Symptom: read_vcd stopped at the VCD's first value section.
+Cause: $dumpoff at time 0 and $dumpon at lock's rise wrote a VCD whose values start with $dumpon and no $dumpvars,
+which OpenSTA's reader does not take. Fix: $dumpvars at lock's rise.
