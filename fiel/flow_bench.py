@@ -19,7 +19,8 @@ figures (`python -m fiel.bench flow`; no corner: the flow times its own library 
    output), then a cold start to lock at tt, N = 18, whose activity from lock's rise to the end of its 10 us hold
    is dumped (VCD); OpenROAD's read_vcd and report_power on that activity with the typical library
    (sg13g2_stdcell_typ_1p20V_25C) and the routed parasitics -> power_mw.
-5. `# ` lines: the cell count and core area of the routed design, the flow's and the bench's wall and CPU time.
+5. `# ` lines: the cell count (decaps and fill cells aside), core and die area of the routed design, the flow's and
+   the bench's wall and CPU time.
 
 A check that cannot run is an error: a missing tool or file, a report without the lines read here, a failed
 netlist case, a crash; the bench then exits non-zero and prints no figure. Every figure comes from this run.
@@ -396,13 +397,15 @@ def power(run):
 # ---- 5. size -------------------------------------------------------------------------------------------------------
 
 def size(run):
-    """(cells, core area um2) of the routed design from the flow's final report."""
+    """(cells, core area um2, die area um2) of the routed design from the flow's final metrics (the cells without
+    the decap and fill cells)."""
     log = need_file(Path(run) / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / VARIANT / "6_report.json",
                     "the flow's final metrics")
     import json
     metrics = json.loads(log.read_text())
     try:
-        return int(metrics["finish__design__instance__count__stdcell"]), float(metrics["finish__design__core__area"])
+        return (int(metrics["finish__design__instance__count__stdcell"]), float(metrics["finish__design__core__area"]),
+                float(metrics["finish__design__die__area"]))
     except (KeyError, ValueError) as error:
         raise FlowError(f"the flow's final metrics lack {error}")
 
@@ -425,7 +428,7 @@ def main(ctx):
         if proc.poll() is None:          # the deck and its workers (its own process group), when something else failed
             os.killpg(proc.pid, signal.SIGTERM)
             proc.wait()
-    cells, area = size(run)
+    cells, area, die = size(run)
     for line in cases:
         print(f"# netlist {line}")
     for corner in TIMED_CORNERS:
@@ -441,6 +444,7 @@ def main(ctx):
     print(f"power_mw = {power_mw:.4f}")
     print(f"# cells: {cells}")
     print(f"# core_area_um2: {area:.1f}")
+    print(f"# die_area_um2: {die:.1f}")
     print(f"# flow: {flow_wall / 60:.1f} min wall, {flow_cpu / 60:.1f} min CPU")
     print(f"# bench: {(time.time() - t_start) / 60:.1f} min wall, {(cpu_children_s() - c_start) / 60:.1f} min CPU")
 
