@@ -60,7 +60,8 @@ faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 41.5 minute
 | lock_time <= 40 us | 33.94 | 34.06 | 33.87 | model bench, CI | met |
 | bandwidth <= 2.6 MHz | 1.813 | 1.846 | 1.683 | model bench, CI (at the locked word; the largest over the 64 fractions comes with the model's twin, R32) | met |
 | logic_tests = 0 failures | 0 | | | logic bench, CI (its DCO tables from the extracted core's dco bench, fiel/model/tables) | met |
-| supply_step_shift, setup/hold slack, DRC, logic power | | | | LDO and flow not built | pending (with the LDO and the flow) |
+| supply_step_shift | | | | LDO not built | pending (with the LDO) |
+| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.603 / 0.055 ns, 0 markers, 3.335 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit c43a4b5 (below); goal total_power_mw = 1.744 + 3.335 = 5.08 mW (70 allowed) | met |
 
 Plots (each names its run in its title): the tuning curves and the lock transient from the CI run of commit 709f349
 (`python -m fiel.plots --runs` on that run's folder), the phase noise by source at ss_hot from the same run's model
@@ -189,6 +190,46 @@ offset as the head's (RD, a replica of the head's gate, CB), so the mirror keeps
 Tracking gains (design review R8, rtl/fiel_pkg.sv): beta = 4/64 fine unit a decision, alpha = 1/256; acquisition
 beta = 32/64, alpha = 8/256; a boosted gear (4 units, 1/8) after the search pulls the phase in (R22).
 
+### The logic through the OpenROAD flow (flow/, `make flow`)
+
+flow/ is an ORFS design folder for the stock flow at $FLOW_HOME (platform ihp-sg13g2): config.mk, constraint.sdc,
+the three small hooks it names (tracks on the cells' grid, the router's layer adjustment, decap cells before
+detailed routing) and a denser metal fill. `flow/run.sh BUILD` runs it with every output under BUILD (WORK_HOME,
+FLOW_VARIANT fiel); synthesis reads rtl/*.sv as it finds them, fiel_pkg.sv first, through yosys's read_slang. The
+SDC's clocks run at the DCO's ceiling: ck_cnt at 601.19 / 2 MHz (3.327 ns; the drawn core's f_max at ff_cold),
+clk_acc at 601.19 / 8 (13.307 ns), clk_ref at 26 MHz; sign and fb are timed against clk_acc's falling edge (R23);
+every crossing (a fiel_sync) keeps a bound of one period of the faster clock and no hold check; a 5 % derate early
+and late. The flow repairs at the slow and fast library corners together.
+
+The flow bench (`python3 -m fiel.bench flow`, fiel/flow_bench.py; a [[bench]] with no corners in signoff/fiel.toml)
+runs the flow afresh, then times the routed design (6_final.odb and its extracted parasitics) in one OpenROAD session
+a library corner, runs the kit's KLayout deck (run_drc.py, its default rule set, flat mode) on 6_final.gds, and takes
+the power at the typical library from the routed netlist's activity: the netlist on the kit's cell models in
+Icarus under the logic bench's harness (benches/logic/test_fiel_ctrl_netlist.py), reset_no_unknown first (it must
+pass), then a cold start at tt, N = 18, whose nets and cell pins are dumped from lock's rise (31.62 us) to the end of
+a 10 us hold. `make flow` runs it by hand in build/flow and draws docs/plots/layout_logic.png.
+
+| figure | value | run |
+|---|---|---|
+| setup slack, slow / fast library corner (ns) | 0.603 / 2.163 | flow bench, `signoff sim signoff/fiel.toml flow` on commit c43a4b5 (the same by hand, `python3 -m fiel.bench flow`) |
+| hold slack, slow / fast library corner (ns) | 0.203 / 0.055 | the same run |
+| KLayout DRC markers (every table, density, extra and recommended rules; no antenna rules) | 0 | the same run |
+| logic power at the typical library, locked at 468 MHz (mW) | 3.335 | the same run (activity 31.62-41.75 us of the netlist's cold start at tt) |
+| cells (decaps and fill aside) / flip-flops | 3682 / 523 | the same run |
+| core / die area (um2) | 209,883 / 244,575 (495 um square, 29 % of the core in logic cells) | the same run |
+| wall / CPU time (minutes) | 9.1 / 26.8 (the flow 5.4 / 16.4) | the same run; by hand 10.1 / 29.5 on commit c43a4b5, and 9.0 / 26.2 in `make flow` on commit 79b14cb (the same figures) |
+
+The slow corner's worst setup path is the PI filter's half-cycle path (sign sampled on clk_acc's fall, the word
+taken at the next rise); the fast corner's worst hold is a synchroniser's flop to flop. The die is set by the kit's
+global density minimum of 35 % (Activ, Metal1-5), not by the logic: at 40 % utilisation the block was 405 um square
+and the deck flagged five density rules (docs/failures.md); with decap cells in every gap and 26 % utilisation the
+Activ density is 35.8 %.
+
+![layout](docs/plots/layout_logic.png)
+
+*docs/plots/layout_logic.png: `make flow` on commit 79b14cb (the routed logic in the middle, decap cells round it, the
+supply rings and stripes on TopMetal1/2; metal fill and labels hidden).*
+
 ### Registers (rtl/fiel_regs.sv; bus on clk_ref: a write at the edge with reg_wr high, read data one cycle after reg_addr)
 
 | addr | register | fields (reset) |
@@ -241,7 +282,7 @@ d_cosim, Icarus Verilog, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and `s
 `make` takes about 35 minutes (`make layout`, the loop bench at tt on the drawn core's extraction, then the dco bench at
 tt; the plots from those two runs, in build/signoff/fiel.sim.loop and fiel.sim.dco). `make help` lists the rest: `make sim
 BENCH=dco CORNER=ss_hot` runs one bench at one corner; `make spread` runs the dco bench at the three corners and both crossings and
-prints S' and both sides of R >= 1.15 S' (design review R1, R21); `make layout` draws the DCO core (build/layout/fiel_dco_core.gds, never committed, and docs/plots/layout_dco.png); `make spur-sweep` writes docs/spur_sweep.md; `make tables` re-sweeps the device tables.
+prints S' and both sides of R >= 1.15 S' (design review R1, R21); `make layout` draws the DCO core (build/layout/fiel_dco_core.gds, never committed, and docs/plots/layout_dco.png); `make flow` runs the logic through the OpenROAD flow and the flow bench in build/flow (about 10 minutes on four threads) and draws docs/plots/layout_logic.png; `make spur-sweep` writes docs/spur_sweep.md; `make tables` re-sweeps the device tables.
 
 **`signoff` is a tool the project needs**: it is the project's sign-off, on the PATH of the project's machines. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off; `make test` runs both of the project's
@@ -255,10 +296,11 @@ empty.
 |---|---|
 | spice/fiel_*.spice | the blocks, one a file, sizes with their reasons; the DCO's two leaves fiel_dco_core (drawn) and fiel_dco_head, joined by spice/fiel_dco.spice; spice/fiel_pll.spice wires the blocks (neither is a sign-off cell) |
 | layout/ | fiel_dco_core.py, the DCO core's layout script (`make layout`) |
+| flow/ | the logic's ORFS design folder: config.mk, constraint.sdc, its hooks and fill rules, and run.sh (`make flow`) |
 | spice/behav/ | behavioural stand-ins with the blocks' ports (the loop closed on them first), and the phase-domain DCO and divider of the loop bench's settling run |
 | rtl/ | the logic: fiel_ctrl (top, two clock domains), fiel_seq, fiel_band_search, fiel_count, fiel_hop, fiel_lock, fiel_regs, fiel_loop (PI, accumulator, PRNG, decode), fiel_sync, fiel_rst_sync; the constants in fiel_pkg.sv, read by the model too |
 | benches/ | ngspice decks of the sign-off benches (dco, dco_supply, pfd, bias, div, buf, and core: the drawn core's row); benches/cosim/ the logic's d_cosim wrapper; benches/logic/ the cocotb cases |
-| fiel/ | Python: raw files, edges and phase error, corners, the command benches (`python -m fiel.bench loop|model|logic`), plots; fiel/model/ the loop model, its bit-true logic and its block measurements |
+| fiel/ | Python: raw files, edges and phase error, corners, the command benches (`python -m fiel.bench loop|model|logic|flow`), plots; fiel/model/ the loop model, its bit-true logic and its block measurements |
 | char/ | gm/ID and inverter-delay tables of sg13_lv_nmos/pmos at three corners, with their generator |
 | signoff/ | fiel.toml (cells, benches, faults) with the locked fiel.limits.toml; fiel_dco.toml (the drawn core alone, kind analog) with the locked fiel_dco.limits.toml; pending (what is not met or not built) |
 | docs/ | review.md (design-review findings and their tests), failures.md, plots/ |
