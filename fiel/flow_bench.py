@@ -9,8 +9,9 @@ figures (`python -m fiel.bench flow`; no corner: the flow times its own library 
    hold_slack_CORNER_ns at slow (sg13g2_stdcell_slow_1p08V_125C) and fast (sg13g2_stdcell_fast_1p32V_m40C), and
    setup_slack_ns, hold_slack_ns, the worst of the two. Recovery and removal checks count as setup and hold.
 3. DRC: the kit's KLayout deck (run_drc.py of $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc) with its default
-   rule set (every table, the density rules, the extra rules of sg13g2_maximal, recommended rules on; antennas are
-   not in that set) in flat mode (4.3 minutes against 8.4 in deep mode, the same rules), on the routed GDS,
+   rule set (every table, the density rules, the extra rules of sg13g2_maximal, recommended rules on) and its
+   antenna rules (--antenna, not in that set), in flat mode (4.3 minutes against 8.4 in deep mode, the same rules,
+   antennas aside; the antenna deck 1.9 minutes more in a worker of its own), on the routed GDS,
    6_final.gds, beside the timing and power runs -> drc_violations, the markers of its report databases, and one
    `# drc RULE: N` line a rule that has any. The global density minimums of 35 % (AFil.g, Mn.j) bind this small
    block: flow/config.mk answers them (decaps before routing, 26 % utilisation, a denser metal fill).
@@ -238,7 +239,7 @@ def drc_start(run):
     with open(log, "w") as out:
         proc = subprocess.Popen([sys.executable, str(deck), f"--path={gds}", f"--topcell={DESIGN}",
                                  f"--run_dir={folder}", f"--mp={DRC_WORKERS}", "--density_thr=1",
-                                 "--run_mode=flat"], stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
+                                 "--run_mode=flat", "--antenna"], stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
     return proc, folder, log
 
 
