@@ -54,7 +54,8 @@ set_input_delay -clock clk_ref -min 0.0 $bus_in
 
 # rst_n: the chip's asynchronous reset, into fiel_rst_sync's two flops in each domain (asynchronous assertion,
 # release taken by the synchroniser's first stage, which may go metastable and has a whole period to resolve).
-# It has no clock and no hold check; its assertion reaches all three domains within one ck_cnt period.
+# It has no clock and no hold check; its assertion reaches every flop (through each synchroniser's clear) within one
+# ck_cnt period.
 set_false_path -hold -from [get_ports rst_n]
 set_max_delay $t_cnt -from [get_ports rst_n]
 

@@ -61,7 +61,7 @@ faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 41.5 minute
 | bandwidth <= 2.6 MHz | 1.813 | 1.846 | 1.683 | model bench, CI (at the locked word; the largest over the 64 fractions comes with the model's twin, R32) | met |
 | logic_tests = 0 failures | 0 | | | logic bench, CI (its DCO tables from the extracted core's dco bench, fiel/model/tables) | met |
 | supply_step_shift | | | | LDO not built | pending (with the LDO) |
-| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.603 / 0.055 ns, 0 markers, 3.335 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit c43a4b5 (below); goal total_power_mw = 1.744 + 3.335 = 5.08 mW (70 allowed) | met |
+| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.603 / 0.055 ns, 0 markers, 3.335 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit 651932c (below); goal total_power_mw = 1.744 + 3.335 = 5.08 mW (70 allowed) | met |
 
 Plots (each names its run in its title): the tuning curves and the lock transient from the CI run of commit 709f349
 (`python -m fiel.plots --runs` on that run's folder), the phase noise by source at ss_hot from the same run's model
@@ -203,7 +203,7 @@ and late. The flow repairs at the slow and fast library corners together.
 
 The flow bench (`python3 -m fiel.bench flow`, fiel/flow_bench.py; a [[bench]] with no corners in signoff/fiel.toml)
 runs the flow afresh, then times the routed design (6_final.odb and its extracted parasitics) in one OpenROAD session
-a library corner, runs the kit's KLayout deck (run_drc.py, its default rule set, flat mode) on 6_final.gds, and takes
+a library corner, runs the kit's KLayout deck (run_drc.py, its default rule set and its antenna rules, flat mode) on 6_final.gds, and takes
 the power at the typical library from the routed netlist's activity: the netlist on the kit's cell models in
 Icarus under the logic bench's harness (benches/logic/test_fiel_ctrl_netlist.py), reset_no_unknown first (it must
 pass), then a cold start at tt, N = 18, whose nets and cell pins are dumped from lock's rise (31.62 us) to the end of
@@ -211,13 +211,13 @@ a 10 us hold. `make flow` runs it by hand in build/flow and draws docs/plots/lay
 
 | figure | value | run |
 |---|---|---|
-| setup slack, slow / fast library corner (ns) | 0.603 / 2.163 | flow bench, `signoff sim signoff/fiel.toml flow` on commit c43a4b5 (the same by hand, `python3 -m fiel.bench flow`) |
+| setup slack, slow / fast library corner (ns) | 0.603 / 2.163 | flow bench, `signoff sim signoff/fiel.toml flow` on commit 651932c (the same on commits c43a4b5 and 79b14cb, by hand and in `make flow`) |
 | hold slack, slow / fast library corner (ns) | 0.203 / 0.055 | the same run |
-| KLayout DRC markers (every table, density, extra and recommended rules; no antenna rules) | 0 | the same run |
+| KLayout DRC markers (every table, density, extra, recommended and antenna rules) | 0 | the same run (without the antenna rules on commits c43a4b5 and 79b14cb: 0) |
 | logic power at the typical library, locked at 468 MHz (mW) | 3.335 | the same run (activity 31.62-41.75 us of the netlist's cold start at tt) |
 | cells (decaps and fill aside) / flip-flops | 3682 / 523 | the same run |
 | core / die area (um2) | 209,883 / 244,575 (495 um square, 29 % of the core in logic cells) | the same run |
-| wall / CPU time (minutes) | 9.1 / 26.8 (the flow 5.4 / 16.4) | the same run; by hand 10.1 / 29.5 on commit c43a4b5, and 9.0 / 26.2 in `make flow` on commit 79b14cb (the same figures) |
+| wall / CPU time (minutes) | 10.1 / 30.4 (the flow 5.9 / 17.8) | the same run; without the antenna rules 9.1 / 26.8 in `signoff sim` and 10.1 / 29.5 by hand on commit c43a4b5, 9.0 / 26.2 in `make flow` on commit 79b14cb |
 
 The slow corner's worst setup path is the PI filter's half-cycle path (sign sampled on clk_acc's fall, the word
 taken at the next rise); the fast corner's worst hold is a synchroniser's flop to flop. The die is set by the kit's
