@@ -37,7 +37,7 @@ export FASTROUTE_TCL = $(FIEL_FLOW)/fastroute.tcl
 # The kit's global density minimum of 35 % (Activ, Metal1 to Metal5): decap cells fill the rows before detailed
 # routing (flow/decap.tcl; placed after routing, as FILL_CELLS would, they break M1.b), and the metal fill is denser
 # than the platform's (flow/fill.json: shapes up to the 5 um limit, 0.5 um from other metal against the kit's 0.42).
-# The rows are full by then: FILL_CELLS finds no gap.
+# Gaps of one to three sites stay for the antenna repair's diodes after detailed routing; FILL_CELLS closes them.
 export PRE_DETAIL_ROUTE_TCL = $(FIEL_FLOW)/decap.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL             = 1

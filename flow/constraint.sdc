@@ -21,9 +21,9 @@ set_clock_uncertainty 0.05 [all_clocks]
 
 # ---- crossings -------------------------------------------------------------------------------------------------
 # Every path between two clocks ends in a fiel_sync (rtl/fiel_sync.sv): a two-flop synchroniser's first stage (req,
-# or a one-bit level: loaded into clk_ref, gate into ck_cnt), or a qualified load's data, which the source holds at
-# least two destination periods before the destination takes it (stat and the count into clk_ref, cfg and the
-# preset into clk_acc). None is a synchronous path, so none has a hold check; each keeps a bound of one period of
+# or a one-bit level: the loop's tick into clk_ref, gate into ck_cnt), or a qualified load's data, which the source
+# holds at least two destination periods before the destination takes it (stat and the count into clk_ref, cfg and
+# the preset into clk_acc). None is a synchronous path, so none has a hold check; each keeps a bound of one period of
 # the faster clock from the launching flop's clock pin (no clock latency counted), so that a crossing's wire never
 # eats into the periods that the synchroniser and the qualified load count on. No path joins ck_cnt and clk_acc.
 foreach {a b bound} [list clk_ref clk_acc $t_acc  clk_acc clk_ref $t_acc  clk_ref ck_cnt $t_cnt  ck_cnt clk_ref $t_cnt] {
