@@ -403,7 +403,8 @@ rose; ck_cnt dead with ck_acc running: the same. Cause: the watchdog armed only 
 its presets (a dead ring never loads), and the search's wait for a count had no bound. Fix: the watchdog armed at
 the end of the wait (which ends only once the ring's clock runs, or fails at 10 us), and a count time-out of
 SEARCH_TMO = 16 reference cycles that ends the search with search_fail and search_tmo (STATUS bit 12). Cases
-dco_off_from_reset, ring_stopped_before_en, ck_cnt_dead (commit 1e57a78: fail at 10.1 us, 10.1 us and 6.4 us).
+dco_off_from_reset, ring_stopped_before_en, ck_cnt_dead: fail 10.04, 10.04 and 6.54 us after en, and
+dco_stops_in_search 2.19 us after the stop (the watchdog), on commit 4bc907b (`signoff sim signoff/fiel.toml logic`).
 
 **byp fell before a late ring ran** (R40). Symptom: the ring's clock starting 4, 6.5 and 8 us after en, byp fell
 0.94, 3.44 and 4.94 us before it (the logic bench's ring_late cases, commit f10c906's logic); tb_ctrl's ring 4 us
@@ -995,3 +996,13 @@ when fewer pins than the design's take their activity from the VCD.
 **The VCD refused (STA-0800, unknown vcd command).** Symptom: read_vcd stopped at the VCD's first value section.
 Cause: $dumpoff at time 0 and $dumpon at lock's rise wrote a VCD whose values start with $dumpon and no $dumpvars,
 which OpenSTA's reader does not take. Fix: $dumpvars at lock's rise.
+
+**Detailed placement failed on the antenna repair's diode (DPL-0036).** Symptom: the flow bench on the finished logic
+(`signoff sim signoff/fiel.toml flow`, the tree of commit 4bc907b): detailed routing left one antenna violation, the
+repair inserted sg13g2_antennanp (ANTENNA_1), and the detailed placer found no site for it. Cause: flow/decap.tcl
+filled every gap of the rows with decap and fill cells before routing; the earlier logic had routed with no antenna
+violation, so the full rows had not mattered. First fix tried: decaps alone (filler_placement with decap_8 and
+decap_4), which stops at the first gap that they cannot fill exactly (DPL-0002, a gap of 468 sites at the core's
+edge). Fix: decaps and fill cells as before, then the 2,090 fill cells (no Activ) taken out again, so that their gaps
+of one to three sites are free for the diode; FILL_CELLS closes them after routing. The same run (commit f8ea517):
+one diode inserted, setup 0.485 / 2.132 ns and hold 0.223 / 0.060 ns at the slow / fast corner, 0 DRC markers.
