@@ -61,7 +61,7 @@ faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 41.5 minute
 | bandwidth <= 2.6 MHz | 1.813 | 1.846 | 1.683 | model bench, CI (at the locked word; the largest over the 64 fractions comes with the model's twin, R32) | met |
 | logic_tests = 0 failures | 0 | | | logic bench, CI (its DCO tables from the extracted core's dco bench, fiel/model/tables) | met |
 | supply_step_shift | | | | LDO not built | pending (with the LDO) |
-| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.603 / 0.055 ns, 0 markers, 3.335 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit 651932c (below); goal total_power_mw = 1.744 + 3.335 = 5.08 mW (70 allowed) | met |
+| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.485 / 0.060 ns, 0 markers, 3.330 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit f8ea517 (below); goal total_power_mw = 1.744 + 3.330 = 5.07 mW (70 allowed) | met |
 
 Plots (each names its run in its title): the tuning curves and the lock transient from the CI run of commit 709f349
 (`python -m fiel.plots --runs` on that run's folder), the phase noise by source at ss_hot from the same run's model
@@ -211,21 +211,21 @@ and late. The flow repairs at the slow and fast library corners together.
 
 The flow bench (`python3 -m fiel.bench flow`, fiel/flow_bench.py; a [[bench]] with no corners in signoff/fiel.toml)
 runs the flow afresh, then times the routed design (6_final.odb and its extracted parasitics) in one OpenROAD session
-a library corner, runs the kit's KLayout deck (run_drc.py, its default rule set and its antenna rules, flat mode) on 6_final.gds, and takes
-the power at the typical library from the routed netlist's activity: the netlist on the kit's cell models in
+a library corner, runs the kit's KLayout deck (run_drc.py, its default rule set and its antenna rules, flat mode) on
+6_final.gds, and takes the power at the typical library from the routed netlist's activity: the netlist on the kit's cell models in
 Icarus under the logic bench's harness (benches/logic/test_fiel_ctrl_netlist.py), reset_no_unknown first (it must
 pass), then a cold start at tt, N = 18, whose nets and cell pins are dumped from lock's rise (31.62 us) to the end of
 a 10 us hold. `make flow` runs it by hand in build/flow and draws docs/plots/layout_logic.png.
 
 | figure | value | run |
 |---|---|---|
-| setup slack, slow / fast library corner (ns) | 0.603 / 2.163 | flow bench, `signoff sim signoff/fiel.toml flow` on commit 651932c (the same on commits c43a4b5 and 79b14cb, by hand and in `make flow`) |
-| hold slack, slow / fast library corner (ns) | 0.203 / 0.055 | the same run |
-| KLayout DRC markers (every table, density, extra, recommended and antenna rules) | 0 | the same run (without the antenna rules on commits c43a4b5 and 79b14cb: 0) |
-| logic power at the typical library, locked at 468 MHz (mW) | 3.335 | the same run (activity 31.62-41.75 us of the netlist's cold start at tt) |
-| cells (decaps and fill aside) / flip-flops | 3682 / 523 | the same run |
-| core / die area (um2) | 209,883 / 244,575 (495 um square, 29 % of the core in logic cells) | the same run |
-| wall / CPU time (minutes) | 10.1 / 30.4 (the flow 5.9 / 17.8) | the same run; without the antenna rules 9.1 / 26.8 in `signoff sim` and 10.1 / 29.5 by hand on commit c43a4b5, 9.0 / 26.2 in `make flow` on commit 79b14cb |
+| setup slack, slow / fast library corner (ns) | 0.485 / 2.132 | flow bench, `signoff sim signoff/fiel.toml flow` on commit f8ea517 (the finished logic) |
+| hold slack, slow / fast library corner (ns) | 0.223 / 0.060 | the same run |
+| KLayout DRC markers (every table, density, extra, recommended and antenna rules) | 0 | the same run (one antenna diode inserted after detailed routing) |
+| logic power at the typical library, locked at 468 MHz (mW) | 3.330 | the same run (activity 31.62-41.75 us of the netlist's cold start at tt) |
+| cells (decaps and fill aside) | 3928 | the same run |
+| core / die area (um2) | 224,078 / 259,651 (510 um square) | the same run |
+| wall / CPU time (minutes) | 13.5 / 40.9 (the flow 9.1 / 27.6, detailed routing twice) | the same run, no other load; 10.1 / 30.4 on the logic before its finishing (commit 651932c, 3682 cells, no antenna repair) |
 
 The slow corner's worst setup path is the PI filter's half-cycle path (sign sampled on clk_acc's fall, the word
 taken at the next rise); the fast corner's worst hold is a synchroniser's flop to flop. The die is set by the kit's
@@ -235,8 +235,9 @@ Activ density is 35.8 %.
 
 ![layout](docs/plots/layout_logic.png)
 
-*docs/plots/layout_logic.png: `make flow` on commit 79b14cb (the routed logic in the middle, decap cells round it, the
-supply rings and stripes on TopMetal1/2; metal fill and labels hidden).*
+*docs/plots/layout_logic.png: `python -m fiel.flow_bench png` on the folder of the flow bench's run on commit f8ea517
+(the routed logic in the middle, decap cells round it, the supply rings and stripes on TopMetal1/2; metal fill and
+labels hidden).*
 
 ### Registers (rtl/fiel_regs.sv; bus on clk_ref: a write at the edge with reg_wr high, read data one cycle after reg_addr)
 

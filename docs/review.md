@@ -28,7 +28,7 @@ given), **in part** (what is built is named), **pending** (listed in signoff/pen
 | R20 step deck sized for tt | the settling run's length after the step from the model's recovery on the same fit and detector zero (1.5 times, plus 32 cycles); before the step from the tracking slew (fiel.bench.settling_cycles) | built: at tt the model's recovery on the loop bench's fit was 8.38 us against the settling run's 8.65 us (a run of that logic, `python -m fiel.bench loop --corner tt` in a copy at the commit's logic) |
 | R21 range rule per corner | the dco bench prints r_range = f_hi(0) / f_lo(15); `make spread` prints S' over the corners and crossings and both sides of R >= 1.15 S' | built, not met: on the extracted core S' = 1.376 (band 15, fine 32), R = 1.689 / 1.727 / 1.619 at tt / ss_hot / ff_cold and 1.823 at slow-cold, but 1.547 at fast-hot against 1.582 (`make spread` on commit 709f349, by hand; the dco bench's figures equal its CI run's). Attempts (docs/failures.md): the MOS-gate unit 1.485 against 1.514; switched-MIM units with a 46 fF LSB 1.58587 against 1.58592; a 49 fF LSB met it (1.619 against 1.597) but raised the largest unit at 468 MHz to 0.257 % and failed the logic bench's PRNG spectrum (-34.4 dBc against -35); the spur and the 0.35 overlap now set the banks: pending `repair/R21` (P1's joint rule) |
 | R22 lock time with the planned gears | the search's fine-word preset from two counts of the chosen band (fine 8 and 24), a boosted gear of 4 units a decision with its integral held until the first sign reversal (rtl/fiel_band_search.sv, fiel_pi.sv, fiel_seq.sv); cold starts in tests/rtl/tb_ctrl.sv; the model's lock_time at every corner | built (logic): preset within 0.66 unit, cold lock in 31.0-34.0 us at fine units of 0.16, 0.20 and 0.27 % (tb_ctrl, a behavioural DCO, divider and detector in SystemVerilog); the model's lock_time: see `fiel:spec:lock_time` |
-| R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's falling edge (R13's repair); the flow's SDC times them against that edge | built (RTL, tested with R13); the loop bench's logic takes fb from the divider (settling run: the phase-domain fb; ten cycles: the transistor divider); the flow's slack pending `bench/flow` (with the flow) |
+| R23 fb read at clk_acc's rise | sign and fb sampled on clk_acc's falling edge (R13's repair); the flow's SDC (flow/constraint.sdc) launches them from clk_acc's rise (fb 0.04-0.09 ns, sign 0.14-0.24 ns) and so times them against its fall, half a clk_acc period at the DCO's ceiling (13.307 ns at 601.19 / 8 MHz); the flow bench's setup and hold slack at the slow and fast library corners with a 5 % derate | built: the loop bench's logic takes fb from the divider (settling run: the phase-domain fb; ten cycles: the transistor divider); routed, setup 0.485 ns at the slow corner (its worst path fiel_pi's half-cycle one, sign sampled on clk_acc's fall, the word taken at the next rise) and 2.132 ns at the fast, hold 0.223 / 0.060 ns (`signoff sim signoff/fiel.toml flow` on commit f8ea517) |
 | R24 sign-off time | the CI run's time in the README; the pfd bench <= 1.5 minutes a sample, the model bench <= 10 minutes a corner, the dco bench <= 8 minutes | in part: the pfd bench 70 s of CPU a sample (229 before; `signoff sim signoff/fiel.toml pfd --corner tt --samples 2`); the model bench 7.4 / 8.2 / 7.4 minutes of measurement at tt / ss_hot / ff_cold (14.1 / 15.8 / 14.3 ngspice-minutes; 16.7 minutes at tt before: `signoff sim signoff/fiel.toml model --corner C --out build/h/r24-f-C`, two at once), its time in the whole sign-off as the README's Simulation time gives it; the loop bench about 45 minutes a corner by hand (its two runs now side by side), 110 minutes allowed in signoff/fiel.toml: the whole run is over 75 minutes, pending `repair/R24` |
 | R25 PRNG weight | PRNG_WEIGHT in rtl/fiel_pkg.sv (fiel_acc carries -1..+2 for weights >= 2, tests/rtl/tb_acc.sv at weights 1-8); `make spur-sweep` (fiel/model/spur_sweep.py -> docs/spur_sweep.md) over every fraction, PRNG off and weights 1-8, closed and open loop, at each corner | built: the mean of units on over 126 cycles equals the word at every weight (worst 62/8064 of a unit); the sweep (on the model's test noise, see docs/spur_sweep.md) gives the worst closed-loop line -40.2 / -40.0 / -37.1 / -34.4 dBc at weights 1-4 (the PRNG's own line lifted by the loop's peaking; the review's open-loop check had left fraction 0 out) and the open-loop line over 1.3-13 MHz -34.2 / -35.4 / -37.4 / -37.4 dBc: PRNG_WEIGHT = 2, the weight meeting the -40 dBc target closed-loop with the lower open-loop line |
 
