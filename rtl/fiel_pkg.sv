@@ -75,8 +75,8 @@ package fiel_pkg;
   localparam int SEARCH_FINE2  = 24;  // the chosen band's second count: fine 8 and 24 bracket the landing span
   localparam int SEARCH_SLOPE_MIN = 4; // counts between fine 8 and 24 below this: the fine bank does not tune
                                        // (nominal 14-24 counts at u = 0.16-0.27 %), a failure
-  localparam int SEARCH_MID    = 16;  // the band's centre: the loop model's (fiel/model/loop.py) band-hop preset;
-                                      // the RTL measures the new band instead (fiel_band_search's meas)
+  localparam int SEARCH_MID    = 16;  // the band's centre, which a hopped band is not preset to: fiel_band_search's
+                                      // meas counts it (the model's cold start likewise; tests/test_model.py)
   localparam int SEARCH_TMO    = 16;  // clk_ref cycles from the gate's close to its count (the count's return
                                       // takes 4-5: two ck_cnt edges, then fiel_sync's three clk_ref edges);
                                       // none by then: the counter's clock is dead, the search fails (R30)

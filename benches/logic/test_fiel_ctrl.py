@@ -406,6 +406,22 @@ async def byp_watch(dut, h):
         h.byp_falls.append(get_sim_time("fs"))
 
 
+async def expect_fail(dut, h, name, since):
+    """fail must rise within FAIL_US of now (since: what happened now, for the messages); the harness is stopped.
+    Returns (STATUS, byp, lock) as the failure left them."""
+    t_fail = await fail_within(dut, h, FAIL_US + 5)
+    byp, lock = int(dut.byp.value), int(dut.lock.value)
+    status = await reg_read(dut, h, 2)
+    state = int(find(dut, "u_seq.state").value)
+    end(h)
+    dut._log.info(f"{name}: fail {'none' if t_fail is None else f'{t_fail:.2f} us'} after {since}, "
+                  f"STATUS {status:#06x}, byp {byp}")
+    assert t_fail is not None and t_fail <= FAIL_US, (
+        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after {since} (within {FAIL_US} us "
+        f"asked; sequencer state {state}, STATUS {status:#06x})")
+    return status, byp, lock
+
+
 async def dead_ring(dut, stopped_before_en):
     """R30, R40: the DCO never runs after en (off from the chip's reset, or run through reset and stopped before
     en): fail must rise within FAIL_US of en, with STATUS wdog_fail (no ck_acc), lock low and byp high throughout."""
@@ -416,15 +432,8 @@ async def dead_ring(dut, stopped_before_en):
         dco_off(dut, h)
         await h.wait_fs(4 * T_REF_FS)
     await reg_write(dut, h, 0, ctrl_word(18))
-    t_fail = await fail_within(dut, h, FAIL_US + 5)
-    byp, lock = int(dut.byp.value), int(dut.lock.value)
-    status = await reg_read(dut, h, 2)
-    end(h)
-    dut._log.info(f"{'ring_stopped_before_en' if stopped_before_en else 'dco_off_from_reset'}: fail "
-                  f"{'none' if t_fail is None else f'{t_fail:.2f} us'} after en, STATUS {status:#06x}, byp {byp}")
-    assert t_fail is not None and t_fail <= FAIL_US, (
-        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en (within {FAIL_US} us asked; "
-        f"sequencer state {int(find(dut, 'u_seq.state').value)})")
+    name = "ring_stopped_before_en" if stopped_before_en else "dco_off_from_reset"
+    status, byp, lock = await expect_fail(dut, h, name, "en")
     assert status >> 4 & 1 and not lock and byp, f"STATUS {status:#06x} (wdog_fail bit 4), lock {lock}, byp {byp}"
 
 
@@ -439,14 +448,7 @@ async def dco_stops_in_search(dut):
         await h.wait_fs(T_REF_FS)
     await h.wait_fs(30 * T_REF_FS)                       # inside the search's first counts
     dco_off(dut, h)
-    t_fail = await fail_within(dut, h, FAIL_US + 5)
-    status = await reg_read(dut, h, 2)
-    end(h)
-    dut._log.info(f"dco_stops_in_search: fail {'none' if t_fail is None else f'{t_fail:.2f} us'} after the stop, "
-                  f"STATUS {status:#06x}")
-    assert t_fail is not None and t_fail <= FAIL_US, (
-        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after the DCO stopped in the search "
-        f"(state {int(seq.state.value)}, STATUS {status:#06x})")
+    await expect_fail(dut, h, "dco_stops_in_search", "the DCO stopped in the search")
 
 
 async def ck_cnt_dead(dut):
@@ -457,13 +459,7 @@ async def ck_cnt_dead(dut):
     h.ck_cnt_dead = True
     await start_top(dut, h)
     await reg_write(dut, h, 0, ctrl_word(18))
-    t_fail = await fail_within(dut, h, FAIL_US + 5)
-    status = await reg_read(dut, h, 2)
-    state = int(find(dut, "u_seq.state").value)
-    end(h)
-    dut._log.info(f"ck_cnt_dead: fail {'none' if t_fail is None else f'{t_fail:.2f} us'} after en, STATUS {status:#06x}")
-    assert t_fail is not None and t_fail <= FAIL_US, (
-        f"fail {'never rose' if t_fail is None else f'rose {t_fail:.2f} us'} after en with ck_cnt dead (state {state})")
+    status, _, _ = await expect_fail(dut, h, "ck_cnt_dead", "en with ck_cnt dead")
     assert status >> 2 & 1 and status >> 12 & 1, f"STATUS {status:#06x}: search_fail (bit 2) and search_tmo (bit 12)"
 
 
