@@ -36,12 +36,15 @@ divider chain, a constant-gm bias and an inverter output buffer.
 ## Results
 
 Figures from the runs named beside them. CI means `make test` inside `bash .ci/run` on a clean clone (HOME empty,
-8 cores) of commit 709f349 (the DCO core re-centred from its own extraction and back in every bench); "bench" means
-`signoff sim signoff/fiel.toml BENCH --corner C` (with the crossing's `--at`). signoff/fiel.toml simulates the DCO
-core's netlist extracted from its drawing (layout key) in every bench, and every other block as a schematic; the
-drawn core also has its own configuration, signoff/fiel_dco.toml (below). That run ended SIGNOFF OPEN for
-signoff/fiel.toml (everything that failed is on signoff/pending: jitter; the LDO's and the flow's rows, not built yet;
-faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 41.5 minutes. Only SIGNOFF PASS is signed off.
+8 cores) of commit f043a18 (the logic finished and routed: no silent hang, the late-rail wait, the slip rule, the
+OpenROAD flow); every figure of its dco, pfd, loop and model benches equals that of the CI run of commit 709f349 (the
+DCO core re-centred from its own extraction and back in every bench). "bench" means `signoff sim signoff/fiel.toml
+BENCH --corner C` (with the crossing's `--at`). signoff/fiel.toml simulates the DCO core's netlist extracted from its
+drawing (layout key) in every bench, and every other block as a schematic; the drawn core also has its own
+configuration, signoff/fiel_dco.toml (below). That run ended SIGNOFF OPEN for signoff/fiel.toml (spec 22 of 24:
+what failed, jitter and the LDO's supply_step_shift, is on signoff/pending; goals 2 of 2, total_power_mw 5.07 mW;
+faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 42.9 minutes. Only SIGNOFF PASS is signed
+off; `signoff` (on PATH) is a tool the project needs.
 
 | row (limit) | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|
@@ -59,9 +62,9 @@ faults 3 of 3 caught) and SIGNOFF PASS for signoff/fiel_dco.toml, in 41.5 minute
 | spur <= -35 dBc | -42.19 | -41.51 | -43.07 | model bench, CI | met |
 | lock_time <= 40 us | 33.94 | 34.06 | 33.87 | model bench, CI | met |
 | bandwidth <= 2.6 MHz | 1.813 | 1.846 | 1.683 | model bench, CI (at the locked word; the largest over the 64 fractions comes with the model's twin, R32) | met |
-| logic_tests = 0 failures | 0 | | | logic bench, CI (its DCO tables from the extracted core's dco bench, fiel/model/tables) | met |
+| logic_tests = 0 failures | 0 | | | logic bench, CI: 42 cases, among them the dead, late and stopped DCO, en off-on in every state of the sequencer, and frequency steps of 2-12 % with a slipping detector that must relock or fail within 150 us (its DCO tables from the extracted core's dco bench, fiel/model/tables) | met |
 | supply_step_shift | | | | LDO not built | pending (with the LDO) |
-| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.485 / 0.060 ns, 0 markers, 3.330 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), `signoff sim signoff/fiel.toml flow` on commit f8ea517 (below); goal total_power_mw = 1.744 + 3.330 = 5.07 mW (70 allowed) | met |
+| setup_slack, hold_slack >= 0 ns; drc_violations = 0; logic_power (stretch, no bound) | 0.485 / 0.060 ns, 0 markers, 3.330 mW | | | flow bench (no corner: the worst of the slow and fast library corners; power at the typical library), CI (the same figures as `signoff sim signoff/fiel.toml flow` on commit f8ea517, below); goal total_power_mw = 1.744 + 3.330 = 5.07 mW (70 allowed) | met |
 
 Plots (each names its run in its title): the tuning curves and the lock transient from the CI run of commit 709f349
 (`python -m fiel.plots --runs` on that run's folder), the phase noise by source at ss_hot from the same run's model
@@ -250,23 +253,24 @@ labels hidden).*
 | 4 | PRESET ro | [12:0] the search's fine-word preset, 2^-8 units |
 | 5 | COUNT ro | [11:0] the last count |
 
-Simulation time, from the logs of the CI run of commit 709f349 (clean clone, 8 cores, 00:46-01:28): the whole
-`bash .ci/run` 41.5 minutes (85 asked for this scope; 36.2 in the CI run of commit 28db845, every block a schematic):
-pytest 0.6 minutes (134 tests), `make layout` under 0.5, the spec check of signoff/fiel.toml 31.3 (1875 s), its faults
-9.5 (570 s, three of three caught; coarse_unit_doubled redraws and re-extracts the core); beside them
-signoff/fiel_dco.toml (drc 15 s, lvs 2 s, pex 1 s, the core bench 5.7-7.0 minutes a corner, its fault 21 s, one of one
-caught). Each bench, wall minutes (from its logs) and CPU minutes (the bench's own `# cpu:` line, its ngspice and
-Icarus runs included; a deck's ngspice run is one thread, so its wall time bounds its CPU time), on the extracted
-core (this run) against the schematics (the CI run of commit 28db845, the first core with its estimated wire loads):
+Simulation time, from the logs of the CI run of commit f043a18 (clean clone, 8 cores, 05:58-06:41): the whole
+`bash .ci/run` 42.9 minutes (95 asked with the flow; 41.5 in the CI run of commit 709f349 without it): pytest 0.4
+minutes (154 tests), `make layout` under 0.5, the spec check of signoff/fiel.toml 32.5 (1948 s), its faults 9.8 (587
+s, three of three caught; coarse_unit_doubled redraws and re-extracts the core); beside them signoff/fiel_dco.toml
+(drc 17 s, lvs 2 s, pex 2 s, the core bench 5.0-5.9 minutes a corner, its fault 14 s, one of one caught). Each bench,
+wall minutes (from its logs) and CPU minutes (the bench's own `# cpu:` line, its ngspice, Icarus and OpenROAD runs
+included; a deck's ngspice run is one thread, so its wall time bounds its CPU time), on the extracted core, against
+the CI run of commit 709f349 (the same benches without the flow beside them) and that of 28db845 (the schematics):
 
-| bench | tt | ss_hot | ff_cold | crossings | CPU | CI of 28db845 (schematic): wall / CPU |
-|---|---|---|---|---|---|---|
-| loop (table runs / refined pair / ten cycles; settling run beside them) | 29.5 (10.5 / 3.1 / 15.8; 12.4) | 26.3 (10.0 / 1.6 / 14.7; 10.0) | 31.2 (11.7 / 3.3 / 16.1; 13.6) | | 34.4 / 29.3 / 38.7 | 25.1 / 23.9 / 27.0; 31.8 / 30.4 / 34.4 |
-| model | 7.4 | 7.4 | 7.7 | | 10.5 / 10.0 / 10.9 | 6.7 / 6.6 / 6.9; 9.4 / 9.3 / 10.0 |
-| dco | 10.1 | 9.7 | 10.6 | slow-cold 10.1, fast-hot 9.7 | at most the wall time | 8.0 / 7.2 / 8.3 |
-| pfd (30 samples, tt) | 0.65-0.97 a sample | | | | at most the wall time | 0.6-1.4 a sample |
-| logic | 4.5 | | | | 2.3 | 5.1; 2.6 |
-| core (signoff/fiel_dco.toml, extracted core) | 6.4 | 5.7 | 7.0 | | at most the wall time | 5.6 / 5.1 / 6.0 |
+| bench | tt | ss_hot | ff_cold | crossings | CPU | CI of 709f349: wall; CPU | CI of 28db845 (schematic): wall; CPU |
+|---|---|---|---|---|---|---|---|
+| loop (table runs / refined pair / ten cycles; settling run beside them) | 28.5 (8.6 / 3.1 / 16.6; 14.0) | 26.6 (8.5 / 1.7 / 16.4; 10.7) | 30.3 (9.3 / 3.2 / 17.7; 15.4) | | 33.7 / 29.3 / 38.1 | 29.5 / 26.3 / 31.2; 34.4 / 29.3 / 38.7 | 25.1 / 23.9 / 27.0; 31.8 / 30.4 / 34.4 |
+| model | 9.1 | 9.0 | 9.4 | | 11.0 / 10.7 / 11.5 | 7.4 / 7.4 / 7.7; 10.5 / 10.0 / 10.9 | 6.7 / 6.6 / 6.9; 9.4 / 9.3 / 10.0 |
+| dco | 8.2 | 8.0 | 9.0 | slow-cold 8.6, fast-hot 8.0 | at most the wall time | 10.1 / 9.7 / 10.6 | 8.0 / 7.2 / 8.3 |
+| pfd (30 samples, tt) | 0.58-1.22 a sample | | | | at most the wall time | 0.65-0.97 a sample | 0.6-1.4 a sample |
+| logic (42 cases) | 6.1 | | | | 2.8 | 4.5; 2.3 (29 cases) | 5.1; 2.6 |
+| flow (synthesis to routed GDS, slack, DRC, netlist cases, power) | 18.7 (the flow 14.2) | | | | 43.5 (the flow 30.0) | | |
+| core (signoff/fiel_dco.toml, extracted core) | 5.7 | 5.0 | 5.9 | | at most the wall time | 6.4 / 5.7 / 7.0 | 5.6 / 5.1 / 6.0 |
 
 The same circuit on its schematic (R39: the cost of the extraction alone), by hand at tt, a scratch copy of
 signoff/fiel.toml without the core's layout key: the dco bench 4.5 minutes against 5.0 on the extracted core (`make
