@@ -239,7 +239,8 @@ def drc_start(run):
     with open(log, "w") as out:
         proc = subprocess.Popen([sys.executable, str(deck), f"--path={gds}", f"--topcell={DESIGN}",
                                  f"--run_dir={folder}", f"--mp={DRC_WORKERS}", "--density_thr=1",
-                                 "--run_mode=flat", "--antenna"], stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
+                                 "--run_mode=flat", "--antenna"],
+                                stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
     return proc, folder, log
 
 

@@ -2,7 +2,8 @@
 
 cocotb_tools.runner builds rtl/ with Icarus twice and runs the cocotb modules of benches/logic/: test_fiel_loop.py on
 fiel_loop (the clk_acc domain alone: the word held, the dither's spectrum) and test_fiel_ctrl.py on the logic's top
-fiel_ctrl (reset, cold starts, band search, band hop, loss of lock, lock rule). benches/logic/harness.py drives the
+fiel_ctrl (reset, cold starts, band search, band hop, frequency steps with a slipping detector, a dead, stopped or
+late DCO, en off-on retries in every state, lock rule). benches/logic/harness.py drives the
 top's clocks and detector inputs from a phase model of the DCO, the divider and the detector (the helpers below),
 with the DCO's frequency from the corner's table (fiel.model.tables, from the dco bench) for the codes the RTL puts
 out (c, f thermometer, dith). Each case writes one record; this script prints `case NAME: pass` or

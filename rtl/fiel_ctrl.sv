@@ -6,8 +6,8 @@
 //   ck_cnt (divider's first cell): fiel_count, the band search's counter, gated from clk_ref.
 // Every crossing is an instance of fiel_sync: cfg and preset (clk_ref -> clk_acc, qualified, inside fiel_loop),
 // the status (clk_acc -> clk_ref, qualified), the loop's tick (clk_acc -> clk_ref, two flops), the gate
-// (clk_ref -> ck_cnt, two flops, inside fiel_count), the count (ck_cnt -> clk_ref, qualified). Each domain takes rst_n through its own
-// fiel_rst_sync (asynchronous assert, synchronous release, R14).
+// (clk_ref -> ck_cnt, two flops, inside fiel_count), the count (ck_cnt -> clk_ref, qualified). Each domain takes
+// rst_n through its own fiel_rst_sync (asynchronous assert, synchronous release, R14).
 // Outputs to the analog blocks: c, f, dith (DCO, clk_acc domain flops), byp (the DCO's head-gate bypass, from
 // fiel_seq: high in reset, from en through the start-up wait, low before the band search's first count, high at
 // once when en falls; R27, P4), p (divider modulus N = 16 + p, static register), bias_en (BIAS and LDO enable =
@@ -55,15 +55,15 @@ module fiel_ctrl
 
   fiel_regs u_regs (
     .clk(clk_ref), .rst_n(rst_r), .reg_addr, .reg_wr, .reg_wdata, .reg_rdata, .en, .dither_en, .prng_en, .p,
-    .trk_beta, .trk_alpha, .lock, .search_fail, .search_tmo, .ring_fail, .hop_fail, .state, .band(cfg_coarse), .integ(stat_r[12:0]),
-    .preset(search_preset), .count(search_count), .wd_arm, .stat_ld(stat_new), .fail);
+    .trk_beta, .trk_alpha, .lock, .search_fail, .search_tmo, .ring_fail, .hop_fail, .state, .band(cfg_coarse),
+    .integ(stat_r[12:0]), .preset(search_preset), .count(search_count), .wd_arm, .stat_ld(stat_new), .fail);
 
   assign bias_en = en;
   assign wd_arm  = state != 3'd0 && state != 3'd1;      // past the wait (which ends only once the ring runs), R30
 
   fiel_seq u_seq (
-    .clk(clk_ref), .rst_n(rst_r), .en, .dither_en, .prng_en, .half_n(4'd8 + {1'b0, p[3:1]}), .trk({trk_alpha, trk_beta}), .tick_ld,
-    .stat_ld(stat_new), .stat(stat_r[17:13]), .gate, .cnt_ld(cnt_new), .cnt(cnt_r),
+    .clk(clk_ref), .rst_n(rst_r), .en, .dither_en, .prng_en, .half_n(4'd8 + {1'b0, p[3:1]}),
+    .trk({trk_alpha, trk_beta}), .tick_ld, .stat_ld(stat_new), .stat(stat_r[17:13]), .gate, .cnt_ld(cnt_new), .cnt(cnt_r),
     .cfg_req, .cfg_coarse, .cfg_gear, .cfg_pull, .cfg_dither, .cfg_prng, .cfg_trk, .pre_req, .pre_word, .byp,
     .state, .lock, .search_fail, .search_tmo, .ring_fail, .hop_fail, .search_preset, .search_count);
 

@@ -119,8 +119,9 @@ module fiel_seq
     else if (tick_ld && ticks != $bits(ticks)'(SEQ_RING_TICKS)) ticks <= ticks + 1'b1;
 
   fiel_band_search u_search (
-    .clk, .rst_n, .cancel(!en), .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial), .band(s_band),
-    .fine(s_fine), .gate, .cnt_ld, .cnt, .done(s_done), .fail(s_fail), .tmo(s_tmo), .preset(s_preset), .last_count(search_count));
+    .clk, .rst_n, .cancel(!en), .start(s_start), .meas(s_meas), .meas_band(m_band), .half_n, .trial(s_trial),
+    .band(s_band), .fine(s_fine), .gate, .cnt_ld, .cnt, .done(s_done), .fail(s_fail), .tmo(s_tmo), .preset(s_preset),
+    .last_count(search_count));
 
   fiel_hop u_hop (
     .clk, .rst_n, .clr(hop_clr || !en), .req(hop_req), .up(st_hop_hi), .cur(s_done ? s_band : cfg_coarse),

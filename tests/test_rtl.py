@@ -50,7 +50,9 @@ def test_lint(top, params, tmp_path):
     "tb_ctrl",     # the whole logic in a behavioural loop: cold start at N = 16, 17, 18 (band, preset, lock
                    # <= 40 us), 1 ns steps without loss of lock, drift -> band hop -> lock, target outside every
                    # band -> search_fail, watchdog; the DCO's bypass byp over all of it (R27, P4: high in reset and
-                   # from en through the wait, low before every count, high on en's fall, an en off-on retry)
+                   # from en through the wait, low before every count, high on en's fall, an en off-on retry); a
+                   # ring starting 4 us late (byp 300 ns after it, R40) and one that never starts (fail, byp high);
+                   # the loop's cfg changing only with a cfg load, a GAIN write in lock among them (R30)
 ]] + [("tb_ctrl", ["-GU_PPM=1600"]), ("tb_ctrl", ["-GU_PPM=2700"])])   # the corners' fine units
 def test_testbench(tb, params, tmp_path):
     src = ROOT / "tests/rtl" / f"{tb}.sv"

@@ -879,9 +879,9 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     loop at the clk_acc rate as run_loop (the same half-period steps and decision timing) from the preset: boosted
     gear with pull-in (logic.pi_step(pull=1)) for SEQ_BOOST cycles, acquisition SEQ_ACQ, tracking; fiel_lock on the
     tracking decisions (cleared at every cfg); the status every 16 decisions; loss of lock -> the same band
-    measured again, a hop (logic.hop_next) -> the next band measured (logic.measure_run on two counts made from the loop's DCO phase,
-    count_in_loop, dither off, hold gear), then boost with its preset, acquisition; no band left or a failed
-    measure -> failure. The detector compares
+    measured again, a hop (logic.hop_next) -> the next band measured (logic.measure_run on two counts made from
+    the loop's DCO phase, count_in_loop, dither off, hold gear), then boost with its preset, acquisition; no band
+    left or a failed measure -> failure. The detector compares
     each fb rise with the reference edge paired with it (the DCO's first fb rise after the preset against the
     nearest reference edge) and slips a cycle, keeping its sign, beyond one period either way (a phase-frequency
     detector). noisy: every noise source of meas (fixed seeds), else none (a behavioural bench's conditions).
