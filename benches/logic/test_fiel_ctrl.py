@@ -490,9 +490,10 @@ async def ring_late(dut, late_us):
 
 
 async def en_retry(dut, state_name):
-    """R30: an en off-on retry (en low RETRY_OFF_US) in a state of the sequencer, at tt, N = 18: the retry must lock
-    within the lock_time row's 40 us of en's return, in a band that holds the target with its word inside the
-    PI's range, with no failure flag. The failure state is reached with the target above every band (the DCO
+    """R30: an en off-on retry (en low RETRY_OFF_US) in a state of the sequencer, at tt, N = 18: while en is low,
+    lock and fail low, byp high and the sequencer idle; after en's return the retry must go through the wait and
+    the search again and lock within the lock_time row's 40 us, in a band that holds the target with its word
+    inside the PI's range, with no failure flag. The failure state is reached with the target above every band (the DCO
     scaled 3 % slow); the retry runs with the DCO back at its table."""
     corner, n = "tt", 18
     table = corner_table(corner)
@@ -511,12 +512,29 @@ async def en_retry(dut, state_name):
     await h.wait_fs(stay * T_REF_FS)                     # well inside the state (the search: its second count)
     await reg_write(dut, h, 0, ctrl_word(n, en=0))
     h.scale = 1.0
-    await h.wait_fs(RETRY_OFF_US * 1e9)
+    off = []                                             # what is wrong while en is low
+    t_off = get_sim_time("fs")
+    while get_sim_time("fs") - t_off < RETRY_OFF_US * 1e9:
+        await h.wait_fs(T_REF_FS)
+        if int(dut.lock.value) or int(dut.fail.value) or not int(dut.byp.value) or int(seq.state.value) != S_IDLE:
+            off.append(f"lock {int(dut.lock.value)} fail {int(dut.fail.value)} byp {int(dut.byp.value)} "
+                       f"state {int(seq.state.value)}")
     await reg_write(dut, h, 0, ctrl_word(n))
-    t_lock = await wait_lock(dut, h, LOCK_TIME_US + 10)
+    seen = set()                                         # the sequencer's states from en's return to lock
+    t_lock, t0 = None, get_sim_time("fs")
+    while get_sim_time("fs") - t0 < (LOCK_TIME_US + 10) * 1e9:
+        await h.wait_fs(T_REF_FS)
+        seen.add(int(seq.state.value))
+        if int(dut.lock.value):
+            t_lock = (get_sim_time("fs") - t0) / 1e9
+            break
+        if int(dut.fail.value):
+            break
     band, fail = int(seq.cfg_coarse.value), int(dut.fail.value)
     word = target_word(corner, band, n, h.scale)
     end(h)
+    assert not off, f"retry in {state_name}, en low: {len(off)} cycles with {off[0]}"
+    assert {S_WAIT, S_SEARCH} <= seen, f"retry in {state_name}: no wait and search after en's return ({seen})"
     dut._log.info(f"en_retry_in_{state_name}: lock {'none' if t_lock is None else f'{t_lock:.2f} us'} after en's "
                   f"return, band {band}, target word {'outside' if word is None else f'{word:.1f}'}, fail {fail}")
     assert t_lock is not None and t_lock <= LOCK_TIME_US and not fail, (

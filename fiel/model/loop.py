@@ -772,10 +772,11 @@ def recovery_s(meas, word=None, settle_cycles=None, after_cycles=4000, return_ru
 #   P_boost + SEQ_BOOST      acquisition (reaches the loop XING_CFG later), + SEQ_ACQ: tracking
 # The loop's status (stat, every STAT_PERIOD clk_acc cycles = 16 decisions, at a phase fixed by the chip's reset)
 # reaches fiel_seq STAT_XING cycles after its load: then the lock output follows fiel_lock's flag, and a loss of
-# lock (-> acquisition) or a saturated fine code acts: the next band (fiel_hop) measured as the search measures
-# its result (fiel_band_search's meas: the same timeline from the reaction's edge P_r in place of P_wait, two counts
-# at fine SEARCH_FINE and SEARCH_FINE2 made from the loop's own DCO phase, dither off, the hold gear; count_in_loop),
-# then the boosted gear at P(P_r + search_cycles(2)) with the measure's preset, acquisition, tracking.
+# lock or a saturated fine code acts: the same band (a loss of lock) or the next band (fiel_hop) measured as the
+# search measures its result (fiel_band_search's meas: the same timeline from the reaction's edge P_r in place of
+# P_wait, two counts at fine SEARCH_FINE and SEARCH_FINE2 made from the loop's own DCO phase, dither off, the hold
+# gear; count_in_loop), then the boosted gear at P(P_r + search_cycles(2)) with the measure's preset, acquisition,
+# tracking.
 
 def lock_rule():
     """(lock_reset, lock_step) of fiel_lock."""
@@ -957,7 +958,7 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
     e = np.empty((b, n_ref))
     signs = np.zeros((b, n_ref), dtype=bool)
     dith_on = np.ones(b, dtype=bool)                       # cfg_dither (off in a measure's trials)
-    meas_k = np.full(b, -1, dtype=np.int64)                # a hop's measure: the loop index of its reaction
+    meas_k = np.full(b, -1, dtype=np.int64)                # a measure (hop, loss of lock): its reaction's index
     meas_band = np.zeros(b, dtype=np.int64)
     hop_measures = [[] for _ in runs]
     # a measure's steps, cycles after its reaction (the search's timeline from P_r): trial a's and b's settings on
@@ -978,7 +979,8 @@ def cold_start(meas, noisy=True, phases=LOCK_PHASES, n_ref=TRACK_MAX_REF + STAY_
 
     for k in range(n_ref):
         m = 2 * k
-        # a band hop's measure (fiel_band_search's meas): its settings reach the DCO at this cycle's fb rise
+        # a measure after a hop or a loss of lock (fiel_band_search's meas): its settings reach the DCO at this
+        # cycle's fb rise
         fresh = np.zeros(b, dtype=bool)                    # the boost's preset just loaded: no decision this cycle
         for i in np.flatnonzero(meas_k >= 0):
             j = k - meas_k[i]

@@ -42,8 +42,8 @@ design change, and R34 and P1-P2 with it, once the whole specification is built 
 | R26 the head-gate filter leaks its steady state away | DC operating points of BIAS and the DCO with byp low at tt, ss_hot, ff_cold, slow-cold and fast-hot; the dco bench prints the filter's settled offset (filter_offset_mv = hg - dg, rf_offset_mv = hg - ibias) and band 0, fine 0 with the bypass ended and settled against held on (byp_off_shift_pct); the model bench carries the offset at the locked code as a static shift (offset_shift_ppm) | built, settled in the fourth review: the architecture's figure is the mirror's offset hg - dg, 0.001 / 0.014 / -0.042 mV at tt / ss_hot / ff_cold, 0.007 / -0.002 at slow-cold / fast-hot with byp low (dco bench, CI run of commit 4f17ddb), within 0.2 mV; the offset across RF (0.21-0.96 mV) stays printed (rf_offset_mv) and is carried equally on the diode's side. Before: CF is thick-oxide PMOS gate under cap_cmim (no gate current), and the diode's gate dg carries the head's gate-current offset by design (RD, replica XMR, CB), so hg - dg is -0.010..0.118 mV over the five (ring static, -0.005..0.013 mV with the rail near its running mean); the offset across RF stays 0.18-1.01 mV against 0.2 (pending `repair/R26`). dco bench in the CI run of commit 4037116 (tt / ss_hot / ff_cold / slow-cold / fast-hot): filter_offset_mv 0.001 / 0.014 / -0.042 / 0.007 / -0.002, rf_offset_mv 0.43 / 0.21 / 0.65 / 0.21 / 0.96, band 0 fine 0 with the bypass ended and settled against held on -0.048 / -0.068 / +0.033 / -0.057 / -0.091 % (the thin-oxide filter: -2.63 % at tt, by hand) |
 | R27 a short disable does not re-arm the one-shot | the one-shot is gone: byp is a DCO port driven by fiel_seq (byp = !en or a falling-edge flop set in IDLE and WAIT); tests/rtl/tb_ctrl.sv checks byp over every case and an en off-on retry with en low one cycle (`python3 -m pytest tests/test_rtl.py`) | built: byp high in reset and within 0 ps of en falling, low 3.06 us after en rises and 365 ns before the first count gate, never raised by a hop or a loss of lock; 0 of 55 counts with byp high; the retry locks in 31.17 us. An en off-on during the search itself is R30's (built, see its row); since R40 byp falls only once the ring's clock has run 24 clk_acc cycles, at least 3.06 us after en |
 | R28 the ten transistor cycles cannot fail | fiel.edges.ten_cycle_lock (every \|e\| <= 100 ps over the ten cycles from a start within 30 ps) judges the loop bench's ten cycles, which start with the refined pair, both read on their own circuit from a settled run of it, (every node's last voltage as .ic, byp low from the first step); the refined word between its two codes; a held run within 0.1 % of the fit; the code lines must show the logic's word before the reference arms; tests/test_ten_cycles.py feeds the recorded series of the CI run of cb52db5; the reference leads the arming fb rise by the arming's delay and its drivers' delay read at the corner (fiel.bench.ten_align_s) | built: the three recorded series are rejected (`python3 -m pytest tests/test_ten_cycles.py`). CI run of commit 4f17ddb: locked at every corner, no count or sign error: e -15.1 .. 18.8 ps at tt, 2.9 .. 22.9 at ss_hot, -3.6 .. 18.6 at ff_cold (starts 15.1 / 2.9 / 3.6 ps). In the CI run of commit 10fc5e0 the judgment held ff_cold NOT locked (start 62.3 ps, every \|e\| within 67.7 ps), so lock, static_phase_error and recovery_agreement had no ff_cold value: the fixed 130 ps alignment was about 30 ps too much there (the drivers take 49.9 ps at ff_cold, 86.7 at ss_hot); reading the pair on the ten cycles' own circuit gave the same word (16.1864 against 16.18), so that second suspect did not matter (docs/failures.md). The judgment also caught, by hand, a ten-cycle run whose logic never left reset (ss_hot, e to -16954 ps), mended in commit 10fc5e0; the code-line check added with that mend rejects that recorded run ("the logic showed 0.000 fine units on the code lines against its word 22.3840": fiel.bench.ten_cycles on its saved waveform, by hand). The start probe refused the kick outp low for both end bands at ff_cold in the CI run of commit 10fc5e0, and those runs started with the other kick; ff_cold's table from a failed start (bench/held_start) is mended: the chosen band goes on from band 0's settled state and every start is probed with either kick |
-| R30 a dead or late DCO hangs the sequencer | the watchdog armed at the end of the wait; the search's count bounded by SEARCH_TMO (16 reference cycles: search_fail with search_tmo, STATUS bit 12); en falling cancels the search and clears the hop record; the gains held by fiel_seq between its cfg loads; each crossing sampled by one flop (fiel_sync's two-flop form derives ld from q). The logic bench (`python3 -m fiel.bench logic`): dco_off_from_reset, ring_stopped_before_en, dco_stops_in_search, ck_cnt_dead, ring_late_6p5us and en_retry_in_{wait, search, boost, acq, track, fail}; tests/rtl/tb_ctrl.sv cases 6 and 7; tests/test_rtl.py test_one_flop_per_crossing | built: on commit 1e57a78 every case passes. Each was run once on commit f10c906's logic (the new cases beside the old RTL): dco_off_from_reset, ring_stopped_before_en and ck_cnt_dead failed (state 2, fail never rose), en_retry_in_search failed (band 1, no lock), ring_late_6p5us failed (byp fell 3.44 us before the ring ran), tb_ctrl failed (cfg changed twice with no load on a GAIN write; no fail with byp high for a ring that never starts), test_one_flop_per_crossing failed (fiel_count's gate on two flops); dco_stops_in_search and en_retry_in_{wait, boost, acq, track, fail} passed there too (the old watchdog was armed in those, and a retry outside the search restarted cleanly) |
-| R31 a slipping detector never hops or fails beyond about 3 % | saturation counted as the integral within HOP_NEAR = 4 alphas of its rail over HOP_SAT decisions (fiel_pi near_hi / near_lo, fiel_lock; tests/rtl/tb_pi.sv with a wrong sign every fifth decision at each rail); loss of lock measures the band again before the boosted gear; the logic bench's freq_error cases (+-2, 4, 8, 12 %, the slipping detector) require relock (held 10 us) or fail within 150 us of the step | built: on commit 1e57a78 +-2 % relock in band 3 at 34.5 / 34.7 us, +-4 % hop and relock at 54.8 / 53.8 us, +-8 % and +-12 % try both neighbours and fail at 67-73 us. On commit f10c906's logic -2, +-8 and +-12 % failed (neither within 150 us), +2 and +-4 % passed; with the near rule alone (commit 205d8fa) -2 % still failed (acquisition and tracking in turn), which the re-measure mended (docs/failures.md) |
+| R30 a dead or late DCO hangs the sequencer | the watchdog armed at the end of the wait; the search's count bounded by SEARCH_TMO (16 reference cycles: search_fail with search_tmo, STATUS bit 12); en falling cancels the search and clears the hop record; the gains held by fiel_seq between its cfg loads; each crossing sampled by one flop (fiel_sync's two-flop form derives ld from q). The logic bench (`python3 -m fiel.bench logic`): dco_off_from_reset, ring_stopped_before_en, dco_stops_in_search, ck_cnt_dead, ring_late_6p5us and en_retry_in_{wait, search, boost, acq, track, fail}; tests/rtl/tb_ctrl.sv cases 6 and 7; tests/test_rtl.py test_one_flop_per_crossing | built: on commit 1e57a78 every case passes. Each was run once on commit f10c906's logic (the new cases beside the old RTL): dco_off_from_reset, ring_stopped_before_en and ck_cnt_dead failed (state 2, fail never rose), en_retry_in_search failed (band 1, no lock), ring_late_6p5us failed (byp fell 3.44 us before the ring ran), tb_ctrl failed (cfg changed twice with no load on a GAIN write; no fail with byp high for a ring that never starts), test_one_flop_per_crossing failed (fiel_count's gate on two flops); dco_stops_in_search and en_retry_in_{wait, boost, acq, track, fail} passed there too (the old watchdog was armed in those, and a retry outside the search restarted cleanly); the retry cases also require, while en is low, lock and fail low, byp high and the sequencer idle, and after en's return a pass through the wait and the search. Checks that passed on the old logic were each seen to fail on a planted copy (by hand, `python3 -m fiel.bench logic` in scratch copies of commit 214a539 with the review's case file): a sequencer that ignores en failed all six en_retry cases (and band_edges); the watchdog unarmed with no count time-out failed dco_stops_in_search and ck_cnt_dead |
+| R31 a slipping detector never hops or fails beyond about 3 % | saturation counted as the integral within HOP_NEAR = 4 alphas of its rail over HOP_SAT decisions (fiel_pi near_hi / near_lo, fiel_lock; tests/rtl/tb_pi.sv with a wrong sign every fifth decision at each rail); loss of lock measures the band again before the boosted gear; the logic bench's freq_error cases (+-2, 4, 8, 12 %, the slipping detector) require relock (held 10 us) or fail within 150 us of the step | built: on commit 1e57a78 +-2 % relock in band 3 at 34.5 / 34.7 us, +-4 % hop and relock at 54.8 / 53.8 us, +-8 % and +-12 % try both neighbours and fail at 67-73 us. On commit f10c906's logic -2, +-8 and +-12 % failed (neither within 150 us), +2 and +-4 % passed; with the near rule alone (commit 205d8fa) -2 % still failed (acquisition and tracking in turn), which the re-measure mended (docs/failures.md); tb_pi's near-flag checks failed on 63 decisions with fiel_pi's old rule (the integral pushed against its rail) in a scratch copy |
 | R35 the sign-off costs more than the project can afford | the CI run's time and each bench's minutes in the README (Simulation time) | met for the whole run, not for every part: 67.3 minutes in the CI run of commit 4f17ddb (pytest 1.1, spec check 52.4, faults 13.6; SIGNOFF OPEN), from 78.2 in that of 10fc5e0 and 86.7 in that of 4037116, no check removed: pytest on 8 workers, the dco bench's table read over 4 periods (0.86 us against 1.05 at tt; its fault runs 6.7-7.5 minutes against 9.9-10.9), the pfd search ended at 1/4 ps (one run of seven a sample), the ten cycles stopped 11.6 periods after arming, the settling run 1.3 times the model's recovery after the step (1.5 before), the band's three table runs side by side; before them the end bands alone from their own start, the starts probed, the ten cycles' logic clocked through its load, the model bench's chosen band first. Under that run's load the parts stay over the architecture's budgets: the ten cycles 30.7-34.3 minutes (one transistor run 25), the model bench 14.2-14.6 a corner (10), the dco bench 13.1-16.4 a run (8), the pfd bench 1.1-2.1 a sample (1.5): pending `repair/R35`; the CI run of commit 11dde48 (with the drawn core's configuration beside the whole one): 32.2 minutes on a faster host, every part within its budget but the dco bench (8.1 minutes at ff_cold against 8); that of commit 28db845: 36.2 minutes, the dco bench 7.2-8.3; in the CI run of commit 709f349, every bench on the drawn core's extraction, 41.5 minutes (85 asked), the dco bench 9.7-10.6 minutes under its load against 8 (pending `repair/R35`); in that of commit f043a18, with the logic's flow bench (18.7 minutes, 43.5 CPU-minutes), 42.9 minutes (95 asked), the dco bench 8.0-9.0 |
 | P4 the one-shot's length varies | byp from the sequencer (R27's row) | built: the bypass ends 3.06 us after en at every corner (a count of SEQ_WAIT clk_ref cycles plus one and a half), later where the ring starts late (R40's row) |
 | P5 every bench holds byp through the ring's start and low before its counted window | dco and dco_supply benches (one transient, byp high through a 300 ns start, the codes in segments after it), model bench (two 300 ns start-up runs, every other run from one's last point with byp low), loop bench (the end bands' settled runs with a 300 ns start, the chosen band from band 0's settled state; the refined pair and the ten cycles from a settled run's last point, byp low); the model carries the settled offset as a static offset | built: byp through a kit inverter in the dco, dco_supply and loop benches, a plain source in the model bench (as its code lines); range rows re-measured this way in the CI runs of commits 4037116 and 10fc5e0 (the same figures within 92 ppm): met at the three corners and both crossings (f_max 485.83 MHz at ss_hot the least, f_min 388.95 at fast-hot the most, overlap 0.313 at slow-cold the least); R = 1.591 / 1.602 / 1.552, fast-hot 1.485 against 1.514 (pending `repair/R21`) |
